@@ -1,0 +1,14 @@
+pub mod config;
+pub mod layout;
+pub mod netlist;
+pub mod pdk;
+
+pub const CELLS: [&str; 2] = ["towl_delay_unit", "towl_line"];
+
+pub fn check_cell(cell: &str) -> Result<(), config::Error> {
+    if CELLS.contains(&cell) {
+        Ok(())
+    } else {
+        config::error(format!("unknown cell '{}': known cells are {}", cell, CELLS.join(", ")))
+    }
+}

@@ -1,0 +1,128 @@
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+use towl::config::{error, Config, Error};
+
+const USAGE: &str = "usage:
+  towl build [--config FILE] [--out DIR] [CELL ...]   netlists and layouts (default: every cell)
+  towl netlist [--config FILE] CELL                   a cell's SPICE netlist on standard output
+  towl cells                                          the cells that towl draws";
+
+struct Options {
+    config: Option<PathBuf>,
+    out: PathBuf,
+    cells: Vec<String>,
+}
+
+fn parse_options(args: &[String]) -> Result<Options, Error> {
+    let mut options = Options { config: None, out: PathBuf::from("build"), cells: Vec::new() };
+    let mut index = 0;
+    while index < args.len() {
+        let arg = &args[index];
+        match arg.as_str() {
+            "--config" | "--out" => {
+                let value = args.get(index + 1).ok_or_else(|| Error(format!("{} needs a value", arg)))?;
+                if arg == "--config" {
+                    options.config = Some(PathBuf::from(value));
+                } else {
+                    options.out = PathBuf::from(value);
+                }
+                index += 2;
+            }
+            _ if arg.starts_with("--") => return error(format!("unknown option {}", arg)),
+            _ => {
+                options.cells.push(arg.clone());
+                index += 1;
+            }
+        }
+    }
+    Ok(options)
+}
+
+fn load_config(options: &Options) -> Result<Config, Error> {
+    match &options.config {
+        Some(path) => Config::load(path),
+        None => Ok(Config::default_config()),
+    }
+}
+
+/// Files to write, as (path, bytes). Everything is made before anything is written.
+fn build_outputs(config: &Config, cells: &[String], out: &Path) -> Result<Vec<(PathBuf, Vec<u8>)>, Error> {
+    let mut outputs = Vec::new();
+    for cell in cells {
+        towl::check_cell(cell)?;
+        let deck = towl::netlist::cell_deck(config, cell).expect("every known cell has a netlist");
+        outputs.push((out.join("netlist").join(format!("{}.spice", cell)), deck.into_bytes()));
+        let library = towl::layout::library(config, cell)?;
+        let mut bytes = Vec::new();
+        library.write(&mut bytes).map_err(|e| Error(format!("{}: GDS write failed: {:?}", cell, e)))?;
+        outputs.push((out.join("gds").join(format!("{}.gds", cell)), bytes));
+    }
+    Ok(outputs)
+}
+
+fn write_outputs(outputs: &[(PathBuf, Vec<u8>)]) -> Result<(), Error> {
+    for (path, bytes) in outputs {
+        if let Some(parent) = path.parent() {
+            std::fs::create_dir_all(parent).map_err(|e| Error(format!("cannot create {}: {}", parent.display(), e)))?;
+        }
+        let partial = path.with_extension("partial");
+        std::fs::write(&partial, bytes).map_err(|e| Error(format!("cannot write {}: {}", partial.display(), e)))?;
+        std::fs::rename(&partial, path).map_err(|e| Error(format!("cannot write {}: {}", path.display(), e)))?;
+    }
+    Ok(())
+}
+
+fn run(args: &[String]) -> Result<(), Error> {
+    let command = args.first().map(String::as_str).unwrap_or("");
+    match command {
+        "build" => {
+            let mut options = parse_options(&args[1..])?;
+            let config = load_config(&options)?;
+            if options.cells.is_empty() {
+                options.cells = towl::CELLS.iter().map(|cell| cell.to_string()).collect();
+            }
+            for cell in &options.cells {
+                towl::check_cell(cell)?;
+            }
+            let outputs = build_outputs(&config, &options.cells, &options.out)?;
+            write_outputs(&outputs)?;
+            for (path, _) in &outputs {
+                println!("wrote {}", path.display());
+            }
+            Ok(())
+        }
+        "netlist" => {
+            let options = parse_options(&args[1..])?;
+            let config = load_config(&options)?;
+            let [cell] = options.cells.as_slice() else {
+                return error("netlist takes exactly one cell");
+            };
+            towl::check_cell(cell)?;
+            print!("{}", towl::netlist::cell_deck(&config, cell).expect("every known cell has a netlist"));
+            Ok(())
+        }
+        "cells" => {
+            for cell in towl::CELLS {
+                println!("{}", cell);
+            }
+            Ok(())
+        }
+        "help" | "--help" | "-h" => {
+            println!("{}", USAGE);
+            Ok(())
+        }
+        "" => error("no command given (towl help lists them)"),
+        _ => error(format!("unknown command '{}' (towl help lists them)", command)),
+    }
+}
+
+fn main() -> ExitCode {
+    let args: Vec<String> = std::env::args().skip(1).collect();
+    match run(&args) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(e) => {
+            eprintln!("towl: {}", e);
+            ExitCode::FAILURE
+        }
+    }
+}

@@ -1,0 +1,151 @@
+use crate::config::{Config, Inverter, Mim, Mos, TAP_COUNT};
+use crate::pdk::devices;
+use std::fmt::Write;
+
+pub const UNIT_PORTS: [&str; 6] = ["IN", "OUT", "VBN", "VBP", "VDD", "VSS"];
+pub const LINE_PORTS: [&str; 9] = ["IN", "OUT", "DSEL0", "DSEL1", "DSEL2", "VBN", "VBP", "VDD", "VSS"];
+
+/// A netlist under construction, one subcircuit at a time.
+struct Deck {
+    text: String,
+}
+
+impl Deck {
+    fn new() -> Deck {
+        Deck { text: String::new() }
+    }
+
+    fn open(&mut self, name: &str, ports: &[&str]) {
+        writeln!(self.text, ".subckt {} {}", name, ports.join(" ")).unwrap();
+    }
+
+    fn close(&mut self, name: &str) {
+        writeln!(self.text, ".ends {}\n", name).unwrap();
+    }
+
+    fn mos(&mut self, name: &str, model: &str, drain: &str, gate: &str, source: &str, body: &str, size: Mos) {
+        writeln!(
+            self.text,
+            "X{} {} {} {} {} {} W={} L={} nf={}",
+            name,
+            drain,
+            gate,
+            source,
+            body,
+            model,
+            number(size.w),
+            number(size.l),
+            size.nf
+        )
+        .unwrap();
+    }
+
+    fn mim(&mut self, name: &str, top: &str, bottom: &str, size: Mim) {
+        writeln!(
+            self.text,
+            "X{} {} {} {} W={} L={} MF=1",
+            name,
+            top,
+            bottom,
+            devices::MIM,
+            number(size.w),
+            number(size.l)
+        )
+        .unwrap();
+    }
+
+    fn inverter(&mut self, name: &str, input: &str, output: &str, size: Inverter) {
+        self.mos(&format!("{}N", name), devices::NFET, output, input, "VSS", "VSS", size.n);
+        self.mos(&format!("{}P", name), devices::PFET, output, input, "VDD", "VDD", size.p);
+    }
+
+    fn pass_gate(&mut self, name: &str, a: &str, b: &str, select: &str, select_bar: &str, size: Inverter) {
+        self.mos(&format!("{}N", name), devices::NFET, b, select, a, "VSS", size.n);
+        self.mos(&format!("{}P", name), devices::PFET, b, select_bar, a, "VDD", size.p);
+    }
+
+    fn instance(&mut self, name: &str, pins: &[&str], cell: &str) {
+        writeln!(self.text, "X{} {} {}", name, pins.join(" "), cell).unwrap();
+    }
+}
+
+fn number(value: f64) -> String {
+    let text = format!("{:.4}", value);
+    let text = text.trim_end_matches('0').trim_end_matches('.');
+    text.to_string()
+}
+
+pub fn delay_unit(config: &Config) -> String {
+    let unit = &config.line.unit;
+    let mut deck = Deck::new();
+    deck.open("towl_delay_unit", &UNIT_PORTS);
+    deck.mos("MPS", devices::PFET, "NP", "VBP", "VDD", "VDD", unit.starve_p);
+    deck.mos("MP", devices::PFET, "OUT", "IN", "NP", "VDD", unit.switch_p);
+    deck.mos("MN", devices::NFET, "OUT", "IN", "NN", "VSS", unit.switch_n);
+    deck.mos("MNS", devices::NFET, "NN", "VBN", "VSS", "VSS", unit.starve_n);
+    deck.mim("C", "OUT", "VSS", unit.mim);
+    deck.close("towl_delay_unit");
+    deck.text
+}
+
+/// Net name of the chain node after `count` units.
+pub fn chain_node(count: u32) -> String {
+    if count == 0 {
+        "IN".to_string()
+    } else {
+        format!("N{}", count)
+    }
+}
+
+pub fn line(config: &Config) -> String {
+    let line = &config.line;
+    let mut deck = Deck::new();
+    deck.open("towl_line", &LINE_PORTS);
+
+    // chain
+    for index in 1..=line.units {
+        let input = chain_node(index - 1);
+        let output = chain_node(index);
+        deck.instance(&format!("U{}", index), &[&input, &output, "VBN", "VBP", "VDD", "VSS"], "towl_delay_unit");
+    }
+
+    // tap inverters
+    for (index, &tap) in line.taps.iter().enumerate() {
+        deck.inverter(&format!("T{}", index), &chain_node(tap), &format!("TB{}", index), line.tap_inverter);
+    }
+
+    // select complements
+    for bit in 0..3 {
+        deck.inverter(&format!("S{}", bit), &format!("DSEL{}", bit), &format!("DSELB{}", bit), line.select_inverter);
+    }
+
+    // mux tree, one level per select bit
+    let mut level: Vec<String> = (0..TAP_COUNT).map(|index| format!("TB{}", index)).collect();
+    for bit in 0..3 {
+        let mut next = Vec::new();
+        for pair in 0..level.len() / 2 {
+            let output = if level.len() == 2 { "MO".to_string() } else { format!("M{}_{}", bit, pair) };
+            let select = format!("DSEL{}", bit);
+            let select_bar = format!("DSELB{}", bit);
+            deck.pass_gate(&format!("G{}_{}A", bit, pair), &level[2 * pair], &output, &select_bar, &select, line.pass_gate);
+            deck.pass_gate(&format!("G{}_{}B", bit, pair), &level[2 * pair + 1], &output, &select, &select_bar, line.pass_gate);
+            next.push(output);
+        }
+        level = next;
+    }
+
+    // output buffer
+    deck.inverter("B", "MO", "OUT", line.buffer);
+    deck.close("towl_line");
+    deck.text
+}
+
+/// The cells a netlist of `cell` needs, leaves first.
+pub fn cell_deck(config: &Config, cell: &str) -> Option<String> {
+    let header = format!("* {} netlist written by towl {}\n\n", cell, env!("CARGO_PKG_VERSION"));
+    match cell {
+        "towl_delay_unit" => Some(header + &delay_unit(config)),
+        "towl_line" => Some(header + &delay_unit(config) + &line(config)),
+        _ => None,
+    }
+}
