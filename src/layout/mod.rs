@@ -1,6 +1,24 @@
+pub mod devices;
+pub mod line;
+pub mod shapes;
+pub mod unit;
+
 use crate::config::{Config, Error};
 
 /// GDS library holding `cell` and every cell below it.
-pub fn library(_config: &Config, cell: &str) -> Result<gds21::GdsLibrary, Error> {
-    crate::config::error(format!("layout of {} is not drawn yet", cell))
+pub fn library(config: &Config, cell: &str) -> Result<gds21::GdsLibrary, Error> {
+    let cells = cells(config, cell)?;
+    Ok(shapes::library(cell, &cells))
+}
+
+/// The drawn cells of `cell`, leaves first.
+pub fn cells(config: &Config, cell: &str) -> Result<Vec<shapes::Cell>, Error> {
+    match cell {
+        unit::NAME => {
+            let zone = unit::zone_for(line::ranks(config));
+            Ok(vec![unit::delay_unit(config, zone).0])
+        }
+        line::NAME => line::line(config),
+        _ => crate::config::error(format!("no layout for {}", cell)),
+    }
 }

@@ -1,1 +1,3 @@
 pub mod devices;
+pub mod layers;
+pub mod rules;
