@@ -70,6 +70,16 @@ pub struct Line {
     pub select_inverter: Inverter,
     pub pass_gate: Inverter,
     pub buffer: Inverter,
+    pub bias: Bias,
+}
+
+/// Bench bias: the line current at mid TUNE and the TUNE range as fractions of it.
+#[derive(Debug, Clone, Copy, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Bias {
+    pub nominal_ua: f64,
+    pub tune_low: f64,
+    pub tune_high: f64,
 }
 
 #[derive(Debug, Clone, Deserialize, PartialEq)]
@@ -151,6 +161,10 @@ impl Config {
             if mos.w / f64::from(mos.nf) < 0.42 {
                 return error(format!("line.{}: finger width {} um is below 0.42 um", name, mos.w / f64::from(mos.nf)));
             }
+        }
+        let bias = line.bias;
+        if !(bias.nominal_ua > 0.0 && bias.tune_low > 0.0 && bias.tune_low < 1.0 && bias.tune_high > 1.0) {
+            return error("line.bias: the nominal current must be positive with tune_low below 1 and tune_high above 1");
         }
         let mim = line.unit.mim;
         if mim.w < 2.0 || mim.l < 2.0 {

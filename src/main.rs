@@ -3,7 +3,8 @@ use std::process::ExitCode;
 use towl::config::{error, Config, Error};
 
 const USAGE: &str = "usage:
-  towl build [--config FILE] [--out DIR] [CELL ...]   netlists and layouts (default: every cell)
+  towl build [--config FILE] [--out DIR] [--netlists] [CELL ...]
+                                                      netlists and layouts (default: every cell)
   towl netlist [--config FILE] CELL                   a cell's SPICE netlist on standard output
   towl cells                                          the cells that towl draws";
 
@@ -11,10 +12,11 @@ struct Options {
     config: Option<PathBuf>,
     out: PathBuf,
     cells: Vec<String>,
+    netlists_only: bool,
 }
 
 fn parse_options(args: &[String]) -> Result<Options, Error> {
-    let mut options = Options { config: None, out: PathBuf::from("build"), cells: Vec::new() };
+    let mut options = Options { config: None, out: PathBuf::from("build"), cells: Vec::new(), netlists_only: false };
     let mut index = 0;
     while index < args.len() {
         let arg = &args[index];
@@ -27,6 +29,10 @@ fn parse_options(args: &[String]) -> Result<Options, Error> {
                     options.out = PathBuf::from(value);
                 }
                 index += 2;
+            }
+            "--netlists" => {
+                options.netlists_only = true;
+                index += 1;
             }
             _ if arg.starts_with("--") => return error(format!("unknown option {}", arg)),
             _ => {
@@ -46,17 +52,22 @@ fn load_config(options: &Options) -> Result<Config, Error> {
 }
 
 /// Files to write, as (path, bytes). Everything is made before anything is written.
-fn build_outputs(config: &Config, cells: &[String], out: &Path) -> Result<Vec<(PathBuf, Vec<u8>)>, Error> {
+fn build_outputs(config: &Config, cells: &[String], out: &Path, netlists_only: bool) -> Result<Vec<(PathBuf, Vec<u8>)>, Error> {
     let mut outputs = Vec::new();
     for cell in cells {
         towl::check_cell(cell)?;
         let deck = towl::netlist::cell_deck(config, cell).expect("every known cell has a netlist");
         outputs.push((out.join("netlist").join(format!("{}.spice", cell)), deck.into_bytes()));
+        if netlists_only {
+            continue;
+        }
         let library = towl::layout::library(config, cell)?;
         let mut bytes = Vec::new();
         library.write(&mut bytes).map_err(|e| Error(format!("{}: GDS write failed: {:?}", cell, e)))?;
         outputs.push((out.join("gds").join(format!("{}.gds", cell)), bytes));
     }
+    outputs.push((out.join("bench").join("towl_bench.spice"), towl::netlist::bench_include(config).into_bytes()));
+    outputs.push((out.join("bench").join("towl_line_taps.spice"), towl::netlist::bench_tap_measures(config).into_bytes()));
     Ok(outputs)
 }
 
@@ -84,7 +95,7 @@ fn run(args: &[String]) -> Result<(), Error> {
             for cell in &options.cells {
                 towl::check_cell(cell)?;
             }
-            let outputs = build_outputs(&config, &options.cells, &options.out)?;
+            let outputs = build_outputs(&config, &options.cells, &options.out, options.netlists_only)?;
             write_outputs(&outputs)?;
             for (path, _) in &outputs {
                 println!("wrote {}", path.display());

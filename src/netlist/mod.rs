@@ -149,3 +149,44 @@ pub fn cell_deck(config: &Config, cell: &str) -> Option<String> {
         _ => None,
     }
 }
+
+/// Bench-side bias: diode devices sized like the starving devices, fed by the bench's own current sources.
+pub fn bench_include(config: &Config) -> String {
+    let line = &config.line;
+    let unit = &line.unit;
+    let mut deck = Deck::new();
+    writeln!(deck.text, "* bench bias and line figures, written by towl {} from its configuration", env!("CARGO_PKG_VERSION")).unwrap();
+    writeln!(deck.text, ".param inom = {}u", number(line.bias.nominal_ua)).unwrap();
+    writeln!(deck.text, ".param tune_low = {}", number(line.bias.tune_low)).unwrap();
+    writeln!(deck.text, ".param tune_high = {}", number(line.bias.tune_high)).unwrap();
+    for (index, tap) in line.taps.iter().enumerate() {
+        writeln!(deck.text, ".param tap{} = {}", index, tap).unwrap();
+    }
+    writeln!(deck.text).unwrap();
+    deck.open("towl_bench_bias", &["VBN", "VBP", "VDD", "VSS"]);
+    deck.mos("DN", devices::NFET, "VBN", "VBN", "VSS", "VSS", unit.starve_n);
+    deck.mos("DP", devices::PFET, "VBP", "VBP", "VDD", "VDD", unit.starve_p);
+    deck.close("towl_bench_bias");
+    deck.text
+}
+
+/// Tap-node measurements for the line tuning bench: slot 0 runs at the low current, slot 1 at the high and
+/// slot 2 at the nominal, and each slot carries one rising edge through the whole chain.
+pub fn bench_tap_measures(config: &Config) -> String {
+    let mut text = format!("* towl_line tap delays, written by towl {} from its configuration\n", env!("CARGO_PKG_VERSION"));
+    for (slot, current) in ["low", "high", "nom"].iter().enumerate() {
+        for (index, &tap) in config.line.taps.iter().enumerate() {
+            writeln!(
+                text,
+                ".meas tran tap{}_{} trig v(in) val='vdd/2' rise={} targ v(xdut.{}) val='vdd/2' rise={}",
+                index,
+                current,
+                slot + 1,
+                chain_node(tap),
+                slot + 1
+            )
+            .unwrap();
+        }
+    }
+    text
+}
