@@ -9,6 +9,8 @@ import numpy
 
 TAPS = 8
 NEAREST_NS = 25.0
+# the vin edge of tb/line_tuning.sp sits 5.05 ns into each slot, and every delay is measured from it
+EDGE_NS = 5.05
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 
 
@@ -92,11 +94,11 @@ def tuning_figures(text):
 
     # every pulse must be out before the bias current or DSEL moves
     for code in range(TAPS):
-        if delay[code] + ns[f"width_out{code}"] >= values["slot_ns"]:
+        if EDGE_NS + delay[code] + ns[f"width_out{code}"] >= values["slot_ns"]:
             raise PostError(f"code {code}: the pulse leaves after its slot ends")
     last = TAPS - 1
     for current in ("low", "high"):
-        if tap[current][last] + ns[f"width_in{last}"] >= values["slot_ns"] - values["settle_ns"]:
+        if EDGE_NS + tap[current][last] + ns[f"width_in{last}"] >= values["slot_ns"] - values["settle_ns"]:
             raise PostError(f"{current} current: the pulse is still in the chain when the current steps")
 
     slow = [tap["low"][code] + mux_each[code] for code in range(TAPS)]
