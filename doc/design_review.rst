@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and ten findings (R1 to R10) changed it. A second review of the plan added six cases (S1 to S6), checked here by arithmetic and, where a built block bears on one, by simulation. Each row names the test or run that covers it. A row whose test belongs to a block that is not built yet stays open, and its item stays on ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A quench current source mirrored from I0 spreads the dead time 1.94:1 (excess bias and res_xhigh_po corners) against the 1.83:1 window of 30 to 55 ns. A bare pfet used as a resistor spreads 2.02:1.
+     - binding row fails
+     - MQ is a switch in series with RQ in res_xhigh_po, which carries about three quarters of the recharge resistance. The total stays above 66 kOhm at the low corner so that the avalanche quenches.
+     - Open. The dead-time sizing test against 55/30, the dead-time bench at ss_hot (Ve 3.3 V) and ff_cold (Ve 2.3 V) and the quench-quarter fault come with the front end.
+   * - R2
+     - The unit delay does not follow 1/I, so TUNE at 0.7 to 1.3 of the current spanned only 1.3:1 and neighbouring codes did not overlap.
+     - binding row fails
+     - Unit delay modelled as t_u = a + b/I per corner. Switch devices widened and starving devices at L = 0.35 um, which gives a span of 1.56:1 at ss_hot. Eight even taps with neighbour ratio at most 1.15.
+     - ``line_fit`` at every locked corner (span and fit error, goal of at most 5% model error), ``line_tuning`` at every locked corner (least overlap of neighbouring codes). Figures in ``doc/line.rst``. The stage tuning rows stay open until the stage is built.
+   * - R3
+     - The locked rows imply about 125 extracted runs, more than CI can afford on 2 cores at the probe's rate.
+     - CI limit broken
+     - Bench forms are short before units are multiplied: all codes of a corner in one transient, one pulse per code, tap readings for the remaining points, one thread per ngspice run.
+     - The timed runs and the estimate in ``doc/line.rst``. The ``.ci/run`` wall time on a clean clone.
+   * - R4
+     - Bias-line noise is common to every stage and adds linearly, so the independent-stage law understates the worst position (191 ps against 119 ps).
+     - stretch row misjudged
+     - Column law with an (N - j)² bias term. Bias noise under 13 ps a stage by current and device area. Worst TOA measured on the 8-stage column.
+     - Open until the bias cell and the noise study.
+   * - R5
+     - With ARM low the clamp holds the cathode at 0 V while MQ still conducts, about 74 uA for 8 stages against the 20 uA idle row.
+     - stretch row fails
+     - VQ goes to VHV while ARM is low, so MQ is off while clamped.
+     - Open until the bias cell and the column idle bench.
+   * - R6
+     - Re-arming from a clamped cathode takes up to 1.48 dead times, so with ARM one dead time ahead the cathode is below the sensing threshold when GATE rises.
+     - hits lost
+     - ARM rises at least 1.5 dead times before GATE and falls only after GATE falls.
+     - Open until the front-end ARM-lead bench (Ve 2.3 V, ss_hot).
+   * - R7
+     - A SPAD that fired just before GATE injected a pulse near TOA 0, and a photon late in the window gave a runt.
+     - false and lost events
+     - Pulse former T = GATE and SL and H1(GATE and not SL), P = H2(T).
+     - Open until the photon-sweep bench across both GATE edges.
+   * - R8
+     - Width errors of the units add up over the stages and merge neighbouring pulses at 16 stages.
+     - hits lost
+     - A latchless width restorer at the end of every stage, and τg + w_line + 2 ns at most τd.
+     - The line alone changes a 3 ns pulse by 2.5% at tt (``line_tuning``, ``doc/line.rst``). The restorer and the two-pulse column bench are open, and see S1 and S3.
+   * - R9
+     - ARM falling while GATE is high clamps the cathode, which reads as an avalanche.
+     - false events
+     - The clamp is driven by NOR(ARM, GATE).
+     - Open until the front-end bench with ARM falling 5 ns before GATE.
+   * - R10
+     - Every HV PMOS ring was tied to VHV, but the level-shifter pfet has its well on VDD.
+     - layout contradiction
+     - Each n+ ring is tied to its own well's supply.
+     - Open until the guard-ring check and the front-end LVS.
+
+Cases of the second review
+--------------------------
+
+Each case below holds for the plan. Only S5 bears on a block built so far. The others are written into the description of the part they govern in ``doc/architecture.rst``, and the matching rows of ``signoff/pending`` name them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 25 30
+
+   * - No.
+     - Case
+     - Rule
+     - Status
+   * - S1
+     - At τd = 25 ns and τg = 19.5 ns a pulse injected in stage 1 (4 ns wide) and the pulse from stage 0 enter stage 1's line 5.5 ns apart. The stretch by s = 2.5 ns merges them and the trim keeps only the first, so stage 0 reads as not fired. At spacings of 6.5 to 10 ns the second leading edge leaves up to 3.5 ns late.
+     - The restorer passes two pulses 5.5 ns apart with both leading edges intact. The window rule follows from the widest input pulse and the restorer's recovery.
+     - Not built yet. Listed under ``unbuilt:cell:towl_stage``.
+   * - S2
+     - A 3% drift of τd, within the drift row, moves stage 0's pulse of an 8-stage column by 6 ns into the slot of stage 1, where it decodes as a valid time in the wrong pixel.
+     - LINE_IN carries a calibration pulse between frames and the decoder uses the measured τd. τd may move by the slot guard time divided by N before recalibration.
+     - Not built yet. Listed under ``unbuilt:view:verilog``.
+   * - S3
+     - A pulse shorter than s leaves the stretch in two pieces, so a 1.5 ns pulse becomes two short pulses.
+     - The stretch is a falling-edge hold, and exactly one pulse leaves at the longest code and at both TUNE ends.
+     - Not built yet. Listed under ``unbuilt:cell:towl_stage``.
+   * - S4
+     - Nothing stops GATE from rising again while pulses of the last frame are in the line, so frames mix.
+     - GATE rises again only after N τd + τg + t_inj + t_buf + w_line and the restorer's recovery, at the actual τd, with a two-frame test at that period.
+     - Not built yet. Listed under ``unbuilt:cell:towl_column8``.
+   * - S5
+     - A tuning bench that reads every delay at the tap nodes passes even when a DSEL code selects the wrong tap.
+     - Each corner steps DSEL through all eight codes in one transient, one pulse per code, measured from input to output. Tap readings serve only the other sweep points.
+     - Fixed for the line. ``line_tuning`` steps every code at nominal current and fails when a code lands nearer another tap than its own (``tb/linepost.py``, tested in ``tests/test_linepost.py``). The stage tuning bench will keep this form.
+   * - S6
+     - With a 40.6 ns dead time the cathode is back above 2.2 V 18 ns after a photon at Ve = 2.8 V, so a SPAD can fire twice in one window and put two pulses in one slot.
+     - The decoder keeps the first pulse of each slot, with a decode test of two photons in one stage within one window.
+     - Not built yet. Listed under ``unbuilt:view:verilog``.

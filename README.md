@@ -1,0 +1,34 @@
+# Towl
+
+Towl sizes, netlists and draws the readout column of a single-photon timing imager on SKY130 (sky130A). The column is a latchless delay line in which every stage holds a gated SPAD front end and a current-starved line element, so the times of arrival of a whole column leave at its bottom in reverse order. Towl is a Rust program. It writes the SPICE netlists that serve as LVS references, draws every leaf cell with gds21 and proves the cells with ngspice 45, Magic, Netgen and KLayout through `signoff`.
+
+The design is described in `doc/architecture.rst`, the line element's figures in `doc/line.rst` and the design review in `doc/design_review.rst`.
+
+## Set-up and use
+
+On a fresh machine, two commands do all of the set-up:
+
+    make          # builds towl and writes every netlist and layout of the default configuration into build/
+    make test     # cargo test, pytest, every build, signoff run signoff/towl.toml, then signoff/pending
+
+`.ci/run` installs what the build needs and calls both. The cells built so far are `towl_delay_unit` and `towl_line`. The stage, the bias cell and the tiled columns of 4, 8 and 16 stages follow, and `make` will build the default 8-stage column once it is tiled.
+
+| Command | Result |
+|---|---|
+| `towl build [--config FILE] [--out DIR] [--netlists] [CELL ...]` | netlists in DIR/netlist, GDS in DIR/gds and bench includes in DIR/bench |
+| `towl netlist [--config FILE] CELL` | a cell's SPICE netlist on standard output |
+| `towl cells` | the cells that towl draws |
+
+Sizes, taps and the bench bias come from `config/default.toml`. Bad input (an unknown cell, an odd or falling tap list, a tap beyond the chain, a kit other than sky130) stops towl with a one-line error before any file is written.
+
+## Tools the project needs
+
+| Tool | Version | Use |
+|---|---|---|
+| Rust (cargo) | 1.95 | towl, with gds21 3.0.0-pre.2 and lef21 3.0.0-pre.2 from crates.io |
+| ngspice | 45 | benches, with the sky130A combined models |
+| Magic, Netgen, KLayout | 8.3, 1.5, 0.30 | extraction, LVS and DRC, called by `signoff` |
+| signoff | as installed | the project's sign-off |
+| Python | 3.11 | bench post-processing (numpy) and its tests (pytest), installed into build/venv |
+
+`signoff run signoff/towl.toml` judges the project against the locked limits in `signoff/towl.limits.toml`. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every row, cell, view, study and fault of the specification that is not built or not met yet.
