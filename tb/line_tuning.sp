@@ -52,6 +52,7 @@ cload out 0 20f
 .meas tran width_in7 trig v(in) val='vdd/2' rise=1 td=900n targ v(in) val='vdd/2' fall=1 td=900n
 .meas tran width_out7 trig v(out) val='vdd/2' rise=1 td=900n targ v(out) val='vdd/2' fall=1 td=900n
 .meas tran slot_ns param='slot * 1e9'
+.meas tran edge when v(in)='vdd/2' rise=1
 .meas tran settle_ns param='settle * 1e9'
 
 .end

@@ -9,8 +9,6 @@ import numpy
 
 TAPS = 8
 NEAREST_NS = 25.0
-# the vin edge of tb/line_tuning.sp sits 5.05 ns into each slot, and every delay is measured from it
-EDGE_NS = 5.05
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 
 
@@ -74,7 +72,7 @@ def tap_decode(delays_ns, taps_ns, mux_ns):
 
 
 def tuning_figures(text):
-    names = ["slot_ns", "settle_ns"]
+    names = ["slot_ns", "settle_ns", "edge"]
     for code in range(TAPS):
         names += [f"delay{code}", f"width_in{code}", f"width_out{code}"]
         names += [f"tap{code}_{current}" for current in ("low", "high", "nom")]
@@ -92,13 +90,14 @@ def tuning_figures(text):
     if wrong:
         raise PostError("; ".join(wrong))
 
-    # every pulse must be out before the bias current or DSEL moves
+    # every pulse must be out before the bias current or DSEL moves, counted from the input edge in its slot
+    edge = ns["edge"]
     for code in range(TAPS):
-        if EDGE_NS + delay[code] + ns[f"width_out{code}"] >= values["slot_ns"]:
+        if edge + delay[code] + ns[f"width_out{code}"] >= values["slot_ns"]:
             raise PostError(f"code {code}: the pulse leaves after its slot ends")
     last = TAPS - 1
     for current in ("low", "high"):
-        if EDGE_NS + tap[current][last] + ns[f"width_in{last}"] >= values["slot_ns"] - values["settle_ns"]:
+        if edge + tap[current][last] + ns[f"width_in{last}"] >= values["slot_ns"] - values["settle_ns"]:
             raise PostError(f"{current} current: the pulse is still in the chain when the current steps")
 
     slow = [tap["low"][code] + mux_each[code] for code in range(TAPS)]

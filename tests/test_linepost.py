@@ -12,9 +12,6 @@ from linepost import PostError  # noqa: E402
 FIT_TT = (ROOT / "tests/cases/line_fit_tt.txt").read_text()
 TUNING_TT = (ROOT / "tests/cases/line_tuning_tt.txt").read_text()
 
-# the vin edge sits 5.05 ns into every slot of tb/line_tuning.sp
-EDGE_NS = 5.05
-
 
 def run(monkeypatch, tmp_path, capsys, bench, text):
     (tmp_path / "run.log").write_text(text)
@@ -29,7 +26,7 @@ def run(monkeypatch, tmp_path, capsys, bench, text):
 
 
 def tuning_values(mux=0.4, low=1.5, high=0.75):
-    values = {"slot_ns": 100.0, "settle_ns": 30.0}
+    values = {"slot_ns": 100.0, "settle_ns": 30.0, "edge": 5.05}
     for code in range(8):
         nom = 14.0 + 2.0 * code
         values[f"tap{code}_nom"] = nom
@@ -122,7 +119,7 @@ def test_code_lands_on_its_tap(shift, wrong):
 @pytest.mark.parametrize("margin, passes", [(-0.01, True), (0.01, False)])
 def test_pulse_leaves_before_slot_ends(margin, passes):
     values = tuning_values()
-    values["width_out7"] = values["slot_ns"] - EDGE_NS - values["delay7"] + margin
+    values["width_out7"] = values["slot_ns"] - values["edge"] - values["delay7"] + margin
     if passes:
         tuning(values)
     else:
@@ -135,7 +132,7 @@ def test_pulse_leaves_before_slot_ends(margin, passes):
 def test_pulse_out_before_current_steps(current, margin, passes):
     values = tuning_values()
     step = values["slot_ns"] - values["settle_ns"]
-    values[f"tap7_{current}"] = step - EDGE_NS - values["width_in7"] + margin
+    values[f"tap7_{current}"] = step - values["edge"] - values["width_in7"] + margin
     if passes:
         tuning(values)
     else:
