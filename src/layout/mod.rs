@@ -1,5 +1,6 @@
 pub mod devices;
 pub mod line;
+pub mod logic;
 pub mod shapes;
 pub mod unit;
 
