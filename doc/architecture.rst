@@ -1,0 +1,487 @@
+===================
+Column architecture
+===================
+
+The Towl column reads out the times of arrival of a column of gated SPADs through a latchless delay line, after the timing-preserving pipeline of "A 128x2 CMOS Single-Photon Streak Camera with Timing-Preserving Latchless Pipeline Readout" (Fig. 21.8.1 and Fig. 21.8.3). Each stage contains a gated SPAD front end and a current-starved line element. A photon detected in stage j starts a pulse at node X of that stage, which runs down through the stages below to the column output. Pulses of lower stages leave first, so the output carries the times of arrival in reverse order, and a missing pulse marks a SPAD that did not fire.
+
+Towl, a Rust program, sizes the cells, writes the SPICE netlists used as LVS references, draws the leaf cells with gds21, tiles columns of 4, 8 and 16 stages and writes the LEF (lef21), symbol and Verilog views. Verification runs ngspice 45, Magic 8.3, Netgen and KLayout 0.30 with the sky130A decks through ``signoff``, and Python serves only for bench post-processing. ``towl_delay_unit`` and ``towl_line`` are built. The other cells, benches and views described here are still to be built.
+
+Column
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 18 58
+
+   * - Port
+     - Direction
+     - Domain
+     - Function
+   * - VDD
+     - supply
+     - 1.8 V (1.62 to 1.98 V)
+     - line, logic and level-shifter output
+   * - VHV
+     - supply
+     - 3.3 V
+     - quench, clamp and sensing inverter
+   * - VSS
+     - ground
+     - 0 V
+     - the only substrate tie
+   * - K[N-1:0]
+     - inout
+     - VHV
+     - SPAD cathodes, stage 0 at the top
+   * - GATE
+     - input
+     - VDD
+     - detection window, active high
+   * - ARM
+     - input
+     - VDD
+     - arms the SPADs by releasing the clamps and turning the quench on
+   * - DSEL[2:0]
+     - input
+     - VDD
+     - coarse stage delay code
+   * - TUNE
+     - input
+     - 0 to VDD
+     - fine stage delay, analog
+   * - LINE_IN
+     - input
+     - VDD
+     - top of the line, low during a frame, carries the calibration pulse between frames and the bench pulse
+   * - OUT
+     - output
+     - VDD
+     - bottom of the line
+
+The column is ``towl_bias`` above N copies of ``towl_stage`` and an output buffer. Stages abut vertically, VOUT of stage i landing on VIN of stage i+1, and the supplies, GATE, ARM, DSEL and the bias lines run straight through. Each stage brings K[i] up to met4 for the SPAD array above.
+
+Frame timing
+~~~~~~~~~~~~
+
+A frame must keep the following rules:
+
+* ARM rises at least 1.5 dead times before GATE, so that a clamped cathode is back within 10% of Ve when the window opens.
+* GATE stays high for the window τg, with τg + w_line + 2 ns ≤ τd, where w_line is the restored pulse width. This is the window rule, and the width restorer sets its final form.
+* ARM falls only after GATE has fallen.
+* GATE rises again no sooner than N τd + τg + t_inj + t_buf + w_line + t_rec after its previous rise, where t_rec is the recovery time of the width restorer. τd here is the actual stage delay, as calibrated, and not its nominal value. A shorter period lets pulses of the previous frame that are still in the line mix with the new one.
+* The calibration pulse on LINE_IN (see Timing and decode) is sent only after the last pulse of a frame has left OUT, and the next GATE rise waits until it has left as well.
+
+SPAD model
+~~~~~~~~~~
+
+The SPAD is not drawn. Benches attach a behavioural model to each K pin, with a junction capacitance Cj of 150 fF, a breakdown voltage Vbd of 20 V and an avalanche switch with 500 Ohm series resistance that closes at the photon time and opens when its current falls below 50 uA. The anode sits at VHV - Vbd - Ve, so the cathode swing is the excess bias Ve. The model stays with the benches and is not part of any signed-off cell.
+
+Stage
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Port
+     - Function
+   * - VIN, VOUT
+     - line input from the stage above and output to the stage below, active high
+   * - K
+     - cathode
+   * - GATE, ARM, DSEL[2:0]
+     - as on the column
+   * - VBN, VBP
+     - line bias from ``towl_bias``, already scaled by TUNE
+   * - VQ
+     - quench gate from ``towl_bias``, at VSS while ARM is high and at VHV while ARM is low
+   * - VDD, VHV, VSS
+     - supplies
+
+The stage delay τd runs from VIN rising through VDD/2 to VOUT rising through VDD/2.
+
+Front end
+~~~~~~~~~
+
+The cathode recharges from VHV through the quench switch MQ (pfet_g5v0d10v5) in series with the quench resistor RQ (res_xhigh_po). The gate of MQ is VQ, so MQ conducts while ARM is high and is off while ARM is low, and a clamped stage draws no current. RQ carries about three quarters of the recharge resistance. res_xhigh_po has no temperature coefficient in the kit model, so the dead time R C ln 10 moves only with the resistor corners, and the exponential recharge makes it independent of Ve. MQ keeps the remaining quarter, so MQ cut to a quarter of its width moves the dead time out of its window. The total resistance must stay above 66 kOhm at the low resistor corner, so that at Ve = 3.3 V the avalanche current falls below the 50 uA at which the SPAD model quenches.
+
+The clamp MCL (nfet_g5v0d10v5), driven by NOR(ARM, GATE), pulls the cathode to VSS while ARM and GATE are both low. A clamped SPAD sits at or below breakdown, so no avalanche of the previous frame can leave a stage half recharged when the next window opens. The clamp cannot engage inside the window, so an ARM edge cannot look like an avalanche.
+
+The sensing inverter (pfet_g5v0d10v5 and nfet_g5v0d10v5 on VHV) turns the falling cathode into a rising node S. Its threshold must lie between 1.5 and 2.2 V at every corner. The lower bound leaves 0.5 V of overdrive at Ve = 2.3 V, where the cathode falls only to 1.0 V.
+
+The level shifter is a thick-oxide inverter on VDD. Its pfet_g5v0d10v5 has source and well on VDD and gate on S, so 3.3 V on the gate against a 1.8 V source turns it off without stress. A thin inverter follows and gives SL.
+
+The gated pulse former drives the pull-down::
+
+   T = GATE and SL and H1(GATE and not SL)
+   P = H2(T)
+
+H1 and H2 are starved delays on VBN and VBP that pass a rising edge at once and hold a falling edge, H1 for about 1 ns and H2 for w_inj (about 4 ns). In an open window with an idle armed SPAD, GATE and not SL is high. A photon raises SL, T rises at once until H1 releases or GATE falls, and H2 stretches T into a pulse P about w_inj wide. A SPAD that fired before the window has SL high when GATE rises, so the held term never rises and nothing is injected. T cannot rise after GATE falls, and a photon just before GATE falls still gives a full pulse because H2 holds it. The GATE device MG is the NMOS on GATE in the NAND that forms T. The edge uncertainty left is the sensing and level-shifter delay at the opening edge and one gate delay at the closing edge.
+
+P drives MPD (nfet_01v8), which pulls X low through R_PD (res_high_po), as T_PD and R_PD do in Fig. 21.8.3 of the streak camera paper. The pull-down path is drawn with its via stack in a single column, so that one missing via opens it and LVS sees the fault.
+
+Line element
+~~~~~~~~~~~~
+
+Node X is a NOR of VIN and P, sized so that its rising and falling delays differ by at most 50 ps. X drives an inverter, ``towl_line`` and the width restorer, which drives VOUT. Node X and the restorer are still to be built. ``towl_delay_unit`` and ``towl_line`` are built, and towl netlists both from ``config/default.toml``.
+
+``towl_delay_unit`` (ports IN, OUT, VBN, VBP, VDD, VSS) is a current-starved inverter loaded by a MIM capacitor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 22 48
+
+   * - Device
+     - Model
+     - Size (um)
+     - Connection
+   * - MPS
+     - pfet_01v8
+     - W 6, L 0.35, 2 fingers
+     - starving device, gate on VBP, source on VDD
+   * - MP
+     - pfet_01v8
+     - W 1.6, L 0.15
+     - switch, gate on IN
+   * - MN
+     - nfet_01v8
+     - W 0.8, L 0.15
+     - switch, gate on IN
+   * - MNS
+     - nfet_01v8
+     - W 3, L 0.35
+     - starving device, gate on VBN, source on VSS
+   * - C
+     - cap_mim_m3_1
+     - 3 x 3
+     - OUT to VSS, 19.9 fF at nominal, 23.5 fF high, 16.6 fF low
+
+``towl_line`` is a chain of 67 units with eight taps at even unit counts, selected by DSEL[2:0].
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20 20 20 20 20
+
+   * - DSEL[2:0]
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - Units to tap
+     - 28
+     - 32
+     - 36
+     - 40
+     - 46
+     - 52
+     - 58
+     - 66
+
+The ratio of neighbouring taps, at most 1.15, must stay below the worst-corner TUNE span of the unit delay less 5%, so that the TUNE ranges of neighbouring codes overlap. Each tap node drives one small inverter, and the 67th unit is there only to load the last tap, so all taps see the same load. The tap inverters feed a three-level transmission-gate mux (DSEL0 at the first level), whose complements come from three select inverters, and one output inverter drives OUT.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Port
+     - Function
+   * - IN
+     - line input, active high
+   * - OUT
+     - line output, same polarity as IN
+   * - DSEL0, DSEL1, DSEL2
+     - tap code, DSEL0 the least significant bit
+   * - VBN, VBP
+     - bias of the starving devices
+   * - VDD, VSS
+     - supplies
+
+The unit delay t_u does not follow 1/I at these currents, because the switch devices add a fixed part and the starving devices leave saturation at 1.62 V. The sizing engine therefore uses t_u = a + b/I, with a and b fitted per corner from a simulated chain. The starving devices are long (L = 0.35 um) and wide for a low saturation voltage, so that TUNE (0.7 to 1.3 of the mid current) moves t_u by at least 1.4:1 at ss_hot and 1.62 V.
+
+At the bench bias of 49 uA (mid TUNE) t_u is 0.50 ns at tt, and the fit gives a = 0.09 ns and b = 20 ns uA. The TUNE span of t_u is 1.56:1 at ss_hot. The first aim of 0.55 ns was lowered because at 0.55 ns no set of eight even taps with a neighbour ratio of 1.15 reaches both tt bounds of the τd range, 13 and 45.5 ns. These figures come from the line benches ``tb/line_fit.sp`` (a unit chain at three currents) and ``tb/line_tuning.sp`` (the line at every code and both current ends), run per corner through ``signoff`` (for tt, ``signoff sim signoff/towl.toml line_fit --corner tt --schematic``, and likewise ``line_tuning``), and ``doc/line.rst`` reports them with their runs. The benches bias the line from ideal current sources into diode devices sized like the starving devices.
+
+A tuning bench that reads all delays at the tap nodes passes even when a mux code selects the wrong tap. The line bench therefore steps DSEL through all eight codes in one transient at each corner, one pulse per code measured from IN to OUT, and ``tb/linepost.py`` fails when a code's delay lies nearer another tap than its own. Tap-node readings, plus the measured mux delay of their code, serve only for the other sweep points. The stage tuning bench keeps this form.
+
+Width restorer
+~~~~~~~~~~~~~~
+
+Each stage ends in a latchless width restorer, so that width errors of the units cannot build up over the stages and neighbouring pulses cannot merge, however long the column. It trims first and stretches second, both with starved delays on VBN and VBP:
+
+* The trim passes the input AND NOT a delayed copy of it. The delay passes a rising edge after about 2 ns and resets as soon as its input falls, so a pulse leaves the trim at most about 2 ns wide and the trim is ready again soon after its input falls.
+* The stretch is a falling-edge hold like H2, which passes the rising edge at once and holds the falling edge until the pulse is w_line (about 3.5 ns) wide. A hold only delays a falling edge, so no gap can open inside a pulse.
+
+A pulse at least as wide as the trim leaves at w_line, and a narrower one leaves as one shorter pulse, never as two pieces.
+
+The restorer must meet these requirements:
+
+* Two pulses whose leading edges are 5.5 ns apart, the least spacing the window rule allows, leave as two pulses with both leading edges intact. This happens at τd = 25 ns and τg = 19.5 ns, when a pulse injected in stage 1 (w_inj = 4 ns) and the pulse from stage 0 enter stage 1's line 5.5 ns apart. A stretch ahead of the trim would merge them and drop the second, and at spacings of 6.5 to 10 ns delay its leading edge by up to 3.5 ns.
+* Its recovery time t_rec, from the input falling to the point where a new leading edge passes intact, must be at most 1.5 ns, the gap that a 4 ns pulse leaves before a second pulse 5.5 ns behind it. Once t_rec is measured, the window rule becomes τg + w_max + t_rec ≤ τd, where w_max is the widest pulse that enters a restorer (w_inj together with the widening of one line).
+* Exactly one pulse leaves the stage at the longest code (DSEL = 7) and at both TUNE ends.
+
+Only the leading edge carries timing, and it passes the restorer through two gates (the trim and the hold).
+
+Bias cell
+---------
+
+``towl_bias`` makes a current I0 that holds τd across temperature. The part of τd that follows 1/I is close to M C VDD / (2 I), so I0 is made without a temperature coefficient from a PTAT part (a pnp_05v5 pair at 1:8 with res_xhigh_po) and a CTAT part (VBE across res_xhigh_po). The PTAT to CTAT ratio is chosen to trim out the fixed part a of the unit delay as well. A start-up path leaves the zero-current state at every corner and supply ramp. TUNE scales the mirrored line current over a range wide enough for the span that t_u needs, and diode devices turn the line current into VBN and VBP. A level shifter turns ARM into VQ on the VHV rail.
+
+VBN and VBP are shared by all stages, so their noise below about 1/(N τd) is common to the stages that a pulse crosses and adds linearly. The bias devices are sized for low 1/f and thermal noise by their current and area, not by decoupling alone, so that the common part stays under 13 ps per stage.
+
+The line, the front end and the logic draw no static current with ARM high or low, so the idle current of the column is that of the bias cell alone. Its budget is 10 uA.
+
+Timing and decode
+-----------------
+
+A pulse injected in stage j at TOA(j) after GATE rises leaves the column at::
+
+   t_out(j) = TOA(j) + t_inj + (N - j) τd + t_buf
+
+where t_inj runs from the avalanche to node X and t_buf is the output buffer delay. The decoder assigns each pulse to slot k = N - j by its time after GATE and reports an empty slot as a stage that did not fire. Under the window rule, pulses of different stages never share a slot or touch. The slot guard time t_guard = τd - τg separates the last pulse of one slot from the first of the next (5.5 ns at τd = 25 ns and τg = 19.5 ns).
+
+A change δ of τd moves the pulse of stage j by (N - j) δ. A 3% change, within the drift row, moves stage 0 of an 8-stage column by 6 ns into the slot of stage 1, where it decodes as a valid time in the wrong pixel, and at 16 stages 1.5% is enough. The decoder therefore does not use a fixed τd:
+
+* LINE_IN carries a calibration pulse between frames. Its transit through the column is N τd + t_buf, and the decoder uses the τd measured from it.
+* τd may move by at most t_guard / N between calibrations. At τd = 25 ns and τg = 19.5 ns this is 0.69 ns at N = 8 and 0.34 ns at N = 16.
+
+A SPAD can fire twice in one window. With a dead time of 40.6 ns (RC = 17.6 ns) the cathode is back above 2.2 V 18 ns after a photon at Ve = 2.8 V, so a second photon or an afterpulse injects a second pulse into the same slot. The decoder keeps the first pulse of each slot and ignores later ones, so each stage is single-hit within a window, as is the in-pixel converter of "BCD SPAD imager with reconfigurable macropixels for photon counting, timing and coincidence detection" (slide "TDC architecture").
+
+The streak camera paper gives the uncertainty law::
+
+   σ²(TOA(j)) = (N - j - 1) σ²(τd) + σ²(SPAD) + σ²(INJ)
+
+(text with Fig. 21.8.1). With its measured 44.5, 64 and 60.4 ps (text and Fig. 21.8.7) it gives about 147 ps at j = 0 and 88 ps at j = 7 for N = 8. The law treats stage delays as independent. In Towl a pulse also passes its own stage, and the bias lines are shared, so the column follows::
+
+   σ²(TOA(j)) = (N - j) σ²(τd,local) + (N - j)² σ²(τd,bias) + σ²(SPAD) + σ²(INJ)
+
+where τd,local is the jitter of the stage's own devices and τd,bias the part from the shared bias lines. Both laws are coded and tested.
+
+Specification
+-------------
+
+The rows below are locked in ``signoff/towl.limits.toml``. Each must hold at every corner on the extracted netlists, with VHV = 3.3 V and Ve = 2.8 V. Rows that depend on temperature, VDD or Ve add those sweeps at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 15 50
+
+   * - Corner
+     - Temperature
+     - VDD
+     - Models
+   * - tt
+     - 27 C
+     - 1.80 V
+     - typical
+   * - ss_hot
+     - 125 C
+     - 1.62 V
+     - ss, high R and C
+   * - ff_cold
+     - -40 C
+     - 1.98 V
+     - ff, low R and C
+   * - sf_cold
+     - -40 C
+     - 1.62 V
+     - sf
+   * - fs_hot
+     - 125 C
+     - 1.98 V
+     - fs
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 18 14 24
+
+   * - Row
+     - Figure
+     - Limit
+     - Cell
+     - Sweep
+   * - τd tuning, fast end
+     - tuning.fastest_ns
+     - at most 20
+     - towl_stage
+     - -40 and 125 C, 1.62 and 1.98 V
+   * - τd tuning, slow end
+     - tuning.slowest_ns
+     - at least 30
+     - towl_stage
+     - as above
+   * - τd tuning, no gap
+     - tuning.overlap_ns
+     - at least 0
+     - towl_stage
+     - as above
+   * - Pulse preservation
+     - pulse.width_ratio
+     - 0.5 to 2.0
+     - towl_column8
+     -
+   * - Dead time
+     - deadtime.dead_ns
+     - 30 to 55
+     - towl_stage
+     - Ve 2.3 and 3.3 V
+   * - Avalanche to node X
+     - inject.aval_to_x_ns
+     - at most 2
+     - towl_stage
+     - Ve 2.3 and 3.3 V
+   * - Gate off, line excursion
+     - gateoff.line_swing_pct
+     - at most 10
+     - towl_stage
+     - Ve 3.3 V
+   * - Gate off, pulses
+     - gateoff.pulses
+     - 0
+     - towl_stage
+     - Ve 3.3 V
+   * - Stage mismatch
+     - mismatch.td_ns
+     - σ/mean at most 0.03, 40 samples
+     - towl_stage
+     - tt
+   * - Idle current (stretch)
+     - idle.column_ua
+     - at most 20
+     - towl_column8
+     -
+   * - Stage jitter (stretch)
+     - jitter.stage_rms_ps
+     - at most 40
+     - towl_stage
+     -
+   * - Worst TOA σ (stretch)
+     - toa.worst_sigma_ps
+     - at most 150
+     - towl_column8
+     -
+   * - τd drift (stretch)
+     - drift.td_drift_pct
+     - at most 3
+     - towl_stage
+     - -40 to 125 C
+
+The benches measure the rows as follows:
+
+* Tuning sets each DSEL code at both ends of TUNE, in the form of the line bench (all eight codes in one transient per corner, measured from VIN to VOUT, tap-node readings only for the other points). tuning.overlap_ns is the least, over neighbouring codes, of the slow end of the shorter code less the fast end of the longer.
+* Pulse preservation drives LINE_IN with a 3 ns pulse at the setting nearest τd = 25 ns and compares the widths at OUT and LINE_IN at VDD/2.
+* Dead time runs from the avalanche until the cathode is within 10% of Ve of VHV. The bench runs at least 150 ns past the avalanche, so a dead time up to 2.7 times the limit still gives a number.
+* Avalanche to node X runs from the switch closing to X falling through VDD/2, with GATE and ARM high.
+* Gate off holds GATE low and ARM high and fires the SPAD at Ve = 3.3 V for a full cathode swing. It reports the largest excursion of X and VOUT from rest and the VDD/2 crossings at VOUT.
+* Mismatch uses the fixed tt code for 25 ns and the real bias cell, so that column-wide bias errors count too.
+* Idle current is the column supply current (VDD and VHV together) with GATE low, the larger of ARM low and ARM high.
+* Worst TOA σ comes from the column law, fed per corner by the local stage jitter, the shared bias part measured on the column's bias lines and the SPAD model's jitter. The law is checked once, at tt, against a transient-noise run of the whole column at the worst position.
+
+The project adds these tests to the locked rows:
+
+* Two pulses, from stage 0 at TOA 0 and from stage 1 at the largest allowed τg, leave columns of 8 and 16 stages as two pulses at least 1.5 ns apart, at tt, ss_hot and ff_cold with TUNE at both ends.
+* A photon swept in 0.25 ns steps across GATE rise and GATE fall gives either no pulse or one full pulse at VOUT, and none for photons earlier than the sensing delay before GATE.
+* ARM falling 5 ns before GATE falls, with no photon, gives no pulse. ARM rising 1.5 dead times before GATE at Ve = 2.3 V and ss_hot leaves a photon at GATE + 1 ns detected.
+* The stage restorer passes two pulses 5.5 ns apart with both leading edges intact, and gives exactly one pulse at DSEL = 7 and both TUNE ends.
+* A column bench runs two frames at the least GATE period of the frame timing rules, and both decode without mixing.
+* A decode test with two photons in one stage within one window reports the first.
+
+The characterisation sweep (tt, ss, ff, sf and fs at -40, 27 and 125 C, VDD 1.62 and 1.98 V, Ve 2.3 and 3.3 V) runs the same benches through ``signoff sim`` from a Makefile target, and the datasheet table names its run.
+
+Budgets
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Row
+     - Budget
+   * - τd range
+     - The corner spread of τd at a fixed code is -34% to +44% (R ±15%, MIM ±14%, VDD ±10% on the 1/I part), so the tt range must span 13 to 45.5 ns with all neighbouring pairs of codes overlapping.
+   * - Pulse width
+     - Restored to w_line in each stage, so the output width is w_line within ±30% at every corner. The units need only keep a pulse above the trim width (about 2 ns) within one stage.
+   * - Dead time
+     - RQ spreads 1.35:1 over the resistor corners. With MQ's share and the cathode capacitance this is about 1.5:1 against the 1.83:1 window, centred at 40.6 ns. The sizing engine asserts the worst ratio before any layout.
+   * - Avalanche to X
+     - Cathode 0.2 ns, sensing inverter 0.5 ns, level shifter 0.5 ns, pulse former 0.3 ns and node X 0.3 ns, 1.8 ns in all at ss_hot and Ve = 2.3 V.
+   * - Mismatch
+     - Each unit has its own starving devices, so unit mismatch averages over some 46 units. Mirror, pnp and resistor mismatch of the bias cell must stay under 2% of τd.
+   * - Idle current
+     - Bias cell 10 uA, leakage of 8 stages at 125 C under 5 uA, no quench current while clamped.
+   * - Jitter
+     - Local part 20 ps a stage (46 units at 3 ps). Shared bias part under 13 ps a stage, adding linearly. Injection under 30 ps. With the SPAD model's 64 ps the worst position gives sqrt(8 x 20² + (8 x 13)² + 64² + 30²) = 138 ps.
+   * - CI time
+     - A full ``signoff run`` within 40 minutes on 2 cores, one thread per ngspice run. Before more units are drawn, one extracted tuning run and one column-length pulse run are timed and multiplied by the run count of the lock (about 125 runs).
+
+Software
+--------
+
+::
+
+   Cargo.toml, src/   the towl crate and its command line
+     pdk/             sky130 layers, rules and device names
+     sizing/          delay, dead time, level shifter and uncertainty law
+     netlist/         SPICE writer for unit, line, front end, stage, bias, column
+     layout/          shapes, device generators, leaf cells, tiler
+     views/           LEF, xschem symbol, Verilog column
+   tb/                ngspice benches, the SPAD model, Python post-processing
+   checks/            KLayout Python checks (guard rings)
+   signoff/           towl.toml, the locked towl.limits.toml, pending
+   tests/             Rust and pytest tests, cases/, fixtures/, faults/
+   doc/               design review, line figures, datasheet, this manual
+   Makefile, README.md, .ci/run
+
+The sizing engine computes device sizes from equations whose kit parameters a characterisation script extracts from ngspice. The netlister and the layout generators read the same sizes. ``make`` builds the 8-stage column (netlists, GDS and views) from the default configuration, ``make test`` runs cargo test, pytest, the builds and ``signoff run signoff/towl.toml`` and prints ``signoff/pending``, and ``.ci/run`` installs what it needs and calls ``make test``.
+
+Device generators cover nfet_01v8, pfet_01v8, nfet_g5v0d10v5, pfet_g5v0d10v5, res_high_po, res_xhigh_po, cap_mim_m3_1 and pnp_05v5, and tap rings. Each HV device group sits in its own guard ring, an n+ ring tied to its own n-well's supply around the HV PMOS (VHV for MQ and the sensing PMOS, VDD for the level-shifter PMOS) and a p+ ring on VSS around the HV NMOS. ``checks/guard_rings.py`` proves that each HV device is enclosed by a closed, contacted ring of the right type.
+
+Faults
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 45 25
+
+   * - Fault
+     - Planted as
+     - Must fail
+   * - Quench pfet W cut to a quarter
+     - patch to the sizing of MQ
+     - spec:dead_time
+   * - GATE device tied on
+     - patch that ties the pulse former's GATE input to VDD in netlist and layout
+     - spec:gate_off_pulses
+   * - Opened pull-down via
+     - patch that drops one via of the pull-down stack
+     - lvs
+   * - Removed HV guard ring
+     - patch that omits one ring
+     - the guard-ring check
+   * - Tiler reverses stage order
+     - patch to the tiler
+     - the time-of-arrival decode test
+
+Risks
+-----
+
+Simulation time limits CI. The 8-stage column holds some 60 units a stage and the lock implies about 125 runs, so bench forms must be short and their cost measured before units are multiplied.
+
+The tuning span depends on how much of the stage delay follows the bias current. The line alone meets the 1.4:1 need at ss_hot, but node X and the restorer add delay that TUNE moves less. If the stage falls short, the taps must move closer or TUNE must move more current.
+
+The dead time depends on the resistor corner spread and on the cathode capacitance of the SPAD model. A different SPAD needs the quench resistor resized.
+
+The window rule and the frame period depend on the restorer's recovery time, which is unknown until the restorer is simulated.
+
+Order of work
+-------------
+
+#. The delay unit and the tapped line (``towl_line``), drawn, netlisted and signed off in CI, with the locked limits, the pending list and the design review table.
+#. The sizing engine, the SPAD model, the front end and the stage as netlists (node X and the width restorer included), and the stage benches run on the schematic at every corner.
+#. The bias cell, the noise study (trnoise sources sized from .noise and checked on a static case), jitter and the uncertainty law.
+#. HV devices, guard rings and their check, the front end and the whole stage drawn, with the first four faults.
+#. The bias cell drawn, the tiler for 4, 8 and 16 stages, the column benches (pulse, idle, two pulses, two frames, worst TOA σ) and the tiler fault with the decode test.
+#. Views (symbol, LEF, Verilog column with its decoder and τd calibration), the characterisation sweep and the datasheet.
+#. Later work adds the per-pixel counter with its shadow-latch readout chain and an on-chip delay calibration loop.
