@@ -11,7 +11,7 @@ use std::collections::BTreeMap;
 pub const NAME: &str = "towl_line";
 // tap tracks run on met2 near the unit sides, one pitch further in for each track already there
 pub const TRACK_OFFSET: i32 = 340;
-pub const TRACK_PITCH: i32 = 340;
+pub const TRACK_PITCH: i32 = 400;
 const TRACK_WIDTH: i32 = MET2_WIDTH;
 const ROW_UNITS: u32 = 16;
 // channel tracks: met1 under via1, at a pitch that clears a via pad on the next track
@@ -299,7 +299,8 @@ pub fn line(config: &Config) -> Result<Vec<Cell>, Error> {
     }
     for &(y, vdd) in &rails {
         let strap = if vdd { vdd_x } else { vss_x };
-        cell.rect(MET1, strap - STRAP / 2, y, chain_x, y + RAIL_Y1);
+        // rails run the whole chain width, so a part-filled row still reaches its strap
+        cell.rect(MET1, strap - STRAP / 2, y, chain_right, y + RAIL_Y1);
         cell.add(via1(strap, y + RAIL_Y1 / 2));
     }
     let vss = Rect::new(MET2, vss_x - STRAP / 2, logic_y, vss_x + STRAP / 2, top);
@@ -368,7 +369,10 @@ pub fn line(config: &Config) -> Result<Vec<Cell>, Error> {
         let via_x = edge + inward * STRIP_WIDTH / 2;
         let x = track_x[index];
         cell.add(via1(via_x, node_y));
-        cell.add(horizontal(MET2, node_y, via_x, x, VIA1_SIZE + 2 * MET2_ENCLOSE_VIA1));
+        let jog_height = VIA1_SIZE + 2 * MET2_ENCLOSE_VIA1;
+        let far = x + inward * TRACK_WIDTH / 2;
+        let near = via_x - inward * VIA_REACH;
+        cell.add(Rect::new(MET2, near, node_y - jog_height / 2, far, node_y + jog_height / 2));
         cell.add(Rect::new(MET2, x - TRACK_WIDTH / 2, y, x + TRACK_WIDTH / 2, node_y));
         let pad_height = VIA1_SIZE + 2 * MET2_ENCLOSE_VIA1_ONE_WAY;
         if (drop_x[index] - x).abs() < PAD_WIDTH + MET2_SPACE {

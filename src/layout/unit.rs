@@ -23,7 +23,7 @@ const STARVE_Y: i32 = BIAS_Y1 + HEAD_TO_DIFF;
 // devices start here; the left margin holds the gate bars, the IN strip and the bias pads
 pub const DEVICE_X: i32 = 600;
 // IN and OUT strips on met1, centred on the middle line
-pub const STRIP_HALF: i32 = 150;
+pub const STRIP_HALF: i32 = 160;
 pub const STRIP_WIDTH: i32 = 290;
 const MIDDLE_GAP: i32 = HEAD_TO_DIFF + LICON_SIZE / 2;
 
