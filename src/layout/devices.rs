@@ -1,6 +1,6 @@
 use super::shapes::Rect;
 use crate::config::{Mim, Mos};
-use crate::pdk::layers::{CAPM, DIFF, LI, LICON, MET3, MET4, NPC, POLY, VIA3};
+use crate::pdk::layers::{CAPM, DIFF, LI, LICON, MCON, MET1, MET3, MET4, NPC, POLY, TAP, VIA3};
 use crate::pdk::rules::*;
 
 /// Round a length in um to the nearest multiple of the manufacturing grid, in nm.
@@ -33,6 +33,46 @@ pub fn cuts(layer: crate::pdk::layers::Layer, size: i32, space: i32, x0: i32, y0
         }
     }
     out
+}
+
+// rail band at each end of a half: tap, its contacts and the met1 rail
+pub const TAP_Y0: i32 = 180;
+pub const TAP_Y1: i32 = 520;
+pub const RAIL_Y1: i32 = 600;
+pub const TAP_IMPLANT_Y1: i32 = TAP_Y1 + IMPLANT_ENCLOSE_DIFF;
+const CONTACT_PITCH: i32 = 380;
+pub const SPINE: i32 = MCON_SIZE + 2 * MET1_ENCLOSE_MCON;
+
+/// A rail band from y = 0 between x0 and x1: tap, contacts, li and the met1 rail. The tap stops short
+/// of the sides by the well enclosure, so a cell alone is legal too.
+pub fn rail_band(rects: &mut Vec<Rect>, x0: i32, x1: i32) {
+    let inset = NWELL_ENCLOSE_NTAP;
+    rects.push(Rect::new(TAP, x0 + inset, TAP_Y0, x1 - inset, TAP_Y1));
+    let reach = inset + TAP_ENCLOSE_LICON_ONE_WAY;
+    let contact_y = (TAP_Y0 + TAP_Y1) / 2 - LICON_SIZE / 2;
+    for x in square_starts(x0 + reach, x1 - reach, LICON_SIZE, CONTACT_PITCH - LICON_SIZE) {
+        rects.push(Rect::new(LICON, x, contact_y, x + LICON_SIZE, contact_y + LICON_SIZE));
+        rects.push(Rect::new(MCON, x, contact_y, x + MCON_SIZE, contact_y + MCON_SIZE));
+    }
+    rects.push(Rect::new(LI, x0, contact_y, x1, contact_y + LICON_SIZE));
+    rects.push(Rect::new(MET1, x0, 0, x1, RAIL_Y1));
+}
+
+/// Contact rows of one terminal reach the met1 spine at `x`: li out to it and an mcon on each row.
+/// Returns the y span of the mcons.
+pub fn reach(rects: &mut Vec<Rect>, rows: &[&Rect], x: i32) -> (i32, i32) {
+    let mut span = (i32::MAX, i32::MIN);
+    for row in rows {
+        let mcon = Rect::new(MCON, x - MCON_SIZE / 2, row.y0, x - MCON_SIZE / 2 + MCON_SIZE, row.y1);
+        rects.push(Rect::new(LI, row.x0, row.y0, mcon.x1, row.y1));
+        rects.push(mcon);
+        span = (span.0.min(mcon.y0), span.1.max(mcon.y1));
+    }
+    span
+}
+
+pub fn spine(x: i32, y0: i32, y1: i32) -> Rect {
+    Rect::new(MET1, x - SPINE / 2, y0, x - SPINE / 2 + SPINE, y1)
 }
 
 /// Drawn size of one MOS device in nm.
@@ -83,13 +123,7 @@ pub fn mos(size: MosSize) -> MosLayout {
 
     let gate_bottom = |finger: i32| OUTER_ROW + finger * (size.length + INNER_ROW);
     let fingers = size.fingers as i32;
-    let bar = Rect::new(
-        POLY,
-        -BAR_GAP - BAR_WIDTH,
-        gate_bottom(0),
-        -BAR_GAP,
-        gate_bottom(fingers - 1) + size.length,
-    );
+    let bar = Rect::new(POLY, -BAR_GAP - BAR_WIDTH, gate_bottom(0), -BAR_GAP, gate_bottom(fingers - 1) + size.length);
     rects.push(bar);
 
     let mut gates = Vec::new();
@@ -123,8 +157,10 @@ pub fn mos(size: MosSize) -> MosLayout {
 /// A poly contact in the bar `bar` with its licon bottom at `y`: poly head, licon, npc and li.
 /// Returns the shapes and the li pad.
 pub fn gate_contact(bar: &Rect, y: i32) -> (Vec<Rect>, Rect) {
-    let licon = Rect::new(LICON, bar.x0 + POLY_ENCLOSE_LICON, y, bar.x0 + POLY_ENCLOSE_LICON + LICON_SIZE, y + LICON_SIZE);
-    let head = Rect::new(POLY, bar.x0, y - POLY_ENCLOSE_LICON_ONE_WAY, bar.x1, y + LICON_SIZE + POLY_ENCLOSE_LICON_ONE_WAY);
+    let licon =
+        Rect::new(LICON, bar.x0 + POLY_ENCLOSE_LICON, y, bar.x0 + POLY_ENCLOSE_LICON + LICON_SIZE, y + LICON_SIZE);
+    let head =
+        Rect::new(POLY, bar.x0, y - POLY_ENCLOSE_LICON_ONE_WAY, bar.x1, y + LICON_SIZE + POLY_ENCLOSE_LICON_ONE_WAY);
     let npc = licon.grown(NPC_ENCLOSE_POLY_LICON).on(NPC);
     let li = licon.grown_xy(LI_ENCLOSE_LICON_ONE_WAY, 0).on(LI);
     (vec![head, licon, npc, li], li)

@@ -1,7 +1,8 @@
 use super::devices::MosSize;
+use super::devices::RAIL_Y1;
 use super::logic::{self, Column, Function, RowPlan, PAD_HEIGHT, PAD_WIDTH};
 use super::shapes::{Cell, Rect, Transform};
-use super::unit::{self, UnitPlan, RAIL_Y1, STRIP_HALF, STRIP_WIDTH};
+use super::unit::{self, UnitPlan, STRIP_HALF, STRIP_WIDTH};
 use crate::config::{error, Config, Error, TAP_COUNT};
 use crate::netlist::chain_node;
 use crate::pdk::layers::*;
@@ -126,7 +127,8 @@ fn logic_columns(config: &Config, tap_order: &[usize], plan: &RowPlan) -> Vec<Co
     let line = &config.line;
     let size = MosSize::from_config;
     let mut columns = Vec::new();
-    let inverter = |input: String, output: String, from_top: bool| Function::Inverter { input, output, input_from_top: from_top };
+    let inverter =
+        |input: String, output: String, from_top: bool| Function::Inverter { input, output, input_from_top: from_top };
 
     for &index in tap_order {
         let function = inverter(chain_node(line.taps[index]), format!("TB{}", index), true);
@@ -148,8 +150,12 @@ fn logic_columns(config: &Config, tap_order: &[usize], plan: &RowPlan) -> Vec<Co
             for (input, n_gate, p_gate) in
                 [(&level[2 * pair], &select_bar, &select), (&level[2 * pair + 1], &select, &select_bar)]
             {
-                let function =
-                    Function::PassGate { a: input.clone(), b: output.clone(), n_gate: n_gate.clone(), p_gate: p_gate.clone() };
+                let function = Function::PassGate {
+                    a: input.clone(),
+                    b: output.clone(),
+                    n_gate: n_gate.clone(),
+                    p_gate: p_gate.clone(),
+                };
                 columns.push(logic::column(&function, size(line.pass_gate.n), size(line.pass_gate.p), plan));
             }
             next.push(output);
@@ -277,7 +283,13 @@ pub fn line(config: &Config) -> Result<Vec<Cell>, Error> {
         let inward = if right { -STRIP_WIDTH } else { STRIP_WIDTH };
         let ends = [to_row(row, unit_plan.middle), to_row(row + 1, unit_plan.middle)];
         for &y in &ends {
-            cell.add(Rect::new(MET1, edge + inward, y - STRIP_HALF, x + if right { VIA_REACH } else { -VIA_REACH }, y + STRIP_HALF));
+            cell.add(Rect::new(
+                MET1,
+                edge + inward,
+                y - STRIP_HALF,
+                x + if right { VIA_REACH } else { -VIA_REACH },
+                y + STRIP_HALF,
+            ));
             cell.add(via1(x, y));
         }
         cell.add(vertical(x, ends[0], ends[1], PAD_WIDTH));
@@ -330,9 +342,12 @@ pub fn line(config: &Config) -> Result<Vec<Cell>, Error> {
             }
         }
     }
-    let bias_bottom = (0..fold.rows).map(|row| to_row(row, unit_plan.bias_n.0).min(to_row(row, unit_plan.bias_p.1))).min().unwrap();
-    let vbn = Rect::new(MET2, vbn_x - STRAP / 2, bias_bottom - 300, vbn_x + STRAP / 2, bias_top.0.max(bias_top.1) + 300);
-    let vbp = Rect::new(MET2, vbp_x - STRAP / 2, bias_bottom - 300, vbp_x + STRAP / 2, bias_top.0.max(bias_top.1) + 300);
+    let bias_bottom =
+        (0..fold.rows).map(|row| to_row(row, unit_plan.bias_n.0).min(to_row(row, unit_plan.bias_p.1))).min().unwrap();
+    let vbn =
+        Rect::new(MET2, vbn_x - STRAP / 2, bias_bottom - 300, vbn_x + STRAP / 2, bias_top.0.max(bias_top.1) + 300);
+    let vbp =
+        Rect::new(MET2, vbp_x - STRAP / 2, bias_bottom - 300, vbp_x + STRAP / 2, bias_top.0.max(bias_top.1) + 300);
     cell.add_all([vbn, vbp]);
 
     // logic row

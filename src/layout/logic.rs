@@ -1,13 +1,13 @@
-use super::devices::{gate_contact, mos, mos_height, MosSize, BAR_GAP, BAR_WIDTH};
+use super::devices::{
+    gate_contact, mos, mos_height, rail_band, reach, spine, MosSize, BAR_GAP, BAR_WIDTH, SPINE, TAP_IMPLANT_Y1, TAP_Y1,
+};
 use super::shapes::{Rect, Transform};
-use super::unit::{DEVICE_X, RAIL_Y1, TAP_Y0, TAP_Y1};
+use super::unit::DEVICE_X;
 use crate::pdk::layers::*;
 use crate::pdk::rules::*;
 
 const DEVICE_Y: i32 = TAP_Y1 + DIFF_SPACE;
 const MIDDLE_GAP: i32 = 240 + LICON_SIZE / 2;
-const CONTACT_PITCH: i32 = 380;
-const SPINE: i32 = MCON_SIZE + 2 * MET1_ENCLOSE_MCON;
 // met1 pads under a via1, and the met2 that leaves them
 pub const PAD_WIDTH: i32 = VIA1_SIZE + 2 * MET1_ENCLOSE_VIA1;
 pub const PAD_HEIGHT: i32 = 330;
@@ -58,39 +58,6 @@ pub struct Column {
     pub pins: Vec<Pin>,
 }
 
-fn mcon_on(x: i32, row: &Rect) -> Rect {
-    Rect::new(MCON, x - MCON_SIZE / 2, row.y0, x - MCON_SIZE / 2 + MCON_SIZE, row.y1)
-}
-
-fn reach(rects: &mut Vec<Rect>, rows: &[&Rect], x: i32) -> (i32, i32) {
-    let mut span = (i32::MAX, i32::MIN);
-    for row in rows {
-        let mcon = mcon_on(x, row);
-        rects.push(Rect::new(LI, row.x0, row.y0, mcon.x1, row.y1));
-        rects.push(mcon);
-        span = (span.0.min(mcon.y0), span.1.max(mcon.y1));
-    }
-    span
-}
-
-fn spine(x: i32, y0: i32, y1: i32) -> Rect {
-    Rect::new(MET1, x - SPINE / 2, y0, x - SPINE / 2 + SPINE, y1)
-}
-
-/// A rail band from y = 0: tap inset from the sides, contacts, li and the met1 rail.
-pub fn rail_band(rects: &mut Vec<Rect>, x0: i32, x1: i32) {
-    let inset = NWELL_ENCLOSE_NTAP;
-    rects.push(Rect::new(TAP, x0 + inset, TAP_Y0, x1 - inset, TAP_Y1));
-    let reach = inset + TAP_ENCLOSE_LICON_ONE_WAY;
-    let contact_y = (TAP_Y0 + TAP_Y1) / 2 - LICON_SIZE / 2;
-    for x in super::devices::square_starts(x0 + reach, x1 - reach, LICON_SIZE, CONTACT_PITCH - LICON_SIZE) {
-        rects.push(Rect::new(LICON, x, contact_y, x + LICON_SIZE, contact_y + LICON_SIZE));
-        rects.push(Rect::new(MCON, x, contact_y, x + MCON_SIZE, contact_y + MCON_SIZE));
-    }
-    rects.push(Rect::new(LI, x0, contact_y, x1, contact_y + LICON_SIZE));
-    rects.push(Rect::new(MET1, x0, 0, x1, RAIL_Y1));
-}
-
 struct Spines {
     a: i32,
     b: i32,
@@ -107,9 +74,8 @@ fn half(size: MosSize, x: i32, p_type: bool, height: i32, width: i32, spines: &S
     rects.push(Rect::new(POLY, bar.x0, bar.y0, bar.x1, height));
 
     let (tap_implant, device_implant) = if p_type { (NSDM, PSDM) } else { (PSDM, NSDM) };
-    let implant_y = TAP_Y1 + IMPLANT_ENCLOSE_DIFF;
-    rects.push(Rect::new(tap_implant, 0, 0, width, implant_y));
-    rects.push(Rect::new(device_implant, 0, implant_y, width, height));
+    rects.push(Rect::new(tap_implant, 0, 0, width, TAP_IMPLANT_Y1));
+    rects.push(Rect::new(device_implant, 0, TAP_IMPLANT_Y1, width, height));
     if p_type {
         rects.push(Rect::new(NWELL, 0, 0, width, height - 100));
     }

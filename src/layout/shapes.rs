@@ -99,12 +99,6 @@ impl Transform {
         let y = if self.flip_y { -y } else { y };
         (x + self.dx, y + self.dy)
     }
-
-    /// This transform applied after `inner`.
-    pub fn after(&self, inner: &Transform) -> Transform {
-        let (dx, dy) = self.apply(inner.dx, inner.dy);
-        Transform { flip_x: self.flip_x != inner.flip_x, flip_y: self.flip_y != inner.flip_y, dx, dy }
-    }
 }
 
 #[derive(Debug, Clone, PartialEq, Eq)]
@@ -199,13 +193,6 @@ pub fn flatten(cell: &Cell, cells: &[Cell]) -> Vec<Rect> {
         out.extend(flatten(child, cells).iter().map(|r| r.transformed(&instance.transform)));
     }
     out
-}
-
-pub fn bounding_box(rects: &[Rect]) -> Option<(i32, i32, i32, i32)> {
-    let first = rects.first()?;
-    Some(rects.iter().fold((first.x0, first.y0, first.x1, first.y1), |b, r| {
-        (b.0.min(r.x0), b.1.min(r.y0), b.2.max(r.x1), b.3.max(r.y1))
-    }))
 }
 
 pub fn library(name: &str, cells: &[Cell]) -> GdsLibrary {

@@ -1,18 +1,13 @@
-use super::devices::{self, gate_contact, mos, mos_height, MosSize, BAR_GAP, BAR_WIDTH};
+use super::devices::{
+    self, gate_contact, mos, mos_height, rail_band, reach, spine, MosSize, BAR_GAP, BAR_WIDTH, RAIL_Y1, SPINE,
+    TAP_IMPLANT_Y1, TAP_Y1,
+};
 use super::shapes::{Cell, Rect, Transform};
 use crate::config::Config;
 use crate::pdk::layers::*;
 use crate::pdk::rules::*;
 
 pub const NAME: &str = "towl_delay_unit";
-
-// rail band at each end of a half: tap, its contacts and the met1 rail
-pub const TAP_Y0: i32 = 180;
-pub const TAP_Y1: i32 = 520;
-pub const RAIL_Y1: i32 = 600;
-const TAP_CONTACT_Y0: i32 = 265;
-const CONTACT_PITCH: i32 = 380;
-const TAP_IMPLANT_Y1: i32 = TAP_Y1 + IMPLANT_ENCLOSE_DIFF;
 
 // poly contacts keep the larger P-diffusion distance from every diffusion
 const HEAD_TO_DIFF: i32 = 240;
@@ -27,7 +22,6 @@ pub const STRIP_HALF: i32 = 160;
 pub const STRIP_WIDTH: i32 = 290;
 const MIDDLE_GAP: i32 = HEAD_TO_DIFF + LICON_SIZE / 2;
 
-const SPINE: i32 = MCON_SIZE + 2 * MET1_ENCLOSE_MCON;
 const RISER: i32 = VIA1_SIZE + 2 * MET1_ENCLOSE_VIA1;
 const STACK_MET2: i32 = VIA2_SIZE + 2 * MET2_ENCLOSE_VIA2_ONE_WAY;
 const LANDING: i32 = 500;
@@ -43,9 +37,6 @@ pub struct UnitPlan {
     /// li bias lines, VBN in the lower half and VBP in the upper
     pub bias_n: (i32, i32),
     pub bias_p: (i32, i32),
-    /// met2 stays this far from both sides of the unit
-    pub zone: i32,
-    pub stack_x: i32,
 }
 
 struct Columns {
@@ -60,46 +51,10 @@ struct Half {
     height: i32,
 }
 
-fn mcon_on(x: i32, row: &Rect) -> Rect {
-    Rect::new(MCON, x - MCON_SIZE / 2, row.y0, x - MCON_SIZE / 2 + MCON_SIZE, row.y1)
-}
-
-fn spine(x: i32, y0: i32, y1: i32) -> Rect {
-    Rect::new(MET1, x - SPINE / 2, y0, x - SPINE / 2 + SPINE, y1)
-}
-
-/// Contact rows of one terminal reach column `x`: li out to it, an mcon on each row.
-/// Returns the y span of the mcons.
-fn reach(rects: &mut Vec<Rect>, rows: &[&Rect], x: i32) -> (i32, i32) {
-    let mut span = (i32::MAX, i32::MIN);
-    for row in rows {
-        let mcon = mcon_on(x, row);
-        rects.push(Rect::new(LI, row.x0, row.y0, mcon.x1, row.y1));
-        rects.push(mcon);
-        span = (span.0.min(mcon.y0), span.1.max(mcon.y1));
-    }
-    span
-}
-
-fn rail_band(rects: &mut Vec<Rect>, width: i32) -> Rect {
-    // taps stop short of the sides by the well enclosure, so a unit alone is legal too
-    let inset = NWELL_ENCLOSE_NTAP;
-    rects.push(Rect::new(TAP, inset, TAP_Y0, width - inset, TAP_Y1));
-    let reach = inset + TAP_ENCLOSE_LICON_ONE_WAY;
-    for x in devices::square_starts(reach, width - reach, LICON_SIZE, CONTACT_PITCH - LICON_SIZE) {
-        rects.push(Rect::new(LICON, x, TAP_CONTACT_Y0, x + LICON_SIZE, TAP_CONTACT_Y0 + LICON_SIZE));
-        rects.push(Rect::new(MCON, x, TAP_CONTACT_Y0, x + MCON_SIZE, TAP_CONTACT_Y0 + MCON_SIZE));
-    }
-    rects.push(Rect::new(LI, 0, TAP_CONTACT_Y0, width, TAP_CONTACT_Y0 + LICON_SIZE));
-    let rail = Rect::new(MET1, 0, 0, width, RAIL_Y1);
-    rects.push(rail);
-    rail
-}
-
 fn half(starve: MosSize, switch: MosSize, p_type: bool, extra: i32, columns: &Columns) -> Half {
     let width = columns.width;
     let mut rects = Vec::new();
-    rail_band(&mut rects, width);
+    rail_band(&mut rects, 0, width);
 
     // starving device and its bias line
     let starve_y = STARVE_Y + extra;
@@ -178,9 +133,7 @@ pub fn delay_unit(config: &Config, zone: i32) -> (Cell, UnitPlan) {
     let rail = stack + RISER / 2 + MET1_SPACE + SPINE / 2;
     let inner = rail + SPINE + MET1_SPACE;
     let capm_width = devices::to_grid(unit.mim.w);
-    let width = (inner + SPINE / 2 + 300)
-        .max(stack + STACK_MET2 / 2 + zone)
-        .max(capm_width + CAPM_SPACE);
+    let width = (inner + SPINE / 2 + 300).max(stack + STACK_MET2 / 2 + zone).max(capm_width + CAPM_SPACE);
     let width = devices::snap_down(width + 2 * GRID - 1) / (2 * GRID) * (2 * GRID);
     let columns = Columns { rail, inner, width };
 
@@ -194,7 +147,7 @@ pub fn delay_unit(config: &Config, zone: i32) -> (Cell, UnitPlan) {
     // the upper half grows if the landing pad would not fit under the VDD rail
     let lower = half(starve_n, switch_n, false, 0, &columns);
     let upper_plain = half(starve_p, switch_p, true, 0, &columns);
-    let needed = landing_y + RISER / 2 + 85 + MET1_SPACE + RAIL_Y1;
+    let needed = landing_y + RISER / 2 + MET1_ENCLOSE_VIA1_ONE_WAY + MET1_SPACE + RAIL_Y1;
     let extra = devices::snap_down((needed - lower.height - upper_plain.height).max(0) + GRID - 1);
     let upper = if extra > 0 { half(starve_p, switch_p, true, extra, &columns) } else { upper_plain };
     let middle = lower.height;
@@ -217,8 +170,8 @@ pub fn delay_unit(config: &Config, zone: i32) -> (Cell, UnitPlan) {
     // output: met1 from the stack column to the right edge, riser to the landing pad
     let output = Rect::new(MET1, stack - RISER / 2, middle - STRIP_HALF, width, middle + STRIP_HALF);
     cell.add(output);
-    let riser_y0 = (middle - STRIP_HALF).min(landing_y - RISER / 2 - 85);
-    let riser_y1 = (middle + STRIP_HALF).max(landing_y + RISER / 2 + 85);
+    let riser_y0 = (middle - STRIP_HALF).min(landing_y - RISER / 2 - MET1_ENCLOSE_VIA1_ONE_WAY);
+    let riser_y1 = (middle + STRIP_HALF).max(landing_y + RISER / 2 + MET1_ENCLOSE_VIA1_ONE_WAY);
     cell.rect(MET1, stack - RISER / 2, riser_y0, stack + RISER / 2, riser_y1);
     cell.add_all(stack_rects(stack, landing_y));
     cell.rect(MET3, stack - LANDING / 2, landing_y - LANDING / 2, stack + LANDING / 2, landing_y + LANDING / 2);
@@ -258,8 +211,6 @@ pub fn delay_unit(config: &Config, zone: i32) -> (Cell, UnitPlan) {
         middle,
         bias_n: (BIAS_Y0, BIAS_Y0 + LICON_SIZE),
         bias_p: (bias_p_y0, bias_p_y0 + LICON_SIZE),
-        zone,
-        stack_x: stack,
     };
     (cell, plan)
 }
