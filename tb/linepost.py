@@ -71,16 +71,36 @@ def tap_decode(delays_ns, taps_ns, mux_ns):
     return [int(numpy.argmin([abs(delay - mux_ns - tap) for tap in taps_ns])) for delay in delays_ns]
 
 
-def tuning_figures(text):
-    names = ["slot_ns", "settle_ns", "edge"]
-    for code in range(TAPS):
-        names += [f"delay{code}", f"width_in{code}", f"width_out{code}"]
-        names += [f"tap{code}_{current}" for current in ("low", "high", "nom")]
-    values = read_measures(text, names)
-    ns = {name: value * 1e9 for name, value in values.items() if not name.endswith("_ns")}
+CURRENTS = ("low", "high", "nom")
+SLOTS = ["slow", "fast"] + [str(code) for code in range(TAPS)]
+# a second pulse or a runt at OUT adds more area than this beyond the measured width
+EXTRA_AREA_NS = 0.25
+# the tap readings plus the mux delay must agree with the direct readings at OUT
+METHOD_TOLERANCE = 0.02
 
-    delay = [ns[f"delay{code}"] for code in range(TAPS)]
-    tap = {current: [ns[f"tap{code}_{current}"] for code in range(TAPS)] for current in ("low", "high", "nom")}
+
+def lost_measures(text, names):
+    """Names among `names` whose measure ngspice reports as failed."""
+    lost = set()
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".meas" and words[-1] == "failed!" and words[2].lower() in names:
+            lost.add(words[2].lower())
+    return lost
+
+
+def tuning_figures(text):
+    names = ["slot_ns", "settle_ns", "supply"]
+    for tag in SLOTS:
+        names += [f"edge_{tag}", f"delay_{tag}", f"width_in_{tag}", f"width_out_{tag}", f"area_{tag}"]
+    for code in range(TAPS):
+        names += [f"tap{code}_{current}" for current in CURRENTS]
+    values = read_measures(text, names)
+    seconds = {name: value * 1e9 for name, value in values.items() if not name.endswith("_ns") and name != "supply"}
+    slot_end = values["slot_ns"] - values["settle_ns"]
+
+    delay = [seconds[f"delay_{code}"] for code in range(TAPS)]
+    tap = {current: [seconds[f"tap{code}_{current}"] for code in range(TAPS)] for current in CURRENTS}
 
     # each code must land on its own tap
     mux_each = [delay[code] - tap["nom"][code] for code in range(TAPS)]
@@ -90,35 +110,55 @@ def tuning_figures(text):
     if wrong:
         raise PostError("; ".join(wrong))
 
-    # every pulse must be out before the bias current or DSEL moves, counted from the input edge in its slot
-    edge = ns["edge"]
-    for code in range(TAPS):
-        if edge + delay[code] + ns[f"width_out{code}"] >= values["slot_ns"]:
-            raise PostError(f"code {code}: the pulse leaves after its slot ends")
+    # every pulse must be out before the bias current or DSEL moves, and alone in its slot
+    for index, tag in enumerate(SLOTS):
+        start = index * values["slot_ns"]
+        end = seconds[f"edge_{tag}"] - start + seconds[f"delay_{tag}"] + seconds[f"width_out_{tag}"]
+        if end >= slot_end:
+            raise PostError(f"slot {tag}: the pulse is still in the line when the next slot is set up")
+        extra = seconds[f"area_{tag}"] / values["supply"] - seconds[f"width_out_{tag}"]
+        if extra > EXTRA_AREA_NS:
+            raise PostError(f"slot {tag}: {extra:.2f} ns of output beyond the first pulse")
     last = TAPS - 1
-    for current in ("low", "high"):
-        if edge + tap[current][last] + ns[f"width_in{last}"] >= values["slot_ns"] - values["settle_ns"]:
-            raise PostError(f"{current} current: the pulse is still in the chain when the current steps")
+    if seconds["edge_fast"] - values["slot_ns"] + tap["high"][last] + seconds["width_in_fast"] >= slot_end:
+        raise PostError("high current: the pulse is still in the chain when the current steps")
 
     slow = [tap["low"][code] + mux_each[code] for code in range(TAPS)]
     fast = [tap["high"][code] + mux_each[code] for code in range(TAPS)]
+    for name, estimate, direct in (("fastest", fast[0], seconds["delay_fast"]), ("slowest", slow[last], seconds["delay_slow"])):
+        if abs(estimate - direct) > METHOD_TOLERANCE * direct:
+            raise PostError(f"{name}: {estimate:.3f} ns from the taps against {direct:.3f} ns at OUT")
     overlaps = [slow[code] - fast[code + 1] for code in range(TAPS - 1)]
 
     nearest = int(numpy.argmin([abs(value - NEAREST_NS) for value in delay]))
-    ratios = [ns[f"width_out{code}"] / ns[f"width_in{code}"] for code in range(TAPS)]
+    ratios = [seconds[f"width_out_{code}"] / seconds[f"width_in_{code}"] for code in range(TAPS)]
+
+    # a 3 ns pulse at the slowest setting may die in the chain, which counts as a ratio of zero
+    weak = ["width_in_weak", "width_out_weak"]
+    lost = lost_measures(text, weak)
+    if lost:
+        weak_ratio = 0.0
+    else:
+        weak_values = read_measures(text, weak)
+        weak_ratio = weak_values["width_out_weak"] / weak_values["width_in_weak"]
+
     return {
         "fastest_ns": min(fast),
         "slowest_ns": max(slow),
+        "fastest_direct_ns": seconds["delay_fast"],
+        "slowest_direct_ns": seconds["delay_slow"],
         "overlap_ns": min(overlaps),
         "mux_ns": mux,
         "mux_spread_ns": max(mux_each) - min(mux_each),
         "pulse_code": nearest,
         "pulse_delay_ns": delay[nearest],
-        "pulse_width_in_ns": ns[f"width_in{nearest}"],
-        "pulse_width_out_ns": ns[f"width_out{nearest}"],
+        "pulse_width_in_ns": seconds[f"width_in_{nearest}"],
+        "pulse_width_out_ns": seconds[f"width_out_{nearest}"],
         "pulse_ratio": ratios[nearest],
         "pulse_ratio_least": min(ratios),
         "pulse_ratio_greatest": max(ratios),
+        "slow_pulse_ratio": seconds["width_out_slow"] / seconds["width_in_slow"],
+        "weak_pulse_ratio": weak_ratio,
     }
 
 

@@ -4,7 +4,7 @@ use super::logic::{self, Column, Function, RowPlan, PAD_HEIGHT, PAD_WIDTH};
 use super::shapes::{Cell, Rect, Transform};
 use super::unit::{self, UnitPlan, STRIP_HALF, STRIP_WIDTH};
 use crate::config::{error, Config, Error, TAP_COUNT};
-use crate::netlist::chain_node;
+use crate::netlist::{chain_node, mux_gates};
 use crate::pdk::layers::*;
 use crate::pdk::rules::*;
 use std::collections::BTreeMap;
@@ -139,28 +139,9 @@ fn logic_columns(config: &Config, tap_order: &[usize], plan: &RowPlan) -> Vec<Co
         columns.push(logic::column(&function, size(line.select_inverter.n), size(line.select_inverter.p), plan));
     }
 
-    // mux tree as in the netlist: the A gate passes the even input while its select bit is low
-    let mut level: Vec<String> = (0..TAP_COUNT).map(|index| format!("TB{}", index)).collect();
-    for bit in 0..3 {
-        let mut next = Vec::new();
-        for pair in 0..level.len() / 2 {
-            let output = if level.len() == 2 { "MO".to_string() } else { format!("M{}_{}", bit, pair) };
-            let select = format!("DSEL{}", bit);
-            let select_bar = format!("DSELB{}", bit);
-            for (input, n_gate, p_gate) in
-                [(&level[2 * pair], &select_bar, &select), (&level[2 * pair + 1], &select, &select_bar)]
-            {
-                let function = Function::PassGate {
-                    a: input.clone(),
-                    b: output.clone(),
-                    n_gate: n_gate.clone(),
-                    p_gate: p_gate.clone(),
-                };
-                columns.push(logic::column(&function, size(line.pass_gate.n), size(line.pass_gate.p), plan));
-            }
-            next.push(output);
-        }
-        level = next;
+    for gate in mux_gates() {
+        let function = Function::PassGate { a: gate.input, b: gate.output, n_gate: gate.n_gate, p_gate: gate.p_gate };
+        columns.push(logic::column(&function, size(line.pass_gate.n), size(line.pass_gate.p), plan));
     }
 
     let function = inverter("MO".to_string(), "OUT".to_string(), false);

@@ -59,9 +59,9 @@ impl Deck {
         self.mos(&format!("{}P", name), devices::PFET, output, input, "VDD", "VDD", size.p);
     }
 
-    fn pass_gate(&mut self, name: &str, a: &str, b: &str, select: &str, select_bar: &str, size: Inverter) {
-        self.mos(&format!("{}N", name), devices::NFET, b, select, a, "VSS", size.n);
-        self.mos(&format!("{}P", name), devices::PFET, b, select_bar, a, "VDD", size.p);
+    fn pass_gate(&mut self, name: &str, a: &str, b: &str, n_gate: &str, p_gate: &str, size: Inverter) {
+        self.mos(&format!("{}N", name), devices::NFET, b, n_gate, a, "VSS", size.n);
+        self.mos(&format!("{}P", name), devices::PFET, b, p_gate, a, "VDD", size.p);
     }
 
     fn instance(&mut self, name: &str, pins: &[&str], cell: &str) {
@@ -86,6 +86,45 @@ pub fn delay_unit(config: &Config) -> String {
     deck.mim("C", "OUT", "VSS", unit.mim);
     deck.close("towl_delay_unit");
     deck.text
+}
+
+/// One transmission gate of the tap mux: it joins `input` to `output` while `n_gate` is high and `p_gate` low.
+#[derive(Debug, Clone, PartialEq)]
+pub struct PassGate {
+    pub name: String,
+    pub input: String,
+    pub output: String,
+    pub n_gate: String,
+    pub p_gate: String,
+}
+
+/// The 8:1 mux as a tree of pass gates, one level per DSEL bit from bit 0. The A gate of a pair passes the
+/// even input while its bit is low. Netlist and layout both read this list.
+pub fn mux_gates() -> Vec<PassGate> {
+    let mut gates = Vec::new();
+    let mut level: Vec<String> = (0..TAP_COUNT).map(|index| format!("TB{}", index)).collect();
+    for bit in 0..3 {
+        let select = format!("DSEL{}", bit);
+        let select_bar = format!("DSELB{}", bit);
+        let mut next = Vec::new();
+        for pair in 0..level.len() / 2 {
+            let output = if level.len() == 2 { "MO".to_string() } else { format!("M{}_{}", bit, pair) };
+            for (side, input, n_gate, p_gate) in
+                [("A", &level[2 * pair], &select_bar, &select), ("B", &level[2 * pair + 1], &select, &select_bar)]
+            {
+                gates.push(PassGate {
+                    name: format!("G{}_{}{}", bit, pair, side),
+                    input: input.clone(),
+                    output: output.clone(),
+                    n_gate: n_gate.clone(),
+                    p_gate: p_gate.clone(),
+                });
+            }
+            next.push(output);
+        }
+        level = next;
+    }
+    gates
 }
 
 /// Net name of the chain node after `count` units.
@@ -119,19 +158,9 @@ pub fn line(config: &Config) -> String {
         deck.inverter(&format!("S{}", bit), &format!("DSEL{}", bit), &format!("DSELB{}", bit), line.select_inverter);
     }
 
-    // mux tree, one level per select bit
-    let mut level: Vec<String> = (0..TAP_COUNT).map(|index| format!("TB{}", index)).collect();
-    for bit in 0..3 {
-        let mut next = Vec::new();
-        for pair in 0..level.len() / 2 {
-            let output = if level.len() == 2 { "MO".to_string() } else { format!("M{}_{}", bit, pair) };
-            let select = format!("DSEL{}", bit);
-            let select_bar = format!("DSELB{}", bit);
-            deck.pass_gate(&format!("G{}_{}A", bit, pair), &level[2 * pair], &output, &select_bar, &select, line.pass_gate);
-            deck.pass_gate(&format!("G{}_{}B", bit, pair), &level[2 * pair + 1], &output, &select, &select_bar, line.pass_gate);
-            next.push(output);
-        }
-        level = next;
+    // mux tree
+    for gate in mux_gates() {
+        deck.pass_gate(&gate.name, &gate.input, &gate.output, &gate.n_gate, &gate.p_gate, line.pass_gate);
     }
 
     // output buffer
@@ -171,19 +200,20 @@ pub fn bench_include(config: &Config) -> String {
 }
 
 /// Tap-node measurements for the line tuning bench: slot 0 runs at the low current, slot 1 at the high and
-/// slot 2 at the nominal, and each slot carries one rising edge through the whole chain.
+/// slot 2 at the nominal, and each slot carries one pulse through the whole chain.
 pub fn bench_tap_measures(config: &Config) -> String {
     let mut text = format!("* towl_line tap delays, written by towl {} from its configuration\n", env!("CARGO_PKG_VERSION"));
     for (slot, current) in ["low", "high", "nom"].iter().enumerate() {
+        let start = if slot == 0 { "0".to_string() } else { format!("{{{}*slot}}", slot) };
         for (index, &tap) in config.line.taps.iter().enumerate() {
             writeln!(
                 text,
-                ".meas tran tap{}_{} trig v(in) val='vdd/2' rise={} targ v(xdut.{}) val='vdd/2' rise={}",
+                ".meas tran tap{}_{} trig v(in) val='vdd/2' rise=1 td={} targ v(xdut.{}) val='vdd/2' rise=1 td={}",
                 index,
                 current,
-                slot + 1,
+                start,
                 chain_node(tap),
-                slot + 1
+                start
             )
             .unwrap();
         }
