@@ -134,13 +134,9 @@ def tuning_figures(text):
     ratios = [seconds[f"width_out_{code}"] / seconds[f"width_in_{code}"] for code in range(TAPS)]
 
     # a 3 ns pulse at the slowest setting may die in the chain, which counts as a ratio of zero
-    weak = ["width_in_weak", "width_out_weak"]
-    lost = lost_measures(text, weak)
-    if lost:
-        weak_ratio = 0.0
-    else:
-        weak_values = read_measures(text, weak)
-        weak_ratio = weak_values["width_out_weak"] / weak_values["width_in_weak"]
+    lost = lost_measures(text, ["width_out_weak"])
+    weak = read_measures(text, ["width_in_weak"] if lost else ["width_in_weak", "width_out_weak"])
+    weak_ratio = 0.0 if lost else weak["width_out_weak"] / weak["width_in_weak"]
 
     return {
         "fastest_ns": min(fast),

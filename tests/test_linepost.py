@@ -1,4 +1,5 @@
 import pathlib
+import re
 import sys
 
 import pytest
@@ -7,10 +8,12 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tb"))
 
 import linepost  # noqa: E402
-from linepost import PostError  # noqa: E402
+from linepost import EXTRA_AREA_NS, METHOD_TOLERANCE, PostError  # noqa: E402
 
 FIT_TT = (ROOT / "tests/cases/line_fit_tt.txt").read_text()
 TUNING_TT = (ROOT / "tests/cases/line_tuning_tt.txt").read_text()
+
+TAGS = ["slow", "fast"] + [str(code) for code in range(8)]
 
 
 def run(monkeypatch, tmp_path, capsys, bench, text):
@@ -25,29 +28,89 @@ def run(monkeypatch, tmp_path, capsys, bench, text):
     return status, figures
 
 
-def tuning_values(mux=0.4, low=1.5, high=0.75):
-    values = {"slot_ns": 100.0, "settle_ns": 30.0, "edge": 5.05}
+# log edits
+
+def is_measure(line, name):
+    return re.match(rf"\s*{name}\s*=", line, re.IGNORECASE) is not None
+
+
+def is_failure(line, name):
+    words = line.split()
+    return len(words) > 2 and words[0] == ".meas" and words[2] == name and words[-1] == "failed!"
+
+
+def drop(text, name):
+    return "\n".join(line for line in text.splitlines() if not is_measure(line, name)) + "\n"
+
+
+def drop_failure(text, name):
+    return "\n".join(line for line in text.splitlines() if not is_failure(line, name)) + "\n"
+
+
+def replace(text, name, value):
+    return drop(text, name) + f"{name} = {value}\n"
+
+
+def failure_line(name):
+    return f" .meas tran {name} trig v(out) val= 9.000000e-01 rise=1 td= 1.100000e-06 failed!"
+
+
+def measure(text, name):
+    for line in text.splitlines():
+        if is_measure(line, name):
+            return float(line.split("=")[1].split()[0])
+    raise KeyError(name)
+
+
+def weak_present(text, width_out="2.7e-09"):
+    text = drop_failure(drop_failure(text, "width_out_weak"), "delay_weak")
+    return text + f"width_out_weak = {width_out}\n"
+
+
+# synthetic tuning log in ns (edges, delays, widths, taps) and V ns (areas)
+
+def tuning_values(mux=1.0, low=1.4, high=0.8):
+    values = {"slot_ns": 110.0, "settle_ns": 25.0, "supply": 1.8}
+    nom = [16.0 + 3.0 * code for code in range(8)]
     for code in range(8):
-        nom = 14.0 + 2.0 * code
-        values[f"tap{code}_nom"] = nom
-        values[f"tap{code}_low"] = low * nom
-        values[f"tap{code}_high"] = high * nom
-        values[f"delay{code}"] = nom + mux
-        values[f"width_in{code}"] = 3.0
-        values[f"width_out{code}"] = 3.1
+        values[f"tap{code}_nom"] = nom[code]
+        values[f"tap{code}_low"] = low * nom[code]
+        values[f"tap{code}_high"] = high * nom[code]
+    delays = {"slow": low * nom[7] + mux, "fast": high * nom[0] + mux}
+    delays.update({str(code): nom[code] + mux for code in range(8)})
+    for index, tag in enumerate(TAGS):
+        width = 3.5 if tag in ("slow", "fast") else 3.0
+        values[f"edge_{tag}"] = index * values["slot_ns"] + 5.05
+        values[f"delay_{tag}"] = delays[tag]
+        values[f"width_in_{tag}"] = width
+        pulse(values, tag, width + 0.1)
+    values["width_in_weak"] = 3.0
+    values["width_out_weak"] = None
     return values
+
+
+def pulse(values, tag, width):
+    values[f"width_out_{tag}"] = width
+    values[f"area_{tag}"] = width * values["supply"]
 
 
 def tuning_text(values):
     lines = []
     for name, value in values.items():
-        scale = 1.0 if name.endswith("_ns") else 1e-9
-        lines.append(f"{name} = {value * scale:.12e}")
+        if value is None:
+            lines.append(failure_line(name))
+        else:
+            scale = 1.0 if name.endswith("_ns") or name == "supply" else 1e-9
+            lines.append(f"{name} = {value * scale:.12e}")
     return "\n".join(lines) + "\n"
 
 
 def tuning(values):
     return linepost.tuning_figures(tuning_text(values))
+
+
+def slot_end(values):
+    return values["slot_ns"] - values["settle_ns"]
 
 
 # missing or garbled input
@@ -64,22 +127,33 @@ def test_run_log_missing(monkeypatch, tmp_path, capsys):
     assert capsys.readouterr().out == ""
 
 
-def drop(text, name):
-    return "\n".join(line for line in text.splitlines() if not line.startswith(name + " "))
-
-
-def replace(text, name, value):
-    return drop(text, name) + f"\n{name} = {value}\n"
+def test_unknown_bench(monkeypatch, tmp_path, capsys):
+    status, figures = run(monkeypatch, tmp_path, capsys, "tune", TUNING_TT)
+    assert status != 0
+    assert figures == {}
 
 
 @pytest.mark.parametrize("bench, text", [
     ("fit", drop(FIT_TT, "tu_nom_ns")),
-    ("tuning", drop(TUNING_TT, "delay3")),
+    ("fit", drop(FIT_TT, "high_fraction")),
+    ("tuning", drop(TUNING_TT, "delay_3")),
     ("tuning", drop(TUNING_TT, "tap7_low")),
-    ("tuning", replace(TUNING_TT, "delay3", "failed")),
-    ("tuning", replace(TUNING_TT, "delay3", "nan")),
+    ("tuning", drop(TUNING_TT, "edge_slow")),
+    ("tuning", drop(TUNING_TT, "area_fast")),
+    ("tuning", drop(TUNING_TT, "width_in_7")),
+    ("tuning", drop(TUNING_TT, "supply")),
+    ("tuning", drop(TUNING_TT, "settle_ns")),
+    ("tuning", drop(TUNING_TT, "width_in_weak")),
+    ("tuning", replace(TUNING_TT, "delay_3", "failed")),
+    ("tuning", replace(TUNING_TT, "delay_3", "nan")),
+    ("tuning", replace(TUNING_TT, "area_0", "inf")),
+    ("tuning", replace(TUNING_TT, "supply", "nan")),
+    ("tuning", replace(TUNING_TT, "width_in_weak", "nan")),
+    ("tuning", replace(TUNING_TT, "width_in_weak", "failed")),
     ("fit", replace(FIT_TT, "tu_low_ns", "nan")),
-    ("tuning", TUNING_TT + "delay3 = 2.059290e-08\n"),
+    ("tuning", TUNING_TT + "delay_3 = 2.524309e-08\n"),
+    ("tuning", TUNING_TT + "tap0_high = 1.338212e-08\n"),
+    ("tuning", TUNING_TT + "width_in_weak = 3.000000e-09\n"),
     ("fit", FIT_TT + "inom_ua = 4.90000e+01\n"),
 ])
 def test_bad_log_gives_no_figures(monkeypatch, tmp_path, capsys, bench, text):
@@ -89,24 +163,31 @@ def test_bad_log_gives_no_figures(monkeypatch, tmp_path, capsys, bench, text):
 
 
 def test_bad_value_raises():
-    with pytest.raises(PostError, match="delay3"):
-        linepost.tuning_figures(replace(TUNING_TT, "delay3", "failed"))
+    with pytest.raises(PostError, match="delay_3"):
+        linepost.tuning_figures(replace(TUNING_TT, "delay_3", "failed"))
+    with pytest.raises(PostError, match="delay_3"):
+        linepost.tuning_figures(drop(TUNING_TT, "delay_3") + failure_line("delay_3") + "\n")
+    with pytest.raises(PostError, match="measured twice"):
+        linepost.tuning_figures(TUNING_TT + TUNING_TT)
     with pytest.raises(PostError, match="measured twice"):
         linepost.fit_figures(FIT_TT + FIT_TT)
 
 
 # tap decode at the midpoint between taps
 
-def test_tap_decode_midpoint():
-    taps = [14.0, 16.0, 18.0]
-    assert linepost.tap_decode([16.4 + 0.99, 16.4 - 0.99], taps, 0.4) == [1, 1]
-    assert linepost.tap_decode([16.4 + 1.01, 16.4 - 1.01], taps, 0.4) == [2, 0]
+def test_tap_decode_midpoint_tt():
+    taps = [measure(TUNING_TT, f"tap{code}_nom") * 1e9 for code in range(8)]
+    mux = 1.05
+    up = (taps[3] + taps[4]) / 2 + mux
+    down = (taps[2] + taps[3]) / 2 + mux
+    assert linepost.tap_decode([up - 0.01, down + 0.01], taps, mux) == [3, 3]
+    assert linepost.tap_decode([up + 0.01, down - 0.01], taps, mux) == [4, 2]
 
 
-@pytest.mark.parametrize("shift, wrong", [(0.99, None), (1.01, 4), (-0.99, None), (-1.01, 2)])
+@pytest.mark.parametrize("shift, wrong", [(1.49, None), (1.51, 4), (-1.49, None), (-1.51, 2)])
 def test_code_lands_on_its_tap(shift, wrong):
     values = tuning_values()
-    values["delay3"] += shift
+    values["delay_3"] += shift
     if wrong is None:
         tuning(values)
     else:
@@ -114,76 +195,180 @@ def test_code_lands_on_its_tap(shift, wrong):
             tuning(values)
 
 
-# slot checks
+# slot checks, counted from each slot's start
 
+# the fast slot is left out because a late edge there trips the chain check at tap 7 first
+@pytest.mark.parametrize("tag", [tag for tag in TAGS if tag != "fast"])
 @pytest.mark.parametrize("margin, passes", [(-0.01, True), (0.01, False)])
-def test_pulse_leaves_before_slot_ends(margin, passes):
+def test_late_pulse_leaves_before_slot_ends(tag, margin, passes):
     values = tuning_values()
-    values["width_out7"] = values["slot_ns"] - values["edge"] - values["delay7"] + margin
+    start = TAGS.index(tag) * values["slot_ns"]
+    values[f"edge_{tag}"] = start + slot_end(values) - values[f"delay_{tag}"] - values[f"width_out_{tag}"] + margin
     if passes:
         tuning(values)
     else:
-        with pytest.raises(PostError, match="code 7"):
+        with pytest.raises(PostError, match=f"slot {tag}: the pulse is still in the line"):
             tuning(values)
 
 
-@pytest.mark.parametrize("current", ["low", "high"])
+@pytest.mark.parametrize("tag", ["slow", "fast", "7"])
 @pytest.mark.parametrize("margin, passes", [(-0.01, True), (0.01, False)])
-def test_pulse_out_before_current_steps(current, margin, passes):
+def test_wide_pulse_leaves_before_slot_ends(tag, margin, passes):
     values = tuning_values()
-    step = values["slot_ns"] - values["settle_ns"]
-    values[f"tap7_{current}"] = step - values["edge"] - values["width_in7"] + margin
+    start = TAGS.index(tag) * values["slot_ns"]
+    width = start + slot_end(values) - values[f"edge_{tag}"] - values[f"delay_{tag}"] + margin
+    pulse(values, tag, width)
     if passes:
         tuning(values)
     else:
-        with pytest.raises(PostError, match=f"{current} current"):
+        with pytest.raises(PostError, match=f"slot {tag}: the pulse is still in the line"):
             tuning(values)
+
+
+@pytest.mark.parametrize("margin, passes", [(-0.01, True), (0.01, False)])
+def test_high_current_pulse_leaves_chain(margin, passes):
+    values = tuning_values()
+    start = values["slot_ns"]
+    values["tap7_high"] = start + slot_end(values) - values["edge_fast"] - values["width_in_fast"] + margin
+    if passes:
+        tuning(values)
+    else:
+        with pytest.raises(PostError, match="high current"):
+            tuning(values)
+
+
+@pytest.mark.parametrize("tag", ["slow", "fast", "0", "7"])
+@pytest.mark.parametrize("margin, passes", [(-0.01, True), (0.01, False)])
+def test_one_pulse_per_slot(tag, margin, passes):
+    values = tuning_values()
+    values[f"area_{tag}"] = (values[f"width_out_{tag}"] + EXTRA_AREA_NS + margin) * values["supply"]
+    if passes:
+        tuning(values)
+    else:
+        with pytest.raises(PostError, match=f"slot {tag}: .* beyond the first pulse"):
+            tuning(values)
+
+
+@pytest.mark.parametrize("margin, passes", [(-0.01, True), (0.01, False)])
+def test_one_pulse_per_slot_tt(margin, passes):
+    area = (measure(TUNING_TT, "width_out_4") * 1e9 + EXTRA_AREA_NS + margin) * 1.8e-9
+    text = replace(TUNING_TT, "area_4", f"{area:.9e}")
+    if passes:
+        linepost.tuning_figures(text)
+    else:
+        with pytest.raises(PostError, match="slot 4: .* beyond the first pulse"):
+            linepost.tuning_figures(text)
+
+
+# direct readings at OUT against the taps plus the mux delay
+
+@pytest.mark.parametrize("name, tag", [("fastest", "fast"), ("slowest", "slow")])
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("margin, passes", [(0.97, True), (1.03, False)])
+def test_direct_reading_agrees(name, tag, sign, margin, passes):
+    values = tuning_values()
+    estimate = values[f"delay_{tag}"]
+    values[f"delay_{tag}"] = estimate * (1 + sign * METHOD_TOLERANCE * margin)
+    if passes:
+        figures = tuning(values)
+        assert figures[f"{name}_direct_ns"] == pytest.approx(values[f"delay_{tag}"], abs=1e-9)
+        assert figures[f"{name}_ns"] == pytest.approx(estimate, abs=1e-9)
+    else:
+        with pytest.raises(PostError, match=name):
+            tuning(values)
+
+
+def test_direct_reading_agrees_tt():
+    estimate = (13.38212 + 17.46988 - 16.40373) * 1e-9
+    direct = estimate * (1 + METHOD_TOLERANCE * 1.03)
+    with pytest.raises(PostError, match="fastest"):
+        linepost.tuning_figures(replace(TUNING_TT, "delay_fast", f"{direct:.9e}"))
+    direct = estimate * (1 + METHOD_TOLERANCE * 0.97)
+    linepost.tuning_figures(replace(TUNING_TT, "delay_fast", f"{direct:.9e}"))
+
+    estimate = (53.93362 + 41.17454 - 40.15491) * 1e-9
+    direct = estimate * (1 - METHOD_TOLERANCE * 1.03)
+    with pytest.raises(PostError, match="slowest"):
+        linepost.tuning_figures(replace(TUNING_TT, "delay_slow", f"{direct:.9e}"))
+    direct = estimate * (1 - METHOD_TOLERANCE * 0.97)
+    linepost.tuning_figures(replace(TUNING_TT, "delay_slow", f"{direct:.9e}"))
 
 
 # worst, least and greatest in both orders
 
 def test_fastest_first_and_last():
     values = tuning_values()
-    assert tuning(values)["fastest_ns"] == pytest.approx(0.75 * 14.0 + 0.4)
+    assert tuning(values)["fastest_ns"] == pytest.approx(0.8 * 16.0 + 1.0)
     values["tap7_high"] = 5.0
-    assert tuning(values)["fastest_ns"] == pytest.approx(5.4)
+    assert tuning(values)["fastest_ns"] == pytest.approx(6.0)
 
 
 def test_slowest_last_and_first():
     values = tuning_values()
-    assert tuning(values)["slowest_ns"] == pytest.approx(1.5 * 28.0 + 0.4)
-    values["tap0_low"] = 50.0
-    assert tuning(values)["slowest_ns"] == pytest.approx(50.4)
+    assert tuning(values)["slowest_ns"] == pytest.approx(1.4 * 37.0 + 1.0)
+    values["tap0_low"] = 60.0
+    assert tuning(values)["slowest_ns"] == pytest.approx(61.0)
 
 
 def test_overlap_first_and_last_pair():
     values = tuning_values()
-    assert tuning(values)["overlap_ns"] == pytest.approx(1.5 * 14.0 - 0.75 * 16.0)
-    values["tap6_low"] = 22.0
-    assert tuning(values)["overlap_ns"] == pytest.approx(22.0 - 0.75 * 28.0)
+    assert tuning(values)["overlap_ns"] == pytest.approx(1.4 * 16.0 - 0.8 * 19.0)
+    values["tap6_low"] = 30.0
+    assert tuning(values)["overlap_ns"] == pytest.approx(30.0 - 0.8 * 37.0)
 
 
-def test_overlap_negative():
-    figures = tuning(tuning_values(low=1.05, high=0.95))
-    assert figures["overlap_ns"] == pytest.approx(1.05 * 14.0 - 0.95 * 16.0)
-    assert figures["overlap_ns"] < 0
-
-
-@pytest.mark.parametrize("mux, delay", [(0.3, 24.3), (1.7, 25.7)])
-def test_pulse_code_nearest_25ns(mux, delay):
+@pytest.mark.parametrize("mux, code, delay", [(2.5, 2, 24.5), (0.5, 3, 25.5)])
+def test_pulse_code_nearest_25ns(mux, code, delay):
     figures = tuning(tuning_values(mux=mux))
-    assert figures["pulse_code"] == 5
+    assert figures["pulse_code"] == code
     assert figures["pulse_delay_ns"] == pytest.approx(delay)
+    assert figures["mux_ns"] == pytest.approx(mux)
 
 
 @pytest.mark.parametrize("first, last", [(2.4, 3.6), (3.6, 2.4)])
 def test_pulse_ratio_least_greatest(first, last):
     values = tuning_values()
-    values["width_out0"] = first
-    values["width_out7"] = last
+    pulse(values, "0", first)
+    pulse(values, "7", last)
     figures = tuning(values)
     assert figures["pulse_ratio_least"] == pytest.approx(0.8)
     assert figures["pulse_ratio_greatest"] == pytest.approx(1.2)
+
+
+# weak pulse at the slowest setting
+
+def test_weak_pulse_lost_tt(monkeypatch, tmp_path, capsys):
+    status, lost = run(monkeypatch, tmp_path, capsys, "tuning", TUNING_TT)
+    assert status == 0
+    assert lost["weak_pulse_ratio"] == 0.0
+    status, present = run(monkeypatch, tmp_path, capsys, "tuning", weak_present(TUNING_TT))
+    assert status == 0
+    assert present["weak_pulse_ratio"] == pytest.approx(0.9, rel=1e-6)
+    del lost["weak_pulse_ratio"], present["weak_pulse_ratio"]
+    assert lost == present
+
+
+def test_weak_pulse_present():
+    values = tuning_values()
+    values["width_out_weak"] = 2.1
+    assert tuning(values)["weak_pulse_ratio"] == pytest.approx(0.7)
+    values["width_in_weak"] = 3.5
+    assert tuning(values)["weak_pulse_ratio"] == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("text", [
+    drop_failure(TUNING_TT, "width_out_weak"),
+    drop_failure(drop_failure(TUNING_TT, "width_out_weak"), "delay_weak"),
+    weak_present(TUNING_TT, "failed"),
+    weak_present(TUNING_TT, "nan"),
+    weak_present(TUNING_TT) + "width_out_weak = 2.8e-09\n",
+    drop_failure(TUNING_TT, "width_out_weak") + failure_line("width_in_weak") + "\n",
+    drop(TUNING_TT, "width_in_weak") + failure_line("width_in_weak") + "\n",
+])
+def test_weak_pulse_absent_or_garbled(monkeypatch, tmp_path, capsys, text):
+    status, figures = run(monkeypatch, tmp_path, capsys, "tuning", text)
+    assert status != 0
+    assert figures == {}
 
 
 # hand calculation from the tt logs
@@ -191,9 +376,9 @@ def test_pulse_ratio_least_greatest(first, last):
 def test_fit_tt_by_hand(monkeypatch, tmp_path, capsys):
     status, figures = run(monkeypatch, tmp_path, capsys, "fit", FIT_TT)
     assert status == 0
-    low, nom, high = 0.674730, 0.501602, 0.406668
+    low, high = 0.771170, 0.468510
     b = (low - high) / (1 / (0.7 * 49.0) - 1 / (1.3 * 49.0))
-    a = nom - b / 49.0
+    a = low - b / (0.7 * 49.0)
     assert figures["b_ns_ua"] == pytest.approx(b, rel=0.02)
     assert figures["a_ns"] == pytest.approx(a, rel=0.02)
     assert figures["span"] == pytest.approx(low / high, rel=1e-5)
@@ -203,13 +388,31 @@ def test_fit_tt_by_hand(monkeypatch, tmp_path, capsys):
 def test_tuning_tt_by_hand(monkeypatch, tmp_path, capsys):
     status, figures = run(monkeypatch, tmp_path, capsys, "tuning", TUNING_TT)
     assert status == 0
-    fastest = 11.41913 + (14.44510 - 14.06861)
-    slowest = 45.08186 + (33.84638 - 33.47063)
-    overlap = (18.96285 + (14.44510 - 14.06861)) - (13.08367 + (16.48983 - 16.12127))
+    fastest = 13.38212 + (17.46988 - 16.40373)
+    slowest = 53.93362 + (41.17454 - 40.15491)
+    overlap = (22.02517 + (17.46988 - 16.40373)) - (15.43044 + (19.96293 - 18.91527))
     assert figures["fastest_ns"] == pytest.approx(fastest, abs=1e-3)
     assert figures["slowest_ns"] == pytest.approx(slowest, abs=1e-3)
     assert figures["overlap_ns"] == pytest.approx(overlap, abs=1e-3)
-    assert figures["pulse_code"] == 4
+    assert figures["fastest_direct_ns"] == pytest.approx(14.39471, abs=1e-4)
+    assert figures["slowest_direct_ns"] == pytest.approx(55.04286, abs=1e-4)
+    assert figures["pulse_code"] == 3
+    assert figures["pulse_ratio"] == pytest.approx(3.430855 / 3.0, rel=1e-5)
+    assert figures["slow_pulse_ratio"] == pytest.approx(3.761256 / 3.5, rel=1e-5)
+
+
+def test_overlap_negative():
+    figures = tuning(tuning_values(low=1.05, high=0.95))
+    assert figures["overlap_ns"] == pytest.approx(1.05 * 16.0 - 0.95 * 19.0)
+    assert figures["overlap_ns"] < 0
+
+
+def test_overlap_negative_tt():
+    # code 1 at the high current made slower than code 0 at the low current
+    figures = linepost.tuning_figures(replace(TUNING_TT, "tap1_high", "2.300000e-08"))
+    overlap = (22.02517 + (17.46988 - 16.40373)) - (23.0 + (19.96293 - 18.91527))
+    assert figures["overlap_ns"] == pytest.approx(overlap, abs=1e-3)
+    assert figures["overlap_ns"] < 0
 
 
 # fit on synthetic data
