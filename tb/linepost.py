@@ -135,6 +135,8 @@ def tuning_figures(text):
 
     # a 3 ns pulse at the slowest setting may die in the chain, which counts as a ratio of zero
     lost = lost_measures(text, ["width_out_weak"])
+    if lost and any(LINE.match(line) and LINE.match(line).group(1).lower() == "width_out_weak" for line in text.splitlines()):
+        raise PostError("width_out_weak: reported as failed and as measured")
     weak = read_measures(text, ["width_in_weak"] if lost else ["width_in_weak", "width_out_weak"])
     weak_ratio = 0.0 if lost else weak["width_out_weak"] / weak["width_in_weak"]
 

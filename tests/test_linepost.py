@@ -426,3 +426,9 @@ def test_fit_unit_exact():
 
     _, doubled, _ = linepost.fit_unit(currents, [0.1 + 40.0 / current for current in currents])
     assert doubled / b == pytest.approx(2.0, abs=1e-9)
+
+
+def test_weak_pulse_failed_and_measured():
+    text = TUNING_TT + "width_out_weak = 3.0e-09\n"
+    with pytest.raises(PostError):
+        linepost.tuning_figures(text)
