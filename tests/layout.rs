@@ -1,8 +1,8 @@
 use towl::config::{Config, Mim, Mos};
 use towl::layout::devices::{mim, mos, MosSize};
-use towl::layout::shapes::{flatten, Cell};
-use towl::pdk::layers::{CAPM, DIFF, POLY};
-use towl::pdk::rules::GRID;
+use towl::layout::shapes::{flatten, Cell, Rect};
+use towl::pdk::layers::{CAPM, DIFF, MET2, POLY};
+use towl::pdk::rules::{GRID, MET2_SPACE};
 
 fn netlist_size(deck: &str, device: &str) -> (f64, f64) {
     let line = deck.lines().find(|line| line.starts_with(&format!("X{} ", device))).expect("device line");
@@ -88,5 +88,86 @@ fn port_labels_are_the_netlist_ports() {
         let mut ports: Vec<&str> = header.split_whitespace().skip(2).collect();
         ports.sort();
         assert_eq!(labels, ports, "{}", name);
+    }
+}
+
+fn line_config(taps: &[u32], units: u32) -> Config {
+    let mut config = Config::default_config();
+    config.line.taps = taps.to_vec();
+    config.line.units = units;
+    config.validate().unwrap();
+    config
+}
+
+/// Pairs of met2 rectangles on separate met2 islands that lie closer than the m2.2 space.
+fn met2_space_errors(rects: &[Rect]) -> Vec<(Rect, Rect)> {
+    let met2: Vec<Rect> = rects.iter().filter(|r| r.layer == MET2).copied().collect();
+    let gaps = |a: &Rect, b: &Rect| {
+        let dx = i64::from(a.x0.max(b.x0) - a.x1.min(b.x1));
+        let dy = i64::from(a.y0.max(b.y0) - a.y1.min(b.y1));
+        (dx, dy)
+    };
+
+    // islands of touching rectangles
+    let mut parent: Vec<usize> = (0..met2.len()).collect();
+    fn root(parent: &mut [usize], mut i: usize) -> usize {
+        while parent[i] != i {
+            parent[i] = parent[parent[i]];
+            i = parent[i];
+        }
+        i
+    }
+    for i in 0..met2.len() {
+        for j in i + 1..met2.len() {
+            let (dx, dy) = gaps(&met2[i], &met2[j]);
+            if dx <= 0 && dy <= 0 {
+                let (a, b) = (root(&mut parent, i), root(&mut parent, j));
+                parent[a] = b;
+            }
+        }
+    }
+
+    let space = i64::from(MET2_SPACE);
+    let mut errors = Vec::new();
+    for i in 0..met2.len() {
+        for j in i + 1..met2.len() {
+            if root(&mut parent, i) == root(&mut parent, j) {
+                continue;
+            }
+            let (dx, dy) = gaps(&met2[i], &met2[j]);
+            let (dx, dy) = (dx.max(0), dy.max(0));
+            if dx * dx + dy * dy < space * space {
+                errors.push((met2[i], met2[j]));
+            }
+        }
+    }
+    errors
+}
+
+fn line_met2_errors(config: &Config) -> Vec<(Rect, Rect)> {
+    let cells = towl::layout::cells(config, towl::layout::line::NAME).unwrap();
+    let top = cells.iter().find(|c| c.name == towl::layout::line::NAME).unwrap();
+    met2_space_errors(&flatten(top, &cells))
+}
+
+#[test]
+fn line_met2_keeps_its_space() {
+    let cases: [(&[u32], u32); 5] = [
+        (&[22, 26, 28, 32, 36, 42, 48, 54], 55),
+        (&[10, 12, 14, 24, 26, 28, 40, 42], 70),
+        (&[14, 16, 28, 30, 32, 44, 46, 48], 60),
+        (&[2, 4, 6, 16, 18, 30, 32, 40], 56),
+        (&[2, 4, 6, 8, 10, 12, 14, 16], 17),
+    ];
+    for (taps, units) in cases {
+        let errors = line_met2_errors(&line_config(taps, units));
+        assert!(
+            errors.is_empty(),
+            "taps {:?}, {} units: {} m2.2 errors, first {:?}",
+            taps,
+            units,
+            errors.len(),
+            errors[0]
+        );
     }
 }

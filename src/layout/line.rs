@@ -19,6 +19,11 @@ const ROW_UNITS: u32 = 16;
 const CHANNEL_WIDTH: i32 = PAD_WIDTH;
 const CHANNEL_PITCH: i32 = 400;
 const VIA_REACH: i32 = VIA1_SIZE / 2 + MET1_ENCLOSE_VIA1_ONE_WAY;
+const TRACK_PAD_HEIGHT: i32 = VIA1_SIZE + 2 * MET2_ENCLOSE_VIA1_ONE_WAY;
+// the via pads at the end of a drop and of a track that it passes under reach towards each other,
+// so their channel rows are kept this many rows apart to hold the met2 space
+const ROWS_APART: usize =
+    ((VIA_REACH + TRACK_PAD_HEIGHT / 2 + MET2_SPACE + CHANNEL_PITCH - 1) / CHANNEL_PITCH) as usize;
 const STRAP: i32 = 600;
 
 /// How the chain folds: rows of units, the first row at the top, every other row running right to left.
@@ -370,7 +375,7 @@ pub fn line(config: &Config) -> Result<Vec<Cell>, Error> {
         let near = via_x - inward * VIA_REACH;
         cell.add(Rect::new(MET2, near, node_y - jog_height / 2, far, node_y + jog_height / 2));
         cell.add(Rect::new(MET2, x - TRACK_WIDTH / 2, y, x + TRACK_WIDTH / 2, node_y));
-        let pad_height = VIA1_SIZE + 2 * MET2_ENCLOSE_VIA1_ONE_WAY;
+        let pad_height = TRACK_PAD_HEIGHT;
         if (drop_x[index] - x).abs() < PAD_WIDTH + MET2_SPACE {
             // track and drop this close are joined on met2 alone
             let (x0, x1) = (x.min(drop_x[index]), x.max(drop_x[index]));
@@ -396,7 +401,7 @@ pub fn line(config: &Config) -> Result<Vec<Cell>, Error> {
     Ok(vec![unit_cell, cell])
 }
 
-/// Channel row of each tap, lowest first: a drop must end above every track that it would run into.
+/// Channel row of each tap, lowest first: a track that a drop would run into must start above the drop.
 fn channel_order(track_x: &[i32], drop_x: &[i32]) -> Result<Vec<usize>, Error> {
     let count = track_x.len();
     let clear = PAD_WIDTH + MET2_SPACE;
@@ -410,15 +415,27 @@ fn channel_order(track_x: &[i32], drop_x: &[i32]) -> Result<Vec<usize>, Error> {
         }
     }
 
-    // fill rows from the top, each time with a tap that needs nothing left above it
-    let mut order = vec![0; count];
-    let mut done = vec![false; count];
-    for row in (0..count).rev() {
-        let Some(t) = (0..count).find(|&t| !done[t] && above[t].iter().all(|&s| done[s])) else {
-            return error("towl_line: the tap channel has a cycle of drops and tracks");
-        };
-        done[t] = true;
-        order[t] = row;
+    let mut rows = vec![None; count];
+    if !fill_rows(count, &above, &mut rows) {
+        return error("towl_line: no order of the tap channel keeps every drop clear of the tracks");
     }
-    Ok(order)
+    Ok(rows.into_iter().map(|row| row.unwrap()).collect())
+}
+
+/// Fill the channel rows below `free` from the top, backing out of any row that leaves no tap to place.
+fn fill_rows(free: usize, above: &[Vec<usize>], rows: &mut [Option<usize>]) -> bool {
+    let Some(row) = free.checked_sub(1) else {
+        return true;
+    };
+    for t in 0..rows.len() {
+        let fits = rows[t].is_none() && above[t].iter().all(|&s| rows[s].is_some_and(|r| r >= row + ROWS_APART));
+        if fits {
+            rows[t] = Some(row);
+            if fill_rows(row, above, rows) {
+                return true;
+            }
+            rows[t] = None;
+        }
+    }
+    false
 }
