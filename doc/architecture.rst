@@ -154,9 +154,9 @@ Node X is a NOR of VIN and P, sized so that its rising and falling delays differ
    * - C
      - cap_mim_m3_1
      - 3 x 3
-     - OUT to VSS, 19.9 fF at nominal, 23.5 fF high, 16.6 fF low
+     - OUT to VSS, about 20 fF
 
-``towl_line`` is a chain of 67 units with eight taps at even unit counts, selected by DSEL[2:0].
+``towl_line`` is a chain of 55 units with eight taps at even unit counts, selected by DSEL[2:0].
 
 .. list-table::
    :header-rows: 1
@@ -172,16 +172,16 @@ Node X is a NOR of VIN and P, sized so that its rising and falling delays differ
      - 6
      - 7
    * - Units to tap
+     - 22
+     - 26
      - 28
      - 32
      - 36
-     - 40
-     - 46
-     - 52
-     - 58
-     - 66
+     - 42
+     - 48
+     - 54
 
-The ratio of neighbouring taps, at most 1.15, must stay below the worst-corner TUNE span of the unit delay less 5%, so that the TUNE ranges of neighbouring codes overlap. Each tap node drives one small inverter, and the 67th unit is there only to load the last tap, so all taps see the same load. The tap inverters feed a three-level transmission-gate mux (DSEL0 at the first level), whose complements come from three select inverters, and one output inverter drives OUT.
+The ratio of neighbouring taps (at most 1.18) must stay below the worst-corner TUNE span of the unit delay less 5%, so that the TUNE ranges of neighbouring codes overlap. Each tap node drives one small inverter, and the 55th unit is there only to load the last tap, so all taps see the same load. The tap inverters feed a three-level transmission-gate mux (DSEL0 at the first level), whose complements come from three select inverters, and one output inverter drives OUT.
 
 .. list-table::
    :header-rows: 1
@@ -202,7 +202,7 @@ The ratio of neighbouring taps, at most 1.15, must stay below the worst-corner T
 
 The unit delay t_u does not follow 1/I at these currents, because the switch devices add a fixed part and the starving devices leave saturation at 1.62 V. The sizing engine therefore uses t_u = a + b/I, with a and b fitted per corner from a simulated chain. The starving devices are long (L = 0.35 um) and wide for a low saturation voltage, so that TUNE (0.7 to 1.3 of the mid current) moves t_u by at least 1.4:1 at ss_hot and 1.62 V.
 
-At the bench bias of 49 uA (mid TUNE) t_u is 0.50 ns at tt, and the fit gives a = 0.09 ns and b = 20 ns uA. The TUNE span of t_u is 1.56:1 at ss_hot. The first aim of 0.55 ns was lowered because at 0.55 ns no set of eight even taps with a neighbour ratio of 1.15 reaches both tt bounds of the τd range, 13 and 45.5 ns. These figures come from the line benches ``tb/line_fit.sp`` (a unit chain at three currents) and ``tb/line_tuning.sp`` (the line at every code and both current ends), run per corner through ``signoff`` (for tt, ``signoff sim signoff/towl.toml line_fit --corner tt --schematic``, and likewise ``line_tuning``), and ``doc/line.rst`` reports them with their runs. The benches bias the line from ideal current sources into diode devices sized like the starving devices.
+At the bench bias of 49 uA (mid TUNE) t_u is 0.57 ns at tt on the extracted unit, and the fit gives a = 0.11 ns and b = 22.5 ns uA. The TUNE span of t_u is 1.54:1 at ss_hot. The taps were chosen on the extracted line so that it spans 11.9 ns or less to 44.4 ns or more at tt, which leaves about 1.1 ns for node X and the restorer within the stage bounds of 13 and 45.5 ns. At the slowest setting the line loses pulses narrower than a critical width of 3.0 to 3.5 ns at ss_hot, sf_cold and fs_hot, so w_inj and w_line must stay at 3.5 ns or more. ``doc/line.rst`` gives these figures per corner with the runs that made them. The benches bias the line from ideal current sources into diode devices sized like the starving devices.
 
 A tuning bench that reads all delays at the tap nodes passes even when a mux code selects the wrong tap. The line bench therefore steps DSEL through all eight codes in one transient at each corner, one pulse per code measured from IN to OUT, and ``tb/linepost.py`` fails when a code's delay lies nearer another tap than its own. Tap-node readings, plus the measured mux delay of their code, serve only for the other sweep points. The stage tuning bench keeps this form.
 

@@ -23,8 +23,8 @@ Findings of the first review
    * - R2
      - The unit delay does not follow 1/I, so TUNE at 0.7 to 1.3 of the current spanned only 1.3:1 and neighbouring codes did not overlap.
      - binding row fails
-     - Unit delay modelled as t_u = a + b/I per corner. Switch devices widened and starving devices at L = 0.35 um, which gives a span of 1.56:1 at ss_hot. Eight even taps with neighbour ratio at most 1.15.
-     - ``line_fit`` at every locked corner (span and fit error, goal of at most 5% model error), ``line_tuning`` at every locked corner (least overlap of neighbouring codes). Figures in ``doc/line.rst``. The stage tuning rows stay open until the stage is built.
+     - Unit delay modelled as t_u = a + b/I per corner. Switch devices widened and starving devices at L = 0.35 um, which gives a span of 1.54:1 at ss_hot after extraction. Eight even taps chosen on the extracted line, neighbour ratio at most 1.18 against the 1.46 that the span allows.
+     - Rows ``line_span`` (at least 1.4) and ``line_fit_error`` (at most 5%) on ``line_fit``, and ``line_overlap`` (at least 0) on ``line_tuning``, at every locked corner on the extracted line. Figures in ``doc/line.rst``. The stage tuning rows stay open until the stage is built.
    * - R3
      - The locked rows imply about 125 extracted runs, more than CI can afford on 2 cores at the probe's rate.
      - CI limit broken
@@ -54,7 +54,7 @@ Findings of the first review
      - Width errors of the units add up over the stages and merge neighbouring pulses at 16 stages.
      - hits lost
      - A latchless width restorer at the end of every stage, and τg + w_line + 2 ns at most τd.
-     - The line alone changes a 3 ns pulse by 2.5% at tt (``line_tuning``, ``doc/line.rst``). The restorer and the two-pulse column bench are open, and see S1 and S3.
+     - A 3 ns pulse leaves the line 0.93 to 1.44 times as wide at the nominal current, and a 3.5 ns pulse passes the slowest setting at every corner (rows ``line_pulse`` and ``line_slow_pulse``, ``doc/line.rst``). A 3 ns pulse is lost at the slowest setting at three corners (stretch row ``line_weak_pulse``). The restorer and the two-pulse column bench are open, and see S1 and S3.
    * - R9
      - ARM falling while GATE is high clamps the cathode, which reads as an avalanche.
      - false events

@@ -73,10 +73,6 @@ def tap_decode(delays_ns, taps_ns, mux_ns):
 
 CURRENTS = ("low", "high", "nom")
 SLOTS = ["slow", "fast"] + [str(code) for code in range(TAPS)]
-# a second pulse or a runt at OUT adds more area than this beyond the measured width
-EXTRA_AREA_NS = 0.25
-# the tap readings plus the mux delay must agree with the direct readings at OUT
-METHOD_TOLERANCE = 0.02
 
 
 def lost_measures(text, names):
@@ -102,32 +98,27 @@ def tuning_figures(text):
     delay = [seconds[f"delay_{code}"] for code in range(TAPS)]
     tap = {current: [seconds[f"tap{code}_{current}"] for code in range(TAPS)] for current in CURRENTS}
 
-    # each code must land on its own tap
+    # codes that land nearer another tap than their own
     mux_each = [delay[code] - tap["nom"][code] for code in range(TAPS)]
     mux = float(numpy.median(mux_each))
     picked = tap_decode(delay, tap["nom"], mux)
-    wrong = [f"code {code} selects tap {choice}" for code, choice in enumerate(picked) if choice != code]
-    if wrong:
-        raise PostError("; ".join(wrong))
+    wrong_taps = sum(1 for code, choice in enumerate(picked) if choice != code)
 
-    # every pulse must be out before the bias current or DSEL moves, and alone in its slot
+    # every pulse must be out before the bias current or DSEL moves, or the slot proves nothing
+    extra = []
     for index, tag in enumerate(SLOTS):
         start = index * values["slot_ns"]
         end = seconds[f"edge_{tag}"] - start + seconds[f"delay_{tag}"] + seconds[f"width_out_{tag}"]
         if end >= slot_end:
             raise PostError(f"slot {tag}: the pulse is still in the line when the next slot is set up")
-        extra = seconds[f"area_{tag}"] / values["supply"] - seconds[f"width_out_{tag}"]
-        if extra > EXTRA_AREA_NS:
-            raise PostError(f"slot {tag}: {extra:.2f} ns of output beyond the first pulse")
+        extra.append(seconds[f"area_{tag}"] / values["supply"] - seconds[f"width_out_{tag}"])
     last = TAPS - 1
     if seconds["edge_fast"] - values["slot_ns"] + tap["high"][last] + seconds["width_in_fast"] >= slot_end:
         raise PostError("high current: the pulse is still in the chain when the current steps")
 
     slow = [tap["low"][code] + mux_each[code] for code in range(TAPS)]
     fast = [tap["high"][code] + mux_each[code] for code in range(TAPS)]
-    for name, estimate, direct in (("fastest", fast[0], seconds["delay_fast"]), ("slowest", slow[last], seconds["delay_slow"])):
-        if abs(estimate - direct) > METHOD_TOLERANCE * direct:
-            raise PostError(f"{name}: {estimate:.3f} ns from the taps against {direct:.3f} ns at OUT")
+    method = [abs(fast[0] - seconds["delay_fast"]) / seconds["delay_fast"], abs(slow[last] - seconds["delay_slow"]) / seconds["delay_slow"]]
     overlaps = [slow[code] - fast[code + 1] for code in range(TAPS - 1)]
 
     nearest = int(numpy.argmin([abs(value - NEAREST_NS) for value in delay]))
@@ -148,6 +139,9 @@ def tuning_figures(text):
         "overlap_ns": min(overlaps),
         "mux_ns": mux,
         "mux_spread_ns": max(mux_each) - min(mux_each),
+        "wrong_taps": wrong_taps,
+        "method_error_pct": 100.0 * max(method),
+        "extra_output_ns": max(extra, key=abs),
         "pulse_code": nearest,
         "pulse_delay_ns": delay[nearest],
         "pulse_width_in_ns": seconds[f"width_in_{nearest}"],

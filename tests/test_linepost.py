@@ -8,7 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tb"))
 
 import linepost  # noqa: E402
-from linepost import EXTRA_AREA_NS, METHOD_TOLERANCE, PostError  # noqa: E402
+from linepost import PostError  # noqa: E402
 
 FIT_TT = (ROOT / "tests/cases/line_fit_tt.txt").read_text()
 TUNING_TT = (ROOT / "tests/cases/line_tuning_tt.txt").read_text()
@@ -184,15 +184,18 @@ def test_tap_decode_midpoint_tt():
     assert linepost.tap_decode([up + 0.01, down - 0.01], taps, mux) == [4, 2]
 
 
-@pytest.mark.parametrize("shift, wrong", [(1.49, None), (1.51, 4), (-1.49, None), (-1.51, 2)])
+@pytest.mark.parametrize("shift, wrong", [(1.49, 0), (1.51, 1), (-1.49, 0), (-1.51, 1)])
 def test_code_lands_on_its_tap(shift, wrong):
     values = tuning_values()
     values["delay_3"] += shift
-    if wrong is None:
-        tuning(values)
-    else:
-        with pytest.raises(PostError, match=f"code 3 selects tap {wrong}"):
-            tuning(values)
+    assert tuning(values)["wrong_taps"] == wrong
+
+
+def test_swapped_code_counts_tt():
+    delay_6 = measure(TUNING_TT, "delay_6")
+    delay_7 = measure(TUNING_TT, "delay_7")
+    text = replace(replace(TUNING_TT, "delay_6", f"{delay_7:.9e}"), "delay_7", f"{delay_6:.9e}")
+    assert linepost.tuning_figures(text)["wrong_taps"] == 2
 
 
 # slot checks, counted from each slot's start
@@ -238,60 +241,50 @@ def test_high_current_pulse_leaves_chain(margin, passes):
 
 
 @pytest.mark.parametrize("tag", ["slow", "fast", "0", "7"])
-@pytest.mark.parametrize("margin, passes", [(-0.01, True), (0.01, False)])
-def test_one_pulse_per_slot(tag, margin, passes):
+def test_extra_output(tag):
     values = tuning_values()
-    values[f"area_{tag}"] = (values[f"width_out_{tag}"] + EXTRA_AREA_NS + margin) * values["supply"]
-    if passes:
-        tuning(values)
-    else:
-        with pytest.raises(PostError, match=f"slot {tag}: .* beyond the first pulse"):
-            tuning(values)
+    values[f"area_{tag}"] = (values[f"width_out_{tag}"] + 0.26) * values["supply"]
+    assert tuning(values)["extra_output_ns"] == pytest.approx(0.26, abs=1e-9)
 
 
-@pytest.mark.parametrize("margin, passes", [(-0.01, True), (0.01, False)])
-def test_one_pulse_per_slot_tt(margin, passes):
-    area = (measure(TUNING_TT, "width_out_4") * 1e9 + EXTRA_AREA_NS + margin) * 1.8e-9
+@pytest.mark.parametrize("first, last", [(0.3, -0.1), (-0.3, 0.1)])
+def test_extra_output_largest_either_sign(first, last):
+    values = tuning_values()
+    values["area_slow"] = (values["width_out_slow"] + first) * values["supply"]
+    values["area_7"] = (values["width_out_7"] + last) * values["supply"]
+    assert tuning(values)["extra_output_ns"] == pytest.approx(first, abs=1e-9)
+    values["area_slow"] = (values["width_out_slow"] + last) * values["supply"]
+    values["area_7"] = (values["width_out_7"] + first) * values["supply"]
+    assert tuning(values)["extra_output_ns"] == pytest.approx(first, abs=1e-9)
+
+
+def test_extra_output_tt_by_hand():
+    area = (measure(TUNING_TT, "width_out_4") * 1e9 + 0.4) * 1.8e-9
     text = replace(TUNING_TT, "area_4", f"{area:.9e}")
-    if passes:
-        linepost.tuning_figures(text)
-    else:
-        with pytest.raises(PostError, match="slot 4: .* beyond the first pulse"):
-            linepost.tuning_figures(text)
+    assert linepost.tuning_figures(text)["extra_output_ns"] == pytest.approx(0.4, abs=1e-6)
 
 
 # direct readings at OUT against the taps plus the mux delay
 
 @pytest.mark.parametrize("name, tag", [("fastest", "fast"), ("slowest", "slow")])
 @pytest.mark.parametrize("sign", [1, -1])
-@pytest.mark.parametrize("margin, passes", [(0.97, True), (1.03, False)])
-def test_direct_reading_agrees(name, tag, sign, margin, passes):
+def test_method_error(name, tag, sign):
     values = tuning_values()
     estimate = values[f"delay_{tag}"]
-    values[f"delay_{tag}"] = estimate * (1 + sign * METHOD_TOLERANCE * margin)
-    if passes:
-        figures = tuning(values)
-        assert figures[f"{name}_direct_ns"] == pytest.approx(values[f"delay_{tag}"], abs=1e-9)
-        assert figures[f"{name}_ns"] == pytest.approx(estimate, abs=1e-9)
-    else:
-        with pytest.raises(PostError, match=name):
-            tuning(values)
+    values[f"delay_{tag}"] = estimate * (1 + sign * 0.021)
+    figures = tuning(values)
+    assert figures["method_error_pct"] == pytest.approx(100 * 0.021 / (1 + sign * 0.021), rel=1e-6)
+    assert figures[f"{name}_direct_ns"] == pytest.approx(values[f"delay_{tag}"], abs=1e-9)
+    assert figures[f"{name}_ns"] == pytest.approx(estimate, abs=1e-9)
 
 
-def test_direct_reading_agrees_tt():
-    estimate = (13.38212 + 17.46988 - 16.40373) * 1e-9
-    direct = estimate * (1 + METHOD_TOLERANCE * 1.03)
-    with pytest.raises(PostError, match="fastest"):
-        linepost.tuning_figures(replace(TUNING_TT, "delay_fast", f"{direct:.9e}"))
-    direct = estimate * (1 + METHOD_TOLERANCE * 0.97)
-    linepost.tuning_figures(replace(TUNING_TT, "delay_fast", f"{direct:.9e}"))
-
-    estimate = (53.93362 + 41.17454 - 40.15491) * 1e-9
-    direct = estimate * (1 - METHOD_TOLERANCE * 1.03)
-    with pytest.raises(PostError, match="slowest"):
-        linepost.tuning_figures(replace(TUNING_TT, "delay_slow", f"{direct:.9e}"))
-    direct = estimate * (1 - METHOD_TOLERANCE * 0.97)
-    linepost.tuning_figures(replace(TUNING_TT, "delay_slow", f"{direct:.9e}"))
+@pytest.mark.parametrize("fast_error, slow_error", [(0.03, 0.01), (0.01, 0.03)])
+def test_method_error_largest(fast_error, slow_error):
+    values = tuning_values()
+    values["delay_fast"] *= 1 + fast_error
+    values["delay_slow"] *= 1 + slow_error
+    expected = 100 * max(fast_error / (1 + fast_error), slow_error / (1 + slow_error))
+    assert tuning(values)["method_error_pct"] == pytest.approx(expected, rel=1e-6)
 
 
 # worst, least and greatest in both orders

@@ -1,0 +1,223 @@
+Line element
+============
+
+The line element of a stage is ``towl_line``: a chain of 55 current-starved units (``towl_delay_unit``) with eight taps, a small inverter at every tap, a three-level transmission-gate mux under DSEL[2:0] and one output inverter. Its design and device sizes are given in ``doc/architecture.rst``. This page reports what the line does after layout extraction, at the five locked corners, with the bench bias made from ideal current sources into diode devices sized like the starving devices. The nominal bench current is 49 uA, and TUNE spans 0.7 to 1.3 of it.
+
+Every figure below comes from run F5 on the extracted cells (``parasitics = "c"``) unless the text names another run. The runs are listed at the end. The figures are printed by ``tb/linepost.py`` from the benches ``tb/line_fit.sp`` and ``tb/line_tuning.sp``, and the rows that judge them are the line rows of ``signoff/towl.toml``.
+
+Unit delay
+----------
+
+``line_fit`` drives a chain of 16 units with the current at 0.7, 1.0 and 1.3 of nominal in one transient and reads t_u over the middle eight units, averaged over both edges. The fit is t_u = a + b/I with I in uA.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - t_u at 0.7 I (ns)
+     - t_u at 1.0 I (ns)
+     - t_u at 1.3 I (ns)
+     - span
+     - a (ns)
+     - b (ns uA)
+     - fit error (%)
+   * - tt
+     - 0.771
+     - 0.573
+     - 0.469
+     - 1.646
+     - 0.115
+     - 22.51
+     - 0.13
+   * - ss_hot
+     - 0.872
+     - 0.670
+     - 0.565
+     - 1.542
+     - 0.207
+     - 22.79
+     - 0.24
+   * - ff_cold
+     - 0.685
+     - 0.496
+     - 0.396
+     - 1.730
+     - 0.058
+     - 21.51
+     - 0.12
+   * - sf_cold
+     - 0.850
+     - 0.635
+     - 0.528
+     - 1.610
+     - 0.149
+     - 24.00
+     - 0.51
+   * - fs_hot
+     - 0.795
+     - 0.572
+     - 0.459
+     - 1.732
+     - 0.065
+     - 25.01
+     - 0.46
+
+The span of t_u over the TUNE range is 1.54 at ss_hot and 1.62 V, above the 1.4 that the tuning rows need (row ``line_span``), and the fit error stays under 0.6% (row ``line_fit_error``, at most 5%). The fixed part a is largest at ss_hot.
+
+Layout adds about 15% to the unit delay. The schematic chain gives t_u = 0.50 ns at tt and nominal current (run S5), against 0.573 ns extracted. The extracted unit carries the diffusion areas of its devices and about 3.5 fF of wiring on IN and OUT, which the schematic netlist does not.
+
+Taps
+----
+
+The first taps (28 to 66 units) were chosen on the schematic. The extracted line was slower, and its mux and buffer cost 1.05 ns at tt against 0.37 ns on the schematic (run S5), so its fast end at tt came out at 14.45 ns (run F4). The taps were chosen again from the extracted figures of F4, leaving about 1.1 ns at tt for node X and the restorer: 11.9 ns or less at the fast end and 44.4 ns or more at the slow end, so that the stage reaches 13 and 45.5 ns at tt. Those two bounds cover the corner spread of τd of -34% to +44%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - DSEL[2:0]
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+   * - Units to tap
+     - 22
+     - 26
+     - 28
+     - 32
+     - 36
+     - 42
+     - 48
+     - 54
+
+The largest neighbour ratio is 1.18 (22 to 26). The plan started from 1.15, but the binding rule is that neighbouring ratios stay below the worst-corner span less 5%, which is 1.46, and at small counts even taps cannot keep to 1.15 while spanning 22 to 54 units.
+
+``line_tuning`` runs eleven slots of 110 ns in one transient. Slot 0 holds code 7 at the low current and slot 1 code 0 at the high current, each with a 3.5 ns pulse (w_line), and the taps are read in both. Slots 2 to 9 step DSEL through codes 0 to 7 at the nominal current with 3 ns pulses, so each code is measured from IN to OUT and its mux delay is known. The delay of code k at either end of the current is the tap reading plus the mux delay of code k. The script fails when a code lands nearer another tap than its own, when the tap estimate of either end differs by more than 2% from the direct reading at OUT, when a pulse is still in the line as the next slot is set up, and when OUT carries more than one pulse in a slot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - fastest (ns)
+     - fastest at OUT (ns)
+     - slowest (ns)
+     - slowest at OUT (ns)
+     - least overlap (ns)
+     - mux delay (ns)
+   * - tt
+     - 11.56
+     - 11.50
+     - 45.10
+     - 45.18
+     - 4.77
+     - 1.04
+   * - ss_hot
+     - 14.20
+     - 14.14
+     - 51.16
+     - 51.27
+     - 4.47
+     - 1.64
+   * - ff_cold
+     - 9.68
+     - 9.65
+     - 40.26
+     - 40.31
+     - 4.83
+     - 0.71
+   * - sf_cold
+     - 12.89
+     - 12.85
+     - 49.59
+     - 49.66
+     - 5.08
+     - 1.10
+   * - fs_hot
+     - 11.34
+     - 11.27
+     - 46.65
+     - 46.76
+     - 5.47
+     - 1.07
+
+Every pair of neighbouring codes overlaps at every corner, by 4.47 ns at least (row ``line_overlap``). The tap estimates agree with the direct readings at OUT within 0.12 ns. The bench current is ideal, so the spread of the bias cell's resistors is not in these figures. The stage rows add node X, the restorer and that spread.
+
+Pulse width
+-----------
+
+A 3 ns pulse at the nominal current leaves the line 0.93 to 1.44 times as wide, over all codes and corners (row ``line_pulse``, at least 0.84). The code nearest 25 ns is the one the column's pulse row uses.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - code nearest 25 ns
+     - delay (ns)
+     - width out of 3 ns (ns)
+     - w_line at the slowest setting, ratio
+     - 3 ns at the slowest setting, ratio
+   * - tt
+     - 5
+     - 26.59
+     - 3.37
+     - 1.08
+     - 0.93
+   * - ss_hot
+     - 3
+     - 23.85
+     - 3.38
+     - 0.97
+     - lost
+   * - ff_cold
+     - 6
+     - 26.23
+     - 3.27
+     - 1.10
+     - 1.08
+   * - sf_cold
+     - 4
+     - 25.14
+     - 4.23
+     - 1.32
+     - lost
+   * - fs_hot
+     - 5
+     - 26.61
+     - 2.89
+     - 0.85
+     - lost
+
+The width drifts most at the skewed corners, sf_cold and fs_hot. The stage's restorer takes the width back to w_line, so the drift does not add up over stages.
+
+At the slowest setting (code 7 at the low current) the unit delay is 0.77 to 0.87 ns, and a pulse narrower than a critical width shrinks from unit to unit until it dies. That width lies between 3.0 and 3.5 ns at ss_hot, sf_cold and fs_hot, where the 3 ns pulse is lost. A pulse of w_line (3.5 ns) passes at every corner and leaves at least 0.85 of its width (row ``line_slow_pulse``, at least 0.6). The stage must therefore keep w_inj and w_line at 3.5 ns or more, and its mismatch runs must show that w_line still passes at the slowest setting. The 3 ns pulse at the slowest setting stays in the bench as the stretch row ``line_weak_pulse``, a listed miss at three corners.
+
+Simulation cost
+---------------
+
+The cost of the benches was measured to plan the CI budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Simulated
+     - Wall time
+   * - ``line_fit``, one corner, extracted (F5)
+     - 150 ns, 16 units and bias
+     - 43 to 52 s
+   * - ``line_tuning``, one corner, extracted (F5)
+     - 1.21 us, 55-unit line
+     - 268 to 288 s
+   * - One tuning setting, one pulse through the extracted line (T1)
+     - 100 ns
+     - TIMING_SETTING s
+   * - Eight extracted lines in series (T1)
+     - 250 ns
+     - TIMING_SERIES s
+
+F5 ran its ten simulations five at a time on 8 cores, next to other jobs, so its times are upper bounds. T1 is ``tb/timing.sh`` at tt on a quiet machine, commit COMMIT_T1.
+
+ESTIMATE_TEXT
