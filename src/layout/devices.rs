@@ -1,6 +1,6 @@
 use super::shapes::Rect;
 use crate::config::{Mim, Mos};
-use crate::pdk::layers::{CAPM, DIFF, LI, LICON, MCON, MET1, MET3, MET4, NPC, POLY, TAP, VIA3};
+use crate::pdk::layers::{CAPM, DIFF, LI, LICON, MCON, MET1, MET3, MET4, NPC, NSDM, NWELL, POLY, PSDM, TAP, VIA3};
 use crate::pdk::rules::*;
 
 /// Round a length in um to the nearest multiple of the manufacturing grid, in nm.
@@ -179,4 +179,14 @@ pub fn mim(size: Mim, x: i32, y: i32) -> (Vec<Rect>, Rect) {
     let mut rects = vec![capm, plate, cover];
     rects.extend(vias);
     (rects, cover)
+}
+
+/// Tap and device implants of a half row, and the n-well over a p-type half.
+pub fn implants(rects: &mut Vec<Rect>, p_type: bool, width: i32, height: i32) {
+    let (tap_implant, device_implant) = if p_type { (NSDM, PSDM) } else { (PSDM, NSDM) };
+    rects.push(Rect::new(tap_implant, 0, 0, width, TAP_IMPLANT_Y1));
+    rects.push(Rect::new(device_implant, 0, TAP_IMPLANT_Y1, width, height));
+    if p_type {
+        rects.push(Rect::new(NWELL, 0, 0, width, height - 100));
+    }
 }

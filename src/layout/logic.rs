@@ -1,5 +1,5 @@
 use super::devices::{
-    gate_contact, mos, mos_height, rail_band, reach, spine, MosSize, BAR_GAP, BAR_WIDTH, SPINE, TAP_IMPLANT_Y1, TAP_Y1,
+    gate_contact, implants, mos, mos_height, rail_band, reach, spine, MosSize, BAR_GAP, BAR_WIDTH, SPINE, TAP_Y1,
 };
 use super::shapes::{Rect, Transform};
 use super::unit::DEVICE_X;
@@ -73,12 +73,7 @@ fn half(size: MosSize, x: i32, p_type: bool, height: i32, width: i32, spines: &S
     let bar = layout.bar.transformed(&place);
     rects.push(Rect::new(POLY, bar.x0, bar.y0, bar.x1, height));
 
-    let (tap_implant, device_implant) = if p_type { (NSDM, PSDM) } else { (PSDM, NSDM) };
-    rects.push(Rect::new(tap_implant, 0, 0, width, TAP_IMPLANT_Y1));
-    rects.push(Rect::new(device_implant, 0, TAP_IMPLANT_Y1, width, height));
-    if p_type {
-        rects.push(Rect::new(NWELL, 0, 0, width, height - 100));
-    }
+    implants(&mut rects, p_type, width, height);
 
     let rows: Vec<Rect> = layout.rows.iter().map(|r| r.transformed(&place)).collect();
     let a_rows: Vec<&Rect> = rows.iter().step_by(2).collect();

@@ -1,6 +1,6 @@
 use super::devices::{
-    self, gate_contact, mos, mos_height, rail_band, reach, spine, MosSize, BAR_GAP, BAR_WIDTH, RAIL_Y1, SPINE,
-    TAP_IMPLANT_Y1, TAP_Y1,
+    self, gate_contact, implants, mos, mos_height, rail_band, reach, spine, MosSize, BAR_GAP, BAR_WIDTH, RAIL_Y1, SPINE,
+    TAP_Y1,
 };
 use super::shapes::{Cell, Rect, Transform};
 use crate::config::Config;
@@ -78,12 +78,7 @@ fn half(starve: MosSize, switch: MosSize, p_type: bool, extra: i32, columns: &Co
     rects.push(Rect::new(POLY, switch_bar.x0, switch_bar.y0, switch_bar.x1, height));
 
     // implants and well
-    let (tap_implant, device_implant) = if p_type { (NSDM, PSDM) } else { (PSDM, NSDM) };
-    rects.push(Rect::new(tap_implant, 0, 0, width, TAP_IMPLANT_Y1));
-    rects.push(Rect::new(device_implant, 0, TAP_IMPLANT_Y1, width, height));
-    if p_type {
-        rects.push(Rect::new(NWELL, 0, 0, width, height - 100));
-    }
+    implants(&mut rects, p_type, width, height);
 
     let starve_rows: Vec<Rect> = starve_layout.rows.iter().map(|r| r.transformed(&to_starve)).collect();
     let switch_rows: Vec<Rect> = switch_layout.rows.iter().map(|r| r.transformed(&to_switch)).collect();
