@@ -7,7 +7,7 @@ SOURCES := Cargo.toml $(wildcard Cargo.lock) $(shell find src config -type f)
 # post-processing scripts run under signoff with the venv's python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists test cargo-test pytest signoff clean
+.PHONY: all netlists test cargo-test pytest signoff timing clean
 
 all: build/.built
 
@@ -37,6 +37,10 @@ signoff: build/.built $(VENV)/.installed
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: cargo-test pytest signoff
+
+# wall time of extracted line runs at tt, for the CI budget in doc/line.rst
+timing: build/.built
+	tb/timing.sh
 
 clean:
 	rm -rf build target
