@@ -3,7 +3,7 @@ Line element
 
 The line element of a stage is ``towl_line``: a chain of 55 current-starved units (``towl_delay_unit``) with eight taps, a small inverter at every tap, a three-level transmission-gate mux under DSEL[2:0] and one output inverter. Its design and device sizes are given in ``doc/architecture.rst``. This page reports what the line does after layout extraction, at the five locked corners, with the bench bias made from ideal current sources into diode devices sized like the starving devices. The nominal bench current is 49 uA, and TUNE spans 0.7 to 1.3 of it.
 
-Every figure below comes from run F5 on the extracted cells (``parasitics = "c"``) unless the text names another run. The runs are listed at the end. The figures are printed by ``tb/linepost.py`` from the benches ``tb/line_fit.sp`` and ``tb/line_tuning.sp``, and the rows that judge them are the line rows of ``signoff/towl.toml``.
+Every figure below comes from run F6 on the extracted cells (``parasitics = "c"``) unless the text names another run. The runs are listed at the end. The figures are printed by ``tb/linepost.py`` from the benches ``tb/line_fit.sp`` and ``tb/line_tuning.sp``, and the rows that judge them are the line rows of ``signoff/towl.toml``.
 
 Unit delay
 ----------
@@ -95,7 +95,7 @@ The first taps (28 to 66 units) were chosen on the schematic. The extracted line
 
 The largest neighbour ratio is 1.18 (22 to 26). The plan started from 1.15, but the binding rule is that neighbouring ratios stay below the worst-corner span less 5%, which is 1.46, and at small counts even taps cannot keep to 1.15 while spanning 22 to 54 units.
 
-``line_tuning`` runs eleven slots of 110 ns in one transient. Slot 0 holds code 7 at the low current and slot 1 code 0 at the high current, each with a 3.5 ns pulse (w_line), and the taps are read in both. Slots 2 to 9 step DSEL through codes 0 to 7 at the nominal current with 3 ns pulses, so each code is measured from IN to OUT and its mux delay is known. The delay of code k at either end of the current is the tap reading plus the mux delay of code k. The script fails when a code lands nearer another tap than its own, when the tap estimate of either end differs by more than 2% from the direct reading at OUT, when a pulse is still in the line as the next slot is set up, and when OUT carries more than one pulse in a slot.
+``line_tuning`` runs eleven slots of 110 ns in one transient. Slot 0 holds code 7 at the low current and slot 1 code 0 at the high current, each with a 3.5 ns pulse (w_line), and the taps are read in both. Slots 2 to 9 step DSEL through codes 0 to 7 at the nominal current with 3 ns pulses, so each code is measured from IN to OUT and its mux delay is known. The delay of code k at either end of the current is the tap reading plus the mux delay of code k. The script counts the codes that land nearer another tap than their own, compares the tap estimate of either end with the direct reading at OUT, and compares the area under OUT in each slot with the width of its first pulse, so that a second pulse or a runt shows. It fails outright when a pulse is still in the line as the next slot is set up, because that slot then proves nothing.
 
 .. list-table::
    :header-rows: 1
@@ -108,47 +108,47 @@ The largest neighbour ratio is 1.18 (22 to 26). The plan started from 1.15, but 
      - least overlap (ns)
      - mux delay (ns)
    * - tt
-     - 11.56
-     - 11.50
-     - 45.10
-     - 45.18
-     - 4.77
+     - 11.57
+     - 11.52
+     - 45.05
+     - 45.13
+     - 4.78
      - 1.04
    * - ss_hot
-     - 14.20
-     - 14.14
-     - 51.16
-     - 51.27
-     - 4.47
+     - 14.22
+     - 14.15
+     - 51.12
+     - 51.24
+     - 4.48
      - 1.64
    * - ff_cold
-     - 9.68
-     - 9.65
-     - 40.26
-     - 40.31
-     - 4.83
+     - 9.70
+     - 9.66
+     - 40.21
+     - 40.25
+     - 4.84
      - 0.71
    * - sf_cold
-     - 12.89
-     - 12.85
-     - 49.59
-     - 49.66
-     - 5.08
+     - 12.91
+     - 12.87
+     - 49.55
+     - 49.63
+     - 5.09
      - 1.10
    * - fs_hot
-     - 11.34
-     - 11.27
-     - 46.65
-     - 46.76
-     - 5.47
+     - 11.36
+     - 11.29
+     - 46.60
+     - 46.72
+     - 5.48
      - 1.07
 
-Every pair of neighbouring codes overlaps at every corner, by 4.47 ns at least (row ``line_overlap``). The tap estimates agree with the direct readings at OUT within 0.12 ns. The bench current is ideal, so the spread of the bias cell's resistors is not in these figures. The stage rows add node X, the restorer and that spread.
+Every pair of neighbouring codes overlaps at every corner, by 4.48 ns at least (row ``line_overlap``). Every code reaches its own tap at every corner (row ``line_mux_decode``). The tap estimates agree with the direct readings at OUT within 0.62% (row ``line_method``, at most 2%), and the output area of each slot lies within 0.17 ns of its first pulse (row ``line_one_pulse``, within 0.25 ns). The bench current is ideal, so the spread of the bias cell's resistors is not in these figures. The stage rows add node X, the restorer and that spread.
 
 Pulse width
 -----------
 
-A 3 ns pulse at the nominal current leaves the line 0.93 to 1.44 times as wide, over all codes and corners (row ``line_pulse``, at least 0.84). The code nearest 25 ns is the one the column's pulse row uses.
+A 3 ns pulse at the nominal current leaves the line 0.94 to 1.44 times as wide, over all codes and corners (row ``line_pulse``, at least 0.84). The code nearest 25 ns is the one the column's pulse row uses.
 
 .. list-table::
    :header-rows: 1
@@ -161,63 +161,90 @@ A 3 ns pulse at the nominal current leaves the line 0.93 to 1.44 times as wide, 
      - 3 ns at the slowest setting, ratio
    * - tt
      - 5
-     - 26.59
-     - 3.37
-     - 1.08
-     - 0.93
+     - 26.57
+     - 3.36
+     - 1.09
+     - 0.94
    * - ss_hot
      - 3
-     - 23.85
+     - 23.87
      - 3.38
      - 0.97
      - lost
    * - ff_cold
      - 6
-     - 26.23
-     - 3.27
+     - 26.18
+     - 3.29
      - 1.10
-     - 1.08
+     - 1.09
    * - sf_cold
      - 4
-     - 25.14
+     - 25.15
      - 4.23
      - 1.32
      - lost
    * - fs_hot
      - 5
-     - 26.61
+     - 26.60
      - 2.89
-     - 0.85
+     - 0.86
      - lost
 
 The width drifts most at the skewed corners, sf_cold and fs_hot. The stage's restorer takes the width back to w_line, so the drift does not add up over stages.
 
-At the slowest setting (code 7 at the low current) the unit delay is 0.77 to 0.87 ns, and a pulse narrower than a critical width shrinks from unit to unit until it dies. That width lies between 3.0 and 3.5 ns at ss_hot, sf_cold and fs_hot, where the 3 ns pulse is lost. A pulse of w_line (3.5 ns) passes at every corner and leaves at least 0.85 of its width (row ``line_slow_pulse``, at least 0.6). The stage must therefore keep w_inj and w_line at 3.5 ns or more, and its mismatch runs must show that w_line still passes at the slowest setting. The 3 ns pulse at the slowest setting stays in the bench as the stretch row ``line_weak_pulse``, a listed miss at three corners.
+At the slowest setting (code 7 at the low current) the unit delay is 0.77 to 0.87 ns, and a pulse narrower than a critical width shrinks from unit to unit until it dies. That width lies between 3.0 and 3.5 ns at ss_hot, sf_cold and fs_hot, where the 3 ns pulse is lost. A pulse of w_line (3.5 ns) passes at every corner and leaves at least 0.86 of its width (row ``line_slow_pulse``, at least 0.6). The stage must therefore keep w_inj and w_line at 3.5 ns or more, and its mismatch runs must show that w_line still passes at the slowest setting. The 3 ns pulse at the slowest setting stays in the bench as the stretch row ``line_weak_pulse``, a listed miss at three corners.
 
 Simulation cost
 ---------------
 
-The cost of the benches was measured to plan the CI budget.
+The benches were timed to plan the CI budget (design review R3).
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - Simulated
-     - Wall time
-   * - ``line_fit``, one corner, extracted (F5)
-     - 150 ns, 16 units and bias
-     - 43 to 52 s
-   * - ``line_tuning``, one corner, extracted (F5)
-     - 1.21 us, 55-unit line
-     - 268 to 288 s
+     - Wall time of one ngspice run
+   * - ``line_fit``, one corner, extracted (F6)
+     - 150 ns, 16 units and the bench bias
+     - 24 to 28 s
+   * - ``line_tuning``, one corner, extracted (F6)
+     - 1.21 us, the 55-unit line
+     - 139 to 156 s
    * - One tuning setting, one pulse through the extracted line (T1)
      - 100 ns
      - TIMING_SETTING s
-   * - Eight extracted lines in series (T1)
+   * - Eight extracted lines in series, one pulse (T1)
      - 250 ns
      - TIMING_SERIES s
 
-F5 ran its ten simulations five at a time on 8 cores, next to other jobs, so its times are upper bounds. T1 is ``tb/timing.sh`` at tt on a quiet machine, commit COMMIT_T1.
+F6 ran its ten simulations five at a time on 8 cores. T1 ran alone on a quiet machine.
 
 ESTIMATE_TEXT
+
+Runs
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Commit
+     - Taps
+   * - F4
+     - ``signoff run signoff/towl.toml``
+     - 50d4e17, run just before its mux refactor, which leaves netlist and layout unchanged
+     - 28 to 66, 67 units
+   * - F6
+     - ``bash .ci/run`` on a clean clone, which runs ``signoff run signoff/towl.toml``
+     - c8db698
+     - 22 to 54, 55 units
+   * - S5
+     - ``signoff sim signoff/towl.toml line_fit --corner tt --schematic``, and the same for ``line_tuning``
+     - ed99735
+     - 22 to 54, 55 units
+   * - T1
+     - ``make timing`` (``tb/timing.sh``)
+     - 8913165
+     - 22 to 54, 55 units
