@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and ten findings (R1 to R10) changed it. A second review of the plan added six cases (S1 to S6), checked here by arithmetic and, where a built block bears on one, by simulation. Each row names the test or run that covers it. A row whose test belongs to a block that is not built yet stays open, and its item stays on ``signoff/pending``.
+Three passes read the plan before any design work, each hunting one kind of failure, and their ten findings (R1 to R10) changed it. A second review of the plan added six cases (S1 to S6), checked here by arithmetic and, where a built block bears on one, by simulation. Each row names the test or run that covers it. A row whose test belongs to a block that is not built yet stays open, and its item stays on ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
