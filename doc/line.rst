@@ -213,14 +213,56 @@ The benches were timed to plan the CI budget (design review R3).
      - 139 to 156 s
    * - One tuning setting, one pulse through the extracted line (T1)
      - 100 ns
-     - TIMING_SETTING s
+     - 17.6 s
    * - Eight extracted lines in series, one pulse (T1)
      - 250 ns
-     - TIMING_SERIES s
+     - 687 s
 
 F6 ran its ten simulations five at a time on 8 cores. T1 ran alone on a quiet machine.
 
-ESTIMATE_TEXT
+The eight lines in series cost 39 times one line for 2.5 times the simulated time, because the matrix grows with the column. Mapped onto the run count of the lock, with a stage run of one setting taken as twice the single-setting line run (35 s, for the front end and the longer dead-time transient), a tuning run as ``line_tuning`` (150 s) and a column run as the eight lines in series (687 s):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Count
+     - Form
+     - CPU time (s)
+   * - tuning
+     - 20
+     - tuning
+     - 3000
+   * - pulse
+     - 5
+     - column
+     - 3435
+   * - dead time, injection, gate off, mismatch
+     - 65
+     - one setting
+     - 2275
+   * - stretch rows
+     - 20
+     - 5 column, 15 one setting
+     - 3960
+   * - fault reruns
+     - 15
+     - 1 column, 14 one setting
+     - 1177
+   * - total
+     - 125
+     -
+     - 13847
+
+That is 231 CPU minutes, or about 115 minutes on 2 cores and 29 minutes on 8 with every core busy, against 40 minutes on 2 cores. The column runs are 55% of it. The bench forms will therefore be cut before the stage and the column are drawn:
+
+* The column's transient-noise run, which checks the uncertainty law, runs at tt only, as the specification asks. The law at the other corners is fed from stage figures. This removes four column runs.
+* The pulse row and the two-pulse test share one column transient per corner.
+* The mismatch samples run one pulse at the 25 ns code, about 60 ns of stage, not a tuning transient.
+* Column runs use a 0.25 ns print step, which took 1.8 times less time than 0.1 ns on the schematic line at tt and moved delays by up to 0.3 ns (run S1), well inside the 0.5 to 2.0 of the pulse row. The tuning benches keep 0.1 ns.
+* ``.options klu`` gave the same delay in 17% less time on the single-setting run (run T2) and will be taken up where it holds.
+
+With the first three cuts the estimate falls to about 173 CPU minutes, still above 40 minutes on 2 cores, so the column's own cost must be measured again once the stage exists, before the tiler multiplies it. The present CI, with the two line benches at five corners and the planted mux fault, took 6 minutes 45 seconds on 8 cores (31 minutes 42 seconds of CPU) in run F6.
 
 Runs
 ----
@@ -240,11 +282,19 @@ Runs
      - ``bash .ci/run`` on a clean clone, which runs ``signoff run signoff/towl.toml``
      - c8db698
      - 22 to 54, 55 units
+   * - S1
+     - ``signoff sim signoff/towl.toml line_tuning --corner tt --schematic``, once with ``.tran 0.1n`` and once with ``.tran 0.25n``
+     - the ten-slot bench of the tree that became 126cec2, before its bias settling time was added
+     - 28 to 66, 67 units
    * - S5
      - ``signoff sim signoff/towl.toml line_fit --corner tt --schematic``, and the same for ``line_tuning``
      - ed99735
      - 22 to 54, 55 units
    * - T1
      - ``make timing`` (``tb/timing.sh``)
+     - 8913165
+     - 22 to 54, 55 units
+   * - T2
+     - the single-setting deck of T1 with ``.options klu``, against the same deck without it, run one after the other
      - 8913165
      - 22 to 54, 55 units
