@@ -285,7 +285,7 @@ Runs
    * - S1
      - ``signoff sim signoff/towl.toml line_tuning --corner tt --schematic``, once with ``.tran 0.1n`` and once with ``.tran 0.25n``
      - the ten-slot bench of the tree that became 126cec2, before its bias settling time was added
-     - 28 to 66, 67 units
+     - 24 to 60, 61 units, with the first placeholder sizes
    * - S5
      - ``signoff sim signoff/towl.toml line_fit --corner tt --schematic``, and the same for ``line_tuning``
      - ed99735
