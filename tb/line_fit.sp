@@ -32,14 +32,14 @@ x16 n15 n16 vbn vbp vdd vss towl_delay_unit
 
 .tran 10p 150n
 
-.meas tran rise_low trig v(n4) val='vdd/2' rise=1 td=20n targ v(n12) val='vdd/2' rise=1 td=20n
-.meas tran fall_low trig v(n4) val='vdd/2' fall=1 td=20n targ v(n12) val='vdd/2' fall=1 td=20n
+.meas tran rise_low trig v(n4) val='vdd/2' rise=1 td={20n} targ v(n12) val='vdd/2' rise=1 td={20n}
+.meas tran fall_low trig v(n4) val='vdd/2' fall=1 td={20n} targ v(n12) val='vdd/2' fall=1 td={20n}
 .meas tran tu_low_ns param='(rise_low + fall_low) / 16 * 1e9'
-.meas tran rise_nom trig v(n4) val='vdd/2' rise=1 td=70n targ v(n12) val='vdd/2' rise=1 td=70n
-.meas tran fall_nom trig v(n4) val='vdd/2' fall=1 td=70n targ v(n12) val='vdd/2' fall=1 td=70n
+.meas tran rise_nom trig v(n4) val='vdd/2' rise=1 td={segment+20n} targ v(n12) val='vdd/2' rise=1 td={segment+20n}
+.meas tran fall_nom trig v(n4) val='vdd/2' fall=1 td={segment+20n} targ v(n12) val='vdd/2' fall=1 td={segment+20n}
 .meas tran tu_nom_ns param='(rise_nom + fall_nom) / 16 * 1e9'
-.meas tran rise_high trig v(n4) val='vdd/2' rise=1 td=120n targ v(n12) val='vdd/2' rise=1 td=120n
-.meas tran fall_high trig v(n4) val='vdd/2' fall=1 td=120n targ v(n12) val='vdd/2' fall=1 td=120n
+.meas tran rise_high trig v(n4) val='vdd/2' rise=1 td={2*segment+20n} targ v(n12) val='vdd/2' rise=1 td={2*segment+20n}
+.meas tran fall_high trig v(n4) val='vdd/2' fall=1 td={2*segment+20n} targ v(n12) val='vdd/2' fall=1 td={2*segment+20n}
 .meas tran tu_high_ns param='(rise_high + fall_high) / 16 * 1e9'
 .meas tran inom_ua param='inom * 1e6'
 .meas tran low_fraction param='tune_low'

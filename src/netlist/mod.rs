@@ -184,13 +184,10 @@ pub fn bench_include(config: &Config) -> String {
     let line = &config.line;
     let unit = &line.unit;
     let mut deck = Deck::new();
-    writeln!(deck.text, "* bench bias and line figures, written by towl {} from its configuration", env!("CARGO_PKG_VERSION")).unwrap();
+    writeln!(deck.text, "* bench bias, written by towl {} from its configuration", env!("CARGO_PKG_VERSION")).unwrap();
     writeln!(deck.text, ".param inom = {}u", number(line.bias.nominal_ua)).unwrap();
     writeln!(deck.text, ".param tune_low = {}", number(line.bias.tune_low)).unwrap();
     writeln!(deck.text, ".param tune_high = {}", number(line.bias.tune_high)).unwrap();
-    for (index, tap) in line.taps.iter().enumerate() {
-        writeln!(deck.text, ".param tap{} = {}", index, tap).unwrap();
-    }
     writeln!(deck.text).unwrap();
     deck.open("towl_bench_bias", &["VBN", "VBP", "VDD", "VSS"]);
     deck.mos("DN", devices::NFET, "VBN", "VBN", "VSS", "VSS", unit.starve_n);
