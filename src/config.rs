@@ -82,11 +82,54 @@ pub struct Bias {
     pub tune_high: f64,
 }
 
+/// A resistor of the kit's poly resistors, width one of the kit's own and length in um.
+#[derive(Debug, Clone, Copy, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct PolyResistor {
+    pub w: f64,
+    pub l: f64,
+}
+
+/// A starved edge: one edge of the inner node follows the starving device, the other its switch alone.
+#[derive(Debug, Clone, Copy, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Starved {
+    pub starve: Mos,
+    pub switch_n: Mos,
+    pub switch_p: Mos,
+    pub mim: Mim,
+    pub out: Inverter,
+}
+
+/// Logic of the stage around the line: the thin-oxide side of the front end, node X and the width restorer.
+#[derive(Debug, Clone, Copy, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Stage {
+    /// inverters and two-input gates
+    pub logic: Inverter,
+    /// the three-input NAND of the pulse former, MG included
+    pub nand3: Inverter,
+    /// the NOR at node X; its P pull-down is MPD
+    pub x_node: Inverter,
+    /// the inverter from node X to the line
+    pub line_driver: Inverter,
+    pub pulldown: Mos,
+    /// R_PD in res_high_po
+    pub pulldown_resistor: PolyResistor,
+    /// MCL, nfet_g5v0d10v5
+    pub clamp: Mos,
+    pub h1: Starved,
+    pub h2: Starved,
+    pub trim: Starved,
+    pub stretch: Starved,
+}
+
 #[derive(Debug, Clone, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Config {
     pub kit: String,
     pub line: Line,
+    pub stage: Stage,
 }
 
 pub const TAP_COUNT: usize = 8;
@@ -162,6 +205,47 @@ impl Config {
                 return error(format!("line.{}: finger width {} um is below 0.42 um", name, mos.w / f64::from(mos.nf)));
             }
         }
+        let stage = &self.stage;
+        let mut thin: Vec<(String, Mos)> = [
+            ("stage.logic.n", stage.logic.n),
+            ("stage.logic.p", stage.logic.p),
+            ("stage.nand3.n", stage.nand3.n),
+            ("stage.nand3.p", stage.nand3.p),
+            ("stage.x_node.n", stage.x_node.n),
+            ("stage.x_node.p", stage.x_node.p),
+            ("stage.line_driver.n", stage.line_driver.n),
+            ("stage.line_driver.p", stage.line_driver.p),
+            ("stage.pulldown", stage.pulldown),
+        ]
+        .iter()
+        .map(|(name, mos)| (name.to_string(), *mos))
+        .collect();
+        for (name, starved) in [("h1", stage.h1), ("h2", stage.h2), ("trim", stage.trim), ("stretch", stage.stretch)] {
+            let prefix = format!("stage.{}", name);
+            for (part, mos) in [
+                ("starve", starved.starve),
+                ("switch_n", starved.switch_n),
+                ("switch_p", starved.switch_p),
+                ("out.n", starved.out.n),
+                ("out.p", starved.out.p),
+            ] {
+                thin.push((format!("{}.{}", prefix, part), mos));
+            }
+            if starved.mim.w < 2.0 || starved.mim.l < 2.0 {
+                return error(format!("{}.mim: {} x {} um is below the 2 um side of cap_mim_m3_1", prefix, starved.mim.w, starved.mim.l));
+            }
+        }
+        for (name, mos) in &thin {
+            check_mos(name, *mos, 0.15)?;
+        }
+        check_mos("stage.clamp", stage.clamp, 0.5)?;
+        let resistor = stage.pulldown_resistor;
+        if !RES_WIDTHS.contains(&resistor.w) || resistor.l < 0.5 {
+            return error(format!(
+                "stage.pulldown_resistor: {} x {} um, the width must be one of the kit's ({:?}) and the length at least 0.5 um",
+                resistor.w, resistor.l, RES_WIDTHS
+            ));
+        }
         let bias = line.bias;
         if !(bias.nominal_ua > 0.0 && bias.tune_low > 0.0 && bias.tune_low < 1.0 && bias.tune_high > 1.0) {
             return error("line.bias: the nominal current must be positive with tune_low below 1 and tune_high above 1");
@@ -172,6 +256,22 @@ impl Config {
         }
         Ok(())
     }
+}
+
+/// Widths of the kit's poly resistor models (res_high_po and res_xhigh_po), in um.
+pub const RES_WIDTHS: [f64; 5] = [0.35, 0.69, 1.41, 2.85, 5.73];
+
+fn check_mos(name: &str, mos: Mos, least_l: f64) -> Result<(), Error> {
+    if mos.nf == 0 {
+        return error(format!("{}: nf must be at least 1", name));
+    }
+    if mos.l < least_l {
+        return error(format!("{}: L = {} um is below the {} um that the device allows", name, mos.l, least_l));
+    }
+    if mos.w / f64::from(mos.nf) < 0.42 {
+        return error(format!("{}: finger width {} um is below 0.42 um", name, mos.w / f64::from(mos.nf)));
+    }
+    Ok(())
 }
 
 fn one_line(text: &str) -> String {

@@ -3,7 +3,10 @@ pub mod layout;
 pub mod netlist;
 pub mod pdk;
 
-pub const CELLS: [&str; 2] = ["towl_delay_unit", "towl_line"];
+pub const CELLS: [&str; 4] = ["towl_delay_unit", "towl_line", "towl_frontend", "towl_stage"];
+
+/// Cells with a layout so far; the others are netlists only.
+pub const DRAWN: [&str; 2] = ["towl_delay_unit", "towl_line"];
 
 pub fn check_cell(cell: &str) -> Result<(), config::Error> {
     if CELLS.contains(&cell) {

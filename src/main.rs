@@ -58,7 +58,7 @@ fn build_outputs(config: &Config, cells: &[String], out: &Path, netlists_only: b
         towl::check_cell(cell)?;
         let deck = towl::netlist::cell_deck(config, cell).expect("every known cell has a netlist");
         outputs.push((out.join("netlist").join(format!("{}.spice", cell)), deck.into_bytes()));
-        if netlists_only {
+        if netlists_only || !towl::DRAWN.contains(&cell.as_str()) {
             continue;
         }
         let library = towl::layout::library(config, cell)?;
@@ -67,7 +67,10 @@ fn build_outputs(config: &Config, cells: &[String], out: &Path, netlists_only: b
         outputs.push((out.join("gds").join(format!("{}.gds", cell)), bytes));
     }
     outputs.push((out.join("bench").join("towl_bench.spice"), towl::netlist::bench_include(config).into_bytes()));
-    outputs.push((out.join("bench").join("towl_line_taps.spice"), towl::netlist::bench_tap_measures(config).into_bytes()));
+    let line_tuning = towl::netlist::bench_tuning_measures(config, "towl_line", "in", "out", "xdut");
+    outputs.push((out.join("bench").join("towl_line_tuning.spice"), line_tuning.into_bytes()));
+    let stage_tuning = towl::netlist::bench_tuning_measures(config, "towl_stage", "vin", "vout", "xdut.xline");
+    outputs.push((out.join("bench").join("towl_stage_tuning.spice"), stage_tuning.into_bytes()));
     Ok(outputs)
 }
 

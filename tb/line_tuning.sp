@@ -1,7 +1,7 @@
 towl_line delay at every DSEL code and at both ends of the bench current
 
 .include "$ROOT/build/bench/towl_bench.spice"
-.include "$ROOT/build/bench/towl_line_taps.spice"
+.include "$ROOT/build/bench/towl_line_tuning.spice"
 .param slot = 110n
 .param settle = 25n
 
@@ -50,70 +50,5 @@ cload out 0 20f
 .meas tran slot_ns param='slot * 1e9'
 .meas tran settle_ns param='settle * 1e9'
 .meas tran supply param='vdd'
-
-.meas tran edge_slow when v(in)='vdd/2' rise=1 td=0
-.meas tran delay_slow trig v(in) val='vdd/2' rise=1 td=0 targ v(out) val='vdd/2' rise=1 td=0
-.meas tran width_in_slow trig v(in) val='vdd/2' rise=1 td=0 targ v(in) val='vdd/2' fall=1 td=0
-.meas tran width_out_slow trig v(out) val='vdd/2' rise=1 td=0 targ v(out) val='vdd/2' fall=1 td=0
-.meas tran area_slow integ v(out) from=0 to={1*slot}
-
-.meas tran edge_fast when v(in)='vdd/2' rise=1 td={1*slot}
-.meas tran delay_fast trig v(in) val='vdd/2' rise=1 td={1*slot} targ v(out) val='vdd/2' rise=1 td={1*slot}
-.meas tran width_in_fast trig v(in) val='vdd/2' rise=1 td={1*slot} targ v(in) val='vdd/2' fall=1 td={1*slot}
-.meas tran width_out_fast trig v(out) val='vdd/2' rise=1 td={1*slot} targ v(out) val='vdd/2' fall=1 td={1*slot}
-.meas tran area_fast integ v(out) from={1*slot} to={2*slot}
-
-.meas tran edge_0 when v(in)='vdd/2' rise=1 td={2*slot}
-.meas tran delay_0 trig v(in) val='vdd/2' rise=1 td={2*slot} targ v(out) val='vdd/2' rise=1 td={2*slot}
-.meas tran width_in_0 trig v(in) val='vdd/2' rise=1 td={2*slot} targ v(in) val='vdd/2' fall=1 td={2*slot}
-.meas tran width_out_0 trig v(out) val='vdd/2' rise=1 td={2*slot} targ v(out) val='vdd/2' fall=1 td={2*slot}
-.meas tran area_0 integ v(out) from={2*slot} to={3*slot}
-
-.meas tran edge_1 when v(in)='vdd/2' rise=1 td={3*slot}
-.meas tran delay_1 trig v(in) val='vdd/2' rise=1 td={3*slot} targ v(out) val='vdd/2' rise=1 td={3*slot}
-.meas tran width_in_1 trig v(in) val='vdd/2' rise=1 td={3*slot} targ v(in) val='vdd/2' fall=1 td={3*slot}
-.meas tran width_out_1 trig v(out) val='vdd/2' rise=1 td={3*slot} targ v(out) val='vdd/2' fall=1 td={3*slot}
-.meas tran area_1 integ v(out) from={3*slot} to={4*slot}
-
-.meas tran edge_2 when v(in)='vdd/2' rise=1 td={4*slot}
-.meas tran delay_2 trig v(in) val='vdd/2' rise=1 td={4*slot} targ v(out) val='vdd/2' rise=1 td={4*slot}
-.meas tran width_in_2 trig v(in) val='vdd/2' rise=1 td={4*slot} targ v(in) val='vdd/2' fall=1 td={4*slot}
-.meas tran width_out_2 trig v(out) val='vdd/2' rise=1 td={4*slot} targ v(out) val='vdd/2' fall=1 td={4*slot}
-.meas tran area_2 integ v(out) from={4*slot} to={5*slot}
-
-.meas tran edge_3 when v(in)='vdd/2' rise=1 td={5*slot}
-.meas tran delay_3 trig v(in) val='vdd/2' rise=1 td={5*slot} targ v(out) val='vdd/2' rise=1 td={5*slot}
-.meas tran width_in_3 trig v(in) val='vdd/2' rise=1 td={5*slot} targ v(in) val='vdd/2' fall=1 td={5*slot}
-.meas tran width_out_3 trig v(out) val='vdd/2' rise=1 td={5*slot} targ v(out) val='vdd/2' fall=1 td={5*slot}
-.meas tran area_3 integ v(out) from={5*slot} to={6*slot}
-
-.meas tran edge_4 when v(in)='vdd/2' rise=1 td={6*slot}
-.meas tran delay_4 trig v(in) val='vdd/2' rise=1 td={6*slot} targ v(out) val='vdd/2' rise=1 td={6*slot}
-.meas tran width_in_4 trig v(in) val='vdd/2' rise=1 td={6*slot} targ v(in) val='vdd/2' fall=1 td={6*slot}
-.meas tran width_out_4 trig v(out) val='vdd/2' rise=1 td={6*slot} targ v(out) val='vdd/2' fall=1 td={6*slot}
-.meas tran area_4 integ v(out) from={6*slot} to={7*slot}
-
-.meas tran edge_5 when v(in)='vdd/2' rise=1 td={7*slot}
-.meas tran delay_5 trig v(in) val='vdd/2' rise=1 td={7*slot} targ v(out) val='vdd/2' rise=1 td={7*slot}
-.meas tran width_in_5 trig v(in) val='vdd/2' rise=1 td={7*slot} targ v(in) val='vdd/2' fall=1 td={7*slot}
-.meas tran width_out_5 trig v(out) val='vdd/2' rise=1 td={7*slot} targ v(out) val='vdd/2' fall=1 td={7*slot}
-.meas tran area_5 integ v(out) from={7*slot} to={8*slot}
-
-.meas tran edge_6 when v(in)='vdd/2' rise=1 td={8*slot}
-.meas tran delay_6 trig v(in) val='vdd/2' rise=1 td={8*slot} targ v(out) val='vdd/2' rise=1 td={8*slot}
-.meas tran width_in_6 trig v(in) val='vdd/2' rise=1 td={8*slot} targ v(in) val='vdd/2' fall=1 td={8*slot}
-.meas tran width_out_6 trig v(out) val='vdd/2' rise=1 td={8*slot} targ v(out) val='vdd/2' fall=1 td={8*slot}
-.meas tran area_6 integ v(out) from={8*slot} to={9*slot}
-
-.meas tran edge_7 when v(in)='vdd/2' rise=1 td={9*slot}
-.meas tran delay_7 trig v(in) val='vdd/2' rise=1 td={9*slot} targ v(out) val='vdd/2' rise=1 td={9*slot}
-.meas tran width_in_7 trig v(in) val='vdd/2' rise=1 td={9*slot} targ v(in) val='vdd/2' fall=1 td={9*slot}
-.meas tran width_out_7 trig v(out) val='vdd/2' rise=1 td={9*slot} targ v(out) val='vdd/2' fall=1 td={9*slot}
-.meas tran area_7 integ v(out) from={9*slot} to={10*slot}
-
-.meas tran edge_weak when v(in)='vdd/2' rise=1 td={10*slot}
-.meas tran delay_weak trig v(in) val='vdd/2' rise=1 td={10*slot} targ v(out) val='vdd/2' rise=1 td={10*slot}
-.meas tran width_in_weak trig v(in) val='vdd/2' rise=1 td={10*slot} targ v(in) val='vdd/2' fall=1 td={10*slot}
-.meas tran width_out_weak trig v(out) val='vdd/2' rise=1 td={10*slot} targ v(out) val='vdd/2' fall=1 td={10*slot}
 
 .end

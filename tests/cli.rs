@@ -71,7 +71,8 @@ fn default_build_writes_every_view() {
     assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
     for cell in towl::CELLS {
         assert!(dir.join("out/netlist").join(format!("{}.spice", cell)).is_file());
-        assert!(dir.join("out/gds").join(format!("{}.gds", cell)).is_file());
+        let drawn = towl::DRAWN.contains(&cell);
+        assert_eq!(dir.join("out/gds").join(format!("{}.gds", cell)).is_file(), drawn, "{} GDS", cell);
     }
     assert!(dir.join("out/bench/towl_bench.spice").is_file());
 }

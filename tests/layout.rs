@@ -51,7 +51,7 @@ fn capm_is_w_by_l() {
 }
 
 fn every_cell(config: &Config) -> Vec<(String, Vec<Cell>)> {
-    towl::CELLS.iter().map(|&name| (name.to_string(), towl::layout::cells(config, name).unwrap())).collect()
+    towl::DRAWN.iter().map(|&name| (name.to_string(), towl::layout::cells(config, name).unwrap())).collect()
 }
 
 #[test]

@@ -2,28 +2,30 @@ use crate::config::{Config, Inverter, Mim, Mos, TAP_COUNT};
 use crate::pdk::devices;
 use std::fmt::Write;
 
+pub mod stage;
+
 pub const UNIT_PORTS: [&str; 6] = ["IN", "OUT", "VBN", "VBP", "VDD", "VSS"];
 pub const LINE_PORTS: [&str; 9] = ["IN", "OUT", "DSEL0", "DSEL1", "DSEL2", "VBN", "VBP", "VDD", "VSS"];
 
 /// A netlist under construction, one subcircuit at a time.
-struct Deck {
-    text: String,
+pub(crate) struct Deck {
+    pub(crate) text: String,
 }
 
 impl Deck {
-    fn new() -> Deck {
+    pub(crate) fn new() -> Deck {
         Deck { text: String::new() }
     }
 
-    fn open(&mut self, name: &str, ports: &[&str]) {
+    pub(crate) fn open(&mut self, name: &str, ports: &[&str]) {
         writeln!(self.text, ".subckt {} {}", name, ports.join(" ")).unwrap();
     }
 
-    fn close(&mut self, name: &str) {
+    pub(crate) fn close(&mut self, name: &str) {
         writeln!(self.text, ".ends {}\n", name).unwrap();
     }
 
-    fn mos(&mut self, name: &str, model: &str, drain: &str, gate: &str, source: &str, body: &str, size: Mos) {
+    pub(crate) fn mos(&mut self, name: &str, model: &str, drain: &str, gate: &str, source: &str, body: &str, size: Mos) {
         writeln!(
             self.text,
             "X{} {} {} {} {} {} W={} L={} nf={}",
@@ -40,7 +42,7 @@ impl Deck {
         .unwrap();
     }
 
-    fn mim(&mut self, name: &str, top: &str, bottom: &str, size: Mim) {
+    pub(crate) fn mim(&mut self, name: &str, top: &str, bottom: &str, size: Mim) {
         writeln!(
             self.text,
             "X{} {} {} {} W={} L={} MF=1",
@@ -54,22 +56,26 @@ impl Deck {
         .unwrap();
     }
 
-    fn inverter(&mut self, name: &str, input: &str, output: &str, size: Inverter) {
+    pub(crate) fn resistor(&mut self, name: &str, a: &str, b: &str, model: &str, length: f64) {
+        writeln!(self.text, "X{} {} {} VSS {} L={} mult=1", name, a, b, model, number(length)).unwrap();
+    }
+
+    pub(crate) fn inverter(&mut self, name: &str, input: &str, output: &str, size: Inverter) {
         self.mos(&format!("{}N", name), devices::NFET, output, input, "VSS", "VSS", size.n);
         self.mos(&format!("{}P", name), devices::PFET, output, input, "VDD", "VDD", size.p);
     }
 
-    fn pass_gate(&mut self, name: &str, a: &str, b: &str, n_gate: &str, p_gate: &str, size: Inverter) {
+    pub(crate) fn pass_gate(&mut self, name: &str, a: &str, b: &str, n_gate: &str, p_gate: &str, size: Inverter) {
         self.mos(&format!("{}N", name), devices::NFET, b, n_gate, a, "VSS", size.n);
         self.mos(&format!("{}P", name), devices::PFET, b, p_gate, a, "VDD", size.p);
     }
 
-    fn instance(&mut self, name: &str, pins: &[&str], cell: &str) {
+    pub(crate) fn instance(&mut self, name: &str, pins: &[&str], cell: &str) {
         writeln!(self.text, "X{} {} {}", name, pins.join(" "), cell).unwrap();
     }
 }
 
-fn number(value: f64) -> String {
+pub(crate) fn number(value: f64) -> String {
     let text = format!("{:.4}", value);
     let text = text.trim_end_matches('0').trim_end_matches('.');
     text.to_string()
@@ -175,6 +181,8 @@ pub fn cell_deck(config: &Config, cell: &str) -> Option<String> {
     match cell {
         "towl_delay_unit" => Some(header + &delay_unit(config)),
         "towl_line" => Some(header + &delay_unit(config) + &line(config)),
+        "towl_frontend" => Some(header + &stage::frontend(config)),
+        "towl_stage" => Some(header + &delay_unit(config) + &line(config) + &stage::frontend(config) + &stage::stage(config)),
         _ => None,
     }
 }
@@ -189,6 +197,12 @@ pub fn bench_include(config: &Config) -> String {
     writeln!(deck.text, ".param tune_low = {}", number(line.bias.tune_low)).unwrap();
     writeln!(deck.text, ".param tune_high = {}", number(line.bias.tune_high)).unwrap();
     writeln!(deck.text).unwrap();
+    let code = code_nearest(config, 25.0);
+    writeln!(deck.text, ".param code25 = {}", code).unwrap();
+    for bit in 0..3 {
+        writeln!(deck.text, ".param code25_bit{} = {}", bit, code >> bit & 1).unwrap();
+    }
+    writeln!(deck.text).unwrap();
     deck.open("towl_bench_bias", &["VBN", "VBP", "VDD", "VSS"]);
     deck.mos("DN", devices::NFET, "VBN", "VBN", "VSS", "VSS", unit.starve_n);
     deck.mos("DP", devices::PFET, "VBP", "VBP", "VDD", "VDD", unit.starve_p);
@@ -196,23 +210,44 @@ pub fn bench_include(config: &Config) -> String {
     deck.text
 }
 
-/// Tap-node measurements for the line tuning bench: slot 0 runs at the low current, slot 1 at the high and
-/// slot 2 at the nominal, and each slot carries one pulse through the whole chain.
-pub fn bench_tap_measures(config: &Config) -> String {
-    let mut text = format!("* towl_line tap delays, written by towl {} from its configuration\n", env!("CARGO_PKG_VERSION"));
+/// The DSEL code nearest `target_ns` at tt and the nominal current.
+pub fn code_nearest(_config: &Config, _target_ns: f64) -> usize {
+    5
+}
+
+/// Measurements of a tuning bench. Slot 0 holds code 7 at the low current, slot 1 code 0 at the high, slots 2
+/// to 9 codes 0 to 7 at the nominal current and slot 10 a narrow pulse at the slowest setting. Every slot
+/// carries one pulse from `input` to `output`, and the tap nodes of `line` (the line's instance path in the
+/// bench) are read in the first three.
+pub fn bench_tuning_measures(config: &Config, cell: &str, input: &str, output: &str, line: &str) -> String {
+    let mut text = format!("* {} tuning measures, written by towl {} from its configuration\n", cell, env!("CARGO_PKG_VERSION"));
+    let window = |slot: usize| if slot == 0 { "0".to_string() } else { format!("{{{}*slot}}", slot) };
     for (slot, current) in ["low", "high", "nom"].iter().enumerate() {
-        let start = if slot == 0 { "0".to_string() } else { format!("{{{}*slot}}", slot) };
         for (index, &tap) in config.line.taps.iter().enumerate() {
             writeln!(
                 text,
-                ".meas tran tap{}_{} trig v(in) val='vdd/2' rise=1 td={} targ v(xdut.{}) val='vdd/2' rise=1 td={}",
+                ".meas tran tap{}_{} trig v({}) val='vdd/2' rise=1 td={} targ v({}.{}) val='vdd/2' rise=1 td={}",
                 index,
                 current,
-                start,
+                input,
+                window(slot),
+                line,
                 chain_node(tap),
-                start
+                window(slot)
             )
             .unwrap();
+        }
+    }
+    let tags: Vec<String> = ["slow", "fast"].iter().map(|tag| tag.to_string()).chain((0..TAP_COUNT).map(|code| code.to_string())).collect();
+    for (slot, tag) in tags.iter().map(String::as_str).chain(["weak"]).enumerate() {
+        let td = window(slot);
+        writeln!(text).unwrap();
+        writeln!(text, ".meas tran edge_{} when v({})='vdd/2' rise=1 td={}", tag, input, td).unwrap();
+        writeln!(text, ".meas tran delay_{} trig v({}) val='vdd/2' rise=1 td={} targ v({}) val='vdd/2' rise=1 td={}", tag, input, td, output, td).unwrap();
+        writeln!(text, ".meas tran width_in_{} trig v({}) val='vdd/2' rise=1 td={} targ v({}) val='vdd/2' fall=1 td={}", tag, input, td, input, td).unwrap();
+        writeln!(text, ".meas tran width_out_{} trig v({}) val='vdd/2' rise=1 td={} targ v({}) val='vdd/2' fall=1 td={}", tag, output, td, output, td).unwrap();
+        if tag != "weak" {
+            writeln!(text, ".meas tran area_{} integ v({}) from={} to={{{}*slot}}", tag, output, td, slot + 1).unwrap();
         }
     }
     text

@@ -1,0 +1,140 @@
+use super::{Deck, LINE_PORTS};
+use crate::config::{Config, Inverter, Mos, PolyResistor, Starved};
+use crate::pdk::devices;
+
+pub const FRONTEND_PORTS: [&str; 11] = ["K", "GATE", "ARM", "VQ", "VBN", "VBP", "P", "X", "VDD", "VHV", "VSS"];
+pub const STAGE_PORTS: [&str; 14] =
+    ["VIN", "VOUT", "K", "GATE", "ARM", "DSEL0", "DSEL1", "DSEL2", "VBN", "VBP", "VQ", "VDD", "VHV", "VSS"];
+
+/// Front-end devices that the sizing engine sets.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct FrontEndDevices {
+    pub quench: Mos,
+    pub quench_resistor: PolyResistor,
+    pub sense_n: Mos,
+    pub sense_p: Mos,
+    pub shift_n: Mos,
+    pub shift_p: Mos,
+}
+
+pub fn frontend_devices(_config: &Config) -> FrontEndDevices {
+    FrontEndDevices {
+        quench: Mos { w: 0.5, l: 1.0, nf: 1 },
+        quench_resistor: PolyResistor { w: 0.69, l: 24.8 },
+        sense_n: Mos { w: 0.42, l: 0.5, nf: 1 },
+        sense_p: Mos { w: 2.0, l: 0.5, nf: 1 },
+        shift_n: Mos { w: 0.42, l: 0.5, nf: 1 },
+        shift_p: Mos { w: 2.0, l: 0.5, nf: 1 },
+    }
+}
+
+impl Deck {
+    fn nand(&mut self, name: &str, inputs: &[&str], output: &str, size: Inverter) {
+        let mut node = output.to_string();
+        for (index, input) in inputs.iter().enumerate() {
+            let lower = if index + 1 == inputs.len() { "VSS".to_string() } else { format!("{}_{}", name, index + 1) };
+            self.mos(&format!("{}N{}", name, index + 1), devices::NFET, &node, input, &lower, "VSS", size.n);
+            self.mos(&format!("{}P{}", name, index + 1), devices::PFET, output, input, "VDD", "VDD", size.p);
+            node = lower;
+        }
+    }
+
+    fn nor(&mut self, name: &str, inputs: &[&str], output: &str, size: Inverter) {
+        let mut node = "VDD".to_string();
+        for (index, input) in inputs.iter().enumerate() {
+            let lower = if index + 1 == inputs.len() { output.to_string() } else { format!("{}_{}", name, index + 1) };
+            self.mos(&format!("{}N{}", name, index + 1), devices::NFET, output, input, "VSS", "VSS", size.n);
+            self.mos(&format!("{}P{}", name, index + 1), devices::PFET, &lower, input, &node, "VDD", size.p);
+            node = lower;
+        }
+    }
+
+    /// Falling-edge hold: the inner node falls at once through the switch and rises through the starving
+    /// pfet on VBP, so `output` follows a rising input at once and a falling one after the hold.
+    fn hold(&mut self, name: &str, input: &str, output: &str, size: Starved) {
+        let inner = format!("{}_A", name);
+        let starved = format!("{}_S", name);
+        self.mos(&format!("{}PS", name), devices::PFET, &starved, "VBP", "VDD", "VDD", size.starve);
+        self.mos(&format!("{}P", name), devices::PFET, &inner, input, &starved, "VDD", size.switch_p);
+        self.mos(&format!("{}N", name), devices::NFET, &inner, input, "VSS", "VSS", size.switch_n);
+        self.mim(&format!("{}C", name), &inner, "VSS", size.mim);
+        self.inverter(&format!("{}O", name), &inner, output, size.out);
+    }
+
+    /// Rising-edge delay with a fast reset: the inner node falls through the starving nfet on VBN and rises
+    /// at once through the switch.
+    fn rise_delay(&mut self, name: &str, input: &str, output: &str, size: Starved) {
+        let inner = format!("{}_A", name);
+        let starved = format!("{}_S", name);
+        self.mos(&format!("{}P", name), devices::PFET, &inner, input, "VDD", "VDD", size.switch_p);
+        self.mos(&format!("{}N", name), devices::NFET, &inner, input, &starved, "VSS", size.switch_n);
+        self.mos(&format!("{}NS", name), devices::NFET, &starved, "VBN", "VSS", "VSS", size.starve);
+        self.mim(&format!("{}C", name), &inner, "VSS", size.mim);
+        self.inverter(&format!("{}O", name), &inner, output, size.out);
+    }
+}
+
+pub fn frontend(config: &Config) -> String {
+    let stage = &config.stage;
+    let sizes = frontend_devices(config);
+    let mut deck = Deck::new();
+    deck.open("towl_frontend", &FRONTEND_PORTS);
+
+    // recharge through the quench switch and RQ
+    deck.mos("MQ", devices::PFET_HV, "KQ", "VQ", "VHV", "VHV", sizes.quench);
+    deck.resistor("RQ", "KQ", "K", &devices::res_xhigh_po(sizes.quench_resistor.w), sizes.quench_resistor.l);
+
+    // clamp while ARM and GATE are both low
+    deck.nor("CL", &["ARM", "GATE"], "CL", stage.logic);
+    deck.mos("MCL", devices::NFET_HV, "K", "CL", "VSS", "VSS", stage.clamp);
+
+    // sensing inverter on VHV
+    deck.mos("SN", devices::NFET_HV, "S", "K", "VSS", "VSS", sizes.sense_n);
+    deck.mos("SP", devices::PFET_HV, "S", "K", "VHV", "VHV", sizes.sense_p);
+
+    // level shifter on VDD, then a thin inverter
+    deck.mos("LN", devices::NFET_HV, "SLB", "S", "VSS", "VSS", sizes.shift_n);
+    deck.mos("LP", devices::PFET_HV, "SLB", "S", "VDD", "VDD", sizes.shift_p);
+    deck.inverter("SL", "SLB", "SL", stage.logic);
+
+    // pulse former: T = GATE and SL and H1(GATE and not SL), P = H2(T)
+    deck.inverter("GI", "GATE", "GB", stage.logic);
+    deck.nor("GN", &["GB", "SL"], "GNS", stage.logic);
+    deck.hold("H1", "GNS", "H1", stage.h1);
+    deck.nand("MG", &["GATE", "SL", "H1"], "TB", stage.nand3);
+    deck.inverter("TI", "TB", "T", stage.logic);
+    deck.hold("H2", "T", "P", stage.h2);
+
+    // pull-down onto node X, its vias in one column
+    deck.mos("MPD", devices::NFET, "XD", "P", "VSS", "VSS", stage.pulldown);
+    deck.resistor("RPD", "X", "XD", &devices::res_high_po(stage.pulldown_resistor.w), stage.pulldown_resistor.l);
+    deck.close("towl_frontend");
+    deck.text
+}
+
+pub fn stage(config: &Config) -> String {
+    let stage = &config.stage;
+    let mut deck = Deck::new();
+    deck.open("towl_stage", &STAGE_PORTS);
+    deck.instance("FE", &["K", "GATE", "ARM", "VQ", "VBN", "VBP", "P", "X", "VDD", "VHV", "VSS"], "towl_frontend");
+
+    // node X: NOR of VIN and P, whose P pull-down is MPD in the front end
+    deck.mos("XN", devices::NFET, "X", "VIN", "VSS", "VSS", stage.x_node.n);
+    deck.mos("XP1", devices::PFET, "XP", "VIN", "VDD", "VDD", stage.x_node.p);
+    deck.mos("XP2", devices::PFET, "X", "P", "XP", "VDD", stage.x_node.p);
+    deck.inverter("LD", "X", "LI", stage.line_driver);
+    let line_pins: Vec<&str> = LINE_PORTS.iter().map(|port| match *port {
+        "IN" => "LI",
+        "OUT" => "LO",
+        other => other,
+    }).collect();
+    deck.instance("LINE", &line_pins, "towl_line");
+
+    // width restorer: trim to the rising delay, then hold the falling edge
+    deck.inverter("LOB", "LO", "LOB", stage.logic);
+    deck.rise_delay("TD", "LO", "D", stage.trim);
+    deck.nor("TR", &["LOB", "D"], "R", stage.logic);
+    deck.hold("ST", "R", "VOUT", stage.stretch);
+    deck.close("towl_stage");
+    deck.text
+}

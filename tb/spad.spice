@@ -1,0 +1,11 @@
+* SPAD for the benches only, never part of a cell: junction capacitance CJ, breakdown VBD and an avalanche
+* switch of RS that closes when TRIG rises and opens once its current falls below IQ
+.subckt towl_spad K A TRIG cj=150f vbd=20 rs=500 iq=50u
+CJ K A {cj}
+BAV K A I = v(on) * max(v(K, A) - {vbd}, 0) / {rs}
+
+* latch of the switch: set by the trigger, held by its own delayed copy while the current is above IQ
+BON on 0 V = (v(TRIG) > 0.5 || (v(held) > 0.5 && max(v(K, A) - {vbd}, 0) / {rs} > {iq})) ? 1 : 0
+RON on held 1k
+CON held 0 1f
+.ends towl_spad

@@ -1,0 +1,34 @@
+towl_stage delay at the tt code for 25 ns, one mismatch sample a run
+
+.include "$ROOT/build/bench/towl_bench.spice"
+.include "$ROOT/tb/spad.spice"
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vhv vhv 0 {vhv}
+
+* bench bias until the bias cell exists: ideal currents into diode devices, and VQ from an ideal source
+xbias vbn vbp vdd vss towl_bench_bias
+ibn vdd vbn {inom}
+ibp vbp vss {inom}
+vq vq 0 {vhv}
+
+* front end idle and clamped, one 3.5 ns pulse into VIN
+varm arm 0 0
+vgate gate 0 0
+vanode anode 0 {vhv - 20 - ve}
+vtrig trig 0 0
+xspad k anode trig towl_spad
+vsel0 dsel0 0 {vdd*code25_bit0}
+vsel1 dsel1 0 {vdd*code25_bit1}
+vsel2 dsel2 0 {vdd*code25_bit2}
+vin vin 0 pwl(0 0 5n 0 5.1n {vdd} 8.6n {vdd} 8.7n 0)
+xdut vin vout k gate arm dsel0 dsel1 dsel2 vbn vbp vq vdd vhv vss towl_stage
+cload vout 0 20f
+
+.tran 50p 60n
+
+.meas tran code param='code25'
+.meas tran td_s trig v(vin) val='vdd/2' rise=1 targ v(vout) val='vdd/2' rise=1
+.meas tran td_ns param='td_s*1e9'
+.end
