@@ -82,11 +82,45 @@ pub struct Bias {
     pub tune_high: f64,
 }
 
+/// Design targets of the front end: supplies in V, capacitance in fF, current in uA, times in ns.
+#[derive(Debug, Clone, Copy, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct FrontEnd {
+    pub vhv: f64,
+    /// SPAD junction capacitance on the cathode
+    pub junction_ff: f64,
+    pub ve_min: f64,
+    pub ve_max: f64,
+    /// avalanche current below which the SPAD model quenches
+    pub quench_current_ua: f64,
+    /// share of the recharge resistance in MQ at tt, the rest in RQ
+    pub quench_share: f64,
+    /// geometric centre of the dead time over the corners
+    pub dead_time_centre_ns: f64,
+    pub dead_time_min_ns: f64,
+    pub dead_time_max_ns: f64,
+    pub threshold_v: f64,
+    pub threshold_min_v: f64,
+    pub threshold_max_v: f64,
+}
+
+/// Stage delay budget at tt and the part of the stage outside the line.
+#[derive(Debug, Clone, Copy, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Tuning {
+    /// node X, its inverter, the restorer's leading edge and the output buffer at tt
+    pub stage_fixed_ns: f64,
+    pub fastest_ns: f64,
+    pub slowest_ns: f64,
+}
+
 #[derive(Debug, Clone, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Config {
     pub kit: String,
     pub line: Line,
+    pub frontend: FrontEnd,
+    pub tuning: Tuning,
 }
 
 pub const TAP_COUNT: usize = 8;
@@ -169,6 +203,73 @@ impl Config {
         let mim = line.unit.mim;
         if mim.w < 2.0 || mim.l < 2.0 {
             return error(format!("line.unit.mim: {} x {} um is below the 2 um side of cap_mim_m3_1", mim.w, mim.l));
+        }
+        self.validate_frontend()?;
+        self.validate_tuning()
+    }
+
+    fn validate_frontend(&self) -> Result<(), Error> {
+        let front = &self.frontend;
+        let figures = [
+            ("vhv", front.vhv),
+            ("junction_ff", front.junction_ff),
+            ("ve_min", front.ve_min),
+            ("ve_max", front.ve_max),
+            ("quench_current_ua", front.quench_current_ua),
+            ("quench_share", front.quench_share),
+            ("dead_time_centre_ns", front.dead_time_centre_ns),
+            ("dead_time_min_ns", front.dead_time_min_ns),
+            ("dead_time_max_ns", front.dead_time_max_ns),
+            ("threshold_v", front.threshold_v),
+            ("threshold_min_v", front.threshold_min_v),
+            ("threshold_max_v", front.threshold_max_v),
+        ];
+        for (name, value) in figures {
+            if !(value.is_finite() && value > 0.0) {
+                return error(format!("frontend.{}: {} must be a positive number", name, value));
+            }
+        }
+        if front.ve_min > front.ve_max || front.ve_max > front.vhv {
+            return error(format!(
+                "frontend: the excess bias range {} to {} V must rise and stay within VHV = {} V",
+                front.ve_min, front.ve_max, front.vhv
+            ));
+        }
+        if front.quench_share >= 1.0 {
+            return error(format!("frontend.quench_share: {} leaves nothing for RQ, it must lie below 1", front.quench_share));
+        }
+        if !(front.dead_time_min_ns < front.dead_time_centre_ns && front.dead_time_centre_ns < front.dead_time_max_ns) {
+            return error(format!(
+                "frontend: the dead time centre {} ns lies outside its window of {} to {} ns",
+                front.dead_time_centre_ns, front.dead_time_min_ns, front.dead_time_max_ns
+            ));
+        }
+        if !(front.threshold_min_v < front.threshold_v && front.threshold_v < front.threshold_max_v) {
+            return error(format!(
+                "frontend: the sensing threshold {} V lies outside its window of {} to {} V",
+                front.threshold_v, front.threshold_min_v, front.threshold_max_v
+            ));
+        }
+        let lowest_cathode = front.vhv - front.ve_min;
+        if front.threshold_min_v <= lowest_cathode || front.threshold_max_v >= front.vhv {
+            return error(format!(
+                "frontend: the threshold window {} to {} V must lie between the cathode swing's ends, {} and {} V",
+                front.threshold_min_v, front.threshold_max_v, lowest_cathode, front.vhv
+            ));
+        }
+        Ok(())
+    }
+
+    fn validate_tuning(&self) -> Result<(), Error> {
+        let tuning = &self.tuning;
+        if !(tuning.stage_fixed_ns.is_finite() && tuning.stage_fixed_ns >= 0.0) {
+            return error(format!("tuning.stage_fixed_ns: {} must be zero or more", tuning.stage_fixed_ns));
+        }
+        if !(tuning.fastest_ns > 0.0 && tuning.fastest_ns < tuning.slowest_ns) {
+            return error(format!(
+                "tuning: the stage range {} to {} ns must be positive and rising",
+                tuning.fastest_ns, tuning.slowest_ns
+            ));
         }
         Ok(())
     }

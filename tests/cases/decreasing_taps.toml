@@ -31,3 +31,23 @@ p = { w = 1.68, l = 0.15, nf = 1 }
 nominal_ua = 49.0
 tune_low = 0.7
 tune_high = 1.3
+
+[frontend]
+vhv = 3.3
+junction_ff = 150.0
+ve_min = 2.3
+ve_max = 3.3
+quench_current_ua = 50.0
+quench_share = 0.25
+dead_time_centre_ns = 40.6
+dead_time_min_ns = 30.0
+dead_time_max_ns = 55.0
+threshold_v = 1.85
+threshold_min_v = 1.5
+threshold_max_v = 2.2
+
+# stage_fixed_ns is an allowance for node X and the restorer at tt until the stage bench measures it
+[tuning]
+stage_fixed_ns = 1.1
+fastest_ns = 13.0
+slowest_ns = 45.5
