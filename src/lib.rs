@@ -2,6 +2,7 @@ pub mod config;
 pub mod layout;
 pub mod netlist;
 pub mod pdk;
+pub mod sizing;
 
 pub const CELLS: [&str; 2] = ["towl_delay_unit", "towl_line"];
 
