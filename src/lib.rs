@@ -2,6 +2,7 @@ pub mod config;
 pub mod layout;
 pub mod netlist;
 pub mod pdk;
+pub mod sizing;
 
 pub const CELLS: [&str; 4] = ["towl_delay_unit", "towl_line", "towl_frontend", "towl_stage"];
 

@@ -56,7 +56,7 @@ fn build_outputs(config: &Config, cells: &[String], out: &Path, netlists_only: b
     let mut outputs = Vec::new();
     for cell in cells {
         towl::check_cell(cell)?;
-        let deck = towl::netlist::cell_deck(config, cell).expect("every known cell has a netlist");
+        let deck = towl::netlist::cell_deck(config, cell)?;
         outputs.push((out.join("netlist").join(format!("{}.spice", cell)), deck.into_bytes()));
         if netlists_only || !towl::DRAWN.contains(&cell.as_str()) {
             continue;
@@ -112,7 +112,7 @@ fn run(args: &[String]) -> Result<(), Error> {
                 return error("netlist takes exactly one cell");
             };
             towl::check_cell(cell)?;
-            print!("{}", towl::netlist::cell_deck(&config, cell).expect("every known cell has a netlist"));
+            print!("{}", towl::netlist::cell_deck(&config, cell)?);
             Ok(())
         }
         "cells" => {

@@ -31,4 +31,11 @@ cload vout 0 20f
 .meas tran code param='code25'
 .meas tran td_s trig v(vin) val='vdd/2' rise=1 targ v(vout) val='vdd/2' rise=1
 .meas tran td_ns param='td_s*1e9'
+
+* node X, a NOR, should switch alike on both edges of VIN
+.meas tran x_fall_s trig v(vin) val='vdd/2' rise=1 targ v(xdut.x) val='vdd/2' fall=1
+.meas tran x_rise_s trig v(vin) val='vdd/2' fall=1 targ v(xdut.x) val='vdd/2' rise=1
+.meas tran x_fall_ps param='x_fall_s*1e12'
+.meas tran x_rise_ps param='x_rise_s*1e12'
+.meas tran x_skew_ps param='abs(x_rise_s - x_fall_s)*1e12'
 .end

@@ -1,4 +1,5 @@
-use crate::config::{Config, Inverter, Mim, Mos, TAP_COUNT};
+use crate::config::{Config, Error, Inverter, Mim, Mos, TAP_COUNT};
+use crate::sizing::{self, Kit};
 use crate::pdk::devices;
 use std::fmt::Write;
 
@@ -176,15 +177,17 @@ pub fn line(config: &Config) -> String {
 }
 
 /// The cells a netlist of `cell` needs, leaves first.
-pub fn cell_deck(config: &Config, cell: &str) -> Option<String> {
-    let header = format!("* {} netlist written by towl {}\n\n", cell, env!("CARGO_PKG_VERSION"));
+pub fn cell_deck(config: &Config, cell: &str) -> Result<String, Error> {
+    let kit = Kit::default_kit();
+    let mut text = format!("* {} netlist written by towl {}\n\n", cell, env!("CARGO_PKG_VERSION"));
     match cell {
-        "towl_delay_unit" => Some(header + &delay_unit(config)),
-        "towl_line" => Some(header + &delay_unit(config) + &line(config)),
-        "towl_frontend" => Some(header + &stage::frontend(config)),
-        "towl_stage" => Some(header + &delay_unit(config) + &line(config) + &stage::frontend(config) + &stage::stage(config)),
-        _ => None,
+        "towl_delay_unit" => text += &delay_unit(config),
+        "towl_line" => text += &(delay_unit(config) + &line(config)),
+        "towl_frontend" => text += &stage::frontend(config, &kit)?,
+        "towl_stage" => text += &(delay_unit(config) + &line(config) + &stage::frontend(config, &kit)? + &stage::stage(config)),
+        _ => return crate::config::error(format!("no netlist for {}", cell)),
     }
+    Ok(text)
 }
 
 /// Bench-side bias: diode devices sized like the starving devices, fed by the bench's own current sources.
@@ -197,7 +200,7 @@ pub fn bench_include(config: &Config) -> String {
     writeln!(deck.text, ".param tune_low = {}", number(line.bias.tune_low)).unwrap();
     writeln!(deck.text, ".param tune_high = {}", number(line.bias.tune_high)).unwrap();
     writeln!(deck.text).unwrap();
-    let code = code_nearest(config, 25.0);
+    let code = sizing::code_nearest_ns(config, &Kit::default_kit(), "tt", 25.0);
     writeln!(deck.text, ".param code25 = {}", code).unwrap();
     for bit in 0..3 {
         writeln!(deck.text, ".param code25_bit{} = {}", bit, code >> bit & 1).unwrap();
@@ -208,11 +211,6 @@ pub fn bench_include(config: &Config) -> String {
     deck.mos("DP", devices::PFET, "VBP", "VBP", "VDD", "VDD", unit.starve_p);
     deck.close("towl_bench_bias");
     deck.text
-}
-
-/// The DSEL code nearest `target_ns` at tt and the nominal current.
-pub fn code_nearest(_config: &Config, _target_ns: f64) -> usize {
-    5
 }
 
 /// Measurements of a tuning bench. Slot 0 holds code 7 at the low current, slot 1 code 0 at the high, slots 2

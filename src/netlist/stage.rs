@@ -1,32 +1,11 @@
 use super::{Deck, LINE_PORTS};
-use crate::config::{Config, Inverter, Mos, PolyResistor, Starved};
+use crate::config::{Config, Error, Inverter, Starved};
 use crate::pdk::devices;
+use crate::sizing::{self, Kit};
 
 pub const FRONTEND_PORTS: [&str; 11] = ["K", "GATE", "ARM", "VQ", "VBN", "VBP", "P", "X", "VDD", "VHV", "VSS"];
 pub const STAGE_PORTS: [&str; 14] =
     ["VIN", "VOUT", "K", "GATE", "ARM", "DSEL0", "DSEL1", "DSEL2", "VBN", "VBP", "VQ", "VDD", "VHV", "VSS"];
-
-/// Front-end devices that the sizing engine sets.
-#[derive(Debug, Clone, Copy, PartialEq)]
-pub struct FrontEndDevices {
-    pub quench: Mos,
-    pub quench_resistor: PolyResistor,
-    pub sense_n: Mos,
-    pub sense_p: Mos,
-    pub shift_n: Mos,
-    pub shift_p: Mos,
-}
-
-pub fn frontend_devices(_config: &Config) -> FrontEndDevices {
-    FrontEndDevices {
-        quench: Mos { w: 0.5, l: 1.0, nf: 1 },
-        quench_resistor: PolyResistor { w: 0.69, l: 24.8 },
-        sense_n: Mos { w: 0.42, l: 0.5, nf: 1 },
-        sense_p: Mos { w: 2.0, l: 0.5, nf: 1 },
-        shift_n: Mos { w: 0.42, l: 0.5, nf: 1 },
-        shift_p: Mos { w: 2.0, l: 0.5, nf: 1 },
-    }
-}
 
 impl Deck {
     fn nand(&mut self, name: &str, inputs: &[&str], output: &str, size: Inverter) {
@@ -74,19 +53,19 @@ impl Deck {
     }
 }
 
-pub fn frontend(config: &Config) -> String {
+pub fn frontend(config: &Config, kit: &Kit) -> Result<String, Error> {
     let stage = &config.stage;
-    let sizes = frontend_devices(config);
+    let sizes = sizing::frontend(config, kit)?;
     let mut deck = Deck::new();
     deck.open("towl_frontend", &FRONTEND_PORTS);
 
     // recharge through the quench switch and RQ
     deck.mos("MQ", devices::PFET_HV, "KQ", "VQ", "VHV", "VHV", sizes.quench);
-    deck.resistor("RQ", "KQ", "K", &devices::res_xhigh_po(sizes.quench_resistor.w), sizes.quench_resistor.l);
+    deck.resistor("RQ", "KQ", "K", sizes.quench_resistor.model, sizes.quench_resistor.l);
 
     // clamp while ARM and GATE are both low
     deck.nor("CL", &["ARM", "GATE"], "CL", stage.logic);
-    deck.mos("MCL", devices::NFET_HV, "K", "CL", "VSS", "VSS", stage.clamp);
+    deck.mos("MCL", devices::NFET_HV, "K", "CL", "VSS", "VSS", sizes.clamp);
 
     // sensing inverter on VHV
     deck.mos("SN", devices::NFET_HV, "S", "K", "VSS", "VSS", sizes.sense_n);
@@ -109,7 +88,7 @@ pub fn frontend(config: &Config) -> String {
     deck.mos("MPD", devices::NFET, "XD", "P", "VSS", "VSS", stage.pulldown);
     deck.resistor("RPD", "X", "XD", &devices::res_high_po(stage.pulldown_resistor.w), stage.pulldown_resistor.l);
     deck.close("towl_frontend");
-    deck.text
+    Ok(deck.text)
 }
 
 pub fn stage(config: &Config) -> String {

@@ -12,7 +12,3 @@ fn poly(kind: &str, w: f64) -> String {
 pub fn res_high_po(w: f64) -> String {
     poly("high", w)
 }
-
-pub fn res_xhigh_po(w: f64) -> String {
-    poly("xhigh", w)
-}

@@ -31,3 +31,75 @@ p = { w = 1.68, l = 0.15, nf = 1 }
 nominal_ua = 49.0
 tune_low = 0.7
 tune_high = 1.3
+
+[stage.logic]
+n = { w = 0.42, l = 0.15 }
+p = { w = 0.84, l = 0.15 }
+
+[stage.nand3]
+n = { w = 0.84, l = 0.15 }
+p = { w = 0.84, l = 0.15 }
+
+[stage.x_node]
+n = { w = 0.84, l = 0.15 }
+p = { w = 1.68, l = 0.15 }
+
+[stage.line_driver]
+n = { w = 0.42, l = 0.15 }
+p = { w = 0.84, l = 0.15 }
+
+[stage]
+pulldown = { w = 1.0, l = 0.15 }
+pulldown_resistor = { w = 0.35, l = 1.7 }
+
+# H1 holds the falling edge of GATE and not SL for about 1 ns
+[stage.h1]
+starve = { w = 1.5, l = 0.35 }
+switch_n = { w = 0.84, l = 0.15 }
+switch_p = { w = 1.5, l = 0.15 }
+mim = { w = 2.0, l = 2.0 }
+out = { n = { w = 0.42, l = 0.15 }, p = { w = 0.84, l = 0.15 } }
+
+# H2 stretches T into P, w_inj wide
+[stage.h2]
+starve = { w = 1.5, l = 0.35 }
+switch_n = { w = 0.84, l = 0.15 }
+switch_p = { w = 1.5, l = 0.15 }
+mim = { w = 4.5, l = 4.5 }
+out = { n = { w = 0.42, l = 0.15 }, p = { w = 0.84, l = 0.15 } }
+
+# the restorer's trim delay passes a rising edge late and resets at once
+[stage.trim]
+starve = { w = 0.75, l = 0.35 }
+switch_n = { w = 0.84, l = 0.15 }
+switch_p = { w = 1.5, l = 0.15 }
+mim = { w = 3.0, l = 3.0 }
+out = { n = { w = 0.42, l = 0.15 }, p = { w = 0.84, l = 0.15 } }
+
+# the restorer's stretch holds the falling edge until the pulse is w_line wide, and drives VOUT
+[stage.stretch]
+starve = { w = 1.5, l = 0.35 }
+switch_n = { w = 0.84, l = 0.15 }
+switch_p = { w = 1.5, l = 0.15 }
+mim = { w = 3.0, l = 3.0 }
+out = { n = { w = 0.84, l = 0.15 }, p = { w = 1.68, l = 0.15 } }
+
+[frontend]
+vhv = 3.3
+junction_ff = 150.0
+ve_min = 2.3
+ve_max = 3.3
+quench_current_ua = 50.0
+quench_share = 0.25
+dead_time_centre_ns = 40.6
+dead_time_min_ns = 30.0
+dead_time_max_ns = 55.0
+threshold_v = 1.85
+threshold_min_v = 1.5
+threshold_max_v = 2.2
+
+# stage_fixed_ns is an allowance for node X and the restorer at tt until the stage bench measures it
+[tuning]
+stage_fixed_ns = 1.1
+fastest_ns = 13.0
+slowest_ns = 45.5
