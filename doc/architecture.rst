@@ -4,7 +4,7 @@ Column architecture
 
 The Towl column reads out the times of arrival of a column of gated SPADs through a latchless delay line, after the timing-preserving pipeline of "A 128x2 CMOS Single-Photon Streak Camera with Timing-Preserving Latchless Pipeline Readout" (Fig. 21.8.1 and Fig. 21.8.3). Each stage contains a gated SPAD front end and a current-starved line element. A photon detected in stage j starts a pulse at node X of that stage, which runs down through the stages below to the column output. Pulses of lower stages leave first, so the output carries the times of arrival in reverse order, and a missing pulse marks a SPAD that did not fire.
 
-Towl, a Rust program, sizes the cells, writes the SPICE netlists used as LVS references, draws the leaf cells with gds21, tiles columns of 4, 8 and 16 stages and writes the LEF (lef21), symbol and Verilog views. Verification runs ngspice 45, Magic 8.3, Netgen and KLayout 0.30 with the sky130A decks through ``signoff``, and Python serves only for bench post-processing. ``towl_delay_unit`` and ``towl_line`` are built. The other cells, benches and views described here are still to be built.
+Towl, a Rust program, sizes the cells, writes the SPICE netlists used as LVS references, draws the leaf cells with gds21, tiles columns of 4, 8 and 16 stages and writes the LEF (lef21), symbol and Verilog views. Verification runs ngspice 45, Magic 8.3, Netgen and KLayout 0.30 with the sky130A decks through ``signoff``, and Python serves only for bench post-processing. ``towl_delay_unit`` and ``towl_line`` are drawn. ``towl_frontend`` and ``towl_stage`` are netlists sized by the sizing engine, and their benches run on the schematic (``doc/stage.rst``). The other cells, benches and views described here are still to be built.
 
 Column
 ------
@@ -123,7 +123,7 @@ P drives MPD (nfet_01v8), which pulls X low through R_PD (res_high_po), as T_PD 
 Line element
 ~~~~~~~~~~~~
 
-Node X is a NOR of VIN and P, sized so that its rising and falling delays differ by at most 50 ps. X drives an inverter, ``towl_line`` and the width restorer, which drives VOUT. Node X and the restorer are still to be built. ``towl_delay_unit`` and ``towl_line`` are built, and towl netlists both from ``config/default.toml``.
+Node X is a NOR of VIN and P, sized so that its rising and falling delays differ by at most 50 ps. X drives an inverter, ``towl_line`` and the width restorer, which drives VOUT. ``towl_delay_unit`` and ``towl_line`` are drawn, node X and the restorer are netlisted with the stage, and towl writes all of them from ``config/default.toml``.
 
 ``towl_delay_unit`` (ports IN, OUT, VBN, VBP, VDD, VSS) is a current-starved inverter loaded by a MIM capacitor.
 
@@ -156,7 +156,7 @@ Node X is a NOR of VIN and P, sized so that its rising and falling delays differ
      - 3 x 3
      - OUT to VSS, about 20 fF
 
-``towl_line`` is a chain of 55 units with eight taps at even unit counts, selected by DSEL[2:0].
+``towl_line`` is a chain of 59 units with eight taps at even unit counts, selected by DSEL[2:0].
 
 .. list-table::
    :header-rows: 1
@@ -174,14 +174,14 @@ Node X is a NOR of VIN and P, sized so that its rising and falling delays differ
    * - Units to tap
      - 22
      - 26
-     - 28
-     - 32
-     - 36
-     - 42
-     - 48
-     - 54
+     - 30
+     - 34
+     - 40
+     - 46
+     - 52
+     - 58
 
-The ratio of neighbouring taps (at most 1.18) must stay below the worst-corner TUNE span of the unit delay less 5%, so that the TUNE ranges of neighbouring codes overlap. Each tap node drives one small inverter, and the 55th unit is there only to load the last tap, so all taps see the same load. The tap inverters feed a three-level transmission-gate mux (DSEL0 at the first level), whose complements come from three select inverters, and one output inverter drives OUT.
+The ratio of neighbouring taps (at most 1.18) must stay below the worst-corner TUNE span of the unit delay less 5%, so that the TUNE ranges of neighbouring codes overlap. Each tap node drives one small inverter, and the 59th unit is there only to load the last tap, so all taps see the same load. The tap inverters feed a three-level transmission-gate mux (DSEL0 at the first level), whose complements come from three select inverters, and one output inverter drives OUT.
 
 .. list-table::
    :header-rows: 1
@@ -202,7 +202,7 @@ The ratio of neighbouring taps (at most 1.18) must stay below the worst-corner T
 
 The unit delay t_u does not follow 1/I at these currents, because the switch devices add a fixed part and the starving devices leave saturation at 1.62 V. The sizing engine therefore uses t_u = a + b/I, with a and b fitted per corner from a simulated chain. The starving devices are long (L = 0.35 um) and wide for a low saturation voltage, so that TUNE (0.7 to 1.3 of the mid current) moves t_u by at least 1.4:1 at ss_hot and 1.62 V.
 
-At the bench bias of 49 uA (mid TUNE) t_u is 0.57 ns at tt on the extracted unit, and the fit gives a = 0.11 ns and b = 22.5 ns uA. The TUNE span of t_u is 1.54:1 at ss_hot. The taps were chosen on the extracted line so that it spans 11.9 ns or less to 44.4 ns or more at tt, which leaves about 1.1 ns for node X and the restorer within the stage bounds of 13 and 45.5 ns. At the slowest setting the line loses pulses narrower than a critical width of 3.0 to 3.5 ns at ss_hot, sf_cold and fs_hot, so w_inj and w_line must stay at 3.5 ns or more. ``doc/line.rst`` gives these figures per corner with the runs that made them. The benches bias the line from ideal current sources into diode devices sized like the starving devices.
+At the bench bias of 49 uA (mid TUNE) t_u is 0.57 ns at tt on the extracted unit, and the fit gives a = 0.11 ns and b = 22.5 ns uA. The TUNE span of t_u is 1.54:1 at ss_hot. The taps were first chosen on the extracted line so that it spans 11.9 ns or less to 44.4 ns or more at tt, which leaves about 1.1 ns for node X and the restorer within the stage bounds of 13 and 45.5 ns. The schematic stage is some 15% faster than the extracted line, and its slow end fell to 29.0 ns at ff_cold, 125 C and 1.62 V, below the 30 ns of the slow-end row (``doc/stage.rst``). The upper taps were therefore moved to 30 to 58 units, which keeps the fast end and lengthens the slow end on both netlists. At the slowest setting the line loses pulses narrower than a critical width of 3.0 to 3.5 ns at ss_hot, sf_cold and fs_hot, so w_inj and w_line must stay at 3.5 ns or more. ``doc/line.rst`` gives these figures per corner with the runs that made them. The benches bias the line from ideal current sources into diode devices sized like the starving devices.
 
 A tuning bench that reads all delays at the tap nodes passes even when a mux code selects the wrong tap. The line bench therefore steps DSEL through all eight codes in one transient at each corner, one pulse per code measured from IN to OUT, and ``tb/linepost.py`` fails when a code's delay lies nearer another tap than its own. Tap-node readings, plus the measured mux delay of their code, serve only for the other sweep points. The stage tuning bench keeps this form.
 
