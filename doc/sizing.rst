@@ -77,7 +77,7 @@ Each device deck runs in its own folder under ``build/kit`` with one ngspice thr
      - the three test decks of ``tests/cases`` at tt
      - 2 s
 
-The unit delay is fitted from the tap readings of ``line_tuning``, as the delay per unit from IN to each tap (a fit through the origin over the eight taps) at 0.7, 1.0 and 1.3 of the bench current. The 16-unit chain of ``line_fit`` reads 5% to 6% faster at the nominal current than the units inside the extracted line, whose taps and routing load them (``doc/line.rst``), and with its figures the configured taps would reach only 43.8 ns at tt. ``characterise.sh line --schematic`` takes the figures from the schematic instead, and ``config/kit.toml`` records which netlist was used.
+The unit delay is fitted from the tap readings of ``line_tuning``, as the delay per unit from IN to each tap (a fit through the origin over the eight taps) at 0.7, 1.0 and 1.3 of the bench current. The 16-unit chain of ``line_fit`` reads 5% to 6% faster at the nominal current than the units inside the extracted line, whose taps and routing load them (``doc/line.rst``), and with its figures the taps ending at 54 units reached only 43.8 ns at tt. ``characterise.sh line --schematic`` takes the figures from the schematic instead, and ``config/kit.toml`` records which netlist was used.
 
 res_xhigh_po carries no temperature coefficient in the kit model, so RQ spreads only with the resistor corners (3149, 3622 and 2677 Ohm per um). MQ's R W / L is 14.7 kOhm at tt and 27 C and runs from 10.9 to 19.9 kOhm over the process corners and temperatures.
 
@@ -153,31 +153,31 @@ The front end adds 7.8 fF to the 150 fF of the SPAD. The dead time is 40.9 ns at
      - least overlap (ns)
      - code nearest 25 ns
    * - tt
-     - 12.96
-     - 45.94
+     - 12.97
+     - 49.23
      - 5.05
      - 4
    * - ss_hot
-     - 16.30
-     - 52.60
+     - 16.33
+     - 56.31
      - 4.77
-     - 3
+     - 2
    * - ff_cold
-     - 10.68
-     - 40.75
+     - 10.70
+     - 43.72
      - 5.11
      - 5
    * - sf_cold
-     - 14.37
-     - 50.50
+     - 14.38
+     - 54.13
      - 5.34
      - 3
    * - fs_hot
-     - 12.80
-     - 47.39
+     - 12.82
+     - 50.78
      - 5.89
      - 4
 
-The configured taps (22 to 54 units) pass, with 0.04 ns to spare at the fast end at tt, and the chooser returns the same list. The fit through the origin puts the fastest line setting 0.34 ns above the direct reading at OUT (11.86 against 11.52 ns), so the real margin is larger.
+The configured taps (22, 26, 30, 34, 40, 46, 52 and 58 units) pass, with 0.03 ns to spare at the fast end at tt. The fit through the origin puts the fastest line setting about 0.34 ns above the direct reading at OUT, so the real margin is larger. The chooser returns 22 to 54 units, the shortest list that meets 45.5 ns at tt on the extracted line. The configured list ends at 58 units because the stage rows run on the schematic for now, and the schematic stage is some 15% faster than the extracted one, which left its slow end at 29.0 ns at ff_cold, 125 C and 1.62 V with the taps ending at 54 (``doc/stage.rst``). The figures above come from ``config/kit.toml`` as written by ``tb/kit/characterise.sh line`` on the 58-unit taps.
 
 The predictions agree with ngspice at tt (``tests/cases``): 40.87 against 40.78 ns for the dead time of the sized front end with 150 fF, 1.850 against 1.849 V for the threshold, and a rise over fall ratio of 1.00 against 0.98 for the level shifter with 20 ps input edges.

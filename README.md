@@ -2,7 +2,7 @@
 
 Towl sizes, netlists and draws the readout column of a single-photon timing imager on SKY130 (sky130A). The column is a latchless delay line in which every stage holds a gated SPAD front end and a current-starved line element, so the times of arrival of a whole column leave at its bottom in reverse order. Towl is a Rust program. It writes the SPICE netlists that serve as LVS references, draws every leaf cell with gds21 and proves the cells with ngspice 45, Magic, Netgen and KLayout through `signoff`.
 
-The design is described in `doc/architecture.rst`, the line element's figures in `doc/line.rst`, the sizing engine and its kit figures in `doc/sizing.rst` and the design review in `doc/design_review.rst`.
+The design is described in `doc/architecture.rst`, the line element's figures in `doc/line.rst`, the stage's in `doc/stage.rst`, the sizing engine and its kit figures in `doc/sizing.rst` and the design review in `doc/design_review.rst`.
 
 ## Set-up and use
 
@@ -11,13 +11,13 @@ On a fresh machine, two commands do all of the set-up:
     make          # builds towl and writes every netlist and layout of the default configuration into build/
     make test     # cargo test, pytest, every build, signoff run signoff/towl.toml, then signoff/pending
 
-`.ci/run` installs what the build needs and calls both. The cells built so far are `towl_delay_unit` and `towl_line`. The stage, the bias cell and the tiled columns of 4, 8 and 16 stages follow, and `make` will build the default 8-stage column once it is tiled.
+`.ci/run` installs what the build needs and calls both. `towl_delay_unit` and `towl_line` are drawn. `towl_frontend` and `towl_stage` are netlists so far, sized by the sizing engine, and their rows run on the schematic. The layouts of the front end and the stage, the bias cell and the tiled columns of 4, 8 and 16 stages follow, and `make` will build the default 8-stage column once it is tiled.
 
 | Command | Result |
 |---|---|
 | `towl build [--config FILE] [--out DIR] [--netlists] [CELL ...]` | netlists in DIR/netlist, GDS in DIR/gds and bench includes in DIR/bench |
 | `towl netlist [--config FILE] CELL` | a cell's SPICE netlist on standard output |
-| `towl cells` | the cells that towl draws |
+| `towl cells` | the cells that towl netlists |
 
 Sizes, taps and the bench bias come from `config/default.toml`. The kit figures of the sizing engine are kept in `config/kit.toml`, which `tb/kit/characterise.sh` writes from ngspice (its device part takes seconds, `tb/kit/characterise.sh line` reruns the extracted line at the five corners in about 4 minutes). Bad input (an unknown cell, an odd or falling tap list, a tap beyond the chain, a kit other than sky130) stops towl with a one-line error before any file is written.
 
