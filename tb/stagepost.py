@@ -1,11 +1,53 @@
 """Figures of the stage benches, read from the ngspice log that signoff leaves in $SIGNOFF_DIR."""
 
+import math
 import os
 import sys
 
-from linepost import PostError, lost_measures, read_measures
+from gen_photon import cases
+from linepost import LINE, PostError, read_measures
 
 CROSSINGS = 4
+
+
+def failures(text):
+    """Names of the measures that ngspice reports as failed, once for each report."""
+    names = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".meas" and words[-1] == "failed!":
+            names.append(words[2].lower())
+    return names
+
+
+def optional_measures(text, names):
+    """Values of measures that may fail, None where ngspice reports a failure; each is reported once, either way."""
+    failed = [name for name in failures(text) if name in names]
+    for name in failed:
+        if failed.count(name) > 1:
+            raise PostError(f"{name}: reported as failed twice")
+    measured = {match.group(1).lower() for match in map(LINE.match, text.splitlines()) if match}
+    for name in failed:
+        if name in measured:
+            raise PostError(f"{name}: reported as failed and as measured")
+    values = read_measures(text, [name for name in names if name not in failed])
+    return {name: values.get(name) for name in names}
+
+
+def vout_pulses(text):
+    """Rising VDD/2 crossings of VOUT; the measure of a crossing that never came fails."""
+    names = [f"vout_up{index}" for index in range(1, CROSSINGS + 1)]
+    times = optional_measures(text, names)
+    found = [name for name in names if times[name] is not None]
+    if found != names[: len(found)]:
+        raise PostError("VOUT crossings found out of order: " + ", ".join(found))
+    return len(found)
+
+
+def supply_of(values):
+    if values["supply"] <= 0:
+        raise PostError(f"supply: {values['supply']} V is not a supply")
+    return values["supply"]
 
 
 def gateoff_figures(text):
@@ -20,18 +62,252 @@ def gateoff_figures(text):
         abs(values["vout_high"] - values["vout_rest"]),
         abs(values["vout_low"] - values["vout_rest"]),
     )
-
-    # each rising crossing of VOUT is a pulse; the measure of a crossing that never came fails
-    names = [f"vout_up{index}" for index in range(1, CROSSINGS + 1)]
-    lost = lost_measures(text, names)
-    found = [name for name in names if name not in lost]
-    read_measures(text, found)
-    if found != names[: len(found)]:
-        raise PostError("VOUT crossings found out of order: " + ", ".join(found))
-    return {"line_swing_pct": 100.0 * swing / supply, "pulses": len(found)}
+    return {"line_swing_pct": 100.0 * swing / supply, "pulses": vout_pulses(text)}
 
 
-BENCHES = {"gateoff": gateoff_figures}
+# A P that swings past a quarter of the supply without reaching VDD/2 already turns MPD partly on. A photon must
+# inject from GATE rising until its SL rises a few gate delays (CLOSING_MARGIN_NS) before GATE falls.
+RUNT_LEVEL = 0.25
+FULL_TOLERANCE = 0.3
+CLOSING_MARGIN_NS = 0.5
+
+
+def photon_figures(text):
+    tags = [tag for tag, _, _ in cases()]
+    values = read_measures(text, ["supply", "gate_rise", "gate_fall", "sense"]
+                           + [f"photon_{tag}" for tag in tags] + [f"peak_{tag}" for tag in tags])
+    pulses = optional_measures(text, [f"{measure}_{tag}" for tag in tags for measure in ("up1", "up2", "width")])
+    supply = supply_of(values)
+    sense = values["sense"] * 1e9
+    if pulses["up1_ref"] is None or pulses["width_ref"] is None:
+        raise PostError("ref: the photon inside the window gave no full pulse to judge the others by")
+    full = pulses["width_ref"] * 1e9
+
+    counts = {"doubles": 0, "runts": 0, "pulses_before_gate": 0, "missed": 0, "spurious": 0}
+    bad = 0
+    earliest = latest = None
+    widths = []
+    for tag, edge, _ in cases():
+        if tag == "ref":
+            continue
+        # offsets are rounded to 1 ps, so that a photon placed on a GATE edge counts as on it
+        photon = values[f"photon_{tag}"]
+        offset = round((photon - values[f"gate_{edge}"]) * 1e12) / 1e3
+        rise, second, width = (pulses[f"{measure}_{tag}"] for measure in ("up1", "up2", "width"))
+        if rise is None and (second is not None or width is not None):
+            raise PostError(f"{tag}: P has a second crossing or a width but no first rise")
+
+        faults = set()
+        if rise is None:
+            if values[f"peak_{tag}"] > RUNT_LEVEL * supply:
+                faults.add("runts")
+            if (edge == "rise" and offset >= 0) or (edge == "fall" and offset <= -(sense + CLOSING_MARGIN_NS)):
+                faults.add("missed")
+        else:
+            if rise < photon:
+                faults.add("spurious")
+            if second is not None:
+                faults.add("doubles")
+            if width is None or abs(width * 1e9 / full - 1) > FULL_TOLERANCE:
+                faults.add("runts")
+            if width is not None:
+                widths.append(width * 1e9)
+            if edge == "rise":
+                if offset < -sense:
+                    faults.add("pulses_before_gate")
+                earliest = offset if earliest is None else min(earliest, offset)
+            else:
+                latest = offset if latest is None else max(latest, offset)
+        for fault in faults:
+            counts[fault] += 1
+        bad += bool(faults)
+
+    if earliest is None or latest is None:
+        raise PostError("no photon of the " + ("rise" if earliest is None else "fall") + " sweep injects")
+    if not widths:
+        raise PostError("no injected pulse of the sweeps ends within the run")
+    return {
+        "bad_cases": bad,
+        **counts,
+        "sense_ns": sense,
+        "earliest_inject_ns": earliest,
+        "latest_inject_ns": latest,
+        "full_width_ns": full,
+        "width_least_ns": min(widths),
+        "width_greatest_ns": max(widths),
+    }
+
+
+LEAD_DEAD_TIMES = 1.5
+
+
+def armlead_figures(text):
+    values = read_measures(text, ["supply", "lead_s", "dead_s", "clamp_v", "cathode_at_gate", "photon_s"])
+    supply_of(values)
+    if values["dead_s"] <= 0 or values["lead_s"] <= 0:
+        raise PostError("the ARM lead and the dead time must both be positive")
+    lead = values["lead_s"] / values["dead_s"]
+    if lead > LEAD_DEAD_TIMES:
+        raise PostError(f"ARM led GATE by {lead:.3f} dead times, more than {LEAD_DEAD_TIMES}, which proves nothing")
+
+    # a lost photon is reported as not detected, because X never falls
+    found = optional_measures(text, ["x_fall", "aval_to_x_s"])
+    if (found["x_fall"] is None) != (found["aval_to_x_s"] is None):
+        raise PostError("x_fall and aval_to_x_s disagree on whether node X fell")
+    if found["x_fall"] is not None and found["x_fall"] < values["photon_s"]:
+        raise PostError("node X fell before the photon")
+    figures = {
+        "detected": int(found["x_fall"] is not None),
+        "lead_ns": values["lead_s"] * 1e9,
+        "dead_ns": values["dead_s"] * 1e9,
+        "lead_dead_times": lead,
+        "clamp_v": values["clamp_v"],
+        "cathode_at_gate_v": values["cathode_at_gate"],
+    }
+    if found["aval_to_x_s"] is not None:
+        figures["aval_to_x_ns"] = found["aval_to_x_s"] * 1e9
+    return figures
+
+
+def armfall_figures(text):
+    values = read_measures(text, ["supply", "lead_s", "cathode_end", "x_rest", "x_high", "x_low",
+                                  "vout_rest", "vout_high", "vout_low"])
+    supply = supply_of(values)
+    if values["lead_s"] <= 0:
+        raise PostError("ARM did not fall ahead of GATE")
+    x_swing = max(abs(values["x_high"] - values["x_rest"]), abs(values["x_low"] - values["x_rest"]))
+    vout_swing = max(abs(values["vout_high"] - values["vout_rest"]), abs(values["vout_low"] - values["vout_rest"]))
+    return {
+        "pulses": vout_pulses(text),
+        "x_swing_pct": 100.0 * x_swing / supply,
+        "vout_swing_pct": 100.0 * vout_swing / supply,
+        "lead_ns": values["lead_s"] * 1e9,
+        "cathode_end_v": values["cathode_end"],
+    }
+
+
+SINGLE_SLOTS = ["w12", "w15", "w20", "w30", "w60", "lone"]
+PAIR_SLOTS = ["pair", "gap100", "gap200", "gap225", "gap250", "gap275", "gap300", "gap350", "gap450"]
+LONG_SLOTS = ["slow", "fast"]
+RATIO_SLOTS = ["w20", "w30", "w60", "lone"]
+INTACT_PS = 50.0
+
+
+def slot_bounds(values):
+    """Start and end in ns of every slot: the 25 ns code in equal slots, then code 7 in two long ones."""
+    slot, long = values["slot_ns"], values["long_ns"]
+    if slot <= 0 or long <= values["settle_ns"]:
+        raise PostError("slot lengths must be positive and the long slots longer than the settling time")
+    bounds = {tag: (index * slot, (index + 1) * slot) for index, tag in enumerate(SINGLE_SLOTS + PAIR_SLOTS)}
+    slow = len(bounds) * slot
+    bounds["slow"] = (slow, slow + long)
+    bounds["fast"] = (slow + long, slow + 2 * long)
+    return bounds
+
+
+def slot_crossings(times, start, end, tag):
+    """Crossing times in ns that fall inside the slot; later ones belong to the slots after it."""
+    present = [time for time in times if time is not None]
+    if present != times[: len(present)] or present != sorted(present):
+        raise PostError(f"slot {tag}: crossings found out of order")
+    if any(time < start for time in present):
+        raise PostError(f"slot {tag}: a crossing lies before the slot starts")
+    return [time for time in present if time < end]
+
+
+def restorer_figures(text):
+    tags = SINGLE_SLOTS + PAIR_SLOTS + LONG_SLOTS
+    names = ["supply", "slot_ns", "long_ns", "settle_ns", "delay_lo_lone"]
+    optional = []
+    for tag in tags:
+        names += [f"{name}_{tag}" for name in ("edge", "lo_up1", "width_lo", "delay", "width_out", "area")]
+        crossings = 3 if tag in PAIR_SLOTS else 2
+        optional += [f"up{index}_{tag}" for index in range(1, crossings + 1)]
+        if tag in PAIR_SLOTS:
+            names += [f"{name}_{tag}" for name in ("spacing", "lo_up2", "gap_lo", "delay2_lo", "delay2")]
+    values = read_measures(text, names)
+    ups = optional_measures(text, optional)
+    supply = supply_of(values)
+    ns = {name: value * 1e9 for name, value in values.items() if name != "supply" and not name.endswith("_ns")}
+    ns |= {name: value * 1e9 for name, value in ups.items() if value is not None}
+    bounds = slot_bounds(values)
+
+    pulses, width, lo_width, extra = {}, {}, {}, []
+    for tag in tags:
+        start, end = bounds[tag]
+        edge = ns[f"edge_{tag}"]
+        if not start <= edge < end:
+            raise PostError(f"slot {tag}: its input edge at {edge:.3f} ns lies outside the slot")
+        if tag in LONG_SLOTS and edge - start < values["settle_ns"]:
+            raise PostError(f"slot {tag}: the pulse comes before the bias current has settled")
+        crossings = 3 if tag in PAIR_SLOTS else 2
+        times = [ns.get(f"up{index}_{tag}") for index in range(1, crossings + 1)]
+        found = slot_crossings(times, start, end, tag)
+        pulses[tag] = len(found)
+
+        # a lost pulse reads as zero width; a pulse that is still high at the slot end spoils the next slot
+        width[tag] = ns[f"width_out_{tag}"] if found else 0.0
+        if found and found[0] + width[tag] >= end:
+            raise PostError(f"slot {tag}: the output pulse has not ended when the slot ends")
+        lo_width[tag] = ns[f"width_lo_{tag}"] if start <= ns[f"lo_up1_{tag}"] < end else 0.0
+        if tag not in PAIR_SLOTS:
+            extra.append(values[f"area_{tag}"] * 1e9 / supply - width[tag])
+
+    line = width["w30"]
+    if line == 0:
+        raise PostError("slot w30: the 3 ns pulse that sets w_line is lost")
+    ratios = [width[tag] / line for tag in RATIO_SLOTS]
+
+    # second leading edge of each pair against the lone pulse, from VIN and from the restorer input LO
+    lone, lone_lo = ns["delay_lone"], ns["delay_lo_lone"]
+    if pulses["lone"] != 1:
+        raise PostError(f"slot lone: {pulses['lone']} pulses, where the pairs need exactly one to compare with")
+    shift, restorer_shift, gap = {}, {}, {}
+    for tag in PAIR_SLOTS:
+        start, end = bounds[tag]
+        second = ns[f"edge_{tag}"] + ns[f"spacing_{tag}"]
+        if pulses[tag] >= 2:
+            shift[tag] = 1e3 * (ns[f"delay2_{tag}"] - lone)
+        else:
+            # the second edge is lost, so it is late by at least the rest of the slot
+            shift[tag] = 1e3 * (end - second - lone)
+        if start <= ns[f"lo_up2_{tag}"] < end:
+            gap[tag] = ns[f"gap_lo_{tag}"]
+            if pulses[tag] >= 2:
+                restorer_shift[tag] = 1e3 * ((ns[f"delay2_{tag}"] - ns[f"delay2_lo_{tag}"]) - (lone - lone_lo))
+
+    figures = {
+        "delay_ns": lone,
+        "w_line_ns": line,
+        **{f"width_{tag}_ns": width[tag] for tag in SINGLE_SLOTS + LONG_SLOTS},
+        **{f"lo_width_{tag}_ns": lo_width[tag] for tag in SINGLE_SLOTS + LONG_SLOTS},
+        "width_ratio_least": min(ratios),
+        "width_ratio_greatest": max(ratios),
+        "width_ratio_worst": max(ratios, key=lambda ratio: abs(ratio - 1)),
+        "narrow_ratio": width["w12"] / line,
+        "most_pulses": max(pulses[tag] for tag in SINGLE_SLOTS + LONG_SLOTS),
+        "extra_output_ns": max(extra, key=abs),
+        "pair_pulses": pulses["pair"],
+        "pair_ps": abs(shift["pair"]),
+    }
+    if "pair" in restorer_shift:
+        figures["pair_restorer_ps"] = abs(restorer_shift["pair"])
+
+    # recovery: the least gap at LO from which every wider gap passes the restorer within INTACT_PS
+    judged = sorted((gap[tag], abs(restorer_shift.get(tag, math.inf)) <= INTACT_PS) for tag in gap)
+    passing = [index for index in range(len(judged)) if all(ok for _, ok in judged[index:])]
+    if passing:
+        figures["recovery_ns"] = judged[passing[0]][0]
+    return figures
+
+
+BENCHES = {
+    "gateoff": gateoff_figures,
+    "photon": photon_figures,
+    "armlead": armlead_figures,
+    "armfall": armfall_figures,
+    "restorer": restorer_figures,
+}
 
 
 def main(argv):

@@ -1,0 +1,625 @@
+import pathlib
+import re
+import sys
+import tomllib
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tb"))
+
+import gen_photon  # noqa: E402
+import stagepost  # noqa: E402
+from linepost import PostError  # noqa: E402
+
+# measure lines of schematic runs of signoff sim at commit 9071c3b, each named in its file's first line
+CASES = ROOT / "tests/cases"
+GATEOFF_TT = (CASES / "gateoff_tt.txt").read_text()
+PHOTON_TT = (CASES / "photon_tt.txt").read_text()
+ARMLEAD_SS = (CASES / "armlead_ss_hot.txt").read_text()
+ARMFALL_TT = (CASES / "armfall_tt.txt").read_text()
+RESTORER_TT = (CASES / "restorer_tt.txt").read_text()
+
+
+def run(monkeypatch, tmp_path, capsys, bench, text):
+    (tmp_path / "run.log").write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    status = stagepost.main(["stagepost.py", bench])
+    out = capsys.readouterr().out
+    figures = {}
+    for line in out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return status, figures
+
+
+# log edits
+
+def is_measure(line, name):
+    return re.match(rf"\s*{name}\s*=", line, re.IGNORECASE) is not None
+
+
+def is_failure(line, name):
+    words = line.split()
+    return len(words) > 2 and words[0] == ".meas" and words[2] == name and words[-1] == "failed!"
+
+
+def drop(text, name):
+    return "\n".join(line for line in text.splitlines() if not is_measure(line, name)) + "\n"
+
+
+def drop_failure(text, name):
+    return "\n".join(line for line in text.splitlines() if not is_failure(line, name)) + "\n"
+
+
+def replace(text, name, value):
+    return drop(text, name) + f"{name} = {value}\n"
+
+
+def fail(text, name):
+    return drop(text, name) + failure_line(name) + "\n"
+
+
+def measured(text, name, value):
+    return drop_failure(drop(text, name), name) + f"{name} = {value}\n"
+
+
+def failure_line(name):
+    return f" .meas tran {name} when v(vout)=    9.000000000000000e-01     rise=1 failed!"
+
+
+def measure(text, name):
+    for line in text.splitlines():
+        if is_measure(line, name):
+            return float(line.split("=")[1].split()[0])
+    raise KeyError(name)
+
+
+def has_failure(text, name):
+    return any(is_failure(line, name) for line in text.splitlines())
+
+
+# photon sweep; the tt run gives a runt for the photon 0.5 ns before GATE falls (f22)
+
+FULL_TT = measure(PHOTON_TT, "width_ref") * 1e9
+
+
+def photon(text):
+    return stagepost.photon_figures(text)
+
+
+def clean_tt():
+    return measured(PHOTON_TT, "width_f22", f"{FULL_TT * 1e-9:.6e}")
+
+
+def inject(text, tag, width_ns=FULL_TT, delay_ns=0.55):
+    up = measure(text, f"photon_{tag}") + delay_ns * 1e-9
+    text = measured(text, f"up1_{tag}", f"{up:.6e}")
+    return measured(text, f"width_{tag}", f"{width_ns * 1e-9:.6e}")
+
+
+def lose(text, tag):
+    return replace(fail(fail(text, f"up1_{tag}"), f"width_{tag}"), f"peak_{tag}", "1e-05")
+
+
+def test_photon_tt_by_hand(monkeypatch, tmp_path, capsys):
+    status, figures = run(monkeypatch, tmp_path, capsys, "photon", PHOTON_TT)
+    assert status == 0
+    assert FULL_TT == pytest.approx(4.151624)
+    assert 2.457107 / FULL_TT < 0.7
+    assert figures["bad_cases"] == 1
+    assert figures["runts"] == 1
+    assert figures["doubles"] == figures["pulses_before_gate"] == figures["missed"] == figures["spurious"] == 0
+    assert figures["sense_ns"] == pytest.approx(0.2643631, abs=1e-5)
+    assert figures["full_width_ns"] == pytest.approx(4.151624, abs=1e-5)
+    assert figures["earliest_inject_ns"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["latest_inject_ns"] == pytest.approx(-0.5, abs=1e-9)
+    assert figures["width_least_ns"] == pytest.approx(2.457107, abs=1e-5)
+    assert figures["width_greatest_ns"] == pytest.approx(4.177247, abs=1e-5)
+
+
+def test_photon_clean_tt():
+    figures = photon(clean_tt())
+    assert figures["bad_cases"] == 0
+    assert figures["width_least_ns"] == pytest.approx(3.646055, abs=1e-6)
+
+
+@pytest.mark.parametrize("ratio, runts", [(0.69, 1), (0.71, 0), (1.29, 0), (1.31, 1)])
+def test_photon_full_width_limits(ratio, runts):
+    figures = photon(inject(clean_tt(), "f10", width_ns=ratio * FULL_TT))
+    assert figures["runts"] == runts
+    assert figures["bad_cases"] == runts
+
+
+def test_photon_pulse_that_never_ends_is_a_runt():
+    figures = photon(fail(clean_tt(), "width_f10"))
+    assert figures["runts"] == 1
+
+
+@pytest.mark.parametrize("peak, runts", [(0.46, 1), (0.44, 0)])
+def test_photon_partial_swing(peak, runts):
+    # a quarter of the 1.8 V supply is 0.45 V
+    figures = photon(replace(clean_tt(), "peak_f23", f"{peak}"))
+    assert figures["runts"] == runts
+
+
+def test_photon_double():
+    text = clean_tt()
+    second = measure(text, "up1_r26") + 6e-9
+    figures = photon(measured(text, "up2_r26", f"{second:.6e}"))
+    assert figures["doubles"] == 1
+    assert figures["bad_cases"] == 1
+
+
+@pytest.mark.parametrize("tag, early, earliest", [("r22", 1, -0.5), ("r23", 0, -0.25)])
+def test_photon_before_the_sensing_delay(tag, early, earliest):
+    # the sensing delay at tt is 0.264 ns, so a photon 0.25 ns ahead of GATE may inject and one 0.5 ns ahead may not
+    figures = photon(inject(clean_tt(), tag))
+    assert figures["pulses_before_gate"] == early
+    assert figures["earliest_inject_ns"] == pytest.approx(earliest)
+
+
+def test_photon_sensing_delay_moves_the_edge():
+    text = inject(clean_tt(), "r23")
+    assert photon(text)["pulses_before_gate"] == 0
+    assert photon(replace(text, "sense", "2.4e-10"))["pulses_before_gate"] == 1
+
+
+@pytest.mark.parametrize("tag, missed", [("r24", 1), ("r28", 1), ("f20", 1), ("f21", 0), ("f00", 1)])
+def test_photon_missed_inside_the_window(tag, missed):
+    # at tt a photon must inject from GATE rising until 0.264 + 0.5 ns before GATE falls
+    figures = photon(lose(clean_tt(), tag))
+    assert figures["missed"] == missed
+    assert figures["bad_cases"] == missed
+
+
+def test_photon_earliest_and_latest():
+    text = clean_tt()
+    assert photon(lose(text, "r24"))["earliest_inject_ns"] == pytest.approx(0.25)
+    assert photon(lose(text, "f22"))["latest_inject_ns"] == pytest.approx(-0.75)
+    assert photon(inject(text, "f23"))["latest_inject_ns"] == pytest.approx(-0.25)
+
+
+def test_photon_spurious():
+    text = clean_tt()
+    early = measure(text, "photon_r26") - 1e-10
+    figures = photon(measured(text, "up1_r26", f"{early:.6e}"))
+    assert figures["spurious"] == 1
+
+
+def test_photon_case_counted_once():
+    text = inject(clean_tt(), "r22")
+    second = measure(text, "up1_r22") + 6e-9
+    figures = photon(measured(text, "up2_r22", f"{second:.6e}"))
+    assert figures["pulses_before_gate"] == 1
+    assert figures["doubles"] == 1
+    assert figures["bad_cases"] == 1
+
+
+@pytest.mark.parametrize("first, last", [(3.0, 3.1), (3.1, 3.0)])
+def test_photon_width_least(first, last):
+    figures = photon(inject(inject(clean_tt(), "r25", first), "f10", last))
+    assert figures["width_least_ns"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("first, last", [(4.5, 4.6), (4.6, 4.5)])
+def test_photon_width_greatest(first, last):
+    figures = photon(inject(inject(clean_tt(), "r25", first), "f10", last))
+    assert figures["width_greatest_ns"] == pytest.approx(4.6)
+
+
+def test_photon_reference_lost():
+    with pytest.raises(PostError, match="ref"):
+        photon(lose(PHOTON_TT, "ref"))
+
+
+def test_photon_sweep_without_any_pulse():
+    text = PHOTON_TT
+    for index in range(24, 29):
+        text = lose(text, f"r{index:02d}")
+    with pytest.raises(PostError, match="rise sweep"):
+        photon(text)
+    text = PHOTON_TT
+    for index in range(0, 23):
+        text = lose(text, f"f{index:02d}")
+    with pytest.raises(PostError, match="fall sweep"):
+        photon(text)
+
+
+@pytest.mark.parametrize("text", [
+    drop(PHOTON_TT, "photon_r10"),
+    drop(PHOTON_TT, "peak_f03"),
+    drop(PHOTON_TT, "sense"),
+    drop(PHOTON_TT, "gate_fall"),
+    drop(PHOTON_TT, "supply"),
+    drop(PHOTON_TT, "up1_r24"),
+    drop_failure(PHOTON_TT, "up2_r24"),
+    drop_failure(PHOTON_TT, "width_r03"),
+    replace(PHOTON_TT, "width_r25", "nan"),
+    replace(PHOTON_TT, "width_r25", "failed"),
+    replace(PHOTON_TT, "photon_f05", "abc"),
+    replace(PHOTON_TT, "supply", "0"),
+    PHOTON_TT + "width_r25 = 4.1e-09\n",
+    PHOTON_TT + failure_line("up1_r00") + "\n",
+    PHOTON_TT + failure_line("up1_r24") + "\n",
+    fail(PHOTON_TT, "up1_r25"),
+    PHOTON_TT[: len(PHOTON_TT) // 2],
+    "",
+])
+def test_photon_bad_log(monkeypatch, tmp_path, capsys, text):
+    status, figures = run(monkeypatch, tmp_path, capsys, "photon", text)
+    assert status != 0
+    assert figures == {}
+
+
+def test_photon_deck_is_generated():
+    deck = (ROOT / "tb/frontend_photon.sp").read_text()
+    assert deck == gen_photon.deck()
+    assert "generated by tb/gen_photon.py" in deck.splitlines()[1]
+
+
+def test_photon_cases():
+    found = gen_photon.cases()
+    assert len(found) == 29 + 29 + 1
+    for edge in ("rise", "fall"):
+        offsets = [offset for _, side, offset in found[:-1] if side == edge]
+        assert offsets[0] == -6000 and offsets[-1] == 1000
+        assert all(later - earlier == 250 for earlier, later in zip(offsets, offsets[1:]))
+
+
+def test_photon_may_fail_matches_deck():
+    config = tomllib.loads((ROOT / "signoff/towl.toml").read_text())
+    bench = next(bench for bench in config["bench"] if bench["name"] == "photon")
+    assert bench["may_fail"] == gen_photon.may_fail()
+    deck = gen_photon.deck()
+    for name in bench["may_fail"]:
+        assert f".meas tran {name} " in deck
+
+
+# crossings of VOUT, shared by the gate-off and the ARM-fall benches
+
+def with_crossings(text, count):
+    for index in range(1, count + 1):
+        text = measured(text, f"vout_up{index}", f"{index * 1e-8:.6e}")
+    return text
+
+
+@pytest.mark.parametrize("count", [0, 1, 2, 4])
+def test_vout_pulses(count):
+    assert stagepost.vout_pulses(with_crossings(GATEOFF_TT, count)) == count
+
+
+@pytest.mark.parametrize("text, message", [
+    (measured(GATEOFF_TT, "vout_up2", "3e-08"), "out of order"),
+    (GATEOFF_TT + "vout_up1 = 3e-08\n", "failed and as measured"),
+    (GATEOFF_TT + failure_line("vout_up3") + "\n", "failed twice"),
+    (drop_failure(GATEOFF_TT, "vout_up4"), "missing measures: vout_up4"),
+    (with_crossings(GATEOFF_TT, 1) + "vout_up1 = 2e-08\n", "measured twice"),
+])
+def test_vout_pulses_garbled(text, message):
+    with pytest.raises(PostError, match=message):
+        stagepost.vout_pulses(text)
+
+
+# gate off at tt and Ve = 3.3 V
+
+def test_gateoff_tt_by_hand(monkeypatch, tmp_path, capsys):
+    status, figures = run(monkeypatch, tmp_path, capsys, "gateoff", GATEOFF_TT)
+    assert status == 0
+    assert figures["pulses"] == 0
+    # X moves 2 uV either way, VOUT at most 10.5 nV
+    assert figures["line_swing_pct"] == pytest.approx(100 * 2e-6 / 1.8, rel=1e-3)
+
+
+@pytest.mark.parametrize("swing, beyond", [(0.099, False), (0.101, True)])
+def test_gateoff_swing_limit(swing, beyond):
+    text = replace(GATEOFF_TT, "x_low", f"{1.8 - swing * 1.8:.9f}")
+    figures = stagepost.gateoff_figures(text)
+    assert figures["line_swing_pct"] == pytest.approx(100 * swing, rel=1e-6)
+    assert (figures["line_swing_pct"] > 10) == beyond
+
+
+@pytest.mark.parametrize("x_low, vout_high, swing", [(1.7, 0.05, 0.1), (1.75, 0.1, 0.1 - 3.927474e-07)])
+def test_gateoff_swing_largest_either_node(x_low, vout_high, swing):
+    text = replace(replace(GATEOFF_TT, "x_low", f"{x_low}"), "vout_high", f"{vout_high}")
+    assert stagepost.gateoff_figures(text)["line_swing_pct"] == pytest.approx(100 * swing / 1.8, rel=1e-6)
+
+
+def test_gateoff_one_pulse_past_the_limit():
+    assert stagepost.gateoff_figures(with_crossings(GATEOFF_TT, 1))["pulses"] == 1
+
+
+@pytest.mark.parametrize("text", [
+    drop(GATEOFF_TT, "x_rest"),
+    drop(GATEOFF_TT, "supply"),
+    replace(GATEOFF_TT, "vout_low", "nan"),
+    replace(GATEOFF_TT, "supply", "0"),
+    GATEOFF_TT + "x_high = 1.8\n",
+    GATEOFF_TT + "vout_up2 = 4e-08\n",
+    GATEOFF_TT[: len(GATEOFF_TT) // 2],
+])
+def test_gateoff_bad_log(monkeypatch, tmp_path, capsys, text):
+    status, figures = run(monkeypatch, tmp_path, capsys, "gateoff", text)
+    assert status != 0
+    assert figures == {}
+
+
+# ARM lead at ss_hot and Ve = 2.3 V
+
+def test_armlead_ss_hot_by_hand(monkeypatch, tmp_path, capsys):
+    status, figures = run(monkeypatch, tmp_path, capsys, "armlead", ARMLEAD_SS)
+    assert status == 0
+    assert figures["detected"] == 1
+    assert figures["lead_ns"] == pytest.approx(93.05 - 20.05, abs=1e-4)
+    assert figures["dead_ns"] == pytest.approx(59.06394 - 10.005, abs=1e-4)
+    assert figures["lead_dead_times"] == pytest.approx(73.0 / 49.05894, rel=1e-5)
+    assert figures["aval_to_x_ns"] == pytest.approx(94.88168 - 94.005, abs=1e-4)
+    assert figures["cathode_at_gate_v"] == pytest.approx(3.190451, abs=1e-5)
+    assert figures["clamp_v"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("ratio, passes", [(1.499, True), (1.501, False)])
+def test_armlead_lead_limit(ratio, passes):
+    text = replace(ARMLEAD_SS, "dead_s", f"{73e-9 / ratio:.9e}")
+    if passes:
+        assert stagepost.armlead_figures(text)["lead_dead_times"] == pytest.approx(ratio, rel=1e-6)
+    else:
+        with pytest.raises(PostError, match="dead times"):
+            stagepost.armlead_figures(text)
+
+
+def test_armlead_photon_lost_reads_zero():
+    figures = stagepost.armlead_figures(fail(fail(ARMLEAD_SS, "x_fall"), "aval_to_x_s"))
+    assert figures["detected"] == 0
+    assert "aval_to_x_ns" not in figures
+    assert figures["lead_dead_times"] == pytest.approx(73.0 / 49.05894, rel=1e-5)
+
+
+@pytest.mark.parametrize("text, message", [
+    (fail(ARMLEAD_SS, "x_fall"), "disagree"),
+    (fail(ARMLEAD_SS, "aval_to_x_s"), "disagree"),
+    (replace(ARMLEAD_SS, "x_fall", "9.3e-08"), "before the photon"),
+    (replace(ARMLEAD_SS, "dead_s", "-4.9e-08"), "positive"),
+    (replace(ARMLEAD_SS, "lead_s", "0"), "positive"),
+])
+def test_armlead_inconsistent(text, message):
+    with pytest.raises(PostError, match=message):
+        stagepost.armlead_figures(text)
+
+
+@pytest.mark.parametrize("text", [
+    drop(ARMLEAD_SS, "dead_s"),
+    drop(ARMLEAD_SS, "cathode_at_gate"),
+    drop(ARMLEAD_SS, "x_fall"),
+    replace(ARMLEAD_SS, "lead_s", "nan"),
+    replace(ARMLEAD_SS, "photon_s", "failed"),
+    ARMLEAD_SS + "dead_s = 4.9e-08\n",
+    ARMLEAD_SS + failure_line("x_fall") + "\n",
+    ARMLEAD_SS[: len(ARMLEAD_SS) // 2],
+])
+def test_armlead_bad_log(monkeypatch, tmp_path, capsys, text):
+    status, figures = run(monkeypatch, tmp_path, capsys, "armlead", text)
+    assert status != 0
+    assert figures == {}
+
+
+# ARM falling 5 ns before GATE, tt
+
+def test_armfall_tt_by_hand(monkeypatch, tmp_path, capsys):
+    status, figures = run(monkeypatch, tmp_path, capsys, "armfall", ARMFALL_TT)
+    assert status == 0
+    assert figures["pulses"] == 0
+    assert figures["x_swing_pct"] == pytest.approx(100 * 2e-6 / 1.8, rel=1e-3)
+    assert figures["vout_swing_pct"] == pytest.approx(100 * (3.927474e-07 - 1.299463e-08) / 1.8, rel=1e-4)
+    assert figures["lead_ns"] == pytest.approx(29.55 - 24.55, abs=1e-4)
+    assert figures["cathode_end_v"] == pytest.approx(2.109347e-08, rel=1e-5)
+
+
+@pytest.mark.parametrize("count", [1, 2])
+def test_armfall_pulses(count):
+    assert stagepost.armfall_figures(with_crossings(ARMFALL_TT, count))["pulses"] == count
+
+
+@pytest.mark.parametrize("x_high, x_low, swing", [(1.9, 1.75, 0.1), (1.85, 1.7, 0.1), (1.81, 1.7, 0.1)])
+def test_armfall_x_swing_either_way(x_high, x_low, swing):
+    text = replace(replace(ARMFALL_TT, "x_high", f"{x_high}"), "x_low", f"{x_low}")
+    assert stagepost.armfall_figures(text)["x_swing_pct"] == pytest.approx(100 * swing / 1.8, rel=1e-6)
+
+
+@pytest.mark.parametrize("text", [
+    drop(ARMFALL_TT, "x_high"),
+    drop(ARMFALL_TT, "lead_s"),
+    replace(ARMFALL_TT, "lead_s", "-5e-09"),
+    replace(ARMFALL_TT, "x_rest", "inf"),
+    ARMFALL_TT + "x_low = 1.7\n",
+    measured(ARMFALL_TT, "vout_up3", "4e-08"),
+    ARMFALL_TT[: len(ARMFALL_TT) // 2],
+])
+def test_armfall_bad_log(monkeypatch, tmp_path, capsys, text):
+    status, figures = run(monkeypatch, tmp_path, capsys, "armfall", text)
+    assert status != 0
+    assert figures == {}
+
+
+# command line
+
+def test_signoff_dir_unset(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert stagepost.main(["stagepost.py", "photon"]) != 0
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("bench", ["gateoff", "photon", "armlead", "armfall", "restorer"])
+def test_run_log_missing(monkeypatch, tmp_path, capsys, bench):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert stagepost.main(["stagepost.py", bench]) != 0
+    assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("argv", [["stagepost.py"], ["stagepost.py", "armrise"], ["stagepost.py", "photon", "tt"]])
+def test_usage(monkeypatch, tmp_path, capsys, argv):
+    (tmp_path / "run.log").write_text(PHOTON_TT)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert stagepost.main(argv) == 2
+    assert capsys.readouterr().out == ""
+
+
+# width restorer; slots of 60 ns from 0 (w12) to 900 ns (gap450 ends), then slow and fast of 140 ns each
+
+RESTORER_FF = (CASES / "restorer_ff_cold.txt").read_text()
+LINE_TT = measure(RESTORER_TT, "width_out_w30") * 1e9
+
+
+def restorer(text):
+    return stagepost.restorer_figures(text)
+
+
+def out_width(text, tag, ratio, line=LINE_TT):
+    return replace(text, f"width_out_{tag}", f"{ratio * line * 1e-9:.9e}")
+
+
+def test_restorer_tt_by_hand(monkeypatch, tmp_path, capsys):
+    status, figures = run(monkeypatch, tmp_path, capsys, "restorer", RESTORER_TT)
+    assert status == 0
+    assert figures["w_line_ns"] == pytest.approx(3.616383, abs=1e-5)
+    assert figures["delay_ns"] == pytest.approx(20.86437, abs=1e-4)
+    assert figures["width_ratio_least"] == pytest.approx(3.615448 / 3.616383, rel=1e-5)
+    assert figures["width_ratio_greatest"] == pytest.approx(3.621079 / 3.616383, rel=1e-5)
+    assert figures["width_ratio_worst"] == figures["width_ratio_greatest"]
+
+    # the 1.2 and 1.5 ns pulses die before the restorer, so their first crossings land in later slots
+    assert figures["narrow_ratio"] == 0
+    assert figures["width_w15_ns"] == 0
+    assert figures["lo_width_w12_ns"] == 0
+    assert figures["lo_width_w20_ns"] == pytest.approx(2.04595, abs=1e-4)
+    assert figures["most_pulses"] == 1
+
+    # the pair merges, so its second edge counts as late by the rest of the slot
+    assert figures["pair_pulses"] == 1
+    assert figures["pair_ps"] == pytest.approx(1e3 * (420 - (365.05 + 5.5) - 20.86437), abs=0.1)
+    assert "pair_restorer_ps" not in figures
+    assert figures["recovery_ns"] == pytest.approx(1.817581, abs=1e-5)
+    assert figures["extra_output_ns"] == pytest.approx(8.95263e-09 * 1e9 / 1.8 - 5.016507, abs=1e-5)
+
+
+def test_restorer_ff_cold_pair_by_hand():
+    figures = restorer(RESTORER_FF)
+    assert figures["pair_pulses"] == 2
+    assert figures["pair_ps"] == pytest.approx(1e3 * (17.80774 - 17.47798), abs=0.01)
+    restorer_shift = (17.47798 - 17.25006) - (17.80774 - 17.58654)
+    assert figures["pair_restorer_ps"] == pytest.approx(1e3 * restorer_shift, abs=0.01)
+    assert figures["recovery_ns"] == pytest.approx(1.151515, abs=1e-5)
+    assert figures["width_w15_ns"] == pytest.approx(2.700797, abs=1e-5)
+    assert figures["narrow_ratio"] == 0
+
+
+@pytest.mark.parametrize("ratio", [0.69, 1.31])
+def test_restorer_width_past_limit(ratio):
+    figures = restorer(out_width(RESTORER_TT, "w60", ratio))
+    assert figures["width_ratio_worst"] == pytest.approx(ratio, rel=1e-6)
+    assert abs(figures["width_ratio_worst"] - 1) > 0.3
+
+
+@pytest.mark.parametrize("first, last, worst", [(0.75, 1.2, 0.75), (1.2, 0.75, 0.75), (0.8, 1.25, 1.25), (1.25, 0.8, 1.25)])
+def test_restorer_width_worst_either_order(first, last, worst):
+    figures = restorer(out_width(out_width(RESTORER_TT, "w20", first), "lone", last))
+    assert figures["width_ratio_worst"] == pytest.approx(worst, rel=1e-6)
+    assert figures["width_ratio_least"] == pytest.approx(min(first, last), rel=1e-6)
+    assert figures["width_ratio_greatest"] == pytest.approx(max(first, last), rel=1e-6)
+
+
+def test_restorer_line_width_from_the_3ns_pulse():
+    figures = restorer(replace(RESTORER_TT, "width_out_w30", "7.232766e-09"))
+    assert figures["w_line_ns"] == pytest.approx(2 * LINE_TT, rel=1e-6)
+    assert figures["width_ratio_least"] == pytest.approx(3.615448 / (2 * LINE_TT), rel=1e-5)
+
+
+@pytest.mark.parametrize("ratio", [0.69, 0.71])
+def test_restorer_narrow_pulse_present(ratio):
+    text = out_width(replace(RESTORER_TT, "up1_w12", "3.0e-08"), "w12", ratio)
+    assert restorer(text)["narrow_ratio"] == pytest.approx(ratio, rel=1e-6)
+
+
+@pytest.mark.parametrize("tag, second", [("w20", 1.6e-07), ("slow", 1.0e-06), ("w12", 5.5e-08)])
+def test_restorer_two_pulses_in_a_slot(tag, second):
+    text = replace(RESTORER_TT, f"up2_{tag}", f"{second:.6e}")
+    if tag == "w12":
+        text = replace(text, "up1_w12", "3.0e-08")
+    assert restorer(text)["most_pulses"] == 2
+
+
+def test_restorer_most_pulses_either_order():
+    early = replace(RESTORER_TT, "up2_w20", "1.6e-07")
+    late = replace(RESTORER_TT, "up2_slow", "1.0e-06")
+    assert restorer(early)["most_pulses"] == restorer(late)["most_pulses"] == 2
+
+
+@pytest.mark.parametrize("shift, passes", [(0.049, True), (0.051, False), (-0.049, True), (-0.051, False)])
+def test_restorer_pair_limit(shift, passes):
+    text = replace(RESTORER_FF, "delay2_pair", f"{(17.80774 + shift) * 1e-9:.9e}")
+    assert (restorer(text)["pair_ps"] <= 50) == passes
+    assert restorer(text)["pair_ps"] == pytest.approx(abs(shift) * 1e3, abs=0.01)
+
+
+def test_restorer_pair_lost_ff_cold():
+    text = replace(RESTORER_FF, "up2_pair", "4.42859e-07")
+    text = replace(text, "up3_pair", "5.02810e-07")
+    figures = restorer(text)
+    assert figures["pair_pulses"] == 1
+    assert figures["pair_ps"] == pytest.approx(1e3 * (420 - 370.55 - 17.80774), abs=0.1)
+    assert "pair_restorer_ps" not in figures
+
+
+@pytest.mark.parametrize("tag, recovery", [("gap300", 3.504977), ("gap200", 2.202797), ("gap450", None)])
+def test_restorer_recovery(tag, recovery):
+    # a second edge 60 ps late at VOUT, with LO unchanged, fails the restorer
+    late = measure(RESTORER_FF, f"delay2_{tag}") + 60e-12
+    figures = restorer(replace(RESTORER_FF, f"delay2_{tag}", f"{late:.9e}"))
+    if recovery is None:
+        assert "recovery_ns" not in figures
+    else:
+        assert figures["recovery_ns"] == pytest.approx(recovery, abs=1e-5)
+
+
+@pytest.mark.parametrize("first, last", [(0.3, -0.1), (-0.3, 0.1)])
+def test_restorer_extra_output_either_sign(first, last):
+    for early, late in ((first, last), (last, first)):
+        text = replace(RESTORER_TT, "area_w60", f"{(3.616473 + early) * 1.8e-9:.9e}")
+        text = replace(text, "area_lone", f"{(3.621079 + late) * 1.8e-9:.9e}")
+        assert restorer(text)["extra_output_ns"] == pytest.approx(first, abs=1e-5)
+
+
+@pytest.mark.parametrize("text, message", [
+    (replace(RESTORER_TT, "edge_w20", "2.0e-07"), "slot w20: its input edge"),
+    (replace(replace(RESTORER_TT, "up1_w30", "2.5e-07"), "up2_w30", "3.0e-07"), "w_line"),
+    (replace(RESTORER_TT, "width_out_w60", "4.0e-08"), "slot w60: the output pulse has not ended"),
+    (replace(RESTORER_TT, "up2_lone", "3.3e-07"), "slot lone: 2 pulses"),
+    (replace(RESTORER_TT, "edge_slow", "9.1e-07"), "slot slow: the pulse comes before the bias"),
+    (replace(RESTORER_TT, "up1_w20", "1.0e-07"), "before the slot starts"),
+    (replace(RESTORER_TT, "up2_w20", "1.4e-07"), "out of order"),
+    (fail(RESTORER_TT, "up1_w20"), "out of order"),
+    (replace(RESTORER_TT, "long_ns", "20"), "slot lengths"),
+])
+def test_restorer_inconsistent(text, message):
+    with pytest.raises(PostError, match=message):
+        restorer(text)
+
+
+@pytest.mark.parametrize("text", [
+    drop(RESTORER_TT, "width_out_w30"),
+    drop(RESTORER_TT, "delay2_pair"),
+    drop(RESTORER_TT, "area_fast"),
+    drop(RESTORER_TT, "slot_ns"),
+    drop(RESTORER_TT, "up1_lone"),
+    drop_failure(RESTORER_TT, "up2_fast"),
+    replace(RESTORER_TT, "gap_lo_gap200", "nan"),
+    replace(RESTORER_TT, "supply", "failed"),
+    RESTORER_TT + "delay_lone = 2.1e-08\n",
+    RESTORER_TT + failure_line("up2_fast") + "\n",
+    RESTORER_TT + "up2_fast = 9.0e-07\n",
+    RESTORER_TT[: len(RESTORER_TT) // 2],
+])
+def test_restorer_bad_log(monkeypatch, tmp_path, capsys, text):
+    status, figures = run(monkeypatch, tmp_path, capsys, "restorer", text)
+    assert status != 0
+    assert figures == {}
