@@ -114,9 +114,11 @@ The level shifter is a thick-oxide inverter on VDD. Its pfet_g5v0d10v5 has sourc
 The gated pulse former drives the pull-down::
 
    T = GATE and SL and H1(GATE and not SL)
-   P = H2(T)
+   P = one-shot(T), w_inj wide
 
-H1 and H2 are starved delays on VBN and VBP that pass a rising edge at once and hold a falling edge, H1 for about 1 ns and H2 for w_inj (about 4 ns). In an open window with an idle armed SPAD, GATE and not SL is high. A photon raises SL, T rises at once until H1 releases or GATE falls, and H2 stretches T into a pulse P about w_inj wide. A SPAD that fired before the window has SL high when GATE rises, so the held term never rises and nothing is injected. T cannot rise after GATE falls, and a photon just before GATE falls still gives a full pulse because H2 holds it. The GATE device MG is the NMOS on GATE in the NAND that forms T. The edge uncertainty left is the sensing and level-shifter delay at the opening edge and one gate delay at the closing edge.
+H1 is a starved delay on VBP that passes a rising edge at once and holds a falling edge for about 0.3 ns. In an open window with an idle armed SPAD, GATE and not SL is high. A photon raises SL, and T rises at once until H1 releases or GATE falls. T sets a NOR latch whose output drives P, and a starved rising-edge delay on VBN resets the latch w_inj (about 4 ns) after P rises, so P is either absent or w_inj wide, however short T was. A SPAD that fired before the window has SL high when GATE rises, so the held term never rises and nothing is injected. T cannot rise after GATE falls, and a photon just before GATE falls still gives a full pulse because the latch holds it. The GATE device MG is the NMOS on GATE in the NAND that forms T. The edge uncertainty left is the sensing and level-shifter delay at the opening edge and one gate delay at the closing edge.
+
+The plan held P with a falling-edge hold H2 after T, and H1 for about 1 ns. The photon sweep on the schematic (R7) showed that a photon just before GATE falls then leaves P at about 0.6 of its full width, because T is cut short and the hold only adds a fixed time to it (run PH1 of ``doc/stage.rst``). With H1 cut to 0.3 ns the spread shrank, but a photon whose SL edge met GATE's falling edge still gave a 0.57 ns runt at ss_hot (run PH2). The one-shot removes both, and w_inj no longer depends on T.
 
 P drives MPD (nfet_01v8), which pulls X low through R_PD (res_high_po), as T_PD and R_PD do in Fig. 21.8.3 of the streak camera paper. The pull-down path is drawn with its via stack in a single column, so that one missing via opens it and LVS sees the fault.
 
@@ -212,7 +214,7 @@ Width restorer
 Each stage ends in a latchless width restorer, so that width errors of the units cannot build up over the stages and neighbouring pulses cannot merge, however long the column. It trims first and stretches second, both with starved delays on VBN and VBP:
 
 * The trim passes the input AND NOT a delayed copy of it. The delay passes a rising edge after about 2 ns and resets as soon as its input falls, so a pulse leaves the trim at most about 2 ns wide and the trim is ready again soon after its input falls.
-* The stretch is a falling-edge hold like H2, which passes the rising edge at once and holds the falling edge until the pulse is w_line (about 3.5 ns) wide. A hold only delays a falling edge, so no gap can open inside a pulse.
+* The stretch is a falling-edge hold like H1, which passes the rising edge at once and holds the falling edge until the pulse is w_line (about 3.5 ns) wide. A hold only delays a falling edge, so no gap can open inside a pulse.
 
 A pulse at least as wide as the trim leaves at w_line, and a narrower one leaves as one shorter pulse, never as two pieces.
 

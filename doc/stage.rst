@@ -49,14 +49,14 @@ Front end
      - 0.35 x 1.7
      - MPD to X, about 2.6 kOhm
 
-The sizing engine sets MQ, RQ, MCL and the two HV inverters. The logic is sized in ``config/default.toml``. The holds H1 and H2 are starved inverters whose inner node falls at once through an nfet and rises through a pfet on VBP (W 1.5, L 0.35), loaded by a MIM of 2 x 2 um (H1) and 4.5 x 4.5 um (H2). An output inverter turns the ramp into the held edge, so the hold follows the bias current as the line does.
+The sizing engine sets MQ, RQ, MCL and the two HV inverters. The logic is sized in ``config/default.toml``. H1 is a starved inverter whose inner node falls at once through an nfet and rises through a pfet on VBP (W 6, L 0.35, two fingers) into a 2 x 2 um MIM, and an output inverter turns the ramp into an edge held for about 0.3 ns. T sets a latch of two NORs, and P is the latch output through an inverter of 0.84 and 1.68 um. The latch is reset by a starved rising-edge delay of P, whose inner node falls through an nfet on VBN (W 0.75, L 0.35) into a 4.5 x 4.5 um MIM, so P is w_inj wide from its own rising edge. Every starved delay follows the bias current as the line does.
 
 Node X and the restorer
 -----------------------
 
 Node X is a NOR of VIN and P. Its VIN pull-down is an nfet of 0.84 um, and the P pull-down is MPD with R_PD in the front end. Two series pfets of 1.68 um pull X up. An inverter drives the line input LI.
 
-The restorer takes the line output LO. The trim delay is a starved inverter whose inner node falls through an nfet on VBN (W 0.75, L 0.35) into a 3 x 3 um MIM and rises at once through a pfet, so its output D rises some 2 ns after LO and falls right after LO falls. R = LO and not D is a NOR of the inverted LO and D. The stretch is a hold like H2 on R, with a 3 x 3 um MIM and an output inverter of 0.84 and 1.68 um that drives VOUT. A leading edge passes the restorer through the NOR and the hold.
+The restorer takes the line output LO. The trim delay is a starved inverter whose inner node falls through an nfet on VBN (W 0.75, L 0.35) into a 3 x 3 um MIM and rises at once through a pfet, so its output D rises some 2 ns after LO and falls right after LO falls. R = LO and not D is a NOR of the inverted LO and D. The stretch is a hold like H1 on R, with a pfet of W 1.5 um on VBP, with a 3 x 3 um MIM and an output inverter of 0.84 and 1.68 um that drives VOUT. A leading edge passes the restorer through the NOR and the hold.
 
 Benches
 -------

@@ -117,7 +117,10 @@ pub struct Stage {
     /// R_PD in res_high_po
     pub pulldown_resistor: PolyResistor,
     pub h1: Starved,
-    pub h2: Starved,
+    /// the reset delay of the one-shot that sets P's width, w_inj
+    pub one_shot: Starved,
+    /// the inverter that drives P onto MPD and node X
+    pub p_driver: Inverter,
     pub trim: Starved,
     pub stretch: Starved,
 }
@@ -248,11 +251,13 @@ impl Config {
             ("stage.line_driver.n", stage.line_driver.n),
             ("stage.line_driver.p", stage.line_driver.p),
             ("stage.pulldown", stage.pulldown),
+            ("stage.p_driver.n", stage.p_driver.n),
+            ("stage.p_driver.p", stage.p_driver.p),
         ]
         .iter()
         .map(|(name, mos)| (name.to_string(), *mos))
         .collect();
-        for (name, starved) in [("h1", stage.h1), ("h2", stage.h2), ("trim", stage.trim), ("stretch", stage.stretch)] {
+        for (name, starved) in [("h1", stage.h1), ("one_shot", stage.one_shot), ("trim", stage.trim), ("stretch", stage.stretch)] {
             let prefix = format!("stage.{}", name);
             for (part, mos) in [
                 ("starve", starved.starve),

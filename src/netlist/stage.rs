@@ -76,13 +76,18 @@ pub fn frontend(config: &Config, kit: &Kit) -> Result<String, Error> {
     deck.mos("LP", devices::PFET_HV, "SLB", "S", "VDD", "VDD", sizes.shift_p);
     deck.inverter("SL", "SLB", "SL", stage.logic);
 
-    // pulse former: T = GATE and SL and H1(GATE and not SL), P = H2(T)
+    // pulse former: T = GATE and SL and H1(GATE and not SL), P a one-shot set by T
     deck.inverter("GI", "GATE", "GB", stage.logic);
     deck.nor("GN", &["GB", "SL"], "GNS", stage.logic);
     deck.hold("H1", "GNS", "H1", stage.h1);
     deck.nand("MG", &["GATE", "SL", "H1"], "TB", stage.nand3);
     deck.inverter("TI", "TB", "T", stage.logic);
-    deck.hold("H2", "T", "P", stage.h2);
+
+    // the one-shot regenerates a runt of T, so P is either absent or w_inj wide from its own rising edge
+    deck.nor("OSS", &["T", "PQ"], "PQB", stage.logic);
+    deck.nor("OSR", &["PR", "PQB"], "PQ", stage.logic);
+    deck.inverter("PD", "PQB", "P", stage.p_driver);
+    deck.rise_delay("OSD", "P", "PR", stage.one_shot);
 
     // pull-down onto node X, its vias in one column
     deck.mos("MPD", devices::NFET, "XD", "P", "VSS", "VSS", stage.pulldown);

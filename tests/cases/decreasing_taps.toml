@@ -42,6 +42,10 @@ p = { w = 0.84, l = 0.15 }
 
 [stage.x_node]
 n = { w = 0.84, l = 0.15 }
+p = { w = 2.52, l = 0.15 }
+
+[stage.p_driver]
+n = { w = 0.84, l = 0.15 }
 p = { w = 1.68, l = 0.15 }
 
 [stage.line_driver]
@@ -52,17 +56,17 @@ p = { w = 0.84, l = 0.15 }
 pulldown = { w = 1.0, l = 0.15 }
 pulldown_resistor = { w = 0.35, l = 1.7 }
 
-# H1 holds the falling edge of GATE and not SL for about 1 ns
+# H1 holds the falling edge of GATE and not SL for about 0.3 ns
 [stage.h1]
-starve = { w = 1.5, l = 0.35 }
+starve = { w = 6.0, l = 0.35, nf = 2 }
 switch_n = { w = 0.84, l = 0.15 }
 switch_p = { w = 1.5, l = 0.15 }
 mim = { w = 2.0, l = 2.0 }
 out = { n = { w = 0.42, l = 0.15 }, p = { w = 0.84, l = 0.15 } }
 
-# H2 stretches T into P, w_inj wide
-[stage.h2]
-starve = { w = 1.5, l = 0.35 }
+# the one-shot's reset delay passes P's rising edge w_inj late and resets at once
+[stage.one_shot]
+starve = { w = 0.75, l = 0.35 }
 switch_n = { w = 0.84, l = 0.15 }
 switch_p = { w = 1.5, l = 0.15 }
 mim = { w = 4.5, l = 4.5 }
