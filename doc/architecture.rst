@@ -226,6 +226,8 @@ The restorer must meet these requirements:
 
 Only the leading edge carries timing, and it passes the restorer through two gates (the trim and the hold).
 
+On the schematic stage (``doc/stage.rst``) inputs of 2 ns and more leave at w_line within 7%, and no input gives two pulses. The first requirement is not met yet. At tt and ss_hot the 1.5 ns gap of the 5.5 ns pair closes in the line before the restorer, and t_rec is 1.84 ns at tt, 1.53 ns at ss_hot and 1.22 ns at ff_cold. The gap that the window rule leaves must therefore cover both the line's critical width at its slowest setting and t_rec, and the rule is to be set from the extracted stage.
+
 Bias cell
 ---------
 

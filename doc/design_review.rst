@@ -19,12 +19,12 @@ Findings of the first review
      - A quench current source mirrored from I0 spreads the dead time 1.94:1 (excess bias and res_xhigh_po corners) against the 1.83:1 window of 30 to 55 ns. A bare pfet used as a resistor spreads 2.02:1.
      - binding row fails
      - MQ is a switch in series with RQ in res_xhigh_po, which carries about three quarters of the recharge resistance. The total stays above 66 kOhm at the low corner so that the avalanche quenches.
-     - Open. The dead-time sizing test against 55/30, the dead-time bench at ss_hot (Ve 3.3 V) and ff_cold (Ve 2.3 V) and the quench-quarter fault come with the front end.
+     - The sizing engine asserts the worst ratio over 45 corners (1.46:1) against 55/30 before any netlist is written, with a test just past the window (``tests/sizing.rs``, ``doc/sizing.rst``). The dead-time bench meets the row on the schematic at every locked corner and Ve of 2.3 and 3.3 V (``dead_time/schematic``, ``doc/stage.rst``), and the planted ``quench_quarter`` fault fails it. The row itself stays open until the front end is drawn.
    * - R2
      - The unit delay does not follow 1/I, so TUNE at 0.7 to 1.3 of the current spanned only 1.3:1 and neighbouring codes did not overlap.
      - binding row fails
      - Unit delay modelled as t_u = a + b/I per corner. Switch devices widened and starving devices at L = 0.35 um, which gives a span of 1.54:1 at ss_hot after extraction. Eight even taps chosen on the extracted line, neighbour ratio at most 1.18 against the 1.46 that the span allows.
-     - Rows ``line_span`` (at least 1.4) and ``line_fit_error`` (at most 5%) on ``line_fit``, and ``line_overlap`` (at least 0) on ``line_tuning``, at every locked corner on the extracted line. Figures in ``doc/line.rst``. The stage tuning rows stay open until the stage is built.
+     - Rows ``line_span`` (at least 1.4) and ``line_fit_error`` (at most 5%) on ``line_fit``, and ``line_overlap`` (at least 0) on ``line_tuning``, at every locked corner on the extracted line. Figures in ``doc/line.rst``. The sizing engine checks the taps with the fitted t_u at every corner (``doc/sizing.rst``). The stage tuning rows are met on the schematic at every corner and sweep point (``tau_*/schematic``, ``doc/stage.rst``), after the upper taps were moved to 30 to 58 units. They stay open until the stage is drawn.
    * - R3
      - The locked rows imply about 125 extracted runs, more than CI can afford on 2 cores at the probe's rate.
      - CI limit broken
@@ -44,22 +44,22 @@ Findings of the first review
      - Re-arming from a clamped cathode takes up to 1.48 dead times, so with ARM one dead time ahead the cathode is below the sensing threshold when GATE rises.
      - hits lost
      - ARM rises at least 1.5 dead times before GATE and falls only after GATE falls.
-     - Open until the front-end ARM-lead bench (Ve 2.3 V, ss_hot).
+     - Stretch row ``arm_lead_detected`` on the schematic (``tb/stage_armlead.sp``): with ARM 1.49 dead times ahead of GATE after a clamp, at ss_hot and Ve = 2.3 V, the cathode is back at 3.19 V when GATE rises and the photon at GATE + 1 ns is detected (``doc/stage.rst``). It becomes binding when the stage is drawn.
    * - R7
      - A SPAD that fired just before GATE injected a pulse near TOA 0, and a photon late in the window gave a runt.
      - false and lost events
-     - Pulse former T = GATE and SL and H1(GATE and not SL), P = H2(T).
-     - Open until the photon-sweep bench across both GATE edges.
+     - Pulse former T = GATE and SL and H1(GATE and not SL). P comes from a one-shot set by T, because the photon sweep showed that H2 after T let a photon near GATE's falling edge leave a short pulse.
+     - Stretch row ``photon_bad_cases`` on the schematic (``tb/frontend_photon.sp`` from ``tb/gen_photon.py``): 58 photon times in 0.25 ns steps across both GATE edges at tt, ss_hot and ff_cold, judged at P. The planted ``gate_tied_on`` fault fails ``gate_off_pulses/schematic``. Figures and the runs that led to the one-shot in ``doc/stage.rst``.
    * - R8
      - Width errors of the units add up over the stages and merge neighbouring pulses at 16 stages.
      - hits lost
      - A latchless width restorer at the end of every stage, and τg + w_line + 2 ns at most τd.
-     - A 3 ns pulse leaves the line 0.93 to 1.44 times as wide at the nominal current, and a 3.5 ns pulse passes the slowest setting at every corner (rows ``line_pulse`` and ``line_slow_pulse``, ``doc/line.rst``). A 3 ns pulse is lost at the slowest setting at three corners (stretch row ``line_weak_pulse``). The restorer and the two-pulse column bench are open, and see S1 and S3.
+     - A 3 ns pulse leaves the line 0.93 to 1.43 times as wide at the nominal current, and a 3.5 ns pulse passes the slowest setting at every corner (rows ``line_pulse`` and ``line_slow_pulse``, ``doc/line.rst``). A 3 ns pulse is lost at the slowest setting at three corners (stretch row ``line_weak_pulse``). On the schematic stage, inputs of 2, 3 and 6 ns leave the restorer at w_line within 7% at tt, ss_hot and ff_cold, and no input gives more than one pulse (stretch rows ``restorer_width`` and ``restorer_one_pulse``, ``doc/stage.rst``). A 1.2 ns input dies in the line (stretch row ``restorer_narrow_width``, a listed miss, see S3). The two-pulse column bench is open, and see S1.
    * - R9
      - ARM falling while GATE is high clamps the cathode, which reads as an avalanche.
      - false events
      - The clamp is driven by NOR(ARM, GATE).
-     - Open until the front-end bench with ARM falling 5 ns before GATE.
+     - Stretch row ``arm_fall_pulses`` on the schematic (``tb/stage_armfall.sp``): no pulse at any corner, and node X moves by less than 0.001% of VDD (``doc/stage.rst``).
    * - R10
      - Every HV PMOS ring was tied to VHV, but the level-shifter pfet has its well on VDD.
      - layout contradiction
@@ -69,7 +69,7 @@ Findings of the first review
 Cases of the second review
 --------------------------
 
-Each case below holds for the plan. Only S5 bears on a block built so far. The others are written into the description of the part they govern in ``doc/architecture.rst``, and the matching rows of ``signoff/pending`` name them.
+Each case below holds for the plan. S5 bears on the line, and S1 and S3 on the stage, which is netlisted and runs on the schematic. The others are written into the description of the part they govern in ``doc/architecture.rst``, and the matching rows of ``signoff/pending`` name them.
 
 .. list-table::
    :header-rows: 1
@@ -82,7 +82,7 @@ Each case below holds for the plan. Only S5 bears on a block built so far. The o
    * - S1
      - At τd = 25 ns and τg = 19.5 ns a pulse injected in stage 1 (4 ns wide) and the pulse from stage 0 enter stage 1's line 5.5 ns apart. The stretch by s = 2.5 ns merges them and the trim keeps only the first, so stage 0 reads as not fired. At spacings of 6.5 to 10 ns the second leading edge leaves up to 3.5 ns late.
      - The restorer passes two pulses 5.5 ns apart with both leading edges intact. The window rule follows from the widest input pulse and the restorer's recovery.
-     - Not built yet. Listed under ``unbuilt:cell:towl_stage``.
+     - Missed on the schematic stage (stretch row ``restorer_pair_ps``, ``doc/stage.rst``). At tt and ss_hot the 1.5 ns gap between the pulses closes in the line before the restorer, and at ff_cold the second edge leaves 273 ps early, 10 ps of it from the restorer. The restorer's recovery time is 1.84 ns at tt and 1.53 ns at ss_hot, above the 1.5 ns assumed. The window rule must leave a gap that the line passes at its slowest setting as well as t_rec, and is to be set from the extracted stage. Listed under ``unbuilt:cell:towl_stage``.
    * - S2
      - A 3% drift of τd, within the drift row, moves stage 0's pulse of an 8-stage column by 6 ns into the slot of stage 1, where it decodes as a valid time in the wrong pixel.
      - LINE_IN carries a calibration pulse between frames and the decoder uses the measured τd. τd may move by the slot guard time divided by N before recalibration.
@@ -90,7 +90,7 @@ Each case below holds for the plan. Only S5 bears on a block built so far. The o
    * - S3
      - A pulse shorter than s leaves the stretch in two pieces, so a 1.5 ns pulse becomes two short pulses.
      - The stretch is a falling-edge hold, and exactly one pulse leaves at the longest code and at both TUNE ends.
-     - Not built yet. Listed under ``unbuilt:cell:towl_stage``.
+     - The restorer trims first and holds the falling edge second. On the schematic stage no slot gives more than one pulse, code 7 at both current ends included, and a 1.5 ns input leaves as one 2.6 ns pulse at ff_cold. At tt and ss_hot 1.5 ns and 1.2 ns inputs die in the line before they reach the restorer (stretch rows ``restorer_one_pulse`` and ``restorer_narrow_width``, ``doc/stage.rst``). After extraction it stays listed under ``unbuilt:cell:towl_stage``.
    * - S4
      - Nothing stops GATE from rising again while pulses of the last frame are in the line, so frames mix.
      - GATE rises again only after N τd + τg + t_inj + t_buf + w_line and the restorer's recovery, at the actual τd, with a two-frame test at that period.

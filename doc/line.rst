@@ -1,9 +1,9 @@
 Line element
 ============
 
-The line element of a stage is ``towl_line``: a chain of 55 current-starved units (``towl_delay_unit``) with eight taps, a small inverter at every tap, a three-level transmission-gate mux under DSEL[2:0] and one output inverter. Its design and device sizes are given in ``doc/architecture.rst``. This page reports what the line does after layout extraction, at the five locked corners, with the bench bias made from ideal current sources into diode devices sized like the starving devices. The nominal bench current is 49 uA, and TUNE spans 0.7 to 1.3 of it.
+The line element of a stage is ``towl_line``: a chain of 59 current-starved units (``towl_delay_unit``) with eight taps, a small inverter at every tap, a three-level transmission-gate mux under DSEL[2:0] and one output inverter. Its design and device sizes are given in ``doc/architecture.rst``. This page reports what the line does after layout extraction, at the five locked corners, with the bench bias made from ideal current sources into diode devices sized like the starving devices. The nominal bench current is 49 uA, and TUNE spans 0.7 to 1.3 of it.
 
-Every figure below comes from run F6 on the extracted cells (``parasitics = "c"``) unless the text names another run. The runs are listed at the end. The figures are printed by ``tb/linepost.py`` from the benches ``tb/line_fit.sp`` and ``tb/line_tuning.sp``, and the rows that judge them are the line rows of ``signoff/towl.toml``.
+Every figure below comes from run N2 on the extracted cells (``parasitics = "c"``), with the taps at 22 to 58 units, unless the text names another run. Run F6, with the taps at 22 to 54 units, gave the same unit figures to the digits printed. The runs are listed at the end. The figures are printed by ``tb/linepost.py`` from the benches ``tb/line_fit.sp`` and ``tb/line_tuning.sp``, and the rows that judge them are the line rows of ``signoff/towl.toml``.
 
 Unit delay
 ----------
@@ -69,7 +69,7 @@ Layout adds about 15% to the unit delay. The schematic chain gives t_u = 0.50 ns
 Taps
 ----
 
-The first taps (28 to 66 units) were chosen on the schematic. The extracted line was slower, and its mux and buffer cost 1.05 ns at tt against 0.37 ns on the schematic (run S5), so its fast end at tt came out at 14.45 ns (run F4). The taps were chosen again from the extracted figures of F4, leaving about 1.1 ns at tt for node X and the restorer: 11.9 ns or less at the fast end and 44.4 ns or more at the slow end, so that the stage reaches 13 and 45.5 ns at tt. Those two bounds cover the corner spread of τd of -34% to +44%.
+The first taps (28 to 66 units) were chosen on the schematic. The extracted line was slower, and its mux and buffer cost 1.05 ns at tt against 0.37 ns on the schematic (run S5), so its fast end at tt came out at 14.45 ns (run F4). The taps were chosen again from the extracted figures of F4, leaving about 1.1 ns at tt for node X and the restorer: 11.9 ns or less at the fast end and 44.4 ns or more at the slow end, so that the stage reaches 13 and 45.5 ns at tt. Those two bounds cover the corner spread of τd of -34% to +44%. The stage rows then ran on the schematic stage, which is some 15% faster, and its slow end fell to 29.0 ns at ff_cold, 125 C and 1.62 V against the 30 ns of ``tau_slowest`` (``doc/stage.rst``). The upper taps were moved to 30 to 58 units, and the chain grew to 59 units.
 
 .. list-table::
    :header-rows: 1
@@ -86,14 +86,14 @@ The first taps (28 to 66 units) were chosen on the schematic. The extracted line
    * - Units to tap
      - 22
      - 26
-     - 28
-     - 32
-     - 36
-     - 42
-     - 48
-     - 54
+     - 30
+     - 34
+     - 40
+     - 46
+     - 52
+     - 58
 
-The largest neighbour ratio is 1.18 (22 to 26). The plan started from 1.15, but the binding rule is that neighbouring ratios stay below the worst-corner span less 5%, which is 1.46, and at small counts even taps cannot keep to 1.15 while spanning 22 to 54 units.
+The largest neighbour ratio is 1.18 (22 to 26). The plan started from 1.15, but the binding rule is that neighbouring ratios stay below the worst-corner span less 5%, which is 1.46, and at small counts even taps cannot keep to 1.15 while spanning 22 to 58 units.
 
 ``line_tuning`` runs eleven slots of 110 ns in one transient. Slot 0 holds code 7 at the low current and slot 1 code 0 at the high current, each with a 3.5 ns pulse (w_line), and the taps are read in both. Slots 2 to 9 step DSEL through codes 0 to 7 at the nominal current with 3 ns pulses, so each code is measured from IN to OUT and its mux delay is known. The delay of code k at either end of the current is the tap reading plus the mux delay of code k. The script counts the codes that land nearer another tap than their own, compares the tap estimate of either end with the direct reading at OUT, and compares the area under OUT in each slot with the width of its first pulse, so that a second pulse or a runt shows. It fails outright when a pulse is still in the line as the next slot is set up, because that slot then proves nothing.
 
@@ -108,47 +108,47 @@ The largest neighbour ratio is 1.18 (22 to 26). The plan started from 1.15, but 
      - least overlap (ns)
      - mux delay (ns)
    * - tt
-     - 11.57
-     - 11.52
-     - 45.05
-     - 45.13
-     - 4.78
-     - 1.04
+     - 11.60
+     - 11.54
+     - 48.35
+     - 48.43
+     - 4.76
+     - 1.03
    * - ss_hot
-     - 14.22
-     - 14.15
-     - 51.12
-     - 51.24
-     - 4.48
+     - 14.23
+     - 14.16
+     - 54.81
+     - 54.93
+     - 4.45
      - 1.64
    * - ff_cold
-     - 9.70
-     - 9.66
-     - 40.21
-     - 40.25
+     - 9.73
+     - 9.69
+     - 43.18
+     - 43.22
      - 4.84
-     - 0.71
+     - 0.70
    * - sf_cold
-     - 12.91
-     - 12.87
-     - 49.55
-     - 49.63
-     - 5.09
-     - 1.10
+     - 12.93
+     - 12.89
+     - 53.18
+     - 53.25
+     - 5.07
+     - 1.09
    * - fs_hot
-     - 11.36
-     - 11.29
-     - 46.60
-     - 46.72
-     - 5.48
+     - 11.38
+     - 11.31
+     - 50.00
+     - 50.11
+     - 5.45
      - 1.07
 
-Every pair of neighbouring codes overlaps at every corner, by 4.48 ns at least (row ``line_overlap``). Every code reaches its own tap at every corner (row ``line_mux_decode``). The tap estimates agree with the direct readings at OUT within 0.62% (row ``line_method``, at most 2%), and the output area of each slot lies within 0.17 ns of its first pulse (row ``line_one_pulse``, within 0.25 ns). The bench current is ideal, so the spread of the bias cell's resistors is not in these figures. The stage rows add node X, the restorer and that spread.
+Every pair of neighbouring codes overlaps at every corner, by 4.45 ns at least (row ``line_overlap``). Every code reaches its own tap at every corner (row ``line_mux_decode``). The tap estimates agree with the direct readings at OUT within 0.62% (row ``line_method``, at most 2%), and the output area of each slot lies within 0.16 ns of its first pulse (row ``line_one_pulse``, within 0.25 ns). The bench current is ideal, so the spread of the bias cell's resistors is not in these figures. The stage rows add node X, the restorer and that spread.
 
 Pulse width
 -----------
 
-A 3 ns pulse at the nominal current leaves the line 0.94 to 1.44 times as wide, over all codes and corners (row ``line_pulse``, at least 0.84). The code nearest 25 ns is the one the column's pulse row uses.
+A 3 ns pulse at the nominal current leaves the line 0.93 to 1.43 times as wide, over all codes and corners (row ``line_pulse``, at least 0.84). The code nearest 25 ns is the one the column's pulse row uses.
 
 .. list-table::
    :header-rows: 1
@@ -160,39 +160,39 @@ A 3 ns pulse at the nominal current leaves the line 0.94 to 1.44 times as wide, 
      - w_line at the slowest setting, ratio
      - 3 ns at the slowest setting, ratio
    * - tt
-     - 5
-     - 26.57
-     - 3.36
-     - 1.09
-     - 0.94
+     - 4
+     - 25.14
+     - 3.42
+     - 1.08
+     - 0.88
    * - ss_hot
      - 3
-     - 23.87
-     - 3.38
-     - 0.97
+     - 25.32
+     - 3.35
+     - 0.96
      - lost
    * - ff_cold
-     - 6
-     - 26.18
-     - 3.29
+     - 5
+     - 25.12
+     - 3.30
      - 1.10
-     - 1.09
+     - 1.08
    * - sf_cold
-     - 4
-     - 25.15
-     - 4.23
-     - 1.32
+     - 3
+     - 23.72
+     - 4.15
+     - 1.31
      - lost
    * - fs_hot
-     - 5
-     - 26.60
-     - 2.89
-     - 0.86
+     - 4
+     - 25.14
+     - 3.01
+     - 0.85
      - lost
 
 The width drifts most at the skewed corners, sf_cold and fs_hot. The stage's restorer takes the width back to w_line, so the drift does not add up over stages.
 
-At the slowest setting (code 7 at the low current) the unit delay is 0.77 to 0.87 ns, and a pulse narrower than a critical width shrinks from unit to unit until it dies. That width lies between 3.0 and 3.5 ns at ss_hot, sf_cold and fs_hot, where the 3 ns pulse is lost. A pulse of w_line (3.5 ns) passes at every corner and leaves at least 0.86 of its width (row ``line_slow_pulse``, at least 0.6). The stage must therefore keep w_inj and w_line at 3.5 ns or more, and its mismatch runs must show that w_line still passes at the slowest setting. The 3 ns pulse at the slowest setting stays in the bench as the stretch row ``line_weak_pulse``, a listed miss at three corners.
+At the slowest setting (code 7 at the low current) the unit delay is 0.77 to 0.87 ns, and a pulse narrower than a critical width shrinks from unit to unit until it dies. That width lies between 3.0 and 3.5 ns at ss_hot, sf_cold and fs_hot, where the 3 ns pulse is lost. A pulse of w_line (3.5 ns) passes at every corner and leaves at least 0.85 of its width (row ``line_slow_pulse``, at least 0.6). The stage must therefore keep w_inj and w_line at 3.5 ns or more, and its mismatch runs must show that w_line still passes at the slowest setting. The 3 ns pulse at the slowest setting stays in the bench as the stretch row ``line_weak_pulse``, a listed miss at three corners.
 
 Simulation cost
 ---------------
@@ -282,6 +282,10 @@ Runs
      - ``bash .ci/run`` on a clean clone, which runs ``signoff run signoff/towl.toml``
      - c8db698
      - 22 to 54, 55 units
+   * - N2
+     - ``signoff run signoff/towl.toml -v``
+     - 1085bd7
+     - 22 to 58, 59 units
    * - S1
      - ``signoff sim signoff/towl.toml line_tuning --corner tt --schematic``, once with ``.tran 0.1n`` and once with ``.tran 0.25n``
      - the ten-slot bench of the tree that became 126cec2, before its bias settling time was added

@@ -83,3 +83,417 @@ Benches
    * - mismatch
      - ``tb/stage_mismatch.sp``
      - one 3.5 ns pulse into VIN at the tt code for 25 ns and the nominal current
+
+
+Figures on the schematic
+------------------------
+
+Every figure below comes from run N2 on the schematic netlists unless the text names another run. The runs are listed at the end.
+
+Tuning
+~~~~~~
+
+``tuning`` runs the slots of the line tuning bench through the whole stage at each locked corner and at the four sweep points of the lock. Every code reaches its own tap, and neighbouring codes overlap by 3.09 ns at least.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - VDD (V)
+     - fastest (ns)
+     - slowest (ns)
+     - least overlap (ns)
+     - method error (%)
+     - wrong taps
+   * - tt
+     - -40
+     - 1.62
+     - 10.54
+     - 43.15
+     - 4.37
+     - 0.32
+     - 0
+   * - tt
+     - -40
+     - 1.98
+     - 9.85
+     - 42.71
+     - 4.93
+     - 0.46
+     - 0
+   * - tt
+     - 125
+     - 1.62
+     - 9.49
+     - 37.78
+     - 3.60
+     - 0.26
+     - 0
+   * - tt
+     - 125
+     - 1.98
+     - 9.50
+     - 41.98
+     - 5.03
+     - 0.28
+     - 0
+   * - ss_hot
+     - -40
+     - 1.62
+     - 13.26
+     - 53.79
+     - 5.36
+     - 0.33
+     - 0
+   * - ss_hot
+     - -40
+     - 1.98
+     - 12.03
+     - 51.82
+     - 5.81
+     - 0.14
+     - 0
+   * - ss_hot
+     - 125
+     - 1.62
+     - 11.83
+     - 46.14
+     - 4.08
+     - 0.29
+     - 0
+   * - ss_hot
+     - 125
+     - 1.98
+     - 11.44
+     - 49.02
+     - 5.53
+     - 0.27
+     - 0
+   * - ff_cold
+     - -40
+     - 1.62
+     - 8.32
+     - 34.37
+     - 3.48
+     - 0.31
+     - 0
+   * - ff_cold
+     - -40
+     - 1.98
+     - 8.06
+     - 35.58
+     - 4.28
+     - 0.54
+     - 0
+   * - ff_cold
+     - 125
+     - 1.62
+     - 7.64
+     - 31.17
+     - 3.09
+     - 0.37
+     - 0
+   * - ff_cold
+     - 125
+     - 1.98
+     - 7.97
+     - 36.43
+     - 4.58
+     - 0.10
+     - 0
+   * - sf_cold
+     - -40
+     - 1.62
+     - 10.74
+     - 43.58
+     - 4.36
+     - 0.45
+     - 0
+   * - sf_cold
+     - -40
+     - 1.98
+     - 9.84
+     - 42.80
+     - 4.86
+     - 0.26
+     - 0
+   * - sf_cold
+     - 125
+     - 1.62
+     - 9.41
+     - 37.64
+     - 3.56
+     - 0.20
+     - 0
+   * - sf_cold
+     - 125
+     - 1.98
+     - 9.43
+     - 41.71
+     - 5.03
+     - 0.55
+     - 0
+   * - fs_hot
+     - -40
+     - 1.62
+     - 10.52
+     - 42.98
+     - 4.36
+     - 0.39
+     - 0
+   * - fs_hot
+     - -40
+     - 1.98
+     - 9.85
+     - 42.74
+     - 4.81
+     - 0.14
+     - 0
+   * - fs_hot
+     - 125
+     - 1.62
+     - 9.62
+     - 38.10
+     - 3.56
+     - 0.36
+     - 0
+   * - fs_hot
+     - 125
+     - 1.98
+     - 9.60
+     - 42.27
+     - 4.99
+     - 0.38
+     - 0
+
+The slow end is least at ff_cold, 125 C and 1.62 V, where the low MIM corner and the low supply both shorten the unit delay. With the upper taps ending at 54 units it was 29.05 ns there (run ST1), below the 30 ns of ``tau_slowest``, so the upper taps were moved to 30, 34, 40, 46, 52 and 58 units. The fast end is largest at ss_hot, -40 C and 1.62 V (13.26 ns against at most 20).
+
+The code nearest 25 ns at tt is code 4, chosen by the sizing engine from the extracted line. On the schematic it gives 20.9 ns at tt, because the schematic units are faster.
+
+Front end
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - dead time, Ve 2.3 V (ns)
+     - dead time, Ve 3.3 V (ns)
+     - avalanche to X, Ve 2.3 V (ns)
+     - avalanche to X, Ve 3.3 V (ns)
+     - width at X (ns)
+     - gate off, swing (% of VDD)
+     - gate off, pulses
+   * - tt
+     - 40.7
+     - 41.3
+     - 0.49
+     - 0.42
+     - 3.94
+     - 0.0002
+     - 0
+   * - ss_hot
+     - 49.1
+     - 50.0
+     - 0.64
+     - 0.57
+     - 4.30
+     - 0.0001
+     - 0
+   * - ff_cold
+     - 33.5
+     - 34.0
+     - 0.41
+     - 0.34
+     - 3.43
+     - 0.0001
+     - 0
+   * - sf_cold
+     - 38.6
+     - 39.2
+     - 0.55
+     - 0.46
+     - 3.96
+     - 0.0001
+     - 0
+   * - fs_hot
+     - 43.6
+     - 44.3
+     - 0.49
+     - 0.43
+     - 4.01
+     - 0.0003
+     - 0
+
+The dead time spreads 1.49:1, from 33.5 ns at ff_cold to 50.0 ns at ss_hot, inside the 30 to 55 ns window. The sizing engine predicted 33.6 to 49.1 ns over all 45 of its corners (``doc/sizing.rst``). Avalanche to X is longest at ss_hot and Ve = 2.3 V, at 0.64 ns against the 2 ns row and the 1.8 ns of the budget. With GATE low the avalanche leaves X and VOUT still to within 0.0003% of VDD, and the GATE device tied on (fault ``gate_tied_on``) gives a pulse at every corner.
+
+The injected pulse is 3.43 ns wide at ff_cold and 4.30 ns at ss_hot. It follows the bias current as the units do.
+
+Mismatch and node X
+~~~~~~~~~~~~~~~~~~~
+
+Over 40 mismatch samples at tt, code 4 and the nominal current, σ/mean of τd is 0.0210 against at most 0.03. The bench current is ideal, so the bias cell's own mismatch is not in this figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - τd at code 4 (ns)
+     - VIN to X falling (ps)
+     - VIN to X rising (ps)
+     - skew (ps)
+   * - tt
+     - 20.87
+     - 36
+     - 48
+     - 11
+   * - ss_hot
+     - 24.70
+     - 52
+     - 56
+     - 4
+   * - ff_cold
+     - 17.81
+     - 29
+     - 39
+     - 10
+   * - sf_cold
+     - 22.82
+     - 34
+     - 73
+     - 39
+   * - fs_hot
+     - 21.13
+     - 42
+     - 33
+     - 9
+
+The pull-up of node X was widened from 1.68 to 2.52 um after its rising delay from VIN lagged the falling one by 54 ps at sf_cold (run N1). The stretch row ``x_node_skew`` holds the difference under 50 ps.
+
+Photon sweep
+~~~~~~~~~~~~
+
+``photon`` places 58 photons in 0.25 ns steps from 6 ns before to 1 ns after each GATE edge, one front end each, and judges P. A bad case is a pulse before GATE less its sensing delay, a second pulse, a runt (a width more than 30% from that of a photon well inside the window, or a swing past a quarter of VDD that never reaches VDD/2) or a photon inside the window that injects nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - bad cases
+     - sensing delay (ns)
+     - last injecting photon before GATE falls (ns)
+     - width of P (ns)
+   * - tt
+     - 0
+     - 0.26
+     - -0.50
+     - 3.94 to 3.95
+   * - ss_hot
+     - 0
+     - 0.31
+     - -0.50
+     - 4.31 to 4.31
+   * - ff_cold
+     - 0
+     - 0.23
+     - -0.50
+     - 3.44 to 3.45
+
+No photon earlier than GATE injects, and photons 0.25 ns or less before GATE falls inject nothing, because their SL rises after GATE has fallen. With the first pulse former (P = H2(T), H1 about 1 ns) a photon 0.5 ns before GATE fell gave 0.59 of the full width at tt, and one 0.75 ns before it gave 0.65 at ss_hot (run PH1). With H1 at 0.3 ns a photon whose SL edge met GATE's fall still gave a 0.57 ns runt at ss_hot (run PH2). The one-shot now sets the width from P's own rising edge, and every injected pulse lies within 10 ps of the full width.
+
+ARM
+~~~
+
+With ARM rising 73 ns (1.49 dead times) before GATE after a clamp at ss_hot and Ve = 2.3 V, the cathode is back at 3.19 V when GATE rises, and a photon at GATE + 1 ns reaches X after 0.68 ns (``arm_lead_detected``). With ARM falling 5 ns before GATE falls and no photon, no pulse leaves the stage at any corner and X moves by less than 0.0003% of VDD (``arm_fall_pulses``).
+
+Width restorer
+~~~~~~~~~~~~~~
+
+``restorer`` drives VIN at code 4 and the nominal current with single pulses, a pair whose leading edges are 5.5 ns apart (4 ns, then 3.5 ns), a lone 3.5 ns pulse to compare the pair with, pairs at gaps of 1 to 4.5 ns for the recovery time, and 3.5 ns at code 7 at both current ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - w_line (ns)
+     - 1.2 ns in
+     - 1.5 ns in
+     - 2 ns in
+     - 6 ns in
+     - code 7, low current
+     - code 7, high current
+     - most pulses
+     - pulses of the pair
+     - second edge shift (ps)
+     - t_rec (ns)
+   * - tt
+     - 3.62
+     - lost
+     - lost
+     - 3.62
+     - 3.62
+     - 5.02
+     - 2.86
+     - 1
+     - 1
+     - 28581
+     - 1.84
+   * - ss_hot
+     - 4.06
+     - lost
+     - lost
+     - 3.79
+     - 4.05
+     - 5.65
+     - 3.19
+     - 1
+     - 1
+     - 24750
+     - 1.53
+   * - ff_cold
+     - 3.08
+     - lost
+     - 2.60
+     - 3.08
+     - 3.10
+     - 4.27
+     - 2.44
+     - 1
+     - 2
+     - 273
+     - 1.22
+
+Inputs of 2 ns and more leave at w_line within 7%, and no slot gives more than one pulse. The 1.2 ns pulse dies in the line before it reaches the restorer at all three corners, and so does the 1.5 ns pulse at tt and ss_hot, which the line's critical width explains (``doc/line.rst``). Issue 3 asked that any pulse wider than w_line - s (1 ns) leave at w_line, which was the rule of the stretch-then-trim restorer. The restorer of the design review (S3) trims first, and only pulses as wide as the trim, about 2 ns, must leave at w_line. The stretch row ``restorer_narrow_width`` keeps the 1 ns wording as a listed miss.
+
+The pair misses S1. At tt and ss_hot the 1.5 ns gap between the two pulses closes in the line, before the restorer, so they leave as one pulse. At ff_cold they leave as two, but the second edge is 273 ps early against the lone pulse, of which the restorer adds 10 ps. The recovery time t_rec, the least gap at LO after which a second leading edge passes within 50 ps, is 1.84 ns at tt, 1.53 ns at ss_hot and 1.22 ns at ff_cold, above the 1.5 ns that the window rule assumed at the first two. A gap must therefore be wider than both the line's critical width and t_rec, and the window rule τg + w_line + 2 ns ≤ τd leaves too little. The rule is to be set from these figures, measured again after extraction, when the stage is drawn (``unbuilt:cell:towl_stage``).
+
+Simulation cost
+---------------
+
+Run N2 (``signoff run signoff/towl.toml -v``) took {N2TIME} on 8 cores shared with other work. The spec group took 21 minutes, led by the photon sweep at ff_cold (12 minutes for one ngspice run of 59 front ends). The faults reused the spec results of the clean copy and took {FAULTTIME}.
+
+Runs
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Commit
+   * - N1
+     - ``signoff run signoff/towl.toml``
+     - e464ea8
+   * - N2
+     - ``signoff run signoff/towl.toml -v``
+     - 1085bd7
+   * - ST1
+     - ``signoff sim signoff/towl.toml tuning --corner ff_cold --schematic``
+     - dca04ce, taps ending at 54 units
+   * - PH1
+     - ``signoff sim signoff/towl.toml photon --corner tt,ss_hot,ff_cold --schematic``
+     - 9071c3b, whose netlists equal those of e464ea8
+   * - PH2
+     - the same as PH1
+     - 47c6ecc with H1's starving pfet at W 6 um (two fingers), H2's MIM at 5.2 x 5.2 um and its nfet at 1.68 um, a tree that was not committed

@@ -157,25 +157,28 @@ def tuning_figures(text):
 BENCHES = {"fit": fit_figures, "tuning": tuning_figures}
 
 
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print("usage: linepost.py fit|tuning", file=sys.stderr)
+def run_post(program, benches, argv):
+    """Runs one bench's figures on $SIGNOFF_DIR/run.log and prints them as name = value."""
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: {program}.py " + "|".join(benches), file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
-        print("linepost: SIGNOFF_DIR is not set", file=sys.stderr)
+        print(f"{program}: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
-    path = os.path.join(folder, "run.log")
     try:
-        with open(path) as handle:
-            text = handle.read()
-        figures = BENCHES[argv[1]](text)
+        with open(os.path.join(folder, "run.log")) as handle:
+            figures = benches[argv[1]](handle.read())
     except (OSError, PostError) as error:
-        print(f"linepost: {error}", file=sys.stderr)
+        print(f"{program}: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    return run_post("linepost", BENCHES, argv)
 
 
 if __name__ == "__main__":

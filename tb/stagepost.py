@@ -1,11 +1,10 @@
 """Figures of the stage benches, read from the ngspice log that signoff leaves in $SIGNOFF_DIR."""
 
 import math
-import os
 import sys
 
 from gen_photon import cases
-from linepost import LINE, PostError, read_measures
+from linepost import LINE, PostError, read_measures, run_post
 
 CROSSINGS = 4
 
@@ -53,9 +52,7 @@ def supply_of(values):
 def gateoff_figures(text):
     levels = ["supply", "x_rest", "x_high", "x_low", "vout_rest", "vout_high", "vout_low"]
     values = read_measures(text, levels)
-    supply = values["supply"]
-    if supply <= 0:
-        raise PostError(f"supply: {supply} V is not a supply")
+    supply = supply_of(values)
     swing = max(
         abs(values["x_high"] - values["x_rest"]),
         abs(values["x_low"] - values["x_rest"]),
@@ -311,22 +308,7 @@ BENCHES = {
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print("usage: stagepost.py " + "|".join(BENCHES), file=sys.stderr)
-        return 2
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("stagepost: SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        with open(os.path.join(folder, "run.log")) as handle:
-            figures = BENCHES[argv[1]](handle.read())
-    except (OSError, PostError) as error:
-        print(f"stagepost: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run_post("stagepost", BENCHES, argv)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,4 @@
 import pathlib
-import re
 import sys
 
 import pytest
@@ -8,6 +7,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tb"))
 
 import linepost  # noqa: E402
+import logedit  # noqa: E402
+from logedit import drop, drop_failure, measure, replace  # noqa: E402
 from linepost import PostError  # noqa: E402
 
 FIT_TT = (ROOT / "tests/cases/line_fit_tt.txt").read_text()
@@ -17,49 +18,24 @@ TAGS = ["slow", "fast"] + [str(code) for code in range(8)]
 
 
 def run(monkeypatch, tmp_path, capsys, bench, text):
-    (tmp_path / "run.log").write_text(text)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    status = linepost.main(["linepost.py", bench])
-    out = capsys.readouterr().out
-    figures = {}
-    for line in out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return status, figures
+    return logedit.run(linepost.main, "linepost.py", monkeypatch, tmp_path, capsys, bench, text)
 
 
 # log edits
 
-def is_measure(line, name):
-    return re.match(rf"\s*{name}\s*=", line, re.IGNORECASE) is not None
 
 
-def is_failure(line, name):
-    words = line.split()
-    return len(words) > 2 and words[0] == ".meas" and words[2] == name and words[-1] == "failed!"
 
 
-def drop(text, name):
-    return "\n".join(line for line in text.splitlines() if not is_measure(line, name)) + "\n"
 
 
-def drop_failure(text, name):
-    return "\n".join(line for line in text.splitlines() if not is_failure(line, name)) + "\n"
 
-
-def replace(text, name, value):
-    return drop(text, name) + f"{name} = {value}\n"
 
 
 def failure_line(name):
     return f" .meas tran {name} trig v(out) val= 9.000000e-01 rise=1 td= 1.100000e-06 failed!"
 
 
-def measure(text, name):
-    for line in text.splitlines():
-        if is_measure(line, name):
-            return float(line.split("=")[1].split()[0])
-    raise KeyError(name)
 
 
 def weak_present(text, width_out="2.7e-09"):

@@ -1,5 +1,4 @@
 import pathlib
-import re
 import sys
 import tomllib
 
@@ -10,6 +9,8 @@ sys.path.insert(0, str(ROOT / "tb"))
 
 import gen_photon  # noqa: E402
 import stagepost  # noqa: E402
+import logedit  # noqa: E402
+from logedit import drop, drop_failure, is_failure, measure, replace  # noqa: E402
 from linepost import PostError  # noqa: E402
 
 # measure lines of schematic runs of signoff sim at commit 9071c3b, each named in its file's first line
@@ -22,38 +23,18 @@ RESTORER_TT = (CASES / "restorer_tt.txt").read_text()
 
 
 def run(monkeypatch, tmp_path, capsys, bench, text):
-    (tmp_path / "run.log").write_text(text)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    status = stagepost.main(["stagepost.py", bench])
-    out = capsys.readouterr().out
-    figures = {}
-    for line in out.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return status, figures
+    return logedit.run(stagepost.main, "stagepost.py", monkeypatch, tmp_path, capsys, bench, text)
 
 
 # log edits
 
-def is_measure(line, name):
-    return re.match(rf"\s*{name}\s*=", line, re.IGNORECASE) is not None
 
 
-def is_failure(line, name):
-    words = line.split()
-    return len(words) > 2 and words[0] == ".meas" and words[2] == name and words[-1] == "failed!"
 
 
-def drop(text, name):
-    return "\n".join(line for line in text.splitlines() if not is_measure(line, name)) + "\n"
 
 
-def drop_failure(text, name):
-    return "\n".join(line for line in text.splitlines() if not is_failure(line, name)) + "\n"
 
-
-def replace(text, name, value):
-    return drop(text, name) + f"{name} = {value}\n"
 
 
 def fail(text, name):
@@ -68,11 +49,6 @@ def failure_line(name):
     return f" .meas tran {name} when v(vout)=    9.000000000000000e-01     rise=1 failed!"
 
 
-def measure(text, name):
-    for line in text.splitlines():
-        if is_measure(line, name):
-            return float(line.split("=")[1].split()[0])
-    raise KeyError(name)
 
 
 def has_failure(text, name):
