@@ -471,7 +471,36 @@ The pair misses S1. At tt and ss_hot the 1.5 ns gap between the two pulses close
 Simulation cost
 ---------------
 
-Run N2 (``signoff run signoff/towl.toml -v``) took {N2TIME} on 8 cores shared with other work. The spec group took 21 minutes, led by the photon sweep at ff_cold (12 minutes for one ngspice run of 59 front ends). The faults reused the spec results of the clean copy and took {FAULTTIME}.
+Run N2 (``signoff run signoff/towl.toml -v``) took 28 minutes 53 seconds on 8 cores, 125 minutes of CPU. The spec group took 21 minutes and the faults 8 minutes, because the faults reuse the spec results of the clean copy. The ngspice runs of the spec group took these CPU times:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU time (s)
+   * - tuning
+     - 20
+     - 2537
+   * - photon
+     - 3
+     - 1716
+   * - line_tuning
+     - 5
+     - 728
+   * - restorer
+     - 3
+     - 637
+   * - mismatch
+     - 45
+     - 600
+   * - deadtime, inject, gateoff, armlead, armfall, line_fit
+     - 36
+     - 526
+
+These times were taken with every core busy. The same tuning run at tt, 125 C and 1.98 V took 130 s in N2 and 49 s with three simulations on the machine (run K3), so the CPU times above overstate a quieter machine by up to 2.7 times. On 2 cores N2 would take about 63 minutes if every ngspice run kept its N2 time, above the 60 minutes that CI may take there, and less on a machine whose cores are not shared. The tuning and photon sweeps are the bench forms to shorten before the stage is drawn and extracted, which makes each run slower.
+
+``.options klu`` gave the tuning figures of N2 to the digits printed at tt and ff_cold and ran 18% faster side by side (runs K2 and K3). In the photon sweep it gave the same figures at ff_cold in 326 s, but at tt it had not finished after 14 minutes and was stopped (run K1). The benches keep the default solver until KLU is checked on the extracted stage.
 
 Runs
 ----
@@ -494,6 +523,15 @@ Runs
    * - PH1
      - ``signoff sim signoff/towl.toml photon --corner tt,ss_hot,ff_cold --schematic``
      - 9071c3b, whose netlists equal those of e464ea8
+   * - K1
+     - ``signoff sim signoff/towl.toml photon --corner tt,ff_cold --schematic`` with ``.options klu`` in the deck
+     - 1085bd7 with that line added
+   * - K2
+     - ``signoff sim signoff/towl.toml tuning --corner tt,ff_cold --schematic`` with ``.options klu`` in the deck
+     - 1085bd7 with that line added
+   * - K3
+     - ngspice on the deck of N2's tuning run at tt, 125 C and 1.98 V, once as it was and once with ``.options klu``, side by side
+     - 1085bd7
    * - PH2
      - the same as PH1
      - 47c6ecc with H1's starving pfet at W 6 um (two fingers), H2's MIM at 5.2 x 5.2 um and its nfet at 1.68 um, a tree that was not committed
