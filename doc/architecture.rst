@@ -204,7 +204,7 @@ The ratio of neighbouring taps (at most 1.18) must stay below the worst-corner T
 
 The unit delay t_u does not follow 1/I at these currents, because the switch devices add a fixed part and the starving devices leave saturation at 1.62 V. The sizing engine therefore uses t_u = a + b/I, with a and b fitted per corner from a simulated chain. The starving devices are long (L = 0.35 um) and wide for a low saturation voltage, so that TUNE (0.7 to 1.3 of the mid current) moves t_u by at least 1.4:1 at ss_hot and 1.62 V.
 
-At the bench bias of 49 uA (mid TUNE) t_u is 0.57 ns at tt on the extracted unit, and the fit gives a = 0.11 ns and b = 22.5 ns uA. The TUNE span of t_u is 1.54:1 at ss_hot. The taps were first chosen on the extracted line so that it spans 11.9 ns or less to 44.4 ns or more at tt, which leaves about 1.1 ns for node X and the restorer within the stage bounds of 13 and 45.5 ns. The schematic stage is some 15% faster than the extracted line, and its slow end fell to 29.0 ns at ff_cold, 125 C and 1.62 V, below the 30 ns of the slow-end row (``doc/stage.rst``). The upper taps were therefore moved to 30 to 58 units, which keeps the fast end and lengthens the slow end on both netlists. At the slowest setting the line loses pulses narrower than a critical width of 3.0 to 3.5 ns at ss_hot, sf_cold and fs_hot, so w_inj and w_line must stay at 3.5 ns or more. ``doc/line.rst`` gives these figures per corner with the runs that made them. The benches bias the line from ideal current sources into diode devices sized like the starving devices.
+At the bench bias of 49 uA (mid TUNE) t_u is 0.57 ns at tt on the extracted unit, and the fit gives a = 0.11 ns and b = 22.5 ns uA. The TUNE span of t_u is 1.54:1 at ss_hot. The taps were first chosen on the extracted line so that it spans 11.9 ns or less to 44.4 ns or more at tt, which leaves about 1.1 ns for node X and the restorer within the stage bounds of 13 and 45.5 ns. The schematic stage is some 15% faster than the extracted line, and its slow end fell to 29.0 ns at ff_cold, 125 C and 1.62 V, below the 30 ns of the slow-end row (``doc/stage.rst``). The upper taps were therefore moved to 30 to 58 units, which keeps the fast end and lengthens the slow end on both netlists. At the slowest setting the line loses pulses narrower than a critical width of 3.0 to 3.5 ns at ss_hot, sf_cold and fs_hot, so w_inj and w_line must stay at 3.5 ns or more at that setting. Both are starved delays that widen with the units at the low current, and on the schematic stage w_line is 4.3 to 5.6 ns at code 7 and the low current while it is 3.1 to 4.1 ns at the nominal current (``doc/stage.rst``). ``doc/line.rst`` gives these figures per corner with the runs that made them. The benches bias the line from ideal current sources into diode devices sized like the starving devices.
 
 A tuning bench that reads all delays at the tap nodes passes even when a mux code selects the wrong tap. The line bench therefore steps DSEL through all eight codes in one transient at each corner, one pulse per code measured from IN to OUT, and ``tb/linepost.py`` fails when a code's delay lies nearer another tap than its own. Tap-node readings, plus the measured mux delay of their code, serve only for the other sweep points. The stage tuning bench keeps this form.
 

@@ -46,3 +46,81 @@ fn unit_devices_follow_configuration() {
     assert!(line.contains(&format!("nf={}", starve_p.nf)));
     assert!(deck.contains("XC OUT VSS sky130_fd_pr__cap_mim_m3_1"), "MIM top plate on OUT");
 }
+
+fn device<'a>(deck: &'a str, name: &str) -> Vec<&'a str> {
+    let line = deck.lines().find(|line| line.split_whitespace().next() == Some(name)).unwrap_or_else(|| panic!("no {}", name));
+    line.split_whitespace().collect()
+}
+
+fn cell_body<'a>(deck: &'a str, cell: &str) -> &'a str {
+    let start = deck.find(&format!(".subckt {} ", cell)).expect("subcircuit");
+    let end = deck[start..].find(".ends").expect("end of subcircuit");
+    &deck[start..start + end]
+}
+
+#[test]
+fn stage_cells_hold_kit_devices_only() {
+    let config = Config::default_config();
+    for cell in ["towl_frontend", "towl_stage"] {
+        let deck = netlist::cell_deck(&config, cell).unwrap();
+        for line in deck.lines().filter(|line| !line.is_empty() && !line.starts_with('*') && !line.starts_with('.')) {
+            assert!(line.starts_with('X'), "{}: '{}' is not a subcircuit instance", cell, line);
+            let model = line.split_whitespace().find(|word| word.starts_with("sky130_fd_pr__") || word.starts_with("towl_"));
+            assert!(model.is_some(), "{}: '{}' names neither a kit device nor a towl cell", cell, line);
+        }
+    }
+}
+
+#[test]
+fn front_end_wiring() {
+    let config = Config::default_config();
+    let deck = netlist::cell_deck(&config, "towl_frontend").unwrap();
+    let body = cell_body(&deck, "towl_frontend");
+
+    // quench switch on VQ from VHV, then RQ to the cathode
+    assert_eq!(device(body, "XMQ")[1..6], ["KQ", "VQ", "VHV", "VHV", "sky130_fd_pr__pfet_g5v0d10v5"]);
+    assert_eq!(device(body, "XRQ")[1..5], ["KQ", "K", "VSS", "sky130_fd_pr__res_xhigh_po_0p69"]);
+
+    // clamp gate is NOR(ARM, GATE)
+    assert_eq!(device(body, "XMCL")[1..4], ["K", "CL", "VSS"]);
+    let pulldowns: Vec<&str> = body.lines().filter(|line| line.starts_with("XCLN")).map(|line| line.split_whitespace().nth(2).unwrap()).collect();
+    assert_eq!(pulldowns, ["ARM", "GATE"]);
+
+    // level-shifter pfet has its source and well on VDD, not VHV
+    assert_eq!(device(body, "XLP")[3..6], ["VDD", "VDD", "sky130_fd_pr__pfet_g5v0d10v5"]);
+
+    // MG is the nfet on GATE that pulls TB down
+    assert_eq!(device(body, "XMGN1")[1..3], ["TB", "GATE"]);
+
+    // P drives MPD, which pulls X down through R_PD
+    assert_eq!(device(body, "XMPD")[1..4], ["XD", "P", "VSS"]);
+    assert_eq!(device(body, "XRPD")[1..5], ["X", "XD", "VSS", "sky130_fd_pr__res_high_po_0p35"]);
+}
+
+#[test]
+fn front_end_sizes_come_from_the_sizing_engine() {
+    let config = Config::default_config();
+    let sizes = towl::sizing::frontend(&config, &towl::sizing::Kit::default_kit()).unwrap();
+    let deck = netlist::cell_deck(&config, "towl_frontend").unwrap();
+    assert!(device(&deck, "XMQ").contains(&format!("L={}", sizes.quench.l).as_str()));
+    assert!(device(&deck, "XRQ").contains(&format!("L={}", sizes.quench_resistor.l).as_str()));
+    assert!(device(&deck, "XSP").contains(&format!("W={}", sizes.sense_p.w).as_str()));
+    assert!(device(&deck, "XLP").contains(&format!("W={}", sizes.shift_p.w).as_str()));
+}
+
+#[test]
+fn stage_wiring() {
+    let config = Config::default_config();
+    let deck = netlist::cell_deck(&config, "towl_stage").unwrap();
+    let body = cell_body(&deck, "towl_stage");
+
+    // node X: NOR of VIN and P
+    assert_eq!(device(body, "XXN")[1..3], ["X", "VIN"]);
+    assert_eq!(device(body, "XXP2")[1..3], ["X", "P"]);
+    assert_eq!(device(body, "XLINE"), ["XLINE", "LI", "LO", "DSEL0", "DSEL1", "DSEL2", "VBN", "VBP", "VDD", "VSS", "towl_line"]);
+
+    // the restorer ends in the hold that drives VOUT
+    assert_eq!(device(body, "XSTON")[1..3], ["VOUT", "ST_A"]);
+    assert_eq!(device(body, "XSTPS")[2], "VBP");
+    assert_eq!(device(body, "XTDNS")[2], "VBN");
+}
