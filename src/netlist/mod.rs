@@ -76,7 +76,7 @@ impl Deck {
     }
 }
 
-pub(crate) fn number(value: f64) -> String {
+fn number(value: f64) -> String {
     let text = format!("{:.4}", value);
     let text = text.trim_end_matches('0').trim_end_matches('.');
     text.to_string()
