@@ -54,9 +54,9 @@ The sizing engine sets MQ, RQ, MCL and the two HV inverters. The logic is sized 
 Node X and the restorer
 -----------------------
 
-Node X is a NOR of VIN and P. Its VIN pull-down is an nfet of 0.84 um, and the P pull-down is MPD with R_PD in the front end. Two series pfets of 1.68 um pull X up. An inverter drives the line input LI.
+Node X is a NOR of VIN and P. Its VIN pull-down is an nfet of 0.84 um, and the P pull-down is MPD with R_PD in the front end. Two series pfets of 2.52 um pull X up. An inverter drives the line input LI.
 
-The restorer takes the line output LO. The trim delay is a starved inverter whose inner node falls through an nfet on VBN (W 0.75, L 0.35) into a 3 x 3 um MIM and rises at once through a pfet, so its output D rises some 2 ns after LO and falls right after LO falls. R = LO and not D is a NOR of the inverted LO and D. The stretch is a hold like H1 on R, with a pfet of W 1.5 um on VBP, with a 3 x 3 um MIM and an output inverter of 0.84 and 1.68 um that drives VOUT. A leading edge passes the restorer through the NOR and the hold.
+The restorer takes the line output LO. The trim delay is a starved inverter whose inner node falls through an nfet on VBN (W 0.75, L 0.35) into a 3 x 3 um MIM and rises at once through a pfet, so its output D rises some 2 ns after LO and falls right after LO falls. R = LO and not D is a NOR of the inverted LO and D. The stretch is a hold like H1 on R. Its starving pfet on VBP is 1.5 um wide, its MIM 3 x 3 um, and its output inverter of 0.84 and 1.68 um drives VOUT. A leading edge passes the restorer through the NOR and the hold.
 
 Benches
 -------
