@@ -262,7 +262,7 @@ That is 231 CPU minutes, or about 115 minutes on 2 cores and 29 minutes on 8 wit
 * Column runs use a 0.25 ns print step, which took 1.8 times less time than 0.1 ns on the schematic line at tt and moved delays by up to 0.3 ns (run S1), well inside the 0.5 to 2.0 of the pulse row. The tuning benches keep 0.1 ns.
 * ``.options klu`` gave the same delay in 17% less time on the single-setting run (run T2) and will be taken up where it holds.
 
-With the first three cuts the estimate falls to about 173 CPU minutes, still above 40 minutes on 2 cores, so the column's own cost must be measured again once the stage exists, before the tiler multiplies it. The present CI, with the two line benches at five corners and the planted mux fault, took 6 minutes 45 seconds on 8 cores (31 minutes 42 seconds of CPU) in run F6.
+With the first three cuts the estimate falls to about 173 CPU minutes, still above 40 minutes on 2 cores, so the column's own cost must be measured again once the stage exists, before the tiler multiplies it. The CI of that time, with the two line benches at five corners and the planted mux fault, took 6 minutes 45 seconds on 8 cores (31 minutes 42 seconds of CPU) in run F6. With the stage benches on the schematic it took 24 minutes 4 seconds (108 minutes of CPU) in run C1 of ``doc/stage.rst``.
 
 Runs
 ----

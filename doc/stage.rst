@@ -88,7 +88,7 @@ Benches
 Figures on the schematic
 ------------------------
 
-Every figure below comes from run N2 on the schematic netlists unless the text names another run. The runs are listed at the end.
+Every figure below comes from run N2 on the schematic netlists unless the text names another run. The photon sweep comes from run C1, because its deck's bench NOR was widened to the stage's 2.52 um after N2. Every other figure of C1 equals N2's. The runs are listed at the end.
 
 Tuning
 ~~~~~~
@@ -393,7 +393,7 @@ Photon sweep
      - 0
      - 0.31
      - -0.50
-     - 4.31 to 4.31
+     - 4.31 to 4.32
    * - ff_cold
      - 0
      - 0.23
@@ -498,7 +498,7 @@ Run N2 (``signoff run signoff/towl.toml -v``) took 28 minutes 53 seconds on 8 co
      - 36
      - 526
 
-These times were taken with every core busy. The same tuning run at tt, 125 C and 1.98 V took 130 s in N2 and 49 s with three simulations on the machine (run K3), so the CPU times above overstate a quieter machine by up to 2.7 times. On 2 cores N2 would take about 63 minutes if every ngspice run kept its N2 time, above the 60 minutes that CI may take there, and less on a machine whose cores are not shared. The tuning and photon sweeps are the bench forms to shorten before the stage is drawn and extracted, which makes each run slower.
+These times were taken with every core busy. ``.ci/run`` on a clean clone with an empty HOME (run C1) took 24 minutes 4 seconds and 108 minutes of CPU, the spec group 17 minutes of it. The same tuning run at tt, 125 C and 1.98 V took 130 s in N2 and 49 s with three simulations on the machine (run K3), so the CPU times above overstate a quieter machine by up to 2.7 times. On 2 cores N2 would take about 63 minutes if every ngspice run kept its N2 time, above the 60 minutes that CI may take there, and less on a machine whose cores are not shared. The tuning and photon sweeps are the bench forms to shorten before the stage is drawn and extracted, which makes each run slower.
 
 ``.options klu`` gave the tuning figures of N2 to the digits printed at tt and ff_cold and ran 18% faster side by side (runs K2 and K3). In the photon sweep it gave the same figures at ff_cold in 326 s, but at tt it had not finished after 14 minutes and was stopped (run K1). The benches keep the default solver until KLU is checked on the extracted stage.
 
@@ -517,6 +517,9 @@ Runs
    * - N2
      - ``signoff run signoff/towl.toml -v``
      - 1085bd7
+   * - C1
+     - ``bash .ci/run`` on a clean clone with an empty HOME, which runs ``make test`` and so ``signoff run signoff/towl.toml``
+     - d2f8e15
    * - ST1
      - ``signoff sim signoff/towl.toml tuning --corner ff_cold --schematic``
      - dca04ce, taps ending at 54 units
