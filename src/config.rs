@@ -230,15 +230,7 @@ impl Config {
             ("buffer.p", line.buffer.p),
         ];
         for (name, mos) in devices {
-            if mos.nf == 0 {
-                return error(format!("line.{}: nf must be at least 1", name));
-            }
-            if mos.l < 0.15 {
-                return error(format!("line.{}: L = {} um is below the 0.15 um that the 1.8 V devices allow", name, mos.l));
-            }
-            if mos.w / f64::from(mos.nf) < 0.42 {
-                return error(format!("line.{}: finger width {} um is below 0.42 um", name, mos.w / f64::from(mos.nf)));
-            }
+            check_mos(&format!("line.{}", name), mos, 0.15)?;
         }
         let stage = &self.stage;
         let mut thin: Vec<(String, Mos)> = [

@@ -87,7 +87,7 @@ pub fn check_tap_list(config: &Config, kit: &Kit, taps: &[u32]) -> Result<TapRep
     }
 
     let tuning = &config.tuning;
-    let typical = &corners[0];
+    let typical = corners.iter().find(|corner| corner.corner == "tt").expect("tt is a locked corner");
     if typical.fastest_ns > tuning.fastest_ns {
         return error(format!(
             "tuning range: the fastest setting gives {:.2} ns at tt, above the {} ns budget",

@@ -84,15 +84,13 @@ pub struct PerCorner<T> {
 impl<T> PerCorner<T> {
     /// The figure of a locked corner, None for another name.
     pub fn get(&self, corner: &str) -> Option<&T> {
-        match corner {
-            "tt" => Some(&self.tt),
-            "ss_hot" => Some(&self.ss_hot),
-            "ff_cold" => Some(&self.ff_cold),
-            "sf_cold" => Some(&self.sf_cold),
-            "fs_hot" => Some(&self.fs_hot),
-            _ => None,
-        }
+        by_corner(corner, [&self.tt, &self.ss_hot, &self.ff_cold, &self.sf_cold, &self.fs_hot])
     }
+}
+
+/// One of five figures given in the order of LOCKED_CORNERS.
+fn by_corner<'a, T>(corner: &str, figures: [&'a T; 5]) -> Option<&'a T> {
+    LOCKED_CORNERS.iter().position(|&name| name == corner).map(|index| figures[index])
 }
 
 /// R = ohm_per_um l + ohm_fixed, per temperature.
@@ -185,14 +183,7 @@ pub struct LineFigures {
 
 impl LineFigures {
     pub fn get(&self, corner: &str) -> Option<&UnitFit> {
-        match corner {
-            "tt" => Some(&self.tt),
-            "ss_hot" => Some(&self.ss_hot),
-            "ff_cold" => Some(&self.ff_cold),
-            "sf_cold" => Some(&self.sf_cold),
-            "fs_hot" => Some(&self.fs_hot),
-            _ => None,
-        }
+        by_corner(corner, [&self.tt, &self.ss_hot, &self.ff_cold, &self.sf_cold, &self.fs_hot])
     }
 }
 

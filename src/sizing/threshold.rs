@@ -72,13 +72,7 @@ pub fn size_sense(config: &Config, kit: &Kit) -> Result<Sense, Error> {
     }
     let ratio = (n_drive / p_drive).powi(2) * n_beta / p_beta;
 
-    let mut n = Mos { w: HV_MIN_WIDTH, l: HV_MIN_LENGTH, nf: 1 };
-    let mut p = n;
-    if ratio >= 1.0 {
-        p.w = snap(HV_MIN_WIDTH * ratio);
-    } else {
-        n.w = snap(HV_MIN_WIDTH / ratio);
-    }
+    let (n, p) = ratioed_pair(ratio);
     let range = check_threshold(config, kit, &n, &p)?;
     Ok(Sense { n, p, threshold_v: threshold_v(config, kit, &n, &p, Process::Tt, 27.0), range_v: range })
 }
@@ -105,6 +99,12 @@ pub fn check_threshold(config: &Config, kit: &Kit, n: &Mos, p: &Mos) -> Result<(
 /// Level shifter on VDD with equal rise and fall delays at tt, the narrower device at the least width.
 pub fn size_shifter(kit: &Kit) -> Shifter {
     let ratio = kit.shifter.nfet_ua_per_um.tt / kit.shifter.pfet_ua_per_um.tt;
+    let (n, p) = ratioed_pair(ratio);
+    Shifter { n, p }
+}
+
+/// An nfet and a pfet whose widths stand at `ratio` (pfet over nfet), the narrower at the least width.
+fn ratioed_pair(ratio: f64) -> (Mos, Mos) {
     let mut n = Mos { w: HV_MIN_WIDTH, l: HV_MIN_LENGTH, nf: 1 };
     let mut p = n;
     if ratio >= 1.0 {
@@ -112,7 +112,7 @@ pub fn size_shifter(kit: &Kit) -> Shifter {
     } else {
         n.w = snap(HV_MIN_WIDTH / ratio);
     }
-    Shifter { n, p }
+    (n, p)
 }
 
 /// Rise over fall delay of the level shifter at a locked corner, from the mean drive currents.

@@ -28,6 +28,16 @@ class KitError(Exception):
     pass
 
 
+
+def finite(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise KitError(f"{what} reads '{text}', not a number")
+    if not math.isfinite(value):
+        raise KitError(f"{what} is {value}")
+    return value
+
 def read_run(folder, run, names, temperatures):
     """Figures that a run echoed as 'kit NAME TEMPERATURE VALUE', keyed by (name, temperature)."""
     path = os.path.join(folder, run, "run.log")
@@ -42,13 +52,7 @@ def read_run(folder, run, names, temperatures):
         if not match:
             continue
         key = (match.group(1), int(match.group(2)))
-        try:
-            value = float(match.group(3))
-        except ValueError:
-            raise KitError(f"{run}: {key[0]} at {key[1]} C reads '{match.group(3)}', not a number")
-        if not math.isfinite(value):
-            raise KitError(f"{run}: {key[0]} at {key[1]} C is {value}")
-        found[key] = value
+        found[key] = finite(match.group(3), f"{run}: {key[0]} at {key[1]} C")
     for name in names:
         for temperature in temperatures:
             if (name, temperature) not in found:
@@ -292,13 +296,7 @@ def case_text(folder, deck, version):
     for line in text.splitlines():
         match = RESULT.match(line.strip())
         if match and match.group(1).lower() in names:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise KitError(f"{deck}: {match.group(1)} reads '{match.group(2)}', not a number")
-            if not math.isfinite(value):
-                raise KitError(f"{deck}: {match.group(1)} is {value}")
-            values[match.group(1).lower()] = value
+            values[match.group(1).lower()] = finite(match.group(2), f"{deck}: {match.group(1)}")
     missing = [name for name in names if name not in values]
     if missing:
         raise KitError(f"{deck}: measure {missing[0]} is missing from {path}")
