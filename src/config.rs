@@ -157,6 +157,35 @@ pub struct Tuning {
     pub slowest_ns: f64,
 }
 
+/// The column bias cell: a PTAT and CTAT core on VHV, the TUNE pair, the stacked line diodes and the ARM shifter.
+#[derive(Debug, Clone, Copy, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct BiasCell {
+    /// copies of the core pfet that carry the fixed part of the nfet diode current
+    pub fixed_copies: u32,
+    /// line current at the ends of TUNE as fractions of the current at mid TUNE
+    pub tune_low: f64,
+    pub tune_high: f64,
+    /// TUNE voltage across the pair's degeneration that steers the whole tail, in V
+    pub steer_v: f64,
+    /// devices in each diode stack, each one a copy of the unit's starving device
+    pub diode_stack: u32,
+    pub core_n: Mos,
+    pub core_p: Mos,
+    pub pair: Mos,
+    /// the copies of the core current sit behind an RC on each gate line
+    pub filter_kohm: f64,
+    pub filter_mim: Mim,
+    /// each half of the divider that sets the pair's reference at VDD / 2
+    pub reference_kohm: f64,
+    pub reference_mim: Mim,
+    pub startup_n: Mos,
+    pub startup_pull_up: Mos,
+    pub arm_n: Mos,
+    pub arm_p: Mos,
+    pub quench_driver: Inverter,
+}
+
 #[derive(Debug, Clone, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
 pub struct Config {
@@ -165,6 +194,7 @@ pub struct Config {
     pub stage: Stage,
     pub frontend: FrontEnd,
     pub tuning: Tuning,
+    pub bias: BiasCell,
 }
 
 pub const TAP_COUNT: usize = 8;
@@ -283,7 +313,52 @@ impl Config {
             return error(format!("line.unit.mim: {} x {} um is below the 2 um side of cap_mim_m3_1", mim.w, mim.l));
         }
         self.validate_frontend()?;
-        self.validate_tuning()
+        self.validate_tuning()?;
+        self.validate_bias()
+    }
+
+    fn validate_bias(&self) -> Result<(), Error> {
+        let bias = &self.bias;
+        for (name, value) in [
+            ("steer_v", bias.steer_v),
+            ("filter_kohm", bias.filter_kohm),
+            ("reference_kohm", bias.reference_kohm),
+        ] {
+            if !(value.is_finite() && value > 0.0) {
+                return error(format!("bias.{}: {} must be a positive number", name, value));
+            }
+        }
+        if !(bias.tune_low > 0.0 && bias.tune_low < 1.0 && bias.tune_high > 1.0 && bias.tune_high.is_finite()) {
+            return error(format!(
+                "bias: the TUNE ends {} and {} must lie below and above the mid current",
+                bias.tune_low, bias.tune_high
+            ));
+        }
+        if bias.fixed_copies == 0 {
+            return error("bias.fixed_copies: the fixed part needs at least one copy");
+        }
+        if bias.diode_stack == 0 {
+            return error("bias.diode_stack: a stack needs at least one device");
+        }
+        for (name, mos) in [
+            ("core_n", bias.core_n),
+            ("core_p", bias.core_p),
+            ("pair", bias.pair),
+            ("startup_n", bias.startup_n),
+            ("startup_pull_up", bias.startup_pull_up),
+            ("arm_n", bias.arm_n),
+            ("arm_p", bias.arm_p),
+            ("quench_driver.n", bias.quench_driver.n),
+            ("quench_driver.p", bias.quench_driver.p),
+        ] {
+            check_mos(&format!("bias.{}", name), mos, 0.5)?;
+        }
+        for (name, mim) in [("filter_mim", bias.filter_mim), ("reference_mim", bias.reference_mim)] {
+            if mim.w < 2.0 || mim.l < 2.0 {
+                return error(format!("bias.{}: {} x {} um is below the 2 um side of cap_mim_m3_1", name, mim.w, mim.l));
+            }
+        }
+        Ok(())
     }
 
     fn validate_frontend(&self) -> Result<(), Error> {

@@ -4,7 +4,7 @@ pub mod netlist;
 pub mod pdk;
 pub mod sizing;
 
-pub const CELLS: [&str; 4] = ["towl_delay_unit", "towl_line", "towl_frontend", "towl_stage"];
+pub const CELLS: [&str; 5] = ["towl_delay_unit", "towl_line", "towl_frontend", "towl_stage", "towl_bias"];
 
 /// Cells with a layout so far; the others are netlists only.
 pub const DRAWN: [&str; 2] = ["towl_delay_unit", "towl_line"];

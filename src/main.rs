@@ -66,7 +66,7 @@ fn build_outputs(config: &Config, cells: &[String], out: &Path, netlists_only: b
         library.write(&mut bytes).map_err(|e| Error(format!("{}: GDS write failed: {:?}", cell, e)))?;
         outputs.push((out.join("gds").join(format!("{}.gds", cell)), bytes));
     }
-    outputs.push((out.join("bench").join("towl_bench.spice"), towl::netlist::bench_include(config).into_bytes()));
+    outputs.push((out.join("bench").join("towl_bench.spice"), towl::netlist::bench_include(config)?.into_bytes()));
     let line_tuning = towl::netlist::bench_tuning_measures(config, "towl_line", "in", "out", "xdut");
     outputs.push((out.join("bench").join("towl_line_tuning.spice"), line_tuning.into_bytes()));
     let stage_tuning = towl::netlist::bench_tuning_measures(config, "towl_stage", "vin", "vout", "xdut.xline");

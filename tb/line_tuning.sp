@@ -4,6 +4,7 @@ towl_line delay at every DSEL code and at both ends of the bench current
 .include "$ROOT/build/bench/towl_line_tuning.spice"
 .param slot = 110n
 .param settle = 25n
+.param gap = 0
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -49,6 +50,7 @@ cload out 0 20f
 
 .meas tran slot_ns param='slot * 1e9'
 .meas tran settle_ns param='settle * 1e9'
+.meas tran gap_ns param='gap * 1e9'
 .meas tran supply param='vdd'
 
 .end

@@ -74,6 +74,9 @@ def tap_decode(delays_ns, taps_ns, mux_ns):
 CURRENTS = ("low", "high", "nom")
 SLOTS = ["slow", "fast"] + [str(code) for code in range(TAPS)]
 
+# settling gaps ahead of each slot, as written into the measures by towl
+GAPS = [0, 1, 2, 2, 2, 2, 2, 2, 2, 2, 3]
+
 
 def lost_measures(text, names):
     """Names among `names` whose measure ngspice reports as failed."""
@@ -86,7 +89,7 @@ def lost_measures(text, names):
 
 
 def tuning_figures(text):
-    names = ["slot_ns", "settle_ns", "supply"]
+    names = ["slot_ns", "settle_ns", "gap_ns", "supply"]
     for tag in SLOTS:
         names += [f"edge_{tag}", f"delay_{tag}", f"width_in_{tag}", f"width_out_{tag}", f"area_{tag}"]
     for code in range(TAPS):
@@ -94,6 +97,9 @@ def tuning_figures(text):
     values = read_measures(text, names)
     seconds = {name: value * 1e9 for name, value in values.items() if not name.endswith("_ns") and name != "supply"}
     slot_end = values["slot_ns"] - values["settle_ns"]
+    if values["gap_ns"] < 0:
+        raise PostError(f"gap_ns: a settling gap of {values['gap_ns']} ns")
+    starts = [index * values["slot_ns"] + GAPS[index] * values["gap_ns"] for index in range(len(SLOTS))]
 
     delay = [seconds[f"delay_{code}"] for code in range(TAPS)]
     tap = {current: [seconds[f"tap{code}_{current}"] for code in range(TAPS)] for current in CURRENTS}
@@ -107,13 +113,15 @@ def tuning_figures(text):
     # every pulse must be out before the bias current or DSEL moves, or the slot proves nothing
     extra = []
     for index, tag in enumerate(SLOTS):
-        start = index * values["slot_ns"]
+        start = starts[index]
+        if not 0 <= seconds[f"edge_{tag}"] - start < slot_end:
+            raise PostError(f"slot {tag}: the input edge at {seconds[f'edge_{tag}']:.6g} ns lies outside its slot")
         end = seconds[f"edge_{tag}"] - start + seconds[f"delay_{tag}"] + seconds[f"width_out_{tag}"]
         if end >= slot_end:
             raise PostError(f"slot {tag}: the pulse is still in the line when the next slot is set up")
         extra.append(seconds[f"area_{tag}"] / values["supply"] - seconds[f"width_out_{tag}"])
     last = TAPS - 1
-    if seconds["edge_fast"] - values["slot_ns"] + tap["high"][last] + seconds["width_in_fast"] >= slot_end:
+    if seconds["edge_fast"] - starts[1] + tap["high"][last] + seconds["width_in_fast"] >= slot_end:
         raise PostError("high current: the pulse is still in the chain when the current steps")
 
     slow = [tap["low"][code] + mux_each[code] for code in range(TAPS)]

@@ -8,11 +8,9 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vhv vhv 0 {vhv}
 
-* bench bias until the bias cell exists: ideal currents into diode devices, and VQ from an ideal source
-xbias vbn vbp vdd vss towl_bench_bias
-ibn vdd vbn {inom}
-ibp vbp vss {inom}
-vq vq 0 0
+* line bias and VQ from the bias cell, TUNE at mid range
+vtune tune 0 {vdd/2}
+xbias tune arm vbn vbp vq vdd vhv vss towl_bias
 
 * armed, window open from 5 ns
 varm arm 0 {vdd}

@@ -8,6 +8,9 @@ from linepost import LINE, PostError, read_measures, run_post
 
 CROSSINGS = 4
 
+# a current below this at the end of the start-up run means the core never left its zero state
+STARTED_UA = 0.05
+
 
 def failures(text):
     """Names of the measures that ngspice reports as failed, once for each report."""
@@ -298,7 +301,44 @@ def restorer_figures(text):
     return figures
 
 
+def drift_figures(text):
+    values = read_measures(text, ["room_ns", "cold_ns", "hot_ns"])
+    for name, value in values.items():
+        if value <= 0:
+            raise PostError(f"{name}: a delay of {value} ns is not a delay")
+    changes = {
+        "cold_pct": (values["cold_ns"] / values["room_ns"] - 1.0) * 100.0,
+        "hot_pct": (values["hot_ns"] / values["room_ns"] - 1.0) * 100.0,
+    }
+    return {**changes, "td_drift_pct": max(abs(change) for change in changes.values())}
+
+
+def settle_error_pct(settled, high, low, what):
+    """Largest departure from the settled value, in %; a current that never rose has nothing to settle to."""
+    if settled < STARTED_UA:
+        raise PostError(f"{what}: {settled:.3g} uA at the end, so the bias cell did not start")
+    if low > high:
+        raise PostError(f"{what}: the least value lies above the greatest")
+    return max(abs(high / settled - 1.0), abs(low / settled - 1.0)) * 100.0
+
+
+def startup_figures(text):
+    names = ["ramp_us", "idle_arm_low_ua", "idle_arm_high_ua"]
+    for part in ["core", "line"]:
+        names += [f"{part}_ua", f"{part}_high_ua", f"{part}_low_ua"]
+    values = read_measures(text, names)
+    figures = {}
+    for part in ["core", "line"]:
+        figures[f"{part}_error_pct"] = settle_error_pct(
+            values[f"{part}_ua"], values[f"{part}_high_ua"], values[f"{part}_low_ua"], part
+        )
+    figures["idle_ua"] = max(values["idle_arm_low_ua"], values["idle_arm_high_ua"])
+    return figures
+
+
 BENCHES = {
+    "drift": drift_figures,
+    "startup": startup_figures,
     "gateoff": gateoff_figures,
     "photon": photon_figures,
     "armlead": armlead_figures,

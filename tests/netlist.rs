@@ -61,7 +61,7 @@ fn cell_body<'a>(deck: &'a str, cell: &str) -> &'a str {
 #[test]
 fn stage_cells_hold_kit_devices_only() {
     let config = Config::default_config();
-    for cell in ["towl_frontend", "towl_stage"] {
+    for cell in ["towl_frontend", "towl_stage", "towl_bias"] {
         let deck = netlist::cell_deck(&config, cell).unwrap();
         for line in deck.lines().filter(|line| !line.is_empty() && !line.starts_with('*') && !line.starts_with('.')) {
             assert!(line.starts_with('X'), "{}: '{}' is not a subcircuit instance", cell, line);
@@ -123,4 +123,34 @@ fn stage_wiring() {
     assert_eq!(device(body, "XSTON")[1..3], ["VOUT", "ST_A"]);
     assert_eq!(device(body, "XSTPS")[2], "VBP");
     assert_eq!(device(body, "XTDNS")[2], "VBN");
+}
+
+#[test]
+fn bias_wiring() {
+    let config = Config::default_config();
+    let deck = netlist::cell_deck(&config, "towl_bias").unwrap();
+    let body = cell_body(&deck, "towl_bias");
+    assert!(body.starts_with(".subckt towl_bias TUNE ARM VBN VBP VQ VDD VHV VSS"));
+
+    // one pnp against eight in parallel, R1 above the eight
+    let emitters: Vec<&str> = body.lines().filter(|line| line.starts_with("XQ")).map(|line| line.split_whitespace().nth(3).unwrap()).collect();
+    assert_eq!(emitters.iter().filter(|&&node| node == "E1").count(), 1);
+    assert_eq!(emitters.iter().filter(|&&node| node == "E2").count(), 8);
+    assert_eq!(device(body, "XR1")[1..3], ["A2", "E2"]);
+    assert_eq!(device(body, "XR2")[1..3], ["C6", "VSS"]);
+
+    // each diode stack is 14 copies of the unit's starving device, from the line's net to the rail
+    for (name, top, gate, rail) in [("DN", "VBN", "VBN", "VSS"), ("DR", "VBP", "VBN", "VSS"), ("DP", "VBP", "VBP", "VDD")] {
+        let stack: Vec<Vec<&str>> = body.lines().filter(|line| line.starts_with(&format!("X{}", name))).map(|line| line.split_whitespace().collect()).collect();
+        assert_eq!(stack.len() as u32, config.bias.diode_stack, "{} stack", name);
+        assert_eq!(stack[0][1], top);
+        assert_eq!(stack.last().unwrap()[3], rail);
+        assert!(stack.iter().all(|fields| fields[2] == gate), "{} gates", name);
+    }
+
+    // the pair steers the tail onto VBN from the reference side, and VQ comes from the shifter on VHV
+    assert_eq!(device(body, "XMTB")[1..3], ["VBN", "REF"]);
+    assert_eq!(device(body, "XMTA")[1..3], ["VSS", "TUNE"]);
+    assert_eq!(device(body, "XMQP")[1..4], ["VQ", "Q", "VHV"]);
+    assert_eq!(device(body, "XMA1")[1..3], ["QB", "ARM"]);
 }

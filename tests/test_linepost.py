@@ -12,7 +12,8 @@ from logedit import drop, drop_failure, measure, replace  # noqa: E402
 from linepost import PostError  # noqa: E402
 
 FIT_TT = (ROOT / "tests/cases/line_fit_tt.txt").read_text()
-TUNING_TT = (ROOT / "tests/cases/line_tuning_tt.txt").read_text()
+# recorded before the bench printed its settling gap, which the line bench leaves at zero
+TUNING_TT = (ROOT / "tests/cases/line_tuning_tt.txt").read_text() + "gap_ns              =  0.000000e+00\n"
 
 TAGS = ["slow", "fast"] + [str(code) for code in range(8)]
 
@@ -45,8 +46,8 @@ def weak_present(text, width_out="2.7e-09"):
 
 # synthetic tuning log in ns (edges, delays, widths, taps) and V ns (areas)
 
-def tuning_values(mux=1.0, low=1.4, high=0.8):
-    values = {"slot_ns": 110.0, "settle_ns": 25.0, "supply": 1.8}
+def tuning_values(mux=1.0, low=1.4, high=0.8, gap=0.0):
+    values = {"slot_ns": 110.0, "settle_ns": 25.0, "gap_ns": gap, "supply": 1.8}
     nom = [16.0 + 3.0 * code for code in range(8)]
     for code in range(8):
         values[f"tap{code}_nom"] = nom[code]
@@ -56,7 +57,7 @@ def tuning_values(mux=1.0, low=1.4, high=0.8):
     delays.update({str(code): nom[code] + mux for code in range(8)})
     for index, tag in enumerate(TAGS):
         width = 3.5 if tag in ("slow", "fast") else 3.0
-        values[f"edge_{tag}"] = index * values["slot_ns"] + 5.05
+        values[f"edge_{tag}"] = index * values["slot_ns"] + linepost.GAPS[index] * gap + 5.05
         values[f"delay_{tag}"] = delays[tag]
         values[f"width_in_{tag}"] = width
         pulse(values, tag, width + 0.1)
@@ -368,6 +369,31 @@ def test_tuning_tt_by_hand(monkeypatch, tmp_path, capsys):
     assert figures["pulse_code"] == 3
     assert figures["pulse_ratio"] == pytest.approx(3.430855 / 3.0, rel=1e-5)
     assert figures["slow_pulse_ratio"] == pytest.approx(3.761256 / 3.5, rel=1e-5)
+
+
+def test_settling_gaps_move_the_slots():
+    # the stage bench waits for its bias lines ahead of slots 1, 2 and 10, and the figures do not change
+    plain = tuning(tuning_values())
+    assert tuning(tuning_values(gap=400.0)) == pytest.approx(plain)
+
+
+def test_gap_without_moved_edges_fails():
+    values = tuning_values()
+    values["gap_ns"] = 400.0
+    with pytest.raises(PostError, match="slot fast: the input edge"):
+        tuning(values)
+
+
+def test_negative_gap_fails():
+    with pytest.raises(PostError, match="gap_ns"):
+        tuning(tuning_values(gap=-1.0))
+
+
+def test_missing_gap_fails():
+    values = tuning_values()
+    del values["gap_ns"]
+    with pytest.raises(PostError, match="missing measures: gap_ns"):
+        tuning(values)
 
 
 def test_overlap_negative():

@@ -3,6 +3,7 @@ use crate::sizing::{self, Kit};
 use crate::pdk::devices;
 use std::fmt::Write;
 
+pub mod bias;
 pub mod stage;
 
 pub const UNIT_PORTS: [&str; 6] = ["IN", "OUT", "VBN", "VBP", "VDD", "VSS"];
@@ -185,13 +186,15 @@ pub fn cell_deck(config: &Config, cell: &str) -> Result<String, Error> {
         "towl_line" => text += &(delay_unit(config) + &line(config)),
         "towl_frontend" => text += &stage::frontend(config, &kit)?,
         "towl_stage" => text += &(delay_unit(config) + &line(config) + &stage::frontend(config, &kit)? + &stage::stage(config)),
+        "towl_bias" => text += &bias::bias(config, &kit)?,
         _ => return crate::config::error(format!("no netlist for {}", cell)),
     }
     Ok(text)
 }
 
 /// Bench-side bias: diode devices sized like the starving devices, fed by the bench's own current sources.
-pub fn bench_include(config: &Config) -> String {
+pub fn bench_include(config: &Config) -> Result<String, Error> {
+    let kit = Kit::default_kit();
     let line = &config.line;
     let unit = &line.unit;
     let mut deck = Deck::new();
@@ -200,18 +203,26 @@ pub fn bench_include(config: &Config) -> String {
     writeln!(deck.text, ".param tune_low = {}", number(line.bias.tune_low)).unwrap();
     writeln!(deck.text, ".param tune_high = {}", number(line.bias.tune_high)).unwrap();
     writeln!(deck.text).unwrap();
-    let code = sizing::code_nearest_ns(config, &Kit::default_kit(), "tt", 25.0);
+    let code = sizing::code_nearest_ns(config, &kit, "tt", 25.0);
     writeln!(deck.text, ".param code25 = {}", code).unwrap();
     for bit in 0..3 {
         writeln!(deck.text, ".param code25_bit{} = {}", bit, code >> bit & 1).unwrap();
     }
     writeln!(deck.text).unwrap();
+    let bias = sizing::bias::size(config, &kit)?;
+    writeln!(deck.text, ".param bias_ptat_ohm = {}", number(bias.ptat_ohm)).unwrap();
+    writeln!(deck.text, ".param bias_ctat_ohm = {}", number(bias.ctat_ohm)).unwrap();
+    writeln!(deck.text).unwrap();
     deck.open("towl_bench_bias", &["VBN", "VBP", "VDD", "VSS"]);
     deck.mos("DN", devices::NFET, "VBN", "VBN", "VSS", "VSS", unit.starve_n);
     deck.mos("DP", devices::PFET, "VBP", "VBP", "VDD", "VDD", unit.starve_p);
     deck.close("towl_bench_bias");
-    deck.text
+    Ok(deck.text)
 }
+
+/// Bias settling gaps ahead of each slot of a tuning bench, counted from the start: the current or TUNE
+/// moves before slots 1, 2 and 10, and a bench whose bias settles slowly waits `gap` there.
+pub const TUNING_GAPS: [u32; 11] = [0, 1, 2, 2, 2, 2, 2, 2, 2, 2, 3];
 
 /// Measurements of a tuning bench. Slot 0 holds code 7 at the low current, slot 1 code 0 at the high, slots 2
 /// to 9 codes 0 to 7 at the nominal current and slot 10 a narrow pulse at the slowest setting. Every slot
@@ -219,7 +230,11 @@ pub fn bench_include(config: &Config) -> String {
 /// bench) are read in the first three.
 pub fn bench_tuning_measures(config: &Config, cell: &str, input: &str, output: &str, line: &str) -> String {
     let mut text = format!("* {} tuning measures, written by towl {} from its configuration\n", cell, env!("CARGO_PKG_VERSION"));
-    let window = |slot: usize| if slot == 0 { "0".to_string() } else { format!("{{{}*slot}}", slot) };
+    let window = |slot: usize| match (slot, TUNING_GAPS[slot]) {
+        (0, _) => "0".to_string(),
+        (_, 0) => format!("{{{}*slot}}", slot),
+        (_, gaps) => format!("{{{}*slot+{}*gap}}", slot, gaps),
+    };
     for (slot, current) in ["low", "high", "nom"].iter().enumerate() {
         for (index, &tap) in config.line.taps.iter().enumerate() {
             writeln!(
@@ -245,7 +260,7 @@ pub fn bench_tuning_measures(config: &Config, cell: &str, input: &str, output: &
         writeln!(text, ".meas tran width_in_{} trig v({}) val='vdd/2' rise=1 td={} targ v({}) val='vdd/2' fall=1 td={}", tag, input, td, input, td).unwrap();
         writeln!(text, ".meas tran width_out_{} trig v({}) val='vdd/2' rise=1 td={} targ v({}) val='vdd/2' fall=1 td={}", tag, output, td, output, td).unwrap();
         if tag != "weak" {
-            writeln!(text, ".meas tran area_{} integ v({}) from={} to={{{}*slot}}", tag, output, td, slot + 1).unwrap();
+            writeln!(text, ".meas tran area_{} integ v({}) from={} to={{{}*slot+{}*gap}}", tag, output, td, slot + 1, TUNING_GAPS[slot]).unwrap();
         }
     }
     text

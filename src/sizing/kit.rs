@@ -187,6 +187,28 @@ impl LineFigures {
     }
 }
 
+/// Bias cell devices: one pnp_05v5 emitter at `ctat_ua` and tt per temperature, and the current of one
+/// starving device over that of a stack of `stack` copies on its gate, per locked corner.
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct BiasDevices {
+    pub stack: u32,
+    pub ctat_ua: f64,
+    pub vbe_v: PerTemperature,
+    pub mirror_n_temperature: PerTemperature,
+    pub mirror_p_temperature: PerTemperature,
+    pub mirror_n: PerCorner<f64>,
+    pub mirror_p: PerCorner<f64>,
+}
+
+/// The unit fit at tt per temperature.
+#[derive(Debug, Clone, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct LineTemperature {
+    pub a_ns: PerTemperature,
+    pub b_ns_ua: PerTemperature,
+}
+
 /// Kit figures from tb/kit/characterise.sh.
 #[derive(Debug, Clone, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
@@ -199,7 +221,9 @@ pub struct Kit {
     pub sense: Sense,
     pub sense_cap: SenseCap,
     pub shifter: Shifter,
+    pub bias: BiasDevices,
     pub line: LineFigures,
+    pub line_temperature: LineTemperature,
 }
 
 impl Kit {
@@ -239,6 +263,11 @@ impl Kit {
             tables.push((format!("sense.pfet_vt.{}", name), self.sense.pfet_vt.get(process), false));
             tables.push((format!("sense.pfet_beta_ua_per_um.{}", name), self.sense.pfet_beta_ua_per_um.get(process), true));
         }
+        tables.push(("bias.vbe_v".to_string(), &self.bias.vbe_v, true));
+        tables.push(("bias.mirror_n_temperature".to_string(), &self.bias.mirror_n_temperature, true));
+        tables.push(("bias.mirror_p_temperature".to_string(), &self.bias.mirror_p_temperature, true));
+        tables.push(("line_temperature.a_ns".to_string(), &self.line_temperature.a_ns, false));
+        tables.push(("line_temperature.b_ns_ua".to_string(), &self.line_temperature.b_ns_ua, true));
         for (name, values, positive) in tables {
             if values.len() != count {
                 return error(format!("kit: {} holds {} values, one per temperature needs {}", name, values.len(), count));
@@ -252,12 +281,16 @@ impl Kit {
             ("quench_switch.drain_ff_per_um2".to_string(), self.quench_switch.drain_ff_per_um2),
             ("sense_cap.gate_ff_per_um".to_string(), self.sense_cap.gate_ff_per_um),
             ("sense_cap.clamp_drain_ff_per_um".to_string(), self.sense_cap.clamp_drain_ff_per_um),
+            ("bias.ctat_ua".to_string(), self.bias.ctat_ua),
+            ("bias.stack".to_string(), f64::from(self.bias.stack)),
         ];
         for corner in LOCKED_CORNERS {
             let fit = self.line.get(corner).unwrap();
             scalars.push((format!("shifter.nfet_ua_per_um.{}", corner), *self.shifter.nfet_ua_per_um.get(corner).unwrap()));
             scalars.push((format!("shifter.pfet_ua_per_um.{}", corner), *self.shifter.pfet_ua_per_um.get(corner).unwrap()));
             scalars.push((format!("line.{}.b_ns_ua", corner), fit.b_ns_ua));
+            scalars.push((format!("bias.mirror_n.{}", corner), *self.bias.mirror_n.get(corner).unwrap()));
+            scalars.push((format!("bias.mirror_p.{}", corner), *self.bias.mirror_p.get(corner).unwrap()));
             scalars.push((format!("line.{}.mux_ns", corner), fit.mux_ns));
             if !fit.a_ns.is_finite() {
                 return error(format!("kit: line.{}.a_ns holds {}, not a number", corner, fit.a_ns));

@@ -1,3 +1,4 @@
+pub mod bias;
 pub mod dead_time;
 pub mod delay;
 pub mod kit;

@@ -101,6 +101,11 @@ devices() {
         "shifter_sf_cold tb/kit/shifter.sp sf typical -40 1.62"
         "shifter_fs_hot tb/kit/shifter.sp fs typical 125 1.98"
         "cathode_tt tb/kit/cathode.sp tt typical 27 1.8"
+        "bias_tt tb/kit/bias.sp tt typical 27 1.8"
+        "bias_ss_hot tb/kit/bias.sp ss high 125 1.62"
+        "bias_ff_cold tb/kit/bias.sp ff low -40 1.98"
+        "bias_sf_cold tb/kit/bias.sp sf typical -40 1.62"
+        "bias_fs_hot tb/kit/bias.sp fs typical 125 1.98"
     )
     simulate_all "${runs[@]}"
     python3 tb/kit/kit.py devices "$scratch" "$kit" "$(ngspice_version)"
@@ -127,6 +132,17 @@ line() {
             cp "build/signoff/towl.sim.line_tuning/spec/line_tuning/$corner/$log" "$folder/$corner/" ||
                 fail "line_tuning $corner left no $log"
         done
+    done
+
+    # tt at the ends of the temperature range, for the bias cell's temperature law
+    status=0
+    # shellcheck disable=SC2086
+    signoff sim signoff/towl.toml line_tuning --corner tt --at temp=-40,125 -j 2 $flag >"$folder/signoff_temperature.out" 2>&1 || status=$?
+    [ $status -eq 0 ] || fail "signoff sim line_tuning at -40 and 125 C failed, see $folder/signoff_temperature.out"
+    for temperature in -40 125; do
+        mkdir -p "$folder/tt_$temperature"
+        cp "build/signoff/towl.sim.line_tuning/spec/line_tuning/tt_temp_$temperature.0/run.log" "$folder/tt_$temperature/" ||
+            fail "line_tuning tt at $temperature C left no run.log"
     done
     python3 tb/kit/kit.py line "$folder" "$kit" "$netlist" config/default.toml "$(ngspice_version)" tests/cases/line_delay_tt.txt
 }

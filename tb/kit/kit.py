@@ -128,6 +128,21 @@ def device_figures(folder):
         "clamp_drain_ff_per_um": values[("clamp_drain_f_per_um", 27)] * 1e15,
     }
     kit["shifter"] = shifter
+
+    # bias cell: pnp emitter voltage at tt and the stacked mirrors per locked corner
+    values = read_run(folder, "bias_tt", ["vbe", "mirror_n_temperature", "mirror_p_temperature"], TEMPERATURES)
+    bias = {
+        "vbe_v": [values[("vbe", t)] for t in TEMPERATURES],
+        "mirror_n_temperature": [values[("mirror_n_temperature", t)] for t in TEMPERATURES],
+        "mirror_p_temperature": [values[("mirror_p_temperature", t)] for t in TEMPERATURES],
+        "mirror_n": {},
+        "mirror_p": {},
+    }
+    for corner in LOCKED:
+        values = read_run(folder, f"bias_{corner}", ["mirror_n", "mirror_p"], [0])
+        bias["mirror_n"][corner] = values[("mirror_n", 0)]
+        bias["mirror_p"][corner] = values[("mirror_p", 0)]
+    kit["bias"] = bias
     return kit
 
 
@@ -148,20 +163,21 @@ def fit_unit(currents, delays):
     return a, b, error
 
 
-def line_figures(folder, taps, nominal_ua, tune_low, tune_high):
-    """Unit delay fit and mux delay per locked corner from the line_tuning runs."""
+def line_figures(folder, taps, nominal_ua, tune_low, tune_high, corners=LOCKED, mux=True):
+    """Unit delay fit and mux delay per corner from the line_tuning runs."""
     currents = {"low": tune_low * nominal_ua, "nom": nominal_ua, "high": tune_high * nominal_ua}
     line = {}
-    for corner in LOCKED:
+    for corner in corners:
         path = os.path.join(folder, corner, "run.log")
         try:
             with open(path) as handle:
                 text = handle.read()
-            with open(os.path.join(folder, corner, "post.log")) as handle:
-                mux = [float(match.group(1)) for match in map(MUX_LINE.match, handle.read().splitlines()) if match]
+            if mux:
+                with open(os.path.join(folder, corner, "post.log")) as handle:
+                    mux_readings = [float(match.group(1)) for match in map(MUX_LINE.match, handle.read().splitlines()) if match]
         except OSError as error:
             raise KitError(f"line_tuning {corner}: cannot read {error.filename}: {error.strerror}")
-        if len(mux) != 1:
+        if mux and len(mux_readings) != 1:
             raise KitError(f"line_tuning {corner}: post.log holds no single mux_ns")
         readings = {}
         for entry in text.splitlines():
@@ -177,8 +193,23 @@ def line_figures(folder, taps, nominal_ua, tune_low, tune_high):
             # delay per unit through the origin, as the stage delay counts it
             units.append(sum(n * readings[(i, current)] for i, n in enumerate(taps)) / sum(n * n for n in taps))
         a, b, error = fit_unit([currents["low"], currents["nom"], currents["high"]], units)
-        line[corner] = {"a_ns": a, "b_ns_ua": b, "fit_error_pct": error, "mux_ns": mux[0]}
+        line[corner] = {"a_ns": a, "b_ns_ua": b, "fit_error_pct": error}
+        if mux:
+            line[corner]["mux_ns"] = mux_readings[0]
     return line
+
+
+def line_temperature(folder, taps, nominal_ua, tune_low, tune_high, line):
+    """Unit delay fit at tt and each characterised temperature, 27 C taken from the locked tt run."""
+    fits = {"a_ns": [], "b_ns_ua": []}
+    for temperature in TEMPERATURES:
+        if temperature == 27:
+            fit = line["tt"]
+        else:
+            fit = line_figures(folder, taps, nominal_ua, tune_low, tune_high, [f"tt_{temperature}"], mux=False)[f"tt_{temperature}"]
+        fits["a_ns"].append(fit["a_ns"])
+        fits["b_ns_ua"].append(fit["b_ns_ua"])
+    return fits
 
 
 def line_case_text(folder, netlist, version):
@@ -258,15 +289,32 @@ def device_text(kit):
     for key, value in kit["shifter"].items():
         add(f"{key} = {table(value)}")
     add("")
+    add("# pnp_05v5 W3p40L3p40 emitter voltage at 0.4 uA and tt, one value per temperature, and the current of one")
+    add("# starving device over that of a stack of 14 copies on its gate, drain at VDD / 2, at tt per temperature")
+    add("# and per locked corner")
+    add("[bias]")
+    add("stack = 14")
+    add("ctat_ua = 0.4")
+    add(f"vbe_v = {array(kit['bias']['vbe_v'])}")
+    add(f"mirror_n_temperature = {array(kit['bias']['mirror_n_temperature'])}")
+    add(f"mirror_p_temperature = {array(kit['bias']['mirror_p_temperature'])}")
+    add(f"mirror_n = {table(kit['bias']['mirror_n'])}")
+    add(f"mirror_p = {table(kit['bias']['mirror_p'])}")
+    add("")
     return lines
 
 
-def line_text(line, netlist):
+def line_text(line, netlist, temperature):
     lines = ["# t_u = a + b / I from the tap readings of line_tuning (delay per unit from IN), and the mux and buffer delay"]
     lines.append("[line]")
     lines.append(f'netlist = "{netlist}"')
     for corner in LOCKED:
         lines.append(f"{corner} = {table(line[corner])}")
+    lines.append("")
+    lines.append("# the same fit at tt, one value per temperature")
+    lines.append("[line_temperature]")
+    for key, values in temperature.items():
+        lines.append(f"{key} = {array(values)}")
     lines.append("")
     return lines
 
@@ -331,19 +379,20 @@ def main(argv):
             lines = header(version) + device_text(device_figures(folder))
             if "line" in old:
                 line = {corner: old["line"][corner] for corner in LOCKED}
-                lines += line_text(line, old["line"]["netlist"])
+                lines += line_text(line, old["line"]["netlist"], old["line_temperature"])
         else:
             netlist = argv[4]
             with open(argv[5], "rb") as handle:
                 config = tomllib.load(handle)["line"]
             bias = config["bias"]
             line = line_figures(folder, config["taps"], bias["nominal_ua"], bias["tune_low"], bias["tune_high"])
+            temperature = line_temperature(folder, config["taps"], bias["nominal_ua"], bias["tune_low"], bias["tune_high"], line)
             if "quench_switch" not in old:
                 raise KitError(f"{kit_path} holds no device figures, run tb/kit/characterise.sh first")
             with open(kit_path) as handle:
                 text = handle.read()
             kept = text.split("\n# t_u = a + b / I")[0].rstrip("\n").split("\n")
-            lines = kept + [""] + line_text(line, netlist)
+            lines = kept + [""] + line_text(line, netlist, temperature)
             case = line_case_text(folder, netlist, argv[6])
             with open(argv[7] + ".partial", "w") as handle:
                 handle.write("\n".join(case) + "\n")

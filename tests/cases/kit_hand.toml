@@ -43,3 +43,16 @@ ss_hot = { a_ns = 0.2, b_ns_ua = 24, fit_error_pct = 0, mux_ns = 1.5 }
 ff_cold = { a_ns = 0.05, b_ns_ua = 23, fit_error_pct = 0, mux_ns = 0.7 }
 sf_cold = { a_ns = 0.15, b_ns_ua = 25, fit_error_pct = 0, mux_ns = 1.1 }
 fs_hot = { a_ns = 0.07, b_ns_ua = 26, fit_error_pct = 0, mux_ns = 1.1 }
+
+[bias]
+stack = 14
+ctat_ua = 0.4
+vbe_v = [0.8, 0.65, 0.45]
+mirror_n_temperature = [18, 18, 18]
+mirror_p_temperature = [18, 18, 18]
+mirror_n = { tt = 18, ss_hot = 18, ff_cold = 18, sf_cold = 18, fs_hot = 18 }
+mirror_p = { tt = 18, ss_hot = 18, ff_cold = 18, sf_cold = 18, fs_hot = 18 }
+
+[line_temperature]
+a_ns = [0.1, 0.1, 0.1]
+b_ns_ua = [24, 24, 24]

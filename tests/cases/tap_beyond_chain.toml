@@ -107,3 +107,23 @@ threshold_max_v = 2.2
 stage_fixed_ns = 1.1
 fastest_ns = 13.0
 slowest_ns = 45.5
+
+# the core sets the temperature law of the line current, and the PTAT share is sized from the kit
+[bias]
+fixed_copies = 3
+tune_low = 0.6
+tune_high = 1.4
+steer_v = 0.5
+diode_stack = 14
+core_n = { w = 4.0, l = 4.0 }
+core_p = { w = 4.0, l = 4.0 }
+pair = { w = 4.0, l = 2.0 }
+filter_kohm = 1000.0
+filter_mim = { w = 4.0, l = 4.0 }
+reference_kohm = 2000.0
+reference_mim = { w = 10.0, l = 10.0 }
+startup_n = { w = 0.42, l = 4.0 }
+startup_pull_up = { w = 0.42, l = 20.0 }
+arm_n = { w = 1.0, l = 0.5 }
+arm_p = { w = 0.42, l = 1.0 }
+quench_driver = { n = { w = 1.0, l = 0.5 }, p = { w = 2.0, l = 0.5 } }

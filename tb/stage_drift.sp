@@ -1,0 +1,49 @@
+towl_stage delay at the tt code for 25 ns and mid TUNE from the bias cell, at -40, 27 and 125 C
+
+.include "$ROOT/build/bench/towl_bench.spice"
+.include "$ROOT/tb/spad.spice"
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vhv vhv 0 {vhv}
+
+vtune tune 0 {vdd/2}
+varm arm 0 0
+xbias tune arm vbn vbp vq vdd vhv vss towl_bias
+
+* front end clamped, one 3.5 ns pulse into VIN
+vgate gate 0 0
+vanode anode 0 {vhv - 20 - ve}
+vtrig trig 0 0
+xspad k anode trig towl_spad
+vsel0 dsel0 0 {vdd*code25_bit0}
+vsel1 dsel1 0 {vdd*code25_bit1}
+vsel2 dsel2 0 {vdd*code25_bit2}
+vin vin 0 pwl(0 0 5n 0 5.1n {vdd} 8.6n {vdd} 8.7n 0)
+xdut vin vout k gate arm dsel0 dsel1 dsel2 vbn vbp vq vdd vhv vss towl_stage
+cload vout 0 20f
+
+.control
+option temp=27
+tran 50p 60n
+let half = v(vdd)[0] / 2
+meas tran delay trig v(vin) val=$&half rise=1 targ v(vout) val=$&half rise=1
+let room_ns = delay * 1e9
+print room_ns
+
+option temp=-40
+tran 50p 60n
+let half = v(vdd)[0] / 2
+meas tran delay trig v(vin) val=$&half rise=1 targ v(vout) val=$&half rise=1
+let cold_ns = delay * 1e9
+print cold_ns
+
+option temp=125
+tran 50p 60n
+let half = v(vdd)[0] / 2
+meas tran delay trig v(vin) val=$&half rise=1 targ v(vout) val=$&half rise=1
+let hot_ns = delay * 1e9
+print hot_ns
+.endc
+
+.end
