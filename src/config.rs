@@ -145,6 +145,8 @@ pub struct FrontEnd {
     pub threshold_v: f64,
     pub threshold_min_v: f64,
     pub threshold_max_v: f64,
+    /// one sigma, in ps
+    pub spad_jitter_ps: f64,
 }
 
 /// Stage delay budget at tt and the part of the stage outside the line.
@@ -301,6 +303,7 @@ impl Config {
             ("threshold_v", front.threshold_v),
             ("threshold_min_v", front.threshold_min_v),
             ("threshold_max_v", front.threshold_max_v),
+            ("spad_jitter_ps", front.spad_jitter_ps),
         ];
         for (name, value) in figures {
             if !(value.is_finite() && value > 0.0) {

@@ -101,6 +101,8 @@ dead_time_max_ns = 55.0
 threshold_v = 1.85
 threshold_min_v = 1.5
 threshold_max_v = 2.2
+# measured SPAD jitter of the published streak camera, because the bench SPAD model has none of its own
+spad_jitter_ps = 64.0
 
 # stage_fixed_ns is an allowance for node X and the restorer at tt until the stage bench measures it
 [tuning]
