@@ -2,6 +2,7 @@ pub mod dead_time;
 pub mod delay;
 pub mod kit;
 pub mod threshold;
+pub mod toa;
 
 pub use delay::{check_tap_list, check_taps, choose_taps, code_nearest_ns, CornerTaps, TapReport};
 pub use kit::{Kit, Process, ResistorCorner, LOCKED_CORNERS};
