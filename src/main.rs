@@ -1,12 +1,15 @@
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 use towl::config::{error, Config, Error};
+use towl::sizing::toa::{Jitter, Law};
 
 const USAGE: &str = "usage:
   towl build [--config FILE] [--out DIR] [--netlists] [CELL ...]
                                                       netlists and layouts (default: every cell)
   towl netlist [--config FILE] CELL                   a cell's SPICE netlist on standard output
-  towl cells                                          the cells that towl draws";
+  towl cells                                          the cells that towl draws
+  towl toa --local-ps X --bias-ps Y --inj-ps Z [--stages 4,8,16] [--config FILE]
+                                                      worst time-of-arrival jitter of a column, in ps";
 
 struct Options {
     config: Option<PathBuf>,
@@ -44,11 +47,61 @@ fn parse_options(args: &[String]) -> Result<Options, Error> {
     Ok(options)
 }
 
-fn load_config(options: &Options) -> Result<Config, Error> {
-    match &options.config {
+fn load_config(path: Option<&Path>) -> Result<Config, Error> {
+    match path {
         Some(path) => Config::load(path),
         None => Ok(Config::default_config()),
     }
+}
+
+struct ToaOptions {
+    config: Option<PathBuf>,
+    local_ps: Option<f64>,
+    bias_ps: Option<f64>,
+    injection_ps: Option<f64>,
+    stages: Vec<usize>,
+}
+
+fn parse_toa_options(args: &[String]) -> Result<ToaOptions, Error> {
+    let mut options = ToaOptions { config: None, local_ps: None, bias_ps: None, injection_ps: None, stages: vec![4, 8, 16] };
+    for pair in args.chunks(2) {
+        let name = pair[0].as_str();
+        let value = pair.get(1).ok_or_else(|| Error(format!("{} needs a value", name)))?;
+        let number = || value.parse::<f64>().map_err(|_| Error(format!("{}: '{}' is not a number", name, value)));
+        match name {
+            "--local-ps" => options.local_ps = Some(number()?),
+            "--bias-ps" => options.bias_ps = Some(number()?),
+            "--inj-ps" => options.injection_ps = Some(number()?),
+            "--stages" => {
+                options.stages = value
+                    .split(',')
+                    .map(|count| count.trim().parse::<usize>().map_err(|_| Error(format!("--stages: '{}' is not a stage count", count))))
+                    .collect::<Result<_, _>>()?;
+            }
+            "--config" => options.config = Some(PathBuf::from(value)),
+            _ => return error(format!("unknown option {}", name)),
+        }
+    }
+    Ok(options)
+}
+
+/// The column's law at its worst position against the published law at the same position, one line per column length.
+fn toa_table(options: &ToaOptions) -> Result<String, Error> {
+    let needed = |value: Option<f64>, name: &str| value.ok_or_else(|| Error(format!("toa needs {}", name)));
+    let local_ps = needed(options.local_ps, "--local-ps")?;
+    let bias_ps = needed(options.bias_ps, "--bias-ps")?;
+    let injection_ps = needed(options.injection_ps, "--inj-ps")?;
+    let spad_ps = load_config(options.config.as_deref())?.frontend.spad_jitter_ps;
+
+    let column = Jitter { law: Law::Column { local_ps, bias_ps }, spad_ps, injection_ps };
+    let published = Jitter { law: Law::Published { stage_ps: local_ps.hypot(bias_ps) }, spad_ps, injection_ps };
+    let mut table = format!("{:>6}  {:>7}  {:>11}  {:>14}\n", "stages", "worst j", "column (ps)", "published (ps)");
+    for &stages in &options.stages {
+        let (position, sigma) = column.worst(stages)?;
+        let reference = published.sigma_ps(stages, position)?;
+        table.push_str(&format!("{:>6}  {:>7}  {:>11.1}  {:>14.1}\n", stages, position, sigma, reference));
+    }
+    Ok(table)
 }
 
 /// Files to write, as (path, bytes). Everything is made before anything is written.
@@ -91,7 +144,7 @@ fn run(args: &[String]) -> Result<(), Error> {
     match command {
         "build" => {
             let mut options = parse_options(&args[1..])?;
-            let config = load_config(&options)?;
+            let config = load_config(options.config.as_deref())?;
             if options.cells.is_empty() {
                 options.cells = towl::CELLS.iter().map(|cell| cell.to_string()).collect();
             }
@@ -107,12 +160,16 @@ fn run(args: &[String]) -> Result<(), Error> {
         }
         "netlist" => {
             let options = parse_options(&args[1..])?;
-            let config = load_config(&options)?;
+            let config = load_config(options.config.as_deref())?;
             let [cell] = options.cells.as_slice() else {
                 return error("netlist takes exactly one cell");
             };
             towl::check_cell(cell)?;
             print!("{}", towl::netlist::cell_deck(&config, cell)?);
+            Ok(())
+        }
+        "toa" => {
+            print!("{}", toa_table(&parse_toa_options(&args[1..])?)?);
             Ok(())
         }
         "cells" => {

@@ -76,3 +76,44 @@ fn default_build_writes_every_view() {
     }
     assert!(dir.join("out/bench/towl_bench.spice").is_file());
 }
+
+#[test]
+fn toa_table() {
+    let dir = scratch("toa_table");
+    let output = towl(&["toa", "--local-ps", "20", "--bias-ps", "13", "--inj-ps", "30", "--stages", "8"], &dir);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    let rows: Vec<Vec<&str>> = stdout.lines().map(|line| line.split_whitespace().collect()).collect();
+    assert_eq!(rows.len(), 2, "{}", stdout);
+    assert_eq!(rows[1], ["8", "0", "137.9", "94.8"]);
+
+    let config = dir.join("spad.toml");
+    std::fs::write(&config, towl::config::DEFAULT_CONFIG.replace("spad_jitter_ps = 64.0", "spad_jitter_ps = 10.0")).unwrap();
+    let output = towl(&["toa", "--local-ps", "20", "--bias-ps", "13", "--inj-ps", "30", "--stages", "1,8", "--config", "spad.toml"], &dir);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    let rows: Vec<Vec<&str>> = stdout.lines().skip(1).map(|line| line.split_whitespace().collect()).collect();
+    assert_eq!(rows, [["1", "0", "39.6", "31.6"], ["8", "0", "122.5", "70.6"]]);
+}
+
+#[test]
+fn toa_bad_input() {
+    let dir = scratch("toa_bad_input");
+    let cases: [(&[&str], &str); 10] = [
+        (&["--local-ps", "2O", "--bias-ps", "13", "--inj-ps", "30"], "--local-ps: '2O' is not a number"),
+        (&["--local-ps", "20", "--bias-ps", "13,5", "--inj-ps", "30"], "--bias-ps: '13,5' is not a number"),
+        (&["--local-ps", "20", "--bias-ps", "13"], "toa needs --inj-ps"),
+        (&["--local-ps", "20", "--bias-ps", "13", "--inj-ps"], "--inj-ps needs a value"),
+        (&["--local-ps", "20", "--bias-ps", "13", "--inj-ps", "30", "--stages", "4,x"], "--stages: 'x' is not a stage count"),
+        (&["--local-ps", "20", "--bias-ps", "13", "--inj-ps", "30", "--stages", "8,0"], "at least one stage"),
+        (&["--local-ps", "-1", "--bias-ps", "13", "--inj-ps", "30"], "local stage jitter of -1 ps"),
+        (&["--local-ps", "20", "--bias-ps", "NaN", "--inj-ps", "30"], "bias stage jitter of NaN ps"),
+        (&["--local-ps", "20", "--bias-ps", "13", "--inj-ps", "30", "--taps", "8"], "unknown option --taps"),
+        (&["--local-ps", "20", "--bias-ps", "13", "--inj-ps", "30", "--config", "absent.toml"], "cannot read absent.toml"),
+    ];
+    for (options, expected) in cases {
+        let args: Vec<&str> = std::iter::once("toa").chain(options.iter().copied()).collect();
+        assert_refused(&args, &dir, expected);
+        assert!(towl(&args, &dir).stdout.is_empty(), "towl {:?} printed a partial table", args);
+    }
+}

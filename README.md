@@ -18,6 +18,7 @@ On a fresh machine, two commands do all of the set-up:
 | `towl build [--config FILE] [--out DIR] [--netlists] [CELL ...]` | netlists in DIR/netlist, GDS in DIR/gds and bench includes in DIR/bench |
 | `towl netlist [--config FILE] CELL` | a cell's SPICE netlist on standard output |
 | `towl cells` | the cells that towl netlists |
+| `towl toa --local-ps X --bias-ps Y --inj-ps Z [--stages 4,8,16] [--config FILE]` | worst time-of-arrival σ of each column length, by the column's law and the streak camera paper's (`doc/sizing.rst`) |
 
 Sizes, taps and the bench bias come from `config/default.toml`. The kit figures of the sizing engine are kept in `config/kit.toml`, which `tb/kit/characterise.sh` writes from ngspice (its device part takes seconds, `tb/kit/characterise.sh line` reruns the extracted line at the five corners in about 4 minutes). Bad input (an unknown cell, an odd or falling tap list, a tap beyond the chain, a kit other than sky130) stops towl with a one-line error before any file is written.
 
