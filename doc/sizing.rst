@@ -23,6 +23,10 @@ The sizing engine (``src/sizing``) sizes the front end and checks the taps of th
      - predicted switching threshold of a sensing inverter
    * - ``delay::stage_delay_ns(&Config, &Kit, units, current_ua, corner) -> f64``
      - predicted stage delay through a tap at a locked corner
+   * - ``toa::Jitter::sigma_ps(stages, position) -> Result<f64, Error>``
+     - σ of the time of arrival at one position of a column under either uncertainty law
+   * - ``toa::Jitter::worst(stages) -> Result<(usize, f64), Error>``
+     - position and σ of the most uncertain stage of a column
 
 The design targets are kept in the ``[frontend]`` and ``[tuning]`` tables of ``config/default.toml``. Errors are one line long and name the row or the quantity that cannot be met (``dead_time``, ``tau_overlap``, sensing threshold, tuning range).
 
@@ -115,6 +119,51 @@ The stage delay at tap code k and line current I is::
    τd = taps[k] (a + b / I) + t_mux + t_fixed
 
 with a, b and t_mux per locked corner from the kit. t_fixed covers node X, its inverter, the restorer's leading edge and the output buffer. It is configured as 1.1 ns at tt and scales with t_mux to the other corners until the stage bench measures it. At every locked corner, with TUNE at 0.7 and 1.3 of 49 uA, the slow end of each code must reach the fast end of the next, and at tt the codes must span 13 to 45.5 ns. The chooser takes the longest first tap that meets 13 ns, the shortest last tap that meets 45.5 ns and geometric steps between them, and it reports ``tau_overlap`` when the least TUNE span of t_u cannot bridge eight taps.
+
+Time-of-arrival uncertainty
+---------------------------
+
+A time of arrival picks up the jitter of every stage that its pulse passes on the way to OUT. The streak camera paper ("A 128x2 CMOS Single-Photon Streak Camera with Timing-Preserving Latchless Pipeline Readout", text with Fig. 21.8.1) treats the stage delays as independent and gives, for positions j = 0 to N - 1::
+
+   σ²(TOA(j)) = (N - j - 1) σ²(τd) + σ²(SPAD) + σ²(INJ)
+
+In Towl the pulse also passes the stage that injects it, and the bias lines are shared by every stage, so their part adds linearly along the column::
+
+   σ²(TOA(j)) = (N - j) σ²(τd,local) + (N - j)² σ²(τd,bias) + σ²(SPAD) + σ²(INJ)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Term
+     - Meaning
+     - Source for ``towl toa``
+   * - σ(τd)
+     - jitter of one stage in the paper's law
+     - sqrt(local² + bias²) of the two parts below
+   * - σ(τd,local)
+     - jitter that the stage's own devices add, independent from stage to stage
+     - ``--local-ps``, from the stage jitter runs
+   * - σ(τd,bias)
+     - jitter that the shared bias lines add in each stage, the same in every stage
+     - ``--bias-ps``, from the stage jitter runs
+   * - σ(INJ)
+     - jitter of the injection, from the avalanche to node X
+     - ``--inj-ps``, from the avalanche-to-X jitter
+   * - σ(SPAD)
+     - jitter of the detector
+     - ``spad_jitter_ps`` in the ``[frontend]`` table (64 ps)
+
+The configured SPAD figure is the one measured on the streak camera, because the bench SPAD model has no jitter of its own. Both laws are coded in ``sizing::toa``. ``worst`` returns the position with the greatest σ, the lowest position on a tie. A column of no stages, a position at or beyond N, and a negative, NaN or infinite jitter are errors.
+
+``towl toa --local-ps X --bias-ps Y --inj-ps Z [--stages 4,8,16] [--config FILE]`` prints, for each column length, the worst position and its σ under the column's law, and the paper's law at the same position with σ(τd) = sqrt(X² + Y²). A missing or unreadable option value is an error.
+
+With the camera's measured figures (44.5 ps a stage, 64 ps SPAD and 60.4 ps injection, text and Fig. 21.8.7 of the same paper), the paper's law gives 147.0 ps at j = 0 and 88.0 ps at j = 7 for N = 8. The jitter row of the budget (20 ps local and 13 ps bias a stage, 30 ps injection) gives the following table with ``towl toa --local-ps 20 --bias-ps 13 --inj-ps 30``. These are budget figures, not results of the jitter runs::
+
+   stages  worst j  column (ps)  published (ps)
+        4        0         96.4            81.9
+        8        0        137.9            94.8
+       16        0        233.8           116.3
 
 Default configuration
 ---------------------
