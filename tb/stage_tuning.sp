@@ -23,7 +23,10 @@ xbias tune arm vbn vbp vq vdd vhv vss towl_bias
 vtune tune 0 pwl( 0 0 {0*slot+slot} 0 {0*slot+slot+1n} {vdd} {1*slot+1*gap+slot} {vdd} {1*slot+1*gap+slot+1n} {vdd/2}
 + {9*slot+2*gap+slot} {vdd/2} {9*slot+2*gap+slot+1n} 0)
 
-* slot 0: code 7 at the low end of TUNE, slot 1: code 0 at the high end, both with 3.5 ns pulses (w_line)
+* slot 0: code 7 at the low end of TUNE with a 4.3 ns pulse, the least w_line that the restorer gives at code 7
+* and the low current, because a 3.5 ns pulse dies in the line at ss_hot, 125 C and 1.98 V once the bias
+* current follows the high resistor corner
+* slot 1: code 0 at the high end with a 3.5 ns pulse (w_line)
 * slots 2 to 9: codes 0 to 7 at mid TUNE with 3 ns pulses
 * slot 10: code 7 at the low end with a 3 ns pulse
 vsel0 dsel0 0 pwl( 0 {vdd} {1*slot+1*gap} {vdd} {1*slot+1*gap+100p} 0
@@ -37,7 +40,7 @@ vsel1 dsel1 0 pwl( 0 {vdd} {1*slot+1*gap} {vdd} {1*slot+1*gap+100p} 0
 vsel2 dsel2 0 pwl( 0 {vdd} {1*slot+1*gap} {vdd} {1*slot+1*gap+100p} 0
 + {6*slot+2*gap} 0 {6*slot+2*gap+100p} {vdd})
 vin vin 0 pwl( 0 0
-+ {0*slot+5n} 0 {0*slot+5.1n} {vdd} {0*slot+8.5n} {vdd} {0*slot+8.6n} 0
++ {0*slot+5n} 0 {0*slot+5.1n} {vdd} {0*slot+9.3n} {vdd} {0*slot+9.4n} 0
 + {1*slot+1*gap+5n} 0 {1*slot+1*gap+5.1n} {vdd} {1*slot+1*gap+8.5n} {vdd} {1*slot+1*gap+8.6n} 0
 + {2*slot+2*gap+5n} 0 {2*slot+2*gap+5.1n} {vdd} {2*slot+2*gap+8n} {vdd} {2*slot+2*gap+8.1n} 0
 + {3*slot+2*gap+5n} 0 {3*slot+2*gap+5.1n} {vdd} {3*slot+2*gap+8n} {vdd} {3*slot+2*gap+8.1n} 0

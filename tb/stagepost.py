@@ -323,7 +323,7 @@ def settle_error_pct(settled, high, low, what):
 
 
 def startup_figures(text):
-    names = ["ramp_us", "idle_arm_low_ua", "idle_arm_high_ua"]
+    names = ["ramp_us", "idle_arm_low_ua", "idle_arm_high_ua", "tune_low_ua", "tune_high_ua"]
     for part in ["core", "line"]:
         names += [f"{part}_ua", f"{part}_high_ua", f"{part}_low_ua"]
     values = read_measures(text, names)
@@ -333,6 +333,8 @@ def startup_figures(text):
             values[f"{part}_ua"], values[f"{part}_high_ua"], values[f"{part}_low_ua"], part
         )
     figures["idle_ua"] = max(values["idle_arm_low_ua"], values["idle_arm_high_ua"])
+    figures["tune_low_ratio"] = values["tune_low_ua"] / values["line_ua"]
+    figures["tune_high_ratio"] = values["tune_high_ua"] / values["line_ua"]
     return figures
 
 

@@ -599,3 +599,98 @@ def test_restorer_bad_log(monkeypatch, tmp_path, capsys, text):
     status, figures = run(monkeypatch, tmp_path, capsys, "restorer", text)
     assert status != 0
     assert figures == {}
+
+
+# temperature drift of the stage delay
+
+def drift_text(room=20.0, cold=21.0, hot=19.5):
+    return f"room_ns = {room}\ncold_ns = {cold}\nhot_ns = {hot}\n"
+
+
+def test_drift_by_hand():
+    figures = stagepost.drift_figures(drift_text())
+    assert figures["cold_pct"] == pytest.approx(5.0)
+    assert figures["hot_pct"] == pytest.approx(-2.5)
+    assert figures["td_drift_pct"] == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("cold, hot, largest", [(20.4, 19.0, 5.0), (21.0, 20.2, 5.0)])
+def test_drift_largest_either_end(cold, hot, largest):
+    assert stagepost.drift_figures(drift_text(cold=cold, hot=hot))["td_drift_pct"] == pytest.approx(largest)
+
+
+def test_drift_just_past_three_percent():
+    assert stagepost.drift_figures(drift_text(cold=20.602, hot=20.0))["td_drift_pct"] == pytest.approx(3.01)
+
+
+def test_drift_missing_or_garbled_fails():
+    with pytest.raises(PostError, match="missing measures: hot_ns"):
+        stagepost.drift_figures("room_ns = 20\ncold_ns = 21\n")
+    with pytest.raises(PostError, match="cannot read"):
+        stagepost.drift_figures(drift_text(hot="2o.1"))
+    with pytest.raises(PostError, match="not a delay"):
+        stagepost.drift_figures(drift_text(room=0.0))
+
+
+def test_drift_run_without_log(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(sys, "argv", ["stagepost.py", "drift"])
+    assert stagepost.main(["stagepost.py", "drift"]) == 1
+
+
+# bias cell start-up, idle current and TUNE ends
+
+def startup_values(**changes):
+    values = {
+        "ramp_us": 1.0,
+        "core_ua": 0.54,
+        "core_high_ua": 0.55,
+        "core_low_ua": 0.52,
+        "line_ua": 49.0,
+        "line_high_ua": 49.5,
+        "line_low_ua": 48.0,
+        "tune_low_ua": 30.0,
+        "tune_high_ua": 67.0,
+        "idle_arm_low_ua": 7.9,
+        "idle_arm_high_ua": 8.1,
+    }
+    values.update(changes)
+    return "".join(f"{name} = {value}\n" for name, value in values.items() if value is not None)
+
+
+def test_startup_by_hand():
+    figures = stagepost.startup_figures(startup_values())
+    assert figures["core_error_pct"] == pytest.approx((0.54 - 0.52) / 0.54 * 100)
+    assert figures["line_error_pct"] == pytest.approx(1.0 / 49.0 * 100)
+    assert figures["idle_ua"] == pytest.approx(8.1)
+    assert figures["tune_low_ratio"] == pytest.approx(30.0 / 49.0)
+    assert figures["tune_high_ratio"] == pytest.approx(67.0 / 49.0)
+
+
+@pytest.mark.parametrize("low, high, greatest", [(9.0, 7.0, 9.0), (7.0, 9.0, 9.0)])
+def test_startup_idle_is_the_larger(low, high, greatest):
+    figures = stagepost.startup_figures(startup_values(idle_arm_low_ua=low, idle_arm_high_ua=high))
+    assert figures["idle_ua"] == pytest.approx(greatest)
+
+
+@pytest.mark.parametrize("high, low", [(0.567, 0.54), (0.54, 0.513)])
+def test_startup_error_either_side(high, low):
+    # 5% above or below the settled current, just past the row's limit
+    assert stagepost.startup_figures(startup_values(core_high_ua=high, core_low_ua=low))["core_error_pct"] == pytest.approx(5.0)
+
+
+def test_startup_core_that_never_rose_fails():
+    with pytest.raises(PostError, match="did not start"):
+        stagepost.startup_figures(startup_values(core_ua=0.001, core_high_ua=0.001, core_low_ua=0.0))
+
+
+def test_startup_least_above_greatest_fails():
+    with pytest.raises(PostError, match="least value"):
+        stagepost.startup_figures(startup_values(line_high_ua=47.0))
+
+
+def test_startup_missing_or_garbled_fails():
+    with pytest.raises(PostError, match="missing measures: tune_low_ua"):
+        stagepost.startup_figures(startup_values(tune_low_ua=None))
+    with pytest.raises(PostError, match="not finite"):
+        stagepost.startup_figures(startup_values(core_ua="nan"))
