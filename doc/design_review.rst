@@ -39,7 +39,7 @@ Findings of the first review
      - With ARM low the clamp holds the cathode at 0 V while MQ still conducts, about 74 uA for 8 stages against the 20 uA idle row.
      - stretch row fails
      - VQ goes to VHV while ARM is low, so MQ is off while clamped.
-     - Open until the bias cell and the column idle bench.
+     - ``towl_bias`` drives VQ from an up-shifter on VHV, at VHV while ARM is low and at VSS while it is high, and every stage bench takes VQ from it. The bias cell draws the same current with ARM low and high (stretch row ``bias_idle``, ``doc/bias.rst``). The column idle bench comes with the tiler and stays on ``signoff/pending``.
    * - R6
      - Re-arming from a clamped cathode takes up to 1.48 dead times, so with ARM one dead time ahead the cathode is below the sensing threshold when GATE rises.
      - hits lost

@@ -11,7 +11,8 @@ vtune tune 0 {vdd/2}
 varm arm 0 0
 xbias tune arm vbn vbp vq vdd vhv vss towl_bias
 
-* front end clamped, one 3.5 ns pulse into VIN
+* front end clamped, one 3.5 ns pulse into VIN once any pulse of the stage's own start has left, because each
+* temperature starts from its own operating point and the one-shot latch may come up set
 vgate gate 0 0
 vanode anode 0 {vhv - 20 - ve}
 vtrig trig 0 0
@@ -19,29 +20,29 @@ xspad k anode trig towl_spad
 vsel0 dsel0 0 {vdd*code25_bit0}
 vsel1 dsel1 0 {vdd*code25_bit1}
 vsel2 dsel2 0 {vdd*code25_bit2}
-vin vin 0 pwl(0 0 5n 0 5.1n {vdd} 8.6n {vdd} 8.7n 0)
+vin vin 0 pwl(0 0 60n 0 60.1n {vdd} 63.6n {vdd} 63.7n 0)
 xdut vin vout k gate arm dsel0 dsel1 dsel2 vbn vbp vq vdd vhv vss towl_stage
 cload vout 0 20f
 
 .control
 option temp=27
-tran 50p 60n
+tran 50p 120n
 let half = v(vdd)[0] / 2
-meas tran delay trig v(vin) val=$&half rise=1 targ v(vout) val=$&half rise=1
+meas tran delay trig v(vin) val=$&half rise=1 targ v(vout) val=$&half rise=1 td=55n
 let room_ns = delay * 1e9
 print room_ns
 
 option temp=-40
-tran 50p 60n
+tran 50p 120n
 let half = v(vdd)[0] / 2
-meas tran delay trig v(vin) val=$&half rise=1 targ v(vout) val=$&half rise=1
+meas tran delay trig v(vin) val=$&half rise=1 targ v(vout) val=$&half rise=1 td=55n
 let cold_ns = delay * 1e9
 print cold_ns
 
 option temp=125
-tran 50p 60n
+tran 50p 120n
 let half = v(vdd)[0] / 2
-meas tran delay trig v(vin) val=$&half rise=1 targ v(vout) val=$&half rise=1
+meas tran delay trig v(vin) val=$&half rise=1 targ v(vout) val=$&half rise=1 td=55n
 let hot_ns = delay * 1e9
 print hot_ns
 .endc

@@ -39,8 +39,8 @@ pub fn bias(config: &Config, kit: &Kit) -> Result<String, Error> {
     deck.mos("MP3", devices::PFET_HV, "N2", "N2", "VHV", "VHV", cell.core_p);
     deck.mos("MP4", devices::PFET_HV, "N1", "N2", "VHV", "VHV", cell.core_p);
 
-    // CTAT branch: a copy of MN1 puts VBE across R2
-    deck.mos("MN6", devices::NFET_HV, "N7", "N1", "C6", "VSS", cell.core_n);
+    // CTAT branch: MN6 at MN1's current density puts VBE across R2
+    deck.mos("MN6", devices::NFET_HV, "N7", "N1", "C6", "VSS", sizes.follower);
     deck.resistor("R2", "C6", "VSS", sizes.ctat_resistor.model, sizes.ctat_resistor.l);
     deck.mos("MP7", devices::PFET_HV, "N7", "N7", "VHV", "VHV", cell.core_p);
 

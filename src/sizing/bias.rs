@@ -1,5 +1,5 @@
 use super::{snap, Kit, Resistor, QUENCH_RESISTOR, QUENCH_RESISTOR_WIDTH};
-use crate::config::{error, Config, Error};
+use crate::config::{error, Config, Error, Mos};
 use crate::sizing::ResistorCorner;
 
 /// Boltzmann constant over the electron charge, V/K.
@@ -28,6 +28,9 @@ pub struct BiasSizes {
     /// their resistance at tt and 27 C
     pub ptat_ohm: f64,
     pub ctat_ohm: f64,
+    /// the CTAT follower, as wide as MN1 times the CTAT over the PTAT current so that both run at one current
+    /// density and R2 sees Q1's VBE
+    pub follower: Mos,
     /// copies of the core pfet on each gate line: the fixed part of the diode current and the TUNE tail
     pub fixed_copies: u32,
     pub tail_copies: u32,
@@ -159,8 +162,10 @@ pub fn size(config: &Config, kit: &Kit) -> Result<BiasSizes, Error> {
     let divider_ua = VDD / (2.0 * bias.reference_kohm * 1e3) * 1e6;
     let mid_diode_ua = fixed_ua + 0.5 * tail_ua;
     let idle_ua = 2.0 * ptat_ua + ctat_ua + fixed_ua + tail_ua + mid_diode_ua + divider_ua;
+    let follower = Mos { w: snap(bias.core_n.w * ctat_ua / ptat_ua), ..bias.core_n };
     Ok(BiasSizes {
         ptat_share: share,
+        follower,
         core_ua,
         tune_high: (fixed_ua + tail_ua) / (mid * diode_ua),
         ptat_resistor,

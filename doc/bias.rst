@@ -1,0 +1,121 @@
+Bias cell
+=========
+
+``towl_bias`` makes the line bias VBN and VBP for every stage of a column and the quench gate VQ. Its core is a current I0 made of a PTAT part and a CTAT part, whose ratio is chosen by the sizing engine so that the stage delay, not I0, stays flat over temperature. TUNE steers part of a mirrored copy of I0 onto the nfet diode, and stacks of the unit's own starving devices turn the diode current into VBN and VBP. Towl writes the cell as a netlist from ``config/default.toml`` and the kit (``doc/sizing.rst``). It is not drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Port
+     - Function
+   * - TUNE
+     - fine delay, 0 V for the slowest and VDD for the fastest setting, VDD / 2 in the middle
+   * - ARM
+     - VQ follows it inverted on the VHV rail
+   * - VBN, VBP
+     - gates of every starving nfet and pfet of the column
+   * - VQ
+     - quench gate of every front end, at VSS while ARM is high and at VHV while ARM is low
+   * - VDD, VHV, VSS
+     - supplies
+
+Core
+----
+
+The core runs from VHV with g5v0d10v5 devices. On VDD it cannot work: a pfet_01v8 diode needs some 1.2 V of VSG at half a microampere, and with VBE of up to 0.79 V at -40 C the stack does not fit in 1.62 V.
+
+Q1 is one pnp_05v5 (W3p40L3p40) and Q2 eight of them in parallel, each with its base and collector on VSS. MN1 and MN2 carry equal currents set by the pfet mirror MP3 and MP4, so the emitter of Q1 and the top of R1 sit at the same voltage and R1 carries VT ln 8. MN6, a copy of MN1, puts Q1's VBE across R2, and MP7 takes that CTAT current. I0 is the sum of the two, and every copy of the core is a pair of pfets, one on each gate line, so that it carries I0 and its temperature law.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 22 32
+
+   * - Device
+     - Model
+     - Size (um)
+     - Role
+   * - Q1, Q2
+     - pnp_05v5_W3p40L3p40
+     - 1 and 8
+     - VBE and ΔVBE
+   * - R1, R2
+     - res_xhigh_po_0p69
+     - 0.69 x 91.6, 0.69 x 561.4
+     - PTAT (288 kOhm) and CTAT (1.77 MOhm)
+   * - MN1, MN2, MN6
+     - nfet_g5v0d10v5
+     - W 16, L 8
+     - PTAT loop and CTAT follower
+   * - MP3, MP4, MP7
+     - pfet_g5v0d10v5
+     - W 2, L 16
+     - core mirrors, strong inversion
+   * - MS1 to MS3
+     - g5v0d10v5
+     - W 0.42, L 4 and 20
+     - start-up
+   * - RF2, RF7, CF2, CF7
+     - res_xhigh_po_0p69, cap_mim_m3_1
+     - 0.69 x 317.5, 4 x 4
+     - 1 MOhm and 32 fF on each gate line of the copies
+   * - MF2, MF7
+     - pfet_g5v0d10v5
+     - 3 pairs of W 2, L 16
+     - fixed part of the nfet diode current
+   * - MT2, MT7
+     - pfet_g5v0d10v5
+     - 4 pairs of W 2, L 16
+     - tail of the TUNE pair
+   * - MTA, MTB, RS1, RS2
+     - pfet_g5v0d10v5, res_xhigh_po_0p69
+     - W 4, L 2; 0.69 x 72.7
+     - TUNE pair, wells on their own sources, 229 kOhm degeneration each
+   * - RD1, RD2, CD
+     - res_xhigh_po_0p69, cap_mim_m3_1
+     - 0.69 x 635.1, 10 x 10
+     - reference at VDD / 2
+   * - DN, DR, DP
+     - nfet_01v8, pfet_01v8
+     - 14 in series each, W 3 L 0.35 and W 6 L 0.35 (2 fingers)
+     - line diodes
+   * - MA1 to MA4, MQN, MQP
+     - g5v0d10v5, and one thin inverter
+     - W 1 and 0.42, L 0.5 and 1; W 1 and 2, L 0.5
+     - ARM up-shifter and VQ driver
+
+The start-up holds MS1 on while N1, the gate of MN1, is low, so that MS1 pulls the mirror gate N2 down and the core cannot rest at zero current. MS3, on N1, turns MS1 off against the long pull-up MS2 once the core runs. The copies sit behind an RC on each gate line. A larger capacitor (10 x 10 um) held the core below its current for more than 10 us after a 1 us supply ramp, so the capacitor was cut to 4 x 4 um.
+
+Every copy is a whole copy of MP3 or MP7. A three-finger pfet of three times the width carried 2.66 times the current of one finger at the same gate voltage, because it falls into another model bin, so the netlist writes separate devices. The layout must keep them as separate devices of the same size.
+
+Line diodes
+-----------
+
+The unit's starving devices are W 3 um and W 6 um at L 0.35 um and carry 49 uA at mid TUNE. A diode of the same geometry would draw the same 49 uA, and a narrow or long diode mirrors badly: a W 0.42, L 0.7 nfet gave ratios from 8.5 to 11.9 over the locked corners. A stack of 14 copies of the starving device in series is a faithful long device, whose mirror ratio (17.3 to 18.7 for the nfet, 18.0 to 19.3 for the pfet, ``config/kit.toml``) moves by little over the corners. DN is the nfet stack on VBN. DR, a copy of DN, draws the same current from DP, the pfet stack on VBP.
+
+TUNE
+----
+
+The tail of four copies feeds a pfet pair with degeneration. MTB, on the reference at VDD / 2, passes its share of the tail to VBN, and MTA, on TUNE, passes the rest to VSS. The fixed part of three copies sets the current at TUNE = 0, and the whole tail is added at TUNE = VDD. The pair's wells sit on their own sources, and the pair works from 0 V to VDD at either supply, because its sources sit near 2.3 V.
+
+The bias lines settle slowly after a TUNE step. With one stage on them, the pfet side is within 1.5% some 300 ns after a full step, and a column of eight loads them about eight times as much. TUNE is a setting for a frame, and the tuning bench waits 400 ns after each step.
+
+ARM and VQ
+----------
+
+A thin inverter makes ARMB, and two nfet_g5v0d10v5 pull one side of a cross-coupled pfet_g5v0d10v5 pair low. An inverter on VHV drives VQ from that latch, so the quench switches of all stages are on while ARM is high and off while it is low (R5). The shifter draws no static current in either state.
+
+Sizing
+------
+
+The sizing engine (``src/sizing/bias.rs``) sizes the cell from the kit:
+
+* The nfet diode current at mid TUNE is the nominal line current over the kit's mirror ratio at tt.
+* The core current is the fixed part of that current over three copies, and the tail is the nearest whole number of copies to the rest of the TUNE span.
+* The PTAT share is found by bisection so that the unit delay t_u = a(T) + b(T) / I(T) is the same at -40 and 125 C at tt, with a and b from the line fit at those temperatures and I(T) following the core and the stack mirror's own temperature figure. Q1's VBE is taken at its own PTAT current.
+* R1 is VT ln 8 over the PTAT current and R2 Q1's VBE over the CTAT current, at 27 C.
+
+The engine refuses a stack length that the kit was not measured with, and a delay law that no share between 0.05 and 0.95 can hold. ``tests/bias.rs`` checks the share against a hand calculation on round kit figures, R1 and R2 by hand, the copy counts, and both refusals.
+
+Figures
+-------
