@@ -204,7 +204,7 @@ The ratio of neighbouring taps (at most 1.18) must stay below the worst-corner T
 
 The unit delay t_u does not follow 1/I at these currents, because the switch devices add a fixed part and the starving devices leave saturation at 1.62 V. The sizing engine therefore uses t_u = a + b/I, with a and b fitted per corner from a simulated chain. The starving devices are long (L = 0.35 um) and wide for a low saturation voltage, so that TUNE (0.7 to 1.3 of the mid current) moves t_u by at least 1.4:1 at ss_hot and 1.62 V.
 
-At the bench bias of 49 uA (mid TUNE) t_u is 0.57 ns at tt on the extracted unit, and the fit gives a = 0.11 ns and b = 22.5 ns uA. The TUNE span of t_u is 1.54:1 at ss_hot. The taps were first chosen on the extracted line so that it spans 11.9 ns or less to 44.4 ns or more at tt, which leaves about 1.1 ns for node X and the restorer within the stage bounds of 13 and 45.5 ns. The schematic stage is some 15% faster than the extracted line, and its slow end fell to 29.0 ns at ff_cold, 125 C and 1.62 V, below the 30 ns of the slow-end row (``doc/stage.rst``). The upper taps were therefore moved to 30 to 58 units, which keeps the fast end and lengthens the slow end on both netlists. At the slowest setting the line loses pulses narrower than a critical width of 3.0 to 3.5 ns at ss_hot, sf_cold and fs_hot, so w_inj and w_line must stay at 3.5 ns or more at that setting. Both are starved delays that widen with the units at the low current, and on the schematic stage w_line is 4.3 to 5.6 ns at code 7 and the low current while it is 3.1 to 4.1 ns at the nominal current (``doc/stage.rst``). ``doc/line.rst`` gives these figures per corner with the runs that made them. The benches bias the line from ideal current sources into diode devices sized like the starving devices.
+At the bench bias of 49 uA (mid TUNE) t_u is 0.57 ns at tt on the extracted unit, and the fit gives a = 0.11 ns and b = 22.5 ns uA. The TUNE span of t_u is 1.54:1 at ss_hot. The taps were first chosen on the extracted line so that it spans 11.9 ns or less to 44.4 ns or more at tt, which leaves about 1.1 ns for node X and the restorer within the stage bounds of 13 and 45.5 ns. The schematic stage is some 15% faster than the extracted line, and its slow end fell to 29.0 ns at ff_cold, 125 C and 1.62 V, below the 30 ns of the slow-end row (``doc/stage.rst``). The upper taps were therefore moved to 30 to 58 units, which keeps the fast end and lengthens the slow end on both netlists. At the slowest setting the line loses pulses narrower than a critical width of 3.0 to 3.5 ns at ss_hot, sf_cold and fs_hot, so w_inj and w_line must stay at 3.5 ns or more at that setting. Both are starved delays that widen with the units at the low current, and on the schematic stage w_line is 4.3 to 5.6 ns at code 7 and the low current while it is 3.1 to 4.1 ns at the nominal current (``doc/stage.rst``). ``doc/line.rst`` gives these figures per corner with the runs that made them. The line benches bias the line from ideal current sources into diode devices sized like the starving devices, and the stage benches take their bias from ``towl_bias``. Its current follows the resistor corner, about 15% low at ss_hot and 15% high at ff_cold, so TUNE spans 0.6 to 1.4 of the mid current there, and at the slowest setting of ss_hot a 3.5 ns pulse dies in the line at 125 C and 1.98 V while the 4.3 ns that the restorer gives there passes.
 
 A tuning bench that reads all delays at the tap nodes passes even when a mux code selects the wrong tap. The line bench therefore steps DSEL through all eight codes in one transient at each corner, one pulse per code measured from IN to OUT, and ``tb/linepost.py`` fails when a code's delay lies nearer another tap than its own. Tap-node readings, plus the measured mux delay of their code, serve only for the other sweep points. The stage tuning bench keeps this form.
 
@@ -231,7 +231,9 @@ On the schematic stage (``doc/stage.rst``) inputs of 2 ns and more leave at w_li
 Bias cell
 ---------
 
-``towl_bias`` makes a current I0 that holds τd across temperature. The part of τd that follows 1/I is close to M C VDD / (2 I), so I0 is made without a temperature coefficient from a PTAT part (a pnp_05v5 pair at 1:8 with res_xhigh_po) and a CTAT part (VBE across res_xhigh_po). The PTAT to CTAT ratio is chosen to trim out the fixed part a of the unit delay as well. A start-up path leaves the zero-current state at every corner and supply ramp. TUNE scales the mirrored line current over a range wide enough for the span that t_u needs, and diode devices turn the line current into VBN and VBP. A level shifter turns ARM into VQ on the VHV rail.
+``towl_bias`` makes a current I0 that holds τd across temperature. The part of τd that follows 1/I is close to M C VDD / (2 I), so I0 is made of a PTAT part (a pnp_05v5 pair at 1:8 with res_xhigh_po) and a CTAT part (VBE across res_xhigh_po). The sizing engine chooses their ratio from the kit so that the unit delay at tt is the same at -40 and 125 C, which trims out the temperature law of the fixed part a and of the line mirror as well. The core runs from VHV with g5v0d10v5 devices, because a pfet_01v8 diode and a VBE do not fit in 1.62 V. A start-up path leaves the zero-current state at every corner and supply ramp.
+
+A fixed copy of I0 sets the nfet diode current at TUNE = 0, and a degenerated pfet pair steers a second copy onto it as TUNE rises above VDD / 2, so the line current runs from about 0.6 to 1.4 of its value at mid TUNE. The diodes are stacks of 14 copies of the unit's starving devices in series, which mirror the line current at about 18:1 over every corner. A level shifter turns ARM into VQ on the VHV rail. ``doc/bias.rst`` gives the devices and the figures.
 
 VBN and VBP are shared by all stages, so their noise below about 1/(N τd) is common to the stages that a pulse crosses and adds linearly. The bias devices are sized for low 1/f and thermal noise by their current and area, not by decoupling alone, so that the common part stays under 13 ps per stage.
 

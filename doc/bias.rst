@@ -25,7 +25,7 @@ Core
 
 The core runs from VHV with g5v0d10v5 devices. On VDD it cannot work: a pfet_01v8 diode needs some 1.2 V of VSG at half a microampere, and with VBE of up to 0.79 V at -40 C the stack does not fit in 1.62 V.
 
-Q1 is one pnp_05v5 (W3p40L3p40) and Q2 eight of them in parallel, each with its base and collector on VSS. MN1 and MN2 carry equal currents set by the pfet mirror MP3 and MP4, so the emitter of Q1 and the top of R1 sit at the same voltage and R1 carries VT ln 8. MN6, a copy of MN1, puts Q1's VBE across R2, and MP7 takes that CTAT current. I0 is the sum of the two, and every copy of the core is a pair of pfets, one on each gate line, so that it carries I0 and its temperature law.
+Q1 is one pnp_05v5 (W3p40L3p40) and Q2 eight of them in parallel, each with its base and collector on VSS. MN1 and MN2 carry equal currents set by the pfet mirror MP3 and MP4, so the emitter of Q1 and the top of R1 sit at the same voltage and R1 carries VT ln 8. MN6 runs at MN1's current density, so it puts Q1's VBE across R2, and MP7 takes that CTAT current. I0 is the sum of the two, and every copy of the core is a pair of pfets, one on each gate line, so that it carries I0 and its temperature law.
 
 .. list-table::
    :header-rows: 1
@@ -43,13 +43,17 @@ Q1 is one pnp_05v5 (W3p40L3p40) and Q2 eight of them in parallel, each with its 
      - res_xhigh_po_0p69
      - 0.69 x 91.6, 0.69 x 561.4
      - PTAT (288 kOhm) and CTAT (1.77 MOhm)
-   * - MN1, MN2, MN6
+   * - MN1, MN2
      - nfet_g5v0d10v5
-     - W 16, L 8
-     - PTAT loop and CTAT follower
+     - W 8, L 4
+     - PTAT loop
+   * - MN6
+     - nfet_g5v0d10v5
+     - W 15.43, L 4
+     - CTAT follower at MN1's current density
    * - MP3, MP4, MP7
      - pfet_g5v0d10v5
-     - W 2, L 16
+     - W 1, L 8
      - core mirrors, strong inversion
    * - MS1 to MS3
      - g5v0d10v5
@@ -61,11 +65,11 @@ Q1 is one pnp_05v5 (W3p40L3p40) and Q2 eight of them in parallel, each with its 
      - 1 MOhm and 32 fF on each gate line of the copies
    * - MF2, MF7
      - pfet_g5v0d10v5
-     - 3 pairs of W 2, L 16
+     - 3 pairs of W 1, L 8
      - fixed part of the nfet diode current
    * - MT2, MT7
      - pfet_g5v0d10v5
-     - 4 pairs of W 2, L 16
+     - 4 pairs of W 1, L 8
      - tail of the TUNE pair
    * - MTA, MTB, RS1, RS2
      - pfet_g5v0d10v5, res_xhigh_po_0p69

@@ -23,6 +23,8 @@ The sizing engine (``src/sizing``) sizes the front end and checks the taps of th
      - predicted switching threshold of a sensing inverter
    * - ``delay::stage_delay_ns(&Config, &Kit, units, current_ua, corner) -> f64``
      - predicted stage delay through a tap at a locked corner
+   * - ``bias::size(&Config, &Kit) -> Result<BiasSizes, Error>``
+     - the bias cell's PTAT share, R1 and R2, copy counts, diode current and the unit-delay drift that the kit predicts at tt
    * - ``toa::Jitter::sigma_ps(stages, position) -> Result<f64, Error>``
      - σ of the time of arrival at one position of a column under either uncertainty law
    * - ``toa::Jitter::worst(stages) -> Result<(usize, f64), Error>``
@@ -62,7 +64,10 @@ Each device deck runs in its own folder under ``build/kit`` with one ngspice thr
      - charge over a cathode swing of 0.5 to 3.3 V for the inverter gates and the clamp drain, RQ's capacitance to its body, MQ's drain side at 1 MHz while on, tt and 27 C
    * - Unit delay fit and mux delay
      - ``tb/line_tuning.sp``
-     - through ``signoff sim`` on the extracted line at the locked corners
+     - through ``signoff sim`` on the extracted line at the locked corners, and at tt at -40 and 125 C for the bias cell's temperature law
+   * - pnp emitter voltage and line mirror ratio
+     - ``tb/kit/bias.sp``
+     - one pnp_05v5 W3p40L3p40 at 0.4 uA at tt and three temperatures, and one starving device over a stack of 14 copies on its gate with its drain at VDD / 2, at tt and three temperatures and at the locked corners
 
 .. list-table::
    :header-rows: 1
@@ -72,11 +77,11 @@ Each device deck runs in its own folder under ``build/kit`` with one ngspice thr
      - Runs
      - Wall time on 3 cores
    * - ``tb/kit/characterise.sh``
-     - 14 device decks
+     - 19 device decks
      - 2 s
    * - ``tb/kit/characterise.sh line``
-     - ``make all`` and ``line_tuning`` at five corners, extracted
-     - 4 min
+     - ``make all``, ``line_tuning`` at five corners and at tt at -40 and 125 C, extracted
+     - 6 min
    * - ``tb/kit/characterise.sh cases``
      - the three test decks of ``tests/cases`` at tt
      - 2 s
@@ -119,6 +124,11 @@ The stage delay at tap code k and line current I is::
    τd = taps[k] (a + b / I) + t_mux + t_fixed
 
 with a, b and t_mux per locked corner from the kit. t_fixed covers node X, its inverter, the restorer's leading edge and the output buffer. It is configured as 1.1 ns at tt and scales with t_mux to the other corners until the stage bench measures it. At every locked corner, with TUNE at 0.7 and 1.3 of 49 uA, the slow end of each code must reach the fast end of the next, and at tt the codes must span 13 to 45.5 ns. The chooser takes the longest first tap that meets 13 ns, the shortest last tap that meets 45.5 ns and geometric steps between them, and it reports ``tau_overlap`` when the least TUNE span of t_u cannot bridge eight taps.
+
+Bias cell
+---------
+
+The nfet diode current at mid TUNE is the nominal 49 uA over the kit's mirror ratio at tt (17.9), 2.73 uA. The fixed part at TUNE = 0 is 0.6 of it and is carried by three copies of the core, so the core current I0 is 0.546 uA, and the tail is four copies (1.4 at TUNE = VDD). The PTAT share is found by bisection so that the unit delay at tt, a(T) + b(T) / I(T), is the same at -40 and 125 C. The kit gives b = 25.30, 23.72 and 23.24 ns uA at -40, 27 and 125 C on the extracted line, so the line current must fall with temperature, and the share comes out at 0.34 (0.19 uA PTAT, 0.36 uA CTAT). I(T) follows the PTAT part as T, the CTAT part as Q1's VBE at its own PTAT current, and the stack mirror's own ratio at the three temperatures. R1 is VT ln 8 over the PTAT current (288 kOhm) and R2 Q1's VBE over the CTAT current (1.77 MOhm). The engine predicts a unit-delay drift of at most 2.0% over the range at tt and an idle current of 7.7 uA. ``doc/bias.rst`` compares this with the stage benches.
 
 Time-of-arrival uncertainty
 ---------------------------

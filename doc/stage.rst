@@ -3,7 +3,7 @@ Stage
 
 ``towl_stage`` is one stage of the column: the front end ``towl_frontend``, node X, the line driver, ``towl_line`` and the width restorer. Towl writes both cells as netlists from ``config/default.toml`` and the sizing engine (``doc/sizing.rst``). Neither cell is drawn yet, so every figure on this page comes from the schematic netlists. The locked stage rows run on the schematic as their ``ROW/schematic`` items of ``signoff run``, and the project tests of the design review run as stretch rows, because a row of a cell without layout cannot gate until the layout exists.
 
-Every bench biases the stage from ideal currents into diode devices sized like the starving devices (``towl_bench_bias``) and drives VQ from an ideal source, until ``towl_bias`` exists. The SPAD on K is the bench model of ``tb/spad.spice`` (150 fF, 20 V breakdown, a 500 Ohm avalanche switch that opens below 50 uA, anode at VHV - 20 V - Ve).
+The benches of the locked rows (tuning, dead time, injection, gate off, mismatch) and the drift bench take VBN, VBP and VQ from the bias cell ``towl_bias`` (``doc/bias.rst``) with TUNE at VDD / 2 unless they step it. The project benches of the design review (photon, ARM lead, ARM fall, restorer) still bias the stage from ideal currents into diode devices sized like the starving devices (``towl_bench_bias``) and drive VQ from an ideal source. The SPAD on K is the bench model of ``tb/spad.spice`` (150 fF, 20 V breakdown, a 500 Ohm avalanche switch that opens below 50 uA, anode at VHV - 20 V - Ve).
 
 Front end
 ---------
@@ -70,7 +70,10 @@ Benches
      - Set-up
    * - tuning
      - ``tb/stage_tuning.sp``
-     - the slots of the line tuning bench (``doc/line.rst``) from VIN to VOUT, with the front end idle and clamped
+     - the slots of the line tuning bench (``doc/line.rst``) from VIN to VOUT, with the front end idle and clamped, TUNE at 0, VDD and VDD / 2 in place of the low, high and nominal currents, 400 ns of settling after each TUNE step and a 4.3 ns pulse in the slowest slot
+   * - drift
+     - ``tb/stage_drift.sp``
+     - one 3.5 ns pulse into VIN at the tt code for 25 ns and mid TUNE, at 27, -40 and 125 C in one run
    * - deadtime
      - ``tb/stage_deadtime.sp``
      - armed, GATE low, one avalanche at 20 ns, 160 ns after it
@@ -82,7 +85,7 @@ Benches
      - armed, GATE low, one avalanche at 20 ns, X and VOUT watched to 110 ns
    * - mismatch
      - ``tb/stage_mismatch.sp``
-     - one 3.5 ns pulse into VIN at the tt code for 25 ns and the nominal current
+     - one 3.5 ns pulse into VIN at the tt code for 25 ns and mid TUNE
 
 
 Figures on the schematic

@@ -117,8 +117,8 @@ tune_low = 0.6
 tune_high = 1.4
 steer_v = 0.5
 diode_stack = 14
-core_n = { w = 16.0, l = 8.0 }
-core_p = { w = 2.0, l = 16.0 }
+core_n = { w = 8.0, l = 4.0 }
+core_p = { w = 1.0, l = 8.0 }
 pair = { w = 4.0, l = 2.0 }
 filter_kohm = 1000.0
 filter_mim = { w = 4.0, l = 4.0 }
