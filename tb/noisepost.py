@@ -1,0 +1,274 @@
+"""Transient-noise sources sized from .noise, and the comparisons that check them."""
+
+import math
+import re
+
+import numpy
+from scipy import optimize, signal
+
+from linepost import PostError
+
+MOS_MODEL = re.compile(r"(?i)^sky130_fd_pr__[np]fet_\w+$")
+ERROR = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
+                   r"unable to open input file|no such vector|^undefined parameter|too (few|many) parameters")
+
+
+def logical_lines(text):
+    """Netlist lines with their continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+class Mos:
+    def __init__(self, name, nets, model):
+        self.name, self.nets, self.model = name, nets, model
+
+    @property
+    def drain(self):
+        return self.nets[0]
+
+    @property
+    def source(self):
+        return self.nets[2]
+
+
+def mos_of(line):
+    """The device on a subcircuit-instance line of a kit MOS model, or None."""
+    words = line.split()
+    if len(words) < 6 or words[0][0].lower() != "x" or not MOS_MODEL.match(words[5]):
+        return None
+    return Mos(words[0], words[1:5], words[5].lower())
+
+
+def definitions(text):
+    """(name, ports, first line index, .ends line index) of every subcircuit, in order."""
+    found, open_at = [], None
+    lines = logical_lines(text)
+    for index, line in enumerate(lines):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if open_at is not None:
+                raise PostError(f"nested .subckt at '{line.strip()}'")
+            if len(words) < 2:
+                raise PostError(f"a .subckt without a name: '{line.strip()}'")
+            open_at, name, ports = index, words[1], [word for word in words[2:] if "=" not in word]
+        elif keyword == ".ends":
+            if open_at is None:
+                raise PostError(f".ends without .subckt at line {index + 1}")
+            found.append((name, ports, open_at, index))
+            open_at = None
+    if open_at is not None:
+        raise PostError(f"subcircuit {name} has no .ends")
+    return found
+
+
+def devices(text, cell):
+    """MOS devices of the first definition of `cell`; ngspice keeps the first."""
+    lines = logical_lines(text)
+    for name, _, start, end in definitions(text):
+        if name.lower() == cell.lower():
+            found = [mos for mos in map(mos_of, lines[start + 1:end]) if mos]
+            if not found:
+                raise PostError(f"{cell} holds no MOS device of the kit")
+            return found
+    raise PostError(f"the netlist defines no {cell}")
+
+
+def trnoise(white, flicker, alpha, step):
+    """trnoise(NA NT NALPHA NAMP) whose one-sided PSD is white + flicker / f^alpha (A^2/Hz) below 1 / (2 NT)."""
+    if not (white >= 0 and flicker >= 0 and step > 0 and 0 < alpha < 2):
+        raise PostError(f"no trnoise source for white {white}, flicker {flicker}, alpha {alpha}, NT {step}")
+    na = math.sqrt(white / (2 * step))
+    namp = math.sqrt(flicker * (2 * math.pi * step) ** alpha / (2 * step))
+    return na, namp
+
+
+def source_psd(frequency, na, step, alpha, namp):
+    """One-sided PSD of an ngspice trnoise source: Kasdin 1/f^alpha plus white samples, linear between samples."""
+    frequency = numpy.asarray(frequency, dtype=float)
+    kasdin = numpy.abs(2 * numpy.sin(numpy.pi * frequency * step)) ** alpha if namp else 1.0
+    return (2 * na**2 * step + 2 * namp**2 * step / kasdin) * band_shape(frequency, step)
+
+
+def band_shape(frequency, step):
+    """Power response of linear interpolation between samples NT apart."""
+    return numpy.sinc(numpy.asarray(frequency, dtype=float) * step) ** 4
+
+
+def noisy_text(text, sources):
+    """The netlist with a trnoise current source across drain and source of every MOS device in the first
+    definition of each cell of `sources` ({cell: {device: trnoise arguments}}); other cells are left as they are."""
+    lines = logical_lines(text)
+    wanted = {cell.lower(): sized for cell, sized in sources.items()}
+    added = {}
+    for name, _, start, end in definitions(text):
+        sized = wanted.get(name.lower())
+        if sized is None or name.lower() in added:
+            continue
+        added[name.lower()] = []
+        for index in range(start + 1, end):
+            mos = mos_of(lines[index])
+            if mos is None:
+                continue
+            if mos.name not in sized:
+                raise PostError(f"{name}: device {mos.name} has no noise source")
+            na, step, alpha, namp = sized[mos.name]
+            added[name.lower()].append(mos.name)
+            lines[index] += (f"\nInoise_{mos.name} {mos.drain} {mos.source} dc 0 "
+                             f"trnoise({na:.6e} {step:.6e} {alpha:.6g} {namp:.6e})")
+    if missing := [cell for cell in wanted if cell not in added]:
+        raise PostError("the netlist defines no " + ", ".join(missing))
+    for name, sized in wanted.items():
+        if unused := sorted(set(sized) - set(added[name])):
+            raise PostError(f"{name}: sources sized for devices it does not hold: " + ", ".join(unused))
+    return "\n".join(lines) + "\n"
+
+
+def check_log(text, what):
+    """Fails on the errors that ngspice prints without stopping."""
+    if match := ERROR.search(text):
+        line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
+        raise PostError(f"{what}: ngspice: {line.strip()}")
+
+
+def read_table(path, columns, what, last=None):
+    """A wrdata file of `columns` vectors as (x, y1, ..., yn); each vector brings its own x column. A file cut short
+    still parses, so the scale must reach `last` where it is given."""
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise PostError(f"{what}: {error}")
+    if len(rows) < 2:
+        raise PostError(f"{what}: {path} holds {len(rows)} rows")
+    try:
+        table = numpy.array(rows, dtype=float)
+    except ValueError:
+        raise PostError(f"{what}: {path} holds a row that is not {2 * columns} numbers")
+    if table.ndim != 2 or table.shape[1] != 2 * columns:
+        raise PostError(f"{what}: {path} has {table.shape[-1]} columns, not {2 * columns}")
+    if not numpy.all(numpy.isfinite(table)):
+        raise PostError(f"{what}: {path} holds a value that is not finite")
+    x = table[:, 0]
+    if any(not numpy.array_equal(table[:, 2 * index], x) for index in range(columns)):
+        raise PostError(f"{what}: {path} holds vectors on different scales")
+    if numpy.any(numpy.diff(x) <= 0):
+        raise PostError(f"{what}: {path} has a scale that does not rise")
+    if last is not None and x[-1] < last * (1 - 1e-6):
+        raise PostError(f"{what}: {path} ends at {x[-1]:.6g}, before {last:.6g}")
+    return (x, *(table[:, 2 * index + 1] for index in range(columns)))
+
+
+def check_psd(frequency, psd, what):
+    """The kit can give a device negative thermal noise, after which .noise reads low or nan."""
+    psd = numpy.asarray(psd, dtype=float)
+    if not numpy.all(numpy.isfinite(psd)):
+        raise PostError(f"{what}: the PSD is nan or infinite at {frequency[~numpy.isfinite(psd)][0]:.4g} Hz")
+    if numpy.any(psd <= 0):
+        raise PostError(f"{what}: the PSD is {psd[psd <= 0][0]:.4g} at {frequency[psd <= 0][0]:.4g} Hz, not positive")
+
+
+def fit_psd(frequency, psd, low, high, what):
+    """white + flicker / f^alpha fitted to a PSD over [low, high] in log measure; returns those and the largest error in %."""
+    frequency, psd = numpy.asarray(frequency, dtype=float), numpy.asarray(psd, dtype=float)
+    check_psd(frequency, psd, what)
+    inside = (frequency >= low * 0.999) & (frequency <= high * 1.001)
+    if inside.sum() < 8:
+        raise PostError(f"{what}: {inside.sum()} points between {low:.3g} and {high:.3g} Hz, too few to fit")
+    f, target = frequency[inside], numpy.log(psd[inside])
+
+    def model(params):
+        white, flicker, alpha = numpy.exp(params[0]), numpy.exp(params[1]), params[2]
+        return numpy.log(white + flicker / f**alpha)
+
+    # start from the top point for the white part and the bottom one for 1/f
+    start = [math.log(psd[inside][-1]), math.log(max(psd[inside][0] - psd[inside][-1], psd[inside][0] * 1e-3) * f[0]), 1.0]
+    found = optimize.least_squares(lambda params: model(params) - target, start, bounds=([-200, -200, 0.3], [0, 0, 1.9]))
+    if not found.success:
+        raise PostError(f"{what}: the PSD fit did not converge ({found.message})")
+    white, flicker, alpha = math.exp(found.x[0]), math.exp(found.x[1]), float(found.x[2])
+    error = float(numpy.max(numpy.abs(numpy.expm1(model(found.x) - target)))) * 100
+    return white, flicker, alpha, error
+
+
+def band_power(frequency, psd, low, high, step=None):
+    """Integral of a .noise PSD over [low, high], log-log interpolated, weighted by the sources' band shape when
+    `step` (NT) is given."""
+    frequency, psd = numpy.asarray(frequency, dtype=float), numpy.asarray(psd, dtype=float)
+    if low < frequency[0] * 0.999 or high > frequency[-1] * 1.001 or not low < high:
+        raise PostError(f"the band {low:.4g} to {high:.4g} Hz is outside the .noise run ({frequency[0]:.4g} to {frequency[-1]:.4g} Hz)")
+    check_psd(frequency, psd, ".noise")
+    grid = numpy.geomspace(low, high, 4000)
+    values = numpy.exp(numpy.interp(numpy.log(grid), numpy.log(frequency), numpy.log(psd)))
+    if step:
+        values = values * band_shape(grid, step)
+    return float(numpy.trapezoid(values, grid))
+
+
+def uniform(time, value, what):
+    """Samples on a uniform grid; the run is linearized before it is written."""
+    time, value = numpy.asarray(time, dtype=float), numpy.asarray(value, dtype=float)
+    steps = numpy.diff(time)
+    if len(time) < 1024 or numpy.ptp(steps) > 1e-3 * steps.mean():
+        raise PostError(f"{what}: the record is not {len(time)} uniform samples")
+    return steps.mean(), value
+
+
+def record_power(time, value, low, high, what):
+    """Power of the recorded output within [low, high] (Parseval over a Hann-windowed, detrended record), with the
+    band that its bins cover."""
+    step, value = uniform(time, value, what)
+    frequency, psd = signal.periodogram(value, fs=1 / step, window="hann", detrend="linear", scaling="density")
+    return summed(frequency, psd, low, high, what)
+
+
+def welch_powers(time, value, bands, segments, what):
+    """Welch estimate of the recorded output's power in each band, with the band that its bins cover."""
+    step, value = uniform(time, value, what)
+    frequency, psd = signal.welch(value, fs=1 / step, nperseg=len(value) // segments)
+    return [summed(frequency, psd, low, high, what) for low, high in bands]
+
+
+def summed(frequency, psd, low, high, what):
+    inside = (frequency >= low) & (frequency < high)
+    if inside.sum() < 4:
+        raise PostError(f"{what}: the record resolves {inside.sum()} bins between {low:.3g} and {high:.3g} Hz")
+    width = frequency[1] - frequency[0]
+    chosen = frequency[inside]
+    return float(psd[inside].sum() * width), float(chosen[0] - width / 2), float(chosen[-1] + width / 2)
+
+
+def bands_of(low, high):
+    """Decades from `low` to `high`; a last piece under half a decade joins the band below it."""
+    if not 0 < low < high:
+        raise PostError(f"no band from {low:.4g} to {high:.4g} Hz")
+    edges = [low]
+    while edges[-1] * 10 < high:
+        edges.append(edges[-1] * 10)
+    if len(edges) > 1 and high / edges[-1] < 10**0.5:
+        edges.pop()
+    return list(zip(edges, edges[1:] + [high]))
+
+
+def worst_deviation(ratios):
+    """Largest |ratio - 1| in percent."""
+    if not ratios:
+        raise PostError("no band to compare")
+    if not all(math.isfinite(ratio) and ratio > 0 for ratio in ratios):
+        raise PostError("a band ratio is not a positive number: " + ", ".join(f"{ratio:.4g}" for ratio in ratios))
+    return 100.0 * max(abs(ratio - 1) for ratio in ratios)
+
+
+def ratio(simulated, expected, what):
+    """The transient figure over the .noise one."""
+    if not (math.isfinite(simulated) and math.isfinite(expected)) or expected <= 0 or simulated <= 0:
+        raise PostError(f"{what}: cannot compare {simulated:.4g} with {expected:.4g}")
+    return simulated / expected

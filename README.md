@@ -2,7 +2,7 @@
 
 Towl sizes, netlists and draws the readout column of a single-photon timing imager on SKY130 (sky130A). The column is a latchless delay line in which every stage holds a gated SPAD front end and a current-starved line element, so the times of arrival of a whole column leave at its bottom in reverse order. Towl is a Rust program. It writes the SPICE netlists that serve as LVS references, draws every leaf cell with gds21 and proves the cells with ngspice 45, Magic, Netgen and KLayout through `signoff`.
 
-The design is described in `doc/architecture.rst`, the line element's figures in `doc/line.rst`, the stage's in `doc/stage.rst`, the sizing engine and its kit figures in `doc/sizing.rst` and the design review in `doc/design_review.rst`.
+The design is described in `doc/architecture.rst`, the line element's figures in `doc/line.rst`, the stage's in `doc/stage.rst`, the sizing engine and its kit figures in `doc/sizing.rst`, the transient-noise method and the jitter figures in `doc/noise.rst` and the design review in `doc/design_review.rst`.
 
 ## Set-up and use
 
@@ -29,6 +29,6 @@ Sizes, taps and the bench bias come from `config/default.toml`. The kit figures 
 | ngspice | 45 | benches, with the sky130A combined models |
 | Magic, Netgen, KLayout | 8.3, 1.5, 0.30 | extraction, LVS and DRC, called by `signoff` |
 | signoff | as installed | the project's sign-off |
-| Python | 3.11 | bench post-processing (numpy) and its tests (pytest), installed into build/venv |
+| Python | 3.11 | bench post-processing (numpy, scipy) and its tests (pytest), installed into build/venv |
 
 `signoff run signoff/towl.toml` judges the project against the locked limits in `signoff/towl.limits.toml`. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every row, cell, view, study and fault of the specification that is not built or not met yet.
