@@ -26,14 +26,17 @@ STATIC_RUN = 5e-6
 STATIC_SETTLE = 100e-9
 STATIC_LOW = 10e6
 STATIC_SEGMENTS = 4
+BIAS_STATIC_STEP = 500e-12
+BIAS_STATIC_RUN = 5e-6
 NOISE_POINTS = 40
 
 
 class Case:
-    """A static circuit, the nodes whose noise is compared, and the cells that get sources."""
+    """A static circuit and the nodes whose noise is compared. Where `under` names instance paths, only the devices
+    below them carry sources, and .noise is summed over those devices alone."""
 
-    def __init__(self, name, body, source, outputs, cells, files):
-        self.name, self.body, self.source, self.outputs, self.cells, self.files = name, body, source, outputs, cells, files
+    def __init__(self, name, body, source, outputs, files, under=None):
+        self.name, self.body, self.source, self.outputs, self.files, self.under = name, body, source, outputs, files, under
 
 
 class Spice:
@@ -202,65 +205,98 @@ def includes(case):
 def static_noise(spice, case, devices, low, high):
     """Operating point and .noise of the static case, and the voltage of every node that a device touches."""
     nodes = sorted({net for _, _, nets, _ in devices for net in nets if net != "0"})
-    control = [".control", "op"] + [f"print v({node})" for node in nodes] + ["set sqrnoise"]
+    control = [".control", "op"] + [f"print v({node})" for node in nodes] + ["set sqrnoise", "set wr_vecnames", "set wr_singlescale"]
     for index, output in enumerate(case.outputs):
-        control += [f"noise v({output}) {case.source} dec {NOISE_POINTS} {low:.6g} {high:.6g}",
-                    f"setplot noise{2 * index + 1}", f"wrdata static{index}.txt onoise_spectrum"]
+        control += [f"noise v({output}) {case.source} dec {NOISE_POINTS} {low:.6g} {high:.6g} 1",
+                    f"setplot noise{2 * index + 1}", f"wrdata static{index}.txt all"]
     text = spice.run("static", f"{case.name}: operating point and .noise", "\n".join([includes(case), case.body] + control + [".endc"]))
     volts = printed(text, [f"v({node})" for node in nodes])
     volts = {node: volts[f"v({node})"] for node in nodes}
     spectra = []
     for index, output in enumerate(case.outputs):
-        frequency, psd = read_table(spice.folder / f"static{index}.txt", 1, f".noise at {output}", last_point(low, high))
+        vectors = noisepost.read_named(spice.folder / f"static{index}.txt", f".noise at {output}", last_point(low, high))
+        if "onoise_spectrum" not in vectors:
+            raise PostError(f".noise at {output} wrote no onoise_spectrum")
+        frequency, psd = vectors["scale"], vectors["onoise_spectrum"]
         noisepost.check_psd(frequency, psd, f".noise at {output}")
-        spectra.append((frequency, psd))
+        parts, flicker = noisepost.device_spectra(vectors, output)
+        chosen = [path for path in parts if not case.under or any(path.startswith(prefix + ".") for prefix in case.under)]
+        if not chosen:
+            raise PostError(f".noise at {output}: no device under " + ", ".join(case.under))
+        if case.under:
+            psd = sum(parts[path] for path in chosen)
+            noisepost.check_psd(frequency, psd, f".noise at {output} of the devices under " + ", ".join(case.under))
+        spectra.append((frequency, psd, sum(flicker[path] for path in chosen)))
     return volts, spectra
 
 
-def static_transient(spice, case, sources, step, run, settle):
-    """The noisy static case, with a white reference source on its own that shows the generator's realized power."""
-    probes = [f"v({output})" for output in case.outputs] + ["v(reference)"]
-    body = "\n".join([noisy_files(spice, case, sources), case.body, reference(step), ".control",
-                      f"tran {step / 4:.6g} {run + settle:.6g} 0 {step:.6g}",
+def static_transient(spice, case, sources, step, run, settle, alpha):
+    """The noisy static case, with a white and a 1/f reference source on their own, which show the power that the
+    generator realized in this run."""
+    probes = [f"v({output})" for output in case.outputs] + ["v(reference)", "v(reference_flicker)"]
+    body = "\n".join([noisy_files(spice, case, sources), case.body, reference(step), reference(step, alpha), ".control",
+                      f"tran {step / 4:.6g} {run + settle:.9g} 0 {step:.6g}",
                       "linearize " + " ".join(probes), "wrdata transient.txt " + " ".join(probes), ".endc"])
     spice.run("transient", f"{case.name}: transient noise", body)
     table = read_table(spice.folder / "transient.txt", len(probes), "transient", run + settle)
     keep = table[0] >= settle
-    return table[0][keep], [values[keep] for values in table[1:-1]], generator_pct(table[0], table[-1], step)
+    time = table[0][keep]
+    white = generator_white(table[0], table[-2], step)
+    power, bottom, top = noisepost.record_power(time, table[-1][keep], STATIC_LOW, 1 / (2 * step), "1/f reference")
+    grid = numpy.geomspace(bottom, top, 4000)
+    flicker = power / float(numpy.trapezoid(noisepost.source_psd(grid, 0.0, step, alpha, 1.0), grid))
+    return time, [values[keep] for values in table[1:-2]], (white, flicker)
 
 
-def reference(step):
-    return f"ireference 0 reference dc 0 trnoise(1 {step:.6g} 0 0)\nrreference reference 0 1"
+def reference(step, alpha=None):
+    if alpha is None:
+        return f"ireference 0 reference dc 0 trnoise(1 {step:.6g} 0 0)\nrreference reference 0 1"
+    return f"ireference_flicker 0 reference_flicker dc 0 trnoise(0 {step:.6g} {alpha:.6g} 1)\nrreference_flicker reference_flicker 0 1"
 
 
-def generator_pct(time, value, step):
-    """Mean square of a unit white source at its own sample times, less one, in percent."""
+def generator_white(time, value, step):
+    """Mean square of a unit white source at its own sample times."""
     on_grid = numpy.abs(time / step - numpy.round(time / step)) < 1e-3
     if on_grid.sum() < 1000:
         raise PostError(f"the reference source has {on_grid.sum()} samples on its grid")
-    return 100.0 * (float(numpy.mean(value[on_grid][1:] ** 2)) - 1)
+    return float(numpy.mean(value[on_grid][1:] ** 2))
 
 
-def compare(case, spectra, time, records, step):
-    """Variance and Welch band powers of the records against the .noise integrals over the same bands."""
+def compare(case, spectra, time, records, step, scales=(1.0, 1.0)):
+    """Variance and Welch band powers of the records against the .noise integrals over the same bands, as they are
+    and with the thermal and 1/f parts of .noise scaled by the power that the generator realized in the run."""
     low, high = STATIC_LOW, 1 / (2 * step)
-    figures, variance, worst = {}, [], []
-    for output, (frequency, psd), value in zip(case.outputs, spectra, records):
+    figures, variance, raw_variance, worst, raw_worst = {}, [], [], [], []
+
+    def expected(frequency, psd, flicker, bottom, top, scaled):
+        total = noisepost.band_power(frequency, psd, bottom, top, step)
+        if not scaled or not numpy.any(flicker > 0):
+            return total * (scales[0] if scaled else 1.0)
+        part = noisepost.band_power(frequency, numpy.maximum(flicker, psd * 1e-12), bottom, top, step)
+        return scales[0] * (total - part) + scales[1] * part
+
+    for output, (frequency, psd, flicker), value in zip(case.outputs, spectra, records):
         tag = re.sub(r"\W", "_", output)
         power, bottom, top = noisepost.record_power(time, value, low, high, f"record of {output}")
-        expected = noisepost.band_power(frequency, psd, bottom, top, step)
-        variance.append(noisepost.ratio(power, expected, f"variance at {output}"))
-        figures[f"{tag}_noise_rms_uv"] = math.sqrt(expected) * 1e6
+        variance.append(noisepost.ratio(power, expected(frequency, psd, flicker, bottom, top, True), f"variance at {output}"))
+        raw_variance.append(noisepost.ratio(power, expected(frequency, psd, flicker, bottom, top, False), f"variance at {output}"))
+        figures[f"{tag}_noise_rms_uv"] = math.sqrt(expected(frequency, psd, flicker, bottom, top, False)) * 1e6
         figures[f"{tag}_transient_rms_uv"] = math.sqrt(power) * 1e6
-        ratios = []
+        ratios, raw = [], []
         for index, (power, bottom, top) in enumerate(noisepost.welch_powers(time, value, noisepost.bands_of(low, high), STATIC_SEGMENTS, output)):
-            ratios.append(noisepost.ratio(power, noisepost.band_power(frequency, psd, bottom, top, step), f"band {index} at {output}"))
+            ratios.append(noisepost.ratio(power, expected(frequency, psd, flicker, bottom, top, True), f"band {index} at {output}"))
+            raw.append(noisepost.ratio(power, expected(frequency, psd, flicker, bottom, top, False), f"band {index} at {output}"))
             figures[f"{tag}_band{index}_ratio"] = ratios[-1]
         worst.append(noisepost.worst_deviation(ratios))
+        raw_worst.append(noisepost.worst_deviation(raw))
     figures["band_low_mhz"] = low / 1e6
     figures["band_high_ghz"] = high / 1e9
+    figures["generator_white_pct"] = 100 * (scales[0] - 1)
+    figures["generator_flicker_pct"] = 100 * (scales[1] - 1)
     figures["variance_pct"] = noisepost.worst_deviation(variance)
     figures["spectrum_pct"] = max(worst)
+    figures["variance_raw_pct"] = noisepost.worst_deviation(raw_variance)
+    figures["spectrum_raw_pct"] = max(raw_worst)
     return figures
 
 
@@ -270,7 +306,7 @@ def calibrate(spice, step, alpha):
     run = 2**18 * step
     body = "\n".join([f"iwhite 0 w dc 0 trnoise(1 {step:.6g} 0 0)", "rwhite w 0 1",
                       f"iflicker 0 f dc 0 trnoise(0 {step:.6g} {alpha:.6g} 1)", "rflicker f 0 1",
-                      ".control", f"tran {step / 4:.6g} {run:.6g} 0 {step:.6g}", "linearize v(w) v(f)",
+                      ".control", f"tran {step / 4:.6g} {run:.9g} 0 {step:.6g}", "linearize v(w) v(f)",
                       "wrdata sources.txt v(w) v(f)", ".endc"])
     spice.run("sources", "trnoise sources against their sizing", body)
     time, white, flicker = read_table(spice.folder / "sources.txt", 2, "source calibration", run)
@@ -298,8 +334,7 @@ def unit_case(folder, netlist):
         "xdut in out vbn vbp vdd 0 towl_delay_unit",
         "xload out next vbn vbp vdd 0 towl_delay_unit",
     ])
-    return Case("towl_delay_unit at its switching point", body, "vin", ["out"], ["towl_delay_unit", "towl_bench_bias"],
-                [netlist, BENCH_BIAS])
+    return Case("towl_delay_unit at its switching point", body, "vin", ["out"], [netlist, BENCH_BIAS])
 
 
 def switching_point(spice, case):
@@ -310,6 +345,10 @@ def switching_point(spice, case):
                "let gap = v(out) - v(in)", "meas dc vsw find v(in) when gap=0", "print vsw", ".endc"]
     text = spice.run("switching", f"{case.name}: switching point", "\n".join([includes(case), case.body.replace("{vsw}", "0"), *control]))
     return printed(text, ["vsw"])["vsw"]
+
+
+def median_alpha(sources):
+    return float(numpy.median([alpha for sized in sources.values() for _, _, alpha, _ in sized.values()]))
 
 
 def unit_bench():
@@ -324,18 +363,192 @@ def unit_bench():
                             + placed(texts, "towl_bench_bias", "xbias", ["vbn", "vbp", "vdd", "0"]))
     volts, spectra = static_noise(spice, case, devices, 1 / STATIC_RUN, 2 / STATIC_STEP)
     sources, fit_error = size_sources(spice, devices, texts, volts, STATIC_STEP, 1 / STATIC_RUN, 1 / (4 * STATIC_STEP))
-    time_points, records, generator = static_transient(spice, case, sources, STATIC_STEP, STATIC_RUN, STATIC_SETTLE)
+    alpha = median_alpha(sources)
+    time_points, records, scales = static_transient(spice, case, sources, STATIC_STEP, STATIC_RUN, STATIC_SETTLE, alpha)
 
-    figures = {"vsw_v": vsw, "devices": len(devices), "fit_error_pct": fit_error, "generator_pct": generator}
-    figures |= compare(case, spectra, time_points, records, STATIC_STEP)
-    alphas = [alpha for sized in sources.values() for _, _, alpha, _ in sized.values()]
-    figures |= calibrate(spice, STATIC_STEP, float(numpy.median(alphas)))
+    figures = {"vsw_v": vsw, "devices": len(devices), "fit_error_pct": fit_error}
+    figures |= compare(case, spectra, time_points, records, STATIC_STEP, scales)
+    figures |= calibrate(spice, STATIC_STEP, alpha)
     figures["transient_s"] = spice.wall["transient"]
     figures["wall_s"] = time.monotonic() - start
     return figures
 
 
-BENCHES = {"unit": unit_bench}
+def bias_case(netlist):
+    body = "\n".join([
+        "vdd vdd 0 {vdd}",
+        "vhv vhv 0 {vhv}",
+        "varm arm 0 {vdd}",
+        "vtune tune 0 dc {vdd/2} ac 1",
+        "xbias tune arm vbn vbp vq vdd vhv 0 towl_bias",
+        "vsel0 dsel0 0 {vdd*code25_bit0}",
+        "vsel1 dsel1 0 {vdd*code25_bit1}",
+        "vsel2 dsel2 0 {vdd*code25_bit2}",
+        "vlin lin 0 0",
+        "xline lin lout dsel0 dsel1 dsel2 vbn vbp vdd 0 towl_line",
+    ])
+    return Case("towl_bias loaded by an idle line", body, "vtune", ["vbn", "vbp"], [netlist, BENCH_BIAS], under=["xbias"])
+
+
+BIAS_PORTS = ["tune", "arm", "vbn", "vbp", "vq", "vdd", "vhv", "0"]
+
+
+def bias_sizing(spice, netlist, step):
+    """Sources of the bias cell's devices at its static operating point, and the static case with its .noise."""
+    case = bias_case(netlist)
+    texts = [pathlib.Path(path).read_text() for path in case.files]
+    devices = first_of_each(placed(texts, "towl_bias", "xbias", BIAS_PORTS))
+    volts, spectra = static_noise(spice, case, devices, 1 / STATIC_RUN, 2 / step)
+    sources, fit_error = size_sources(spice, devices, texts, volts, step, 1 / STATIC_RUN, 1 / (4 * step))
+    return case, sources, spectra, fit_error, len(devices)
+
+
+def bias_bench():
+    start = time.monotonic()
+    spice = Spice(environment("SIGNOFF_DIR"))
+    case, sources, spectra, fit_error, count = bias_sizing(spice, environment("SIGNOFF_NETLIST"), BIAS_STATIC_STEP)
+    time_points, records, scales = static_transient(spice, case, sources, BIAS_STATIC_STEP, BIAS_STATIC_RUN, STATIC_SETTLE,
+                                                    median_alpha(sources))
+    figures = {"devices": count, "fit_error_pct": fit_error}
+    figures |= compare(case, spectra, time_points, records, BIAS_STATIC_STEP, scales)
+    figures["transient_s"] = spice.wall["transient"]
+    figures["wall_s"] = time.monotonic() - start
+    return figures
+
+
+# stage jitter
+SPAD = ROOT / "tb/spad.spice"
+PULSES = 40
+QUIET_PULSES = 3
+SPACING = 40e-9
+FIRST = 10.0123e-9
+LOCAL_STEP = 100e-12
+BIAS_STEP = 500e-12
+QUIET_STEP = 50e-12
+PROBED_UNIT = 20
+
+
+def stage_body(pulses, spacing, stages=1):
+    """Stages in a chain at the 25 ns code from one towl_bias, armed, with GATE low and the SPADs idle, and
+    `pulses` pulses of 3.5 ns into the first VIN."""
+    lines = [
+        "vdd vdd 0 {vdd}",
+        "vhv vhv 0 {vhv}",
+        "varm arm 0 {vdd}",
+        "vgate gate 0 0",
+        "vtune tune 0 {vdd/2}",
+        "xbias tune arm vbn vbp vq vdd vhv 0 towl_bias",
+        "vsel0 dsel0 0 {vdd*code25_bit0}",
+        "vsel1 dsel1 0 {vdd*code25_bit1}",
+        "vsel2 dsel2 0 {vdd*code25_bit2}",
+        f"vin in0 0 pulse(0 {{vdd}} {FIRST:.6g} 100p 100p 3.4n {spacing:.6g} {pulses})",
+    ]
+    for index in range(stages):
+        lines += [f"vanode{index} anode{index} 0 {{vhv - 20 - ve}}", f"vtrig{index} trig{index} 0 0",
+                  f"xspad{index} k{index} anode{index} trig{index} towl_spad",
+                  f"xstage{index} in{index} in{index + 1} k{index} gate arm dsel0 dsel1 dsel2 vbn vbp vq vdd vhv 0 towl_stage"]
+    lines.append(f"cload in{stages} 0 20f")
+    return "\n".join(lines)
+
+
+def stage_run(spice, name, files, body, probes, step, run):
+    """One transient of the chain, written at ngspice's own time points so that crossings are read as it computed
+    them. A noisy run carries the reference source, which must keep drawing."""
+    noisy = step is not None
+    probes = probes + ["v(reference)"] * noisy
+    control = [".control", f"tran 10p {run:.9g} 0 {step or QUIET_STEP:.6g}", f"wrdata {name}.txt " + " ".join(probes), ".endc"]
+    text = "\n".join(files + [f'.include "{BENCH_BIAS}"', f'.include "{SPAD}"', body] + ([reference(step)] if noisy else []) + control)
+    spice.run(name, f"stage chain, {name}", text)
+    table = read_table(spice.folder / f"{name}.txt", len(probes), name, run)
+    if noisy:
+        if stopped := noisepost.frozen_samples(table[0], table[-1], step):
+            raise PostError(f"{name}: a trnoise source held its value at {stopped} of its samples")
+        table = table[:-1]
+    return table
+
+
+def delays(table, stages, spacing, vdd, what):
+    time, first, last = table[0], table[1], table[1 + stages]
+    starts = noisepost.crossings(time, first, vdd / 2, True)
+    return noisepost.slot_delays(starts, noisepost.crossings(time, last, vdd / 2, True), spacing, what)
+
+
+def unit_sizing(spice, netlist, step):
+    """The unit's sources at its switching point (the unit case of the noise bench) and that case's .noise."""
+    case = unit_case(spice.folder, netlist)
+    texts = [pathlib.Path(path).read_text() for path in case.files]
+    vsw = switching_point(spice, case)
+    case.body = case.body.replace("{vsw}", f"{vsw:.9g}")
+    devices = first_of_each(placed(texts, "towl_delay_unit", "xdut", ["in", "out", "vbn", "vbp", "vdd", "0"]))
+    volts, spectra = static_noise(spice, case, devices, 1 / STATIC_RUN, 2 / STATIC_STEP)
+    sources, fit_error = size_sources(spice, devices, texts, volts, step, 1 / STATIC_RUN, 1 / (4 * STATIC_STEP))
+    return sources, spectra[0], fit_error
+
+
+def noisy_netlist(spice, name, netlist, sources):
+    out = spice.folder / f"{name}.spice"
+    out.write_text(noisepost.noisy_text(pathlib.Path(netlist).read_text(), sources))
+    return [f'.include "{out}"']
+
+
+def jitter_bench():
+    start = time.monotonic()
+    spice = Spice(environment("SIGNOFF_DIR"))
+    netlist = environment("SIGNOFF_NETLIST")
+    local, unit_spectrum, unit_fit = unit_sizing(spice, netlist, LOCAL_STEP)
+    _, bias, _, bias_fit, _ = bias_sizing(spice, netlist, BIAS_STEP)
+
+    body = stage_body(PULSES, SPACING)
+    run = FIRST + PULSES * SPACING
+    probes = ["v(in0)", "v(in1)", f"v(xstage0.xline.n{PROBED_UNIT - 1})", f"v(xstage0.xline.n{PROBED_UNIT})"]
+    quiet = stage_run(spice, "quiet", [f'.include "{netlist}"'], stage_body(QUIET_PULSES, SPACING), probes, None,
+                      FIRST + QUIET_PULSES * SPACING)
+    noisy = stage_run(spice, "local", noisy_netlist(spice, "local", netlist, local), body, probes, LOCAL_STEP, run)
+    shared = stage_run(spice, "bias", noisy_netlist(spice, "bias", netlist, bias), body, probes[:2], BIAS_STEP, run)
+
+    # the quiet pulses show that each one finds the stage recovered from the one before
+    vdd = spice.vdd
+    reference = delays(quiet, 1, SPACING, vdd, "quiet")
+    local_ps = 1e12 * noisepost.jitter_rms(delays(noisy, 1, SPACING, vdd, "local"), "local")
+    bias_ps = 1e12 * noisepost.jitter_rms(delays(shared, 1, SPACING, vdd, "bias"), "bias")
+    figures = {
+        "pulses": PULSES,
+        "delay_ns": float(numpy.mean(reference)) * 1e9,
+        "quiet_spread_ps": float(numpy.ptp(reference)) * 1e12,
+        "local_ps": local_ps,
+        "bias_ps": bias_ps,
+        "stage_rms_ps": math.hypot(local_ps, bias_ps),
+        "unit_fit_error_pct": unit_fit,
+        "bias_fit_error_pct": bias_fit,
+    }
+    figures |= hand_check(quiet, noisy, unit_spectrum, vdd)
+    figures |= {f"{name}_s": spice.wall[name] for name in ("quiet", "local", "bias")}
+    figures["wall_s"] = time.monotonic() - start
+    return figures
+
+
+def hand_check(quiet, noisy, spectrum, vdd):
+    """Edge jitter of one unit in the local run against sigma_v / slope from .noise at its switching point."""
+    rising = PROBED_UNIT % 2 == 0
+    time, before, after = noisy[0], noisy[3], noisy[4]
+    edges = noisepost.slot_delays(noisepost.crossings(time, before, vdd / 2, not rising),
+                                  noisepost.crossings(time, after, vdd / 2, rising), SPACING, f"unit {PROBED_UNIT}")
+    measured = noisepost.jitter_rms(edges, f"unit {PROBED_UNIT}")
+    time, after = quiet[0], quiet[4]
+    slope = noisepost.edge_slope(time, after, vdd / 2, rising)
+    frequency, psd, _ = spectrum
+    low = slope / (2 * math.pi * vdd)
+    sigma = math.sqrt(noisepost.band_power(frequency, psd, low, 1 / (2 * LOCAL_STEP), LOCAL_STEP))
+    expected = sigma / slope
+    return {
+        "unit_edge_ps": measured * 1e12,
+        "unit_hand_ps": expected * 1e12,
+        "unit_slope_v_per_ns": slope * 1e-9,
+        "hand_check_pct": 100 * abs(measured / expected - 1),
+    }
+
+
+BENCHES = {"unit": unit_bench, "bias": bias_bench, "jitter": jitter_bench}
 
 
 def main(argv):

@@ -167,6 +167,53 @@ def read_table(path, columns, what, last=None):
     return (x, *(table[:, 2 * index + 1] for index in range(columns)))
 
 
+def read_named(path, what, last=None):
+    """A wrdata file written with wr_vecnames and wr_singlescale: {name: values}, the scale under "scale"."""
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise PostError(f"{what}: {error}")
+    if len(names) < 2 or len(rows) < 2:
+        raise PostError(f"{what}: {path} holds no named vectors")
+    try:
+        table = numpy.array(rows, dtype=float)
+    except ValueError:
+        raise PostError(f"{what}: {path} holds a row that is not {len(names)} numbers")
+    if table.ndim != 2 or table.shape[1] != len(names):
+        raise PostError(f"{what}: {path} has rows of {table.shape[-1]} numbers under {len(names)} names")
+    scale = table[:, 0]
+    if not numpy.all(numpy.isfinite(scale)) or numpy.any(numpy.diff(scale) <= 0):
+        raise PostError(f"{what}: {path} has a scale that does not rise")
+    if last is not None and scale[-1] < last * (1 - 1e-6):
+        raise PostError(f"{what}: {path} ends at {scale[-1]:.6g}, before {last:.6g}")
+    vectors = {"scale": scale}
+    for index, name in enumerate(names[1:], start=1):
+        vectors.setdefault(name.lower(), table[:, index])
+    return vectors
+
+
+def device_spectra(vectors, output):
+    """Output noise of each device and its flicker part ({instance path: PSD} twice), from the per-device vectors of
+    a .noise summary."""
+    prefix = "onoise.m."
+    names = [name for name in vectors if name.startswith(prefix)]
+    totals = [name for name in names if any(other.startswith(name + ".") for other in names)]
+    if not totals:
+        raise PostError(f".noise at {output} gave no device contributions")
+    found, flicker = {}, {}
+    for name in totals:
+        path = name[len(prefix):].rsplit(".", 1)[0]
+        psd = vectors[name]
+        if not numpy.all(numpy.isfinite(psd)) or numpy.any(psd < 0):
+            raise PostError(f".noise at {output}: device {path} contributes a nan or negative PSD; the kit gives some "
+                            "fully-on devices negative thermal noise")
+        found[path] = found.get(path, 0) + psd
+        flicker[path] = flicker.get(path, 0) + vectors.get(name + ".1overf", numpy.zeros_like(psd))
+    return found, flicker
+
+
 def check_psd(frequency, psd, what):
     """The kit can give a device negative thermal noise, after which .noise reads low or nan."""
     psd = numpy.asarray(psd, dtype=float)
@@ -272,3 +319,56 @@ def ratio(simulated, expected, what):
     if not (math.isfinite(simulated) and math.isfinite(expected)) or expected <= 0 or simulated <= 0:
         raise PostError(f"{what}: cannot compare {simulated:.4g} with {expected:.4g}")
     return simulated / expected
+
+
+def crossings(time, value, level, rising):
+    """Times at which the waveform crosses `level` in one direction, linear between points."""
+    time, value = numpy.asarray(time, dtype=float), numpy.asarray(value, dtype=float)
+    above = value > level
+    index = numpy.flatnonzero(above[1:] != above[:-1])
+    index = index[above[index + 1] == rising]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def slot_delays(starts, ends, spacing, what):
+    """Delay from each start to the one end that follows it within its slot; a slot with no end or two fails."""
+    starts, ends = numpy.asarray(starts, dtype=float), numpy.asarray(ends, dtype=float)
+    if len(starts) == 0:
+        raise PostError(f"{what}: no input edge")
+    delays = []
+    for index, start in enumerate(starts):
+        stop = starts[index + 1] if index + 1 < len(starts) else start + spacing
+        inside = ends[(ends > start) & (ends <= stop)]
+        if len(inside) != 1:
+            raise PostError(f"{what}: pulse {index + 1} gives {len(inside)} output edges in its slot")
+        delays.append(inside[0] - start)
+    if numpy.any(ends <= starts[0]):
+        raise PostError(f"{what}: an output edge comes before the first input")
+    return numpy.array(delays)
+
+
+def jitter_rms(delays, what):
+    """rms spread of the delays about their mean."""
+    delays = numpy.asarray(delays, dtype=float)
+    if len(delays) < 3:
+        raise PostError(f"{what}: {len(delays)} delays are too few for a spread")
+    return float(numpy.std(delays, ddof=1))
+
+
+def frozen_samples(time, value, step):
+    """Grid samples of a trnoise source equal to the one before; a source that stops drawing holds its value."""
+    on_grid = numpy.abs(time / step - numpy.round(time / step)) < 1e-3
+    samples = value[on_grid]
+    return int(numpy.sum(samples[2:] == samples[1:-1]))
+
+
+def edge_slope(time, value, level, rising):
+    """Mean slope of the first edge through `level`, over the two points either side of the crossing."""
+    time, value = numpy.asarray(time, dtype=float), numpy.asarray(value, dtype=float)
+    above = value > level
+    index = numpy.flatnonzero((above[1:] != above[:-1]) & (above[1:] == rising))
+    if len(index) == 0:
+        raise PostError("no edge to take a slope from")
+    first = index[0]
+    return float(abs(value[first + 1] - value[first]) / (time[first + 1] - time[first]))

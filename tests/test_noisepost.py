@@ -221,13 +221,13 @@ def test_fit_needs_points(tmp_path):
 # comparison
 
 def unit_case():
-    return noise.Case("unit", "", "vin", ["out"], [], [])
+    return noise.Case("unit", "", "vin", ["out"], [])
 
 
-def compared(tmp_path, scale):
+def compared(tmp_path, scale, scales=(1.0, 1.0)):
     frequency, psd = spectrum(STATIC_TT, tmp_path)
     time, value = record(frequency, psd, scale)
-    return noise.compare(unit_case(), [(frequency, psd)], time, [value], STEP)
+    return noise.compare(unit_case(), [(frequency, psd, psd * 0.7)], time, [value], STEP, scales)
 
 
 def test_compare_a_record_with_the_psd(tmp_path):
@@ -253,9 +253,23 @@ def test_compare_one_band_off(tmp_path):
     frequency, psd = spectrum(STATIC_TT, tmp_path)
     lifted = numpy.where((frequency > 1.2e8) & (frequency < 8e8), psd * 1.6, psd)
     time, value = record(frequency, lifted)
-    figures = noise.compare(unit_case(), [(frequency, psd)], time, [value], STEP)
+    figures = noise.compare(unit_case(), [(frequency, psd, 0 * psd)], time, [value], STEP)
     assert figures["out_band1_ratio"] > 1.2
     assert figures["spectrum_pct"] > 20
+
+
+def test_compare_scaled_by_the_generator(tmp_path):
+    # a run whose generator gave 10% more thermal and 20% more 1/f power than asked, where 1/f is 0.7 of .noise
+    figures = compared(tmp_path, 0.3 * 1.1 + 0.7 * 1.2, (1.1, 1.2))
+    assert figures["variance_pct"] < 2
+    assert figures["variance_raw_pct"] > 15
+    assert figures["generator_white_pct"] == pytest.approx(10)
+    assert figures["generator_flicker_pct"] == pytest.approx(20)
+
+
+def test_compare_scaling_cannot_hide_a_missing_source(tmp_path):
+    figures = compared(tmp_path, 0.5, (1.05, 0.95))
+    assert figures["variance_pct"] > 45
 
 
 @pytest.mark.parametrize("ratios, worst", [([0.85, 1.18], 18), ([1.18, 0.85], 18), ([0.78, 1.1], 22), ([1.1, 0.78], 22)])
@@ -280,8 +294,8 @@ def test_compare_two_outputs_takes_the_worse(tmp_path):
     for first, second in ((1.0, 1.3), (1.3, 1.0)):
         time, one = record(frequency, psd, first)
         _, other = record(frequency, psd, second)
-        case = noise.Case("two", "", "vin", ["vbn", "vbp"], [], [])
-        figures = noise.compare(case, [(frequency, psd), (frequency, psd)], time, [one, other], STEP)
+        case = noise.Case("two", "", "vin", ["vbn", "vbp"], [])
+        figures = noise.compare(case, [(frequency, psd, 0 * psd), (frequency, psd, 0 * psd)], time, [one, other], STEP)
         assert figures["variance_pct"] > 25
 
 
@@ -308,8 +322,144 @@ def test_record_not_uniform():
 def test_generator_of_a_perfect_source():
     value = numpy.random.default_rng(3).standard_normal(20001)
     time = numpy.arange(20001) * STEP
-    assert abs(noise.generator_pct(time, value, STEP)) < 3
-    assert noise.generator_pct(time, 1.2 * value, STEP) == pytest.approx(1.44 * (noise.generator_pct(time, value, STEP) + 100) - 100)
+    assert noise.generator_white(time, value, STEP) == pytest.approx(1, abs=0.03)
+    assert noise.generator_white(time, 1.2 * value, STEP) == pytest.approx(1.44 * noise.generator_white(time, value, STEP))
+
+
+def test_generator_off_grid():
+    time = (numpy.arange(20001) + 0.5) * STEP
+    with pytest.raises(PostError, match="samples on its grid"):
+        noise.generator_white(time, numpy.ones(20001), STEP)
+
+
+# .noise summaries
+
+def summary(tmp_path, rows):
+    names = ["frequency", "frequency", "onoise_spectrum", "onoise.m.xbias.x1.msky130_fd_pr__nfet_01v8",
+             "onoise.m.xbias.x1.msky130_fd_pr__nfet_01v8.1overf", "onoise.m.xbias.x1.msky130_fd_pr__nfet_01v8.id",
+             "onoise.m.xline.xu1.x2.msky130_fd_pr__nfet_01v8", "onoise.m.xline.xu1.x2.msky130_fd_pr__nfet_01v8.id"]
+    path = tmp_path / "summary.txt"
+    path.write_text(" ".join(names) + "\n" + "".join(" ".join(f"{value:.6e}" for value in row) + "\n" for row in rows))
+    return path
+
+
+def summary_rows(device=1e-12):
+    return [[frequency, frequency, 3e-12, 2e-12, 1.5e-12, 0.5e-12, device, device] for frequency in (1e5, 1e6, 1e7)]
+
+
+def test_device_spectra(tmp_path):
+    vectors = noisepost.read_named(summary(tmp_path, summary_rows()), "summary", 1e7)
+    parts, flicker = noisepost.device_spectra(vectors, "vbn")
+    assert sorted(parts) == ["xbias.x1", "xline.xu1.x2"]
+    assert parts["xbias.x1"] == pytest.approx([2e-12] * 3)
+    assert flicker["xbias.x1"] == pytest.approx([1.5e-12] * 3)
+    assert flicker["xline.xu1.x2"] == pytest.approx([0] * 3)
+
+
+@pytest.mark.parametrize("bad", [-1e-13, math.nan])
+def test_device_spectra_negative_or_nan(tmp_path, bad):
+    vectors = noisepost.read_named(summary(tmp_path, summary_rows(bad)), "summary")
+    with pytest.raises(PostError, match="xline.xu1.x2 contributes a nan or negative PSD"):
+        noisepost.device_spectra(vectors, "vbn")
+
+
+def test_device_spectra_without_summary(tmp_path):
+    path = tmp_path / "plain.txt"
+    path.write_text("frequency frequency onoise_spectrum\n1e5 1e5 1e-12\n1e6 1e6 1e-12\n")
+    with pytest.raises(PostError, match="no device contributions"):
+        noisepost.device_spectra(noisepost.read_named(path, "plain"), "out")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no named vectors"),
+    ("frequency onoise_spectrum\n1e5 1e-12\n1e6 x\n", "not 2 numbers"),
+    ("frequency onoise_spectrum\n1e5 1e-12\n1e6 1e-12 3\n", "not 2 numbers|rows of"),
+    ("frequency onoise_spectrum\n1e6 1e-12\n1e5 1e-12\n", "does not rise"),
+    ("frequency onoise_spectrum\n1e5 1e-12\n1e6 1e-12\n", "ends at"),
+])
+def test_read_named_garbled(tmp_path, text, message):
+    path = tmp_path / "garbled.txt"
+    path.write_text(text)
+    with pytest.raises(PostError, match=message):
+        noisepost.read_named(path, "garbled", 1e7)
+
+
+def test_read_named_missing(tmp_path):
+    with pytest.raises(PostError, match="No such file"):
+        noisepost.read_named(tmp_path / "absent.txt", "absent")
+
+
+# jitter
+
+def pulses(delays, spacing=60e-9, first=10e-9, step=10e-12, width=3.5e-9, edge=100e-12):
+    """VIN and VOUT of a train of pulses with the given delays, sampled every `step`."""
+    time = numpy.arange(0, first + len(delays) * spacing, step)
+
+    def train(offsets):
+        value = numpy.zeros_like(time)
+        for index, offset in enumerate(offsets):
+            start = first + index * spacing + offset
+            value = numpy.maximum(value, numpy.clip(numpy.minimum((time - start) / edge, (start + width - time) / edge), 0, 1))
+        return 1.8 * value
+
+    return time, train([0.0] * len(delays)), train(delays)
+
+
+def test_crossings_rising_and_falling():
+    time, vin, _ = pulses([1e-9, 2e-9])
+    assert noisepost.crossings(time, vin, 0.9, True) == pytest.approx([10.05e-9, 70.05e-9], abs=1e-15)
+    assert noisepost.crossings(time, vin, 0.9, False) == pytest.approx([13.45e-9, 73.45e-9], abs=1e-15)
+
+
+def test_slot_delays():
+    delays = [25e-9 + 1e-12 * index for index in range(5)]
+    time, vin, vout = pulses(delays)
+    found = noisepost.slot_delays(noisepost.crossings(time, vin, 0.9, True), noisepost.crossings(time, vout, 0.9, True), 60e-9, "train")
+    assert found == pytest.approx(delays, abs=1e-15)
+
+
+@pytest.mark.parametrize("delays, message", [
+    ([25e-9, 70e-9, 25e-9], "pulse 2 gives 0 output edges"),
+    ([25e-9, -15e-9, 25e-9], "gives 2 output edges|before the first input"),
+])
+def test_slot_delays_lost_or_extra(delays, message):
+    time, vin, vout = pulses(delays)
+    with pytest.raises(PostError, match=message):
+        noisepost.slot_delays(noisepost.crossings(time, vin, 0.9, True), noisepost.crossings(time, vout, 0.9, True), 60e-9, "train")
+
+
+def test_slot_delays_output_lost():
+    time, vin, _ = pulses([25e-9] * 3)
+    with pytest.raises(PostError, match="pulse 1 gives 0"):
+        noisepost.slot_delays(noisepost.crossings(time, vin, 0.9, True), numpy.array([]), 60e-9, "train")
+
+
+def test_slot_delays_no_input():
+    with pytest.raises(PostError, match="no input edge"):
+        noisepost.slot_delays(numpy.array([]), numpy.array([1e-9]), 60e-9, "train")
+
+
+def test_jitter_about_the_mean():
+    delays = 25e-9 + numpy.array([1, -1, 1, -1]) * 1e-12
+    assert noisepost.jitter_rms(delays, "x") == pytest.approx(math.sqrt(4 / 3) * 1e-12)
+    with pytest.raises(PostError):
+        noisepost.jitter_rms(delays[:2], "x")
+
+
+def test_frozen_source():
+    time = numpy.arange(0, 1001) * STEP / 4
+    value = numpy.interp(time, time[::4], numpy.random.default_rng(5).standard_normal(len(time[::4])))
+    assert noisepost.frozen_samples(time, value, STEP) == 0
+    value[600:] = value[600]
+    assert noisepost.frozen_samples(time, value, STEP) == 100
+
+
+def test_edge_slope():
+    time, vin, _ = pulses([0.0])
+    assert noisepost.edge_slope(time, vin, 0.9, True) == pytest.approx(1.8 / 100e-12)
+    assert noisepost.edge_slope(time, vin, 0.9, False) == pytest.approx(1.8 / 100e-12)
+    with pytest.raises(PostError):
+        noisepost.edge_slope(time, vin, 2.0, True)
 
 
 # ngspice runs
