@@ -101,9 +101,31 @@ dead_time_max_ns = 55.0
 threshold_v = 1.85
 threshold_min_v = 1.5
 threshold_max_v = 2.2
+# measured SPAD jitter of the published streak camera, because the bench SPAD model has none of its own
+spad_jitter_ps = 64.0
 
 # stage_fixed_ns is an allowance for node X and the restorer at tt until the stage bench measures it
 [tuning]
 stage_fixed_ns = 1.1
 fastest_ns = 13.0
 slowest_ns = 45.5
+
+# the core sets the temperature law of the line current, and the PTAT share is sized from the kit
+[bias]
+fixed_copies = 3
+tune_low = 0.6
+tune_high = 1.4
+steer_v = 0.5
+diode_stack = 14
+core_n = { w = 4.0, l = 4.0 }
+core_p = { w = 4.0, l = 4.0 }
+pair = { w = 4.0, l = 2.0 }
+filter_kohm = 1000.0
+filter_mim = { w = 4.0, l = 4.0 }
+reference_kohm = 2000.0
+reference_mim = { w = 10.0, l = 10.0 }
+startup_n = { w = 0.42, l = 4.0 }
+startup_pull_up = { w = 0.42, l = 20.0 }
+arm_n = { w = 1.0, l = 0.5 }
+arm_p = { w = 0.42, l = 1.0 }
+quench_driver = { n = { w = 1.0, l = 0.5 }, p = { w = 2.0, l = 0.5 } }
