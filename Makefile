@@ -7,7 +7,7 @@ SOURCES := Cargo.toml $(wildcard Cargo.lock) $(shell find src config -type f)
 # post-processing scripts run under signoff with the venv's python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists test cargo-test pytest signoff timing clean
+.PHONY: all netlists test cargo-test pytest signoff timing bias-coherence clean
 
 all: build/.built
 
@@ -41,6 +41,10 @@ test: cargo-test pytest signoff
 # wall time of extracted line runs at tt, for the CI budget in doc/line.rst
 timing: build/.built
 	tb/timing.sh
+
+# shared bias noise through 1 to 4 stages on one bias cell, a study at tt that CI does not run
+bias-coherence: build/.built $(VENV)/.installed
+	signoff sim signoff/towl.toml coherence --corner tt --out build/sim_coherence
 
 clean:
 	rm -rf build target

@@ -19,6 +19,7 @@ from noisepost import Mos, check_log, definitions, logical_lines, mos_of, read_t
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH_BIAS = ROOT / "build/bench/towl_bench.spice"
 SPICE_MINUTES = 25
+BOLTZMANN = 1.380649e-23
 
 # static cases
 STATIC_STEP = 20e-12
@@ -26,8 +27,9 @@ STATIC_RUN = 5e-6
 STATIC_SETTLE = 100e-9
 STATIC_LOW = 10e6
 STATIC_SEGMENTS = 4
-BIAS_STATIC_STEP = 500e-12
-BIAS_STATIC_RUN = 5e-6
+BIAS_STATIC_STEP = 1e-9
+BIAS_STATIC_RUN = 20e-6
+BIAS_STATIC_LOW = 1e6
 NOISE_POINTS = 40
 
 
@@ -166,20 +168,51 @@ def last_point(low, high):
 
 
 def size_sources(spice, devices, texts, volts, step, low, high):
-    """trnoise arguments for each device, {definition: {device: (NA, NT, NALPHA, NAMP)}}, and the worst fit error."""
+    """trnoise arguments for each device ({definition: {device: (NA, NT, NALPHA, NAMP)}}), the worst fit error, and
+    the devices sized from their channel conductance."""
     line_of = []
     for definition, mos, _, _ in devices:
         lines, _ = definition_of(texts, definition)
         line_of.append(next(line for line in lines if (found := mos_of(line)) and found.name == mos.name))
-    spice.run("devices", "drain-current noise of each device alone", device_deck(devices, line_of, volts, low, high))
-    sources, errors = {}, []
+    body = device_deck(devices, line_of, volts, low, high)
+    spice.run("devices", "drain-current noise of each device alone", body)
+    sources, errors, by_conductance = {}, [], []
+    weights = []
     for index, (definition, mos, _, instance) in enumerate(devices):
         frequency, psd = read_table(spice.folder / f"device{index}.txt", 1, f"device {instance}", last_point(low, high))
+        try:
+            noisepost.check_psd(frequency, psd, f"device {instance}")
+        except PostError as error:
+            by_conductance.append((index, str(error)))
+            continue
         white, flicker, alpha, error = noisepost.fit_psd(frequency, psd, low, high, f"device {instance}")
         na, namp = noisepost.trnoise(white, flicker, alpha, step)
         sources.setdefault(definition, {})[mos.name] = (na, step, alpha, namp)
         errors.append(error)
-    return sources, max(errors)
+        weights.append(float(numpy.max(psd)))
+    if by_conductance:
+        sources = conductance_sources(spice, devices, body, by_conductance, step, sources)
+    # a device that is off gives next to no noise, and its shape need not fit
+    worst = max(error for error, weight in zip(errors, weights) if weight >= 0.01 * max(weights))
+    return sources, worst, len(by_conductance)
+
+
+def conductance_sources(spice, devices, body, chosen, step, sources):
+    """The kit gives a fully-on device with no drain voltage negative thermal noise, so its .noise reads negative
+    or nan. Such a device is sized from the thermal noise of its channel conductance, 4 k T gds, with no 1/f part."""
+    names = [f"@m.x{index}.m{devices[index][1].model}[gds]" for index, _ in chosen]
+    deck = body.split("\n.control")[0] + "\n" + "\n".join([".control", "op"] + [f"print {name}" for name in names] + [".endc"])
+    text = spice.run("conductance", "channel conductance of the devices whose .noise is not positive", deck)
+    values = printed(text, [name.lower() for name in names])
+    kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    for (index, reason), name in zip(chosen, names):
+        definition, mos, _, instance = devices[index]
+        gds = values[name.lower()]
+        if not gds > 0:
+            raise PostError(f"{reason}, and its channel conductance is {gds:.4g} S")
+        na, _ = noisepost.trnoise(4 * BOLTZMANN * kelvin * gds, 0.0, 1.0, step)
+        sources.setdefault(definition, {})[mos.name] = (na, step, 1.0, 0.0)
+    return sources
 
 
 def noisy_files(spice, case, sources):
@@ -230,7 +263,7 @@ def static_noise(spice, case, devices, low, high):
     return volts, spectra
 
 
-def static_transient(spice, case, sources, step, run, settle, alpha):
+def static_transient(spice, case, sources, step, run, settle, alpha, low):
     """The noisy static case, with a white and a 1/f reference source on their own, which show the power that the
     generator realized in this run."""
     probes = [f"v({output})" for output in case.outputs] + ["v(reference)", "v(reference_flicker)"]
@@ -242,7 +275,7 @@ def static_transient(spice, case, sources, step, run, settle, alpha):
     keep = table[0] >= settle
     time = table[0][keep]
     white = generator_white(table[0], table[-2], step)
-    power, bottom, top = noisepost.record_power(time, table[-1][keep], STATIC_LOW, 1 / (2 * step), "1/f reference")
+    power, bottom, top = noisepost.record_power(time, table[-1][keep], low, 1 / (2 * step), "1/f reference")
     grid = numpy.geomspace(bottom, top, 4000)
     flicker = power / float(numpy.trapezoid(noisepost.source_psd(grid, 0.0, step, alpha, 1.0), grid))
     return time, [values[keep] for values in table[1:-2]], (white, flicker)
@@ -262,10 +295,10 @@ def generator_white(time, value, step):
     return float(numpy.mean(value[on_grid][1:] ** 2))
 
 
-def compare(case, spectra, time, records, step, scales=(1.0, 1.0)):
+def compare(case, spectra, time, records, step, scales=(1.0, 1.0), low=STATIC_LOW):
     """Variance and Welch band powers of the records against the .noise integrals over the same bands, as they are
     and with the thermal and 1/f parts of .noise scaled by the power that the generator realized in the run."""
-    low, high = STATIC_LOW, 1 / (2 * step)
+    high = 1 / (2 * step)
     figures, variance, raw_variance, worst, raw_worst = {}, [], [], [], []
 
     def expected(frequency, psd, flicker, bottom, top, scaled):
@@ -362,11 +395,12 @@ def unit_bench():
     devices = first_of_each(placed(texts, "towl_delay_unit", "xdut", ["in", "out", "vbn", "vbp", "vdd", "0"])
                             + placed(texts, "towl_bench_bias", "xbias", ["vbn", "vbp", "vdd", "0"]))
     volts, spectra = static_noise(spice, case, devices, 1 / STATIC_RUN, 2 / STATIC_STEP)
-    sources, fit_error = size_sources(spice, devices, texts, volts, STATIC_STEP, 1 / STATIC_RUN, 1 / (4 * STATIC_STEP))
+    sources, fit_error, by_conductance = size_sources(spice, devices, texts, volts, STATIC_STEP, 1 / STATIC_RUN,
+                                                     1 / (4 * STATIC_STEP))
     alpha = median_alpha(sources)
-    time_points, records, scales = static_transient(spice, case, sources, STATIC_STEP, STATIC_RUN, STATIC_SETTLE, alpha)
+    time_points, records, scales = static_transient(spice, case, sources, STATIC_STEP, STATIC_RUN, STATIC_SETTLE, alpha, STATIC_LOW)
 
-    figures = {"vsw_v": vsw, "devices": len(devices), "fit_error_pct": fit_error}
+    figures = {"vsw_v": vsw, "devices": len(devices), "devices_by_gds": by_conductance, "fit_error_pct": fit_error}
     figures |= compare(case, spectra, time_points, records, STATIC_STEP, scales)
     figures |= calibrate(spice, STATIC_STEP, alpha)
     figures["transient_s"] = spice.wall["transient"]
@@ -393,24 +427,24 @@ def bias_case(netlist):
 BIAS_PORTS = ["tune", "arm", "vbn", "vbp", "vq", "vdd", "vhv", "0"]
 
 
-def bias_sizing(spice, netlist, step):
+def bias_sizing(spice, netlist, step, run):
     """Sources of the bias cell's devices at its static operating point, and the static case with its .noise."""
     case = bias_case(netlist)
     texts = [pathlib.Path(path).read_text() for path in case.files]
     devices = first_of_each(placed(texts, "towl_bias", "xbias", BIAS_PORTS))
-    volts, spectra = static_noise(spice, case, devices, 1 / STATIC_RUN, 2 / step)
-    sources, fit_error = size_sources(spice, devices, texts, volts, step, 1 / STATIC_RUN, 1 / (4 * step))
-    return case, sources, spectra, fit_error, len(devices)
+    volts, spectra = static_noise(spice, case, devices, 1 / run, 2 / step)
+    sources, fit_error, by_conductance = size_sources(spice, devices, texts, volts, step, 1 / run, 1 / (4 * step))
+    return case, sources, spectra, fit_error, len(devices), by_conductance
 
 
 def bias_bench():
     start = time.monotonic()
     spice = Spice(environment("SIGNOFF_DIR"))
-    case, sources, spectra, fit_error, count = bias_sizing(spice, environment("SIGNOFF_NETLIST"), BIAS_STATIC_STEP)
+    case, sources, spectra, fit_error, count, by_conductance = bias_sizing(spice, environment("SIGNOFF_NETLIST"), BIAS_STATIC_STEP, BIAS_STATIC_RUN)
     time_points, records, scales = static_transient(spice, case, sources, BIAS_STATIC_STEP, BIAS_STATIC_RUN, STATIC_SETTLE,
-                                                    median_alpha(sources))
-    figures = {"devices": count, "fit_error_pct": fit_error}
-    figures |= compare(case, spectra, time_points, records, BIAS_STATIC_STEP, scales)
+                                                    median_alpha(sources), BIAS_STATIC_LOW)
+    figures = {"devices": count, "devices_by_gds": by_conductance, "fit_error_pct": fit_error}
+    figures |= compare(case, spectra, time_points, records, BIAS_STATIC_STEP, scales, BIAS_STATIC_LOW)
     figures["transient_s"] = spice.wall["transient"]
     figures["wall_s"] = time.monotonic() - start
     return figures
@@ -419,12 +453,10 @@ def bias_bench():
 # stage jitter
 SPAD = ROOT / "tb/spad.spice"
 PULSES = 40
-QUIET_PULSES = 3
 SPACING = 40e-9
 FIRST = 10.0123e-9
-LOCAL_STEP = 100e-12
+LOCAL_STEP = 200e-12
 BIAS_STEP = 500e-12
-QUIET_STEP = 50e-12
 PROBED_UNIT = 20
 
 
@@ -456,7 +488,7 @@ def stage_run(spice, name, files, body, probes, step, run):
     them. A noisy run carries the reference source, which must keep drawing."""
     noisy = step is not None
     probes = probes + ["v(reference)"] * noisy
-    control = [".control", f"tran 10p {run:.9g} 0 {step or QUIET_STEP:.6g}", f"wrdata {name}.txt " + " ".join(probes), ".endc"]
+    control = [".control", f"tran 10p {run:.9g} 0 {step or LOCAL_STEP:.6g}", f"wrdata {name}.txt " + " ".join(probes), ".endc"]
     text = "\n".join(files + [f'.include "{BENCH_BIAS}"', f'.include "{SPAD}"', body] + ([reference(step)] if noisy else []) + control)
     spice.run(name, f"stage chain, {name}", text)
     table = read_table(spice.folder / f"{name}.txt", len(probes), name, run)
@@ -481,7 +513,7 @@ def unit_sizing(spice, netlist, step):
     case.body = case.body.replace("{vsw}", f"{vsw:.9g}")
     devices = first_of_each(placed(texts, "towl_delay_unit", "xdut", ["in", "out", "vbn", "vbp", "vdd", "0"]))
     volts, spectra = static_noise(spice, case, devices, 1 / STATIC_RUN, 2 / STATIC_STEP)
-    sources, fit_error = size_sources(spice, devices, texts, volts, step, 1 / STATIC_RUN, 1 / (4 * STATIC_STEP))
+    sources, fit_error, _ = size_sources(spice, devices, texts, volts, step, 1 / STATIC_RUN, 1 / (4 * STATIC_STEP))
     return sources, spectra[0], fit_error
 
 
@@ -496,30 +528,29 @@ def jitter_bench():
     spice = Spice(environment("SIGNOFF_DIR"))
     netlist = environment("SIGNOFF_NETLIST")
     local, unit_spectrum, unit_fit = unit_sizing(spice, netlist, LOCAL_STEP)
-    _, bias, _, bias_fit, _ = bias_sizing(spice, netlist, BIAS_STEP)
+    _, bias, _, bias_fit, _, bias_by_gds = bias_sizing(spice, netlist, BIAS_STEP, PULSES * SPACING)
 
     body = stage_body(PULSES, SPACING)
     run = FIRST + PULSES * SPACING
     probes = ["v(in0)", "v(in1)", f"v(xstage0.xline.n{PROBED_UNIT - 1})", f"v(xstage0.xline.n{PROBED_UNIT})"]
-    quiet = stage_run(spice, "quiet", [f'.include "{netlist}"'], stage_body(QUIET_PULSES, SPACING), probes, None,
-                      FIRST + QUIET_PULSES * SPACING)
+    quiet = stage_run(spice, "quiet", [f'.include "{netlist}"'], body, probes, None, run)
     noisy = stage_run(spice, "local", noisy_netlist(spice, "local", netlist, local), body, probes, LOCAL_STEP, run)
     shared = stage_run(spice, "bias", noisy_netlist(spice, "bias", netlist, bias), body, probes[:2], BIAS_STEP, run)
 
-    # the quiet pulses show that each one finds the stage recovered from the one before
     vdd = spice.vdd
     reference = delays(quiet, 1, SPACING, vdd, "quiet")
-    local_ps = 1e12 * noisepost.jitter_rms(delays(noisy, 1, SPACING, vdd, "local"), "local")
-    bias_ps = 1e12 * noisepost.jitter_rms(delays(shared, 1, SPACING, vdd, "bias"), "bias")
+    local_ps = 1e12 * noisepost.jitter_rms(delays(noisy, 1, SPACING, vdd, "local"), reference, "local")
+    bias_ps = 1e12 * noisepost.jitter_rms(delays(shared, 1, SPACING, vdd, "bias"), reference, "bias")
     figures = {
         "pulses": PULSES,
         "delay_ns": float(numpy.mean(reference)) * 1e9,
-        "quiet_spread_ps": float(numpy.ptp(reference)) * 1e12,
+        "quiet_settling_ps": float(numpy.ptp(reference)) * 1e12,
         "local_ps": local_ps,
         "bias_ps": bias_ps,
         "stage_rms_ps": math.hypot(local_ps, bias_ps),
         "unit_fit_error_pct": unit_fit,
         "bias_fit_error_pct": bias_fit,
+        "bias_devices_by_gds": bias_by_gds,
     }
     figures |= hand_check(quiet, noisy, unit_spectrum, vdd)
     figures |= {f"{name}_s": spice.wall[name] for name in ("quiet", "local", "bias")}
@@ -530,10 +561,12 @@ def jitter_bench():
 def hand_check(quiet, noisy, spectrum, vdd):
     """Edge jitter of one unit in the local run against sigma_v / slope from .noise at its switching point."""
     rising = PROBED_UNIT % 2 == 0
-    time, before, after = noisy[0], noisy[3], noisy[4]
-    edges = noisepost.slot_delays(noisepost.crossings(time, before, vdd / 2, not rising),
-                                  noisepost.crossings(time, after, vdd / 2, rising), SPACING, f"unit {PROBED_UNIT}")
-    measured = noisepost.jitter_rms(edges, f"unit {PROBED_UNIT}")
+    edges = {}
+    for tag, table in (("quiet", quiet), ("local", noisy)):
+        time, before, after = table[0], table[3], table[4]
+        edges[tag] = noisepost.slot_delays(noisepost.crossings(time, before, vdd / 2, not rising),
+                                           noisepost.crossings(time, after, vdd / 2, rising), SPACING, f"unit {PROBED_UNIT}, {tag}")
+    measured = noisepost.jitter_rms(edges["local"], edges["quiet"], f"unit {PROBED_UNIT}")
     time, after = quiet[0], quiet[4]
     slope = noisepost.edge_slope(time, after, vdd / 2, rising)
     frequency, psd, _ = spectrum
@@ -548,7 +581,37 @@ def hand_check(quiet, noisy, spectrum, vdd):
     }
 
 
-BENCHES = {"unit": unit_bench, "bias": bias_bench, "jitter": jitter_bench}
+CHAIN = 4
+
+
+def coherence_bench():
+    """Bias jitter through 1 to 4 stages of a chain on one bias cell, noise in the bias cell alone."""
+    start = time.monotonic()
+    spice = Spice(environment("SIGNOFF_DIR"))
+    netlist = environment("SIGNOFF_NETLIST")
+    _, bias, _, _, _, _ = bias_sizing(spice, netlist, BIAS_STEP, PULSES * SPACING)
+    body = stage_body(PULSES, SPACING, CHAIN)
+    run = FIRST + PULSES * SPACING + CHAIN * 30e-9
+    probes = [f"v(in{index})" for index in range(CHAIN + 1)]
+    quiet = stage_run(spice, "quiet", [f'.include "{netlist}"'], body, probes, BIAS_STEP, run)
+    shared = stage_run(spice, "bias", noisy_netlist(spice, "bias", netlist, bias), body, probes, BIAS_STEP, run)
+    figures = {"pulses": PULSES}
+    for stages in range(1, CHAIN + 1):
+        through = []
+        for table in (quiet, shared):
+            starts = noisepost.crossings(table[0], table[1], spice.vdd / 2, True)
+            through.append(noisepost.paired_delays(starts, noisepost.crossings(table[0], table[1 + stages], spice.vdd / 2, True),
+                                                   f"{stages} stages"))
+        figures[f"bias_{stages}_ps"] = 1e12 * noisepost.jitter_rms(through[1], through[0], f"{stages} stages")
+        figures[f"delay_{stages}_ns"] = float(numpy.mean(through[0])) * 1e9
+    for stages in range(2, CHAIN + 1):
+        figures[f"growth_{stages}"] = figures[f"bias_{stages}_ps"] / figures["bias_1_ps"]
+    figures |= {f"{name}_s": spice.wall[name] for name in ("quiet", "bias")}
+    figures["wall_s"] = time.monotonic() - start
+    return figures
+
+
+BENCHES = {"unit": unit_bench, "bias": bias_bench, "jitter": jitter_bench, "coherence": coherence_bench}
 
 
 def main(argv):

@@ -348,12 +348,13 @@ def slot_delays(starts, ends, spacing, what):
     return numpy.array(delays)
 
 
-def jitter_rms(delays, what):
-    """rms spread of the delays about their mean."""
-    delays = numpy.asarray(delays, dtype=float)
-    if len(delays) < 3:
-        raise PostError(f"{what}: {len(delays)} delays are too few for a spread")
-    return float(numpy.std(delays, ddof=1))
+def jitter_rms(noisy, quiet, what):
+    """rms spread of the delays over the pulses, after the quiet run's delay of each pulse is taken off, since the
+    bias settles over the first pulses."""
+    noisy, quiet = numpy.asarray(noisy, dtype=float), numpy.asarray(quiet, dtype=float)
+    if len(noisy) != len(quiet) or len(noisy) < 3:
+        raise PostError(f"{what}: {len(noisy)} noisy delays against {len(quiet)} quiet ones")
+    return float(numpy.std(noisy - quiet, ddof=1))
 
 
 def frozen_samples(time, value, step):
@@ -372,3 +373,15 @@ def edge_slope(time, value, level, rising):
         raise PostError("no edge to take a slope from")
     first = index[0]
     return float(abs(value[first + 1] - value[first]) / (time[first + 1] - time[first]))
+
+
+def paired_delays(starts, ends, what):
+    """Delay from the n-th start to the n-th end, where the pulses of a long chain overlap their slots; a lost or
+    an extra pulse fails."""
+    starts, ends = numpy.asarray(starts, dtype=float), numpy.asarray(ends, dtype=float)
+    if len(starts) < 3 or len(ends) != len(starts):
+        raise PostError(f"{what}: {len(ends)} output edges for {len(starts)} input edges")
+    delays = ends - starts
+    if numpy.any(delays <= 0):
+        raise PostError(f"{what}: an output edge comes before its input")
+    return delays

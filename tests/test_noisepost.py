@@ -439,11 +439,14 @@ def test_slot_delays_no_input():
         noisepost.slot_delays(numpy.array([]), numpy.array([1e-9]), 60e-9, "train")
 
 
-def test_jitter_about_the_mean():
-    delays = 25e-9 + numpy.array([1, -1, 1, -1]) * 1e-12
-    assert noisepost.jitter_rms(delays, "x") == pytest.approx(math.sqrt(4 / 3) * 1e-12)
+def test_jitter_takes_the_quiet_run_off():
+    quiet = numpy.array([25.0, 25.1, 25.2, 25.3]) * 1e-9
+    noisy = quiet + numpy.array([1, -1, 1, -1]) * 1e-12
+    assert noisepost.jitter_rms(noisy, quiet, "x") == pytest.approx(math.sqrt(4 / 3) * 1e-12)
     with pytest.raises(PostError):
-        noisepost.jitter_rms(delays[:2], "x")
+        noisepost.jitter_rms(noisy[:3], quiet, "x")
+    with pytest.raises(PostError):
+        noisepost.jitter_rms(noisy[:2], quiet[:2], "x")
 
 
 def test_frozen_source():
