@@ -559,7 +559,8 @@ def jitter_bench():
 
 
 def hand_check(quiet, noisy, spectrum, vdd):
-    """Edge jitter of one unit in the local run against sigma_v / slope from .noise at its switching point."""
+    """Edge jitter of one unit in the local run against sigma_v / slope, with sigma_v from .noise at its switching
+    point over the band of the run, from 1 / (run length) to 1 / (2 NT)."""
     rising = PROBED_UNIT % 2 == 0
     edges = {}
     for tag, table in (("quiet", quiet), ("local", noisy)):
@@ -570,8 +571,7 @@ def hand_check(quiet, noisy, spectrum, vdd):
     time, after = quiet[0], quiet[4]
     slope = noisepost.edge_slope(time, after, vdd / 2, rising)
     frequency, psd, _ = spectrum
-    low = slope / (2 * math.pi * vdd)
-    sigma = math.sqrt(noisepost.band_power(frequency, psd, low, 1 / (2 * LOCAL_STEP), LOCAL_STEP))
+    sigma = math.sqrt(noisepost.band_power(frequency, psd, 1 / (PULSES * SPACING), 1 / (2 * LOCAL_STEP), LOCAL_STEP))
     expected = sigma / slope
     return {
         "unit_edge_ps": measured * 1e12,
