@@ -142,7 +142,7 @@ def first_of_each(devices):
 
 # sizing
 
-def device_deck(devices, line_of, volts, low, high):
+def device_deck(devices, line_of, volts, low, high, tag):
     """Each device alone at its operating point, its drain current read through a 0 V source and a 1 V/A CCVS."""
     body, control = [], [".control", "set sqrnoise"]
     for index, (_, mos, nets, _) in enumerate(devices):
@@ -158,7 +158,7 @@ def device_deck(devices, line_of, volts, low, high):
             f"h{index} i{index} 0 vsense{index} 1",
         ]
         control += [f"noise v(i{index}) vg{index} dec {NOISE_POINTS} {low:.6g} {high:.6g}",
-                    f"setplot noise{2 * index + 1}", f"wrdata device{index}.txt onoise_spectrum"]
+                    f"setplot noise{2 * index + 1}", f"wrdata {tag}device{index}.txt onoise_spectrum"]
     return "\n".join(body + control + [".endc"])
 
 
@@ -167,19 +167,19 @@ def last_point(low, high):
     return low * 10 ** (math.floor(math.log10(high / low) * NOISE_POINTS + 1e-9) / NOISE_POINTS)
 
 
-def size_sources(spice, devices, texts, volts, step, low, high):
+def size_sources(spice, devices, texts, volts, step, low, high, tag=""):
     """trnoise arguments for each device ({definition: {device: (NA, NT, NALPHA, NAMP)}}), the worst fit error, and
     the devices sized from their channel conductance."""
     line_of = []
     for definition, mos, _, _ in devices:
         lines, _ = definition_of(texts, definition)
         line_of.append(next(line for line in lines if (found := mos_of(line)) and found.name == mos.name))
-    body = device_deck(devices, line_of, volts, low, high)
-    spice.run("devices", "drain-current noise of each device alone", body)
+    body = device_deck(devices, line_of, volts, low, high, tag)
+    spice.run(f"{tag}devices", "drain-current noise of each device alone", body)
     sources, errors, by_conductance = {}, [], []
     weights = []
     for index, (definition, mos, _, instance) in enumerate(devices):
-        frequency, psd = read_table(spice.folder / f"device{index}.txt", 1, f"device {instance}", last_point(low, high))
+        frequency, psd = read_table(spice.folder / f"{tag}device{index}.txt", 1, f"device {instance}", last_point(low, high))
         try:
             noisepost.check_psd(frequency, psd, f"device {instance}")
         except PostError as error:
@@ -191,18 +191,18 @@ def size_sources(spice, devices, texts, volts, step, low, high):
         errors.append(error)
         weights.append(float(numpy.max(psd)))
     if by_conductance:
-        sources = conductance_sources(spice, devices, body, by_conductance, step, sources)
+        sources = conductance_sources(spice, devices, body, by_conductance, step, sources, tag)
     # a device that is off gives next to no noise, and its shape need not fit
     worst = max(error for error, weight in zip(errors, weights) if weight >= 0.01 * max(weights))
     return sources, worst, len(by_conductance)
 
 
-def conductance_sources(spice, devices, body, chosen, step, sources):
+def conductance_sources(spice, devices, body, chosen, step, sources, tag):
     """The kit gives a fully-on device with no drain voltage negative thermal noise, so its .noise reads negative
     or nan. Such a device is sized from the thermal noise of its channel conductance, 4 k T gds, with no 1/f part."""
     names = [f"@m.x{index}.m{devices[index][1].model}[gds]" for index, _ in chosen]
     deck = body.split("\n.control")[0] + "\n" + "\n".join([".control", "op"] + [f"print {name}" for name in names] + [".endc"])
-    text = spice.run("conductance", "channel conductance of the devices whose .noise is not positive", deck)
+    text = spice.run(f"{tag}conductance", "channel conductance of the devices whose .noise is not positive", deck)
     values = printed(text, [name.lower() for name in names])
     kelvin = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
     for (index, reason), name in zip(chosen, names):
@@ -235,19 +235,19 @@ def includes(case):
 
 # static comparison
 
-def static_noise(spice, case, devices, low, high):
+def static_noise(spice, case, devices, low, high, tag=""):
     """Operating point and .noise of the static case, and the voltage of every node that a device touches."""
     nodes = sorted({net for _, _, nets, _ in devices for net in nets if net != "0"})
     control = [".control", "op"] + [f"print v({node})" for node in nodes] + ["set sqrnoise", "set wr_vecnames", "set wr_singlescale"]
     for index, output in enumerate(case.outputs):
         control += [f"noise v({output}) {case.source} dec {NOISE_POINTS} {low:.6g} {high:.6g} 1",
-                    f"setplot noise{2 * index + 1}", f"wrdata static{index}.txt all"]
-    text = spice.run("static", f"{case.name}: operating point and .noise", "\n".join([includes(case), case.body] + control + [".endc"]))
+                    f"setplot noise{2 * index + 1}", f"wrdata {tag}static{index}.txt all"]
+    text = spice.run(f"{tag}static", f"{case.name}: operating point and .noise", "\n".join([includes(case), case.body] + control + [".endc"]))
     volts = printed(text, [f"v({node})" for node in nodes])
     volts = {node: volts[f"v({node})"] for node in nodes}
     spectra = []
     for index, output in enumerate(case.outputs):
-        vectors = noisepost.read_named(spice.folder / f"static{index}.txt", f".noise at {output}", last_point(low, high))
+        vectors = noisepost.read_named(spice.folder / f"{tag}static{index}.txt", f".noise at {output}", last_point(low, high))
         if "onoise_spectrum" not in vectors:
             raise PostError(f".noise at {output} wrote no onoise_spectrum")
         frequency, psd = vectors["scale"], vectors["onoise_spectrum"]
@@ -432,8 +432,8 @@ def bias_sizing(spice, netlist, step, run):
     case = bias_case(netlist)
     texts = [pathlib.Path(path).read_text() for path in case.files]
     devices = first_of_each(placed(texts, "towl_bias", "xbias", BIAS_PORTS))
-    volts, spectra = static_noise(spice, case, devices, 1 / run, 2 / step)
-    sources, fit_error, by_conductance = size_sources(spice, devices, texts, volts, step, 1 / run, 1 / (4 * step))
+    volts, spectra = static_noise(spice, case, devices, 1 / run, 2 / step, "bias_")
+    sources, fit_error, by_conductance = size_sources(spice, devices, texts, volts, step, 1 / run, 1 / (4 * step), "bias_")
     return case, sources, spectra, fit_error, len(devices), by_conductance
 
 
