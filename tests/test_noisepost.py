@@ -523,3 +523,18 @@ def test_main_without_signoff(monkeypatch, capsys):
 def test_main_usage(capsys, argv):
     assert noise.main(argv) == 2
     assert capsys.readouterr().out == ""
+
+
+def test_paired_delays_through_a_chain():
+    starts = numpy.array([10e-9, 50e-9, 90e-9])
+    assert noisepost.paired_delays(starts, starts + 82e-9, "chain") == pytest.approx([82e-9] * 3)
+
+
+@pytest.mark.parametrize("ends, message", [
+    (numpy.array([92e-9, 132e-9]), "2 output edges for 3"),
+    (numpy.array([92e-9, 132e-9, 172e-9, 212e-9]), "4 output edges for 3"),
+    (numpy.array([5e-9, 132e-9, 172e-9]), "before its input"),
+])
+def test_paired_delays_lost_or_extra(ends, message):
+    with pytest.raises(PostError, match=message):
+        noisepost.paired_delays(numpy.array([10e-9, 50e-9, 90e-9]), ends, "chain")
