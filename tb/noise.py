@@ -483,14 +483,14 @@ def stage_body(pulses, spacing, stages=1):
     return "\n".join(lines)
 
 
-def stage_run(spice, name, files, body, probes, step, run):
+def stage_run(spice, name, files, body, probes, step, run, minutes=SPICE_MINUTES):
     """One transient of the chain, written at ngspice's own time points so that crossings are read as it computed
     them. A noisy run carries the reference source, which must keep drawing."""
     noisy = step is not None
     probes = probes + ["v(reference)"] * noisy
     control = [".control", f"tran 10p {run:.9g} 0 {step or LOCAL_STEP:.6g}", f"wrdata {name}.txt " + " ".join(probes), ".endc"]
     text = "\n".join(files + [f'.include "{BENCH_BIAS}"', f'.include "{SPAD}"', body] + ([reference(step)] if noisy else []) + control)
-    spice.run(name, f"stage chain, {name}", text)
+    spice.run(name, f"stage chain, {name}", text, minutes)
     table = read_table(spice.folder / f"{name}.txt", len(probes), name, run)
     if noisy:
         if stopped := noisepost.frozen_samples(table[0], table[-1], step):
@@ -582,6 +582,7 @@ def hand_check(quiet, noisy, spectrum, vdd):
 
 
 CHAIN = 4
+CHAIN_MINUTES = 60
 
 
 def coherence_bench():
@@ -593,8 +594,8 @@ def coherence_bench():
     body = stage_body(PULSES, SPACING, CHAIN)
     run = FIRST + PULSES * SPACING + CHAIN * 30e-9
     probes = [f"v(in{index})" for index in range(CHAIN + 1)]
-    quiet = stage_run(spice, "quiet", [f'.include "{netlist}"'], body, probes, BIAS_STEP, run)
-    shared = stage_run(spice, "bias", noisy_netlist(spice, "bias", netlist, bias), body, probes, BIAS_STEP, run)
+    quiet = stage_run(spice, "quiet", [f'.include "{netlist}"'], body, probes, BIAS_STEP, run, CHAIN_MINUTES)
+    shared = stage_run(spice, "bias", noisy_netlist(spice, "bias", netlist, bias), body, probes, BIAS_STEP, run, CHAIN_MINUTES)
     figures = {"pulses": PULSES}
     for stages in range(1, CHAIN + 1):
         through = []
