@@ -2,6 +2,7 @@
 
 Run by signoff as a command bench in $SIGNOFF_DIR, with $SIGNOFF_HEADER and $SIGNOFF_NETLIST."""
 
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -582,6 +583,7 @@ def hand_check(quiet, noisy, spectrum, vdd):
 
 
 CHAIN = 4
+CHAIN_PULSES = 20
 CHAIN_MINUTES = 60
 
 
@@ -590,13 +592,18 @@ def coherence_bench():
     start = time.monotonic()
     spice = Spice(environment("SIGNOFF_DIR"))
     netlist = environment("SIGNOFF_NETLIST")
-    _, bias, _, _, _, _ = bias_sizing(spice, netlist, BIAS_STEP, PULSES * SPACING)
-    body = stage_body(PULSES, SPACING, CHAIN)
-    run = FIRST + PULSES * SPACING + CHAIN * 30e-9
+    _, bias, _, _, _, _ = bias_sizing(spice, netlist, BIAS_STEP, CHAIN_PULSES * SPACING)
+    body = stage_body(CHAIN_PULSES, SPACING, CHAIN)
+    run = FIRST + CHAIN_PULSES * SPACING + CHAIN * 30e-9
     probes = [f"v(in{index})" for index in range(CHAIN + 1)]
-    quiet = stage_run(spice, "quiet", [f'.include "{netlist}"'], body, probes, BIAS_STEP, run, CHAIN_MINUTES)
-    shared = stage_run(spice, "bias", noisy_netlist(spice, "bias", netlist, bias), body, probes, BIAS_STEP, run, CHAIN_MINUTES)
-    figures = {"pulses": PULSES}
+    noisy = noisy_netlist(spice, "bias", netlist, bias)
+
+    # the two runs of the chain take long, so they run side by side
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(stage_run, spice, name, files, body, probes, BIAS_STEP, run, CHAIN_MINUTES)
+                for name, files in (("quiet", [f'.include "{netlist}"']), ("bias", noisy))]
+        quiet, shared = (future.result() for future in runs)
+    figures = {"pulses": CHAIN_PULSES}
     for stages in range(1, CHAIN + 1):
         through = []
         for table in (quiet, shared):
