@@ -453,7 +453,8 @@ def bias_bench():
 
 # stage jitter
 SPAD = ROOT / "tb/spad.spice"
-PULSES = 40
+PULSES = 48
+WARMUP = 8
 SPACING = 40e-9
 FIRST = 10.0123e-9
 LOCAL_STEP = 200e-12
@@ -528,7 +529,7 @@ def jitter_bench():
     start = time.monotonic()
     spice = Spice(environment("SIGNOFF_DIR"))
     netlist = environment("SIGNOFF_NETLIST")
-    local, unit_spectrum, unit_fit = unit_sizing(spice, netlist, LOCAL_STEP)
+    local, local_spectrum, unit_fit = unit_sizing(spice, netlist, LOCAL_STEP)
     _, bias, _, bias_fit, _, bias_by_gds = bias_sizing(spice, netlist, BIAS_STEP, PULSES * SPACING)
 
     body = stage_body(PULSES, SPACING)
@@ -538,25 +539,30 @@ def jitter_bench():
     noisy = stage_run(spice, "local", noisy_netlist(spice, "local", netlist, local), body, probes, LOCAL_STEP, run)
     shared = stage_run(spice, "bias", noisy_netlist(spice, "bias", netlist, bias), body, probes[:2], BIAS_STEP, run)
 
-    vdd = spice.vdd
-    reference = delays(quiet, 1, SPACING, vdd, "quiet")
-    local_ps = 1e12 * noisepost.jitter_rms(delays(noisy, 1, SPACING, vdd, "local"), reference, "local")
-    bias_ps = 1e12 * noisepost.jitter_rms(delays(shared, 1, SPACING, vdd, "bias"), reference, "bias")
-    figures = {
-        "pulses": PULSES,
-        "delay_ns": float(numpy.mean(reference)) * 1e9,
-        "quiet_settling_ps": float(numpy.ptp(reference)) * 1e12,
-        "local_ps": local_ps,
-        "bias_ps": bias_ps,
-        "stage_rms_ps": math.hypot(local_ps, bias_ps),
-        "unit_fit_error_pct": unit_fit,
-        "bias_fit_error_pct": bias_fit,
-        "bias_devices_by_gds": bias_by_gds,
-    }
-    figures |= hand_check(quiet, noisy, unit_spectrum, vdd)
+    figures = jitter_figures(quiet, noisy, shared, local_spectrum, spice.vdd)
+    figures |= {"unit_fit_error_pct": unit_fit, "bias_fit_error_pct": bias_fit, "bias_devices_by_gds": bias_by_gds}
     figures |= {f"{name}_s": spice.wall[name] for name in ("quiet", "local", "bias")}
     figures["wall_s"] = time.monotonic() - start
     return figures
+
+
+def jitter_figures(quiet, noisy, shared, unit_spectrum, vdd):
+    """The bias settles over the first pulses, and a noisy run settles a little differently from the quiet one, so
+    the first WARMUP pulses are left out."""
+    reference = delays(quiet, 1, SPACING, vdd, "quiet")
+    local_ps = 1e12 * noisepost.jitter_rms(delays(noisy, 1, SPACING, vdd, "local")[WARMUP:], reference[WARMUP:], "local")
+    bias_ps = 1e12 * noisepost.jitter_rms(delays(shared, 1, SPACING, vdd, "bias")[WARMUP:], reference[WARMUP:], "bias")
+    figures = {
+        "pulses": PULSES,
+        "counted": PULSES - WARMUP,
+        "delay_ns": float(numpy.mean(reference[WARMUP:])) * 1e9,
+        "quiet_settling_ps": float(numpy.ptp(reference)) * 1e12,
+        "quiet_spread_ps": float(numpy.ptp(reference[WARMUP:])) * 1e12,
+        "local_ps": local_ps,
+        "bias_ps": bias_ps,
+        "stage_rms_ps": math.hypot(local_ps, bias_ps),
+    }
+    return figures | hand_check(quiet, noisy, unit_spectrum, vdd)
 
 
 def hand_check(quiet, noisy, spectrum, vdd):
@@ -568,7 +574,7 @@ def hand_check(quiet, noisy, spectrum, vdd):
         time, before, after = table[0], table[3], table[4]
         edges[tag] = noisepost.slot_delays(noisepost.crossings(time, before, vdd / 2, not rising),
                                            noisepost.crossings(time, after, vdd / 2, rising), SPACING, f"unit {PROBED_UNIT}, {tag}")
-    measured = noisepost.jitter_rms(edges["local"], edges["quiet"], f"unit {PROBED_UNIT}")
+    measured = noisepost.jitter_rms(edges["local"][WARMUP:], edges["quiet"][WARMUP:], f"unit {PROBED_UNIT}")
     time, after = quiet[0], quiet[4]
     slope = noisepost.edge_slope(time, after, vdd / 2, rising)
     frequency, psd, _ = spectrum
@@ -582,13 +588,13 @@ def hand_check(quiet, noisy, spectrum, vdd):
     }
 
 
-CHAIN = 4
-CHAIN_PULSES = 20
+CHAIN = 2
+CHAIN_PULSES = 28
 CHAIN_MINUTES = 60
 
 
 def coherence_bench():
-    """Bias jitter through 1 to 4 stages of a chain on one bias cell, noise in the bias cell alone."""
+    """Bias jitter through each stage of a chain on one bias cell, noise in the bias cell alone."""
     start = time.monotonic()
     spice = Spice(environment("SIGNOFF_DIR"))
     netlist = environment("SIGNOFF_NETLIST")
@@ -603,15 +609,15 @@ def coherence_bench():
         runs = [pool.submit(stage_run, spice, name, files, body, probes, BIAS_STEP, run, CHAIN_MINUTES)
                 for name, files in (("quiet", [f'.include "{netlist}"']), ("bias", noisy))]
         quiet, shared = (future.result() for future in runs)
-    figures = {"pulses": CHAIN_PULSES}
+    figures = {"pulses": CHAIN_PULSES, "counted": CHAIN_PULSES - WARMUP}
     for stages in range(1, CHAIN + 1):
         through = []
         for table in (quiet, shared):
             starts = noisepost.crossings(table[0], table[1], spice.vdd / 2, True)
             through.append(noisepost.paired_delays(starts, noisepost.crossings(table[0], table[1 + stages], spice.vdd / 2, True),
                                                    f"{stages} stages"))
-        figures[f"bias_{stages}_ps"] = 1e12 * noisepost.jitter_rms(through[1], through[0], f"{stages} stages")
-        figures[f"delay_{stages}_ns"] = float(numpy.mean(through[0])) * 1e9
+        figures[f"bias_{stages}_ps"] = 1e12 * noisepost.jitter_rms(through[1][WARMUP:], through[0][WARMUP:], f"{stages} stages")
+        figures[f"delay_{stages}_ns"] = float(numpy.mean(through[0][WARMUP:])) * 1e9
     for stages in range(2, CHAIN + 1):
         figures[f"growth_{stages}"] = figures[f"bias_{stages}_ps"] / figures["bias_1_ps"]
     figures |= {f"{name}_s": spice.wall[name] for name in ("quiet", "bias")}
