@@ -1,6 +1,4 @@
-"""Transient noise of the column: trnoise sources sized from .noise, checked on static cases, and the stage jitter.
-
-Run by signoff as a command bench in $SIGNOFF_DIR, with $SIGNOFF_HEADER and $SIGNOFF_NETLIST."""
+"""Transient-noise benches of the column, run by signoff as commands: sources, static cases and stage jitter."""
 
 import concurrent.futures
 import math
@@ -32,6 +30,19 @@ BIAS_STATIC_STEP = 1e-9
 BIAS_STATIC_RUN = 20e-6
 BIAS_STATIC_LOW = 1e6
 NOISE_POINTS = 40
+
+# stage jitter and the chain of the coherence study
+SPAD = ROOT / "tb/spad.spice"
+PULSES = 48
+WARMUP = 8
+SPACING = 40e-9
+FIRST = 10.0123e-9
+LOCAL_STEP = 200e-12
+BIAS_STEP = 500e-12
+PROBED_UNIT = 20
+CHAIN = 2
+CHAIN_PULSES = 28
+CHAIN_MINUTES = 60
 
 
 class Case:
@@ -451,16 +462,8 @@ def bias_bench():
     return figures
 
 
-# stage jitter
-SPAD = ROOT / "tb/spad.spice"
-PULSES = 48
-WARMUP = 8
-SPACING = 40e-9
-FIRST = 10.0123e-9
-LOCAL_STEP = 200e-12
-BIAS_STEP = 500e-12
-PROBED_UNIT = 20
 
+# stage jitter
 
 def stage_body(pulses, spacing, stages=1):
     """Stages in a chain at the 25 ns code from one towl_bias, armed, with GATE low and the SPADs idle, and
@@ -587,10 +590,6 @@ def hand_check(quiet, noisy, spectrum, vdd):
         "hand_check_pct": 100 * abs(measured / expected - 1),
     }
 
-
-CHAIN = 2
-CHAIN_PULSES = 28
-CHAIN_MINUTES = 60
 
 
 def coherence_bench():
