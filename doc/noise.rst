@@ -1,0 +1,319 @@
+Transient noise and jitter
+==========================
+
+The jitter of a stage is simulated with transient noise. Every MOS device whose noise is wanted carries one ``trnoise`` current source across drain and source, sized from a .noise run of that device alone at its operating point. The sources are checked against .noise on two static circuits before they are trusted in a switching one: a delay unit held at its switching point, and the bias cell with the line that it feeds. ``tb/noise.py`` runs every step as a signoff command bench, and ``tb/noisepost.py`` holds the functions that read ngspice's output and compare the results. Neither edits a cell: the noisy netlist is a copy of the bench's own netlist with one source line after every MOS line of the chosen subcircuits.
+
+Sources
+-------
+
+Each device is placed alone in a deck with its gate, source, bulk and drain held at the voltages that .op gave in the static case. The drain current passes through a 0 V source, and a CCVS of 1 V/A turns it into a voltage, so the output noise of a .noise run on that voltage is the short-circuit drain-current noise in A²/Hz. Its PSD is fitted over 1/T to 1/(4 NT) with
+
+   S(f) = S_w + K / f^α
+
+in log measure, where T is the length of the run the sources serve and NT their sample interval. The fit stops at 1/(4 NT) because the kit's body-resistance network lets the drain noise of some devices rise above about 10 GHz, which the sampled source cannot carry anyway.
+
+ngspice 45 draws a new Gaussian sample of rms NA every NT and interpolates linearly between samples, and it builds the 1/f part by Kasdin's method from white samples of rms NAMP, as the ngspice manual describes under "Transient noise source" and "Transient noise analysis (at low frequency)". The one-sided PSD of a source is therefore
+
+   S(f) = [2 NA² NT + 2 NAMP² NT / (2 sin(π f NT))^α] sinc⁴(f NT)
+
+with sinc(x) = sin(πx)/(πx). Below the band edge this is S_w + K/f^α when
+
+   NA = sqrt(S_w / (2 NT)),  NAMP = sqrt(K (2π NT)^α / (2 NT)),  NALPHA = α.
+
+At α = 1 NAMP reduces to sqrt(π K), independent of NT. The sinc⁴ factor is the power response of linear interpolation. It is 0.16 at the band edge 1/(2 NT), so every comparison weights .noise by it over the same band. The formula was checked numerically with a white and a 1/f source into 1 Ω, recorded at NT/4, against the PSD above: each decade agreed within 5% for white noise and for 1/f noise at α of 0.8 and 1. Each run of the ``noise`` bench repeats that check at its own NT and α (figures ``source_white_pct`` and ``source_flicker_pct``). A record sampled at NT/2 instead aliases the images of sinc⁴ back into the top of the band and reads up to 60% high near 1/(2 NT), so records are written at NT/4.
+
+A source across drain and source was chosen over a noise voltage in series with the gate because it needs no gm, which is near zero for the starving devices in triode at the unit's switching point, and because the kit places its channel and flicker noise in the drain current. It leaves out what the kit puts elsewhere: gate and body-resistance noise, and the noise of resistors and pnp devices. An AC run that injected a unit current across each device of the unit case in turn, weighted by the device's PSD, gives the .noise of the unit's output within 0.2% up to 10 MHz, 3% low at 100 MHz and 7% to 10% low from 1 to 10 GHz, where the body-resistance noise of the switches enters through their junctions. In the bias cell the resistors and pnp devices carry about 3% of the noise power at VBN.
+
+The kit gives a fully-on device with no drain voltage negative thermal noise, as ``signoff help spec`` warns for nfet_g5v0d10v5. Such a device reads a negative or nan PSD when it is measured alone. Its source is then sized from 4 k T gds, the thermal noise of its channel conductance at its operating point, with no 1/f part, and the bench prints how many devices were sized that way (``devices_by_gds``). In the bias cell with ARM high this was one device at tt (XMQN, the switch that holds VQ at ground, which does not reach the line) and two at ff_cold. A nan or negative PSD in the .noise of a static case itself stops the bench.
+
+Sources belong to a subcircuit definition, so every instance of a cell shares the sizes of the one instance whose operating point was used. Where a netlist holds two definitions of a cell, only the first, which ngspice keeps, gets sources.
+
+Static cases
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 20 20
+
+   * - Bench
+     - Circuit
+     - Sources
+     - Compared at
+   * - ``noise``
+     - ``towl_delay_unit`` with its input at the switching point (found by two DC sweeps), a second unit as load, biased from ``towl_bench_bias`` at inom
+     - every MOS device, the bench bias included
+     - OUT
+   * - ``noise_bias``
+     - ``towl_bias`` at TUNE = VDD/2 and ARM high, loaded on VBN and VBP by an idle ``towl_line`` (IN low, DSEL at the 25 ns code)
+     - every MOS device of ``towl_bias``
+     - VBN and VBP
+
+The .noise run writes the contribution of every device, so where only some devices carry sources (the bias case) .noise is summed over those devices alone. The transient records the output at NT/4 after 100 ns of settling. Its power within the band (10 MHz to 1/(2 NT) for the unit, 1 MHz to 1/(2 NT) for the bias cell) is taken from a Hann-windowed periodogram of the whole record, and it is compared with the .noise integral, weighted by sinc⁴, over exactly the bins that the periodogram summed (``variance_pct``). A Welch estimate with four segments is compared the same way in each decade of the band, and the worst decade is ``spectrum_pct``. The bias case needs the lower band edge because the noise of VBN and VBP lies mostly below 10 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 14 14 38
+
+   * - Case
+     - NT
+     - Run
+     - Band
+     - Rows (stretch where the cell has no layout)
+   * - unit
+     - 20 ps
+     - 5 µs
+     - 10 MHz to 25 GHz
+     - ``noise_unit_variance`` and ``noise_unit_spectrum``, at most 20%
+   * - bias
+     - 1 ns
+     - 20 µs
+     - 1 MHz to 500 MHz
+     - ``noise_bias_variance`` and ``noise_bias_spectrum``, at most 20%, stretch, at tt
+
+Neither ``.option seed`` nor ``setseed`` seeds the Gaussian generator of ``trnoise`` in ngspice 45. Two runs of the same deck with the same seed gave different samples from the first one on, so no two runs draw the same noise and no figure here repeats exactly. The power that the generator realizes also wanders from run to run: the mean square of a unit white source, taken at its own sample times, came out between 0.86 and 1.05 of NA² in 22 runs of 5 to 20 µs, and it drifts by several percent within a run. A white and a 1/f reference source, each into its own 1 Ω, therefore run beside every static case, and the bench prints their realized power (``generator_white_pct``, ``generator_flicker_pct``). The rows judge the comparison with the thermal and 1/f parts of .noise (the latter from the devices' ``1overf`` generators) scaled by those two powers, and the unscaled figures are printed as ``variance_raw_pct`` and ``spectrum_raw_pct``. The scaling follows the generator and cannot hide a missing or doubled source: a record at half the power still reads over 45% off in the tests.
+
+Figures
+~~~~~~~
+
+The unit case at every corner on the extracted unit (run U2), and the bias case at tt on the schematic bias cell with the extracted line (run B1):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 12 12 10 10 10 10 12
+
+   * - Case, corner
+     - .noise rms (µV)
+     - transient rms (µV)
+     - decades (ratio)
+     - variance (%)
+     - spectrum (%)
+     - raw variance (%)
+     - generator, white and 1/f (%)
+     - transient (s)
+   * - unit, tt
+     - 2189
+     - 2129
+     - 1.02, 1.06, 0.98
+     - 3.3
+     - 6.3
+     - 5.4
+     - +0.8, -4.6
+     - 144
+   * - unit, ss_hot
+     - 2293
+     - 2222
+     - 0.97, 0.98, 0.99
+     - 7.2
+     - 2.7
+     - 6.1
+     - +1.6, +0.6
+     - 161
+   * - unit, ff_cold
+     - 2177
+     - 2186
+     - 1.01, 1.03, 1.00
+     - 1.2
+     - 3.3
+     - 0.8
+     - +4.1, -3.5
+     - 130
+   * - unit, sf_cold
+     - 1445
+     - 1429
+     - 0.95, 0.99, 1.00
+     - 2.0
+     - 5.1
+     - 2.1
+     - -2.1, -6.1
+     - 146
+   * - unit, fs_hot
+     - 2658
+     - 2723
+     - 1.07, 1.00, 0.98
+     - 7.1
+     - 7.1
+     - 4.9
+     - -4.7, +2.6
+     - 143
+   * - bias, tt, VBN
+     - 89.3
+     - 99.5
+     - 1.22, 1.04, 0.96
+     - 29.6
+     - 37.5
+     - 32.7
+     - +2.4, +2.1
+     - 1368
+   * - bias, tt, VBP
+     - 95.0
+     - 109.4
+     - 1.37, 1.01, 0.97
+     -
+     -
+     -
+     -
+     -
+
+The decades of the unit case are 10 MHz to 100 MHz, 100 MHz to 1 GHz and 1 GHz to 25 GHz, and those of the bias case 1 MHz to 10 MHz, 10 MHz to 100 MHz and 100 MHz to 500 MHz. The unit rows hold at every corner with the worst variance at 7.2% and the worst decade at 7.1%. The sources were fitted within 2.1% at every corner. Before the references were added, nine runs of the unit case spread from -18% to +12% in variance. That is the generator's wander together with the estimate's own spread, which is 5% for the variance and 5%, 3% and 1% for the three decades (thirty Gaussian records with the unit's .noise spectrum).
+
+The bias case misses both of its rows at tt (stretch rows, so they gate nothing, and ``unbuilt:study:noise_sources`` stays open). The transient reads 20% to 50% above .noise between 0.5 and 4 MHz and agrees within 7% from 4 MHz to 500 MHz. Three checks bound the cause:
+
+* An AC run that injected a unit current across each of the 75 devices of the bias cell in turn, weighted by the PSD that sized its source, sums to the .noise of the bias devices at VBN within 0.1% from 100 kHz to 100 MHz, so the sizing and the form of the sources reproduce .noise in the small-signal sense.
+* A 1 nA sine at 2 MHz across XMP3 in a transient gives the AC gain to VBN and VBP within 0.1%, so the circuit responds linearly in the transient.
+* Forty Gaussian records with the .noise spectrum of VBN give the variance estimate a spread of 8.5% and the 1 MHz decade one of 8.6%, so the excess is about three standard deviations.
+
+The 1/f reference of that run also read 20% high between 0.8 and 4 MHz. The excess therefore looks like a low-frequency fault of ngspice's generator with some 75 sources at NT = 1 ns, but it is not resolved, and a second run to repeat it was not made.
+
+Stage jitter
+------------
+
+The ``jitter`` bench runs ``towl_stage`` at the 25 ns code (DSEL = code25) from ``towl_bias`` at TUNE = VDD/2 and ARM high, with GATE low and the SPAD of ``tb/spad.spice`` idle, and sends 48 pulses of 3.5 ns into VIN every 40 ns. It reads the delay from VIN to VOUT at VDD/2 for each pulse from ngspice's own time points, subtracts each pulse's delay in a quiet run of the same deck, and takes the rms over the last 40 pulses. The first 8 are left out because the bias lines settle over them: the quiet delays move by 0.2 to 0.4 ns over the first pulses (``quiet_settling_ps``), and a noisy run settles a little differently from the quiet one, which the subtraction cannot remove. The bench fails when a pulse gives no output edge or two in its slot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Figure
+     - NT
+     - Sources
+   * - ``local_ps``
+     - 200 ps
+     - every MOS device of the 59 delay units, sized at the unit's switching point as in the ``noise`` bench
+   * - ``bias_ps``
+     - 500 ps
+     - every MOS device of ``towl_bias``, sized at its operating point in the ``noise_bias`` case
+   * - ``stage_rms_ps``
+     -
+     - sqrt(local_ps² + bias_ps²), the two sets being independent
+
+NT of the local run is set by the noise band of the unit's output rather than by its edge. From the unit's .noise, the output noise from 1/T to 1/(2 NT) falls by 3% (rms) from NT = 25 ps to 100 ps and by 7% at 200 ps, while the run's cost follows the number of samples. The bias run can use 500 ps because the noise of VBN and VBP lies below 100 MHz. A reference white source runs with each noisy stage run, and the bench fails if it ever holds its value, which ngspice's current sources do when another breakpoint displaces a sample time. The pulse edges are placed off the noise grid for that reason.
+
+The hand check compares the edge jitter of unit 20 in the local run (its output crossing against its input crossing, less the quiet run's) with σt = σv / slope, where σv is the .noise output of a unit at its switching point over the band of the run, 1/(48 x 40 ns) to 1/(2 NT) with the sinc⁴ weight, and the slope is that of the unit's output at VDD/2 in the quiet run. Row ``jitter_hand_check`` allows 30%. Only the delay units carry local sources. Node X, the mux, the restorer and the front end do not, so ``local_ps`` leaves their share out.
+
+Figures
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 10 10 12 10 10 10 16
+
+   * - Corner
+     - delay (ns)
+     - local (ps)
+     - bias (ps)
+     - stage rms (ps)
+     - unit edge (ps)
+     - hand (ps)
+     - hand check (%)
+     - wall, quiet + local + bias (s)
+   * - tt (J4)
+     - 20.82
+     - 10.5
+     - 2.2
+     - 10.8
+     - 1.16
+     - 1.45
+     - 20
+     - 207 + 658 + 344
+   * - ss_hot (J2)
+     - 28.30
+     - 10.9
+     - 16.9
+     - 20.1
+     - 1.33
+     - 2.31
+     - 42
+     - 224 + 644 + 336
+   * - ff_cold (J2)
+     - 15.08
+     - 7.7
+     - 8.2
+     - 11.3
+     - 6.48
+     - 1.00
+     - 550
+     - 247 + 718 + 373
+   * - sf_cold (J3)
+     - 22.38
+     - 7.8
+     - 66.7
+     - 67.1
+     - 0.64
+     - 1.15
+     - 44
+     - 201 + 637 + 274
+   * - fs_hot (J3)
+     - 22.03
+     - 8.9
+     - 24.9
+     - 26.4
+     - 1.37
+     - 1.76
+     - 22
+     - 210 + 685 + 354
+
+Runs J2 and J3 sent 40 pulses with the bench as it was before the warm-up was left out, and their figures above were read again from their saved waveforms with the committed ``jitter_figures`` (8 pulses left out, 32 counted). The figures they printed themselves over all 40 pulses were 18.7 to 58.9 ps local and 22.8 to 67.9 ps bias, inflated by the settling.
+
+At tt (J4, 48 pulses, 40 counted) the stage jitter is 10.8 ps, 10.5 ps local and 2.2 ps from the bias cell, and ``stage_jitter`` (at most 40 ps, stretch) is met there. The quiet delays settle by 0.2 ns over the first pulses and then stay within 0.25 ps. The first tt run (J1, 40 pulses, none left out) printed 30.1 ps local and 29.5 ps bias, which was the settling.
+
+The figures of the other corners are not yet a measure of the design, for reasons found in the runs. The quiet run itself has single pulses that move by 3 to 34 ps against their neighbours (at sf_cold), and at ff_cold every fifth pulse moves by 11 ps, so the time step (at most 200 ps, with ngspice's default tolerances) leaves a numerical spread of some picoseconds that differs between the quiet and the noisy runs. At sf_cold the bias-only delays fall into two groups about 150 ps apart rather than spreading like noise, which points to a discrete effect in the stage or in the solver rather than to the bias noise. The hand check meets 30% at tt and fs_hot and misses at ss_hot (42%), sf_cold (44%) and ff_cold (550%, where the unit's edge jitter of 6.5 ps is out of line with every other corner). The coherence study below points to the cause: a fast output edge crossed between time points that lie up to 200 ps (quiet and local runs) or 500 ps (bias runs) apart is interpolated with an error of tens of picoseconds. Runs with a tighter time step are needed at those corners before the row is read as met or missed.
+
+A jitter run of one corner takes 19 to 23 minutes on one core of the shared machine, about half of it in the local run, so the bench alone needs well over the 40 minutes of CI at the five corners. The noisy runs cost 4 to 5 time steps for every noise sample, and 40 counted pulses are the least that the statistics allow: the rms of 40 delays has a spread of about 11%.
+
+Shared bias noise
+-----------------
+
+VBN and VBP are common to every stage, so a bias fluctuation slower than a pulse's transit moves all the stages that the pulse crosses the same way, and its part of the delay through k stages should grow like k rather than like sqrt(k). The ``coherence`` bench (``make bias-coherence``, tt only, not part of CI) drives a chain of stages from one ``towl_bias`` with sources in the bias cell alone and reads the bias jitter of the delay from VIN to the output of each stage, against a quiet run of the same chain.
+
+Run C1, on a chain of two stages with 28 pulses (20 counted), gave 18.7 ps through one stage and 4.0 ps through two, a growth of 0.21. That answers neither law. The output of the first stage in the chain drives only the next stage's NOR, so its edge is far faster than the 20 fF-loaded output of the jitter bench, and the bias runs step at up to 500 ps. The crossing of that edge is then interpolated between time points too far apart, and its error enters the one-stage delay and cancels from the two-stage one. The 4.0 ps through two stages is therefore the better figure, and it is well below the 13 ps a stage that the budget allows for the shared part. Whether the shared part adds like k or like sqrt(k) is not settled by these runs.
+
+Runs
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 26 14
+
+   * - Run
+     - Command
+     - Commit
+     - Date
+   * - U2
+     - ``signoff sim signoff/towl.toml noise --corner tt,ss_hot,ff_cold,sf_cold,fs_hot -j 1 --out build/sim_noise_U2``
+     - 768f482
+     - 2026-12-21
+   * - B1
+     - ``signoff sim signoff/towl.toml noise_bias --corner tt -j 1 --out build/sim_noise_noise_bias_tt``
+     - 79fe44b
+     - 2026-12-21
+   * - J2
+     - ``signoff sim signoff/towl.toml jitter --corner ss_hot,ff_cold -j 1 --out build/sim_noise_jitter_B``, figures read again with d9e1204
+     - e25b4d3 at ss_hot, 768f482 at ff_cold (the same jitter code)
+     - 2026-12-21
+   * - J3
+     - ``signoff sim signoff/towl.toml jitter --corner sf_cold,fs_hot -j 1 --out build/sim_noise_jitter_C``, figures read again with d9e1204
+     - 768f482
+     - 2026-12-21
+   * - J1
+     - ``signoff sim signoff/towl.toml jitter --corner tt -j 1 --out build/sim_noise_jitter_tt``
+     - 909c013
+     - 2026-12-21
+   * - J4
+     - ``signoff sim signoff/towl.toml jitter --corner tt -j 1 --out build/sim_noise_jitter_T``
+     - d9e1204
+     - 2026-12-21
+   * - C1
+     - ``make bias-coherence``
+     - d9e1204
+     - 2026-12-21
+
+The AC injection and sine decks of the bias case were generated from B1's netlist with the bias case of ``tb/noise.py``, and the Gaussian records and the source checks were made with numpy and ngspice from the same functions. None of them is committed. The earlier unit figures quoted above come from run U1 (the command of U2 at f902339) and from runs of the working tree before f902339 and a97d533.
+
+Not run
+-------
+
+* The bias case at ss_hot, ff_cold, sf_cold and fs_hot (its rows are limited to tt), and a second run at tt to repeat its miss.
+* Jitter runs with a tighter time step, which the numerical spread above calls for, and J2 and J3 again with 48 pulses.
+* The coherence study on 4 or 8 stages. A first run of 4 stages with 40 pulses timed out after 25 minutes in its quiet run, and a second was stopped after 42 minutes, so C1 covers 1 and 2 stages only.
+* Local sources in node X, the mux, the restorer and the front end, and sources for the resistors and pnp devices of the bias cell.
+* Transient noise of a whole column for the worst-position row.
