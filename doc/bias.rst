@@ -123,3 +123,93 @@ The engine refuses a stack length that the kit was not measured with, and a dela
 
 Figures
 -------
+
+The figures below come from ``signoff sim`` on the schematic bias cell at commit 7e71e03: run B3 (``startup`` at every locked corner with ramps of 1 and 100 us), run D3 (``drift``) and run M3 (``mismatch``, 40 samples at tt). The start-up bench loads VBN and VBP with one idle ``towl_line`` on its own supply, ramps VDD, VHV and TUNE together, raises ARM 10 us after the ramp, and then steps TUNE to 0 and to VDD. I0 is read from the voltages across R1 and R2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - I0 (uA)
+     - line current at mid TUNE (uA)
+     - TUNE = 0 and VDD, over mid
+     - I0 error from 2 us after a 1 us ramp (%)
+     - idle, ARM low and high (uA)
+     - one idle line's leakage (uA)
+   * - tt
+     - 0.552
+     - 49.8
+     - 0.617, 1.363
+     - 0.40
+     - 8.02, 8.02
+     - 0.012
+   * - ss_hot
+     - 0.522
+     - 41.8
+     - 0.615, 1.370
+     - 0.93
+     - 6.82, 6.82
+     - 0.18
+   * - ff_cold
+     - 0.573
+     - 59.8
+     - 0.622, 1.355
+     - 0.13
+     - 9.62, 9.62
+     - 0.003
+   * - sf_cold
+     - 0.572
+     - 49.7
+     - 0.622, 1.359
+     - 0.29
+     - 8.01, 8.01
+     - 0.0002
+   * - fs_hot
+     - 0.523
+     - 49.3
+     - 0.607, 1.372
+     - 0.55
+     - 7.98, 8.07
+     - 4.11
+
+After a 100 us ramp I0 is within 0.03% of its settled value 2 us after the ramp at every corner, so the stretch row ``bias_startup`` (at most 5%) is met at both ramps and ``bias_idle`` (at most 10 uA, the larger of ARM low and high) at 9.62 uA. The line current follows the resistor corner: it is 16% low at ss_hot and 20% high at ff_cold, where the low MIM corner also shortens the units, which is why TUNE reaches down to about 0.6.
+
+An idle line leaks 4.1 uA at fs_hot, 125 C, so eight stages would leak some 33 uA there, against the 5 uA that the budget allows for the stages and the 20 uA of the column's idle row. The leakage flows through the switch devices of the units that are off while their starving devices are on. It belongs to the column idle bench, which comes with the tiler.
+
+Temperature drift
+~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - τd at 27 C (ns)
+     - at -40 C (%)
+     - at 125 C (%)
+   * - tt
+     - 20.27
+     - +1.71
+     - +0.71
+   * - ss_hot
+     - 28.71
+     - +3.71
+     - -3.30
+   * - ff_cold
+     - 14.80
+     - -1.60
+     - +5.16
+   * - sf_cold
+     - 20.90
+     - +4.63
+     - -3.35
+   * - fs_hot
+     - 20.48
+     - -0.92
+     - +4.37
+
+The stretch row ``tau_drift`` (at most 3%) is met at tt and missed at the other corners, at worst 5.16% at ff_cold. The sign follows the supply: at 1.62 V (ss_hot, sf_cold) the stage is slower cold, and at 1.98 V (ff_cold, fs_hot) it is slower hot, while I0 does not depend on VDD. One PTAT share cannot hold both, and the tt share sits between them. Holding the row would need a supply term in the line current, which is left for a later issue.
+
+Mismatch
+~~~~~~~~
+
+Over 40 samples at tt, with the bias cell's devices drawn with the stage's, σ/mean of τd is 0.0227 (run M3). The first core (W 4, L 4 nfets and pfets in weak inversion) gave 0.052, because the core current alone spread by 3.8%. Cores of W 16, L 8 and W 2, L 16 gave 0.0148, but the copies' gates then held I0 41% low 2 us after a 1 us ramp at sf_cold (run N3 at 5f9347b), and the nfets of W 8, L 4 with pfets of W 1, L 8 are the compromise.

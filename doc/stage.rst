@@ -91,12 +91,12 @@ Benches
 Figures on the schematic
 ------------------------
 
-Every figure below comes from run N2 on the schematic netlists unless the text names another run. The photon sweep comes from run C1, because its deck's bench NOR was widened to the stage's 2.52 um after N2. Every other figure of C1 equals N2's. The runs are listed at the end.
+Every figure below comes from run N2 on the schematic netlists unless the text names another run. The photon sweep comes from run C1, because its deck's bench NOR was widened to the stage's 2.52 um after N2. Every other figure of C1 equals N2's. With the bias cell in place of the bench bias, the tuning figures come from run T3 and the mismatch figure from run M3, and the dead time, injection and gate-off benches gave N2's figures again to every printed digit (runs DT3, IN3 and GO3). The runs are listed at the end.
 
 Tuning
 ~~~~~~
 
-``tuning`` runs the slots of the line tuning bench through the whole stage at each locked corner and at the four sweep points of the lock. Every code reaches its own tap, and neighbouring codes overlap by 3.09 ns at least.
+``tuning`` runs the slots of the line tuning bench through the whole stage at each locked corner and at the four sweep points of the lock, with the bias cell and TUNE at its ends. The table comes from run T3 (``signoff sim signoff/towl.toml tuning`` at every locked corner on the schematic, commit 7e71e03). Every code reaches its own tap, and neighbouring codes overlap by 3.61 ns at least.
 
 .. list-table::
    :header-rows: 1
@@ -112,167 +112,167 @@ Tuning
    * - tt
      - -40
      - 1.62
-     - 10.54
-     - 43.15
-     - 4.37
-     - 0.32
-     - 0
-   * - tt
-     - -40
-     - 1.98
-     - 9.85
-     - 42.71
-     - 4.93
-     - 0.46
-     - 0
-   * - tt
-     - 125
-     - 1.62
-     - 9.49
-     - 37.78
-     - 3.60
-     - 0.26
-     - 0
-   * - tt
-     - 125
-     - 1.98
-     - 9.50
-     - 41.98
-     - 5.03
-     - 0.28
-     - 0
-   * - ss_hot
-     - -40
-     - 1.62
-     - 13.26
-     - 53.79
-     - 5.36
-     - 0.33
-     - 0
-   * - ss_hot
-     - -40
-     - 1.98
-     - 12.03
-     - 51.82
-     - 5.81
-     - 0.14
-     - 0
-   * - ss_hot
-     - 125
-     - 1.62
-     - 11.83
-     - 46.14
-     - 4.08
-     - 0.29
-     - 0
-   * - ss_hot
-     - 125
-     - 1.98
-     - 11.44
-     - 49.02
-     - 5.53
-     - 0.27
-     - 0
-   * - ff_cold
-     - -40
-     - 1.62
-     - 8.32
-     - 34.37
-     - 3.48
-     - 0.31
-     - 0
-   * - ff_cold
-     - -40
-     - 1.98
-     - 8.06
-     - 35.58
-     - 4.28
-     - 0.54
-     - 0
-   * - ff_cold
-     - 125
-     - 1.62
-     - 7.64
-     - 31.17
-     - 3.09
-     - 0.37
-     - 0
-   * - ff_cold
-     - 125
-     - 1.98
-     - 7.97
-     - 36.43
-     - 4.58
-     - 0.10
-     - 0
-   * - sf_cold
-     - -40
-     - 1.62
-     - 10.74
-     - 43.58
-     - 4.36
-     - 0.45
-     - 0
-   * - sf_cold
-     - -40
-     - 1.98
      - 9.84
-     - 42.80
-     - 4.86
-     - 0.26
-     - 0
-   * - sf_cold
-     - 125
-     - 1.62
-     - 9.41
-     - 37.64
-     - 3.56
-     - 0.20
-     - 0
-   * - sf_cold
-     - 125
-     - 1.98
-     - 9.43
-     - 41.71
-     - 5.03
-     - 0.55
-     - 0
-   * - fs_hot
-     - -40
-     - 1.62
-     - 10.52
-     - 42.98
-     - 4.36
+     - 45.09
+     - 5.91
      - 0.39
      - 0
+   * - tt
+     - -40
+     - 1.98
+     - 9.08
+     - 44.81
+     - 6.62
+     - 0.88
+     - 0
+   * - tt
+     - 125
+     - 1.62
+     - 9.31
+     - 42.96
+     - 5.64
+     - 0.21
+     - 0
+   * - tt
+     - 125
+     - 1.98
+     - 9.22
+     - 49.54
+     - 8.12
+     - 0.41
+     - 0
+   * - ss_hot
+     - -40
+     - 1.62
+     - 13.60
+     - 63.41
+     - 8.52
+     - 0.25
+     - 0
+   * - ss_hot
+     - -40
+     - 1.98
+     - 12.35
+     - 61.71
+     - 9.11
+     - 0.41
+     - 0
+   * - ss_hot
+     - 125
+     - 1.62
+     - 12.69
+     - 59.02
+     - 7.83
+     - 0.14
+     - 0
+   * - ss_hot
+     - 125
+     - 1.98
+     - 12.37
+     - 66.27
+     - 10.74
+     - 0.45
+     - 0
+   * - ff_cold
+     - -40
+     - 1.62
+     - 7.05
+     - 31.18
+     - 3.92
+     - 0.17
+     - 0
+   * - ff_cold
+     - -40
+     - 1.98
+     - 6.53
+     - 31.96
+     - 4.71
+     - 0.20
+     - 0
+   * - ff_cold
+     - 125
+     - 1.62
+     - 6.84
+     - 30.67
+     - 3.93
+     - 0.57
+     - 0
+   * - ff_cold
+     - 125
+     - 1.98
+     - 6.83
+     - 36.33
+     - 5.97
+     - 0.86
+     - 0
+   * - sf_cold
+     - -40
+     - 1.62
+     - 10.14
+     - 45.90
+     - 5.88
+     - 0.13
+     - 0
+   * - sf_cold
+     - -40
+     - 1.98
+     - 9.16
+     - 45.25
+     - 6.70
+     - 0.15
+     - 0
+   * - sf_cold
+     - 125
+     - 1.62
+     - 9.30
+     - 42.83
+     - 5.65
+     - 0.17
+     - 0
+   * - sf_cold
+     - 125
+     - 1.98
+     - 9.19
+     - 49.32
+     - 8.07
+     - 0.15
+     - 0
+   * - fs_hot
+     - -40
+     - 1.62
+     - 9.75
+     - 42.31
+     - 3.61
+     - 0.47
+     - 0
    * - fs_hot
      - -40
      - 1.98
-     - 9.85
-     - 42.74
-     - 4.81
-     - 0.14
+     - 8.99
+     - 44.64
+     - 6.52
+     - 0.38
      - 0
    * - fs_hot
      - 125
      - 1.62
-     - 9.62
-     - 38.10
-     - 3.56
-     - 0.36
+     - 9.44
+     - 43.28
+     - 5.65
+     - 0.31
      - 0
    * - fs_hot
      - 125
      - 1.98
-     - 9.60
-     - 42.27
-     - 4.99
-     - 0.38
+     - 9.31
+     - 49.91
+     - 8.16
+     - 0.31
      - 0
 
-The slow end is least at ff_cold, 125 C and 1.62 V, where the low MIM corner and the low supply both shorten the unit delay. With the upper taps ending at 54 units it was 29.05 ns there (run ST1), below the 30 ns of ``tau_slowest``, so the upper taps were moved to 30, 34, 40, 46, 52 and 58 units. The fast end is largest at ss_hot, -40 C and 1.62 V (13.26 ns against at most 20).
+The slow end is least at ff_cold, 125 C and 1.62 V (30.67 ns against at least 30), where the low MIM corner, the low resistor corner of the bias cell and the low supply all shorten the delay. With the bench's ideal currents at 0.7 and 1.3 of 49 uA it was 31.17 ns there (run N2), and with the upper taps ending at 54 units 29.05 ns (run ST1). The bias cell's current is 20% above tt at ff_cold, so TUNE reaches down to 0.6 of the mid current. The fast end is largest at ss_hot, -40 C and 1.62 V (13.60 ns against at most 20). A 3.5 ns pulse died in the line in the slowest slot at ss_hot, 125 C and 1.98 V, where the current at TUNE = 0 is about half of tt's, so that slot now takes 4.3 ns, the least w_line of the restorer at code 7 and the low current.
 
-The code nearest 25 ns at tt is code 4, chosen by the sizing engine from the extracted line. On the schematic it gives 20.9 ns at tt, because the schematic units are faster.
+The tuning deck runs with ``.options klu``, which gave T3's figures at tt, -40 C and 1.62 V to every printed digit in 275 s against 405 s without it (run K4, both runs sharing the machine with others). The code nearest 25 ns at tt is code 4, chosen by the sizing engine from the extracted line. On the schematic it gives 20.9 ns at tt, because the schematic units are faster.
 
 Front end
 ~~~~~~~~~
@@ -336,7 +336,7 @@ The injected pulse is 3.43 ns wide at ff_cold and 4.30 ns at ss_hot. It follows 
 Mismatch and node X
 ~~~~~~~~~~~~~~~~~~~
 
-Over 40 mismatch samples at tt, code 4 and the nominal current, σ/mean of τd is 0.0210 against at most 0.03. The bench current is ideal, so the bias cell's own mismatch is not in this figure.
+Over 40 mismatch samples at tt, code 4 and mid TUNE, with the bias cell's devices drawn with the stage's, σ/mean of τd is 0.0227 against at most 0.03 (run M3). With the bench's ideal current it was 0.0210 (run N2).
 
 .. list-table::
    :header-rows: 1
@@ -541,3 +541,15 @@ Runs
    * - PH2
      - the same as PH1
      - 47c6ecc with H1's starving pfet at W 6 um (two fingers), H2's MIM at 5.2 x 5.2 um and its nfet at 1.68 um, a tree that was not committed
+   * - T3
+     - ``signoff sim signoff/towl.toml tuning --corner tt,ss_hot,ff_cold,sf_cold,fs_hot --schematic``
+     - 7e71e03
+   * - DT3, IN3, GO3
+     - the same with ``deadtime`` and ``inject`` at ``--at ve=2.3,3.3`` and ``gateoff`` at ``--at ve=3.3``
+     - 7e71e03
+   * - M3
+     - ``signoff sim signoff/towl.toml mismatch --corner tt --schematic --samples 40``
+     - 7e71e03
+   * - K4
+     - ``signoff sim signoff/towl.toml tuning --corner tt --at temp=-40 --at vdd=1.62 --schematic`` with ``.options klu`` in the deck
+     - 7e71e03 with that line added

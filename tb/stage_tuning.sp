@@ -55,6 +55,8 @@ vin vin 0 pwl( 0 0
 xdut vin vout k gate arm dsel0 dsel1 dsel2 vbn vbp vq vdd vhv vss towl_stage
 cload vout 0 20f
 
+* KLU gives the same figures to every printed digit here and takes two thirds of the time
+.options klu
 .tran 0.1n {11*slot+3*gap}
 
 .meas tran slot_ns param='slot * 1e9'
