@@ -2,7 +2,7 @@
 
 Towl sizes, netlists and draws the readout column of a single-photon timing imager on SKY130 (sky130A). The column is a latchless delay line in which every stage holds a gated SPAD front end and a current-starved line element, so the times of arrival of a whole column leave at its bottom in reverse order. Towl is a Rust program. It writes the SPICE netlists that serve as LVS references, draws every leaf cell with gds21 and proves the cells with ngspice 45, Magic, Netgen and KLayout through `signoff`.
 
-The design is described in `doc/architecture.rst`, the line element's figures in `doc/line.rst`, the stage's in `doc/stage.rst`, the sizing engine and its kit figures in `doc/sizing.rst`, the transient-noise method and the jitter figures in `doc/noise.rst` and the design review in `doc/design_review.rst`.
+The design is described in `doc/architecture.rst`, the line element's figures in `doc/line.rst`, the stage's in `doc/stage.rst`, the bias cell's in `doc/bias.rst`, the sizing engine and its kit figures in `doc/sizing.rst`, the transient-noise method and the jitter figures in `doc/noise.rst` and the design review in `doc/design_review.rst`.
 
 ## Set-up and use
 
@@ -20,7 +20,7 @@ On a fresh machine, two commands do all of the set-up:
 | `towl cells` | the cells that towl netlists |
 | `towl toa --local-ps X --bias-ps Y --inj-ps Z [--stages 4,8,16] [--config FILE]` | worst time-of-arrival σ of each column length, by the column's law and the streak camera paper's (`doc/sizing.rst`) |
 
-Sizes, taps and the bench bias come from `config/default.toml`. The kit figures of the sizing engine are kept in `config/kit.toml`, which `tb/kit/characterise.sh` writes from ngspice (its device part takes seconds, `tb/kit/characterise.sh line` reruns the extracted line at the five corners in about 4 minutes). Bad input (an unknown cell, an odd or falling tap list, a tap beyond the chain, a kit other than sky130) stops towl with a one-line error before any file is written.
+Sizes, taps and the bench bias come from `config/default.toml`. The kit figures of the sizing engine are kept in `config/kit.toml`, which `tb/kit/characterise.sh` writes from ngspice (its device part takes seconds, `tb/kit/characterise.sh line` reruns the extracted line at the five corners and at tt at -40 and 125 C in about 6 minutes). Bad input (an unknown cell, an odd or falling tap list, a tap beyond the chain, a kit other than sky130) stops towl with a one-line error before any file is written.
 
 ## Tools the project needs
 
