@@ -95,14 +95,14 @@ Every copy is a whole copy of MP3 or MP7. A three-finger pfet of three times the
 Line diodes
 -----------
 
-The unit's starving devices are W 3 um and W 6 um at L 0.35 um and carry 49 uA at mid TUNE. A diode of the same geometry would draw the same 49 uA, and a narrow or long diode mirrors badly: a W 0.42, L 0.7 nfet gave ratios from 8.5 to 11.9 over the locked corners. A stack of 14 copies of the starving device in series is a faithful long device, whose mirror ratio (17.3 to 18.7 for the nfet, 18.0 to 19.3 for the pfet, ``config/kit.toml``) moves by little over the corners. DN is the nfet stack on VBN. DR, a copy of DN, draws the same current from DP, the pfet stack on VBP.
+The unit's starving devices are W 3 um and W 6 um at L 0.35 um and carry 49 uA at mid TUNE. A diode of the same geometry would draw the same 49 uA, and a narrow or long diode mirrors badly: a W 0.42, L 0.7 nfet gave ratios from 8.5 to 11.9 at tt, ss_hot and ff_cold. A stack of 14 copies of the starving device in series is a faithful long device, whose mirror ratio (17.3 to 18.7 for the nfet, 18.0 to 19.3 for the pfet, ``config/kit.toml``) moves by little over the corners. DN is the nfet stack on VBN. DR, a copy of DN, draws the same current from DP, the pfet stack on VBP.
 
 TUNE
 ----
 
-The tail of four copies feeds a pfet pair with degeneration. MTB, on the reference at VDD / 2, passes its share of the tail to VBN, and MTA, on TUNE, passes the rest to VSS. The fixed part of three copies sets the current at TUNE = 0, and the whole tail is added at TUNE = VDD. The pair's wells sit on their own sources, and the pair works from 0 V to VDD at either supply, because its sources sit near 2.3 V.
+The tail of four copies feeds a pfet pair with degeneration. MTB, on the reference at VDD / 2, passes its share of the tail to VBN, and MTA, on TUNE, passes the rest to VSS. The fixed part of three copies sets the current at TUNE = 0, and the whole tail is added at TUNE = VDD. The pair's wells sit on their own sources, and the pair works from 0 V to VDD at either supply, because its sources sit above 2 V.
 
-The bias lines settle slowly after a TUNE step. With one stage on them, the pfet side is within 1.5% some 300 ns after a full step, and a column of eight loads them about eight times as much. TUNE is a setting for a frame, and the tuning bench waits 400 ns after each step.
+The bias lines settle slowly after a TUNE step. In a probe with one stage on the lines at tt (a scratch deck that is not committed), the pfet side was within 1.5% 200 ns after a step from VDD to VDD / 2, and 4.5% short 200 ns after a step from 0 to VDD. A column of eight loads the lines about eight times as much. TUNE is a setting for a frame, and the tuning bench waits 400 ns after each step.
 
 ARM and VQ
 ----------
