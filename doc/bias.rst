@@ -212,4 +212,4 @@ The stretch row ``tau_drift`` (at most 3%) is met at tt and missed at the other 
 Mismatch
 ~~~~~~~~
 
-Over 40 samples at tt, with the bias cell's devices drawn with the stage's, σ/mean of τd is 0.0227 (run M3). The first core (W 4, L 4 nfets and pfets in weak inversion) gave 0.052, because the core current alone spread by 3.8%. Cores of W 16, L 8 and W 2, L 16 gave 0.0148, but the copies' gates then held I0 41% low 2 us after a 1 us ramp at sf_cold (run N3 at 5f9347b), and the nfets of W 8, L 4 with pfets of W 1, L 8 are the compromise.
+Over 40 samples at tt, with the bias cell's devices drawn with the stage's, σ/mean of τd is 0.0227 (run M3). The first core (W 4, L 4 nfets and pfets in weak inversion) gave 0.052, because the core current alone spread by 3.8%. Cores of W 16, L 8 and W 2, L 16 gave 0.0148, but the copies' gates then held I0 41% low 2 us after a 1 us ramp at sf_cold (run N3 at 5f9347b), and the nfets of W 8, L 4 with pfets of W 1, L 8 are the compromise for these two rows. The compromise costs noise: with the present cell the stage jitter from the bias lines is 68.2 ps at tt against 2.2 ps with the first cell (``doc/noise.rst``), so the core and copy area must grow again once the start-up copes with their gate load.

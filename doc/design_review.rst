@@ -34,7 +34,7 @@ Findings of the first review
      - Bias-line noise is common to every stage and adds linearly, so the independent-stage law understates the worst position (191 ps against 119 ps).
      - stretch row misjudged
      - Column law with an (N - j)² bias term. Bias noise under 13 ps a stage by current and device area. Worst TOA measured on the 8-stage column.
-     - Both laws are coded (``towl toa``, ``tests/toa.rs``). trnoise sources sized from .noise agree with .noise on a unit at every corner and miss by 30% on the bias cell at tt (``doc/noise.rst``). At tt the stage jitter is 10.5 ps local and 2.2 ps from the bias cell, and the column law gives 94.5 ps at the worst position of 8 stages with the published injection jitter. The other corners need jitter runs with a tighter time step, a chain of two stages did not show whether the bias part adds linearly, and the worst TOA on the 8-stage column is open.
+     - Both laws are coded (``towl toa``, ``tests/toa.rs``). trnoise sources sized from .noise agree with .noise on a unit at every corner and on the present bias cell at tt (``doc/noise.rst``). At tt the first bias cell gave 2.2 ps of stage jitter from the bias lines, but the present cell, whose core was cut to 8 um² pfets for mismatch and start-up, gives 68.2 ps (run C5), over the 13 ps budget, and the column law then gives 553 ps at the worst position of 8 stages. The bias cell's noise is open, the other corners need jitter runs with a tighter time step, a chain of two stages did not show whether the bias part adds linearly, and the worst TOA on the 8-stage column is open.
    * - R5
      - With ARM low the clamp holds the cathode at 0 V while MQ still conducts, about 74 uA for 8 stages against the 20 uA idle row.
      - stretch row fails

@@ -260,12 +260,36 @@ The figures of the other corners are not yet a measure of the design, for reason
 
 A jitter run of one corner takes 19 to 23 minutes on one core of the shared machine, about half of it in the local run, so the bench alone needs well over the 40 minutes of CI at the five corners. The noisy runs cost 4 to 5 time steps for every noise sample, and 40 counted pulses are the least that the statistics allow: the rms of 40 delays has a spread of about 11%.
 
-Every run above used the first bias cell of this issue (commit 435a0a8), whose core was W 4, L 4 with a 10 x 10 um filter capacitor. The core was then enlarged for mismatch and cut back for start-up (``doc/bias.rst``), so its noise and that of its copies differ in the present cell, and CI reruns ``noise_bias`` and ``jitter`` at tt on it. The ``jitter`` bench now runs at tt only and leaves the other corners without a figure, because a corner takes some 20 minutes and its figures there need a tighter time step first.
+Every run above used the first bias cell of this issue (commit 435a0a8), whose core was W 4, L 4 with a 10 x 10 um filter capacitor. The core was then enlarged for mismatch and cut back for start-up (``doc/bias.rst``), and the present cell has a core of W 8, L 4 nfets and W 1, L 8 pfets with a 4 x 4 um filter. The clean-clone CI run C5 (``.ci/run`` at 800d35b) ran ``noise_bias`` and ``jitter`` at tt on it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - first cell (B1, J4)
+     - present cell (C5)
+   * - bias case, variance and worst decade (%)
+     - 29.6, 37.5
+     - 11.0, 10.4
+   * - local jitter (ps)
+     - 10.5
+     - 9.1
+   * - jitter from the bias cell (ps)
+     - 2.2
+     - 68.2
+   * - stage jitter (ps)
+     - 10.8
+     - 68.8
+   * - hand check (%)
+     - 20
+     - 29.7
+
+The bias case now agrees with .noise, and ``stage_jitter`` (at most 40 ps, stretch) is missed at tt by the present cell. Its core and copies are pfets of 8 um² in strong inversion at 0.19 and 0.36 uA, whose flicker noise reaches the line current unfiltered below the 1 MHz or so of the copies' RC, while the first cell's W 4, L 4 pfets had twice the area. The first cell met the jitter but not the mismatch row (``doc/bias.rst``), and the cell between them did not start in time. Holding all three needs more core and copy area with a start-up that copes with the copies' gate load, which is open. The ``jitter`` bench runs at tt only and leaves the other corners without a figure, because a corner takes some 20 minutes and its figures there need a tighter time step first.
 
 Time-of-arrival uncertainty
 ---------------------------
 
-``towl toa`` evaluates both laws of ``doc/sizing.rst``. With the stage jitter of J4 at tt (10.5 ps local and 2.2 ps from the bias cell), the 64 ps of the SPAD model from the configuration and an injection jitter that is not simulated yet, the worst position is j = 0 for every length:
+``towl toa`` evaluates both laws of ``doc/sizing.rst``. With the stage jitter of the first cell (J4 at tt, 10.5 ps local and 2.2 ps from the bias cell), the 64 ps of the SPAD model from the configuration and an injection jitter that is not simulated yet, the worst position is j = 0 for every length:
 
 .. list-table::
    :header-rows: 1
@@ -287,7 +311,7 @@ Time-of-arrival uncertainty
      - 97.3
      - 89.4
 
-The 60.4 ps is the published camera's injection jitter and the 30 ps the budget of ``doc/architecture.rst``. The published law takes σ(τd) as the root sum of the local and bias parts. The figures were made with ``towl toa --local-ps 10.5 --bias-ps 2.2 --inj-ps 60.4`` and ``--inj-ps 30`` at commit 7e71e03. The SPAD term dominates, and the bias part is counted as fully coherent, which the coherence study has not settled. The row ``toa_sigma`` belongs to the 8-stage column and waits for it.
+With the present cell's figures of C5 (9.1 ps local, 68.2 ps from the bias cell, ``towl toa --local-ps 9.08 --bias-ps 68.2 --inj-ps 60.4``) the column law gives 287, 553 and 1095 ps for 4, 8 and 16 stages, far over the 150 ps of ``toa_sigma``, because the bias part is counted as coherent over every stage. The 60.4 ps is the published camera's injection jitter and the 30 ps the budget of ``doc/architecture.rst``. The published law takes σ(τd) as the root sum of the local and bias parts. The figures were made with ``towl toa --local-ps 10.5 --bias-ps 2.2 --inj-ps 60.4`` and ``--inj-ps 30`` at commit 7e71e03. The SPAD term dominates, and the bias part is counted as fully coherent, which the coherence study has not settled. The row ``toa_sigma`` belongs to the 8-stage column and waits for it.
 
 Shared bias noise
 -----------------
@@ -334,6 +358,10 @@ Runs
    * - C1
      - ``make bias-coherence``
      - d9e1204
+     - 2026-12-21
+   * - C5
+     - ``.ci/run`` on a clean clone with an empty HOME, which runs ``signoff run signoff/towl.toml``
+     - 800d35b
      - 2026-12-21
 
 The AC injection and sine decks of the bias case were generated from B1's netlist with the bias case of ``tb/noise.py``, and the Gaussian records and the source checks were made with numpy and ngspice from the same functions. None of them is committed. The earlier unit figures quoted above come from run U1 (the command of U2 at f902339) and from runs of the working tree before f902339 and a97d533.
