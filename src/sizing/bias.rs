@@ -21,7 +21,7 @@ pub struct BiasSizes {
     pub ptat_share: f64,
     /// PTAT plus CTAT current of the core at tt and 27 C, in uA
     pub core_ua: f64,
-    /// line current at the high end of TUNE over that at mid TUNE, after rounding the tail to whole fingers
+    /// line current at the high end of TUNE over that at mid TUNE, after rounding the tail to whole copies
     pub tune_high: f64,
     pub ptat_resistor: Resistor,
     pub ctat_resistor: Resistor,
