@@ -1,4 +1,4 @@
-use super::{snap, Kit, Resistor, QUENCH_RESISTOR, QUENCH_RESISTOR_WIDTH};
+use super::{dead_time, snap, Kit, Resistor, QUENCH_RESISTOR, QUENCH_RESISTOR_WIDTH};
 use crate::config::{error, Config, Error, Mos};
 use crate::sizing::ResistorCorner;
 
@@ -103,10 +103,7 @@ pub fn ptat_share(kit: &Kit, core_ua: f64, line_ua: f64) -> Result<f64, Error> {
 
 /// Length of a res_xhigh_po_0p69 of `ohms` at tt and 27 C.
 fn resistor(kit: &Kit, ohms: f64, what: &str) -> Result<Resistor, Error> {
-    let figures = kit.quench_resistor.get(ResistorCorner::Typical);
-    let per_um = kit.at_temperature(&figures.ohm_per_um, ROOM);
-    let fixed = kit.at_temperature(&figures.ohm_fixed, ROOM);
-    let l = snap((ohms - fixed) / per_um);
+    let l = snap(dead_time::resistor_length(kit, ohms, ResistorCorner::Typical, ROOM));
     if !(l.is_finite() && l >= 2.0 * QUENCH_RESISTOR_WIDTH) {
         return error(format!("bias: the {} of {:.0} ohm is too short for res_xhigh_po", what, ohms));
     }

@@ -47,6 +47,12 @@ pub fn resistor_ohm(kit: &Kit, resistor: &Resistor, corner: ResistorCorner, cels
     kit.at_temperature(&figures.ohm_per_um, celsius) * resistor.l + kit.at_temperature(&figures.ohm_fixed, celsius)
 }
 
+/// Length of res_xhigh_po_0p69 that gives `ohms`, the inverse of `resistor_ohm`.
+pub fn resistor_length(kit: &Kit, ohms: f64, corner: ResistorCorner, celsius: f64) -> f64 {
+    let figures = kit.quench_resistor.get(corner);
+    (ohms - kit.at_temperature(&figures.ohm_fixed, celsius)) / kit.at_temperature(&figures.ohm_per_um, celsius)
+}
+
 pub fn total_ohm(kit: &Kit, quench: &Quench, corner: &Corner) -> f64 {
     switch_ohm(kit, &quench.switch, corner.process, corner.celsius) + resistor_ohm(kit, &quench.resistor, corner.resistor, corner.celsius)
 }
@@ -132,9 +138,6 @@ fn split(config: &Config, kit: &Kit, total_ohm: f64) -> Result<Quench, Error> {
     let share = config.frontend.quench_share;
     let typical = Corner::typical();
     let square = kit.at_temperature(kit.quench_switch.ohm_square.get(typical.process), typical.celsius);
-    let figures = kit.quench_resistor.get(typical.resistor);
-    let per_um = kit.at_temperature(&figures.ohm_per_um, typical.celsius);
-    let fixed = kit.at_temperature(&figures.ohm_fixed, typical.celsius);
 
     let length = share * total_ohm * QUENCH_WIDTH / square;
     if length < HV_MIN_LENGTH {
@@ -146,7 +149,7 @@ fn split(config: &Config, kit: &Kit, total_ohm: f64) -> Result<Quench, Error> {
             HV_MIN_LENGTH
         ));
     }
-    let resistor_length = ((1.0 - share) * total_ohm - fixed) / per_um;
+    let resistor_length = resistor_length(kit, (1.0 - share) * total_ohm, typical.resistor, typical.celsius);
     if resistor_length <= 0.0 {
         return error(format!("dead_time: RQ's share of {:.1} kOhm is below its own head resistance", (1.0 - share) * total_ohm / 1e3));
     }
