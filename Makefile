@@ -22,7 +22,7 @@ netlists: $(TOWL)
 	$(TOWL) build --netlists --out build
 
 $(VENV)/.installed: tb/requirements.txt
-	python3 -m venv $(VENV)
+	python3 -m venv --system-site-packages $(VENV)
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r tb/requirements.txt
 	touch $@
 
