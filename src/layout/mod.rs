@@ -2,6 +2,7 @@ pub mod devices;
 pub mod line;
 pub mod logic;
 pub mod shapes;
+pub mod tile;
 pub mod unit;
 
 use crate::config::{Config, Error};
