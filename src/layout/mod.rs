@@ -1,5 +1,7 @@
 pub mod devices;
+pub mod frontend;
 pub mod line;
+pub mod route;
 pub mod logic;
 pub mod shapes;
 pub mod tile;
@@ -21,6 +23,7 @@ pub fn cells(config: &Config, cell: &str) -> Result<Vec<shapes::Cell>, Error> {
             Ok(vec![unit::delay_unit(config, zone).0])
         }
         line::NAME => line::line(config),
+        frontend::NAME => Ok(vec![frontend::frontend(config)?.0]),
         _ => crate::config::error(format!("no layout for {}", cell)),
     }
 }
