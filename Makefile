@@ -7,7 +7,7 @@ SOURCES := Cargo.toml $(wildcard Cargo.lock) $(shell find src config -type f)
 # post-processing scripts run under signoff with the venv's python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists test cargo-test pytest signoff timing bias-coherence clean
+.PHONY: all netlists test cargo-test pytest guard-rings signoff timing bias-coherence clean
 
 all: build/.built
 
@@ -32,11 +32,20 @@ cargo-test:
 pytest: $(VENV)/.installed
 	$(PYTHON) -m pytest -q tests
 
+# thick-oxide devices inside their guard rings (R10), on every drawn cell that holds one
+guard-rings: build/.built $(VENV)/.installed
+	@status=0; for cell in $$($(TOWL) cells --drawn); do \
+		test -f build/netlist/$$cell.spice || { echo "$$cell: no netlist"; status=1; continue; }; \
+		grep -q g5v0d10v5 build/netlist/$$cell.spice || continue; \
+		echo "$$cell:"; \
+		$(PYTHON) checks/guard_rings.py build/gds/$$cell.gds build/netlist/$$cell.spice || status=1; \
+	done; exit $$status
+
 signoff: build/.built $(VENV)/.installed
 	signoff run signoff/towl.toml; status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-test: cargo-test pytest signoff
+test: cargo-test pytest guard-rings signoff
 
 # wall time of extracted line runs at tt, for the CI budget in doc/line.rst
 timing: build/.built

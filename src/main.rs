@@ -7,7 +7,7 @@ const USAGE: &str = "usage:
   towl build [--config FILE] [--out DIR] [--netlists] [CELL ...]
                                                       netlists and layouts (default: every cell)
   towl netlist [--config FILE] CELL                   a cell's SPICE netlist on standard output
-  towl cells                                          the cells that towl draws
+  towl cells [--drawn]                                the cells that towl netlists, or those it draws
   towl toa --local-ps X --bias-ps Y --inj-ps Z [--stages 4,8,16] [--config FILE]
                                                       worst time-of-arrival jitter of a column, in ps";
 
@@ -173,7 +173,12 @@ fn run(args: &[String]) -> Result<(), Error> {
             Ok(())
         }
         "cells" => {
-            for cell in towl::CELLS {
+            let cells: &[&str] = match args.get(1).map(String::as_str) {
+                None => &towl::CELLS,
+                Some("--drawn") => &towl::DRAWN,
+                Some(other) => return error(format!("cells: unknown option {}", other)),
+            };
+            for cell in cells {
                 println!("{}", cell);
             }
             Ok(())

@@ -117,3 +117,17 @@ fn toa_bad_input() {
         assert!(towl(&args, &dir).stdout.is_empty(), "towl {:?} printed a partial table", args);
     }
 }
+
+#[test]
+fn cells_and_drawn_cells() {
+    let dir = scratch("cells");
+    let listed = |args: &[&str]| -> Vec<String> {
+        let output = towl(args, &dir);
+        assert!(output.status.success());
+        String::from_utf8_lossy(&output.stdout).lines().map(str::to_string).collect()
+    };
+    assert_eq!(listed(&["cells"]), towl::CELLS.to_vec());
+    assert_eq!(listed(&["cells", "--drawn"]), towl::DRAWN.to_vec());
+    let output = towl(&["cells", "--hidden"], &dir);
+    assert!(!output.status.success());
+}
