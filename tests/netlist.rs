@@ -154,3 +154,28 @@ fn bias_wiring() {
     assert_eq!(device(body, "XMQP")[1..4], ["VQ", "Q", "VHV"]);
     assert_eq!(device(body, "XMA1")[1..3], ["QB", "ARM"]);
 }
+
+#[test]
+fn bench_load_on_node_x_matches_the_stage() {
+    let config = Config::default_config();
+    let include = netlist::bench_include(&config).unwrap();
+    let load = cell_body(&include, "towl_bench_xload");
+    assert!(load.starts_with(".subckt towl_bench_xload X VIN P VDD VSS\n"));
+
+    // the same devices, nets and sizes as node X and the line driver in the stage
+    let stage = netlist::cell_deck(&config, "towl_stage").unwrap();
+    let stage_body = cell_body(&stage, "towl_stage");
+    for name in ["XXN", "XXP1", "XXP2", "XLDN", "XLDP"] {
+        assert_eq!(device(load, name), device(stage_body, name), "{}", name);
+    }
+    assert_eq!(load.lines().filter(|line| line.starts_with('X')).count(), 5);
+
+    // sizes follow the configuration, not a copy
+    let mut wider = config.clone();
+    wider.stage.x_node.p.w = 3.0;
+    wider.stage.line_driver.n.w = 0.5;
+    let include = netlist::bench_include(&wider).unwrap();
+    let load = cell_body(&include, "towl_bench_xload");
+    assert!(device(load, "XXP2").contains(&"W=3"));
+    assert!(device(load, "XLDN").contains(&"W=0.5"));
+}

@@ -8,6 +8,7 @@ pub mod stage;
 
 pub const UNIT_PORTS: [&str; 6] = ["IN", "OUT", "VBN", "VBP", "VDD", "VSS"];
 pub const LINE_PORTS: [&str; 9] = ["IN", "OUT", "DSEL0", "DSEL1", "DSEL2", "VBN", "VBP", "VDD", "VSS"];
+pub const XLOAD_PORTS: [&str; 5] = ["X", "VIN", "P", "VDD", "VSS"];
 
 /// A netlist under construction, one subcircuit at a time.
 pub(crate) struct Deck {
@@ -193,6 +194,7 @@ pub fn cell_deck(config: &Config, cell: &str) -> Result<String, Error> {
 }
 
 /// Bench-side bias: diode devices sized like the starving devices, fed by the bench's own current sources.
+/// The include also holds the stage's load on node X for benches of the front end alone.
 pub fn bench_include(config: &Config) -> Result<String, Error> {
     let kit = Kit::default_kit();
     let line = &config.line;
@@ -217,6 +219,11 @@ pub fn bench_include(config: &Config) -> Result<String, Error> {
     deck.mos("DN", devices::NFET, "VBN", "VBN", "VSS", "VSS", unit.starve_n);
     deck.mos("DP", devices::PFET, "VBP", "VBP", "VDD", "VDD", unit.starve_p);
     deck.close("towl_bench_bias");
+
+    // node X as the stage loads it, for benches of the front end alone
+    deck.open("towl_bench_xload", &XLOAD_PORTS);
+    deck.x_node(&config.stage);
+    deck.close("towl_bench_xload");
     Ok(deck.text)
 }
 

@@ -1,5 +1,5 @@
 use super::{Deck, LINE_PORTS};
-use crate::config::{Config, Error, Inverter, Starved};
+use crate::config::{Config, Error, Inverter, Stage, Starved};
 use crate::pdk::devices;
 use crate::sizing::{self, Kit};
 
@@ -38,6 +38,15 @@ impl Deck {
         self.mos(&format!("{}N", name), devices::NFET, &inner, input, "VSS", "VSS", size.switch_n);
         self.mim(&format!("{}C", name), &inner, "VSS", size.mim);
         self.inverter(&format!("{}O", name), &inner, output, size.out);
+    }
+
+    /// The stage's devices on node X: the NOR pull-up from VDD and pull-down on VIN, and the line driver to LI.
+    /// The front-end benches load X with the same devices.
+    pub(crate) fn x_node(&mut self, stage: &Stage) {
+        self.mos("XN", devices::NFET, "X", "VIN", "VSS", "VSS", stage.x_node.n);
+        self.mos("XP1", devices::PFET, "XP", "VIN", "VDD", "VDD", stage.x_node.p);
+        self.mos("XP2", devices::PFET, "X", "P", "XP", "VDD", stage.x_node.p);
+        self.inverter("LD", "X", "LI", stage.line_driver);
     }
 
     /// Rising-edge delay with a fast reset: the inner node falls through the starving nfet on VBN and rises
@@ -103,10 +112,7 @@ pub fn stage(config: &Config) -> String {
     deck.instance("FE", &["K", "GATE", "ARM", "VQ", "VBN", "VBP", "P", "X", "VDD", "VHV", "VSS"], "towl_frontend");
 
     // node X: NOR of VIN and P, whose P pull-down is MPD in the front end
-    deck.mos("XN", devices::NFET, "X", "VIN", "VSS", "VSS", stage.x_node.n);
-    deck.mos("XP1", devices::PFET, "XP", "VIN", "VDD", "VDD", stage.x_node.p);
-    deck.mos("XP2", devices::PFET, "X", "P", "XP", "VDD", stage.x_node.p);
-    deck.inverter("LD", "X", "LI", stage.line_driver);
+    deck.x_node(stage);
     let line_pins: Vec<&str> = LINE_PORTS.iter().map(|port| match *port {
         "IN" => "LI",
         "OUT" => "LO",
