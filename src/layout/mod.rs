@@ -1,4 +1,5 @@
 pub mod devices;
+pub mod hv;
 pub mod line;
 pub mod logic;
 pub mod shapes;
@@ -21,6 +22,7 @@ pub fn cells(config: &Config, cell: &str) -> Result<Vec<shapes::Cell>, Error> {
             Ok(vec![unit::delay_unit(config, zone).0])
         }
         line::NAME => line::line(config),
+        hv::TEST_N | hv::TEST_P => Ok(vec![hv::test_cell(config, cell)?]),
         _ => crate::config::error(format!("no layout for {}", cell)),
     }
 }

@@ -4,6 +4,7 @@ use crate::pdk::devices;
 use std::fmt::Write;
 
 pub mod bias;
+pub mod hv;
 pub mod stage;
 
 pub const UNIT_PORTS: [&str; 6] = ["IN", "OUT", "VBN", "VBP", "VDD", "VSS"];
@@ -187,6 +188,7 @@ pub fn cell_deck(config: &Config, cell: &str) -> Result<String, Error> {
         "towl_frontend" => text += &stage::frontend(config, &kit)?,
         "towl_stage" => text += &(delay_unit(config) + &line(config) + &stage::frontend(config, &kit)? + &stage::stage(config)),
         "towl_bias" => text += &bias::bias(config, &kit)?,
+        "towl_test_hvn" | "towl_test_hvp" => text += &hv::test_cell(config, cell)?,
         _ => return crate::config::error(format!("no netlist for {}", cell)),
     }
     Ok(text)

@@ -12,6 +12,7 @@ const fn layer(number: i16, datatype: i16) -> Layer {
 }
 
 pub const NWELL: Layer = layer(64, 20);
+pub const HVI: Layer = layer(75, 20);
 pub const DIFF: Layer = layer(65, 20);
 pub const TAP: Layer = layer(65, 44);
 pub const POLY: Layer = layer(66, 20);
