@@ -1,5 +1,6 @@
 pub mod devices;
 pub mod frontend;
+pub mod hv;
 pub mod line;
 pub mod route;
 pub mod logic;
@@ -24,6 +25,7 @@ pub fn cells(config: &Config, cell: &str) -> Result<Vec<shapes::Cell>, Error> {
         }
         line::NAME => line::line(config),
         frontend::NAME => Ok(vec![frontend::frontend(config)?.0]),
+        hv::TEST_N | hv::TEST_P => Ok(vec![hv::test_cell(config, cell)?]),
         _ => crate::config::error(format!("no layout for {}", cell)),
     }
 }
