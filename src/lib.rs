@@ -4,10 +4,11 @@ pub mod netlist;
 pub mod pdk;
 pub mod sizing;
 
-pub const CELLS: [&str; 5] = ["towl_delay_unit", "towl_line", "towl_frontend", "towl_stage", "towl_bias"];
+pub const CELLS: [&str; 7] =
+    ["towl_delay_unit", "towl_line", "towl_frontend", "towl_stage", "towl_bias", "towl_test_rpd", "towl_test_rq"];
 
 /// Cells with a layout so far; the others are netlists only.
-pub const DRAWN: [&str; 2] = ["towl_delay_unit", "towl_line"];
+pub const DRAWN: [&str; 4] = ["towl_delay_unit", "towl_line", "towl_test_rpd", "towl_test_rq"];
 
 pub fn check_cell(cell: &str) -> Result<(), config::Error> {
     if CELLS.contains(&cell) {

@@ -1,5 +1,6 @@
 pub mod devices;
 pub mod line;
+pub mod resistor;
 pub mod logic;
 pub mod shapes;
 pub mod tile;
@@ -21,6 +22,8 @@ pub fn cells(config: &Config, cell: &str) -> Result<Vec<shapes::Cell>, Error> {
             Ok(vec![unit::delay_unit(config, zone).0])
         }
         line::NAME => line::line(config),
+        resistor::TEST_RPD => Ok(vec![resistor::test_rpd(config)?.to_cell()]),
+        resistor::TEST_RQ => Ok(vec![resistor::test_rq(config)?.to_cell()]),
         _ => crate::config::error(format!("no layout for {}", cell)),
     }
 }

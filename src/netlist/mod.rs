@@ -5,6 +5,7 @@ use std::fmt::Write;
 
 pub mod bias;
 pub mod stage;
+pub mod tests;
 
 pub const UNIT_PORTS: [&str; 6] = ["IN", "OUT", "VBN", "VBP", "VDD", "VSS"];
 pub const LINE_PORTS: [&str; 9] = ["IN", "OUT", "DSEL0", "DSEL1", "DSEL2", "VBN", "VBP", "VDD", "VSS"];
@@ -187,6 +188,8 @@ pub fn cell_deck(config: &Config, cell: &str) -> Result<String, Error> {
         "towl_frontend" => text += &stage::frontend(config, &kit)?,
         "towl_stage" => text += &(delay_unit(config) + &line(config) + &stage::frontend(config, &kit)? + &stage::stage(config)),
         "towl_bias" => text += &bias::bias(config, &kit)?,
+        "towl_test_rpd" => text += &tests::test_rpd(config),
+        "towl_test_rq" => text += &tests::test_rq(config, &kit)?,
         _ => return crate::config::error(format!("no netlist for {}", cell)),
     }
     Ok(text)

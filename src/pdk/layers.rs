@@ -53,3 +53,8 @@ pub fn label_purposes(drawn: Layer) -> Option<(Layer, Layer)> {
         _ => None,
     }
 }
+
+// precision poly resistors: body marker (POLYRES) and the 300 and 2000 ohm/sq implant markers
+pub const POLY_RES: Layer = layer(66, 13);
+pub const RPM: Layer = layer(86, 20);
+pub const URPM: Layer = layer(79, 20);
