@@ -3,6 +3,7 @@ pub mod frontend;
 pub mod hv;
 pub mod line;
 pub mod route;
+pub mod resistor;
 pub mod logic;
 pub mod shapes;
 pub mod tile;
@@ -26,6 +27,8 @@ pub fn cells(config: &Config, cell: &str) -> Result<Vec<shapes::Cell>, Error> {
         line::NAME => line::line(config),
         frontend::NAME => Ok(vec![frontend::frontend(config)?.0]),
         hv::TEST_N | hv::TEST_P => Ok(vec![hv::test_cell(config, cell)?]),
+        resistor::TEST_RPD => Ok(vec![resistor::test_rpd(config)?.to_cell()]),
+        resistor::TEST_RQ => Ok(vec![resistor::test_rq(config)?.to_cell()]),
         _ => crate::config::error(format!("no layout for {}", cell)),
     }
 }
