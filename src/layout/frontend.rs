@@ -2,8 +2,10 @@ use super::devices::{self, gate_contact, implants, mos, mos_height, rail_band, r
 use super::route::{routed_row, RowPlan, Slot};
 use super::shapes::{Cell, Rect, Transform};
 use super::tile::{Tile, PIN_MARGIN, PIN_PITCH, PIN_WIDTH};
-use crate::config::{error, Config, Error, Mim};
-use crate::pdk::devices::{MIM, NFET, PFET};
+use super::hv::{hv_group, Group, HvDevice, Polarity};
+use super::resistor::poly_resistor;
+use crate::config::{error, Config, Error, Mim, Mos};
+use crate::pdk::devices::{MIM, NFET, NFET_HV, PFET, PFET_HV};
 use crate::pdk::layers::*;
 use crate::pdk::rules::*;
 
@@ -190,19 +192,53 @@ fn round_up(nm: i32) -> i32 {
 // groups of different wells and implants keep this apart (psd.2 across the corner where the bands meet)
 const GROUP_GAP: i32 = 400;
 
-/// The front end's tiles in row order, each with the gap before it.
+/// Thick-oxide devices of one polarity whose body is `ring`, as one guard-ringed group.
+fn group(name: &str, devices: &[Device], polarity: Polarity, ring: &str) -> Result<Option<Group>, Error> {
+    let mut members = Vec::new();
+    for device in devices.iter().filter(|d| d.model == polarity.model() && d.nets[3] == ring) {
+        let mos = Mos { w: device.param("W")?, l: device.param("L")?, nf: device.param("nf")?.round() as u32 };
+        members.push(HvDevice::new(&device.name, &device.nets[0], &device.nets[1], &device.nets[2], mos));
+    }
+    Ok((!members.is_empty()).then(|| Group { name: name.to_string(), polarity, ring: ring.to_string(), devices: members }))
+}
+
+/// The front end's tiles in row order, each with the gap before it: the quench resistor and the
+/// thick-oxide groups, the thin devices of each polarity behind their rail ties, R_PD and the capacitors.
 pub fn slots(config: &Config) -> Result<Vec<Slot>, Error> {
     let deck = crate::netlist::cell_deck(config, NAME)?;
     let all = devices(&deck, NAME)?;
-    let thin_n: Vec<&Device> = all.iter().filter(|d| d.model == NFET).collect();
-    let thin_p: Vec<&Device> = all.iter().filter(|d| d.model == PFET).collect();
-    let mims: Vec<&Device> = all.iter().filter(|d| d.model == MIM).collect();
+    let of = |model: &str| all.iter().filter(|d| d.model == model).collect::<Vec<&Device>>();
+    let (thin_n, thin_p, mims) = (of(NFET), of(PFET), of(MIM));
+    let resistors: Vec<&Device> = all.iter().filter(|d| d.model.contains("__res_")).collect();
+    let placed = thin_n.len() + thin_p.len() + mims.len() + resistors.len() + of(NFET_HV).len() + of(PFET_HV).len();
+    if placed != all.len() {
+        return error(format!("{}: {} of {} devices have no tile", NAME, all.len() - placed, all.len()));
+    }
 
     let mut slots = Vec::new();
+    let resistor = |device: &Device, bends: u32| -> Result<Tile, Error> {
+        poly_resistor(&device.name, &device.model, device.param("L")?, bends, [&device.nets[0], &device.nets[1]])
+    };
+    let quench = resistors.iter().find(|d| d.model.contains("xhigh")).ok_or_else(|| Error(format!("{}: no quench resistor", NAME)))?;
+    slots.push(Slot { tile: resistor(quench, 0)?, gap: 0 });
+
+    let hv: Vec<Device> = all.iter().filter(|d| d.model == NFET_HV || d.model == PFET_HV).cloned().collect();
+    let groups = [
+        group("HVQ", &hv, Polarity::P, "VHV")?,
+        group("HVN", &hv, Polarity::N, "VSS")?,
+        group("HVL", &hv, Polarity::P, "VDD")?,
+    ];
+    let grouped: usize = groups.iter().flatten().map(|g| g.devices.len()).sum();
+    if grouped != hv.len() {
+        return error(format!("{}: a thick-oxide device has a body on no ring's net", NAME));
+    }
+    for group in groups.iter().flatten() {
+        slots.push(Slot { tile: hv_group(group)?, gap: 0 });
+    }
+
     let sizes = |group: &[&Device]| group.iter().map(|d| d.mos_size()).collect::<Result<Vec<_>, _>>();
     let height_n = thin_height(&sizes(&thin_n)?);
     let height_p = thin_height(&sizes(&thin_p)?);
-
     slots.push(Slot { tile: tie_tile("TIE_N", false, height_n, "VSS"), gap: 0 });
     for device in &thin_n {
         slots.push(Slot { tile: thin_tile(device, false, height_n, "VSS")?, gap: 0 });
@@ -210,6 +246,10 @@ pub fn slots(config: &Config) -> Result<Vec<Slot>, Error> {
     slots.push(Slot { tile: tie_tile("TIE_P", true, height_p, "VDD"), gap: GROUP_GAP });
     for device in &thin_p {
         slots.push(Slot { tile: thin_tile(device, true, height_p, "VDD")?, gap: 0 });
+    }
+
+    for device in resistors.iter().filter(|d| !std::ptr::eq(**d, *quench)) {
+        slots.push(Slot { tile: resistor(device, 0)?, gap: GROUP_GAP });
     }
     for device in &mims {
         let size = Mim { w: device.param("W")?, l: device.param("L")? };

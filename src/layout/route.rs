@@ -161,7 +161,9 @@ pub fn routed_row(name: &str, slots: Vec<Slot>, ports: &[&str], met4_ports: &[&s
         cell.add(Rect::centred(VIA2, x, y, VIA2_SIZE, VIA2_SIZE));
         cell.add(Rect::centred(MET3, x, y, STACK_PAD, STACK_PAD));
         cell.add(Rect::centred(VIA3, x, y, VIA3_SIZE, VIA3_SIZE));
-        cell.port(port, Rect::centred(MET4, x, y, STACK_PAD, STACK_PAD));
+        let pad = Rect::centred(MET4, x, y, STACK_PAD, STACK_PAD);
+        cell.add(pad);
+        cell.port(port, pad);
         top = top.max(y + STACK_PAD / 2);
     }
 
