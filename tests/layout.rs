@@ -1,8 +1,10 @@
 use towl::config::{Config, Mim, Mos};
 use towl::layout::devices::{mim, mos, MosSize};
 use towl::layout::shapes::{flatten, Cell, Rect};
-use towl::pdk::layers::{CAPM, DIFF, MET2, POLY};
-use towl::pdk::rules::{GRID, MET2_SPACE};
+use towl::layout::hv::*;
+use towl::layout::tile::{Tile, PIN_WIDTH, TOP_CLEAR};
+use towl::pdk::layers::{CAPM, DIFF, HVI, LICON, MET1, MET2, NWELL, POLY, TAP};
+use towl::pdk::rules::{GRID, LICON_SIZE, LICON_SPACE, MET2_SPACE};
 
 fn netlist_size(deck: &str, device: &str) -> (f64, f64) {
     let line = deck.lines().find(|line| line.starts_with(&format!("X{} ", device))).expect("device line");
@@ -169,5 +171,171 @@ fn line_met2_keeps_its_space() {
             errors.len(),
             errors[0]
         );
+    }
+}
+
+fn hv_tiles(config: &Config) -> Vec<(Group, Tile)> {
+    frontend_groups(config).unwrap().into_iter().map(|group| { let tile = hv_group(&group).unwrap(); (group, tile) }).collect()
+}
+
+fn is_stub(tile: &Tile, r: &Rect) -> bool {
+    r.layer == MET1 && r.width() == PIN_WIDTH && r.y1 == tile.height && tile.pins.iter().any(|pin| pin.x - PIN_WIDTH / 2 == r.x0)
+}
+
+#[test]
+fn hv_groups_keep_the_tile_contract() {
+    let config = Config::default_config();
+    for (group, tile) in hv_tiles(&config) {
+        tile.check_pins().unwrap();
+        assert_eq!(tile.pins.iter().filter(|pin| pin.net == group.ring).count(), 1, "{}: one ring pin", tile.name);
+        let halo = match group.polarity {
+            Polarity::N => HALO_N,
+            Polarity::P => HALO_P,
+        };
+        for r in &tile.rects {
+            assert!(r.x0 >= 0 && r.y0 >= 0 && r.x1 <= tile.width && r.y1 <= tile.height, "{}: {:?} outside", tile.name, r);
+            assert_ne!(r.layer, MET2, "{}", tile.name);
+            if is_stub(&tile, r) {
+                continue;
+            }
+            assert!(r.layer != MET1 || r.y1 <= tile.height - TOP_CLEAR, "{}: met1 {:?} in the top band", tile.name, r);
+            let clear = r.x0.min(r.y0).min(tile.width - r.x1).min(tile.height - r.y1);
+            assert!(clear >= halo, "{}: {:?} inside the {} nm halo", tile.name, r, halo);
+        }
+        let marker = if group.polarity == Polarity::P { NWELL } else { HVI };
+        let well = tile.rects.iter().find(|r| r.layer == marker).unwrap();
+        assert_eq!((well.x0, tile.width - well.x1), (halo, halo), "{}", tile.name);
+    }
+}
+
+#[test]
+fn hv_wells_and_marker_enclose_the_devices() {
+    let config = Config::default_config();
+    for (group, tile) in hv_tiles(&config) {
+        let hvi = tile.rects.iter().find(|r| r.layer == HVI).unwrap();
+        assert!(hvi.width() >= HVI_WIDTH && hvi.height() >= HVI_WIDTH);
+        let nwell = tile.rects.iter().find(|r| r.layer == NWELL);
+        assert_eq!(nwell.is_some(), group.polarity == Polarity::P, "{}", tile.name);
+        for r in tile.rects.iter().filter(|r| r.layer == DIFF || r.layer == TAP) {
+            let inside = |outer: &Rect, by: i32| outer.grown(-by).intersection(r).map(|part| part.on(r.layer)) == Some(*r);
+            assert!(inside(hvi, HVI_ENCLOSE_DIFF), "{}: {:?} near the hvi edge", tile.name, r);
+            if let Some(nwell) = nwell {
+                let enclosure = if r.layer == DIFF { NWELL_ENCLOSE_HV_PDIFF } else { NWELL_ENCLOSE_HV_NTAP };
+                assert!(inside(nwell, enclosure), "{}: {:?} near the n-well edge", tile.name, r);
+            }
+        }
+    }
+}
+
+/// Gates of a tile, poly over diffusion, from left to right.
+fn gates(tile: &Tile) -> Vec<Rect> {
+    let mut out = Vec::new();
+    for poly in tile.rects.iter().filter(|r| r.layer == POLY) {
+        for diff in tile.rects.iter().filter(|r| r.layer == DIFF) {
+            out.extend(poly.intersection(diff));
+        }
+    }
+    out.sort_by_key(|gate| gate.x0);
+    out.dedup();
+    out
+}
+
+#[test]
+fn hv_gates_are_the_netlist_sizes() {
+    let config = Config::default_config();
+    let deck = towl::netlist::cell_deck(&config, "towl_frontend").unwrap();
+    for (group, tile) in hv_tiles(&config) {
+        let drawn = gates(&tile);
+        assert_eq!(drawn.len(), group.devices.len(), "{}", tile.name);
+        for (device, gate) in group.devices.iter().zip(&drawn) {
+            let (w, l) = netlist_size(&deck, &device.name);
+            assert_eq!((gate.height(), gate.width()), ((w * 1000.0).round() as i32, (l * 1000.0).round() as i32), "{}", device.name);
+        }
+    }
+}
+
+#[test]
+fn hv_test_cells_carry_the_front_end_lines() {
+    let config = Config::default_config();
+    let frontend = towl::netlist::cell_deck(&config, "towl_frontend").unwrap();
+    let mut found = 0;
+    for cell in ["towl_test_hvn", "towl_test_hvp"] {
+        let deck = towl::netlist::cell_deck(&config, cell).unwrap();
+        for line in deck.lines().filter(|line| line.starts_with('X')) {
+            assert!(frontend.lines().any(|other| other == line), "{}: {} is not in the front end", cell, line);
+            found += 1;
+        }
+    }
+    let hv = frontend.lines().filter(|line| line.contains("g5v0d10v5")).count();
+    assert_eq!((found, hv), (6, 6));
+}
+
+#[test]
+fn hv_n_group_size_by_hand() {
+    // ring 700 + 180 + 410 (tap) + 370 in from each side; 0.5 um gates with 65 nm to their contacts,
+    // so each device is 2 * (60 + 170 + 65) + 500 = 1090 wide, 300 apart; 420 of diffusion, then 235
+    // + 170 + 235 to the ring for the gate contact
+    let config = Config::default_config();
+    let tiles = hv_tiles(&config);
+    let (_, tile) = tiles.iter().find(|(group, _)| group.polarity == Polarity::N).unwrap();
+    assert_eq!((tile.width, tile.height), (2 * 1660 + 3 * 1090 + 2 * 300, 1660 + 420 + 640 + 410 + 180 + 700));
+}
+
+fn custom(polarity: Polarity, source: &str, mos: Mos) -> Result<Tile, towl::config::Error> {
+    let ring = if polarity == Polarity::N { "VSS" } else { "VDD" };
+    let device = HvDevice::new("M", "D", "G", source, mos);
+    hv_group(&Group { name: "g".into(), polarity, ring: ring.into(), devices: vec![device] })
+}
+
+#[test]
+fn hv_limits_and_fingers() {
+    assert!(custom(Polarity::N, "VSS", Mos { w: 0.42, l: 0.5, nf: 1 }).is_ok());
+    assert!(custom(Polarity::N, "VSS", Mos { w: 0.42, l: 0.495, nf: 1 }).is_err());
+    assert!(custom(Polarity::P, "VDD", Mos { w: 0.415, l: 0.5, nf: 1 }).is_err());
+    assert!(custom(Polarity::P, "S", Mos { w: 1.0, l: 0.5, nf: 1 }).is_ok());
+    assert!(custom(Polarity::P, "S", Mos { w: 1.0, l: 0.5, nf: 2 }).is_err());
+
+    let tile = custom(Polarity::P, "VDD", Mos { w: 3.0, l: 0.6, nf: 3 }).unwrap();
+    let drawn = gates(&tile);
+    assert_eq!(drawn.len(), 3);
+    assert!(drawn.iter().all(|gate| (gate.height(), gate.width()) == (1000, 600)));
+    let nets: Vec<&str> = tile.pins.iter().map(|pin| pin.net.as_str()).collect();
+    assert_eq!(nets, ["VDD", "G", "D"]);
+}
+
+#[test]
+fn hv_ring_is_contacted_all_round() {
+    let config = Config::default_config();
+    for (_, tile) in hv_tiles(&config) {
+        let taps: Vec<&Rect> = tile.rects.iter().filter(|r| r.layer == TAP).collect();
+        let cuts: Vec<(i32, i32)> = tile
+            .rects
+            .iter()
+            .filter(|r| r.layer == LICON && taps.iter().any(|tap| tap.intersection(r).is_some()))
+            .map(|r| r.centre())
+            .collect();
+        let x0 = cuts.iter().map(|c| c.0).min().unwrap();
+        let x1 = cuts.iter().map(|c| c.0).max().unwrap();
+        let y0 = cuts.iter().map(|c| c.1).min().unwrap();
+        let y1 = cuts.iter().map(|c| c.1).max().unwrap();
+        let (across, up) = (x1 - x0, y1 - y0);
+
+        // position of each cut along the centre line, counter-clockwise from the lower left corner
+        let mut along: Vec<i32> = cuts
+            .iter()
+            .map(|&(x, y)| match (x, y) {
+                (x, y) if y == y0 => x - x0,
+                (x, y) if x == x1 => across + y - y0,
+                (x, y) if y == y1 => across + up + x1 - x,
+                (_, y) => 2 * across + up + y1 - y,
+            })
+            .collect();
+        along.sort();
+        for corner in [0, across, across + up, 2 * across + up] {
+            assert!(along.contains(&corner), "{}: no cut on a corner", tile.name);
+        }
+        along.push(along[0] + 2 * (across + up));
+        let gap = along.windows(2).map(|pair| pair[1] - pair[0] - LICON_SIZE).max().unwrap();
+        assert!(gap <= 340 && gap >= LICON_SPACE, "{}: ring cuts {} nm apart", tile.name, gap);
     }
 }

@@ -1,6 +1,6 @@
 use super::devices::{snap_down, square_starts, MosSize};
-use super::shapes::{Cell, Rect};
-use super::tile::{Pin, Tile, PIN_WIDTH};
+use super::shapes::{Cell, Rect, Transform};
+use super::tile::{Pin, Tile, PIN_PITCH, PIN_WIDTH};
 use crate::config::{error, Config, Error, Mos};
 use crate::pdk::devices::{NFET_HV, PFET_HV};
 use crate::pdk::layers::*;
@@ -19,10 +19,12 @@ pub const HV_NWELL_SPACE: i32 = 2000; // nwell.8, to any n-well on another net
 pub const HVI_ENCLOSE_DIFF: i32 = 180; // diff/tap.22
 pub const HVI_WIDTH: i32 = 600; // hvi.1
 pub const HVI_SPACE: i32 = 700; // hvi.2a, and hvi to a thin n-well in sky130A.tech
+pub const HV_DIFF_TO_NWELL: i32 = 825; // hvi.5 + nsd/psd.5, MV diffusion to a thin n-well in sky130A.tech
 
-// Halo between a group's wells and the tile's sides. A thin neighbour draws its n-well up to the shared
-// edge, so a p group keeps its n-well HV_NWELL_SPACE in and an n group its hvi HVI_SPACE in. Both clear
-// a neighbour's tap or diffusion 0.14 um from the edge with room to spare (diff/tap.20, 760 nm).
+// Halo between a group's wells and the tile's sides, the same on all four. A thin neighbour draws its
+// n-well up to the shared edge, so a p group keeps its n-well HV_NWELL_SPACE in and an n group its hvi
+// HVI_SPACE in, which puts the n group's ring 880 nm in against the 825 nm of HV_DIFF_TO_NWELL. Both
+// rings clear a neighbour's tap or diffusion 0.14 um from the edge (diff/tap.20, 760 nm, and diff/tap.3).
 pub const HALO_P: i32 = HV_NWELL_SPACE;
 pub const HALO_N: i32 = HVI_SPACE;
 
@@ -80,13 +82,17 @@ pub struct Group {
 /// The three thick-oxide groups of the front end, with the nets of its netlist.
 pub fn frontend_groups(config: &Config) -> Result<Vec<Group>, Error> {
     let sizes = sizing::frontend(config, &Kit::default_kit())?;
-    let group = |name: &str, polarity, ring: &str, devices| Group { name: name.into(), polarity, ring: ring.into(), devices };
+    let group =
+        |name: &str, polarity, ring: &str, devices| Group { name: name.into(), polarity, ring: ring.into(), devices };
     Ok(vec![
         group(
             "towl_hv_quench",
             Polarity::P,
             "VHV",
-            vec![HvDevice::new("MQ", "KQ", "VQ", "VHV", sizes.quench), HvDevice::new("SP", "S", "K", "VHV", sizes.sense_p)],
+            vec![
+                HvDevice::new("MQ", "KQ", "VQ", "VHV", sizes.quench),
+                HvDevice::new("SP", "S", "K", "VHV", sizes.sense_p),
+            ],
         ),
         group("towl_hv_shift", Polarity::P, "VDD", vec![HvDevice::new("LP", "SLB", "S", "VDD", sizes.shift_p)]),
         group(
@@ -102,12 +108,12 @@ pub fn frontend_groups(config: &Config) -> Result<Vec<Group>, Error> {
     ])
 }
 
-/// Drawn widths of one device along x, from the left edge of its diffusion.
+/// Places along x in one device, from the left edge of its diffusion. Contact columns alternate with
+/// gates, source first: even columns are the source, odd ones the drain.
 #[derive(Debug, Clone, Copy)]
 struct Columns {
     size: MosSize,
-    /// diffusion beyond the gate on each side
-    end: i32,
+    to_gate: i32,
     /// gate contact centre from the gate's left edge
     head: i32,
 }
@@ -117,24 +123,24 @@ impl Columns {
         // the contacts keep licon.11 from the gate, and farther on short gates so that the gate pin
         // between the source and drain pins keeps the pin pitch
         let head = snap_down(size.length / 2);
-        let to_gate = LICON_TO_GATE.max(super::tile::PIN_PITCH - LICON_SIZE / 2 - head);
-        Columns { size, end: DIFF_ENCLOSE_LICON_ONE_WAY + LICON_SIZE + to_gate, head }
+        let to_gate = LICON_TO_GATE.max(PIN_PITCH - LICON_SIZE / 2 - head);
+        Columns { size, to_gate, head }
+    }
+
+    fn pitch(&self) -> i32 {
+        self.size.length + 2 * self.to_gate + LICON_SIZE
     }
 
     fn width(&self) -> i32 {
-        2 * self.end + self.size.length
+        2 * CONTACT_EDGE + self.size.fingers as i32 * self.pitch()
     }
 
-    fn source_x(&self) -> i32 {
-        CONTACT_EDGE
+    fn column_x(&self, column: i32) -> i32 {
+        CONTACT_EDGE + column * self.pitch()
     }
 
-    fn gate_x(&self) -> i32 {
-        self.end + self.head
-    }
-
-    fn drain_x(&self) -> i32 {
-        self.width() - CONTACT_EDGE
+    fn gate_left(&self, finger: i32) -> i32 {
+        CONTACT_EDGE + LICON_SIZE / 2 + self.to_gate + finger * self.pitch()
     }
 }
 
@@ -145,11 +151,17 @@ fn check(group: &Group) -> Result<Vec<MosSize>, Error> {
     let mut sizes = Vec::new();
     for device in &group.devices {
         let size = MosSize::from_config(device.mos);
-        if size.fingers != 1 {
-            return error(format!("{}: {} has nf = {}, and thick-oxide devices are drawn with one finger", group.name, device.name, size.fingers));
+        if size.fingers > 1 && device.source != group.ring {
+            return error(format!(
+                "{}: {} has {} fingers and its source off the ring's net",
+                group.name, device.name, size.fingers
+            ));
         }
         if size.length < HV_GATE_LENGTH || size.finger_width < GATE_WIDTH_MIN.max(HV_DIFF_WIDTH) {
-            return error(format!("{}: {} is {} x {} nm, under the thick-oxide minimum", group.name, device.name, size.finger_width, size.length));
+            return error(format!(
+                "{}: {} is {} x {} nm, under the thick-oxide minimum",
+                group.name, device.name, size.finger_width, size.length
+            ));
         }
         sizes.push(size);
     }
@@ -188,28 +200,28 @@ fn ring_cuts(line: Rect) -> Vec<Rect> {
     centres.into_iter().map(|(x, y)| Rect::centred(LICON, x, y, LICON_SIZE, LICON_SIZE)).collect()
 }
 
-/// A guard ring of `polarity` around thick-oxide devices of the same polarity, as a tile of the
-/// front-end rows. Each device is drawn with a vertical gate, its source contacts on the left and its drain
-/// on the right, and its gate contact above the diffusion. Gate and drain leave as pins, and so does the
-/// source unless it is on the ring's net, in which case its li runs down into the ring. The ring's net is
-/// one more pin, taken from the ring's upper left corner.
+/// One guard ring around thick-oxide devices of one polarity, as a tile of the front-end rows. The devices
+/// stand side by side with vertical gates, contact columns between them from the source on the left, and
+/// the gate contact above the diffusion. Gate and drain leave as pins, and so does the source unless it is
+/// on the ring's net, in which case its li runs down into the ring. The ring's net is one more pin, taken
+/// from the ring's upper left corner.
 pub fn hv_group(group: &Group) -> Result<Tile, Error> {
     let sizes = check(group)?;
-    let columns: Vec<Columns> = sizes.iter().map(|&size| Columns::new(size)).collect();
+    let plans: Vec<Columns> = sizes.iter().map(|&size| Columns::new(size)).collect();
     let (halo, well_enclose, tap_space) = match group.polarity {
         Polarity::N => (HALO_N, HVI_ENCLOSE_DIFF, HV_NDIFF_TO_PTAP),
         Polarity::P => (HALO_P, NWELL_ENCLOSE_HV_NTAP, HV_DIFF_TO_TAP),
     };
-    let ring_edge = halo + well_enclose;
+    let ring_edge = (halo + well_enclose).max(HV_DIFF_TO_NWELL);
     let diff_x0 = ring_edge + RING_WIDTH + tap_space;
     let diff_y0 = diff_x0;
 
     // devices side by side, bottoms aligned
     let mut lefts = Vec::new();
     let mut x = diff_x0;
-    for column in &columns {
+    for plan in &plans {
         lefts.push(x);
-        x += column.width() + HV_DIFF_SPACE;
+        x += plan.width() + HV_DIFF_SPACE;
     }
     let diff_x1 = x - HV_DIFF_SPACE;
     let tallest = sizes.iter().map(|size| size.finger_width).max().unwrap();
@@ -229,7 +241,7 @@ pub fn hv_group(group: &Group) -> Result<Tile, Error> {
     let li_outer = line.grown(RING_LI_WIDTH / 2).on(LI);
     rects.extend(frame(LI, li_outer, RING_LI_WIDTH));
 
-    // implants meet halfway between the ring and the devices; wells and hvi
+    // implants meet halfway between the ring and the devices
     let hole = ring.grown(-RING_WIDTH);
     let boundary = hole.grown(-snap_down(tap_space / 2));
     let (ring_implant, device_implant) = match group.polarity {
@@ -239,53 +251,16 @@ pub fn hv_group(group: &Group) -> Result<Tile, Error> {
     let implant_outer = ring.grown(IMPLANT_ENCLOSE_DIFF).on(ring_implant);
     rects.extend(frame(ring_implant, implant_outer, boundary.x0 - implant_outer.x0));
     rects.push(boundary.on(device_implant));
+
+    // wells and hvi
     let well = ring.grown(well_enclose);
     rects.push(well.on(HVI));
     if group.polarity == Polarity::P {
         rects.push(well.on(NWELL));
     }
 
-    for ((device, column), &left) in group.devices.iter().zip(&columns).zip(&lefts) {
-        let size = column.size;
-        let top = diff_y0 + size.finger_width;
-        rects.push(Rect::new(DIFF, left, diff_y0, left + column.width(), top));
-
-        // gate, its contact above the diffusion
-        let gate_left = left + column.end;
-        let gate_x = left + column.gate_x();
-        let licon = Rect::new(LICON, gate_x - LICON_SIZE / 2, top + HEAD_GAP, gate_x - LICON_SIZE / 2 + LICON_SIZE, top + HEAD_GAP + LICON_SIZE);
-        rects.push(Rect::new(POLY, gate_left, diff_y0 - POLY_EXTEND_GATE, gate_left + size.length, licon.y1 + POLY_ENCLOSE_LICON_ONE_WAY));
-        rects.push(licon);
-        rects.push(licon.grown(NPC_ENCLOSE_POLY_LICON).on(NPC));
-        rects.push(licon.grown_xy(0, LI_ENCLOSE_LICON_ONE_WAY).on(LI));
-        rects.push(licon.on(MCON));
-        tile.pins.push(Pin { net: device.gate.clone(), x: gate_x });
-        rects.push(stub(gate_x, licon.y0 - MET1_ENCLOSE_MCON_ONE_WAY, height));
-
-        // source and drain contact columns
-        let starts = square_starts(diff_y0 + DIFF_ENCLOSE_LICON, top - DIFF_ENCLOSE_LICON, LICON_SIZE, LICON_SPACE);
-        let li_y0 = starts[0] - LI_ENCLOSE_LICON_ONE_WAY;
-        let li_y1 = starts[starts.len() - 1] + LICON_SIZE + LI_ENCLOSE_LICON_ONE_WAY;
-        for (x, net, to_ring) in [
-            (left + column.source_x(), &device.source, device.source == group.ring),
-            (left + column.drain_x(), &device.drain, false),
-        ] {
-            let x0 = x - LICON_SIZE / 2;
-            for &y in &starts {
-                rects.push(Rect::new(LICON, x0, y, x0 + LICON_SIZE, y + LICON_SIZE));
-            }
-            if to_ring {
-                rects.push(Rect::new(LI, x0, line.y0, x0 + LICON_SIZE, li_y1));
-                continue;
-            }
-            rects.push(Rect::new(LI, x0, li_y0, x0 + LICON_SIZE, li_y1));
-            let mcons = square_starts(li_y0, li_y1, MCON_SIZE, MCON_SPACE);
-            for &y in &mcons {
-                rects.push(Rect::new(MCON, x0, y, x0 + MCON_SIZE, y + MCON_SIZE));
-            }
-            rects.push(stub(x, mcons[0] - MET1_ENCLOSE_MCON_ONE_WAY, height));
-            tile.pins.push(Pin { net: net.clone(), x });
-        }
+    for ((device, plan), &left) in group.devices.iter().zip(&plans).zip(&lefts) {
+        device_rects(&mut tile, device, plan, left, diff_y0, group.ring == device.source, line.y0);
     }
 
     // ring pin from its upper left corner
@@ -296,6 +271,84 @@ pub fn hv_group(group: &Group) -> Result<Tile, Error> {
     tile.pins.sort_by_key(|pin| pin.x);
     tile.check_pins().map_err(Error)?;
     Ok(tile)
+}
+
+/// One device with its diffusion's lower left corner at (left, bottom). A source on the ring's net runs
+/// down on li to the ring's centre line at `ring_y`; several drain columns are joined on met1 below the
+/// diffusion, and several gates by a poly bar above it.
+fn device_rects(
+    tile: &mut Tile,
+    device: &HvDevice,
+    columns: &Columns,
+    left: i32,
+    bottom: i32,
+    source_to_ring: bool,
+    ring_y: i32,
+) {
+    let size = columns.size;
+    let fingers = size.fingers as i32;
+    let top = bottom + size.finger_width;
+    let height = tile.height;
+    let rects = &mut tile.rects;
+    rects.push(Rect::new(DIFF, left, bottom, left + columns.width(), top));
+
+    // gates, the contact on the first above the diffusion
+    let gate_x = left + columns.gate_left(0) + columns.head;
+    let licon = Rect::centred(LICON, gate_x, top + HEAD_GAP + LICON_SIZE / 2, LICON_SIZE, LICON_SIZE);
+    let poly_top = licon.y1 + POLY_ENCLOSE_LICON_ONE_WAY;
+    for finger in 0..fingers {
+        let x0 = left + columns.gate_left(finger);
+        rects.push(Rect::new(POLY, x0, bottom - POLY_EXTEND_GATE, x0 + size.length, poly_top));
+    }
+    if fingers > 1 {
+        let x1 = left + columns.gate_left(fingers - 1) + size.length;
+        rects.push(Rect::new(POLY, left + columns.gate_left(0), licon.y0 - POLY_ENCLOSE_LICON_ONE_WAY, x1, poly_top));
+    }
+    rects.push(licon);
+    rects.push(licon.grown(NPC_ENCLOSE_POLY_LICON).on(NPC));
+    rects.push(licon.grown_xy(0, LI_ENCLOSE_LICON_ONE_WAY).on(LI));
+    rects.push(licon.on(MCON));
+    rects.push(stub(gate_x, licon.y0 - MET1_ENCLOSE_MCON_ONE_WAY, height));
+    tile.pins.push(Pin { net: device.gate.clone(), x: gate_x });
+
+    // contact columns
+    let starts = square_starts(bottom + DIFF_ENCLOSE_LICON, top - DIFF_ENCLOSE_LICON, LICON_SIZE, LICON_SPACE);
+    let li_y0 = starts[0] - LI_ENCLOSE_LICON_ONE_WAY;
+    let li_y1 = starts[starts.len() - 1] + LICON_SIZE + LI_ENCLOSE_LICON_ONE_WAY;
+    let mcons = square_starts(li_y0, li_y1, MCON_SIZE, MCON_SPACE);
+    let spine_y0 = mcons[0] - MET1_ENCLOSE_MCON_ONE_WAY;
+    let strap_y0 = if fingers > 1 { spine_y0 - PIN_WIDTH } else { spine_y0 };
+    for column in 0..=fingers {
+        let x = left + columns.column_x(column);
+        let x0 = x - LICON_SIZE / 2;
+        for &y in &starts {
+            tile.rects.push(Rect::new(LICON, x0, y, x0 + LICON_SIZE, y + LICON_SIZE));
+        }
+        let drain = column % 2 == 1;
+        if !drain && source_to_ring {
+            tile.rects.push(Rect::new(LI, x0, ring_y, x0 + LICON_SIZE, li_y1));
+            continue;
+        }
+        tile.rects.push(Rect::new(LI, x0, li_y0, x0 + LICON_SIZE, li_y1));
+        for &y in &mcons {
+            tile.rects.push(Rect::new(MCON, x0, y, x0 + MCON_SIZE, y + MCON_SIZE));
+        }
+        if column <= 1 {
+            let net = if drain { &device.drain } else { &device.source };
+            tile.rects.push(stub(x, strap_y0, height));
+            tile.pins.push(Pin { net: net.clone(), x });
+        } else {
+            tile.rects.push(stub(x, strap_y0, mcons[mcons.len() - 1] + MCON_SIZE + MET1_ENCLOSE_MCON_ONE_WAY));
+        }
+    }
+
+    // drain strap
+    if fingers > 1 {
+        let last = if fingers % 2 == 1 { fingers } else { fingers - 1 };
+        let x0 = left + columns.column_x(1) - PIN_WIDTH / 2;
+        let x1 = left + columns.column_x(last) + PIN_WIDTH / 2;
+        tile.rects.push(Rect::new(MET1, x0, strap_y0, x1, spine_y0));
+    }
 }
 
 fn stub(x: i32, y0: i32, y1: i32) -> Rect {
@@ -332,19 +385,15 @@ pub fn test_ports(tiles: &[Tile]) -> Vec<String> {
     ports
 }
 
-pub fn test_tiles(config: &Config, cell: &str) -> Result<Vec<Tile>, Error> {
-    test_groups(config, cell)?.iter().map(hv_group).collect()
-}
-
 pub fn test_cell(config: &Config, cell: &str) -> Result<Cell, Error> {
-    let tiles = test_tiles(config, cell)?;
+    let tiles = test_groups(config, cell)?.iter().map(hv_group).collect::<Result<Vec<_>, _>>()?;
     let top = tiles.iter().map(|tile| tile.height).max().unwrap_or(0);
     let mut out = Cell::new(cell);
     let mut pins: Vec<(String, i32)> = Vec::new();
     let mut x = 0;
     for tile in &tiles {
-        let dy = top - tile.height;
-        out.add_all(tile.rects.iter().map(|r| Rect::new(r.layer, r.x0 + x, r.y0 + dy, r.x1 + x, r.y1 + dy)));
+        let place = Transform::shift(x, top - tile.height);
+        out.add_all(tile.rects.iter().map(|r| r.transformed(&place)));
         pins.extend(tile.pins.iter().map(|pin| (pin.net.clone(), pin.x + x)));
         x += tile.width;
     }
@@ -361,26 +410,15 @@ pub fn test_cell(config: &Config, cell: &str) -> Result<Cell, Error> {
                 out.add(Rect::centred(VIA1, x, y, VIA1_SIZE, VIA1_SIZE));
             }
             let reach = VIA1_SIZE / 2 + MET2_ENCLOSE_VIA1_ONE_WAY;
-            out.rect(MET2, xs[0] - reach, y - VIA1_SIZE / 2 - MET2_ENCLOSE_VIA1, xs[xs.len() - 1] + reach, y + VIA1_SIZE / 2 + MET2_ENCLOSE_VIA1);
+            out.rect(
+                MET2,
+                xs[0] - reach,
+                y - VIA1_SIZE / 2 - MET2_ENCLOSE_VIA1,
+                xs[xs.len() - 1] + reach,
+                y + VIA1_SIZE / 2 + MET2_ENCLOSE_VIA1,
+            );
         }
         out.port(&net, label);
     }
     Ok(out)
-}
-
-/// Gate area of every device drawn in `rects`, poly over diffusion under hvi, in nm2.
-pub fn gate_areas(rects: &[Rect]) -> Vec<i64> {
-    let hvi: Vec<&Rect> = rects.iter().filter(|r| r.layer == HVI).collect();
-    let diffs: Vec<&Rect> = rects.iter().filter(|r| r.layer == DIFF).collect();
-    let mut areas = Vec::new();
-    for poly in rects.iter().filter(|r| r.layer == POLY) {
-        for diff in &diffs {
-            if let Some(gate) = poly.intersection(diff) {
-                if hvi.iter().any(|h| h.intersection(&gate).map(|part| part == gate.on(HVI)).unwrap_or(false)) {
-                    areas.push(gate.area());
-                }
-            }
-        }
-    }
-    areas
 }
