@@ -171,3 +171,128 @@ fn line_met2_keeps_its_space() {
         );
     }
 }
+
+mod resistor {
+    use towl::config::Config;
+    use towl::layout::resistor::{self, poly_resistor, CORNER_SQUARES, HALO, PRES_TO_MV_NDIFF, SLOT_LENGTH, SLOT_WIDTH};
+    use towl::layout::shapes::Rect;
+    use towl::layout::tile::{Tile, PIN_WIDTH, TOP_CLEAR};
+    use towl::pdk::layers::{LI, LICON, MET1, MET2, NPC, POLY, POLY_RES, PSDM, RPM, URPM};
+    use towl::pdk::rules::{IMPLANT_SPACE, LI_SPACE, MET1_SPACE, NPC_WIDTH};
+
+    const RQ: &str = "sky130_fd_pr__res_xhigh_po_0p69";
+    const RPD: &str = "sky130_fd_pr__res_high_po_0p35";
+
+    fn shapes(tile: &Tile, layer: towl::pdk::layers::Layer) -> Vec<Rect> {
+        tile.rects.iter().filter(|r| r.layer == layer).copied().collect()
+    }
+
+    /// Every shape of RQ and of RPD, short and long, with its bends, width and length in nm.
+    fn every_shape() -> Vec<(Tile, u32, i32, i32)> {
+        let mut tiles = Vec::new();
+        for (model, length, width) in [(RQ, 26_390, 690), (RPD, 1700, 350), (RPD, 12_000, 350)] {
+            for bends in 0..=2 {
+                let tile = poly_resistor("towl_r", model, f64::from(length) / 1000.0, bends, ["A", "B"]).unwrap();
+                tiles.push((tile, bends, width, length));
+            }
+        }
+        tiles
+    }
+
+    #[test]
+    fn tiles_keep_the_contract() {
+        let tiles = every_shape();
+        assert_eq!(tiles.len(), 9);
+        for (tile, bends, _, _) in &tiles {
+            tile.check_pins().unwrap();
+            assert_eq!(tile.pins.len(), 2);
+            assert!(shapes(tile, MET2).is_empty());
+            for r in &tile.rects {
+                assert!(r.x0 >= 0 && r.y0 >= 0 && r.x1 <= tile.width && r.y1 <= tile.height, "{} bends: {:?} outside", bends, r);
+            }
+
+            // near the top, met1 only in the stubs
+            for r in shapes(tile, MET1).iter().filter(|r| r.y1 > tile.height - TOP_CLEAR) {
+                let stub = tile.pins.iter().any(|pin| r.x0 == pin.x - PIN_WIDTH / 2 && r.width() == PIN_WIDTH && r.y1 == tile.height);
+                assert!(stub, "{} bends: met1 {:?} near the top edge", bends, r);
+            }
+
+            // the halo against a neighbour's shapes at or near the shared side
+            let least = [
+                (POLY, PRES_TO_MV_NDIFF - 140),
+                (RPM, HALO),
+                (URPM, HALO),
+                (PSDM, IMPLANT_SPACE),
+                (NPC, NPC_WIDTH / 2),
+                (LI, LI_SPACE),
+                (MET1, MET1_SPACE),
+            ];
+            for (layer, space) in least {
+                for r in shapes(tile, layer) {
+                    assert!(r.x0 >= space && tile.width - r.x1 >= space, "{} bends: {:?} within {} nm of a side", bends, r, space);
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn magic_reads_the_sized_length() {
+        // Magic counts a corner square as half a square, so each bend is drawn half a width longer on the centre line
+        assert_eq!(CORNER_SQUARES, -0.5);
+        for (tile, bends, width, length) in every_shape() {
+            let area: i64 = shapes(&tile, POLY_RES).iter().map(Rect::area).sum();
+            let centre_line = area / i64::from(width);
+            assert_eq!(centre_line, i64::from(length) + i64::from(bends) * i64::from(width) / 2, "{} bends", bends);
+        }
+    }
+
+    #[test]
+    fn heads_hold_one_slot_each_at_the_body_ends() {
+        for (tile, bends, width, _) in every_shape() {
+            let slots = shapes(&tile, LICON);
+            assert_eq!(slots.len(), 2);
+            let bodies = shapes(&tile, POLY_RES);
+            for slot in &slots {
+                let (short, long) = (slot.width().min(slot.height()), slot.width().max(slot.height()));
+                assert_eq!((short, long), (SLOT_WIDTH, SLOT_LENGTH));
+                assert!(shapes(&tile, POLY).iter().any(|p| p.x0 <= slot.x0 && p.x1 >= slot.x1 && p.y0 <= slot.y0 && p.y1 >= slot.y1));
+                // the slot starts where the body marker ends and never enters it
+                assert!(bodies.iter().all(|b| b.intersection(slot).is_none()));
+                let touches = bodies.iter().any(|b| {
+                    let touching_x = (b.x1 == slot.x0 || b.x0 == slot.x1) && b.y0 < slot.y1 && slot.y0 < b.y1;
+                    let touching_y = (b.y1 == slot.y0 || b.y0 == slot.y1) && b.x0 < slot.x1 && slot.x0 < b.x1;
+                    touching_x || touching_y
+                });
+                assert!(touches, "{} bends: slot {:?} away from the body", bends, slot);
+            }
+            for body in &bodies {
+                assert!(body.width() == width || body.height() == width || bends == 2);
+            }
+        }
+    }
+
+    #[test]
+    fn rejects_what_it_cannot_draw() {
+        assert!(poly_resistor("r", "sky130_fd_pr__res_generic_po", 5.0, 0, ["A", "B"]).is_err());
+        assert!(poly_resistor("r", "sky130_fd_pr__res_xhigh_po_1p41", 5.0, 0, ["A", "B"]).is_err());
+        assert!(poly_resistor("r", RQ, 26.39, 3, ["A", "B"]).is_err());
+        assert!(poly_resistor("r", RQ, 1.0, 1, ["A", "B"]).is_err());
+        assert!(poly_resistor("r", RQ, 1.7, 2, ["A", "B"]).is_err());
+        assert!(poly_resistor("r", RQ, 1.9, 2, ["A", "B"]).is_ok());
+    }
+
+    #[test]
+    fn test_cells_draw_the_netlist_lengths() {
+        let config = Config::default_config();
+        for (cell, tile) in [(resistor::TEST_RPD, resistor::test_rpd(&config).unwrap()), (resistor::TEST_RQ, resistor::test_rq(&config).unwrap())] {
+            let deck = towl::netlist::cell_deck(&config, cell).unwrap();
+            let line = deck.lines().find(|line| line.starts_with('X')).unwrap();
+            let length: f64 = line.split_whitespace().find_map(|field| field.strip_prefix("L=")).unwrap().parse().unwrap();
+            let bends = if cell == resistor::TEST_RQ { 1 } else { 0 };
+            let width = if cell == resistor::TEST_RQ { 690 } else { 350 };
+            let area: i64 = shapes(&tile, POLY_RES).iter().map(Rect::area).sum();
+            let magic_nm = area / width - bends * width / 2;
+            assert_eq!(magic_nm, (length * 1000.0).round() as i64, "{}", cell);
+        }
+    }
+}

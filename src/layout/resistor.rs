@@ -221,12 +221,9 @@ pub fn poly_resistor(name: &str, model: &str, length_um: f64, bends: u32, ends: 
     }
     let length = drawn_length(length_um);
     let w = model.width;
-    let least = match bends {
-        0 => w,
-        1 => 2 * w + (CORNER_SQUARES * f64::from(w)).round() as i32,
-        _ => 4 * w + ARM_GAP + 2 * (CORNER_SQUARES * f64::from(w)).round() as i32,
-    };
-    if length < least {
+    // the outer arms keep at least a square of straight body between a head and a corner
+    let outer = arms(length, w, bends);
+    if outer.first().unwrap() < &w || outer.last().unwrap() < &w {
         return error(format!("{}: a body of {} um is too short for {} bends at W = {} um", name, length_um, bends, f64::from(w) / 1000.0));
     }
     let body = body(model, length, bends);
