@@ -3,9 +3,9 @@ use super::shapes::Rect;
 use super::tile::{Tile, PIN_WIDTH, TOP_CLEAR};
 use crate::config::{error, Config, Error};
 use crate::pdk::devices;
-use crate::sizing::{self, Kit};
-use crate::pdk::layers::{Layer, LI, MCON, MET1, NPC, POLY, POLY_RES, PSDM, RPM, URPM, LICON};
+use crate::pdk::layers::{Layer, LI, LICON, MCON, MET1, NPC, POLY, POLY_RES, PSDM, RPM, URPM};
 use crate::pdk::rules::*;
+use crate::sizing::{self, Kit};
 
 // precision resistor heads and markers, from sky130A.tech (cifoutput, cifinput and drc) and sky130A_mr.drc
 pub const SLOT_WIDTH: i32 = 190; // licon.1b
@@ -24,23 +24,27 @@ pub const PRES_TO_MV_NDIFF: i32 = 585; // rpm.3 + rpm.9 + hvntm.3
 // Magic reads the poly under POLYRES as body less this much at each end and adds it back with l=l+0.16
 pub const TERM_OVERLAP: i32 = 80;
 
-// poly beyond the body at each end: the contact region less its overlap with the body
-pub const HEAD: i32 = HEAD_CONTACT - TERM_OVERLAP;
+// poly beyond the body at each end
+pub const HEAD: i32 = SLOT_LENGTH + POLY_ENCLOSE_SLOT;
+const _: () = assert!(HEAD + TERM_OVERLAP >= HEAD_CONTACT);
 
-// The marker layer keeps half its spacing from the tile's sides, so two resistor tiles may abut. That puts
-// the resistor's poly further in than PRES_TO_MV_NDIFF less the 140 nm at which a neighbour's diffusion may
-// sit, and the thin-device neighbours' nwell, implants and rails need no space to p+ poly of their own.
+// Halo: the RPM or URPM marker stays HALO (half of rpm.2 and urpm.2, 420 nm) inside the tile's sides, so two
+// resistor tiles may abut. The poly then lies at least 620 nm in, clear of the 585 nm (rpm.3 + rpm.9 + hvntm.3)
+// that an MV n+ device needs, less the 140 nm at which a neighbour's diffusion may sit. The psdm lies 510 nm in,
+// more than psd.2 from a neighbour's psdm at the side; nwell, nsdm and met1 rails there need no space to it.
 pub const HALO: i32 = MARKER_SPACE / 2;
-// a thin tile's met1 rail and li strap run up to the shared side
-pub const METAL_HALO: i32 = MET1_SPACE;
+pub const NEIGHBOUR_DIFF: i32 = 140;
+const _: () = assert!(HALO + MARKER_ENCLOSE_POLY + NEIGHBOUR_DIFF >= PRES_TO_MV_NDIFF && PRES_TO_MV_NDIFF >= PRES_TO_DIFF);
+const _: () = assert!(HALO + MARKER_ENCLOSE_POLY - PSDM_ENCLOSE_POLY >= IMPLANT_SPACE);
 
-// the gap between the arms of a U, wide enough to keep the contact heads apart on li
+// the gap between the arms of a U, which also keeps the two heads' li apart
 pub const ARM_GAP: i32 = 500;
-// gap between the two met1 paths where a U's lower pin crosses the upper head
+const _: () = assert!(ARM_GAP >= PRES_SPACE);
+// met1 space where a U's lower pin crosses the upper head
 const CROSSING_GAP: i32 = MET1_SPACE;
 
-/// Magic's extracted length of a bent body: the sum of the arm lengths, each measured along the
-/// body's centre line into the corner square, plus this fraction of a width for each corner.
+/// Magic's extracted length of a bent body is the sum of its arms, each measured along the centre line into
+/// the corner square, plus this many widths for each corner: Magic counts a corner square as half a square.
 pub const CORNER_SQUARES: f64 = -0.5;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -206,11 +210,6 @@ fn marker(cover: &Rect, layer: Layer) -> Rect {
     Rect::new(layer, x0, y0, x1, y1)
 }
 
-/// Drawn body length for a resistor of `length_um`, in nm.
-pub fn drawn_length(length_um: f64) -> i32 {
-    to_grid(length_um)
-}
-
 /// A p+ poly resistor of the kit's `model` with a body of `length_um` bent `bends` times (0 straight along x,
 /// 1 an L turning up, 2 a U lying on its side with both heads on the left), its ends on pins `ends[0]`
 /// (the head at the start of the body, on the left) and `ends[1]`.
@@ -219,7 +218,7 @@ pub fn poly_resistor(name: &str, model: &str, length_um: f64, bends: u32, ends: 
     if bends > 2 {
         return error(format!("{}: a resistor bends at most twice, not {} times", name, bends));
     }
-    let length = drawn_length(length_um);
+    let length = to_grid(length_um);
     let w = model.width;
     // the outer arms keep at least a square of straight body between a head and a corner
     let outer = arms(length, w, bends);
