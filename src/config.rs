@@ -107,6 +107,8 @@ pub struct Starved {
 pub struct Stage {
     /// inverters and two-input gates
     pub logic: Inverter,
+    /// inverters and two-input gates of the front end, which drive wires along its routed row
+    pub frontend_logic: Inverter,
     /// the three-input NAND of the pulse former, MG included
     pub nand3: Inverter,
     /// the NOR at node X; its P pull-down is MPD

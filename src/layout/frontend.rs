@@ -84,7 +84,7 @@ pub fn thin_height(sizes: &[MosSize]) -> i32 {
 }
 
 /// A thin MOS over its own piece of rail band: gate contact above the diffusion at the left, source and
-/// drain spines at the right. A terminal on the rail's net runs down to the rail instead of to a pin.
+/// drain spines at the right. A terminal on the rail's net also runs down to the rail, which ties the band.
 pub fn thin_tile(device: &Device, p_type: bool, height: i32, rail: &str) -> Result<Tile, Error> {
     let size = device.mos_size()?;
     let (drain, gate, source) = (&device.nets[0], &device.nets[1], &device.nets[2]);
@@ -113,12 +113,9 @@ pub fn thin_tile(device: &Device, p_type: bool, height: i32, rail: &str) -> Resu
     let rows: Vec<Rect> = layout.rows.iter().map(|r| r.transformed(&place)).collect();
     for (terminal, net, x) in [(0, source, first), (1, drain, second)] {
         let picked: Vec<&Rect> = rows.iter().skip(terminal).step_by(2).collect();
-        let (bottom, top) = reach(&mut tile.rects, &picked, x);
-        if net == rail {
-            tile.rects.push(Rect::new(MET1, x - PIN_WIDTH / 2, 0, x - PIN_WIDTH / 2 + PIN_WIDTH, top + MET1_ENCLOSE_MCON_ONE_WAY));
-        } else {
-            tile.stub(net, x, bottom - MET1_ENCLOSE_MCON_ONE_WAY);
-        }
+        let (bottom, _) = reach(&mut tile.rects, &picked, x);
+        let from = if net == rail { 0 } else { bottom - MET1_ENCLOSE_MCON_ONE_WAY };
+        tile.stub(net, x, from);
     }
     Ok(tile)
 }
@@ -192,6 +189,14 @@ fn round_up(nm: i32) -> i32 {
 // groups of different wells and implants keep this apart (psd.2 across the corner where the bands meet)
 const GROUP_GAP: i32 = 400;
 
+// the front end's gates in signal order, by the name prefixes that the netlist writer gives their devices
+const GATES: [&str; 13] = ["CL", "SL", "GI", "GN", "H1", "MG", "TI", "OSS", "OSR", "PD", "OSD", "MPD", "RPD"];
+
+/// The gate a thin device, a capacitor or R_PD belongs to: the longest prefix of its name in GATES.
+fn gate_of(name: &str) -> Option<&'static str> {
+    GATES.iter().filter(|prefix| name.starts_with(*prefix)).max_by_key(|prefix| prefix.len()).copied()
+}
+
 /// Thick-oxide devices of one polarity whose body is `ring`, as one guard-ringed group.
 fn group(name: &str, devices: &[Device], polarity: Polarity, ring: &str) -> Result<Option<Group>, Error> {
     let mut members = Vec::new();
@@ -236,24 +241,45 @@ pub fn slots(config: &Config) -> Result<Vec<Slot>, Error> {
         slots.push(Slot { tile: hv_group(group)?, gap: 0 });
     }
 
-    let sizes = |group: &[&Device]| group.iter().map(|d| d.mos_size()).collect::<Result<Vec<_>, _>>();
-    let height_n = thin_height(&sizes(&thin_n)?);
-    let height_p = thin_height(&sizes(&thin_p)?);
-    slots.push(Slot { tile: tie_tile("TIE_N", false, height_n, "VSS"), gap: 0 });
-    for device in &thin_n {
-        slots.push(Slot { tile: thin_tile(device, false, height_n, "VSS")?, gap: 0 });
+    // each gate's thin devices sit together, n first, in the order of the netlist, with its capacitor
+    let sizes: Vec<MosSize> = thin_n.iter().chain(&thin_p).map(|d| d.mos_size()).collect::<Result<_, _>>()?;
+    let height = thin_height(&sizes);
+    let mut previous: Option<bool> = None;
+    for prefix in GATES {
+        let members: Vec<&Device> = all.iter().filter(|d| gate_of(&d.name) == Some(prefix)).collect();
+        for p_type in [false, true] {
+            let run: Vec<&&Device> =
+                members.iter().filter(|d| d.model == if p_type { PFET } else { NFET }).collect();
+            if run.is_empty() {
+                continue;
+            }
+            let rail = if p_type { "VDD" } else { "VSS" };
+            if !run.iter().any(|d| d.nets[2] == rail) {
+                return error(format!("{}: the {} devices of {} have no source on {} to tie their band", NAME, if p_type { "p" } else { "n" }, prefix, rail));
+            }
+            for (index, device) in run.iter().enumerate() {
+                let gap = if index == 0 && previous.is_some() { GROUP_GAP } else { 0 };
+                slots.push(Slot { tile: thin_tile(device, p_type, height, rail)?, gap });
+            }
+            previous = Some(p_type);
+        }
+        for device in members.iter().filter(|d| d.model == MIM) {
+            let size = Mim { w: device.param("W")?, l: device.param("L")? };
+            slots.push(Slot { tile: mim_tile(&device.name, size, &device.nets[0], &device.nets[1]), gap: 0 });
+            previous = None;
+        }
+        for device in members.iter().filter(|d| d.model.contains("__res_")) {
+            slots.push(Slot { tile: resistor(device, 0)?, gap: GROUP_GAP });
+            previous = None;
+        }
     }
-    slots.push(Slot { tile: tie_tile("TIE_P", true, height_p, "VDD"), gap: GROUP_GAP });
-    for device in &thin_p {
-        slots.push(Slot { tile: thin_tile(device, true, height_p, "VDD")?, gap: 0 });
-    }
-
-    for device in resistors.iter().filter(|d| !std::ptr::eq(**d, *quench)) {
-        slots.push(Slot { tile: resistor(device, 0)?, gap: GROUP_GAP });
-    }
-    for device in &mims {
-        let size = Mim { w: device.param("W")?, l: device.param("L")? };
-        slots.push(Slot { tile: mim_tile(&device.name, size, &device.nets[0], &device.nets[1]), gap: 0 });
+    let unplaced: Vec<&str> = all
+        .iter()
+        .filter(|d| (d.model == NFET || d.model == PFET || d.model == MIM || !std::ptr::eq(*d, *quench) && d.model.contains("__res_")) && gate_of(&d.name).is_none())
+        .map(|d| d.name.as_str())
+        .collect();
+    if !unplaced.is_empty() {
+        return error(format!("{}: no gate in the row for {}", NAME, unplaced.join(", ")));
     }
     Ok(slots)
 }

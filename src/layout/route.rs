@@ -17,6 +17,8 @@ const PORT_LENGTH: i32 = 600;
 // met2 to met4 stack for a port that leaves on met4
 const STACK_MET2: i32 = VIA2_SIZE + 2 * MET2_ENCLOSE_VIA2_ONE_WAY;
 const STACK_PAD: i32 = 500;
+// a met4 port's stack sits this far left of its first pin
+const STACK_OFFSET: i32 = 600;
 
 /// A tile in the row and the gap left before it.
 pub struct Slot {
@@ -82,7 +84,8 @@ fn assign(spans: &[Span], ports: &[&str], met4_ports: &[&str]) -> BTreeMap<Strin
 }
 
 /// Places `slots` left to right with their top edges on one line and joins every net on met2 tracks above it.
-/// Every port gets a label at the right edge on met2, or on met4 over a via stack for those in `met4_ports`.
+/// Every port gets a label at the right edge on met2, or on met4 over a via stack beside its first pin for those
+/// in `met4_ports`.
 pub fn routed_row(name: &str, slots: Vec<Slot>, ports: &[&str], met4_ports: &[&str]) -> Result<(Cell, RowPlan), Error> {
     let row_height = slots.iter().map(|slot| slot.tile.height).max().unwrap_or(0);
     let mut cell = Cell::new(name);
@@ -124,10 +127,13 @@ pub fn routed_row(name: &str, slots: Vec<Slot>, ports: &[&str], met4_ports: &[&s
         if xs.len() < 2 && !all_ports.contains(&net.as_str()) {
             return error(format!("{}: net {} has a single pin and is no port", name, net));
         }
-        let left = *xs.iter().min().unwrap();
+        let mut left = *xs.iter().min().unwrap();
         let mut right_end = *xs.iter().max().unwrap();
-        if all_ports.contains(&net.as_str()) {
+        if ports.contains(&net.as_str()) {
             right_end = right;
+        }
+        if met4_ports.contains(&net.as_str()) {
+            left -= STACK_OFFSET;
         }
         spans.push(Span { net: net.clone(), left, right: right_end });
     }
@@ -139,7 +145,7 @@ pub fn routed_row(name: &str, slots: Vec<Slot>, ports: &[&str], met4_ports: &[&s
     for span in &spans {
         let y = track_y(tracks[&span.net]);
         plan.tracks.insert(span.net.clone(), y);
-        let x1 = if all_ports.contains(&span.net.as_str()) { right } else { span.right + TRACK_END };
+        let x1 = if ports.contains(&span.net.as_str()) { right } else { span.right + TRACK_END };
         cell.add(Rect::new(MET2, span.left - TRACK_END, y - TRACK_WIDTH / 2, x1, y - TRACK_WIDTH / 2 + TRACK_WIDTH));
         for &x in &by_net[&span.net] {
             cell.add(Rect::new(MET1, x - PIN_WIDTH / 2, row_height, x - PIN_WIDTH / 2 + PIN_WIDTH, y + TRACK_END));
@@ -156,7 +162,7 @@ pub fn routed_row(name: &str, slots: Vec<Slot>, ports: &[&str], met4_ports: &[&s
     }
     for port in met4_ports {
         let Some(&y) = plan.tracks.get(*port) else { continue };
-        let x = right - STACK_PAD / 2;
+        let x = spans.iter().find(|span| span.net == *port).map(|span| span.left).unwrap_or(0);
         cell.add(Rect::centred(MET2, x, y, STACK_PAD, STACK_MET2.max(TRACK_WIDTH)));
         cell.add(Rect::centred(VIA2, x, y, VIA2_SIZE, VIA2_SIZE));
         cell.add(Rect::centred(MET3, x, y, STACK_PAD, STACK_PAD));

@@ -73,7 +73,7 @@ pub fn frontend(config: &Config, kit: &Kit) -> Result<String, Error> {
     deck.resistor("RQ", "KQ", "K", sizes.quench_resistor.model, sizes.quench_resistor.l);
 
     // clamp while ARM and GATE are both low
-    deck.nor("CL", &["ARM", "GATE"], "CL", stage.logic);
+    deck.nor("CL", &["ARM", "GATE"], "CL", stage.frontend_logic);
     deck.mos("MCL", devices::NFET_HV, "K", "CL", "VSS", "VSS", sizes.clamp);
 
     // sensing inverter on VHV
@@ -83,18 +83,18 @@ pub fn frontend(config: &Config, kit: &Kit) -> Result<String, Error> {
     // level shifter on VDD, then a thin inverter
     deck.mos("LN", devices::NFET_HV, "SLB", "S", "VSS", "VSS", sizes.shift_n);
     deck.mos("LP", devices::PFET_HV, "SLB", "S", "VDD", "VDD", sizes.shift_p);
-    deck.inverter("SL", "SLB", "SL", stage.logic);
+    deck.inverter("SL", "SLB", "SL", stage.frontend_logic);
 
     // pulse former: T = GATE and SL and H1(GATE and not SL), P a one-shot set by T
-    deck.inverter("GI", "GATE", "GB", stage.logic);
-    deck.nor("GN", &["GB", "SL"], "GNS", stage.logic);
+    deck.inverter("GI", "GATE", "GB", stage.frontend_logic);
+    deck.nor("GN", &["GB", "SL"], "GNS", stage.frontend_logic);
     deck.hold("H1", "GNS", "H1", stage.h1);
     deck.nand("MG", &["GATE", "SL", "H1"], "TB", stage.nand3);
-    deck.inverter("TI", "TB", "T", stage.logic);
+    deck.inverter("TI", "TB", "T", stage.frontend_logic);
 
     // the one-shot regenerates a runt of T, so P is either absent or w_inj wide from its own rising edge
-    deck.nor("OSS", &["T", "PQ"], "PQB", stage.logic);
-    deck.nor("OSR", &["PR", "PQB"], "PQ", stage.logic);
+    deck.nor("OSS", &["T", "PQ"], "PQB", stage.frontend_logic);
+    deck.nor("OSR", &["PR", "PQB"], "PQ", stage.frontend_logic);
     deck.inverter("PD", "PQB", "P", stage.p_driver);
     deck.rise_delay("OSD", "P", "PR", stage.one_shot);
 

@@ -36,6 +36,10 @@ tune_high = 1.3
 n = { w = 0.42, l = 0.15 }
 p = { w = 0.84, l = 0.15 }
 
+[stage.frontend_logic]
+n = { w = 0.84, l = 0.15 }
+p = { w = 1.68, l = 0.15 }
+
 [stage.nand3]
 n = { w = 0.84, l = 0.15 }
 p = { w = 0.84, l = 0.15 }
