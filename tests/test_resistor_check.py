@@ -6,7 +6,7 @@ import sys
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "checks"))
 
 import resistor_check  # noqa: E402
 from resistor_check import CheckError  # noqa: E402

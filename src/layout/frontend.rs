@@ -120,16 +120,6 @@ pub fn thin_tile(device: &Device, p_type: bool, height: i32, rail: &str) -> Resu
     Ok(tile)
 }
 
-/// A rail band alone with a stub from the rail to the top, which ties a group's rail to its track.
-pub fn tie_tile(name: &str, p_type: bool, height: i32, rail: &str) -> Tile {
-    let width = round_up(2 * PIN_MARGIN + PIN_WIDTH);
-    let mut tile = Tile::new(name, width, height);
-    rail_band(&mut tile.rects, 0, width);
-    implants(&mut tile.rects, p_type, width, height);
-    tile.stub(rail, width / 2, 0);
-    tile
-}
-
 // MIM tiles: the plate keeps half of capm.2b from the sides, and the top plate's landing clears the
 // bottom plate by the capm.11 distance that Magic checks against unrelated met3
 const MIM_HALO: i32 = BOTTOM_PLATE_SPACE / 2;
