@@ -4,7 +4,7 @@ Column architecture
 
 The Towl column reads out the times of arrival of a column of gated SPADs through a latchless delay line, after the timing-preserving pipeline of "A 128x2 CMOS Single-Photon Streak Camera with Timing-Preserving Latchless Pipeline Readout" (Fig. 21.8.1 and Fig. 21.8.3). Each stage contains a gated SPAD front end and a current-starved line element. A photon detected in stage j starts a pulse at node X of that stage, which runs down through the stages below to the column output. Pulses of lower stages leave first, so the output carries the times of arrival in reverse order, and a missing pulse marks a SPAD that did not fire.
 
-Towl, a Rust program, sizes the cells, writes the SPICE netlists used as LVS references, draws the leaf cells with gds21, tiles columns of 4, 8 and 16 stages and writes the LEF (lef21), symbol and Verilog views. Verification runs ngspice 45, Magic 8.3, Netgen and KLayout 0.30 with the sky130A decks through ``signoff``, and Python serves only for bench post-processing. ``towl_delay_unit`` and ``towl_line`` are drawn. ``towl_frontend`` and ``towl_stage`` are netlists sized by the sizing engine, and their benches run on the schematic (``doc/stage.rst``). The other cells, benches and views described here are still to be built.
+Towl, a Rust program, sizes the cells, writes the SPICE netlists used as LVS references, draws the leaf cells with gds21, tiles columns of 4, 8 and 16 stages and writes the LEF (lef21), symbol and Verilog views. Verification runs ngspice 45, Magic 8.3, Netgen and KLayout 0.30 with the sky130A decks through ``signoff``, and Python serves only for bench post-processing. ``towl_delay_unit``, ``towl_line`` and ``towl_frontend`` are drawn (``doc/frontend.rst``). ``towl_stage`` and ``towl_bias`` are netlists sized by the sizing engine, and their benches run on the schematic (``doc/stage.rst``, ``doc/bias.rst``). The other cells, benches and views described here are still to be built.
 
 Column
 ------
@@ -120,7 +120,9 @@ H1 is a starved delay on VBP that passes a rising edge at once and holds a falli
 
 The plan held P with a falling-edge hold H2 after T, and H1 for about 1 ns. The photon sweep on the schematic (R7) showed that a photon just before GATE falls then leaves P at about 0.6 of its full width, because T is cut short and the hold only adds a fixed time to it (run PH1 of ``doc/stage.rst``). With H1 cut to 0.3 ns the spread shrank, but a photon whose SL edge met GATE's falling edge still gave a 0.57 ns runt at ss_hot (run PH2). The one-shot removes both, and w_inj no longer depends on T.
 
-P drives MPD (nfet_01v8), which pulls X low through R_PD (res_high_po), as T_PD and R_PD do in Fig. 21.8.3 of the streak camera paper. The pull-down path is drawn with its via stack in a single column, so that one missing via opens it and LVS sees the fault.
+P drives MPD (nfet_01v8), which pulls X low through R_PD (res_high_po), as T_PD and R_PD do in Fig. 21.8.3 of the streak camera paper. The pull-down path is drawn with one cut at each level, each in a single column, so that one missing via opens it and LVS sees the fault.
+
+The front end is drawn as one row of device tiles under a met2 routing channel (``doc/frontend.rst``). Its inverters and two-input gates are twice the restorer's size, because each drives some 10 to 19 fF of wiring along the row.
 
 Line element
 ~~~~~~~~~~~~
@@ -434,7 +436,7 @@ Software
      layout/          shapes, device generators, leaf cells, tiler
      views/           LEF, xschem symbol, Verilog column
    tb/                ngspice benches, the SPAD model, Python post-processing
-   checks/            KLayout Python checks (guard rings)
+   checks/            layout checks in KLayout Python (guard rings) and the bent-resistor check
    signoff/           towl.toml, the locked towl.limits.toml, pending
    tests/             Rust and pytest tests, cases/, fixtures/, faults/
    doc/               design review, line figures, datasheet, this manual

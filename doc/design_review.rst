@@ -64,7 +64,7 @@ Findings of the first review
      - Every HV PMOS ring was tied to VHV, but the level-shifter pfet has its well on VDD.
      - layout contradiction
      - Each n+ ring is tied to its own well's supply.
-     - Open until the guard-ring check and the front-end LVS.
+     - ``checks/guard_rings.py`` (``doc/guard_rings.rst``) requires every thick-oxide device inside a closed, contacted ring of the right tap on the right net, with pytest cases that must fail (a gap, no contacts, LP's ring on VHV, an NMOS in an n+ ring, an unringed device in either order, a missing or garbled GDS). On the drawn ``towl_frontend`` it finds LP in its n+ ring on VDD and MQ and SP in theirs on VHV, and passes (``make guard-rings``). The front end is clean in lvs, so each well is on the net its ring is tied to, and the planted ``guard_ring_removed`` fault fails the check (``doc/frontend.rst``).
 
 Cases of the second review
 --------------------------

@@ -49,7 +49,7 @@ Front end
      - 0.35 x 1.7
      - MPD to X, about 2.6 kOhm
 
-The sizing engine sets MQ, RQ, MCL and the two HV inverters. The logic is sized in ``config/default.toml``. H1 is a starved inverter whose inner node falls at once through an nfet and rises through a pfet on VBP (W 6, L 0.35, two fingers) into a 2 x 2 um MIM, and an output inverter turns the ramp into an edge held for about 0.3 ns. T sets a latch of two NORs, and P is the latch output through an inverter of 0.84 and 1.68 um. The latch is reset by a starved rising-edge delay of P, whose inner node falls through an nfet on VBN (W 0.75, L 0.35) into a 4.5 x 4.5 um MIM, so P is w_inj wide from its own rising edge. Every starved delay follows the bias current as the line does.
+The sizing engine sets MQ, RQ, MCL and the two HV inverters. The logic is sized in ``config/default.toml``. The inverters and two-input gates of the front end are 0.84 and 1.68 um wide (``stage.frontend_logic``), twice those of the restorer, because they drive the wiring of the front end's routed row (``doc/frontend.rst``). H1 is a starved inverter whose inner node falls at once through an nfet and rises through a pfet on VBP (W 6, L 0.35, two fingers) into a 2 x 2 um MIM, and an output inverter turns the ramp into an edge held for about 0.3 ns. T sets a latch of two NORs, and P is the latch output through an inverter of 0.84 and 1.68 um. The latch is reset by a starved rising-edge delay of P, whose inner node falls through an nfet on VBN (W 0.75, L 0.35) into a 4.5 x 4.5 um MIM, so P is w_inj wide from its own rising edge. Every starved delay follows the bias current as the line does.
 
 Node X and the restorer
 -----------------------
@@ -277,6 +277,8 @@ The tuning deck runs with ``.options klu``, which gave T3's figures at tt, -40 C
 Front end
 ~~~~~~~~~
 
+The front-end figures come from run F1 (``doc/frontend.rst``), with the bias cell and the front-end logic at its present size, on the schematic stage.
+
 .. list-table::
    :header-rows: 1
 
@@ -289,47 +291,47 @@ Front end
      - gate off, swing (% of VDD)
      - gate off, pulses
    * - tt
-     - 40.7
-     - 41.3
-     - 0.49
-     - 0.42
-     - 3.94
-     - 0.0002
+     - 40.8
+     - 41.4
+     - 0.50
+     - 0.43
+     - 3.93
+     - 0.0001
      - 0
    * - ss_hot
-     - 49.1
+     - 49.0
      - 50.0
      - 0.64
      - 0.57
-     - 4.30
-     - 0.0001
+     - 4.96
+     - 0.0002
      - 0
    * - ff_cold
      - 33.5
-     - 34.0
+     - 33.9
      - 0.41
-     - 0.34
-     - 3.43
-     - 0.0001
+     - 0.35
+     - 2.94
+     - 0.0002
      - 0
    * - sf_cold
      - 38.6
      - 39.2
      - 0.55
      - 0.46
-     - 3.96
+     - 3.99
      - 0.0001
      - 0
    * - fs_hot
      - 43.6
      - 44.3
-     - 0.49
-     - 0.43
-     - 4.01
-     - 0.0003
+     - 0.50
+     - 0.45
+     - 4.05
+     - 0.0002
      - 0
 
-The dead time spreads 1.49:1, from 33.5 ns at ff_cold to 50.0 ns at ss_hot, inside the 30 to 55 ns window. The sizing engine predicted 33.6 to 49.1 ns over all 45 of its corners (``doc/sizing.rst``). Avalanche to X is longest at ss_hot and Ve = 2.3 V, at 0.64 ns against the 2 ns row and the 1.8 ns of the budget. With GATE low the avalanche leaves X and VOUT still to within 0.0003% of VDD, and the GATE device tied on (fault ``gate_tied_on``) gives a pulse at every corner.
+The dead time spreads 1.49:1, from 33.5 ns at ff_cold to 50.0 ns at ss_hot, inside the 30 to 55 ns window. The sizing engine predicted 33.6 to 49.1 ns over all 45 of its corners (``doc/sizing.rst``). The width at X follows the bias cell's current at each corner. With the bench's ideal bias of run N2 it was 3.43 ns at ff_cold and 4.30 ns at ss_hot, and the dead time and avalanche-to-X figures of N2 lie within 0.13 ns and 0.02 ns of F1's. Avalanche to X is longest at ss_hot and Ve = 2.3 V, at 0.64 ns against the 2 ns row and the 1.8 ns of the budget. With GATE low the avalanche leaves X and VOUT still to within 0.0003% of VDD, and the GATE device tied on (fault ``gate_tied_on``) gives a pulse at every corner.
 
 The injected pulse is 3.43 ns wide at ff_cold and 4.30 ns at ss_hot. It follows the bias current as the units do.
 

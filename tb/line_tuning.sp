@@ -46,6 +46,8 @@ vin in 0 pwl( 0 0 {5n} 0 {5.1n} {vdd} {8.5n} {vdd}
 xdut in out dsel0 dsel1 dsel2 vbn vbp vdd vss towl_line
 cload out 0 20f
 
+* KLU gives the same judged figures here to every printed digit (run K5 at tt) in two thirds of the time
+.options klu
 .tran 0.1n 1210n
 
 .meas tran slot_ns param='slot * 1e9'

@@ -1,0 +1,385 @@
+Front end layout
+================
+
+``towl_frontend`` is drawn by towl from the same netlist that LVS compares it with. The layout generator reads the device lines of the front end's subcircuit as ``towl netlist towl_frontend`` writes them, so every size drawn is a size of the schematic, and a device that has no place in the layout stops the build. The circuit and its sizes are described in ``doc/architecture.rst`` (Front end) and ``doc/stage.rst``.
+
+Plan
+----
+
+The cell is one row of tiles under a routing channel. Each tile holds one device, one guard-ringed group of thick-oxide devices, one resistor or one capacitor, together with its own implants, wells and taps, and brings every terminal up to its top edge as a met1 stub. The router places the tiles side by side with their top edges on one line and joins each net on a met2 track in the channel above. Nets that do not overlap share a track. Each via is a single cut, so one missing via opens the connection it makes.
+
+From left to right the row holds:
+
+1. RQ, straight, 26.39 um of res_xhigh_po_0p69.
+2. The thick-oxide groups: MQ and SP in an n-well on VHV, MCL, SN and LN in a p+ ring on VSS, and LP in an n-well on VDD.
+3. The thin gates in signal order: CL, SL, GI, GN, H1, MG, TI, the one-shot latch (OSS, OSR), the P driver and the one-shot delay. Each gate's nfets come first and its pfets follow, and a starved delay's MIM sits beside its own devices.
+4. MPD and R_PD. The pull-down path runs from MPD's drain contact row through one mcon and one via1 to the XD track and through one via1 and one mcon down to R_PD's head, each cut alone in its column.
+
+Every thin tile carries its own piece of rail band (tap, contacts and a met1 rail on VSS or VDD) and brings a source on that rail up as a pin, so every band is tied to its supply track. Runs of nfets and pfets are 0.4 um apart, which keeps the implants of neighbouring bands apart at their corners (psd.2, nsd.2).
+
+The ports leave on met2 at the right edge (GATE, ARM, VQ, VBN, VBP, P, X, VDD, VHV, VSS), which faces node X and the line when the stage places the front end beside the line. K is brought up through via2 and via3 to a met4 pad beside its first pin, where the SPAD array above connects.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Part
+     - Width (um)
+     - Height (um)
+   * - RQ tile
+     - 31.79
+     - 2.11
+   * - MQ and SP on VHV, with ring and halo
+     - 11.15
+     - 10.09
+   * - MCL, SN and LN on VSS, with ring and halo
+     - 7.19
+     - 4.01
+   * - LP on VDD, with ring and halo
+     - 7.11
+     - 10.84
+   * - thin device tiles (each)
+     - 1.85 to 4.43
+     - 3.05
+   * - H1 and one-shot MIM tiles
+     - 4.18, 6.68
+     - 5.28, 7.78
+   * - R_PD tile
+     - 7.10
+     - 2.11
+   * - thin gates, MIMs, MPD and R_PD together
+     - 132.3
+     - 
+
+   * - whole cell (drawn shapes)
+     - 189.04
+     - 15.89
+
+The cell covers 3003.8 um², the ``towl_frontend.area_um2`` figure of signoff. The halos of the thick-oxide groups are empty, so the lowest drawn shape lies 2 um above the row's lowest tile edge.
+
+The inverters and two-input gates of the front end are 0.84 and 1.68 um wide (``stage.frontend_logic``), twice the size the restorer uses. Every net of the row crosses some tracks and stubs, about 10 to 19 fF of wiring per logic node after extraction, and at the minimum size of 0.42 and 0.84 um the extracted avalanche-to-X delay reached 2.04 ns at ss_hot (probe run P2), over the 2 ns of the row.
+
+Device generators
+-----------------
+
+Thick-oxide devices
+~~~~~~~~~~~~~~~~~~~
+
+``src/layout/hv.rs`` draws nfet_g5v0d10v5 and pfet_g5v0d10v5 in groups of one polarity, each group inside one guard ring. Gates stand vertically with the gate contact above the diffusion. A source on the ring's net runs down on li into the ring, and gate and drain leave as pins. The ring is 0.41 um of tap under 0.33 um of li, strapped on li only, with a cut on every corner and cuts at most 0.5 um apart centre to centre. Its net leaves as one more pin from its upper left corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 15 30
+
+   * - Rule
+     - Value (um)
+     - Name
+   * - gate length, at least
+     - 0.50
+     - poly.13
+   * - transistor width, at least
+     - 0.42
+     - diff/tap.2
+   * - MV diffusion width, at least
+     - 0.29
+     - diff/tap.14
+   * - MV diffusion spacing
+     - 0.30
+     - diff/tap.15a
+   * - MV n+ diffusion to p+ tap
+     - 0.37
+     - diff/tap.15b
+   * - p+ diffusion to n+ tap
+     - 0.27
+     - diff/tap.3
+   * - n-well enclosure of MV p+ diffusion and of MV n+ tap
+     - 0.33
+     - diff/tap.17, diff/tap.19
+   * - hvi enclosure of MV diffusion and tap
+     - 0.18
+     - diff/tap.22
+   * - hvi width and spacing
+     - 0.60, 0.70
+     - hvi.1, hvi.2a
+   * - HV n-well to any n-well on another net
+     - 2.00
+     - nwell.8
+   * - MV diffusion to a thin n-well
+     - 0.825
+     - hvi.5 + nsd/psd.5 (Magic)
+   * - contact to gate
+     - 0.055
+     - licon.11
+   * - gate contact to diffusion and to the ring tap
+     - 0.235
+     - licon.9 + psd.5a
+   * - diffusion past the gate, at least
+     - 0.25
+     - poly.7
+
+hvi is drawn equal to the n-well in the pfet groups, because the KLayout deck requires an HV n-well inside hvi (nwell.9). The halo inside a group's tile is 2.0 um for the pfet groups (nwell.8, against a neighbour whose n-well reaches the shared edge) and 0.70 um for the nfet group (hvi.2a). Most of the MV rules exist only in Magic's deck.
+
+Poly resistors
+~~~~~~~~~~~~~~
+
+``src/layout/resistor.rs`` draws res_high_po_0p35 (under rpm) and res_xhigh_po_0p69 (under urpm) straight, bent once into an L or twice into a U, each head a single 0.19 x 2.0 um contact slot. Magic counts a corner square as half a square, so each bend is drawn 0.5 w longer on the centre line, and the straight, L and U forms of RQ all extract at L = 26.39 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 55 15 30
+
+   * - Rule
+     - Value (um)
+     - Name
+   * - body width
+     - 0.35, 0.69
+     - the kit's widths
+   * - contact slot
+     - 0.19 x 2.0
+     - licon.1b, licon.1c
+   * - poly enclosure of the slot
+     - 0.08
+     - Magic xpc contact rule
+   * - rpm or urpm enclosure of poly
+     - 0.20
+     - rpm.3
+   * - rpm or urpm width and spacing
+     - 1.27, 0.84
+     - rpm.1a, rpm.2
+   * - psdm and npc enclosure of poly
+     - 0.11, 0.095
+     - Magic basePSDM and NPC rules
+   * - resistor to diffusion
+     - 0.48
+     - poly.9
+   * - resistor to MV n+ device
+     - 0.585
+     - rpm.3 + rpm.9 + hvntm.3
+
+``checks/resistor_check.py`` computes RQ's resistance from the W and L that Magic extracts from ``towl_test_rq`` (RQ bent once), with the kit's res_xhigh_po equation at tt, and compares it with the resistance that the sizing engine asked for. The extracted length is exact, and the resistance reads 83247 Ohm against 83105 Ohm (+0.17%), inside the 1% of the check. The difference is the kit fit against the model equation.
+
+Test cells
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Cell
+     - Content
+     - Area (um²)
+   * - ``towl_test_hvn``
+     - MCL, SN and LN in their p+ ring
+     - 25.88
+   * - ``towl_test_hvp``
+     - the VHV group and the VDD group side by side
+     - 136.9
+   * - ``towl_test_rpd``
+     - R_PD straight
+     - 10.58
+   * - ``towl_test_rq``
+     - RQ bent once
+     - 271.96
+
+Each test cell is clean in drc, lvs and pex in ``signoff run``. The test cells hold no substrate tap, so Magic ties their substrate through ``untied_substrate``.
+
+Guard rings
+-----------
+
+``checks/guard_rings.py`` (``doc/guard_rings.rst``) judges every thick-oxide transistor of a drawn cell against R10. ``make guard-rings`` runs it on every cell of ``towl cells --drawn`` whose netlist holds a g5v0d10v5 device, and ``make test`` calls it before ``signoff run``. On ``towl_frontend`` it finds MQ and SP in an n+ ring on VHV, LP in an n+ ring on VDD and MCL, SN and LN in a p+ ring on VSS, with contact gaps of at most 0.315 um, and passes with 6 devices.
+
+Faults
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Fault
+     - Patch
+     - Caught by
+   * - ``pulldown_via_open``
+     - drops the via1 between MPD's drain stub and the XD track
+     - ``lvs:towl_frontend``: the layout has an extra net on MPD's drain and another on R_PD's end
+   * - ``guard_ring_removed``
+     - leaves out the tap of LP's ring
+     - the guard-ring check: ``XLP ring none ... FAIL: no closed n+ tap ring``
+
+Extracted figures
+-----------------
+
+The benches ``fe_deadtime`` and ``fe_inject`` (``tb/frontend_deadtime.sp``, ``tb/frontend_inject.sp``) run the front end alone with the stimulus and measures of the stage benches. VBN and VBP come from ``towl_bench_bias`` at the nominal current, VQ is held at 0 V as the bias cell holds it while ARM is high, and node X carries the load it has in the stage (the NOR pull-up and the line driver, ``towl_bench_xload``, written by towl from the stage's sizes). Their rows ``frontend_dead_time`` and ``frontend_aval_to_x`` hold the front end to the limits of the locked stage rows ``dead_time`` and ``aval_to_x`` on its extracted netlist.
+
+Every figure below comes from run F1 (``signoff run signoff/towl.toml`` at commit 5667094, on the extracted front end). The schematic columns are the stage's own ``dead_time`` and ``aval_to_x`` items of the same run, whose bias comes from the bias cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ve (V)
+     - dead time, extracted (ns)
+     - dead time, stage schematic (ns)
+     - avalanche to X, extracted (ns)
+     - avalanche to X, stage schematic (ns)
+   * - tt
+     - 2.3
+     - 43.50
+     - 40.83
+     - 1.277
+     - 0.502
+   * - tt
+     - 3.3
+     - 44.09
+     - 41.43
+     - 1.152
+     - 0.427
+   * - ss_hot
+     - 2.3
+     - 52.14
+     - 49.01
+     - 1.731
+     - 0.638
+   * - ss_hot
+     - 3.3
+     - 53.23
+     - 49.99
+     - 1.596
+     - 0.566
+   * - ff_cold
+     - 2.3
+     - 35.71
+     - 33.46
+     - 0.991
+     - 0.415
+   * - ff_cold
+     - 3.3
+     - 36.18
+     - 33.94
+     - 0.880
+     - 0.345
+   * - sf_cold
+     - 2.3
+     - 41.19
+     - 38.63
+     - 1.454
+     - 0.547
+   * - sf_cold
+     - 3.3
+     - 41.64
+     - 39.23
+     - 1.299
+     - 0.459
+   * - fs_hot
+     - 2.3
+     - 46.59
+     - 43.57
+     - 1.269
+     - 0.503
+   * - fs_hot
+     - 3.3
+     - 47.17
+     - 44.26
+     - 1.169
+     - 0.446
+
+Both rows are met at every corner and Ve. The dead time runs from 35.71 to 53.23 ns against the window of 30 to 55 ns, so ss_hot at Ve = 3.3 V keeps 1.8 ns of margin. Against the schematic the extracted dead time is 6 to 7% longer, because K and KQ carry some 14 fF of wiring and the cathode's recharge is an RC on 150 fF. The avalanche-to-X delay is 0.88 to 1.73 ns against 0.35 to 0.64 ns on the schematic: every gate of the path from S to P drives 7 to 20 fF of row wiring (315.5 fF in all, the ``towl_frontend.wiring_fF`` figure of F1). Nothing of the stage, the bias cell or the SPAD's own wiring is in these figures.
+
+The injected pulse at X is 4.82 (ff_cold) to 6.31 ns (ss_hot) wide at Ve = 2.3 V against about 4 ns on the schematic, because the one-shot's starved delay charges its 4.5 x 4.5 um MIM together with some 11 fF of wiring and the latch gates load their own nets. No row holds w_inj, but the restorer and the window rule of the column use it, so the stage issue must take the extracted width.
+
+Device voltages
+---------------
+
+``tb/voltages.py`` runs after each front-end bench. The bench writes every node voltage of the transient (``wrdata voltages.txt all``), and the script maps each device terminal of the extracted cell to its vector and reports the largest voltage between any two terminals of a thin-oxide device (limit 1.98 V), across the gate oxide of a g5v0d10v5 device (gate to source, drain or body, limit 5.5 V) and from drain to source of a g5v0d10v5 device (limit 10.5 V), over the whole transient. Samples are ngspice's own time points.
+
+The table gives the worst of both benches and both Ve at each corner of run F1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - VDD (V)
+     - thin oxide, any two terminals (V)
+     - thick oxide, gate (V)
+     - thick oxide, drain to source (V)
+   * - tt
+     - 1.8
+     - 2.166
+     - 3.302
+     - 3.487
+   * - ss_hot
+     - 1.62
+     - 2.011
+     - 3.302
+     - 3.513
+   * - ff_cold
+     - 1.98
+     - 2.310
+     - 3.302
+     - 3.447
+   * - sf_cold
+     - 1.62
+     - 1.935
+     - 3.302
+     - 3.485
+   * - fs_hot
+     - 1.98
+     - 2.371
+     - 3.303
+     - 3.476
+
+The thick-oxide devices stay far inside their ratings: the gate sees at most VHV, and drain to source at most 3.51 V. The thin-oxide limit is missed at seven of the ten points of each bench, and its rows (``frontend_thin_v_deadtime``, ``frontend_thin_v_inject``) are stretch rows that print the miss.
+
+The worst device is the thin inverter that makes SL. When the avalanche drives S from 0 to 3.3 V within some 0.2 ns, S couples through the gate-drain capacitance of the level shifter onto SLB before LN has pulled SLB down, and SLB rises to about VDD + 0.4 V after extraction for some 60 ps, so the inverter's gate sees up to 2.37 V against its grounded source (fs_hot, Ve = 3.3 V). On the schematic the same overshoot reaches VDD + 0.66 V, where LP's drain junction to its n-well clamps it. Below that, every logic node of the row rings some 0.1 V past its rail on a fast edge (PQ reaches 2.08 V at fs_hot), which alone exceeds 1.98 V at the 1.98 V corners, so the limit cannot be met there by any sizing of the shifter. Probe runs on the schematic with the netlist edited by hand and not committed (P5) showed that the overshoot on SLB follows the shifter's sizes only weakly:
+
+.. list-table::
+   :header-rows: 1
+
+   * - LP W (um)
+     - LN W (um)
+     - thin peak tt (V)
+     - thin peak fs_hot (V)
+     - avalanche to X ss_hot (ns)
+   * - 4.45 (sized)
+     - 0.42 (sized)
+     - 2.363
+     - 2.585
+     - 0.566
+   * - 1.5
+     - 0.42
+     - 2.150
+     - 2.379
+     - 0.500
+   * - 1.5
+     - 0.84
+     - 2.151
+     - 2.364
+     - 0.467
+   * - 0.84
+     - 0.84
+     - 2.100
+     - 2.319
+     - 0.456
+
+A thick-oxide inverter in place of the thin one after SLB removes SLB from every thin gate, but SL then undershoots by some 0.2 V through that inverter's own gate-drain capacitance (probe P6: 2.01 V at tt, 2.15 V at fs_hot, avalanche to X 0.14 ns slower). The shifter is left as the sizing engine sized it, and the miss stays printed.
+
+Runs
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - Run
+     - What was run
+   * - F1
+     - ``signoff run signoff/towl.toml`` at commit 5667094: drc, lvs and pex of every drawn cell, every spec row, and the faults (``gate_tied_on`` did not apply in F1 and was mended at db53635)
+   * - P1
+     - ``signoff sim signoff/towl.toml fe_inject`` and ``fe_deadtime`` at every corner on the first drawn row (commit dbede2a: devices grouped by polarity, ports and K run to the right edge, front-end logic at 0.42 and 0.84 um): avalanche to X up to 2.95 ns and dead time up to 56.76 ns, both over their limits
+   * - P2
+     - ``fe_inject`` at ss_hot on the row of commit d71d725 with the front-end logic at 0.42 and 0.84 um: avalanche to X 2.04 ns
+   * - P3
+     - as P2 with a track pitch of 0.6 um: 2.12 ns, so the pitch stayed at 0.4 um
+   * - P5
+     - ``fe_inject --schematic`` at tt, fs_hot and ss_hot at commit 5667094 with LP and LN edited in the netlist
+   * - P6
+     - ``fe_inject --schematic`` at tt, fs_hot and ss_hot at commit 2f5f577 with the SL inverter edited to g5v0d10v5 devices (W 0.42 and 1.26, L 0.5)
