@@ -329,7 +329,7 @@ The table gives the worst of both benches and both Ve at each corner of run F1.
 
 The thick-oxide devices stay far inside their ratings: the gate sees at most VHV, and drain to source at most 3.51 V. The thin-oxide limit is missed at seven of the ten points of each bench, and its rows (``frontend_thin_v_deadtime``, ``frontend_thin_v_inject``) are stretch rows that print the miss.
 
-The worst device is the thin inverter that makes SL. When the avalanche drives S from 0 to 3.3 V within some 0.2 ns, S couples through the gate-drain capacitance of the level shifter onto SLB before LN has pulled SLB down, and SLB rises to about VDD + 0.4 V after extraction for some 60 ps, so the inverter's gate sees up to 2.37 V against its grounded source (fs_hot, Ve = 3.3 V). On the schematic the same overshoot reaches VDD + 0.66 V, where LP's drain junction to its n-well clamps it. Below that, every logic node of the row rings some 0.1 V past its rail on a fast edge (PQ reaches 2.08 V at fs_hot), which alone exceeds 1.98 V at the 1.98 V corners, so the limit cannot be met there by any sizing of the shifter. Probe runs on the schematic with the netlist edited by hand and not committed (P5) showed that the overshoot on SLB follows the shifter's sizes only weakly:
+The worst device is the thin inverter that makes SL. When the avalanche drives S from 0 to 3.3 V within some 0.2 ns, S couples through the gate-drain capacitance of the level shifter onto SLB before LN has pulled SLB down, and SLB rises to about VDD + 0.4 V after extraction for some 60 ps, so the inverter's gate sees up to 2.37 V against its grounded source (fs_hot, Ve = 3.3 V). On the schematic the same overshoot reaches VDD + 0.66 V, where LP's drain junction to its n-well clamps it. Below that, every logic node of the row rings some 0.1 V past its rail on a fast edge (PQ reaches 2.08 V at fs_hot), which alone exceeds 1.98 V at the 1.98 V corners, so the limit cannot be met there by any sizing of the shifter. Probe runs on the schematic with the shifter's sizes edited in the netlist for the probe and not committed (P5) showed that the overshoot on SLB follows the shifter's sizes only weakly:
 
 .. list-table::
    :header-rows: 1

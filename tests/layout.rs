@@ -271,7 +271,7 @@ fn hv_test_cells_carry_the_front_end_lines() {
 }
 
 #[test]
-fn hv_n_group_size_by_hand() {
+fn hv_n_group_size_from_the_rules() {
     // ring 700 + 180 + 410 (tap) + 370 in from each side; 0.5 um gates with 65 nm to their contacts,
     // so each device is 2 * (60 + 170 + 65) + 500 = 1090 wide, 300 apart; 420 of diffusion, then 235
     // + 170 + 235 to the ring for the gate contact

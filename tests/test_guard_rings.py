@@ -50,7 +50,7 @@ def test_complete_rings_pass(tmp_path):
     layout = cell.write(tmp_path / "complete.gds")
     status, lines = run(layout, netlist(tmp_path, MQ, SN, SP))
 
-    # gate centres by hand: ring sides of whole 0.34 um pitches, the device centred inside
+    # gate centres worked out from the rules: ring sides of whole 0.34 um pitches, the device centred inside
     # nfet: 3.40 x 2.04 ring, diffusion 1.70 x 0.42 at (0.85, 0.81), gate at 0.85 + 0.6 + 0.25
     # SP: 3.40 x 5.44 ring at x = 6, diffusion at (6.85, 0.87), gate at y = 0.87 + 3.7 / 2
     # MQ: 6.12 x 3.40 ring at x = 12, diffusion 4.37 wide at (12.875, 0.86), gate at 12.875 + 0.6 + 3.17 / 2

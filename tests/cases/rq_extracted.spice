@@ -1,4 +1,4 @@
-* towl_test_rq in the form that signoff extract writes, written by hand for the resistor check
+* towl_test_rq in the form that signoff extract writes, written for the resistor check
 .subckt towl_test_rq KQ K
 X0 K KQ untied_substrate sky130_fd_pr__res_xhigh_po_0p69 l=26.39
 Cw0 K untied_substrate 7.0029e-16
