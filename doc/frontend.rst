@@ -289,7 +289,7 @@ The injected pulse at X is 4.82 (ff_cold) to 6.31 ns (ss_hot) wide at Ve = 2.3 V
 Device voltages
 ---------------
 
-``tb/voltages.py`` runs after each front-end bench. The bench writes every node voltage of the transient (``wrdata voltages.txt all``), and the script maps each device terminal of the extracted cell to its vector and reports the largest voltage between any two terminals of a thin-oxide device (limit 1.98 V), across the gate oxide of a g5v0d10v5 device (gate to source, drain or body, limit 5.5 V) and from drain to source of a g5v0d10v5 device (limit 10.5 V), over the whole transient. Samples are ngspice's own time points.
+``tb/voltages.py`` runs after each front-end bench and after the photon sweep. It judges every instance of ``towl_frontend`` in the deck (``xdut`` in the front-end benches, the 59 front ends ``xfe_r00`` to ``xfe_ref`` in the sweep). The bench writes every node voltage of the transient (``wrdata voltages.txt all``), and the script maps each device terminal of the extracted cell to its vector and reports the largest voltage between any two terminals of a thin-oxide device (limit 1.98 V), across the gate oxide of a g5v0d10v5 device (gate to source, drain or body, limit 5.5 V) and from drain to source of a g5v0d10v5 device (limit 10.5 V), over the whole transient. Samples are ngspice's own time points. The sweep saves no device internal nodes (``.save nointernals``) and writes node voltages alone (``wrdata voltages.txt allv``), because the full set (``all``) holds 4.8 times as many vectors in the injection bench. Its file holds 2132 vectors at 1985 time points (76 MB at tt), and the script takes 4 s on it.
 
 The table gives the worst of both benches and both Ve at each corner of run F1.
 
@@ -362,6 +362,8 @@ The worst device is the thin inverter that makes SL. When the avalanche drives S
 
 A thick-oxide inverter in place of the thin one after SLB removes SLB from every thin gate, but SL then undershoots by some 0.2 V through that inverter's own gate-drain capacitance (probe P6: 2.01 V at tt, 2.15 V at fs_hot, avalanche to X 0.14 ns slower). The shifter is left as the sizing engine sized it, and the miss stays printed.
 
+In the photon sweep at tt and Ve = 2.8 V (run V1) the worst thin-oxide device is the same inverter, at 2.138 V in ``xfe_r23``, whose photon comes 0.25 ns before GATE rises. The thick-oxide figures are 3.316 V across a gate and 3.470 V from drain to source, both at GATE's falling edge, where CL dips 16 mV and S 170 mV below ground while K and VHV sit at 3.3 V. The sweep's rows (``photon_thin_v``, ``photon_hv_oxide_v``, ``photon_hv_vds_v``) are stretch rows at the corners of ``photon_bad_cases``.
+
 Runs
 ----
 
@@ -383,3 +385,5 @@ Runs
      - ``fe_inject --schematic`` at tt, fs_hot and ss_hot at commit 5667094 with LP and LN edited in the netlist
    * - P6
      - ``fe_inject --schematic`` at tt, fs_hot and ss_hot at commit 2f5f577 with the SL inverter edited to g5v0d10v5 devices (W 0.42 and 1.26, L 0.5)
+   * - V1
+     - ``signoff sim signoff/towl.toml photon --corner tt`` with ``tb/voltages.py`` after the sweep, 579 s

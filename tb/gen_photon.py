@@ -94,7 +94,22 @@ def deck():
             f".meas tran up2_{tag} when v(p_{tag})='vdd/2' rise=2",
             f".meas tran width_{tag} trig v(p_{tag}) val='vdd/2' rise=1 targ v(p_{tag}) val='vdd/2' fall=1",
         ]
-    lines.append(".end")
+    lines += [
+        "",
+        "* node voltages for tb/voltages.py. Device internal nodes are not saved, because they would make the",
+        "* file several times larger and are not read. The run ends with quit, because ngspice in batch mode",
+        "* would otherwise evaluate the .meas lines a second time.",
+        ".save nointernals",
+        ".control",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata voltages.txt allv",
+        "quit",
+        ".endc",
+        "",
+        ".end",
+    ]
     return "\n".join(lines) + "\n"
 
 

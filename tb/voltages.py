@@ -1,4 +1,4 @@
-"""Peak voltages across the devices of xdut, from the node voltages that a bench writes with wrdata."""
+"""Peak voltages across the devices of every instance of a cell, from the node voltages written by wrdata."""
 
 import itertools
 import os
@@ -17,7 +17,7 @@ UNJUDGED = re.compile(r"sky130_fd_pr__(res_|cap_|diode_|pnp_|npn_)")
 PARASITIC = ("c", "r")
 
 GROUND = ("0", "gnd")
-INSTANCE = "xdut"
+CELL = "towl_frontend"
 DATA = "voltages.txt"
 TERMINALS = "dgsb"
 
@@ -46,15 +46,30 @@ def split_call(words):
     return names[:-1], names[-1].lower() if names else None
 
 
-def instance_of(run_text, source="run.sp"):
-    """Nets and cell of the xdut instance of a bench."""
-    found = [line for _, line in logical_lines(run_text, source) if line.split()[0].lower() == INSTANCE]
-    if len(found) != 1:
-        raise PostError(f"{source}: {len(found)} instance lines of {INSTANCE}, expected one")
-    nets, cell = split_call(found[0].split())
-    if not nets:
-        raise PostError(f"{source}: cannot parse '{found[0]}'")
-    return [net.lower() for net in nets], cell
+def instances_of(run_text, cell, source="run.sp"):
+    """Name and nets of every top-level instance of `cell` in a bench."""
+    found = []
+    inside = None
+    for number, line in logical_lines(run_text, source):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if len(words) < 2:
+                raise PostError(f"{source}:{number}: unexpected '{line}'")
+            inside = words[1].lower()
+        elif keyword == ".ends":
+            inside = None
+        elif keyword[0] == "x":
+            nets, called = split_call(words)
+            if called != cell:
+                continue
+            # a bench subcircuit would hide the instance path, so its devices could not be mapped
+            if inside is not None:
+                raise PostError(f"{source}:{number}: {cell} inside the bench subcircuit {inside}")
+            found.append((keyword, [net.lower() for net in nets]))
+    if not found:
+        raise PostError(f"{source}: no instance of {cell}")
+    return found
 
 
 def subcircuits(cells_text, source="cells.spice"):
@@ -159,7 +174,7 @@ def pair_peak(values, first, second):
     return float(difference[index]), index
 
 
-def peaks(found, time, vectors):
+def peaks(found, time, vectors, cell=CELL):
     """Worst (volts, device, model, terminals, nets, time) of each figure over every device."""
     zero = numpy.zeros_like(time)
     figures = {"thin_peak_v": None, "hv_oxide_peak_v": None, "hv_vds_peak_v": None}
@@ -182,7 +197,7 @@ def peaks(found, time, vectors):
     for figure, worst in figures.items():
         if worst is None:
             kind = "thin-oxide" if figure.startswith("thin") else "g5v0d10v5"
-            raise PostError(f"no {kind} device under {INSTANCE}")
+            raise PostError(f"no {kind} device under {cell}")
     return figures
 
 
@@ -196,7 +211,7 @@ def report(figures):
     return lines
 
 
-def figures_of(folder):
+def figures_of(folder, cell=CELL):
     texts = {}
     for name in ("run.sp", "cells.spice", DATA):
         path = os.path.join(folder, name)
@@ -205,22 +220,28 @@ def figures_of(folder):
                 texts[name] = handle.read()
         except OSError as error:
             raise PostError(f"cannot read {path}: {error.strerror}") from None
-    nets, cell = instance_of(texts["run.sp"])
-    found = devices(subcircuits(texts["cells.spice"]), cell, nets, INSTANCE)
+    cells = subcircuits(texts["cells.spice"])
+    found = []
+    for name, nets in instances_of(texts["run.sp"], cell):
+        found += devices(cells, cell, nets, name)
     time, vectors = read_data(texts[DATA])
-    return peaks(found, time, vectors)
+    return peaks(found, time, vectors, cell)
 
 
 def main(argv):
-    if len(argv) != 1:
-        print("usage: voltages.py", file=sys.stderr)
+    if len(argv) == 3 and argv[1] == "--cell":
+        cell = argv[2].lower()
+    elif len(argv) == 1:
+        cell = CELL
+    else:
+        print("usage: voltages.py [--cell NAME]", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         print("voltages: SIGNOFF_DIR is not set", file=sys.stderr)
         return 1
     try:
-        lines = report(figures_of(folder))
+        lines = report(figures_of(folder, cell))
     except PostError as error:
         print(f"voltages: {error}", file=sys.stderr)
         return 1

@@ -28,6 +28,11 @@ VDS_MAX = SPECS["frontend_hv_vds_v_deadtime"]["max"]
 # the quiet state of the fixture: A and B low, then high
 QUIET = {"in": 0.0, "s": 0.0, "out": 1.8, "vdd": 1.8, "vhv": 3.3, "vss": 0.0, "xdut.h": 3.3, "xload.out": 9.0}
 
+# a second instance of the fixture cell, xfe_b, on its own nets and in the same quiet state
+SECOND = "xfe_b in_b s_b out_b vdd vhv vss fixture_cell\n"
+SECOND_QUIET = {"in_b": 0.0, "s_b": 0.0, "out_b": 1.8, "xfe_b.h": 3.3}
+QUIET.update(SECOND_QUIET)
+
 
 def with_rows(data, *rows):
     """The data with one more row for each dict, 1 ns apart, nets not named held at QUIET."""
@@ -51,12 +56,12 @@ def with_column(data, name, value):
     return "\n".join([lines[0] + " " + name] + [line + f" {value:.8e}" for line in lines[1:]]) + "\n"
 
 
-def run(monkeypatch, tmp_path, capsys, run_text=RUN, cells=CELLS, data=DATA):
+def run(monkeypatch, tmp_path, capsys, run_text=RUN, cells=CELLS, data=DATA, cell="fixture_cell"):
     for name, text in (("run.sp", run_text), ("cells.spice", cells), ("voltages.txt", data)):
         if text is not None:
             (tmp_path / name).write_text(text)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    status = voltages.main(["voltages.py"])
+    status = voltages.main(["voltages.py"] + (["--cell", cell] if cell else []))
     captured = capsys.readouterr()
     return status, captured.out, captured.err
 
@@ -75,8 +80,8 @@ def worst(out, figure):
     return line.split()[3]
 
 
-def judged(monkeypatch, tmp_path, capsys, data):
-    status, out, err = run(monkeypatch, tmp_path, capsys, data=data)
+def judged(monkeypatch, tmp_path, capsys, data, run_text=RUN):
+    status, out, err = run(monkeypatch, tmp_path, capsys, run_text=run_text, data=data)
     assert status == 0, err
     return figures(out), out
 
@@ -156,6 +161,69 @@ def test_vds_worst(monkeypatch, tmp_path, capsys, swapped):
     values, out = judged(monkeypatch, tmp_path, capsys, with_rows(DATA, hn_row, hp_row))
     assert values["hv_vds_peak_v"] == pytest.approx(9.5, abs=1e-9)
     assert worst(out, "hv_vds_peak_v") == ("xdut.xi.xhn" if swapped else "xdut.xi.xhp")
+
+
+# every instance of the cell: two with unequal peaks, in both orders of the deck and of the peaks
+
+
+def two_instances(second_first):
+    if second_first:
+        return RUN.replace("xdut in s out", SECOND + "xdut in s out")
+    return RUN.replace("\n.end\n", "\n" + SECOND + ".end\n")
+
+
+def two_data():
+    data = DATA
+    for name, value in SECOND_QUIET.items():
+        data = with_column(data, name, value)
+    return data
+
+
+# per figure: the row that gives an instance the given peak, the peak of each, and the device that takes it
+STRESS = {
+    "thin_peak_v": (lambda nets, volts: {nets["in"]: 0.8, nets["out"]: volts}, 1.9, 2.0, "xmn"),
+    "hv_oxide_peak_v": (lambda nets, volts: {nets["s"]: volts, nets["h"]: 3.3}, 5.0, 5.2, "xi.xhn"),
+    "hv_vds_peak_v": (lambda nets, volts: {nets["h"]: volts, "vhv": 10.0, nets["s"]: 4.5}, 9.0, 9.5, "xi.xhn"),
+}
+NETS = {
+    "xdut": {"in": "in", "s": "s", "out": "out", "h": "xdut.h"},
+    "xfe_b": {"in": "in_b", "s": "s_b", "out": "out_b", "h": "xfe_b.h"},
+}
+
+
+@pytest.mark.parametrize("figure", list(STRESS))
+@pytest.mark.parametrize("second_first", [False, True])
+@pytest.mark.parametrize("worse", ["xfe_b", "xdut"])
+def test_worst_over_instances(monkeypatch, tmp_path, capsys, figure, second_first, worse):
+    row, low, high, device = STRESS[figure]
+    rows = [row(NETS[name], high if name == worse else low) for name in ("xdut", "xfe_b")]
+    values, out = judged(monkeypatch, tmp_path, capsys, with_rows(two_data(), *rows), two_instances(second_first))
+    assert values[figure] == pytest.approx(high, abs=1e-9)
+    assert worst(out, figure) == f"{worse}.{device}"
+
+
+def test_instance_name_is_free(monkeypatch, tmp_path, capsys):
+    renamed = RUN.replace("xdut", "xfe_a")
+    data = with_rows(DATA, {"in": 0.8, "out": 1.95}).replace("xdut.h", "xfe_a.h")
+    values, out = judged(monkeypatch, tmp_path, capsys, data, renamed)
+    assert values["thin_peak_v"] == pytest.approx(1.95, abs=1e-9)
+    assert worst(out, "thin_peak_v") == "xfe_a.xmn"
+
+
+def test_other_cell_ignored(monkeypatch, tmp_path, capsys):
+    # xload's own device sees 12 V, and xspare has no vectors at all
+    spare = RUN.replace("\n.end\n", "\nxspare nowhere vdd vss fixture_load\n.end\n")
+    values, out = judged(monkeypatch, tmp_path, capsys, with_rows(DATA, {"xload.out": 12.0}), spare)
+    assert values == pytest.approx({"thin_peak_v": 1.8, "hv_oxide_peak_v": 3.3, "hv_vds_peak_v": 3.3}, abs=1e-9)
+    assert "xload" not in out and "xspare" not in out
+
+
+def test_default_cell(monkeypatch, tmp_path, capsys):
+    run_text = RUN.replace("fixture_cell", "towl_frontend")
+    cells = CELLS.replace("fixture_cell", "towl_frontend")
+    status, out, err = run(monkeypatch, tmp_path, capsys, run_text=run_text, cells=cells, cell=None)
+    assert status == 0, err
+    assert figures(out)["thin_peak_v"] == pytest.approx(1.8, abs=1e-9)
 
 
 # nets of the instance line
@@ -258,8 +326,27 @@ def test_device_line_not_parsed(monkeypatch, tmp_path, capsys, line, message):
     assert message in failed(monkeypatch, tmp_path, capsys, cells=cells)
 
 
-def test_instance_not_found(monkeypatch, tmp_path, capsys):
-    assert "instance lines of xdut" in failed(monkeypatch, tmp_path, capsys, run_text=RUN.replace("xdut", "xother"))
+def test_no_instance_of_the_cell(monkeypatch, tmp_path, capsys):
+    run_text = RUN.replace("xdut in s out\n+ vdd vhv vss fixture_cell\n", "")
+    assert run_text != RUN
+    assert "no instance of fixture_cell" in failed(monkeypatch, tmp_path, capsys, run_text=run_text)
+
+
+def test_no_instance_of_the_default_cell(monkeypatch, tmp_path, capsys):
+    assert "no instance of towl_frontend" in failed(monkeypatch, tmp_path, capsys, cell=None)
+
+
+def test_instance_inside_bench_subcircuit(monkeypatch, tmp_path, capsys):
+    wrapped = RUN.replace("xdut in s out", ".subckt wrapper in s out vdd vhv vss\nxdut in s out")
+    wrapped = wrapped.replace("+ vdd vhv vss fixture_cell\n", "+ vdd vhv vss fixture_cell\n.ends wrapper\n")
+    assert "inside the bench subcircuit wrapper" in failed(monkeypatch, tmp_path, capsys, run_text=wrapped)
+
+
+@pytest.mark.parametrize("argv", [["voltages.py", "--cell"], ["voltages.py", "fixture_cell"], ["voltages.py", "--cell", "a", "b"]])
+def test_usage(monkeypatch, tmp_path, capsys, argv):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert voltages.main(argv) == 2
+    assert "usage" in capsys.readouterr().err
 
 
 def test_instance_port_count(monkeypatch, tmp_path, capsys):
@@ -267,7 +354,8 @@ def test_instance_port_count(monkeypatch, tmp_path, capsys):
 
 
 def test_cell_missing(monkeypatch, tmp_path, capsys):
-    assert "no subcircuit other_cell" in failed(monkeypatch, tmp_path, capsys, run_text=RUN.replace("fixture_cell", "other_cell"))
+    cells = CELLS.replace(".subckt fixture_cell", ".subckt other_cell")
+    assert "no subcircuit fixture_cell" in failed(monkeypatch, tmp_path, capsys, cells=cells)
 
 
 def test_subcircuit_without_end(monkeypatch, tmp_path, capsys):
@@ -337,7 +425,7 @@ def test_hand_check_on_ngspice(monkeypatch, tmp_path, capsys):
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert voltages.main(["voltages.py"]) == 0
+    assert voltages.main(["voltages.py", "--cell", "hand_cell"]) == 0
     out = capsys.readouterr().out
     assert figures(out) == pytest.approx({"thin_peak_v": 2.3, "hv_oxide_peak_v": 3.2, "hv_vds_peak_v": 5.0}, abs=0.01)
     assert worst(out, "hv_oxide_peak_v") == "xdut.xhn"
