@@ -390,4 +390,4 @@ Runs
    * - P6
      - ``fe_inject --schematic`` at tt, fs_hot and ss_hot at commit 2f5f577 with the SL inverter edited to g5v0d10v5 devices (W 0.42 and 1.26, L 0.5)
    * - V1
-     - ``signoff sim signoff/towl.toml photon --corner tt`` with ``tb/voltages.py`` after the sweep, 579 s
+     - ``signoff sim signoff/towl.toml photon --corner tt`` with ``tb/voltages.py`` after the sweep, 579 s, on the deck of 59fdb91, which still integrated by the trapezoidal rule with an ideal GATE source
