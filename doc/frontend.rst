@@ -364,7 +364,7 @@ The worst device is the thin inverter that makes SL. When the avalanche drives S
 
 A thick-oxide inverter in place of the thin one after SLB removes SLB from every thin gate, but SL then undershoots by some 0.2 V through that inverter's own gate-drain capacitance (probe P6: 2.01 V at tt, 2.15 V at fs_hot, avalanche to X 0.14 ns slower). The shifter is left as the sizing engine sized it, and the miss stays printed.
 
-In the photon sweep at tt and Ve = 2.8 V (run V1) the worst thin-oxide device is the same inverter, at 2.138 V in ``xfe_r23``, whose photon comes 0.25 ns before GATE rises. The thick-oxide figures are 3.316 V across a gate and 3.470 V from drain to source, both at GATE's falling edge, where CL dips 16 mV and S 170 mV below ground while K and VHV sit at 3.3 V. The sweep's rows (``photon_thin_v``, ``photon_hv_oxide_v``, ``photon_hv_vds_v``) are stretch rows at the corners of ``photon_bad_cases``.
+In the photon sweep at Ve = 2.8 V the thin-oxide peak is 2.14 V at tt and 2.01 V at ss_hot, on the same inverter after SLB, and 2.45 V at ff_cold, across the middle device of MG's series stack (TB to MG_1) in ``xfe_f21`` at 41.5 ns. The thick-oxide figures are at most 3.32 V across a gate and 3.49 V from drain to source, at GATE's falling edge, where CL and S dip below ground while K and VHV sit at 3.3 V (run C6). The sweep's rows (``photon_thin_v``, ``photon_hv_oxide_v``, ``photon_hv_vds_v``) are stretch rows at the corners of ``photon_bad_cases``. The first run of the script on the sweep (V1, at tt only) gave 2.138, 3.316 and 3.470 V.
 
 Runs
 ----
@@ -375,6 +375,8 @@ Runs
 
    * - Run
      - What was run
+   * - C6
+     - ``bash .ci/run`` on a clean clone at commit 797781e, with an empty HOME: exit 0 after 43 min 24 s on 8 cores (243 CPU minutes), SIGNOFF OPEN, faults 5 of 5; every front-end figure of F1 again to the printed digit
    * - F1
      - ``signoff run signoff/towl.toml`` at commit 5667094: drc, lvs and pex of every drawn cell, every spec row, and the faults (``gate_tied_on`` did not apply in F1 and was mended at db53635)
    * - P1

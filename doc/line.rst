@@ -260,7 +260,7 @@ That is 231 CPU minutes, or about 115 minutes on 2 cores and 29 minutes on 8 wit
 * The pulse row and the two-pulse test share one column transient per corner.
 * The mismatch samples run one pulse at the 25 ns code, about 60 ns of stage, not a tuning transient.
 * Column runs use a 0.25 ns print step, which took 1.8 times less time than 0.1 ns on the schematic line at tt and moved delays by up to 0.3 ns (run S1), well inside the 0.5 to 2.0 of the pulse row. The tuning benches keep 0.1 ns.
-* ``.options klu`` gave the same delay in 17% less time on the single-setting run (run T2) and will be taken up where it holds. The line tuning deck now runs with it. At tt every figure it prints stayed the same to the printed digit except the slow slot's output area, an intermediate of the one-pulse check, which moved by 0.015%, and the run took 79 s against 125 s (run K5).
+* ``.options klu`` gave the same delay in 17% less time on the single-setting run (run T2) and will be taken up where it holds. The line tuning deck now runs with it. At tt every figure it prints stayed the same to the printed digit except the slow slot's output area, an intermediate of the one-pulse check, which moved by 0.015%, and the run took 79 s against 125 s (run K5). The clean-clone CI run C6 of ``doc/frontend.rst`` gave every judged line figure of the clean-clone run C5 (``doc/noise.rst``), which ran without the option, again at all five corners.
 
 With the first three cuts the estimate falls to about 173 CPU minutes, still above 40 minutes on 2 cores, so the column's own cost must be measured again once the stage exists, before the tiler multiplies it. The CI of that time, with the two line benches at five corners and the planted mux fault, took 6 minutes 45 seconds on 8 cores (31 minutes 42 seconds of CPU) in run F6. With the stage benches on the schematic it took 24 minutes 4 seconds (108 minutes of CPU) in run C1 of ``doc/stage.rst``.
 
