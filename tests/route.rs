@@ -89,3 +89,23 @@ fn a_met4_port_gets_its_stack() {
     assert_eq!(label.layer, towl::pdk::layers::MET4_LABEL);
     assert!(plan.tracks["K"] > plan.tracks["N"]);
 }
+
+#[test]
+fn every_front_end_device_has_a_tile() {
+    let config = towl::config::Config::default_config();
+    let deck = towl::netlist::cell_deck(&config, "towl_frontend").unwrap();
+    let devices = towl::layout::frontend::devices(&deck, "towl_frontend").unwrap();
+    let thick = devices.iter().filter(|d| d.model.contains("g5v0d10v5")).count();
+    let slots = towl::layout::frontend::slots(&config).unwrap();
+    // the thick-oxide devices share three ringed tiles, every other device has its own
+    assert_eq!(slots.len(), devices.len() - thick + 3);
+    for device in devices.iter().filter(|d| !d.model.contains("g5v0d10v5")) {
+        assert!(slots.iter().any(|slot| slot.tile.name == device.name), "{} has no tile", device.name);
+    }
+}
+
+#[test]
+fn a_netlist_without_the_cell_is_refused() {
+    let result = towl::layout::frontend::devices(".subckt other A B\nXM1 A B A A sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1\n.ends\n", "towl_frontend");
+    assert!(result.unwrap_err().0.contains("no subcircuit"));
+}

@@ -77,7 +77,7 @@ const HEAD_TO_DIFF: i32 = 240;
 const HEAD_TOP: i32 = LICON_SIZE + 300;
 const SPINE_OFFSET: i32 = 100;
 
-/// Height of every thin tile of one polarity, set by the tallest device.
+/// Height of every thin tile, set by the tallest thin device.
 pub fn thin_height(sizes: &[MosSize]) -> i32 {
     let tallest = sizes.iter().map(|&size| mos_height(size)).max().unwrap_or(0);
     DEVICE_Y + tallest + HEAD_TO_DIFF + HEAD_TOP
