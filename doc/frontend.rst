@@ -3,6 +3,62 @@ Front end layout
 
 ``towl_frontend`` is drawn by towl from the same netlist that LVS compares it with. The layout generator reads the device lines of the front end's subcircuit as ``towl netlist towl_frontend`` writes them, so every size drawn is a size of the schematic, and a device that has no place in the layout stops the build. The circuit and its sizes are described in ``doc/architecture.rst`` (Front end) and ``doc/stage.rst``.
 
+Devices
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Devices
+     - Model
+     - Size (um)
+     - Tile
+   * - RQ
+     - res_xhigh_po_0p69
+     - 0.69 x 26.39
+     - straight resistor
+   * - MQ, SP
+     - pfet_g5v0d10v5
+     - W 1.68, L 3.17 and W 3.7, L 0.5
+     - n-well and n+ ring on VHV
+   * - MCL, SN, LN
+     - nfet_g5v0d10v5
+     - W 0.42, L 0.5 each
+     - p+ ring on VSS
+   * - LP
+     - pfet_g5v0d10v5
+     - W 4.45, L 0.5
+     - n-well and n+ ring on VDD
+   * - CL, SL, GI, GN, TI, OSS, OSR (inverters and NORs)
+     - nfet_01v8, pfet_01v8
+     - W 0.84 and 1.68, L 0.15
+     - one thin tile each
+   * - MG (three-input NAND)
+     - nfet_01v8, pfet_01v8
+     - W 0.84 and 0.84, L 0.15
+     - one thin tile each
+   * - PD (P driver)
+     - nfet_01v8, pfet_01v8
+     - W 0.84 and 1.68, L 0.15
+     - one thin tile each
+   * - H1 (hold)
+     - pfet_01v8 on VBP, switches, output inverter, MIM
+     - W 6 (two fingers), L 0.35; W 1.5 and 0.84; W 0.42 and 0.84; 2 x 2
+     - thin tiles and a MIM tile
+   * - OSD (one-shot delay)
+     - nfet_01v8 on VBN, switches, output inverter, MIM
+     - W 0.75, L 0.35; W 1.5 and 0.84; W 0.42 and 0.84; 4.5 x 4.5
+     - thin tiles and a MIM tile
+   * - MPD
+     - nfet_01v8
+     - W 1, L 0.15
+     - thin tile
+   * - R_PD
+     - res_high_po_0p35
+     - 0.35 x 1.7
+     - straight resistor
+
 Plan
 ----
 
