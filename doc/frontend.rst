@@ -226,10 +226,10 @@ Test cells
      - Area (um²)
    * - ``towl_test_hvn``
      - MCL, SN and LN in their p+ ring
-     - 25.88
+     - 35.50
    * - ``towl_test_hvp``
      - the VHV group and the VDD group side by side
-     - 136.9
+     - 191.87
    * - ``towl_test_rpd``
      - R_PD straight
      - 10.58
@@ -237,7 +237,7 @@ Test cells
      - RQ bent once
      - 271.96
 
-Each test cell is clean in drc, lvs and pex in ``signoff run``. The test cells hold no substrate tap, so Magic ties their substrate through ``untied_substrate``.
+The thick-oxide test cells take their groups from the front end's netlist and join them with the same router as the front end, each port on its own track. Each test cell is clean in drc, lvs and pex in ``signoff run``, and the areas are its ``CELL.area_um2`` figures. ``towl_test_hvp``, ``towl_test_rpd`` and ``towl_test_rq`` hold no substrate tap, so Magic ties their substrate through ``untied_substrate``.
 
 Guard rings
 -----------

@@ -175,7 +175,7 @@ fn line_met2_keeps_its_space() {
 }
 
 fn hv_tiles(config: &Config) -> Vec<(Group, Tile)> {
-    frontend_groups(config).unwrap().into_iter().map(|group| { let tile = hv_group(&group).unwrap(); (group, tile) }).collect()
+    towl::layout::frontend::hv_groups(config).unwrap().into_iter().map(|group| { let tile = hv_group(&group).unwrap(); (group, tile) }).collect()
 }
 
 fn is_stub(tile: &Tile, r: &Rect) -> bool {

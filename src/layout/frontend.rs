@@ -188,13 +188,37 @@ fn gate_of(name: &str) -> Option<&'static str> {
 }
 
 /// Thick-oxide devices of one polarity whose body is `ring`, as one guard-ringed group.
-fn group(name: &str, devices: &[Device], polarity: Polarity, ring: &str) -> Result<Option<Group>, Error> {
+fn group(name: &str, devices: &[&Device], polarity: Polarity, ring: &str) -> Result<Option<Group>, Error> {
     let mut members = Vec::new();
     for device in devices.iter().filter(|d| d.model == polarity.model() && d.nets[3] == ring) {
         let mos = Mos { w: device.param("W")?, l: device.param("L")?, nf: device.param("nf")?.round() as u32 };
         members.push(HvDevice::new(&device.name, &device.nets[0], &device.nets[1], &device.nets[2], mos));
     }
     Ok((!members.is_empty()).then(|| Group { name: name.to_string(), polarity, ring: ring.to_string(), devices: members }))
+}
+
+/// The front end's thick-oxide devices in their rings: MQ and SP on VHV, MCL, SN and LN on VSS, LP on VDD.
+fn thick_groups(all: &[Device]) -> Result<Vec<Group>, Error> {
+    let thick: Vec<&Device> = all.iter().filter(|d| d.model == NFET_HV || d.model == PFET_HV).collect();
+    let groups: Vec<Group> = [
+        group("HVQ", &thick, Polarity::P, "VHV")?,
+        group("HVN", &thick, Polarity::N, "VSS")?,
+        group("HVL", &thick, Polarity::P, "VDD")?,
+    ]
+    .into_iter()
+    .flatten()
+    .collect();
+    let grouped: usize = groups.iter().map(|g| g.devices.len()).sum();
+    if grouped != thick.len() {
+        return error(format!("{}: a thick-oxide device has a body on no ring's net", NAME));
+    }
+    Ok(groups)
+}
+
+/// The thick-oxide groups as the front end's netlist gives them, for the row and for the test cells.
+pub fn hv_groups(config: &Config) -> Result<Vec<Group>, Error> {
+    let deck = crate::netlist::cell_deck(config, NAME)?;
+    thick_groups(&devices(&deck, NAME)?)
 }
 
 /// The front end's tiles in row order, each with the gap before it: the quench resistor and the
@@ -217,17 +241,8 @@ pub fn slots(config: &Config) -> Result<Vec<Slot>, Error> {
     let quench = resistors.iter().find(|d| d.model.contains("xhigh")).ok_or_else(|| Error(format!("{}: no quench resistor", NAME)))?;
     slots.push(Slot { tile: resistor(quench, 0)?, gap: 0 });
 
-    let hv: Vec<Device> = all.iter().filter(|d| d.model == NFET_HV || d.model == PFET_HV).cloned().collect();
-    let groups = [
-        group("HVQ", &hv, Polarity::P, "VHV")?,
-        group("HVN", &hv, Polarity::N, "VSS")?,
-        group("HVL", &hv, Polarity::P, "VDD")?,
-    ];
-    let grouped: usize = groups.iter().flatten().map(|g| g.devices.len()).sum();
-    if grouped != hv.len() {
-        return error(format!("{}: a thick-oxide device has a body on no ring's net", NAME));
-    }
-    for group in groups.iter().flatten() {
+    let groups = thick_groups(&all)?;
+    for group in &groups {
         slots.push(Slot { tile: hv_group(group)?, gap: 0 });
     }
 

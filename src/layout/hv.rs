@@ -1,11 +1,11 @@
 use super::devices::{snap_down, square_starts, MosSize};
-use super::shapes::{Cell, Rect, Transform};
+use super::route::{routed_row, Slot};
+use super::shapes::{Cell, Rect};
 use super::tile::{Pin, Tile, PIN_PITCH, PIN_WIDTH};
 use crate::config::{error, Config, Error, Mos};
 use crate::pdk::devices::{NFET_HV, PFET_HV};
 use crate::pdk::layers::*;
 use crate::pdk::rules::*;
-use crate::sizing::{self, Kit};
 
 // thick-oxide (g5v0d10v5) rules, as sky130A.tech names them
 pub const HV_DIFF_WIDTH: i32 = 290; // diff/tap.14
@@ -77,35 +77,6 @@ pub struct Group {
     pub polarity: Polarity,
     pub ring: String,
     pub devices: Vec<HvDevice>,
-}
-
-/// The three thick-oxide groups of the front end, with the nets of its netlist.
-pub fn frontend_groups(config: &Config) -> Result<Vec<Group>, Error> {
-    let sizes = sizing::frontend(config, &Kit::default_kit())?;
-    let group =
-        |name: &str, polarity, ring: &str, devices| Group { name: name.into(), polarity, ring: ring.into(), devices };
-    Ok(vec![
-        group(
-            "towl_hv_quench",
-            Polarity::P,
-            "VHV",
-            vec![
-                HvDevice::new("MQ", "KQ", "VQ", "VHV", sizes.quench),
-                HvDevice::new("SP", "S", "K", "VHV", sizes.sense_p),
-            ],
-        ),
-        group("towl_hv_shift", Polarity::P, "VDD", vec![HvDevice::new("LP", "SLB", "S", "VDD", sizes.shift_p)]),
-        group(
-            "towl_hv_n",
-            Polarity::N,
-            "VSS",
-            vec![
-                HvDevice::new("MCL", "K", "CL", "VSS", sizes.clamp),
-                HvDevice::new("SN", "S", "K", "VSS", sizes.sense_n),
-                HvDevice::new("LN", "SLB", "S", "VSS", sizes.shift_n),
-            ],
-        ),
-    ])
 }
 
 /// Places along x in one device, from the left edge of its diffusion. Contact columns alternate with
@@ -355,21 +326,17 @@ fn stub(x: i32, y0: i32, y1: i32) -> Rect {
     Rect::new(MET1, x - PIN_WIDTH / 2, y0, x - PIN_WIDTH / 2 + PIN_WIDTH, y1)
 }
 
-// test cells: tiles side by side, top edges aligned, pins of one net joined on met2 above them as the
-// channel router would join them
+// test cells: the front end's own groups, joined by the row router
 pub const TEST_N: &str = "towl_test_hvn";
 pub const TEST_P: &str = "towl_test_hvp";
-const TRACK_GAP: i32 = 600;
-const TRACK_PITCH: i32 = 400;
-const VIA_PAD: i32 = VIA1_SIZE + 2 * MET1_ENCLOSE_VIA1_ONE_WAY;
 
 /// Groups of a test cell, in order from the left.
 pub fn test_groups(config: &Config, cell: &str) -> Result<Vec<Group>, Error> {
-    let groups = frontend_groups(config)?;
+    let groups = super::frontend::hv_groups(config)?;
     let pick = |names: &[&str]| groups.iter().filter(|g| names.contains(&g.name.as_str())).cloned().collect();
     match cell {
-        TEST_N => Ok(pick(&["towl_hv_n"])),
-        TEST_P => Ok(pick(&["towl_hv_quench", "towl_hv_shift"])),
+        TEST_N => Ok(pick(&["HVN"])),
+        TEST_P => Ok(pick(&["HVQ", "HVL"])),
         _ => error(format!("{} is no thick-oxide test cell", cell)),
     }
 }
@@ -387,38 +354,8 @@ pub fn test_ports(tiles: &[Tile]) -> Vec<String> {
 
 pub fn test_cell(config: &Config, cell: &str) -> Result<Cell, Error> {
     let tiles = test_groups(config, cell)?.iter().map(hv_group).collect::<Result<Vec<_>, _>>()?;
-    let top = tiles.iter().map(|tile| tile.height).max().unwrap_or(0);
-    let mut out = Cell::new(cell);
-    let mut pins: Vec<(String, i32)> = Vec::new();
-    let mut x = 0;
-    for tile in &tiles {
-        let place = Transform::shift(x, top - tile.height);
-        out.add_all(tile.rects.iter().map(|r| r.transformed(&place)));
-        pins.extend(tile.pins.iter().map(|pin| (pin.net.clone(), pin.x + x)));
-        x += tile.width;
-    }
-
-    let mut track = 0;
-    for net in test_ports(&tiles) {
-        let xs: Vec<i32> = pins.iter().filter(|(name, _)| *name == net).map(|&(_, x)| x).collect();
-        let label = stub(xs[0], top - 300, top);
-        if xs.len() > 1 {
-            let y = top + TRACK_GAP + track * TRACK_PITCH;
-            track += 1;
-            for &x in &xs {
-                out.add(stub(x, top, y + VIA_PAD / 2));
-                out.add(Rect::centred(VIA1, x, y, VIA1_SIZE, VIA1_SIZE));
-            }
-            let reach = VIA1_SIZE / 2 + MET2_ENCLOSE_VIA1_ONE_WAY;
-            out.rect(
-                MET2,
-                xs[0] - reach,
-                y - VIA1_SIZE / 2 - MET2_ENCLOSE_VIA1,
-                xs[xs.len() - 1] + reach,
-                y + VIA1_SIZE / 2 + MET2_ENCLOSE_VIA1,
-            );
-        }
-        out.port(&net, label);
-    }
-    Ok(out)
+    let ports = test_ports(&tiles);
+    let ports: Vec<&str> = ports.iter().map(String::as_str).collect();
+    let slots = tiles.into_iter().map(|tile| Slot { tile, gap: 0 }).collect();
+    Ok(routed_row(cell, slots, &ports, &[])?.0)
 }
