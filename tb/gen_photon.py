@@ -59,8 +59,8 @@ def deck():
         "",
         "* bench bias until the bias cell exists: ideal currents into diode devices, and VQ from an ideal source.",
         "* Each front end has its own bench bias, because 59 holds switching on one GATE edge would kick a",
-        "* shared bias line far harder than the stages of a column do. Node X is pulled up by the stage's NOR",
-        "* with VIN low, and the injected pulse is judged at P.",
+        "* shared bias line far harder than the stages of a column do. Node X carries the stage's load (its NOR",
+        "* with VIN low and the line driver), and the injected pulse is judged at P.",
     ]
     for tag, edge, offset in cases():
         at = photon(edge, offset)
@@ -72,9 +72,7 @@ def deck():
             f"ibn_{tag} vdd vbn_{tag} {{inom}}",
             f"ibp_{tag} vbp_{tag} vss {{inom}}",
             f"xfe_{tag} k_{tag} gate arm vq vbn_{tag} vbp_{tag} p_{tag} x_{tag} vdd vhv vss towl_frontend",
-            f"xxn_{tag} x_{tag} vss vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1",
-            f"xxp1_{tag} xp_{tag} vss vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1",
-            f"xxp2_{tag} x_{tag} p_{tag} xp_{tag} vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 nf=1",
+            f"xload_{tag} x_{tag} vss p_{tag} vdd vss towl_bench_xload",
         ]
     lines += [
         "",

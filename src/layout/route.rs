@@ -157,12 +157,12 @@ pub fn routed_row(name: &str, slots: Vec<Slot>, ports: &[&str], met4_ports: &[&s
 
     // port labels at the right edge
     for port in ports {
-        let Some(&y) = plan.tracks.get(*port) else { continue };
+        let y = plan.tracks[*port];
         cell.port(port, Rect::new(MET2, right - PORT_LENGTH, y - TRACK_WIDTH / 2, right, y - TRACK_WIDTH / 2 + TRACK_WIDTH));
     }
     for port in met4_ports {
-        let Some(&y) = plan.tracks.get(*port) else { continue };
-        let x = spans.iter().find(|span| span.net == *port).map(|span| span.left).unwrap_or(0);
+        let y = plan.tracks[*port];
+        let x = spans.iter().find(|span| span.net == *port).expect("every port has a span").left;
         cell.add(Rect::centred(MET2, x, y, STACK_PAD, STACK_MET2.max(TRACK_WIDTH)));
         cell.add(Rect::centred(VIA2, x, y, VIA2_SIZE, VIA2_SIZE));
         cell.add(Rect::centred(MET3, x, y, STACK_PAD, STACK_PAD));
