@@ -342,7 +342,7 @@ Both rows are met at every corner and Ve. The dead time runs from 35.71 to 53.23
 
 The injected pulse at X is 4.82 (ff_cold) to 6.31 ns (ss_hot) wide at Ve = 2.3 V against about 4 ns on the schematic, because the one-shot's starved delay charges its 4.5 x 4.5 um MIM together with some 11 fF of wiring and the latch gates load their own nets. No row holds w_inj, but the restorer and the window rule of the column use it, so the stage issue must take the extracted width.
 
-The photon sweep (``tb/frontend_photon.sp``, stretch row ``photon_bad_cases``, ``doc/stage.rst``) also runs on the extracted front end, 59 of them in one transient. In F1 its ff_cold run stopped at 4.5 ns with "Timestep too small" on a SPAD's switch, because the trapezoidal rule stalls there on the extracted netlist. Integrated by Gear it then stalled on the GATE edge, which 59 front ends load through an ideal source. With Gear, KLU and GATE driven through 10 Ohm, the sweep gives no bad case at tt, ss_hot and ff_cold in 254, 240 and 305 s (run PH4), where the trapezoidal runs of F1 took 678 s at tt. Node X of each front end in the sweep now carries the stage's whole load, the NOR pull-up and the line driver (``towl_bench_xload``) in place of the NOR alone, and the sweep again gives no bad case at the three corners, with the device-voltage figures of C6 within 1 mV (run PH5).
+The photon sweep (``tb/frontend_photon.sp``, stretch row ``photon_bad_cases``, ``doc/stage.rst``) also runs on the extracted front end, 59 of them in one transient. In F1 its ff_cold run stopped at 4.5 ns with "Timestep too small" on a SPAD's switch, because the trapezoidal rule stalls there on the extracted netlist. Integrated by Gear it then stalled on the GATE edge, which 59 front ends load through an ideal source. With Gear, KLU and GATE driven through 10 Ohm, the sweep gives no bad case at tt, ss_hot and ff_cold in 254, 240 and 305 s (run PH4), where the trapezoidal runs of F1 took 678 s at tt. Node X of each front end in the sweep now carries the stage's whole load, the NOR pull-up and the line driver (``towl_bench_xload``) in place of the NOR alone, and the sweep again gives no bad case at the three corners, with the device-voltage figures of C6 within 2 mV (run PH5).
 
 Device voltages
 ---------------
