@@ -120,10 +120,8 @@ fn build_outputs(config: &Config, cells: &[String], out: &Path, netlists_only: b
         outputs.push((out.join("gds").join(format!("{}.gds", cell)), bytes));
     }
     outputs.push((out.join("bench").join("towl_bench.spice"), towl::netlist::bench_include(config)?.into_bytes()));
-    let line_tuning = towl::netlist::bench_tuning_measures(config, "towl_line", "in", "out", "xdut");
-    outputs.push((out.join("bench").join("towl_line_tuning.spice"), line_tuning.into_bytes()));
-    let stage_tuning = towl::netlist::bench_tuning_measures(config, "towl_stage", "vin", "vout", "xdut.xline");
-    outputs.push((out.join("bench").join("towl_stage_tuning.spice"), stage_tuning.into_bytes()));
+    outputs.push((out.join("bench").join("towl_line_tuning.spice"), towl::netlist::line_tuning_control(config).into_bytes()));
+    outputs.push((out.join("bench").join("towl_stage_tuning.spice"), towl::netlist::stage_tuning_control(config).into_bytes()));
     Ok(outputs)
 }
 

@@ -74,32 +74,29 @@ def tap_decode(delays_ns, taps_ns, mux_ns):
 CURRENTS = ("low", "high", "nom")
 SLOTS = ["slow", "fast"] + [str(code) for code in range(TAPS)]
 
-# settling gaps ahead of each slot, as written into the measures by towl
-GAPS = [0, 1, 2, 2, 2, 2, 2, 2, 2, 2, 3]
+# the run whose pulse is read at every tap, for each current
+TAP_RUNS = {"low": "slow", "high": "fast", "nom": str(TAPS - 1)}
 
 
 def lost_measures(text, names):
-    """Names among `names` whose measure ngspice reports as failed."""
+    """Names among `names` whose measure ngspice reports as failed, from a .meas card or a control-block meas."""
     lost = set()
     for line in text.splitlines():
         words = line.split()
-        if len(words) > 2 and words[0].lower() == ".meas" and words[-1] == "failed!" and words[2].lower() in names:
+        if len(words) > 2 and words[0].lower() in (".meas", "meas") and words[-1] == "failed!" and words[2].lower() in names:
             lost.add(words[2].lower())
     return lost
 
 
 def tuning_figures(text):
-    names = ["slot_ns", "settle_ns", "gap_ns", "supply"]
+    """Figures of a tuning bench whose runs each start from their own operating point and stop at stop_TAG."""
+    names = ["supply", "stop_weak", "edge_weak"]
     for tag in SLOTS:
-        names += [f"edge_{tag}", f"delay_{tag}", f"width_in_{tag}", f"width_out_{tag}", f"area_{tag}"]
+        names += [f"edge_{tag}", f"delay_{tag}", f"width_in_{tag}", f"width_out_{tag}", f"area_{tag}", f"stop_{tag}"]
     for code in range(TAPS):
         names += [f"tap{code}_{current}" for current in CURRENTS]
     values = read_measures(text, names)
-    seconds = {name: value * 1e9 for name, value in values.items() if not name.endswith("_ns") and name != "supply"}
-    slot_end = values["slot_ns"] - values["settle_ns"]
-    if values["gap_ns"] < 0:
-        raise PostError(f"gap_ns: a settling gap of {values['gap_ns']} ns")
-    starts = [index * values["slot_ns"] + GAPS[index] * values["gap_ns"] for index in range(len(SLOTS))]
+    seconds = {name: value * 1e9 for name, value in values.items() if name != "supply"}
 
     delay = [seconds[f"delay_{code}"] for code in range(TAPS)]
     tap = {current: [seconds[f"tap{code}_{current}"] for code in range(TAPS)] for current in CURRENTS}
@@ -110,19 +107,22 @@ def tuning_figures(text):
     picked = tap_decode(delay, tap["nom"], mux)
     wrong_taps = sum(1 for code, choice in enumerate(picked) if choice != code)
 
-    # every pulse must be out before the bias current or DSEL moves, or the slot proves nothing
+    # every pulse must have left before its run stops, or the run proves nothing
     extra = []
-    for index, tag in enumerate(SLOTS):
-        start = starts[index]
-        if not 0 <= seconds[f"edge_{tag}"] - start < slot_end:
-            raise PostError(f"slot {tag}: the input edge at {seconds[f'edge_{tag}']:.6g} ns lies outside its slot")
-        end = seconds[f"edge_{tag}"] - start + seconds[f"delay_{tag}"] + seconds[f"width_out_{tag}"]
-        if end >= slot_end:
-            raise PostError(f"slot {tag}: the pulse is still in the line when the next slot is set up")
+    for tag in SLOTS + ["weak"]:
+        stop = seconds[f"stop_{tag}"]
+        if not 0 <= seconds[f"edge_{tag}"] < stop:
+            raise PostError(f"run {tag}: the input edge at {seconds[f'edge_{tag}']:.6g} ns lies outside the run of {stop:.6g} ns")
+        if tag == "weak":
+            continue
+        end = seconds[f"edge_{tag}"] + seconds[f"delay_{tag}"] + seconds[f"width_out_{tag}"]
+        if end >= stop:
+            raise PostError(f"run {tag}: the pulse is still in the line when the run stops")
         extra.append(seconds[f"area_{tag}"] / values["supply"] - seconds[f"width_out_{tag}"])
     last = TAPS - 1
-    if seconds["edge_fast"] - starts[1] + tap["high"][last] + seconds["width_in_fast"] >= slot_end:
-        raise PostError("high current: the pulse is still in the chain when the current steps")
+    for current, tag in TAP_RUNS.items():
+        if seconds[f"edge_{tag}"] + tap[current][last] + seconds[f"width_in_{tag}"] >= seconds[f"stop_{tag}"]:
+            raise PostError(f"{current} current: the pulse is still in the chain when run {tag} stops")
 
     slow = [tap["low"][code] + mux_each[code] for code in range(TAPS)]
     fast = [tap["high"][code] + mux_each[code] for code in range(TAPS)]

@@ -179,3 +179,76 @@ fn bench_load_on_node_x_matches_the_stage() {
     assert!(device(load, "XXP2").contains(&"W=3"));
     assert!(device(load, "XLDN").contains(&"W=0.5"));
 }
+
+fn tuning_runs(control: &str) -> Vec<Vec<&str>> {
+    let body = control.split(".control\n").nth(1).expect("a control block").split(".endc").next().unwrap();
+    body.split("\nreset\n").skip(1).map(|run| run.lines().collect()).collect()
+}
+
+#[test]
+fn tuning_runs_each_setting_from_its_own_operating_point() {
+    let config = Config::default_config();
+    for (control, input, output, line) in [
+        (netlist::stage_tuning_control(&config), "vin", "vout", "xdut.xline"),
+        (netlist::line_tuning_control(&config), "in", "out", "xdut"),
+    ] {
+        let runs = tuning_runs(&control);
+        assert_eq!(runs.len(), netlist::TUNING_RUNS.len());
+        let mut stops_set = vec!["slow".to_string()];
+        for (run, tag) in runs.iter().zip(netlist::TUNING_RUNS) {
+            let tran = run.iter().find(|line| line.starts_with("tran ")).expect("a transient per run");
+            if tag != "slow" {
+                assert_eq!(*tran, format!("tran 0.1n $stop_{}", tag));
+                assert!(stops_set.contains(&tag.to_string()), "run {} stops at a time set by an earlier run", tag);
+            }
+            let delay = format!("meas tran delay_{} trig v({}) val=$half rise=1 targ v({}) val=$half rise=1", tag, input, output);
+            assert!(run.contains(&delay.as_str()), "run {} measures its own delay", tag);
+            let taps = run.iter().filter(|line| line.starts_with("meas tran tap")).count();
+            let expected = if ["slow", "fast", "7"].contains(&tag) { config.line.taps.len() } else { 0 };
+            assert_eq!(taps, expected, "taps read in run {}", tag);
+            for line in run {
+                if let Some(rest) = line.strip_prefix("set stop_") {
+                    stops_set.push(rest.split_whitespace().next().unwrap().to_string());
+                }
+            }
+        }
+        let last = config.line.taps.len() - 1;
+        let tap = format!("targ v({}.{})", line, netlist::chain_node(config.line.taps[last]));
+        assert!(control.contains(&tap));
+        assert!(control.trim_end().ends_with("rusage\n.endc"), "ngspice prints its run time");
+    }
+}
+
+#[test]
+fn tuning_runs_set_their_code_and_level() {
+    let config = Config::default_config();
+    let control = netlist::stage_tuning_control(&config);
+    let blocks: Vec<&str> = control.split("\nreset\n").collect();
+    for (index, tag) in netlist::TUNING_RUNS.iter().enumerate() {
+        let before = blocks[index];
+        let value = |name: &str| -> String {
+            let head = format!("alterparam {} = ", name);
+            before.lines().rev().find_map(|line| line.strip_prefix(&head)).expect("set ahead of its run").to_string()
+        };
+        let code = match *tag {
+            "slow" | "weak" => 7,
+            "fast" => 0,
+            code => code.parse().unwrap(),
+        };
+        for bit in 0..3 {
+            assert_eq!(value(&format!("bit{}", bit)), format!("{}", code >> bit & 1), "run {} bit {}", tag, bit);
+        }
+        let level = match *tag {
+            "slow" | "weak" => "0",
+            "fast" => "1",
+            _ => "0.5",
+        };
+        assert_eq!(value("level"), level, "run {}", tag);
+        let width = match *tag {
+            "slow" => "4.3n",
+            "fast" => "3.5n",
+            _ => "3n",
+        };
+        assert_eq!(value("width"), width, "run {}", tag);
+    }
+}

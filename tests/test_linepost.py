@@ -12,8 +12,9 @@ from logedit import drop, drop_failure, measure, replace  # noqa: E402
 from linepost import PostError  # noqa: E402
 
 FIT_TT = (ROOT / "tests/cases/line_fit_tt.txt").read_text()
-# recorded before the bench printed its settling gap, which the line bench leaves at zero
-TUNING_TT = (ROOT / "tests/cases/line_tuning_tt.txt").read_text() + "gap_ns              =  0.000000e+00\n"
+TUNING_TT = (ROOT / "tests/cases/line_tuning_tt.txt").read_text()
+# the 3 ns pulse dies in the line at the slowest setting of ss_hot
+TUNING_SS_HOT = (ROOT / "tests/cases/line_tuning_ss_hot.txt").read_text()
 
 TAGS = ["slow", "fast"] + [str(code) for code in range(8)]
 
@@ -34,7 +35,7 @@ def run(monkeypatch, tmp_path, capsys, bench, text):
 
 
 def failure_line(name):
-    return f" .meas tran {name} trig v(out) val= 9.000000e-01 rise=1 td= 1.100000e-06 failed!"
+    return f" meas tran {name} trig v(out) val=0.9 rise=1 targ v(out) val=0.9 fall=1 failed!"
 
 
 
@@ -44,10 +45,10 @@ def weak_present(text, width_out="2.7e-09"):
     return text + f"width_out_weak = {width_out}\n"
 
 
-# synthetic tuning log in ns (edges, delays, widths, taps) and V ns (areas)
+# synthetic tuning log in ns (edges, delays, widths, taps, stops) and V ns (areas)
 
-def tuning_values(mux=1.0, low=1.4, high=0.8, gap=0.0):
-    values = {"slot_ns": 110.0, "settle_ns": 25.0, "gap_ns": gap, "supply": 1.8}
+def tuning_values(mux=1.0, low=1.4, high=0.8):
+    values = {"supply": 1.8}
     nom = [16.0 + 3.0 * code for code in range(8)]
     for code in range(8):
         values[f"tap{code}_nom"] = nom[code]
@@ -55,14 +56,17 @@ def tuning_values(mux=1.0, low=1.4, high=0.8, gap=0.0):
         values[f"tap{code}_high"] = high * nom[code]
     delays = {"slow": low * nom[7] + mux, "fast": high * nom[0] + mux}
     delays.update({str(code): nom[code] + mux for code in range(8)})
-    for index, tag in enumerate(TAGS):
+    for tag in TAGS:
         width = 3.5 if tag in ("slow", "fast") else 3.0
-        values[f"edge_{tag}"] = index * values["slot_ns"] + linepost.GAPS[index] * gap + 5.05
+        values[f"edge_{tag}"] = 5.05
         values[f"delay_{tag}"] = delays[tag]
         values[f"width_in_{tag}"] = width
         pulse(values, tag, width + 0.1)
+        values[f"stop_{tag}"] = 100.0
+    values["edge_weak"] = 5.05
     values["width_in_weak"] = 3.0
     values["width_out_weak"] = None
+    values["stop_weak"] = 100.0
     return values
 
 
@@ -77,17 +81,13 @@ def tuning_text(values):
         if value is None:
             lines.append(failure_line(name))
         else:
-            scale = 1.0 if name.endswith("_ns") or name == "supply" else 1e-9
+            scale = 1.0 if name == "supply" else 1e-9
             lines.append(f"{name} = {value * scale:.12e}")
     return "\n".join(lines) + "\n"
 
 
 def tuning(values):
     return linepost.tuning_figures(tuning_text(values))
-
-
-def slot_end(values):
-    return values["slot_ns"] - values["settle_ns"]
 
 
 # missing or garbled input
@@ -119,7 +119,10 @@ def test_unknown_bench(monkeypatch, tmp_path, capsys):
     ("tuning", drop(TUNING_TT, "area_fast")),
     ("tuning", drop(TUNING_TT, "width_in_7")),
     ("tuning", drop(TUNING_TT, "supply")),
-    ("tuning", drop(TUNING_TT, "settle_ns")),
+    ("tuning", drop(TUNING_TT, "stop_fast")),
+    ("tuning", drop(TUNING_TT, "stop_weak")),
+    ("tuning", drop(TUNING_TT, "edge_weak")),
+    ("tuning", replace(TUNING_TT, "stop_3", "nan")),
     ("tuning", drop(TUNING_TT, "width_in_weak")),
     ("tuning", replace(TUNING_TT, "delay_3", "failed")),
     ("tuning", replace(TUNING_TT, "delay_3", "nan")),
@@ -175,46 +178,54 @@ def test_swapped_code_counts_tt():
     assert linepost.tuning_figures(text)["wrong_taps"] == 2
 
 
-# slot checks, counted from each slot's start
+# each pulse must have left before its run stops
 
-# the fast slot is left out because a late edge there trips the chain check at tap 7 first
+# the fast run is left out because a late edge there trips the chain check at tap 7 first
 @pytest.mark.parametrize("tag", [tag for tag in TAGS if tag != "fast"])
 @pytest.mark.parametrize("margin, passes", [(-0.01, True), (0.01, False)])
-def test_late_pulse_leaves_before_slot_ends(tag, margin, passes):
+def test_late_pulse_leaves_before_run_stops(tag, margin, passes):
     values = tuning_values()
-    start = TAGS.index(tag) * values["slot_ns"]
-    values[f"edge_{tag}"] = start + slot_end(values) - values[f"delay_{tag}"] - values[f"width_out_{tag}"] + margin
+    values[f"edge_{tag}"] = values[f"stop_{tag}"] - values[f"delay_{tag}"] - values[f"width_out_{tag}"] + margin
     if passes:
         tuning(values)
     else:
-        with pytest.raises(PostError, match=f"slot {tag}: the pulse is still in the line"):
+        with pytest.raises(PostError, match=f"run {tag}: the pulse is still in the line"):
             tuning(values)
 
 
 @pytest.mark.parametrize("tag", ["slow", "fast", "7"])
 @pytest.mark.parametrize("margin, passes", [(-0.01, True), (0.01, False)])
-def test_wide_pulse_leaves_before_slot_ends(tag, margin, passes):
+def test_wide_pulse_leaves_before_run_stops(tag, margin, passes):
     values = tuning_values()
-    start = TAGS.index(tag) * values["slot_ns"]
-    width = start + slot_end(values) - values[f"edge_{tag}"] - values[f"delay_{tag}"] + margin
+    width = values[f"stop_{tag}"] - values[f"edge_{tag}"] - values[f"delay_{tag}"] + margin
     pulse(values, tag, width)
     if passes:
         tuning(values)
     else:
-        with pytest.raises(PostError, match=f"slot {tag}: the pulse is still in the line"):
+        with pytest.raises(PostError, match=f"run {tag}: the pulse is still in the line"):
             tuning(values)
 
 
+@pytest.mark.parametrize("current, tag", [("low", "slow"), ("high", "fast"), ("nom", "7")])
 @pytest.mark.parametrize("margin, passes", [(-0.01, True), (0.01, False)])
-def test_high_current_pulse_leaves_chain(margin, passes):
+def test_pulse_leaves_chain_before_run_stops(current, tag, margin, passes):
     values = tuning_values()
-    start = values["slot_ns"]
-    values["tap7_high"] = start + slot_end(values) - values["edge_fast"] - values["width_in_fast"] + margin
+    values[f"stop_{tag}"] = values[f"edge_{tag}"] + values[f"tap7_{current}"] + values[f"width_in_{tag}"] - margin
+    pulse(values, tag, 1.0)
     if passes:
         tuning(values)
     else:
-        with pytest.raises(PostError, match="high current"):
+        with pytest.raises(PostError, match=f"{current} current: the pulse is still in the chain when run {tag} stops"):
             tuning(values)
+
+
+@pytest.mark.parametrize("tag", TAGS + ["weak"])
+@pytest.mark.parametrize("edge", [-0.01, 100.0])
+def test_edge_outside_run(tag, edge):
+    values = tuning_values()
+    values[f"edge_{tag}"] = edge
+    with pytest.raises(PostError, match=f"run {tag}: the input edge"):
+        tuning(values)
 
 
 @pytest.mark.parametrize("tag", ["slow", "fast", "0", "7"])
@@ -307,15 +318,21 @@ def test_pulse_ratio_least_greatest(first, last):
 
 # weak pulse at the slowest setting
 
-def test_weak_pulse_lost_tt(monkeypatch, tmp_path, capsys):
-    status, lost = run(monkeypatch, tmp_path, capsys, "tuning", TUNING_TT)
+def test_weak_pulse_lost_ss_hot(monkeypatch, tmp_path, capsys):
+    status, lost = run(monkeypatch, tmp_path, capsys, "tuning", TUNING_SS_HOT)
     assert status == 0
     assert lost["weak_pulse_ratio"] == 0.0
-    status, present = run(monkeypatch, tmp_path, capsys, "tuning", weak_present(TUNING_TT))
+    status, present = run(monkeypatch, tmp_path, capsys, "tuning", weak_present(TUNING_SS_HOT))
     assert status == 0
     assert present["weak_pulse_ratio"] == pytest.approx(0.9, rel=1e-6)
     del lost["weak_pulse_ratio"], present["weak_pulse_ratio"]
     assert lost == present
+
+
+def test_weak_pulse_present_tt(monkeypatch, tmp_path, capsys):
+    status, figures = run(monkeypatch, tmp_path, capsys, "tuning", TUNING_TT)
+    assert status == 0
+    assert figures["weak_pulse_ratio"] == pytest.approx(measure(TUNING_TT, "width_out_weak") / 3e-9, rel=1e-6)
 
 
 def test_weak_pulse_present():
@@ -327,13 +344,13 @@ def test_weak_pulse_present():
 
 
 @pytest.mark.parametrize("text", [
-    drop_failure(TUNING_TT, "width_out_weak"),
-    drop_failure(drop_failure(TUNING_TT, "width_out_weak"), "delay_weak"),
-    weak_present(TUNING_TT, "failed"),
-    weak_present(TUNING_TT, "nan"),
-    weak_present(TUNING_TT) + "width_out_weak = 2.8e-09\n",
-    drop_failure(TUNING_TT, "width_out_weak") + failure_line("width_in_weak") + "\n",
-    drop(TUNING_TT, "width_in_weak") + failure_line("width_in_weak") + "\n",
+    drop_failure(TUNING_SS_HOT, "width_out_weak"),
+    drop_failure(drop_failure(TUNING_SS_HOT, "width_out_weak"), "delay_weak"),
+    weak_present(TUNING_SS_HOT, "failed"),
+    weak_present(TUNING_SS_HOT, "nan"),
+    weak_present(TUNING_SS_HOT) + "width_out_weak = 2.8e-09\n",
+    drop_failure(TUNING_SS_HOT, "width_out_weak") + failure_line("width_in_weak") + "\n",
+    drop(TUNING_SS_HOT, "width_in_weak") + failure_line("width_in_weak") + "\n",
 ])
 def test_weak_pulse_absent_or_garbled(monkeypatch, tmp_path, capsys, text):
     status, figures = run(monkeypatch, tmp_path, capsys, "tuning", text)
@@ -358,41 +375,23 @@ def test_fit_tt_by_hand(monkeypatch, tmp_path, capsys):
 def test_tuning_tt_by_hand(monkeypatch, tmp_path, capsys):
     status, figures = run(monkeypatch, tmp_path, capsys, "tuning", TUNING_TT)
     assert status == 0
-    fastest = 13.38212 + (17.46988 - 16.40373)
-    slowest = 53.93362 + (41.17454 - 40.15491)
-    overlap = (22.02517 + (17.46988 - 16.40373)) - (15.43044 + (19.96293 - 18.91527))
+    fastest = 10.56451 + (13.98594 - 12.95257)
+    slowest = 47.33482 + (36.28522 - 35.27413)
+    overlap = (17.40064 + (13.98594 - 12.95257)) - (12.61497 + (16.53221 - 15.4757))
     assert figures["fastest_ns"] == pytest.approx(fastest, abs=1e-3)
     assert figures["slowest_ns"] == pytest.approx(slowest, abs=1e-3)
     assert figures["overlap_ns"] == pytest.approx(overlap, abs=1e-3)
-    assert figures["fastest_direct_ns"] == pytest.approx(14.39471, abs=1e-4)
-    assert figures["slowest_direct_ns"] == pytest.approx(55.04286, abs=1e-4)
-    assert figures["pulse_code"] == 3
-    assert figures["pulse_ratio"] == pytest.approx(3.430855 / 3.0, rel=1e-5)
-    assert figures["slow_pulse_ratio"] == pytest.approx(3.761256 / 3.5, rel=1e-5)
+    assert figures["fastest_direct_ns"] == pytest.approx(11.54385, abs=1e-4)
+    assert figures["slowest_direct_ns"] == pytest.approx(48.42831, abs=1e-4)
+    assert figures["pulse_code"] == 4
+    assert figures["pulse_ratio"] == pytest.approx(3.423517 / 3.0, rel=1e-5)
+    assert figures["slow_pulse_ratio"] == pytest.approx(3.770232 / 3.5, rel=1e-5)
 
 
-def test_settling_gaps_move_the_slots():
-    # the stage bench waits for its bias lines ahead of slots 1, 2 and 10, and the figures do not change
-    plain = tuning(tuning_values())
-    assert tuning(tuning_values(gap=400.0)) == pytest.approx(plain)
-
-
-def test_gap_without_moved_edges_fails():
+def test_missing_stop_fails():
     values = tuning_values()
-    values["gap_ns"] = 400.0
-    with pytest.raises(PostError, match="slot fast: the input edge"):
-        tuning(values)
-
-
-def test_negative_gap_fails():
-    with pytest.raises(PostError, match="gap_ns"):
-        tuning(tuning_values(gap=-1.0))
-
-
-def test_missing_gap_fails():
-    values = tuning_values()
-    del values["gap_ns"]
-    with pytest.raises(PostError, match="missing measures: gap_ns"):
+    del values["stop_4"]
+    with pytest.raises(PostError, match="missing measures: stop_4"):
         tuning(values)
 
 
@@ -405,7 +404,7 @@ def test_overlap_negative():
 def test_overlap_negative_tt():
     # code 1 at the high current made slower than code 0 at the low current
     figures = linepost.tuning_figures(replace(TUNING_TT, "tap1_high", "2.300000e-08"))
-    overlap = (22.02517 + (17.46988 - 16.40373)) - (23.0 + (19.96293 - 18.91527))
+    overlap = (17.40064 + (13.98594 - 12.95257)) - (23.0 + (16.53221 - 15.4757))
     assert figures["overlap_ns"] == pytest.approx(overlap, abs=1e-3)
     assert figures["overlap_ns"] < 0
 
@@ -424,6 +423,6 @@ def test_fit_unit_exact():
 
 
 def test_weak_pulse_failed_and_measured():
-    text = TUNING_TT + "width_out_weak = 3.0e-09\n"
+    text = TUNING_SS_HOT + "width_out_weak = 3.0e-09\n"
     with pytest.raises(PostError):
         linepost.tuning_figures(text)

@@ -232,48 +232,147 @@ pub fn bench_include(config: &Config) -> Result<String, Error> {
     Ok(deck.text)
 }
 
-/// Bias settling gaps ahead of each slot of a tuning bench, counted from the start: the current or TUNE
-/// moves before slots 1, 2 and 10, and a bench whose bias settles slowly waits `gap` there.
-pub const TUNING_GAPS: [u32; 11] = [0, 1, 2, 2, 2, 2, 2, 2, 2, 2, 3];
+/// The settings of a tuning bench's transients, each from its own operating point. `levels` are the values of the
+/// deck's `level` parameter at the low, high and nominal ends (TUNE over VDD for the stage, the current over `inom`
+/// for the line bench), and `widths` the input pulse widths of the slowest, fastest, code and weak runs.
+struct TuningForm<'a> {
+    cell: &'a str,
+    input: &'a str,
+    output: &'a str,
+    line: &'a str,
+    levels: [f64; 3],
+    widths_ns: [f64; 4],
+    first_stop_ns: f64,
+}
 
-/// Measurements of a tuning bench. Slot 0 holds code 7 at the low current, slot 1 code 0 at the high, slots 2
-/// to 9 codes 0 to 7 at the nominal current and slot 10 a narrow pulse at the slowest setting. Every slot
-/// carries one pulse from `input` to `output`, and the tap nodes of `line` (the line's instance path in the
-/// bench) are read in the first three.
-pub fn bench_tuning_measures(config: &Config, cell: &str, input: &str, output: &str, line: &str) -> String {
-    let mut text = format!("* {} tuning measures, written by towl {} from its configuration\n", cell, env!("CARGO_PKG_VERSION"));
-    let window = |slot: usize| match (slot, TUNING_GAPS[slot]) {
-        (0, _) => "0".to_string(),
-        (_, 0) => format!("{{{}*slot}}", slot),
-        (_, gaps) => format!("{{{}*slot+{}*gap}}", slot, gaps),
-    };
-    for (slot, current) in ["low", "high", "nom"].iter().enumerate() {
-        for (index, &tap) in config.line.taps.iter().enumerate() {
-            writeln!(
-                text,
-                ".meas tran tap{}_{} trig v({}) val='vdd/2' rise=1 td={} targ v({}.{}) val='vdd/2' rise=1 td={}",
-                index,
-                current,
-                input,
-                window(slot),
-                line,
-                chain_node(tap),
-                window(slot)
-            )
-            .unwrap();
-        }
-    }
-    let tags: Vec<String> = ["slow", "fast"].iter().map(|tag| tag.to_string()).chain((0..TAP_COUNT).map(|code| code.to_string())).collect();
-    for (slot, tag) in tags.iter().map(String::as_str).chain(["weak"]).enumerate() {
-        let td = window(slot);
+/// The line bench: ideal currents at the bench's low and high fractions, 3.5 ns pulses at both ends.
+pub fn line_tuning_control(config: &Config) -> String {
+    let bias = &config.line.bias;
+    tuning_control(
+        config,
+        &TuningForm {
+            cell: "towl_line",
+            input: "in",
+            output: "out",
+            line: "xdut",
+            levels: [bias.tune_low, bias.tune_high, 1.0],
+            widths_ns: [3.5, 3.5, 3.0, 3.0],
+            first_stop_ns: 85.0,
+        },
+    )
+}
+
+/// The stage bench: TUNE at 0, VDD and VDD / 2. The slowest run takes 4.3 ns, the least w_line that the restorer
+/// gives at code 7 and the low current, because a 3.5 ns pulse dies in the line at ss_hot, 125 C and 1.98 V.
+pub fn stage_tuning_control(config: &Config) -> String {
+    tuning_control(
+        config,
+        &TuningForm {
+            cell: "towl_stage",
+            input: "vin",
+            output: "vout",
+            line: "xdut.xline",
+            levels: [0.0, 1.0, 0.5],
+            widths_ns: [4.3, 3.5, 3.0, 3.0],
+            first_stop_ns: 105.0,
+        },
+    )
+}
+
+/// Leading time ahead of each input edge, and the time kept after a pulse has left before a run stops.
+pub const TUNING_LEAD_NS: f64 = 5.0;
+pub const TUNING_GUARD_NS: f64 = 3.0;
+
+/// Order of the runs of a tuning bench: code 7 at the low end with every tap read, the narrow pulse there, codes
+/// 7 to 0 at the nominal level with the taps read at code 7, and code 0 at the high end with every tap read.
+pub const TUNING_RUNS: [&str; 11] = ["slow", "weak", "7", "6", "5", "4", "3", "2", "1", "0", "fast"];
+
+/// The control block of a tuning bench. Every run after the first stops a guard time after its pulse can have
+/// left: the slowest run bounds the others, because a higher level only shortens the delay and the width.
+fn tuning_control(config: &Config, form: &TuningForm) -> String {
+    let mut text = format!("* {} tuning runs, written by towl {} from its configuration\n", form.cell, env!("CARGO_PKG_VERSION"));
+    let taps = &config.line.taps;
+    let last = taps.len() - 1;
+    let [low, high, nom] = form.levels;
+    let [slow_width, fast_width, code_width, weak_width] = form.widths_ns;
+    writeln!(text, ".param level = {} bit0 = 1 bit1 = 1 bit2 = 1", number(low)).unwrap();
+    writeln!(text, ".param width = {}n lead = {}n", number(slow_width), number(TUNING_LEAD_NS)).unwrap();
+    writeln!(text).unwrap();
+    writeln!(text, ".control").unwrap();
+    for (run, tag) in TUNING_RUNS.iter().enumerate() {
+        let (level, code, width, reads) = match *tag {
+            "slow" => (low, last, slow_width, Some("low")),
+            "weak" => (low, last, weak_width, None),
+            "fast" => (high, 0, fast_width, Some("high")),
+            code => {
+                let code: usize = code.parse().unwrap();
+                (nom, code, code_width, if code == last { Some("nom") } else { None })
+            }
+        };
         writeln!(text).unwrap();
-        writeln!(text, ".meas tran edge_{} when v({})='vdd/2' rise=1 td={}", tag, input, td).unwrap();
-        writeln!(text, ".meas tran delay_{} trig v({}) val='vdd/2' rise=1 td={} targ v({}) val='vdd/2' rise=1 td={}", tag, input, td, output, td).unwrap();
-        writeln!(text, ".meas tran width_in_{} trig v({}) val='vdd/2' rise=1 td={} targ v({}) val='vdd/2' fall=1 td={}", tag, input, td, input, td).unwrap();
-        writeln!(text, ".meas tran width_out_{} trig v({}) val='vdd/2' rise=1 td={} targ v({}) val='vdd/2' fall=1 td={}", tag, output, td, output, td).unwrap();
-        if tag != "weak" {
-            writeln!(text, ".meas tran area_{} integ v({}) from={} to={{{}*slot+{}*gap}}", tag, output, td, slot + 1, TUNING_GAPS[slot]).unwrap();
+        writeln!(text, "alterparam level = {}", number(level)).unwrap();
+        for bit in 0..3 {
+            writeln!(text, "alterparam bit{} = {}", bit, code >> bit & 1).unwrap();
+        }
+        writeln!(text, "alterparam width = {}n", number(width)).unwrap();
+        writeln!(text, "reset").unwrap();
+        if run == 0 {
+            writeln!(text, "tran 0.1n {}n", number(form.first_stop_ns)).unwrap();
+            writeln!(text, "let supply = v(vdd)[0]").unwrap();
+            writeln!(text, "let half = supply / 2").unwrap();
+            writeln!(text, "set half = \"$&half\"").unwrap();
+            writeln!(text, "print supply").unwrap();
+            writeln!(text, "let stop_{} = {}e-9", tag, number(form.first_stop_ns)).unwrap();
+        } else {
+            writeln!(text, "tran 0.1n $stop_{}", tag).unwrap();
+            writeln!(text, "let stop_{} = $stop_{}", tag, tag).unwrap();
+        }
+        writeln!(text, "print stop_{}", tag).unwrap();
+        let (input, output) = (form.input, form.output);
+        writeln!(text, "meas tran edge_{} when v({})=$half rise=1", tag, input).unwrap();
+        writeln!(text, "meas tran delay_{} trig v({}) val=$half rise=1 targ v({}) val=$half rise=1", tag, input, output).unwrap();
+        writeln!(text, "meas tran width_in_{} trig v({}) val=$half rise=1 targ v({}) val=$half fall=1", tag, input, input).unwrap();
+        writeln!(text, "meas tran width_out_{} trig v({}) val=$half rise=1 targ v({}) val=$half fall=1", tag, output, output).unwrap();
+        if *tag != "weak" {
+            writeln!(text, "meas tran area_{} integ v({}) from=0 to=$&stop_{}", tag, output, tag).unwrap();
+        }
+        if let Some(current) = reads {
+            for (index, &tap) in taps.iter().enumerate() {
+                writeln!(
+                    text,
+                    "meas tran tap{}_{} trig v({}) val=$half rise=1 targ v({}.{}) val=$half rise=1",
+                    index, current, input, form.line, chain_node(tap)
+                )
+                .unwrap();
+            }
+        }
+
+        // stops of the later runs, from this run's figures
+        let guard = format!("{}e-9", number(TUNING_LEAD_NS + TUNING_GUARD_NS));
+        match *tag {
+            "slow" => {
+                writeln!(text, "let stop = {} + delay_slow + width_out_slow", guard).unwrap();
+                writeln!(text, "set stop_weak = \"$&stop\"").unwrap();
+                for code in 0..taps.len() {
+                    writeln!(
+                        text,
+                        "let stop = {} + tap{}_low + delay_slow - tap{}_low + width_out_slow",
+                        guard, code, last
+                    )
+                    .unwrap();
+                    writeln!(text, "set stop_{} = \"$&stop\"", code).unwrap();
+                }
+            }
+            "7" => {
+                writeln!(text, "let stop = {} + tap{}_nom + {}e-9", guard, last, number(fast_width)).unwrap();
+                writeln!(text, "set stop_fast = \"$&stop\"").unwrap();
+            }
+            _ => {}
         }
     }
+
+    // ngspice prints its own run time only when asked, once a control block has run
+    writeln!(text, "\nrusage").unwrap();
+    writeln!(text, ".endc").unwrap();
     text
 }
