@@ -26,6 +26,8 @@ xdut k gate arm vq vbn vbp p x vdd vhv vss towl_frontend
 xload x vin p vdd vss towl_bench_xload
 
 .ic v(k)={vhv}
+* KLU gives the same figures here to every printed digit at all five corners (runs K19 and K20)
+.options klu
 .tran 20p {photon+12n}
 
 .meas tran excess_bias param='ve'

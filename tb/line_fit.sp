@@ -30,6 +30,8 @@ x14 n13 n14 vbn vbp vdd vss towl_delay_unit
 x15 n14 n15 vbn vbp vdd vss towl_delay_unit
 x16 n15 n16 vbn vbp vdd vss towl_delay_unit
 
+* KLU gives the same figures here to every printed digit at all five corners (runs K10 and K20)
+.options klu
 .tran 10p 150n
 
 .meas tran rise_low trig v(n4) val='vdd/2' rise=1 td={20n} targ v(n12) val='vdd/2' rise=1 td={20n}

@@ -29,6 +29,8 @@ xdut vin vout k gate arm dsel0 dsel1 dsel2 vbn vbp vq vdd vhv vss towl_stage
 cload vout 0 20f
 
 .ic v(k)={vhv}
+* KLU gives the same figures here to every printed digit at all five corners (runs K13 and K20)
+.options klu
 .tran 50p {end}
 
 .meas tran excess_bias param='ve'

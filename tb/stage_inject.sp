@@ -26,6 +26,8 @@ xspad k anode trig towl_spad
 xdut vin vout k gate arm dsel0 dsel1 dsel2 vbn vbp vq vdd vhv vss towl_stage
 
 .ic v(k)={vhv}
+* KLU gives the same figures here to every printed digit at all five corners (runs K12 and K20) in a fifth less time
+.options klu
 .tran 20p {photon+12n}
 
 .meas tran excess_bias param='ve'

@@ -24,6 +24,9 @@ vin vin 0 pwl(0 0 5n 0 5.1n {vdd} 8.6n {vdd} 8.7n 0)
 xdut vin vout k gate arm dsel0 dsel1 dsel2 vbn vbp vq vdd vhv vss towl_stage
 cload vout 0 20f
 
+* KLU gives the same figures here to every printed digit, nominal at all five corners and for the first
+* mismatch samples at tt and ss_hot (runs K14 and K20), in a quarter less time
+.options klu
 .tran 50p 60n
 
 .meas tran code param='code25'
