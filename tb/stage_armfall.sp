@@ -33,6 +33,7 @@ xdut vin vout k gate arm dsel0 dsel1 dsel2 vbn vbp vq vdd vhv vss towl_stage
 cload vout 0 20f
 
 .ic v(k)={vhv}
+* default solver, because KLU moved cathode_end from 2.287644e-08 to 2.287639e-08 V at tt (run K17)
 .tran 50p {end}
 
 .meas tran excess_bias param='ve'

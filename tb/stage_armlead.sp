@@ -43,6 +43,7 @@ xdead vin voutd kd shut armed dsel0 dsel1 dsel2 vbn vbp qon vdd vhv vss towl_sta
 cloadd voutd 0 20f
 
 .ic v(k)=0 v(kd)={vhv}
+* default solver, because KLU moved dead_ns from 49.0141 to 49.0142 at ss_hot and took twice as long (run K16)
 .tran 0.1n {end}
 
 .meas tran excess_bias param='ve'
