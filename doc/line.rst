@@ -306,3 +306,167 @@ Runs
      - ``signoff sim signoff/towl.toml line_tuning --corner tt`` with and without ``.options klu``, run side by side on the extracted line
      - db53635 and its tree with the option added
      - 22 to 54, 55 units
+
+Solver
+------
+
+ngspice's KLU solver (``.options klu``) was tried on every short deck of the line, the stage and the front end. Each deck ran with and without it at the same corner and point, both at once in one ``signoff sim`` with ``-j 2`` on the tree of 1447296. A configuration in build/ included ``signoff/towl.toml`` and added a copy of each deck with the option as a bench of its own, with the same post script. The copy of the mismatch deck had a row with samples of its own, so that sample N drew the same seed in both benches. The stage decks ran on the schematic, ``line_fit`` on the extracted unit and the front-end decks on the extracted front end. Every log of a KLU copy names KLU as its linear solver and every log of a plain deck names SPARSE 1.3.
+
+A deck takes the option only where every figure that ngspice and the post script print stayed the same to the printed digit, the trig, targ and at times of the measures included. The default-solver runs also gave exactly the figures of the reference run of 1447296 wherever that run had reached the same bench and point, which held for ``line_fit`` and the dead-time, injection, gate-off and drift decks of the stage at every corner run here, and for the first three mismatch samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Corner and point
+     - Figures a run
+     - Equal
+     - Default (s)
+     - KLU (s)
+     - Run
+   * - ``line_fit.sp``
+     - tt
+     - 16
+     - yes
+     - 10.4
+     - 9.9
+     - K10
+   * - ``line_fit.sp``
+     - ss_hot
+     - 16
+     - yes
+     - 10.7
+     - 9.8
+     - K10
+   * - ``stage_deadtime.sp``
+     - tt, Ve 2.3 and 3.3 V
+     - 5
+     - yes
+     - 14.2, 17.2
+     - 12.0, 14.3
+     - K11
+   * - ``stage_deadtime.sp``
+     - ss_hot, Ve 2.3 and 3.3 V
+     - 5
+     - yes
+     - 15.4, 14.3
+     - 13.6, 12.7
+     - K11
+   * - ``stage_inject.sp``
+     - tt, Ve 2.3 and 3.3 V
+     - 5
+     - yes
+     - 11.5, 18.6
+     - 9.0, 14.7
+     - K12
+   * - ``stage_inject.sp``
+     - ss_hot, Ve 2.3 and 3.3 V
+     - 5
+     - yes
+     - 16.1, 13.7
+     - 14.8, 11.0
+     - K12
+   * - ``stage_gateoff.sp``
+     - tt, Ve 3.3 V
+     - 11
+     - yes
+     - 16.4
+     - 12.1
+     - K13
+   * - ``stage_gateoff.sp``
+     - ff_cold, Ve 3.3 V
+     - 11
+     - yes
+     - 14.3
+     - 12.1
+     - K13
+   * - ``stage_mismatch.sp``
+     - tt, nominal and samples 1 to 3
+     - 8
+     - yes
+     - 11.2, 11.6, 11.8, 14.4
+     - 8.5, 9.9, 10.2, 9.6
+     - K14
+   * - ``stage_mismatch.sp``
+     - ss_hot, nominal and samples 1 and 2
+     - 8
+     - yes
+     - 11.4, 12.5, 12.0
+     - 9.0, 10.1, 10.1
+     - K14
+   * - ``stage_drift.sp``
+     - tt
+     - 9
+     - yes
+     - 88.5
+     - 74.6
+     - K15
+   * - ``stage_drift.sp``
+     - ff_cold
+     - 9
+     - yes
+     - 98.0
+     - 90.3
+     - K15
+   * - ``stage_armlead.sp``
+     - tt, Ve 2.3 V
+     - 9, ngspice's only
+     - no, dead_s 4.083154e-08 against 4.083162e-08 s and cathode_at_gate
+     - 30.3
+     - 53.9
+     - K16
+   * - ``stage_armlead.sp``
+     - ss_hot, Ve 2.3 V
+     - 16
+     - no, dead_ns 49.0141 against 49.0142, aval_to_x_ns 0.685287 against 0.685291, clamp_v, cathode_at_gate and lead_dead_times
+     - 28.3
+     - 57.5
+     - K16
+   * - ``stage_armfall.sp``
+     - tt
+     - 15
+     - no, cathode_end 2.287644e-08 against 2.287639e-08 V
+     - 15.3
+     - 12.6
+     - K17
+   * - ``stage_armfall.sp``
+     - ff_cold
+     - 15
+     - no, cathode_end 1.164213e-08 against 1.164207e-08 V
+     - 16.0
+     - 14.6
+     - K17
+   * - ``frontend_deadtime.sp``
+     - tt, Ve 2.3 and 3.3 V
+     - 8
+     - yes
+     - 2.1, 3.3
+     - 3.4, 1.7
+     - K18
+   * - ``frontend_deadtime.sp``
+     - ss_hot, Ve 2.3 and 3.3 V
+     - 8
+     - yes
+     - 3.2, 3.2
+     - 2.9, 3.0
+     - K18
+   * - ``frontend_inject.sp``
+     - tt, Ve 2.3 and 3.3 V
+     - 8
+     - yes
+     - 2.2, 3.3
+     - 2.8, 2.2
+     - K19
+   * - ``frontend_inject.sp``
+     - ff_cold, Ve 2.3 and 3.3 V
+     - 8
+     - yes
+     - 2.8, 2.3
+     - 1.8, 2.2
+     - K19
+
+The times are ngspice's "Total elapsed time" of one run. The machine was shared with other runs at a load average of 15 to 19 on its 8 cores, so a time compares the two solvers of its own row and little else. The drift and front-end decks end their control block before ngspice prints that line, and their times run from the writing of the deck to the last line of its log. At tt the post script of the ARM-lead deck refuses the run, with and without KLU, because the lead of 73 ns is 1.788 dead times there, so only ngspice's figures were compared.
+
+The eight decks that agreed at tt and the first extreme corner gave the same figures at the other three corners too (run K20, the same method at ff_cold or ss_hot, sf_cold and fs_hot, at every Ve point of the rows). They now run with ``.options klu``. Over every pair of K10 to K20, KLU took 18% less time on the dead-time and injection decks of the stage, 24% less on the mismatch deck, 12 to 13% less on the gate-off and drift decks and 1% less on ``line_fit``, and the front-end runs of 2 to 3 s are too short to tell. The ARM-lead and ARM-fall decks keep the default solver. KLU moved figures of both in the last digits that ngspice prints, and it took twice as long on the ARM-lead deck.
+
+The two planted faults that these decks must catch are still caught with KLU. Each was patched into a copy of the tree, built, and run with the KLU decks at all five corners through ``signoff sim``. With MQ at a quarter of its width (``quench_quarter``) the dead time lies between 55.0 and 102.7 ns, outside the row at 9 of the 10 points (run K21). With the GATE input tied to VDD (``gate_tied_on``) one pulse leaves the stage and the swing is 102 to 112% of VDD at every corner (run K22).
