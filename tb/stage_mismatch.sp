@@ -27,7 +27,10 @@ cload vout 0 20f
 * KLU gives the same figures here to every printed digit, nominal at all five corners and for the first
 * mismatch samples at tt and ss_hot (runs K14 and K20), in a quarter less time
 .options klu
-.tran 50p 60n
+
+* VOUT rises by 34.5 ns at the slowest corner (ss_hot), so the run ends at 45 ns. The figures stayed the same to
+* every printed digit against 60 ns, nominal and two samples at tt and ss_hot (run M10).
+.tran 50p 45n
 
 .meas tran code param='code25'
 .meas tran td_s trig v(vin) val='vdd/2' rise=1 targ v(vout) val='vdd/2' rise=1
