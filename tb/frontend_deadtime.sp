@@ -43,6 +43,7 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata voltages.txt all
+rusage
 quit
 .endc
 

@@ -47,6 +47,9 @@ let half = v(vdd)[0] / 2
 meas tran delay trig v(vin) val=$&half rise=1 targ v(vout) val=$&half rise=1 td=55n
 let hot_ns = delay * 1e9
 print hot_ns
+
+* ngspice prints its own run time only when asked, once a control block has run
+rusage
 .endc
 
 .end
