@@ -180,9 +180,10 @@ fn bench_load_on_node_x_matches_the_stage() {
     assert!(device(load, "XLDN").contains(&"W=0.5"));
 }
 
+/// The lines of each run, from its settings to the stops it sets for later runs.
 fn tuning_runs(control: &str) -> Vec<Vec<&str>> {
     let body = control.split(".control\n").nth(1).expect("a control block").split(".endc").next().unwrap();
-    body.split("\nreset\n").skip(1).map(|run| run.lines().collect()).collect()
+    body.split("\n\n").filter(|run| run.contains("\ntran ") || run.starts_with("tran ")).map(|run| run.lines().collect()).collect()
 }
 
 #[test]
@@ -223,32 +224,50 @@ fn tuning_runs_each_setting_from_its_own_operating_point() {
 fn tuning_runs_set_their_code_and_level() {
     let config = Config::default_config();
     let control = netlist::stage_tuning_control(&config);
-    let blocks: Vec<&str> = control.split("\nreset\n").collect();
-    for (index, tag) in netlist::TUNING_RUNS.iter().enumerate() {
-        let before = blocks[index];
-        let value = |name: &str| -> String {
-            let head = format!("alterparam {} = ", name);
-            before.lines().rev().find_map(|line| line.strip_prefix(&head)).expect("set ahead of its run").to_string()
-        };
-        let code = match *tag {
-            "slow" | "weak" => 7,
+    let runs = tuning_runs(&control);
+    assert!(control.contains(".param level = 0 bit0 = 1 bit1 = 1 bit2 = 1\n.param width = 4.3n lead = 5n\n"), "the slow run from the deck");
+    for (run, tag) in runs.iter().zip(netlist::TUNING_RUNS).skip(1) {
+        let code = match tag {
+            "weak" => 7,
             "fast" => 0,
             code => code.parse().unwrap(),
         };
         for bit in 0..3 {
-            assert_eq!(value(&format!("bit{}", bit)), format!("{}", code >> bit & 1), "run {} bit {}", tag, bit);
+            let expected = if code >> bit & 1 == 1 { format!("alter vsel{} = $supply", bit) } else { format!("alter vsel{} = 0", bit) };
+            assert!(run.contains(&expected.as_str()), "run {} bit {}", tag, bit);
         }
-        let level = match *tag {
-            "slow" | "weak" => "0",
+        let level = match tag {
+            "weak" => "0",
             "fast" => "1",
             _ => "0.5",
         };
-        assert_eq!(value("level"), level, "run {}", tag);
-        let width = match *tag {
-            "slow" => "4.3n",
-            "fast" => "3.5n",
-            _ => "3n",
+        assert!(run.contains(&format!("let setting = {} * $supply", level).as_str()), "run {} level", tag);
+        assert!(run.contains(&"alter vtune = $&setting"), "run {} sets TUNE", tag);
+        let fall = match tag {
+            "fast" => "8.5n",
+            _ => "8n",
         };
-        assert_eq!(value("width"), width, "run {}", tag);
+        let pulse = format!("alter @vin[pwl] = [ 0 0 5n 0 5.1n $supply {} $supply", fall);
+        assert!(run.iter().any(|line| line.starts_with(&pulse)), "run {} pulse width", tag);
+    }
+}
+
+#[test]
+fn line_tuning_runs_scale_the_bench_current() {
+    let config = Config::default_config();
+    let control = netlist::line_tuning_control(&config);
+    let runs = tuning_runs(&control);
+    let bias = &config.line.bias;
+    for (run, tag) in runs.iter().zip(netlist::TUNING_RUNS).skip(1) {
+        let fraction = match tag {
+            "weak" => bias.tune_low,
+            "fast" => bias.tune_high,
+            _ => 1.0,
+        };
+        let line = run.iter().find(|line| line.starts_with("let setting = ")).expect("a current setting");
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let value: f64 = words[3].parse::<f64>().unwrap() * words[5].parse::<f64>().unwrap();
+        assert!((value - fraction * bias.nominal_ua * 1e-6).abs() < 1e-12, "run {} current {}", tag, value);
+        assert!(run.contains(&"alter ibn = $&setting") && run.contains(&"alter ibp = $&setting"), "run {}", tag);
     }
 }

@@ -232,14 +232,16 @@ pub fn bench_include(config: &Config) -> Result<String, Error> {
     Ok(deck.text)
 }
 
-/// The settings of a tuning bench's transients, each from its own operating point. `levels` are the values of the
-/// deck's `level` parameter at the low, high and nominal ends (TUNE over VDD for the stage, the current over `inom`
-/// for the line bench), and `widths` the input pulse widths of the slowest, fastest, code and weak runs.
+/// The settings of a tuning bench's runs. `levels` are the low, high and nominal settings of the sources in
+/// `level_sources`, as fractions of VDD for the stage's TUNE and of `scale` for the line bench's currents, and
+/// `widths_ns` the input pulse widths of the slowest, fastest, code and weak runs.
 struct TuningForm<'a> {
     cell: &'a str,
     input: &'a str,
     output: &'a str,
     line: &'a str,
+    level_sources: &'a [&'a str],
+    scale: Option<f64>,
     levels: [f64; 3],
     widths_ns: [f64; 4],
     first_stop_ns: f64,
@@ -255,6 +257,8 @@ pub fn line_tuning_control(config: &Config) -> String {
             input: "in",
             output: "out",
             line: "xdut",
+            level_sources: &["ibn", "ibp"],
+            scale: Some(bias.nominal_ua * 1e-6),
             levels: [bias.tune_low, bias.tune_high, 1.0],
             widths_ns: [3.5, 3.5, 3.0, 3.0],
             first_stop_ns: 85.0,
@@ -272,6 +276,8 @@ pub fn stage_tuning_control(config: &Config) -> String {
             input: "vin",
             output: "vout",
             line: "xdut.xline",
+            level_sources: &["vtune"],
+            scale: None,
             levels: [0.0, 1.0, 0.5],
             widths_ns: [4.3, 3.5, 3.0, 3.0],
             first_stop_ns: 105.0,
@@ -287,8 +293,11 @@ pub const TUNING_GUARD_NS: f64 = 3.0;
 /// 7 to 0 at the nominal level with the taps read at code 7, and code 0 at the high end with every tap read.
 pub const TUNING_RUNS: [&str; 11] = ["slow", "weak", "7", "6", "5", "4", "3", "2", "1", "0", "fast"];
 
-/// The control block of a tuning bench. Every run after the first stops a guard time after its pulse can have
-/// left: the slowest run bounds the others, because a higher level only shortens the delay and the width.
+/// The control block of a tuning bench. The first run takes its settings from the deck's parameters and the
+/// others set the sources with alter, so that each starts from its own operating point and ngspice reaches it
+/// from the last solution. Every run after the first stops a guard time after its pulse can have left. The slow
+/// run bounds the weak run and code 7 at the nominal level, because a higher level only shortens the delay and
+/// the width, and code 7 bounds the other codes there and the fast run by its own tap readings.
 fn tuning_control(config: &Config, form: &TuningForm) -> String {
     let mut text = format!("* {} tuning runs, written by towl {} from its configuration\n", form.cell, env!("CARGO_PKG_VERSION"));
     let taps = &config.line.taps;
@@ -299,6 +308,7 @@ fn tuning_control(config: &Config, form: &TuningForm) -> String {
     writeln!(text, ".param width = {}n lead = {}n", number(slow_width), number(TUNING_LEAD_NS)).unwrap();
     writeln!(text).unwrap();
     writeln!(text, ".control").unwrap();
+    let guard = format!("{}e-9", number(TUNING_LEAD_NS + TUNING_GUARD_NS));
     for (run, tag) in TUNING_RUNS.iter().enumerate() {
         let (level, code, width, reads) = match *tag {
             "slow" => (low, last, slow_width, Some("low")),
@@ -310,20 +320,33 @@ fn tuning_control(config: &Config, form: &TuningForm) -> String {
             }
         };
         writeln!(text).unwrap();
-        writeln!(text, "alterparam level = {}", number(level)).unwrap();
-        for bit in 0..3 {
-            writeln!(text, "alterparam bit{} = {}", bit, code >> bit & 1).unwrap();
-        }
-        writeln!(text, "alterparam width = {}n", number(width)).unwrap();
-        writeln!(text, "reset").unwrap();
         if run == 0 {
             writeln!(text, "tran 0.1n {}n", number(form.first_stop_ns)).unwrap();
             writeln!(text, "let supply = v(vdd)[0]").unwrap();
             writeln!(text, "let half = supply / 2").unwrap();
             writeln!(text, "set half = \"$&half\"").unwrap();
+            writeln!(text, "set supply = \"$&supply\"").unwrap();
             writeln!(text, "print supply").unwrap();
             writeln!(text, "let stop_{} = {}e-9", tag, number(form.first_stop_ns)).unwrap();
         } else {
+            let scale = form.scale.map(|value| format!("{:e}", value)).unwrap_or_else(|| "$supply".to_string());
+            writeln!(text, "let setting = {} * {}", number(level), scale).unwrap();
+            for source in form.level_sources {
+                writeln!(text, "alter {} = $&setting", source).unwrap();
+            }
+            for bit in 0..3 {
+                writeln!(text, "alter vsel{} = {}", bit, if code >> bit & 1 == 1 { "$supply" } else { "0" }).unwrap();
+            }
+            let lead = TUNING_LEAD_NS;
+            writeln!(
+                text,
+                "alter @vin[pwl] = [ 0 0 {}n 0 {}n $supply {}n $supply {}n 0 ]",
+                number(lead),
+                number(lead + 0.1),
+                number(lead + width),
+                number(lead + width + 0.1)
+            )
+            .unwrap();
             writeln!(text, "tran 0.1n $stop_{}", tag).unwrap();
             writeln!(text, "let stop_{} = $stop_{}", tag, tag).unwrap();
         }
@@ -348,24 +371,18 @@ fn tuning_control(config: &Config, form: &TuningForm) -> String {
         }
 
         // stops of the later runs, from this run's figures
-        let guard = format!("{}e-9", number(TUNING_LEAD_NS + TUNING_GUARD_NS));
-        match *tag {
-            "slow" => {
-                writeln!(text, "let stop = {} + delay_slow + width_out_slow", guard).unwrap();
-                writeln!(text, "set stop_weak = \"$&stop\"").unwrap();
-                for code in 0..taps.len() {
-                    writeln!(
-                        text,
-                        "let stop = {} + tap{}_low + delay_slow - tap{}_low + width_out_slow",
-                        guard, code, last
-                    )
-                    .unwrap();
-                    writeln!(text, "set stop_{} = \"$&stop\"", code).unwrap();
-                }
+        let mut bound = |runs: &[String], expression: &dyn Fn(&str) -> String| {
+            for later in runs {
+                writeln!(text, "let stop = {} + {}", guard, expression(later)).unwrap();
+                writeln!(text, "set stop_{} = \"$&stop\"", later).unwrap();
             }
+        };
+        match *tag {
+            "slow" => bound(&["weak".to_string(), last.to_string()], &|_| "delay_slow + width_out_slow".to_string()),
             "7" => {
-                writeln!(text, "let stop = {} + tap{}_nom + {}e-9", guard, last, number(fast_width)).unwrap();
-                writeln!(text, "set stop_fast = \"$&stop\"").unwrap();
+                let codes: Vec<String> = (0..last).rev().map(|code| code.to_string()).collect();
+                bound(&codes, &|code| format!("tap{}_nom + delay_{} - tap{}_nom + width_out_{}", code, last, last, last));
+                bound(&["fast".to_string()], &|_| format!("tap{}_nom + {}e-9", last, number(fast_width)));
             }
             _ => {}
         }
