@@ -95,7 +95,9 @@ The first taps (28 to 66 units) were chosen on the schematic. The extracted line
 
 The largest neighbour ratio is 1.18 (22 to 26). The plan started from 1.15, but the binding rule is that neighbouring ratios stay below the worst-corner span less 5%, which is 1.46, and at small counts even taps cannot keep to 1.15 while spanning 22 to 58 units.
 
-``line_tuning`` runs eleven slots of 110 ns in one transient. Slot 0 holds code 7 at the low current and slot 1 code 0 at the high current, each with a 3.5 ns pulse (w_line), and the taps are read in both. Slots 2 to 9 step DSEL through codes 0 to 7 at the nominal current with 3 ns pulses, so each code is measured from IN to OUT and its mux delay is known. The delay of code k at either end of the current is the tap reading plus the mux delay of code k. The script counts the codes that land nearer another tap than their own, compares the tap estimate of either end with the direct reading at OUT, and compares the area under OUT in each slot with the width of its first pulse, so that a second pulse or a runt shows. It fails outright when a pulse is still in the line as the next slot is set up, because that slot then proves nothing.
+``line_tuning`` runs eleven transients, each from its own operating point, in a control block that towl writes from the taps (``towl_line_tuning.spice``). The first holds code 7 at the low current and the last code 0 at the high current, each with a 3.5 ns pulse (w_line), and the taps are read in both. Between them a 3 ns pulse runs at the slowest setting, and DSEL steps from code 7 down to code 0 at the nominal current with 3 ns pulses, so each code is measured from IN to OUT and its mux delay is known. The taps at the nominal current are read at code 7. The delay of code k at either end of the current is the tap reading plus the mux delay of code k. Between runs the control block sets the bench currents, DSEL and the input pulse with alter. The first run stops at 85 ns, and every later run stops 3 ns after its pulse can have left, by a bound from an earlier run: the slowest setting bounds the weak pulse and code 7, and code 7's tap readings bound the other codes and the high current. The script counts the codes that land nearer another tap than their own, compares the tap estimate of either end with the direct reading at OUT, and compares the area under OUT in each run with the width of its first pulse, so that a second pulse or a runt shows. It fails outright when a pulse is still in the line or the chain as its run stops, because that run then proves nothing.
+
+The same figures came from eleven slots of 110 ns in one transient up to commit 1447296. Against that form (reference run R0 at 1447296) the run form (run L3) moved the fastest and slowest delays and the least overlap by 5 ps at most and the method error by 0.008 points at the five corners, because the ideal bench currents settle at once. The table below comes from run L3.
 
 .. list-table::
    :header-rows: 1

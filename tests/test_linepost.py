@@ -175,6 +175,8 @@ def test_swapped_code_counts_tt():
     delay_6 = measure(TUNING_TT, "delay_6")
     delay_7 = measure(TUNING_TT, "delay_7")
     text = replace(replace(TUNING_TT, "delay_6", f"{delay_7:.9e}"), "delay_7", f"{delay_6:.9e}")
+    # code 6's run is given code 7's stop, so that its longer pulse has left
+    text = replace(text, "stop_6", f"{measure(TUNING_TT, 'stop_7'):.9e}")
     assert linepost.tuning_figures(text)["wrong_taps"] == 2
 
 

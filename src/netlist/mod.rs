@@ -297,7 +297,9 @@ pub const TUNING_RUNS: [&str; 11] = ["slow", "weak", "7", "6", "5", "4", "3", "2
 /// others set the sources with alter, so that each starts from its own operating point and ngspice reaches it
 /// from the last solution. Every run after the first stops a guard time after its pulse can have left. The slow
 /// run bounds the weak run and code 7 at the nominal level, because a higher level only shortens the delay and
-/// the width, and code 7 bounds the other codes there and the fast run by its own tap readings.
+/// the width, and code 7 bounds the other codes there and the fast run by its own tap readings. The mux delay
+/// in that bound is taken as a magnitude, so that a code wired to the wrong tap still leaves its run complete
+/// for the decode check.
 fn tuning_control(config: &Config, form: &TuningForm) -> String {
     let mut text = format!("* {} tuning runs, written by towl {} from its configuration\n", form.cell, env!("CARGO_PKG_VERSION"));
     let taps = &config.line.taps;
@@ -381,7 +383,7 @@ fn tuning_control(config: &Config, form: &TuningForm) -> String {
             "slow" => bound(&["weak".to_string(), last.to_string()], &|_| "delay_slow + width_out_slow".to_string()),
             "7" => {
                 let codes: Vec<String> = (0..last).rev().map(|code| code.to_string()).collect();
-                bound(&codes, &|code| format!("tap{}_nom + delay_{} - tap{}_nom + width_out_{}", code, last, last, last));
+                bound(&codes, &|code| format!("tap{}_nom + abs(delay_{} - tap{}_nom) + width_out_{}", code, last, last, last));
                 bound(&["fast".to_string()], &|_| format!("tap{}_nom + {}e-9", last, number(fast_width)));
             }
             _ => {}
