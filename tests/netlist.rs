@@ -225,7 +225,7 @@ fn tuning_runs_set_their_code_and_level() {
     let config = Config::default_config();
     let control = netlist::stage_tuning_control(&config);
     let runs = tuning_runs(&control);
-    assert!(control.contains(".param level = 0 bit0 = 1 bit1 = 1 bit2 = 1\n.param width = 4.3n lead = 5n\n"), "the slow run from the deck");
+    assert!(control.contains(".param level = 0 bit0 = 1 bit1 = 1 bit2 = 1\n.param width = 4.3n lead = 2n\n"), "the slow run from the deck");
     for (run, tag) in runs.iter().zip(netlist::TUNING_RUNS).skip(1) {
         let code = match tag {
             "weak" => 7,
@@ -244,10 +244,10 @@ fn tuning_runs_set_their_code_and_level() {
         assert!(run.contains(&format!("let setting = {} * $supply", level).as_str()), "run {} level", tag);
         assert!(run.contains(&"alter vtune = $&setting"), "run {} sets TUNE", tag);
         let fall = match tag {
-            "fast" => "8.5n",
-            _ => "8n",
+            "fast" => "5.5n",
+            _ => "5n",
         };
-        let pulse = format!("alter @vin[pwl] = [ 0 0 5n 0 5.1n $supply {} $supply", fall);
+        let pulse = format!("alter @vin[pwl] = [ 0 0 2n 0 2.1n $supply {} $supply", fall);
         assert!(run.iter().any(|line| line.starts_with(&pulse)), "run {} pulse width", tag);
     }
 }

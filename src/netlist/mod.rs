@@ -286,8 +286,8 @@ pub fn stage_tuning_control(config: &Config) -> String {
 }
 
 /// Leading time ahead of each input edge, and the time kept after a pulse has left before a run stops.
-pub const TUNING_LEAD_NS: f64 = 5.0;
-pub const TUNING_GUARD_NS: f64 = 3.0;
+pub const TUNING_LEAD_NS: f64 = 2.0;
+pub const TUNING_GUARD_NS: f64 = 2.0;
 
 /// Order of the runs of a tuning bench: code 7 at the low end with every tap read, the narrow pulse there, codes
 /// 7 to 0 at the nominal level with the taps read at code 7, and code 0 at the high end with every tap read.
