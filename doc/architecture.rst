@@ -208,7 +208,7 @@ The unit delay t_u does not follow 1/I at these currents, because the switch dev
 
 At the bench bias of 49 uA (mid TUNE) t_u is 0.57 ns at tt on the extracted unit, and the fit gives a = 0.11 ns and b = 22.5 ns uA. The TUNE span of t_u is 1.54:1 at ss_hot. The taps were first chosen on the extracted line so that it spans 11.9 ns or less to 44.4 ns or more at tt, which leaves about 1.1 ns for node X and the restorer within the stage bounds of 13 and 45.5 ns. The schematic stage is some 15% faster than the extracted line, and its slow end fell to 29.0 ns at ff_cold, 125 C and 1.62 V, below the 30 ns of the slow-end row (``doc/stage.rst``). The upper taps were therefore moved to 30 to 58 units, which keeps the fast end and lengthens the slow end on both netlists. At the slowest setting the line loses pulses narrower than a critical width of 3.0 to 3.5 ns at ss_hot, sf_cold and fs_hot, so w_inj and w_line must stay at 3.5 ns or more at that setting. Both are starved delays that widen with the units at the low current, and on the schematic stage w_line is 4.3 to 5.6 ns at code 7 and the low current while it is 3.1 to 4.1 ns at the nominal current (``doc/stage.rst``). ``doc/line.rst`` gives these figures per corner with the runs that made them. The line benches bias the line from ideal current sources into diode devices sized like the starving devices, and the stage benches take their bias from ``towl_bias``. Its current follows the resistor corner, about 15% low at ss_hot and 15% high at ff_cold, so TUNE spans 0.6 to 1.4 of the mid current there, and at the slowest setting of ss_hot a 3.5 ns pulse dies in the line at 125 C and 1.98 V while the 4.3 ns that the restorer gives there passes.
 
-A tuning bench that reads all delays at the tap nodes passes even when a mux code selects the wrong tap. The line bench therefore steps DSEL through all eight codes in one transient at each corner, one pulse per code measured from IN to OUT, and ``tb/linepost.py`` fails when a code's delay lies nearer another tap than its own. Tap-node readings, plus the measured mux delay of their code, serve only for the other sweep points. The stage tuning bench keeps this form.
+A tuning bench that reads all delays at the tap nodes passes even when a mux code selects the wrong tap. The line bench therefore steps DSEL through all eight codes at the nominal current at each corner, one pulse per code measured from IN to OUT, and ``tb/linepost.py`` fails when a code's delay lies nearer another tap than its own. Tap-node readings, plus the measured mux delay of their code, serve only for the other sweep points. Each setting runs as a transient of its own from its own operating point, so that no simulated time is spent while the bias settles after a step. The stage tuning bench keeps this form.
 
 Width restorer
 ~~~~~~~~~~~~~~
@@ -378,7 +378,7 @@ The rows below are locked in ``signoff/towl.limits.toml``. Each must hold at eve
 
 The benches measure the rows as follows:
 
-* Tuning sets each DSEL code at both ends of TUNE, in the form of the line bench (all eight codes in one transient per corner, measured from VIN to VOUT, tap-node readings only for the other points). tuning.overlap_ns is the least, over neighbouring codes, of the slow end of the shorter code less the fast end of the longer.
+* Tuning sets each DSEL code at both ends of TUNE, in the form of the line bench (all eight codes at mid TUNE per corner, each from VIN to VOUT in a transient of its own, tap-node readings only for the other points). tuning.overlap_ns is the least, over neighbouring codes, of the slow end of the shorter code less the fast end of the longer.
 * Pulse preservation drives LINE_IN with a 3 ns pulse at the setting nearest τd = 25 ns and compares the widths at OUT and LINE_IN at VDD/2.
 * Dead time runs from the avalanche until the cathode is within 10% of Ve of VHV. The bench runs at least 150 ns past the avalanche, so a dead time up to 2.7 times the limit still gives a number.
 * Avalanche to node X runs from the switch closing to X falling through VDD/2, with GATE and ARM high.

@@ -28,8 +28,8 @@ Findings of the first review
    * - R3
      - The locked rows imply about 125 extracted runs, more than CI can afford on 2 cores at the probe's rate.
      - CI limit broken
-     - Bench forms are short before units are multiplied: all codes of a corner in one transient, one pulse per code, tap readings for the remaining points, one thread per ngspice run.
-     - The timed runs and the estimate in ``doc/line.rst``. The ``.ci/run`` wall time on a clean clone.
+     - Bench forms are short before units are multiplied: one pulse per code in a transient of its own from its own operating point, each stopped once its pulse has left, tap readings for the remaining points, one thread per ngspice run.
+     - The simulation budget in ``doc/architecture.rst`` (Budgets), generated from the ngspice logs of a clean-clone run, with the ``.ci/run`` times on two cores and on all cores.
    * - R4
      - Bias-line noise is common to every stage and adds linearly, so the independent-stage law understates the worst position (191 ps against 119 ps).
      - stretch row misjudged
@@ -97,8 +97,8 @@ Each case below holds for the plan. S5 bears on the line, and S1 and S3 on the s
      - Not built yet. Listed under ``unbuilt:cell:towl_column8``.
    * - S5
      - A tuning bench that reads every delay at the tap nodes passes even when a DSEL code selects the wrong tap.
-     - Each corner steps DSEL through all eight codes in one transient, one pulse per code, measured from input to output. Tap readings serve only the other sweep points.
-     - Fixed for the line. ``line_tuning`` steps every code at nominal current and fails when a code lands nearer another tap than its own (``tb/linepost.py``, tested in ``tests/test_linepost.py``). The stage tuning bench will keep this form.
+     - Each corner steps DSEL through all eight codes, one pulse per code, measured from input to output. Tap readings serve only the other sweep points.
+     - Fixed for the line. ``line_tuning`` steps every code at nominal current and fails when a code lands nearer another tap than its own (``tb/linepost.py``, tested in ``tests/test_linepost.py``), and the planted ``mux_code_swapped`` fault fails that row. The stage tuning bench keeps the same form. Both benches now run each code in a transient of its own, and the planted fault still fails the row (run F10, ``doc/line.rst``).
    * - S6
      - With a 40.6 ns dead time the cathode is back above 2.2 V 18 ns after a photon at Ve = 2.8 V, so a SPAD can fire twice in one window and put two pulses in one slot.
      - The decoder keeps the first pulse of each slot, with a decode test of two photons in one stage within one window.

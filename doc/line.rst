@@ -97,7 +97,7 @@ The largest neighbour ratio is 1.18 (22 to 26). The plan started from 1.15, but 
 
 ``line_tuning`` runs eleven transients, each from its own operating point, in a control block that towl writes from the taps (``towl_line_tuning.spice``). The first holds code 7 at the low current and the last code 0 at the high current, each with a 3.5 ns pulse (w_line), and the taps are read in both. Between them a 3 ns pulse runs at the slowest setting, and DSEL steps from code 7 down to code 0 at the nominal current with 3 ns pulses, so each code is measured from IN to OUT and its mux delay is known. The taps at the nominal current are read at code 7. The delay of code k at either end of the current is the tap reading plus the mux delay of code k. Between runs the control block sets the bench currents, DSEL and the input pulse with alter. The first run stops at 85 ns, and every later run stops 3 ns after its pulse can have left, by a bound from an earlier run: the slowest setting bounds the weak pulse and code 7, and code 7's tap readings bound the other codes and the high current. The script counts the codes that land nearer another tap than their own, compares the tap estimate of either end with the direct reading at OUT, and compares the area under OUT in each run with the width of its first pulse, so that a second pulse or a runt shows. It fails outright when a pulse is still in the line or the chain as its run stops, because that run then proves nothing.
 
-The same figures came from eleven slots of 110 ns in one transient up to commit 1447296. Against that form (reference run R0 at 1447296) the run form (run L3) moved the fastest and slowest delays and the least overlap by 5 ps at most and the method error by 0.008 points at the five corners, because the ideal bench currents settle at once. The table below comes from run L3.
+The same figures came from eleven slots of 110 ns in one transient up to commit 1447296. Against that form (reference run R0 at 1447296) the run form (run L4) moved the fastest and slowest delays and the least overlap by 5 ps at most and the method error by 0.008 points at the five corners, because the ideal bench currents settle at once. The table below comes from run L4.
 
 .. list-table::
    :header-rows: 1
@@ -308,6 +308,18 @@ Runs
      - ``signoff sim signoff/towl.toml line_tuning --corner tt`` with and without ``.options klu``, run side by side on the extracted line
      - db53635 and its tree with the option added
      - 22 to 54, 55 units
+   * - R0
+     - ``signoff run signoff/towl.toml``, the reference run of the slot forms, on cores 0 to 5 of a machine shared with other runs
+     - 1447296
+     - 22 to 58, 59 units
+   * - L4
+     - ``signoff sim signoff/towl.toml line_tuning``, the tuning form with a transient for each setting
+     - 69d3180
+     - 22 to 58, 59 units
+   * - F10
+     - L4 at tt and ss_hot on a copy with ``tests/faults/mux_code_swapped.patch`` applied, built with ``towl build``
+     - 69d3180 with the patch
+     - 22 to 58, 59 units
 
 Solver
 ------

@@ -29,4 +29,9 @@ cload vout 0 20f
 
 .options klu
 
+* each run's operating point goes straight to gmin stepping, because the direct Newton iteration never converges
+* here and only adds 100 iterations a run. The operating points and every figure stay the same to the printed digit
+* (run CT4 at tt, -40 C and 1.62 V).
+.options noopiter
+
 .end
