@@ -102,7 +102,7 @@ TUNE
 
 The tail of four copies feeds a pfet pair with degeneration. MTB, on the reference at VDD / 2, passes its share of the tail to VBN, and MTA, on TUNE, passes the rest to VSS. The fixed part of three copies sets the current at TUNE = 0, and the whole tail is added at TUNE = VDD. The pair's wells sit on their own sources, and the pair works from 0 V to VDD at either supply, because its sources sit above 2 V.
 
-The bias lines settle slowly after a TUNE step. In a probe with one stage on the lines at tt (a scratch deck that is not committed), the pfet side was within 1.5% 200 ns after a step from VDD to VDD / 2, and 4.5% short 200 ns after a step from 0 to VDD. A column of eight loads the lines about eight times as much. TUNE is a setting for a frame, and the tuning bench waits 400 ns after each step.
+The bias lines settle slowly after a TUNE step. In a probe with one stage on the lines at tt (a scratch deck that is not committed), the pfet side was within 1.5% 200 ns after a step from VDD to VDD / 2, and 4.5% short 200 ns after a step from 0 to VDD. A column of eight loads the lines about eight times as much. TUNE is a setting for a frame. The tuning bench gives each TUNE value a transient of its own from its operating point, because 400 ns after a step the lines were still 1.5 mV from it (run BS1 of ``doc/stage.rst``).
 
 ARM and VQ
 ----------

@@ -70,7 +70,7 @@ Benches
      - Set-up
    * - tuning
      - ``tb/stage_tuning.sp``
-     - the slots of the line tuning bench (``doc/line.rst``) from VIN to VOUT, with the front end idle and clamped, TUNE at 0, VDD and VDD / 2 in place of the low, high and nominal currents, 400 ns of settling after each TUNE step and a 4.3 ns pulse in the slowest slot
+     - the runs of the line tuning bench (``doc/line.rst``) from VIN to VOUT, each from its own operating point, with the front end idle and clamped, TUNE at 0, VDD and VDD / 2 in place of the low, high and nominal currents and a 4.3 ns pulse at the slowest setting
    * - drift
      - ``tb/stage_drift.sp``
      - one 3.5 ns pulse into VIN at the tt code for 25 ns and mid TUNE, at 27, -40 and 125 C in one run
@@ -91,12 +91,12 @@ Benches
 Figures on the schematic
 ------------------------
 
-Every figure below comes from run N2 on the schematic netlists unless the text names another run. The photon sweep comes from run C1, because its deck's bench NOR was widened to the stage's 2.52 um after N2. Every other figure of C1 equals N2's. With the bias cell in place of the bench bias, the tuning figures come from run T3 and the mismatch figure from run M3, and the dead time, injection and gate-off benches gave N2's figures again to every printed digit (runs DT3, IN3 and GO3). The runs are listed at the end.
+Every figure below comes from run N2 on the schematic netlists unless the text names another run. The photon sweep comes from run C1, because its deck's bench NOR was widened to the stage's 2.52 um after N2. Every other figure of C1 equals N2's. With the bias cell in place of the bench bias, the tuning figures come from run TS2 and the mismatch figure from run M3, and the dead time, injection and gate-off benches gave N2's figures again to every printed digit (runs DT3, IN3 and GO3). The runs are listed at the end.
 
 Tuning
 ~~~~~~
 
-``tuning`` runs the slots of the line tuning bench through the whole stage at each locked corner and at the four sweep points of the lock, with the bias cell and TUNE at its ends. The table comes from run T3 (``signoff sim signoff/towl.toml tuning`` at every locked corner on the schematic, commit 7e71e03). Every code reaches its own tap, and neighbouring codes overlap by 3.61 ns at least.
+``tuning`` runs the tuning form of the line bench (``doc/line.rst``) through the whole stage at each locked corner and at the four sweep points of the lock, with the bias cell and TUNE at 0, VDD and VDD / 2 in place of the low, high and nominal currents, and the front end idle and clamped. Each setting is a transient of its own from its own operating point, and the slowest run takes a 4.3 ns pulse. The table comes from run TS2 (``signoff sim signoff/towl.toml tuning --schematic`` at every locked corner, commit 69d3180). Every code reaches its own tap, and neighbouring codes overlap by 3.92 ns at least.
 
 .. list-table::
    :header-rows: 1
@@ -112,167 +112,259 @@ Tuning
    * - tt
      - -40
      - 1.62
-     - 9.84
-     - 45.09
-     - 5.91
-     - 0.39
+     - 9.80
+     - 45.03
+     - 5.99
+     - 0.53
      - 0
    * - tt
+     - -40
+     - 1.98
+     - 9.00
+     - 44.78
+     - 6.70
+     - 0.34
+     - 0
+   * - tt
+     - 125
+     - 1.62
+     - 9.25
+     - 42.87
+     - 5.72
+     - 0.15
+     - 0
+   * - tt
+     - 125
+     - 1.98
+     - 9.13
+     - 49.49
+     - 8.22
+     - 0.42
+     - 0
+   * - ss_hot
+     - -40
+     - 1.62
+     - 13.50
+     - 63.33
+     - 8.63
+     - 0.30
+     - 0
+   * - ss_hot
+     - -40
+     - 1.98
+     - 12.23
+     - 61.58
+     - 9.24
+     - 0.32
+     - 0
+   * - ss_hot
+     - 125
+     - 1.62
+     - 12.60
+     - 58.87
+     - 7.99
+     - 0.22
+     - 0
+   * - ss_hot
+     - 125
+     - 1.98
+     - 12.28
+     - 66.12
+     - 10.94
+     - 0.54
+     - 0
+   * - ff_cold
+     - -40
+     - 1.62
+     - 7.02
+     - 31.15
+     - 3.92
+     - 0.04
+     - 0
+   * - ff_cold
+     - -40
+     - 1.98
+     - 6.49
+     - 31.94
+     - 4.76
+     - 0.39
+     - 0
+   * - ff_cold
+     - 125
+     - 1.62
+     - 6.81
+     - 30.64
+     - 3.98
+     - 0.21
+     - 0
+   * - ff_cold
+     - 125
+     - 1.98
+     - 6.77
+     - 36.29
+     - 6.04
+     - 0.18
+     - 0
+   * - sf_cold
+     - -40
+     - 1.62
+     - 10.11
+     - 45.86
+     - 5.96
+     - 0.34
+     - 0
+   * - sf_cold
      - -40
      - 1.98
      - 9.08
-     - 44.81
-     - 6.62
-     - 0.88
+     - 45.21
+     - 6.79
+     - 0.19
      - 0
-   * - tt
+   * - sf_cold
      - 125
      - 1.62
-     - 9.31
-     - 42.96
-     - 5.64
-     - 0.21
+     - 9.24
+     - 42.78
+     - 5.72
+     - 0.45
      - 0
-   * - tt
+   * - sf_cold
+     - 125
+     - 1.98
+     - 9.13
+     - 49.27
+     - 8.22
+     - 0.52
+     - 0
+   * - fs_hot
+     - -40
+     - 1.62
+     - 9.69
+     - 44.61
+     - 5.97
+     - 0.84
+     - 0
+   * - fs_hot
+     - -40
+     - 1.98
+     - 8.97
+     - 44.59
+     - 6.69
+     - 0.24
+     - 0
+   * - fs_hot
+     - 125
+     - 1.62
+     - 9.40
+     - 43.22
+     - 5.75
+     - 0.37
+     - 0
+   * - fs_hot
      - 125
      - 1.98
      - 9.22
-     - 49.54
-     - 8.12
-     - 0.41
-     - 0
-   * - ss_hot
-     - -40
-     - 1.62
-     - 13.60
-     - 63.41
-     - 8.52
-     - 0.25
-     - 0
-   * - ss_hot
-     - -40
-     - 1.98
-     - 12.35
-     - 61.71
-     - 9.11
-     - 0.41
-     - 0
-   * - ss_hot
-     - 125
-     - 1.62
-     - 12.69
-     - 59.02
-     - 7.83
-     - 0.14
-     - 0
-   * - ss_hot
-     - 125
-     - 1.98
-     - 12.37
-     - 66.27
-     - 10.74
-     - 0.45
-     - 0
-   * - ff_cold
-     - -40
-     - 1.62
-     - 7.05
-     - 31.18
-     - 3.92
-     - 0.17
-     - 0
-   * - ff_cold
-     - -40
-     - 1.98
-     - 6.53
-     - 31.96
-     - 4.71
-     - 0.20
-     - 0
-   * - ff_cold
-     - 125
-     - 1.62
-     - 6.84
-     - 30.67
-     - 3.93
-     - 0.57
-     - 0
-   * - ff_cold
-     - 125
-     - 1.98
-     - 6.83
-     - 36.33
-     - 5.97
-     - 0.86
-     - 0
-   * - sf_cold
-     - -40
-     - 1.62
-     - 10.14
-     - 45.90
-     - 5.88
-     - 0.13
-     - 0
-   * - sf_cold
-     - -40
-     - 1.98
-     - 9.16
-     - 45.25
-     - 6.70
-     - 0.15
-     - 0
-   * - sf_cold
-     - 125
-     - 1.62
-     - 9.30
-     - 42.83
-     - 5.65
-     - 0.17
-     - 0
-   * - sf_cold
-     - 125
-     - 1.98
-     - 9.19
-     - 49.32
-     - 8.07
-     - 0.15
-     - 0
-   * - fs_hot
-     - -40
-     - 1.62
-     - 9.75
-     - 42.31
-     - 3.61
-     - 0.47
-     - 0
-   * - fs_hot
-     - -40
-     - 1.98
-     - 8.99
-     - 44.64
-     - 6.52
-     - 0.38
-     - 0
-   * - fs_hot
-     - 125
-     - 1.62
-     - 9.44
-     - 43.28
-     - 5.65
-     - 0.31
-     - 0
-   * - fs_hot
-     - 125
-     - 1.98
-     - 9.31
-     - 49.91
-     - 8.16
-     - 0.31
+     - 49.85
+     - 8.27
+     - 0.39
      - 0
 
-The slow end is least at ff_cold, 125 C and 1.62 V (30.67 ns against at least 30), where the low MIM corner, the low resistor corner of the bias cell and the low supply all shorten the delay. With the bench's ideal currents at 0.7 and 1.3 of 49 uA it was 31.17 ns there (run N2), and with the upper taps ending at 54 units 29.05 ns (run ST1). The bias cell's current is 20% above tt at ff_cold, so TUNE reaches down to 0.6 of the mid current. The fast end is largest at ss_hot, -40 C and 1.62 V (13.60 ns against at most 20). A 3.5 ns pulse died in the line in the slowest slot at ss_hot, 125 C and 1.98 V, where the current at TUNE = 0 is about half of tt's, so that slot now takes 4.3 ns, the least w_line of the restorer at code 7 and the low current.
+The slow end is least at ff_cold, 125 C and 1.62 V (30.64 ns against at least 30), where the low MIM corner, the low resistor corner of the bias cell and the low supply all shorten the delay. With the bench's ideal currents at 0.7 and 1.3 of 49 uA it was 31.17 ns there (run N2), and with the upper taps ending at 54 units 29.05 ns (run ST1). The bias cell's current is 20% above tt at ff_cold, so TUNE reaches down to 0.6 of the mid current. The fast end is largest at ss_hot, -40 C and 1.62 V (13.50 ns against at most 20). A 3.5 ns pulse died in the line at the slowest setting at ss_hot, 125 C and 1.98 V, where the current at TUNE = 0 is about half of tt's, so that run takes 4.3 ns, the least w_line of the restorer at code 7 and the low current. The code nearest 25 ns at tt is code 4, chosen by the sizing engine from the extracted line. On the schematic it gives 20.9 ns at tt, because the schematic units are faster.
 
-The tuning deck runs with ``.options klu``, which gave T3's figures at tt, -40 C and 1.62 V to every printed digit in 275 s against 405 s without it (run K4, both runs sharing the machine with others). The code nearest 25 ns at tt is code 4, chosen by the sizing engine from the extracted line. On the schematic it gives 20.9 ns at tt, because the schematic units are faster.
+Until commit 1447296 the bench ran eleven slots of 130 ns in one transient of 2.63 us, with 400 ns for the bias lines to settle after each TUNE step. The run form gives each setting its own operating point, so none of that time is simulated, and each run stops 2 ns after its pulse can have left. Side by side at tt, -40 C and 1.62 V, on a machine with a load average of about 5 on 8 cores, the slot form took 140.1 s of CPU time and the run form 44.4 s, 32% of it (run CT4), against the goal of a quarter. ngspice counted 73069 and 19876 Newton iterations, 27%. Every analysis evaluates the temperature and model parameters of every device again and goes through gmin stepping for its operating point, and a deck of three operating points alone took 4.3 s (run OP1), so the eleven operating points take roughly 13 s of the run. Fewer operating points would bring the run under a quarter, for example one transient for all eight codes at VDD / 2, but a pulse then follows another in the same bias, which moves the figures as the next paragraph shows.
+
+The two forms do not give the same figures. Against the slot form of the reference run R0 (1447296) the run form moves the fastest delay by -0.03 to -0.12 ns, the slowest by -0.02 to -0.14 ns and the least overlap by -0.01 to +0.20 ns at tt, ss_hot and ff_cold, against the goal of 0.02 ns. Three things in the slot form account for it:
+
+* The bias had not settled 400 ns after a TUNE step. With TUNE stepped from 0 to VDD and no pulse at tt, -40 C and 1.62 V (run BS1), VBP was 1.5 mV above its operating point 400 ns after the step and 0.04 mV above it 2 us after, and 400 ns after the step from VDD to VDD / 2 it was 0.7 mV below. With 1600 ns after each step (run TL1) the fastest delay of the slot form lies within 0.01 ns of the run form's at the three corners, the least overlap within 0.04 ns, and the weak pulse's delay within 7 ps at tt and ff_cold.
+* The codes at VDD / 2 ran as a train of pulses 130 ns apart, and each pulse leaves the bias lines a little disturbed for the next. At ss_hot, 125 C and 1.98 V, with 1600 ns gaps, code 0 (the first of the train) lies within 7 ps of the run form, and the delay of later codes grows along the train, to 88 ps above the run form at code 7. The slowest delay takes code 7's mux delay, so it stays 0.11 ns above the run form there, against 0.03 ns at tt and 0.01 ns at ff_cold. This is the dependence on the pulses ahead that case T1 of ``doc/design_review.rst`` asks the bias cell issue to measure.
+* The taps at VDD / 2 are read at code 7 in the run form and at code 0 in the slot form. At that point they differ by 21 ps at tap 7.
+
+The run form measures each setting with one pulse in a settled line, which is what the rows ask. The pairs below are slot form (R0) / run form (TS2), in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - VDD (V)
+     - fastest
+     - slowest
+     - least overlap
+   * - tt
+     - -40
+     - 1.62
+     - 9.843 / 9.796
+     - 45.089 / 45.033
+     - 5.914 / 5.987
+   * - tt
+     - -40
+     - 1.98
+     - 9.075 / 9.004
+     - 44.815 / 44.777
+     - 6.620 / 6.704
+   * - tt
+     - 125
+     - 1.62
+     - 9.308 / 9.253
+     - 42.955 / 42.874
+     - 5.641 / 5.718
+   * - tt
+     - 125
+     - 1.98
+     - 9.216 / 9.128
+     - 49.544 / 49.489
+     - 8.121 / 8.220
+   * - ss_hot
+     - -40
+     - 1.62
+     - 13.596 / 13.504
+     - 63.410 / 63.332
+     - 8.524 / 8.627
+   * - ss_hot
+     - -40
+     - 1.98
+     - 12.350 / 12.235
+     - 61.709 / 61.583
+     - 9.109 / 9.243
+   * - ss_hot
+     - 125
+     - 1.62
+     - 12.688 / 12.605
+     - 59.016 / 58.873
+     - 7.832 / 7.989
+   * - ss_hot
+     - 125
+     - 1.98
+     - 12.372 / 12.276
+     - 66.266 / 66.121
+     - 10.743 / 10.943
+   * - ff_cold
+     - -40
+     - 1.62
+     - 7.054 / 7.023
+     - 31.176 / 31.149
+     - 3.922 / 3.917
+   * - ff_cold
+     - -40
+     - 1.98
+     - 6.532 / 6.485
+     - 31.960 / 31.938
+     - 4.713 / 4.763
+   * - ff_cold
+     - 125
+     - 1.62
+     - 6.845 / 6.808
+     - 30.674 / 30.636
+     - 3.935 / 3.977
+   * - ff_cold
+     - 125
+     - 1.98
+     - 6.826 / 6.772
+     - 36.327 / 36.289
+     - 5.973 / 6.041
+
+The deck runs with ``.options klu`` (run K4 on the slot form) and ``.options noopiter``. The second sends each operating point straight to gmin stepping, because the direct Newton iteration never converges on this circuit, and it gave every figure of run CT4 again to the printed digit in 100 fewer iterations a run.
 
 Front end
 ~~~~~~~~~
@@ -505,7 +597,7 @@ Run N2 (``signoff run signoff/towl.toml -v``) took 28 minutes 53 seconds on 8 co
 
 These times were taken with every core busy. ``.ci/run`` on a clean clone with an empty HOME (run C1) took 24 minutes 4 seconds and 108 minutes of CPU, the spec group 17 minutes of it. The same tuning run at tt, 125 C and 1.98 V took 130 s in N2 and 49 s with three simulations on the machine (run K3), so the CPU times above overstate a quieter machine by up to 2.7 times. On 2 cores N2 would take about 63 minutes if every ngspice run kept its N2 time, above the 60 minutes that CI may take there, and less on a machine whose cores are not shared. The tuning and photon sweeps are the bench forms to shorten before the stage is drawn and extracted, which makes each run slower.
 
-``.options klu`` gave the tuning figures of N2 to the digits printed at tt and ff_cold and ran 18% faster side by side (runs K2 and K3). In the photon sweep it gave the same figures at ff_cold in 326 s, but at tt it had not finished after 14 minutes and was stopped (run K1). The benches keep the default solver until KLU is checked on the extracted stage.
+``.options klu`` gave the tuning figures of N2 to the digits printed at tt and ff_cold and ran 18% faster side by side (runs K2 and K3). In the photon sweep it gave the same figures at ff_cold in 326 s, but at tt it had not finished after 14 minutes and was stopped (run K1). The tuning deck took KLU after run K4, the other short decks after the side-by-side runs K10 to K20 of ``doc/line.rst`` (Solver), and the simulation budget of every bench is in ``doc/architecture.rst`` (Budgets).
 
 Runs
 ----
@@ -555,3 +647,21 @@ Runs
    * - K4
      - ``signoff sim signoff/towl.toml tuning --corner tt --at temp=-40 --at vdd=1.62 --schematic`` with ``.options klu`` in the deck
      - 7e71e03 with that line added
+   * - R0
+     - ``signoff run signoff/towl.toml``, the reference run of the slot forms, on cores 0 to 5 of a machine shared with other runs
+     - 1447296
+   * - TS2
+     - ``signoff sim signoff/towl.toml tuning --schematic`` at every locked corner, the run form
+     - 69d3180
+   * - TL1
+     - ngspice, with signoff's start-up file, on R0's tuning decks at tt, -40 C and 1.62 V, at ss_hot, 125 C and 1.98 V and at ff_cold, 125 C and 1.62 V, with ``.param gap = 1600n`` in place of 400n, and the figures read by ``tb/linepost.py`` of 1447296
+     - 1447296
+   * - BS1
+     - ngspice on a scratch copy of the run form's deck at tt, -40 C and 1.62 V with no input pulse, TUNE stepped from 0 to VDD at 130 ns and to VDD / 2 at 2130 ns, VBN and VBP read at 200, 400, 800, 1200 and 2000 ns after each step, against the operating point at each TUNE
+     - 6e4c1ea
+   * - CT4
+     - ngspice on R0's tuning deck at tt, -40 C and 1.62 V and on TS2's with ``.options noopiter`` added, both at once, CPU time from ``/usr/bin/time``, and the same two decks once more with ``rusage all`` for the iteration counts
+     - 1447296 and 69d3180
+   * - OP1
+     - ngspice on a scratch copy of the run form's deck holding three operating points (TUNE at 0, VDD and VDD / 2, with alterparam and reset between them) and no transient
+     - 6e4c1ea
