@@ -428,3 +428,36 @@ def test_weak_pulse_failed_and_measured():
     text = TUNING_SS_HOT + "width_out_weak = 3.0e-09\n"
     with pytest.raises(PostError):
         linepost.tuning_figures(text)
+
+
+# the run form of the stage bench against the slot form it replaced, at one point
+
+STAGE_SLOTS_TT = (ROOT / "tests/cases/stage_tuning_slots_tt.txt").read_text()
+STAGE_RUNS_TT = (ROOT / "tests/cases/stage_tuning_runs_tt.txt").read_text()
+FORM_NAMES = ["delay_slow", "delay_fast"] + [f"delay_{code}" for code in range(8)] + [
+    f"tap{code}_{current}" for code in range(8) for current in ("low", "high", "nom")]
+# the slot form's bias had not settled after its TUNE steps, which moved its readings by up to 0.12 ns here
+FORM_TOLERANCE_NS = 0.3
+
+
+def form_differences(slots, runs):
+    return {name: abs(measure(runs, name) - measure(slots, name)) * 1e9 for name in FORM_NAMES}
+
+
+def test_run_form_matches_slot_form_tt():
+    differences = form_differences(STAGE_SLOTS_TT, STAGE_RUNS_TT)
+    assert max(differences.values()) < FORM_TOLERANCE_NS
+    assert max(differences.values()) > 0.05, "the two forms settle the bias differently"
+    assert linepost.tuning_figures(STAGE_RUNS_TT)["wrong_taps"] == 0
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: replace(replace(text, "delay_6", f"{measure(text, 'delay_7'):.9e}"), "delay_7", f"{measure(text, 'delay_6'):.9e}"),
+    lambda text: replace(replace(text, "tap3_nom", f"{measure(text, 'tap4_nom'):.9e}"), "tap4_nom", f"{measure(text, 'tap3_nom'):.9e}"),
+    lambda text: replace(text, "delay_3", f"{2 * measure(text, 'delay_3'):.9e}"),
+    lambda text: replace(text, "tap7_high", f"{0.5 * measure(text, 'tap7_high'):.9e}"),
+    lambda text: replace(text, "delay_fast", f"{measure(text, 'delay_slow'):.9e}"),
+])
+def test_form_comparison_catches_swaps_and_factors(edit):
+    differences = form_differences(STAGE_SLOTS_TT, edit(STAGE_RUNS_TT))
+    assert max(differences.values()) > FORM_TOLERANCE_NS
