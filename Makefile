@@ -7,7 +7,7 @@ SOURCES := Cargo.toml $(wildcard Cargo.lock) $(shell find src config -type f)
 # post-processing scripts run under signoff with the venv's python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists test cargo-test pytest guard-rings signoff timing bias-coherence clean
+.PHONY: all netlists test cargo-test pytest guard-rings signoff timing bias-coherence budget clean
 
 all: build/.built
 
@@ -54,6 +54,15 @@ timing: build/.built
 # shared bias noise through 1 to 4 stages on one bias cell, a study at tt that CI does not run
 bias-coherence: build/.built $(VENV)/.installed
 	signoff sim signoff/study.toml coherence --corner tt --out build/sim_coherence
+
+# simulation budget of a finished signoff run, for doc/architecture.rst: make budget RUN=C10
+# COMMIT is HEAD unless given, so give it where the build folder comes from another checkout.
+# BUDGET_OPTIONS=--file-times times the logs that a .control section leaves without an elapsed line.
+BUDGET_FROM ?= build/signoff/towl
+COMMIT ?= $(shell git rev-parse --short=7 HEAD)
+budget:
+	@test -n "$(RUN)" || { echo "budget: name the run, as in make budget RUN=C10"; exit 1; }
+	python3 tb/budget.py $(BUDGET_FROM) --run "$(RUN)" --commit "$(COMMIT)" $(BUDGET_OPTIONS) --out doc/budget_table.rst
 
 clean:
 	rm -rf build target
