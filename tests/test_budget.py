@@ -111,6 +111,13 @@ def test_real_log_tail_reads_elapsed_not_analysis(tmp_path):
     assert budget.Logs().seconds(log) == (129.425, False)
 
 
+def test_real_control_section_log_fails(tmp_path):
+    log = tmp_path / "switching.log"
+    shutil.copy(CASES / "jitter_tt_switching.log", log)
+    with pytest.raises(budget.BudgetError, match="no 'Total elapsed time' line"):
+        budget.Logs().seconds(log)
+
+
 def test_largest_run_in_either_order(tmp_path):
     for big, small in (("a_first", "b_second"), ("b_second", "a_first")):
         folder = tmp_path / big
