@@ -15,6 +15,10 @@ CONFIG = ROOT / "signoff/towl.toml"
 
 ELAPSED = re.compile(r"^\s*Total elapsed time \(seconds\) =(.*)$", re.M)
 SAMPLE = re.compile(r"_sample_\d+$")
+FINISHED = re.compile(r"(ngspice-\d+ done|Note: Simulation executed from \.control section)\s*$")
+
+# tb/noise.py stops an ngspice run at its own limit, and says so in the command's log
+TIMED_OUT = re.compile(r"^\S+: (\S+): ngspice ran past ([\d.]+) minutes\s*$", re.M)
 
 # signoff's own logs in a run folder; every other log of a command bench is an ngspice run
 OWN_LOGS = ("command.log", "post.log")
@@ -37,11 +41,12 @@ class Bench:
 
 @dataclasses.dataclass
 class Line:
-    """A row of the table: the seconds of each run, and whether any came from file times."""
+    """A row of the table: the seconds of each run, how any of them were found, and the runs that started no ngspice."""
 
     name: str
-    seconds: list
-    by_files: bool = False
+    seconds: list = dataclasses.field(default_factory=list)
+    marks: set = dataclasses.field(default_factory=set)
+    idle: int = 0
 
 
 def configuration(path):
@@ -83,8 +88,8 @@ def file_seconds(log):
 
 
 class Logs:
-    """Reads ngspice's elapsed time from its logs. With file_times, a log that prints none is timed by the file system,
-    and every log that prints one must agree with its own file times."""
+    """Reads ngspice's elapsed time from its logs. With file_times, a finished log that prints none is timed by the file
+    system, and every log that prints one must agree with its own file times."""
 
     def __init__(self, file_times=False):
         self.file_times = file_times
@@ -92,7 +97,7 @@ class Logs:
         self.worst = 0.0
 
     def seconds(self, log):
-        """The run's seconds, and whether they came from the file times."""
+        """The run's seconds, and the mark of the file times where they gave them."""
         try:
             text = log.read_text(errors="replace")
         except FileNotFoundError:
@@ -101,9 +106,11 @@ class Logs:
             raise BudgetError(f"{log}: {error.strerror}")
         found = ELAPSED.findall(text)
         if not found:
-            if self.file_times:
-                return file_seconds(log), True
-            raise BudgetError(f"{log}: no 'Total elapsed time' line (--file-times reads the log's own times)")
+            if not self.file_times:
+                raise BudgetError(f"{log}: no 'Total elapsed time' line (--file-times reads the log's own times)")
+            if not FINISHED.search(text.rstrip()):
+                raise BudgetError(f"{log}: ngspice did not finish this log, so its file times say nothing of the run")
+            return file_seconds(log), "file times"
 
         # ngspice counts from its own start, so the last line covers the whole run
         word = found[-1].strip()
@@ -119,16 +126,43 @@ class Logs:
                 raise BudgetError(f"{log}: its file times are {difference:.3g} s off its elapsed line, so they can't stand in for it")
             self.compared += 1
             self.worst = max(self.worst, difference)
-        return seconds, False
+        return seconds, None
 
 
-def run_logs(run, bench):
+def time_outs(run):
+    """{log: seconds} of the ngspice runs that the command stopped at its limit."""
+    path = run / "command.log"
+    try:
+        text = path.read_text(errors="replace")
+    except FileNotFoundError:
+        raise BudgetError(f"{path}: no such log")
+    limits = {run / f"{name}.log": float(minutes) * 60 for name, minutes in TIMED_OUT.findall(text)}
+    if missing := [log.name for log in limits if not log.exists()]:
+        raise BudgetError(f"{path}: says that {', '.join(missing)} ran out of time, and there is no such log")
+    return limits
+
+
+def run_seconds(run, bench, logs, line):
+    """Seconds of one run folder, added to its line. A command's run may start no ngspice at all."""
     if not bench.command:
-        return [run / "run.log"]
-    logs = sorted(path for path in run.glob("*.log") if path.name not in OWN_LOGS)
-    if not logs:
-        raise BudgetError(f"{run}: the command of bench {bench.name} left no ngspice log")
-    return logs
+        seconds, mark = logs.seconds(run / "run.log")
+        line.marks |= {mark} - {None}
+        line.seconds.append(seconds)
+        return
+    limits = time_outs(run)
+    found = sorted(path for path in run.glob("*.log") if path.name not in OWN_LOGS)
+    if not found:
+        line.idle += 1
+        return
+    total = 0.0
+    for log in found:
+        if log in limits:
+            seconds, mark = limits[log], "time-out"
+        else:
+            seconds, mark = logs.seconds(log)
+        total += seconds
+        line.marks |= {mark} - {None}
+    line.seconds.append(total)
 
 
 def bench_lines(folder, bench, logs):
@@ -139,16 +173,10 @@ def bench_lines(folder, bench, logs):
     if not runs:
         raise BudgetError(f"{folder}: bench {bench.name} has no run")
     kind = ", command" if bench.command else ""
-    plain, samples = Line(bench.name + kind, []), Line(f"{bench.name}{kind}, mismatch samples", [])
+    plain, samples = Line(bench.name + kind), Line(f"{bench.name}{kind}, samples")
     for run in runs:
-        line = samples if SAMPLE.search(run.name) else plain
-        total = 0.0
-        for log in run_logs(run, bench):
-            seconds, by_files = logs.seconds(log)
-            total += seconds
-            line.by_files |= by_files
-        line.seconds.append(total)
-    return [line for line in (plain, samples) if line.seconds]
+        run_seconds(run, bench, logs, samples if SAMPLE.search(run.name) else plain)
+    return [line for line in (plain, samples) if line.seconds or line.idle]
 
 
 def spec_lines(spec, benches, logs, every=True):
@@ -181,18 +209,18 @@ def fault_lines(faults, benches, entries, logs):
         spec = folder / "run/spec"
         caught_by = entry.get("fails") or "its own command"
         if not (caught_by.startswith("spec") or spec.is_dir()):
-            lines.append(Line(f"fault {name}: no bench runs ({caught_by})", []))
+            lines.append(Line(f"fault {name}: no bench runs ({caught_by})"))
             continue
         found = spec_lines(spec, benches, logs, every=False)
         if not found:
             raise BudgetError(f"{spec}: fault {name} ran no bench")
-        lines += [Line(f"fault {name}: {line.name}", line.seconds, line.by_files) for line in found]
+        lines += [dataclasses.replace(line, name=f"fault {name}: {line.name}") for line in found]
 
     # without a whole copy of the project, signoff reruns the clean check in a copy of its own
     for name in folders:
         if name.startswith("clean-") and (faults / name / "run/spec").is_dir():
             found = spec_lines(faults / name / "run/spec", benches, logs, every=False)
-            lines += [Line(f"{name} (faults, without the fault): {line.name}", line.seconds, line.by_files) for line in found]
+            lines += [dataclasses.replace(line, name=f"{name} (faults, without the fault): {line.name}") for line in found]
     return lines
 
 
@@ -243,12 +271,13 @@ def table(header, rows, widths):
 def budget_rows(lines):
     rows = []
     for line in lines:
-        mark = " (file times)" if line.by_files else ""
+        notes = sorted(line.marks) + [f"{line.idle} runs started no ngspice"] * bool(line.idle)
+        name = line.name + (f" ({', '.join(notes)})" if notes else "")
         if line.seconds:
             mean = sum(line.seconds) / len(line.seconds)
-            rows.append([line.name + mark, len(line.seconds), number(mean), number(max(line.seconds)), number(sum(line.seconds))])
+            rows.append([name, len(line.seconds), number(mean), number(max(line.seconds)), number(sum(line.seconds))])
         else:
-            rows.append([line.name, 0, "", "", ""])
+            rows.append([name, 0, "", "", ""])
     return rows
 
 
@@ -268,10 +297,13 @@ def render(run, commit, verdict, benches, faults, checks, logs):
             "Post scripts, the Python of command benches and the checks of signoff itself are not counted. "
             "A command bench makes one run for each corner or sample, and its time is that of every ngspice log in its folder.",
             ""]
-    if any(line.by_files for line in every):
+    marks = {mark for line in every for mark in line.marks}
+    if "file times" in marks:
         text += ["Rows marked (file times) hold logs with no elapsed line, because ngspice prints none after a .control section. "
                  "Their time is the span from the creation of each log to its last write, which agrees with the elapsed line "
                  f"within {logs.worst:.2f} s on the {logs.compared} logs that have one.", ""]
+    if "time-out" in marks:
+        text += ["Rows marked (time-out) hold an ngspice run that tb/noise.py stopped at its own limit, and that limit is its time.", ""]
     header = ["Bench", "Runs", "CPU s per run, mean", "CPU s per run, largest", "CPU s in all"]
     rows = budget_rows(benches) + [total_row("Benches in all", benches)]
     if faults:
@@ -300,7 +332,7 @@ def budget(build, run, commit=None, config=CONFIG, file_times=False):
     logs = Logs(file_times)
     bench_part = spec_lines(build / "spec", benches, logs)
     fault_part = fault_lines(build / "faults", benches, entries, logs)
-    if any(line.by_files for line in bench_part + fault_part) and not logs.compared:
+    if any("file times" in line.marks for line in bench_part + fault_part) and not logs.compared:
         raise BudgetError(f"{build}: no log prints the elapsed line, so nothing bears out the file times")
     verdict = f"SIGNOFF {report['verdict']}" if report.get("verdict") else "no verdict"
     return render(run, commit, verdict, bench_part, fault_part, check_times(build, report, names), logs)

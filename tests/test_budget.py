@@ -108,7 +108,7 @@ def test_real_log_tail_reads_elapsed_not_analysis(tmp_path):
     # the tail holds "Total analysis time (seconds) = 128.12" and "Total elapsed time (seconds) = 129.425 "
     log = tmp_path / "run.log"
     shutil.copy(CASES / "tuning_tt_run.log", log)
-    assert budget.Logs().seconds(log) == (129.425, False)
+    assert budget.Logs().seconds(log) == (129.425, None)
 
 
 def test_real_control_section_log_fails(tmp_path):
@@ -144,9 +144,30 @@ def test_command_bench_adds_every_ngspice_log(tmp_path):
     assert rows["beta, command"] == ["2", "25.0", "45.0", "50.0"]
 
 
-def test_command_bench_without_ngspice_log_fails(tmp_path):
-    beta = {"tt": {"command.log": "variance_pct = 3\n"}}
-    with pytest.raises(budget.BudgetError, match="left no ngspice log"):
+def test_command_run_without_ngspice_is_shown(tmp_path):
+    beta = {"tt": {"command.log": "", "static.log": ngspice_log(6.0)},
+            "ss_hot": {"command.log": "noise: jitter runs at tt only, so ss_hot has no figure\n"}}
+    rows = rows_of(run_budget(*tree(tmp_path, beta=beta)))
+    assert rows["beta, command (1 runs started no ngspice)"] == ["1", "6.0", "6.0", "6.0"]
+
+
+def test_command_run_without_command_log_fails(tmp_path):
+    beta = {"tt": {"static.log": ngspice_log(6.0)}}
+    with pytest.raises(budget.BudgetError, match="tt/command.log: no such log"):
+        run_budget(*tree(tmp_path, beta=beta))
+
+
+def test_time_out_counts_its_limit(tmp_path):
+    beta = {"tt": {"command.log": "noise: transient: ngspice ran past 25 minutes\n", "static.log": ngspice_log(6.0),
+                   "transient.log": "16384 1/f noise values in time domain created\n"}}
+    text = run_budget(*tree(tmp_path, beta=beta))
+    assert rows_of(text)["beta, command (time-out)"] == ["1", "1506.0", "1506.0", "1506.0"]
+    assert "Rows marked (time-out)" in text
+
+
+def test_time_out_of_a_log_that_is_not_there_fails(tmp_path):
+    beta = {"tt": {"command.log": "noise: local: ngspice ran past 25 minutes\n", "static.log": ngspice_log(6.0)}}
+    with pytest.raises(budget.BudgetError, match="local.log ran out of time, and there is no such log"):
         run_budget(*tree(tmp_path, beta=beta))
 
 
@@ -155,7 +176,7 @@ def test_mismatch_samples_are_a_line_of_their_own(tmp_path):
              "tt_sample_2": {"run.log": ngspice_log(40.0)}}
     rows = rows_of(run_budget(*tree(tmp_path, alpha=alpha)))
     assert rows["alpha"] == ["1", "10.0", "10.0", "10.0"]
-    assert rows["alpha, mismatch samples"] == ["2", "30.0", "40.0", "60.0"]
+    assert rows["alpha, samples"] == ["2", "30.0", "40.0", "60.0"]
 
 
 def test_missing_run_log_fails(tmp_path):
@@ -254,6 +275,12 @@ def test_file_times_time_a_log_without_elapsed_line(tmp_path):
     cells = rows_of(text)["alpha (file times)"]
     assert cells[0] == "2" and 2.9 < float(cells[2]) < 3.5
     assert "Rows marked (file times)" in text
+
+
+def test_file_times_of_an_unfinished_log_fail(tmp_path):
+    alpha = {"tt": {"run.log": ngspice_log(0.0)}, "ss_hot": {"run.log": "16384 1/f noise values in time domain created\n"}}
+    with pytest.raises(budget.BudgetError, match="ss_hot/run.log: ngspice did not finish"):
+        run_budget(*tree(tmp_path, alpha=alpha), file_times=True)
 
 
 def test_file_times_must_agree_with_elapsed_line(tmp_path):
