@@ -57,9 +57,10 @@ bias-coherence: build/.built $(VENV)/.installed
 
 # simulation budget of a finished signoff run, for doc/architecture.rst: make budget RUN=C10
 # COMMIT is HEAD unless given, so give it where the build folder comes from another checkout.
-# BUDGET_OPTIONS=--file-times times the logs that a .control section leaves without an elapsed line.
+# --file-times times the logs that a .control section leaves without an elapsed line (BUDGET_OPTIONS= drops it).
 BUDGET_FROM ?= build/signoff/towl
 COMMIT ?= $(shell git rev-parse --short=7 HEAD)
+BUDGET_OPTIONS ?= --file-times
 budget:
 	@test -n "$(RUN)" || { echo "budget: name the run, as in make budget RUN=C10"; exit 1; }
 	python3 tb/budget.py $(BUDGET_FROM) --run "$(RUN)" --commit "$(COMMIT)" $(BUDGET_OPTIONS) --out doc/budget_table.rst

@@ -251,7 +251,7 @@ def check_times(build, report, faults):
             continue
         try:
             inner = json.loads(path.read_text())["checks"]
-            rows += [(f"faults: {name}, {check}", result["status"], float(result["seconds"])) for check, result in inner.items()]
+            rows += [(f"faults: {check} with {name} planted", result["status"], float(result["seconds"])) for check, result in inner.items()]
         except (OSError, ValueError, KeyError, TypeError, AttributeError):
             raise BudgetError(f"{path}: no checks with status and seconds")
     return rows
@@ -290,10 +290,11 @@ def render(run, commit, verdict, benches, faults, checks, logs):
     every = benches + faults
     seconds = sum(value for line in every for value in line.seconds)
     text = [HEADER, "",
-            f"Run {run} of commit {commit} ({verdict}) made {sum(len(line.seconds) for line in every)} ngspice runs "
-            f"for {number(seconds)} CPU seconds ({seconds / 3600:.2f} hours). "
+            f"Run {run} of commit {commit} ({verdict}) made {sum(len(line.seconds) for line in every)} bench runs "
+            f"with {number(seconds)} s ({seconds / 3600:.2f} hours) of ngspice elapsed time. "
             "A run's time is the 'Total elapsed time' at the end of its log, which includes reading the netlist and the models, "
-            "where 'Total analysis time' does not. It equals the CPU time of the run while every core is busy. "
+            "where 'Total analysis time' does not. ngspice 45 measures both by the clock, so they equal the CPU time of a run "
+            "only where it had a core of its own, and are longer where runs shared cores. "
             "Post scripts, the Python of command benches and the checks of signoff itself are not counted. "
             "A command bench makes one run for each corner or sample, and its time is that of every ngspice log in its folder.",
             ""]
@@ -304,7 +305,7 @@ def render(run, commit, verdict, benches, faults, checks, logs):
                  f"within {logs.worst:.2f} s on the {logs.compared} logs that have one.", ""]
     if "time-out" in marks:
         text += ["Rows marked (time-out) hold an ngspice run that tb/noise.py stopped at its own limit, and that limit is its time.", ""]
-    header = ["Bench", "Runs", "CPU s per run, mean", "CPU s per run, largest", "CPU s in all"]
+    header = ["Bench", "Runs", "Elapsed s per run, mean", "Elapsed s per run, largest", "Elapsed s in all"]
     rows = budget_rows(benches) + [total_row("Benches in all", benches)]
     if faults:
         rows += budget_rows(faults) + [total_row("Faults in all", faults)]

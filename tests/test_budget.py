@@ -311,3 +311,30 @@ def test_command_line_writes_table_and_fails_in_one_line(tmp_path):
     done = subprocess.run(script + ["--out", str(out)], capture_output=True, text=True)
     assert done.returncode != 0 and not out.exists()
     assert done.stderr.count("\n") == 1 and done.stderr.startswith("budget: ") and "run.log" in done.stderr
+
+
+def born(path):
+    return float(subprocess.run(["stat", "-c", "%.9W", str(path)], capture_output=True, text=True, check=True).stdout)
+
+
+@pytest.mark.parametrize("off, passes", [(0.9, True), (1.1, False), (-0.9, True), (-1.1, False)])
+def test_file_times_just_inside_and_past_tolerance(tmp_path, off, passes):
+    log = tmp_path / "run.log"
+    log.write_text(ngspice_log(100.0))
+    stamp = born(log) + 100.0 + off
+    os.utime(log, (stamp, stamp))
+    logs = budget.Logs(file_times=True)
+    if passes:
+        assert logs.seconds(log) == (100.0, None) and abs(logs.worst - abs(off)) < 0.01
+    else:
+        with pytest.raises(budget.BudgetError, match="off its elapsed line"):
+            logs.seconds(log)
+
+
+def test_fault_run_report_gives_its_wall_time(tmp_path):
+    build, config = tree(tmp_path)
+    write(build / "faults/open_via/run/report.json", json.dumps({"checks": {"lvs": {"status": "fail", "seconds": 10.0}}}))
+    assert rows_of(run_budget(build, config))["faults: lvs with open_via planted"] == ["fail", "10.0"]
+    write(build / "faults/open_via/run/report.json", "{")
+    with pytest.raises(budget.BudgetError, match="open_via/run/report.json"):
+        run_budget(build, config)
