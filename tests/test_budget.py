@@ -107,13 +107,13 @@ def test_names_run_and_commit_and_says_it_is_generated(tmp_path):
 def test_real_log_tail_reads_elapsed_not_analysis(tmp_path):
     # the tail holds "Total analysis time (seconds) = 128.12" and "Total elapsed time (seconds) = 129.425 "
     log = tmp_path / "run.log"
-    shutil.copy(CASES / "tuning_tt_run.log", log)
+    shutil.copy(CASES / "tuning_tt_run_log.txt", log)
     assert budget.Logs().seconds(log) == (129.425, None)
 
 
 def test_real_control_section_log_fails(tmp_path):
     log = tmp_path / "switching.log"
-    shutil.copy(CASES / "jitter_tt_switching.log", log)
+    shutil.copy(CASES / "jitter_tt_switching_log.txt", log)
     with pytest.raises(budget.BudgetError, match="no 'Total elapsed time' line"):
         budget.Logs().seconds(log)
 
