@@ -17,7 +17,7 @@ def failures(text):
     names = []
     for line in text.splitlines():
         words = line.split()
-        if len(words) > 2 and words[0].lower() == ".meas" and words[-1] == "failed!":
+        if len(words) > 2 and words[0].lower() in (".meas", "meas") and words[-1] == "failed!":
             names.append(words[2].lower())
     return names
 
@@ -193,63 +193,62 @@ RATIO_SLOTS = ["w20", "w30", "w60", "lone"]
 INTACT_PS = 50.0
 
 
-def slot_bounds(values):
-    """Start and end in ns of every slot: the 25 ns code in equal slots, then code 7 in two long ones."""
-    slot, long = values["slot_ns"], values["long_ns"]
-    if slot <= 0 or long <= values["settle_ns"]:
-        raise PostError("slot lengths must be positive and the long slots longer than the settling time")
-    bounds = {tag: (index * slot, (index + 1) * slot) for index, tag in enumerate(SINGLE_SLOTS + PAIR_SLOTS)}
-    slow = len(bounds) * slot
-    bounds["slow"] = (slow, slow + long)
-    bounds["fast"] = (slow + long, slow + 2 * long)
-    return bounds
-
-
-def slot_crossings(times, start, end, tag):
-    """Crossing times in ns that fall inside the slot; later ones belong to the slots after it."""
+def slot_crossings(times, end, tag):
+    """Crossing times in ns before the end of the slot's transient, where a later crossing has no earlier one missing."""
     present = [time for time in times if time is not None]
     if present != times[: len(present)] or present != sorted(present):
         raise PostError(f"slot {tag}: crossings found out of order")
-    if any(time < start for time in present):
+    if any(time < 0 for time in present):
         raise PostError(f"slot {tag}: a crossing lies before the slot starts")
     return [time for time in present if time < end]
 
 
 def restorer_figures(text):
+    """Each slot is its own transient from 0 to stop_TAG_ns; a measure of an edge that never came fails."""
     tags = SINGLE_SLOTS + PAIR_SLOTS + LONG_SLOTS
-    names = ["supply", "slot_ns", "long_ns", "settle_ns", "delay_lo_lone"]
+    names = ["supply", "delay_lo_lone"]
     optional = []
     for tag in tags:
-        names += [f"{name}_{tag}" for name in ("edge", "lo_up1", "width_lo", "delay", "width_out", "area")]
+        names += [f"edge_{tag}", f"area_{tag}", f"stop_{tag}_ns"]
+        optional += [f"{name}_{tag}" for name in ("lo_up1", "width_lo", "delay", "width_out")]
         crossings = 3 if tag in PAIR_SLOTS else 2
         optional += [f"up{index}_{tag}" for index in range(1, crossings + 1)]
         if tag in PAIR_SLOTS:
-            names += [f"{name}_{tag}" for name in ("spacing", "lo_up2", "gap_lo", "delay2_lo", "delay2")]
+            names.append(f"spacing_{tag}")
+            optional += [f"{name}_{tag}" for name in ("lo_up2", "gap_lo", "delay2_lo", "delay2")]
     values = read_measures(text, names)
-    ups = optional_measures(text, optional)
+    found_values = optional_measures(text, optional)
     supply = supply_of(values)
     ns = {name: value * 1e9 for name, value in values.items() if name != "supply" and not name.endswith("_ns")}
-    ns |= {name: value * 1e9 for name, value in ups.items() if value is not None}
-    bounds = slot_bounds(values)
+    ns |= {name: value * 1e9 for name, value in found_values.items() if value is not None}
 
-    pulses, width, lo_width, extra = {}, {}, {}, []
+    def needed(name, why):
+        if name not in ns:
+            raise PostError(f"{name}: missing, {why}")
+        return ns[name]
+
+    pulses, width, lo_width, extra, stop = {}, {}, {}, [], {}
     for tag in tags:
-        start, end = bounds[tag]
+        stop[tag] = values[f"stop_{tag}_ns"]
+        if stop[tag] <= 0:
+            raise PostError(f"slot {tag}: a transient of {stop[tag]:g} ns")
         edge = ns[f"edge_{tag}"]
-        if not start <= edge < end:
+        if not 0 <= edge < stop[tag]:
             raise PostError(f"slot {tag}: its input edge at {edge:.3f} ns lies outside the slot")
-        if tag in LONG_SLOTS and edge - start < values["settle_ns"]:
-            raise PostError(f"slot {tag}: the pulse comes before the bias current has settled")
         crossings = 3 if tag in PAIR_SLOTS else 2
         times = [ns.get(f"up{index}_{tag}") for index in range(1, crossings + 1)]
-        found = slot_crossings(times, start, end, tag)
+        found = slot_crossings(times, stop[tag], tag)
         pulses[tag] = len(found)
 
-        # a lost pulse reads as zero width; a pulse that is still high at the slot end spoils the next slot
-        width[tag] = ns[f"width_out_{tag}"] if found else 0.0
-        if found and found[0] + width[tag] >= end:
-            raise PostError(f"slot {tag}: the output pulse has not ended when the slot ends")
-        lo_width[tag] = ns[f"width_lo_{tag}"] if start <= ns[f"lo_up1_{tag}"] < end else 0.0
+        # a lost pulse reads as zero width; a pulse that is still high at the end of the slot cannot be judged
+        width[tag] = 0.0
+        if found:
+            width[tag] = needed(f"width_out_{tag}", f"so the output pulse of slot {tag} has not ended when the slot ends")
+            if found[0] + width[tag] >= stop[tag]:
+                raise PostError(f"slot {tag}: the output pulse has not ended when the slot ends")
+        lo_width[tag] = 0.0
+        if ns.get(f"lo_up1_{tag}", math.inf) < stop[tag]:
+            lo_width[tag] = needed(f"width_lo_{tag}", f"so LO of slot {tag} has not fallen when the slot ends")
         if tag not in PAIR_SLOTS:
             extra.append(values[f"area_{tag}"] * 1e9 / supply - width[tag])
 
@@ -259,22 +258,22 @@ def restorer_figures(text):
     ratios = [width[tag] / line for tag in RATIO_SLOTS]
 
     # second leading edge of each pair against the lone pulse, from VIN and from the restorer input LO
-    lone, lone_lo = ns["delay_lone"], ns["delay_lo_lone"]
     if pulses["lone"] != 1:
         raise PostError(f"slot lone: {pulses['lone']} pulses, where the pairs need exactly one to compare with")
+    lone, lone_lo = needed("delay_lone", "so the lone pulse has no delay"), ns["delay_lo_lone"]
     shift, restorer_shift, gap = {}, {}, {}
     for tag in PAIR_SLOTS:
-        start, end = bounds[tag]
         second = ns[f"edge_{tag}"] + ns[f"spacing_{tag}"]
         if pulses[tag] >= 2:
-            shift[tag] = 1e3 * (ns[f"delay2_{tag}"] - lone)
+            shift[tag] = 1e3 * (needed(f"delay2_{tag}", "where VOUT rose twice") - lone)
         else:
             # the second edge is lost, so it is late by at least the rest of the slot
-            shift[tag] = 1e3 * (end - second - lone)
-        if start <= ns[f"lo_up2_{tag}"] < end:
-            gap[tag] = ns[f"gap_lo_{tag}"]
+            shift[tag] = 1e3 * (stop[tag] - second - lone)
+        if ns.get(f"lo_up2_{tag}", math.inf) < stop[tag]:
+            gap[tag] = needed(f"gap_lo_{tag}", "where LO rose twice")
             if pulses[tag] >= 2:
-                restorer_shift[tag] = 1e3 * ((ns[f"delay2_{tag}"] - ns[f"delay2_lo_{tag}"]) - (lone - lone_lo))
+                through = needed(f"delay2_{tag}", "where VOUT rose twice") - needed(f"delay2_lo_{tag}", "where LO rose twice")
+                restorer_shift[tag] = 1e3 * (through - (lone - lone_lo))
 
     figures = {
         "delay_ns": lone,
