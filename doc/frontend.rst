@@ -342,12 +342,88 @@ Both rows are met at every corner and Ve. The dead time runs from 35.71 to 53.23
 
 The injected pulse at X is 4.82 (ff_cold) to 6.31 ns (ss_hot) wide at Ve = 2.3 V against about 4 ns on the schematic, because the one-shot's starved delay charges its 4.5 x 4.5 um MIM together with some 11 fF of wiring and the latch gates load their own nets. No row holds w_inj, but the restorer and the window rule of the column use it, so the stage issue must take the extracted width.
 
-The photon sweep (``tb/frontend_photon.sp``, stretch row ``photon_bad_cases``, ``doc/stage.rst``) also runs on the extracted front end, 59 of them in one transient. In F1 its ff_cold run stopped at 4.5 ns with "Timestep too small" on a SPAD's switch, because the trapezoidal rule stalls there on the extracted netlist. Integrated by Gear it then stalled on the GATE edge, which 59 front ends load through an ideal source. With Gear, KLU and GATE driven through 10 Ohm, the sweep gives no bad case at tt, ss_hot and ff_cold in 254, 240 and 305 s (run PH4), where the trapezoidal runs of F1 took 678 s at tt. Node X of each front end in the sweep now carries the stage's whole load, the NOR pull-up and the line driver (``towl_bench_xload``) in place of the NOR alone, and the sweep again gives no bad case at the three corners, with the device-voltage figures of C6 within 2 mV (run PH5).
+The photon sweep (``tb/frontend_photon.sp``, stretch row ``photon_bad_cases``, ``doc/stage.rst``) also runs on the extracted front end, one for each photon time in one transient. In F1 its ff_cold run stopped at 4.5 ns with "Timestep too small" on a SPAD's switch, because the trapezoidal rule stalls there on the extracted netlist. Integrated by Gear it then stalled on the GATE edge, which 59 front ends load through an ideal source. With Gear, KLU and GATE driven through 10 Ohm, the sweep gives no bad case at tt, ss_hot and ff_cold in 254, 240 and 305 s (run PH4), where the trapezoidal runs of F1 took 678 s at tt. Node X of each front end in the sweep now carries the stage's whole load, the NOR pull-up and the line driver (``towl_bench_xload``) in place of the NOR alone, and the sweep again gives no bad case at the three corners, with the device-voltage figures of C6 within 2 mV (run PH5).
+
+Photon times
+~~~~~~~~~~~~
+
+The sweep places its photons 0.25 ns apart from 2 ns before to 1 ns after each GATE edge, and 1 ns apart from 6 to 3 ns before it, 17 photons for each edge. Together with the photon well inside the window, 35 front ends run in one transient. The 0.25 ns times from 5.75 to 2.25 ns ahead of either edge (``r01`` to ``r15`` and ``f01`` to ``f15``, less ``r04``, ``r08``, ``r12`` and their ``f`` twins) were left out after the full sweep of run RF1, in which every one of them gave the outcome of its neighbours at tt, ss_hot and ff_cold. No photon of the rise sweep ahead of GATE injects, every photon of the fall sweep that far ahead gives one pulse within 0.05 ns of the full width, and none of the left-out front ends holds a worst device voltage. The outcome changes between 0.27 and 0.02 ns before GATE rises at all three corners, and before GATE falls between 1.27 and 1.02 ns at ss_hot, 1.02 and 0.77 ns at tt and 0.77 and 0.52 ns at ff_cold, so every change lies inside the 0.25 ns span. A front end keeps the tag of its time on the 0.25 ns grid (``xfe_f21`` is 0.75 ns before GATE falls). GATE is driven through 10 Ohm times 59 over 35, 16.9 Ohm, so that it keeps the edge that the 59 front ends gave it. With 10 Ohm it crossed VDD/2 8 ps earlier and moved the last injecting photon to 1.012 ns before GATE falls at tt (run P10).
+
+Side by side, the 59 front ends of run RF1 and the 35 of run P11 give the same outcome for every photon time that both simulate, at all three corners, and neither has a bad case:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Run
+     - sensing delay (ns)
+     - earliest and latest injecting photon (ns from its GATE edge)
+     - width of P (ns)
+     - thin oxide (V)
+     - thick oxide, gate (V)
+     - thick oxide, drain to source (V)
+     - run time (s)
+   * - tt
+     - RF1
+     - 0.628
+     - -0.02, -1.02
+     - 5.558 to 5.607
+     - 2.14383
+     - 3.31504
+     - 3.47007
+     - 920
+   * - tt
+     - P11
+     - 0.628
+     - -0.02, -1.02
+     - 5.558 to 5.607
+     - 2.14382
+     - 3.31504
+     - 3.47007
+     - 164
+   * - ss_hot
+     - RF1
+     - 0.788
+     - -0.02, -1.27
+     - 6.260 to 6.307
+     - 2.01092
+     - 3.32138
+     - 3.49330
+     - 839
+   * - ss_hot
+     - P11
+     - 0.788
+     - -0.02, -1.27
+     - 6.257 to 6.307
+     - 2.01045
+     - 3.32138
+     - 3.49330
+     - 97
+   * - ff_cold
+     - RF1
+     - 0.521
+     - -0.02, -0.77
+     - 4.759 to 4.809
+     - 2.44856
+     - 3.31135
+     - 3.43936
+     - 1136
+   * - ff_cold
+     - P11
+     - 0.521
+     - -0.02, -0.77
+     - 4.750 to 4.806
+     - 2.44856
+     - 3.31135
+     - 3.43936
+     - 137
+
+A width of P moves by at most 9.4 ps, for the fall photons 6 to 3 ns ahead of GATE at ff_cold, which is 0.2% of the width against the 30% of a runt. The worst device voltages stay within 0.5 mV, on the same devices or, for the gate oxide, on the neighbouring front end at the same voltage. The run times of RF1 are those of its log files, three sweeps at once on a machine running some 16 simulations, because the deck then ended without ngspice's time. P11's are ngspice's "Total elapsed time", on a machine about as busy. Side by side at tt, the 59 front ends took 337 s and the 35 took 150 s of wall time, 320 and 142 s of CPU (run P13), so the sweep costs 0.45 of what it did. Steps of at most 100 ps in place of 50 ps moved the sensing delay at ff_cold by 0.4 ps and the least width by 8 ps and were not faster (run P12), so the step stays at 50 ps.
 
 Device voltages
 ---------------
 
-``tb/voltages.py`` runs after each front-end bench and after the photon sweep. It judges every instance of ``towl_frontend`` in the deck (``xdut`` in the front-end benches, the 59 front ends ``xfe_r00`` to ``xfe_ref`` in the sweep). The bench writes every node voltage of the transient (``wrdata voltages.txt all``), and the script maps each device terminal of the extracted cell to its vector and reports the largest voltage between any two terminals of a thin-oxide device (limit 1.98 V), across the gate oxide of a g5v0d10v5 device (gate to source, drain or body, limit 5.5 V) and from drain to source of a g5v0d10v5 device (limit 10.5 V), over the whole transient. Samples are ngspice's own time points. The sweep saves no device internal nodes (``.save nointernals``) and writes node voltages alone (``wrdata voltages.txt allv``), because the full set (``all``) holds 4.8 times as many vectors in the injection bench. Its file holds 2132 vectors at 1985 time points (76 MB at tt), and the script takes 4 s on it.
+``tb/voltages.py`` runs after each front-end bench and after the photon sweep. It judges every instance of ``towl_frontend`` in the deck (``xdut`` in the front-end benches, the 35 front ends ``xfe_r00`` to ``xfe_ref`` in the sweep). The bench writes every node voltage of the transient (``wrdata voltages.txt all``), and the script maps each device terminal of the extracted cell to its vector and reports the largest voltage between any two terminals of a thin-oxide device (limit 1.98 V), across the gate oxide of a g5v0d10v5 device (gate to source, drain or body, limit 5.5 V) and from drain to source of a g5v0d10v5 device (limit 10.5 V), over the whole transient. Samples are ngspice's own time points. The sweep saves no device internal nodes (``.save nointernals``) and writes node voltages alone (``wrdata voltages.txt allv``), because the full set (``all``) holds 4.8 times as many vectors in the injection bench. Its file holds 1304 vectors at 1547 time points (36 MB at tt, run P11), and the script takes a few seconds on it.
 
 The table gives the worst of both benches and both Ve at each corner of run F1.
 
@@ -449,5 +525,15 @@ Runs
      - ``fe_inject --schematic`` at tt, fs_hot and ss_hot at commit 5667094 with LP and LN edited in the netlist
    * - P6
      - ``fe_inject --schematic`` at tt, fs_hot and ss_hot at commit 2f5f577 with the SL inverter edited to g5v0d10v5 devices (W 0.42 and 1.26, L 0.5)
+   * - RF1
+     - ``signoff run signoff/towl.toml`` at commit 1447296, the sweep of 59 front ends; its photon runs are the reference for P10 to P13
+   * - P10
+     - ``signoff sim signoff/towl.toml photon --corner tt,ss_hot`` with the 35 front ends and GATE still driven through 10 Ohm
+   * - P11
+     - ``signoff sim signoff/towl.toml photon`` at tt, ss_hot and ff_cold with the deck that ``tb/gen_photon.py`` now writes (35 front ends, GATE through 16.9 Ohm)
+   * - P12
+     - as P11 at ff_cold, with ``.tran 50p {end} 0 100p``
+   * - P13
+     - ngspice on P11's tt run folder, once with the deck of commit 1447296 and once with the present deck, side by side
    * - V1
      - ``signoff sim signoff/towl.toml photon --corner tt`` with ``tb/voltages.py`` after the sweep, 579 s, on the deck of 59fdb91, which still integrated by the trapezoidal rule with an ideal GATE source

@@ -379,7 +379,7 @@ The pull-up of node X was widened from 1.68 to 2.52 um after its rising delay fr
 Photon sweep
 ~~~~~~~~~~~~
 
-``photon`` places 58 photons in 0.25 ns steps from 6 ns before to 1 ns after each GATE edge, one front end each, and judges P. A bad case is a pulse before GATE less its sensing delay, a second pulse, a runt (a width more than 30% from that of a photon well inside the window, or a swing past a quarter of VDD that never reaches VDD/2) or a photon inside the window that injects nothing.
+``photon`` places photons 0.25 ns apart from 2 ns before to 1 ns after each GATE edge and 1 ns apart from 6 to 3 ns before it, one front end each, and judges P. ``doc/frontend.rst`` gives the times left out and the figures on the extracted front end. The table below comes from run C1, which placed 58 photons in 0.25 ns steps from 6 ns before each edge on the schematic. A bad case is a pulse before GATE less its sensing delay, a second pulse, a runt (a width more than 30% from that of a photon well inside the window, or a swing past a quarter of VDD that never reaches VDD/2) or a photon inside the window that injects nothing.
 
 .. list-table::
    :header-rows: 1

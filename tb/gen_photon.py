@@ -9,19 +9,31 @@ FIRST_PS = -6000
 LAST_PS = 1000
 INSIDE_PS = 8000
 
+# The outcome changes within 1.3 ns ahead of either edge, so every time from 2 ns ahead of it is simulated. Ahead
+# of that every photon gave the outcome of its neighbours at tt, ss_hot and ff_cold (doc/frontend.rst), so one
+# time in four is kept there.
+DENSE_FROM_PS = -2000
+SPARSE_STEP_PS = 1000
+
+# GATE was driven through 10 Ohm for the 59 front ends of the sweep in 0.25 ns steps all through. The resistance
+# grows as front ends are left out, so that GATE keeps the edge that those 59 gave it.
+GATE_OHM = 10
+GATE_CASES = 59
+
 # measures that fail where a case gives no pulse, or only one
 MAY_FAIL = ("up1", "up2", "width")
 
 
 def offsets_ps():
-    return list(range(FIRST_PS, LAST_PS + 1, STEP_PS))
+    return list(range(FIRST_PS, DENSE_FROM_PS, SPARSE_STEP_PS)) + list(range(DENSE_FROM_PS, LAST_PS + 1, STEP_PS))
 
 
 def cases():
-    """(tag, edge, offset in ps) of every front end: the rise sweep, the fall sweep and the reference."""
+    """(tag, edge, offset in ps) of every front end: the rise sweep, the fall sweep and the reference. A tag counts
+    0.25 ns steps from the first time, so that a time keeps its tag whichever times are simulated."""
     found = []
     for edge, letter in (("rise", "r"), ("fall", "f")):
-        found += [(f"{letter}{index:02d}", edge, offset) for index, offset in enumerate(offsets_ps())]
+        found += [(f"{letter}{(offset - FIRST_PS) // STEP_PS:02d}", edge, offset) for offset in offsets_ps()]
     found.append(("ref", "rise", INSIDE_PS))
     return found
 
@@ -55,10 +67,10 @@ def deck():
         "varm arm 0 {vdd}",
         "vq vq 0 0",
         "vgate gate_drive 0 pwl(0 0 {rise-50p} 0 {rise+50p} {vdd} {fall-50p} {vdd} {fall+50p} 0)",
-        "rgate gate_drive gate 10",
+        f"rgate gate_drive gate {GATE_OHM * GATE_CASES / len(cases()):.4g}",
         "",
         "* bench bias until the bias cell exists: ideal currents into diode devices, and VQ from an ideal source.",
-        "* Each front end has its own bench bias, because 59 holds switching on one GATE edge would kick a",
+        f"* Each front end has its own bench bias, because {len(cases())} holds switching on one GATE edge would kick a",
         "* shared bias line far harder than the stages of a column do. Node X carries the stage's load (its NOR",
         "* with VIN low and the line driver), and the injected pulse is judged at P.",
     ]
@@ -77,8 +89,8 @@ def deck():
     lines += [
         "",
         ".ic " + " ".join(f"v(k_{tag})={{vhv}}" for tag, _, _ in cases()),
-        "* Gear and a 10 Ohm GATE driver: on the extracted front ends the trapezoidal rule stalls where a SPAD's",
-        "* switch opens, and an ideal source stalls on a GATE edge that carries 59 front ends",
+        "* Gear and a resistive GATE driver: on the extracted front ends the trapezoidal rule stalls where a SPAD's",
+        "* switch opens, and an ideal source stalls on a GATE edge that carries every front end",
         ".options klu method=gear",
         ".tran 50p {end}",
         "",
@@ -107,6 +119,7 @@ def deck():
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata voltages.txt allv",
+        "rusage",
         "quit",
         ".endc",
         "",

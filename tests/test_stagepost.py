@@ -103,13 +103,13 @@ def test_photon_clean_tt():
 
 @pytest.mark.parametrize("ratio, runts", [(0.69, 1), (0.71, 0), (1.29, 0), (1.31, 1)])
 def test_photon_full_width_limits(ratio, runts):
-    figures = photon(inject(clean_tt(), "f10", width_ns=ratio * FULL_TT))
+    figures = photon(inject(clean_tt(), "f12", width_ns=ratio * FULL_TT))
     assert figures["runts"] == runts
     assert figures["bad_cases"] == runts
 
 
 def test_photon_pulse_that_never_ends_is_a_runt():
-    figures = photon(fail(clean_tt(), "width_f10"))
+    figures = photon(fail(clean_tt(), "width_f12"))
     assert figures["runts"] == 1
 
 
@@ -175,13 +175,13 @@ def test_photon_case_counted_once():
 
 @pytest.mark.parametrize("first, last", [(3.0, 3.1), (3.1, 3.0)])
 def test_photon_width_least(first, last):
-    figures = photon(inject(inject(clean_tt(), "r25", first), "f10", last))
+    figures = photon(inject(inject(clean_tt(), "r25", first), "f12", last))
     assert figures["width_least_ns"] == pytest.approx(3.0)
 
 
 @pytest.mark.parametrize("first, last", [(4.5, 4.6), (4.6, 4.5)])
 def test_photon_width_greatest(first, last):
-    figures = photon(inject(inject(clean_tt(), "r25", first), "f10", last))
+    figures = photon(inject(inject(clean_tt(), "r25", first), "f12", last))
     assert figures["width_greatest_ns"] == pytest.approx(4.6)
 
 
@@ -191,30 +191,27 @@ def test_photon_reference_lost():
 
 
 def test_photon_sweep_without_any_pulse():
-    text = PHOTON_TT
-    for index in range(24, 29):
-        text = lose(text, f"r{index:02d}")
-    with pytest.raises(PostError, match="rise sweep"):
-        photon(text)
-    text = PHOTON_TT
-    for index in range(0, 23):
-        text = lose(text, f"f{index:02d}")
-    with pytest.raises(PostError, match="fall sweep"):
-        photon(text)
+    for edge in ("rise", "fall"):
+        text = PHOTON_TT
+        for tag, side, _ in gen_photon.cases():
+            if side == edge and tag != "ref" and not has_failure(text, f"up1_{tag}"):
+                text = lose(text, tag)
+        with pytest.raises(PostError, match=f"{edge} sweep"):
+            photon(text)
 
 
 @pytest.mark.parametrize("text", [
-    drop(PHOTON_TT, "photon_r10"),
-    drop(PHOTON_TT, "peak_f03"),
+    drop(PHOTON_TT, "photon_r12"),
+    drop(PHOTON_TT, "peak_f04"),
     drop(PHOTON_TT, "sense"),
     drop(PHOTON_TT, "gate_fall"),
     drop(PHOTON_TT, "supply"),
     drop(PHOTON_TT, "up1_r24"),
     drop_failure(PHOTON_TT, "up2_r24"),
-    drop_failure(PHOTON_TT, "width_r03"),
+    drop_failure(PHOTON_TT, "width_r04"),
     replace(PHOTON_TT, "width_r25", "nan"),
     replace(PHOTON_TT, "width_r25", "failed"),
-    replace(PHOTON_TT, "photon_f05", "abc"),
+    replace(PHOTON_TT, "photon_f08", "abc"),
     replace(PHOTON_TT, "supply", "0"),
     PHOTON_TT + "width_r25 = 4.1e-09\n",
     PHOTON_TT + failure_line("up1_r00") + "\n",
@@ -237,11 +234,21 @@ def test_photon_deck_is_generated():
 
 def test_photon_cases():
     found = gen_photon.cases()
-    assert len(found) == 29 + 29 + 1
-    for edge in ("rise", "fall"):
-        offsets = [offset for _, side, offset in found[:-1] if side == edge]
-        assert offsets[0] == -6000 and offsets[-1] == 1000
-        assert all(later - earlier == 250 for earlier, later in zip(offsets, offsets[1:]))
+    assert len(found) == 17 + 17 + 1
+    assert found[-1] == ("ref", "rise", 8000)
+    for edge, letter in (("rise", "r"), ("fall", "f")):
+        cases = [(tag, offset) for tag, side, offset in found[:-1] if side == edge]
+        offsets = [offset for _, offset in cases]
+        assert offsets[:5] == [-6000, -5000, -4000, -3000, -2000] and offsets[-1] == 1000
+        assert all(later - earlier == 250 for earlier, later in zip(offsets[4:], offsets[5:]))
+        assert all(tag == f"{letter}{(offset + 6000) // 250:02d}" for tag, offset in cases)
+
+
+def test_photon_gate_driver_keeps_the_full_sweep_edge():
+    # 10 Ohm drove the 59 front ends of the sweep in 0.25 ns steps throughout
+    line = next(line for line in gen_photon.deck().splitlines() if line.startswith("rgate "))
+    ohm = float(line.split()[-1])
+    assert ohm * len(gen_photon.cases()) == pytest.approx(10 * 59, rel=1e-3)
 
 
 def test_photon_may_fail_matches_deck():
