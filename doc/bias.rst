@@ -174,6 +174,56 @@ The figures below come from ``signoff sim`` on the schematic bias cell at commit
 
 After a 100 us ramp I0 is within 0.03% of its settled value 2 us after the ramp at every corner, so the stretch row ``bias_startup`` (at most 5%) is met at both ramps and ``bias_idle`` (at most 10 uA, the larger of ARM low and high) at 9.62 uA. The line current follows the resistor corner: it is 16% low at ss_hot and 20% high at ff_cold, where the low MIM corner also shortens the units, which is why TUNE reaches down to about 0.6.
 
+The 100 us ramp is integrated with steps of at most 100 ns, a thousandth of the ramp, and the 1 us ramp with steps of at most 10 ns as before. Against 10 ns steps through the whole 100 us ramp (run RF1) the figures of that ramp stay the same at every corner (run SU10). The I0 error moves by at most 0.0012 percentage points, which cannot flip the 5% row. Its largest departure lies at the start of the window, where ngspice's first point now comes later (2.05 in place of 2.005 us after the ramp at tt). The idle current stays the same to six digits and the TUNE ratios within 0.00001. The runs of the 1 us ramp give RF1's figures to every digit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - I0 error, 100 us ramp, RF1 (%)
+     - SU10 (%)
+     - idle, RF1 (uA)
+     - SU10 (uA)
+     - run time, RF1 (s)
+     - SU10 (s)
+   * - tt
+     - 0.0090
+     - 0.0080
+     - 8.020
+     - 8.020
+     - 544
+     - 31
+   * - ss_hot
+     - 0.0205
+     - 0.0200
+     - 6.823
+     - 6.823
+     - 504
+     - 37
+   * - ff_cold
+     - 0.0034
+     - 0.0028
+     - 9.622
+     - 9.622
+     - 414
+     - 38
+   * - sf_cold
+     - 0.0085
+     - 0.0075
+     - 8.013
+     - 8.013
+     - 426
+     - 35
+   * - fs_hot
+     - 0.0100
+     - 0.0089
+     - 8.073
+     - 8.073
+     - 417
+     - 20
+
+The run times are ngspice's "Total elapsed time" on a machine whose 8 cores carried a load of 14 to 18, and RF1 ran in the busiest part of it. Side by side at tt the 100 us ramp took 182 s with 10 ns steps and 22 s with the new ones (run SU12), while the runs of the 1 us ramp cost what they did. KLU ran the ten runs of the bench in 324 s against 430 s side by side (runs SU11 and SU10) and gave the same figures for the 100 us ramp, but after the 1 us ramp it moved I0's error by up to 0.0008 percentage points, at ff_cold from 0.1249 to 0.1241%, which would print as 0.12 in place of 0.13. The bench keeps the default solver. Run RF1 is ``signoff run signoff/towl.toml`` at commit 1447296, SU10 ``signoff sim signoff/towl.toml startup`` at every locked corner and both ramps with the present deck and the netlists of 1447296, SU11 the same with ``.options klu`` in the deck, and SU12 ngspice on SU10's run folder at tt and 100 us, once with the deck of 1447296 and once with the present one.
+
 An idle line leaks 4.1 uA at fs_hot, 125 C, so eight stages would leak some 33 uA there, against the 5 uA that the budget allows for the stages and the 20 uA of the column's idle row. The leakage flows through the switch devices of the units that are off while their starving devices are on. It belongs to the column idle bench, which comes with the tiler.
 
 Temperature drift
