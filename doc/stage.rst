@@ -473,6 +473,86 @@ Inputs of 2 ns and more leave at w_line within 7%, and no slot gives more than o
 
 The pair misses S1. At tt and ss_hot the 1.5 ns gap between the two pulses closes in the line, before the restorer, so they leave as one pulse. At ff_cold they leave as two, but the second edge is 273 ps early against the lone pulse, of which the restorer adds 10 ps. The recovery time t_rec, the least gap at LO after which a second leading edge passes within 50 ps, is 1.84 ns at tt, 1.53 ns at ss_hot and 1.22 ns at ff_cold, above the 1.5 ns that the window rule assumed at the first two. A gap must therefore be wider than both the line's critical width and t_rec, and the window rule τg + w_line + 2 ns ≤ τd leaves too little. The rule is to be set from these figures, measured again after extraction, when the stage is drawn (``unbuilt:cell:towl_stage``).
 
+``restorer`` runs its inputs one after another in a single transient (``tb/gen_restorer.py`` writes ``tb/stage_restorer.sp``). Each slot lasts until the stage has had at least 17 ns at ss_hot to settle after its output: 45 ns for the 1.2 and 1.5 ns pulses, 55 ns for the other single pulses and the pairs, 95 ns at code 7 with the low current and 75 ns with the high one, where each pulse still comes 25 ns after its current step. The 5.5 ns pair keeps 60 ns, because a lost second edge counts as late by the rest of its slot. The run is 980 ns long, where the former bench ran 1180 ns in 60 ns slots and two slots of 140 ns at code 7.
+
+Single pulses in 45 ns slots moved the lone pulse at ss_hot by 2.8 ps and the pair's second edge by 2.1 ps (run RS15), so those slots take 55 ns. Each input in a transient of its own, from its own operating point, saves a little more time (905 ns), but at ff_cold a first pulse after the operating point leaves the stage wider than a later one. The lone pulse came out 8.7 ps wider there and the pair's second edge shift moved from 273 to 276 ps (run RS10), while 120 ns slots in the former bench moved no figure by more than 0.3 ps (run RS17). A column passes later pulses, so the bench keeps the stage in the state that earlier pulses leave.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Run
+     - delay (ns)
+     - w_line (ns)
+     - width ratio farthest from 1
+     - most pulses
+     - second edge shift (ps)
+     - 1.2 ns in, ratio
+     - t_rec (ns)
+     - run time (s)
+   * - tt
+     - RF1
+     - 20.869
+     - 3.622
+     - 0.9989
+     - 1
+     - 28581
+     - 0
+     - 1.837
+     - 737
+   * - tt
+     - RS19
+     - 20.869
+     - 3.622
+     - 0.9989
+     - 1
+     - 28581
+     - 0
+     - 1.837
+     - 110
+   * - ss_hot
+     - RF1
+     - 24.700
+     - 4.064
+     - 0.9333
+     - 1
+     - 24750
+     - 0
+     - 1.527
+     - 717
+   * - ss_hot
+     - RS19
+     - 24.700
+     - 4.064
+     - 0.9333
+     - 1
+     - 24750
+     - 0
+     - 1.527
+     - 130
+   * - ff_cold
+     - RF1
+     - 17.810
+     - 3.085
+     - 1.0039
+     - 1
+     - 273
+     - 0
+     - 1.217
+     - 741
+   * - ff_cold
+     - RS19
+     - 17.810
+     - 3.085
+     - 1.0039
+     - 1
+     - 273
+     - 0
+     - 1.217
+     - 156
+
+Every time that the post script prints lies within 0.34 ps, and every ratio within 0.00003, of RF1's at the three corners, and every row reads the same. The deck runs with ``.options klu``, which gave the figures of the default solver (run RS16) to every digit that the post script prints at the three corners (run RS19) and ran 11% faster side by side at tt, 131 s against 146 s (run RS18). With each input in a transient of its own it had been 10% slower (run RS12). The run times are ngspice's "Total elapsed time", RF1's at a load of about 16 on the 8 cores and RS19's at a load of about 5. Side by side at tt and without KLU the former bench took 188 s and the present one 158 s (run RS14).
+
 Simulation cost
 ---------------
 
@@ -555,3 +635,30 @@ Runs
    * - K4
      - ``signoff sim signoff/towl.toml tuning --corner tt --at temp=-40 --at vdd=1.62 --schematic`` with ``.options klu`` in the deck
      - 7e71e03 with that line added
+   * - RF1
+     - ``signoff run signoff/towl.toml``, the reference for the restorer runs below
+     - 1447296
+   * - RS10
+     - ``signoff sim signoff/towl.toml restorer --corner tt,ss_hot,ff_cold`` with each input in a transient of its own, from its own operating point
+     - d56abed, before the deck's ``rusage`` line
+   * - RS12
+     - ngspice on RS10's tt run folder with RS10's deck and with ``.options klu`` added, side by side
+     - d56abed
+   * - RS14
+     - ngspice on RS16's tt run folder with the deck of 1447296 and with RS16's deck, side by side
+     - RS16's deck
+   * - RS15
+     - as RS16, with 45 ns slots for every single pulse
+     - d56abed with that deck
+   * - RS16
+     - ``signoff sim signoff/towl.toml restorer --corner tt,ss_hot,ff_cold`` with the single transient of this page, before ``.options klu``
+     - d56abed with that deck
+   * - RS17
+     - ngspice on a restorer run folder of ``signoff sim`` at ff_cold, with the deck of 1447296 and 120 ns slots
+     - 1447296's deck, edited
+   * - RS18
+     - ngspice on RS16's tt run folder with RS16's deck and with ``.options klu`` added, side by side
+     - RS16's deck
+   * - RS19
+     - as RS16, with ``.options klu``, the deck that ``tb/gen_restorer.py`` writes now
+     - d56abed with that deck

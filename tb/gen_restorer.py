@@ -1,19 +1,19 @@
-"""Writes tb/stage_restorer.sp, one transient from its own operating point for each input of the restorer bench."""
+"""Writes tb/stage_restorer.sp, the restorer bench: every input in a slot of its own, all slots in one transient."""
 
 import pathlib
 import sys
 
 DECK = pathlib.Path(__file__).resolve().parent / "stage_restorer.sp"
 
-# tag, first width, spacing of the leading edges (None for a single pulse), second width, slowest code and current
-# (nominal, low or high), length of the transient; all times in ns
+# tag, first width, spacing of the leading edges (None for a single pulse), second width, current (nominal at the
+# 25 ns code, low or high at code 7) and slot length; all times in ns
 SLOTS = [
     ("w12", 1.2, None, None, "nominal", 45),
     ("w15", 1.5, None, None, "nominal", 45),
-    ("w20", 2, None, None, "nominal", 45),
-    ("w30", 3, None, None, "nominal", 45),
-    ("w60", 6, None, None, "nominal", 45),
-    ("lone", 3.5, None, None, "nominal", 45),
+    ("w20", 2, None, None, "nominal", 55),
+    ("w30", 3, None, None, "nominal", 55),
+    ("w60", 6, None, None, "nominal", 55),
+    ("lone", 3.5, None, None, "nominal", 55),
     ("pair", 4, 5.5, 3.5, "nominal", 60),
     ("gap100", 4, 5, 3.5, "nominal", 55),
     ("gap200", 4, 6, 3.5, "nominal", 55),
@@ -24,59 +24,82 @@ SLOTS = [
     ("gap350", 4, 7.5, 3.5, "nominal", 55),
     ("gap450", 4, 8.5, 3.5, "nominal", 55),
     ("slow", 3.5, None, None, "low", 95),
-    ("fast", 3.5, None, None, "high", 60),
+    ("fast", 3.5, None, None, "high", 75),
 ]
-LEVELS = {"nominal": ("0", "1"), "low": ("1", "tune_low"), "high": ("1", "tune_high")}
 
-# a single pulse puts its second pulse a second after the first, far beyond every transient
-NO_SECOND_S = 1
+# an input comes this long after its slot starts, and at code 7 a settling time later, after the current step
+LEAD_NS = 5
+SETTLE_NS = 25
+EDGE_NS = 0.1
 
 
 def pairs():
     return [tag for tag, _, spacing, _, _, _ in SLOTS if spacing is not None]
 
 
-def measures(tag, stop_ns, paired):
-    half = "$&half"
+def starts():
+    """Start of every slot in ns, and the end of the last."""
+    found, time = {}, 0.0
+    for tag, *_, length in SLOTS:
+        found[tag] = time
+        time += length
+    return found, time
+
+
+def ns(value):
+    return f"{round(value, 4):g}n"
+
+
+def input_points():
+    begin, _ = starts()
+    points = ["0 0"]
+    for tag, first, spacing, second, level, _ in SLOTS:
+        edge = begin[tag] + LEAD_NS + (SETTLE_NS if level != "nominal" else 0)
+        pulses = [(edge, first)] + ([(edge + spacing, second)] if spacing is not None else [])
+        for rise, width in pulses:
+            points += [f"{ns(rise)} 0", f"{ns(rise + EDGE_NS)} {{vdd}}", f"{ns(rise + width)} {{vdd}}",
+                       f"{ns(rise + width + EDGE_NS)} 0"]
+    return points
+
+
+def measures(tag, start, stop, paired):
+    half = "'vdd/2'"
+    after = f"td={ns(start)}"
     vin, lo, out = "v(vin)", "v(xdut.lo)", "v(vout)"
     lines = [
-        f"meas tran edge_{tag} when {vin}={half} rise=1",
-        f"meas tran width_in_{tag} trig {vin} val={half} rise=1 targ {vin} val={half} fall=1",
-        f"meas tran lo_up1_{tag} when {lo}={half} rise=1",
-        f"meas tran delay_lo_{tag} trig {vin} val={half} rise=1 targ {lo} val={half} rise=1",
-        f"meas tran width_lo_{tag} trig {lo} val={half} rise=1 targ {lo} val={half} fall=1",
-        f"meas tran delay_{tag} trig {vin} val={half} rise=1 targ {out} val={half} rise=1",
-        f"meas tran width_out_{tag} trig {out} val={half} rise=1 targ {out} val={half} fall=1",
+        f".meas tran start_{tag}_ns param='{start:g}'",
+        f".meas tran stop_{tag}_ns param='{stop:g}'",
+        f".meas tran edge_{tag} when {vin}={half} rise=1 {after}",
+        f".meas tran width_in_{tag} trig {vin} val={half} rise=1 {after} targ {vin} val={half} fall=1 {after}",
+        f".meas tran lo_up1_{tag} when {lo}={half} rise=1 {after}",
+        f".meas tran delay_lo_{tag} trig {vin} val={half} rise=1 {after} targ {lo} val={half} rise=1 {after}",
+        f".meas tran width_lo_{tag} trig {lo} val={half} rise=1 {after} targ {lo} val={half} fall=1 {after}",
+        f".meas tran delay_{tag} trig {vin} val={half} rise=1 {after} targ {out} val={half} rise=1 {after}",
+        f".meas tran width_out_{tag} trig {out} val={half} rise=1 {after} targ {out} val={half} fall=1 {after}",
     ]
     if paired:
         lines += [
-            f"meas tran spacing_{tag} trig {vin} val={half} rise=1 targ {vin} val={half} rise=2",
-            f"meas tran lo_up2_{tag} when {lo}={half} rise=2",
-            f"meas tran gap_lo_{tag} trig {lo} val={half} fall=1 targ {lo} val={half} rise=2",
-            f"meas tran delay2_lo_{tag} trig {vin} val={half} rise=2 targ {lo} val={half} rise=2",
-            f"meas tran delay2_{tag} trig {vin} val={half} rise=2 targ {out} val={half} rise=2",
+            f".meas tran spacing_{tag} trig {vin} val={half} rise=1 {after} targ {vin} val={half} rise=2 {after}",
+            f".meas tran lo_up2_{tag} when {lo}={half} rise=2 {after}",
+            f".meas tran gap_lo_{tag} trig {lo} val={half} fall=1 {after} targ {lo} val={half} rise=2 {after}",
+            f".meas tran delay2_lo_{tag} trig {vin} val={half} rise=2 {after} targ {lo} val={half} rise=2 {after}",
+            f".meas tran delay2_{tag} trig {vin} val={half} rise=2 {after} targ {out} val={half} rise=2 {after}",
         ]
-    lines += [f"meas tran up{index}_{tag} when {out}={half} rise={index}" for index in range(1, 4 if paired else 3)]
-    lines += [
-        f"meas tran area_{tag} integ {out} from=0 to={stop_ns}n",
-        f"let stop_{tag}_ns = {stop_ns}",
-        f"print stop_{tag}_ns",
-    ]
+    lines += [f".meas tran up{index}_{tag} when {out}={half} rise={index} {after}" for index in range(1, 4 if paired else 3)]
+    lines.append(f".meas tran area_{tag} integ {out} from={ns(start)} to={ns(stop)}")
     return lines
 
 
 def deck():
+    begin, end = starts()
+    slow, fast = begin["slow"], begin["fast"]
+    points = input_points()
     lines = [
-        "towl_stage width restorer: single pulses, pairs and the longest code, each from its own operating point",
+        "towl_stage width restorer: single pulses, pairs and the longest code, one slot each",
         "* generated by tb/gen_restorer.py, edited there and not here",
         "",
         '.include "$ROOT/build/bench/towl_bench.spice"',
         '.include "$ROOT/tb/spad.spice"',
-        ".param first = 3.5n",
-        f".param spacing = {NO_SECOND_S}",
-        ".param second = 3.5n",
-        ".param slowest = 0",
-        ".param level = 1",
         "",
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
@@ -90,50 +113,42 @@ def deck():
         "vtrig trig 0 0",
         "xspad k anode trig towl_spad",
         "",
-        "* bench bias until the bias cell exists: ideal currents into diode devices, nominal at the 25 ns code,",
-        "* low or high at code 7",
+        "* bench bias until the bias cell exists: ideal currents into diode devices, nominal for the 25 ns code, then",
+        "* the low and the high current at code 7, each stepped a settling time ahead of its pulse",
         "xbias vbn vbp vdd vss towl_bench_bias",
-        "ibn vdd vbn {level * inom}",
-        "ibp vbp vss {level * inom}",
-        "vsel0 dsel0 0 {slowest ? vdd : vdd * code25_bit0}",
-        "vsel1 dsel1 0 {slowest ? vdd : vdd * code25_bit1}",
-        "vsel2 dsel2 0 {slowest ? vdd : vdd * code25_bit2}",
+    ]
+    current = (f"pwl(0 {{inom}} {ns(slow)} {{inom}} {ns(slow + 1)} {{tune_low*inom}} {ns(fast)} {{tune_low*inom}}"
+               f" {ns(fast + 1)} {{tune_high*inom}})")
+    lines += [f"ibn vdd vbn {current}", f"ibp vbp vss {current}"]
+    lines += [f"vsel{bit} dsel{bit} 0 pwl(0 {{vdd*code25_bit{bit}}} {ns(slow)} {{vdd*code25_bit{bit}}} "
+              f"{ns(slow + EDGE_NS)} {{vdd}})" for bit in range(3)]
+    lines += [
         "",
-        "vin vin 0 pwl(0 0 5n 0 {5n + 100p} {vdd} {5n + first} {vdd} {5n + first + 100p} 0 {5n + spacing} 0",
-        "+ {5n + spacing + 100p} {vdd} {5n + spacing + second} {vdd} {5n + spacing + second + 100p} 0)",
+        "* slots at the 25 ns code: single pulses of 1.2 to 6 ns, a lone 3.5 ns pulse, then a 4 ns and a 3.5 ns pulse",
+        "* whose leading edges are 5.5 ns apart, and the same pair at other gaps for the recovery time; code 7 last",
+        "vin vin 0 pwl(" + " ".join(points[:8]),
+    ]
+    lines += ["+ " + " ".join(points[index:index + 8]) for index in range(8, len(points), 8)]
+    lines[-1] += ")"
+    lines += [
         "",
         "xdut vin vout k gate arm dsel0 dsel1 dsel2 vbn vbp vq vdd vhv vss towl_stage",
         "cload vout 0 20f",
         "",
-        "* Each input runs in its own transient from its own operating point, so that no time is spent waiting",
-        "* for the stage or a current step to settle. Every slot's times count from the start of its transient.",
-        ".control",
-    ]
-    for index, (tag, first, spacing, second, level, stop_ns) in enumerate(SLOTS):
-        slowest, scale = LEVELS[level]
-        lines += [
-            "",
-            f"* {tag}",
-            f"alterparam first = {first}n",
-            f"alterparam spacing = {NO_SECOND_S if spacing is None else f'{spacing}n'}",
-            f"alterparam second = {3.5 if second is None else second}n",
-            f"alterparam slowest = {slowest}",
-            f"alterparam level = {scale}",
-            "reset",
-            f"tran 50p {stop_ns}n",
-            "let half = v(vdd)[0] / 2",
-        ]
-        if index == 0:
-            lines += ["let supply = v(vdd)[0]", "print supply"]
-        lines += measures(tag, stop_ns, spacing is not None)
-    lines += [
+        "* Every slot leaves the stage at least 17 ns at ss_hot to settle before the next input. Single pulses with",
+        "* 10 ns less moved the lone pulse by 3 ps there (run RS15). The 5.5 ns pair keeps 60 ns, because its lost",
+        "* second edge counts as late by the rest of the slot. The inputs share one transient, because at ff_cold the",
+        "* first pulse after the operating point leaves the stage 9 ps wider than later ones do, and a column sees",
+        "* later ones. KLU gives the same figures and runs 11% faster (run RS18).",
+        ".options klu",
+        f".tran 50p {ns(end)}",
         "",
-        "rusage",
-        "quit",
-        ".endc",
-        "",
-        ".end",
+        ".meas tran supply param='vdd'",
+        f".meas tran settle_ns param='{SETTLE_NS}'",
     ]
+    for tag, _, spacing, _, _, length in SLOTS:
+        lines += [""] + measures(tag, begin[tag], begin[tag] + length, spacing is not None)
+    lines += ["", ".end"]
     return "\n".join(lines) + "\n"
 
 

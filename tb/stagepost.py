@@ -17,7 +17,7 @@ def failures(text):
     names = []
     for line in text.splitlines():
         words = line.split()
-        if len(words) > 2 and words[0].lower() in (".meas", "meas") and words[-1] == "failed!":
+        if len(words) > 2 and words[0].lower() == ".meas" and words[-1] == "failed!":
             names.append(words[2].lower())
     return names
 
@@ -193,23 +193,23 @@ RATIO_SLOTS = ["w20", "w30", "w60", "lone"]
 INTACT_PS = 50.0
 
 
-def slot_crossings(times, end, tag):
-    """Crossing times in ns before the end of the slot's transient, where a later crossing has no earlier one missing."""
+def slot_crossings(times, start, end, tag):
+    """Crossing times in ns that fall inside the slot; later ones belong to the slots after it."""
     present = [time for time in times if time is not None]
     if present != times[: len(present)] or present != sorted(present):
         raise PostError(f"slot {tag}: crossings found out of order")
-    if any(time < 0 for time in present):
+    if any(time < start for time in present):
         raise PostError(f"slot {tag}: a crossing lies before the slot starts")
     return [time for time in present if time < end]
 
 
 def restorer_figures(text):
-    """Each slot is its own transient from 0 to stop_TAG_ns; a measure of an edge that never came fails."""
+    """Every slot runs from start_TAG_ns to stop_TAG_ns of one transient. A measure of an edge that never came fails."""
     tags = SINGLE_SLOTS + PAIR_SLOTS + LONG_SLOTS
-    names = ["supply", "delay_lo_lone"]
+    names = ["supply", "settle_ns", "delay_lo_lone"]
     optional = []
     for tag in tags:
-        names += [f"edge_{tag}", f"area_{tag}", f"stop_{tag}_ns"]
+        names += [f"edge_{tag}", f"area_{tag}", f"start_{tag}_ns", f"stop_{tag}_ns"]
         optional += [f"{name}_{tag}" for name in ("lo_up1", "width_lo", "delay", "width_out")]
         crossings = 3 if tag in PAIR_SLOTS else 2
         optional += [f"up{index}_{tag}" for index in range(1, crossings + 1)]
@@ -227,28 +227,35 @@ def restorer_figures(text):
             raise PostError(f"{name}: missing, {why}")
         return ns[name]
 
-    pulses, width, lo_width, extra, stop = {}, {}, {}, [], {}
+    bounds, previous = {}, 0.0
     for tag in tags:
-        stop[tag] = values[f"stop_{tag}_ns"]
-        if stop[tag] <= 0:
-            raise PostError(f"slot {tag}: a transient of {stop[tag]:g} ns")
+        start, stop = values[f"start_{tag}_ns"], values[f"stop_{tag}_ns"]
+        if start < previous or stop <= start:
+            raise PostError(f"slot {tag}: from {start:g} to {stop:g} ns, where the slots must follow one another")
+        bounds[tag], previous = (start, stop), stop
+
+    pulses, width, lo_width, extra = {}, {}, {}, []
+    for tag in tags:
+        start, end = bounds[tag]
         edge = ns[f"edge_{tag}"]
-        if not 0 <= edge < stop[tag]:
+        if not start <= edge < end:
             raise PostError(f"slot {tag}: its input edge at {edge:.3f} ns lies outside the slot")
+        if tag in LONG_SLOTS and edge - start < values["settle_ns"]:
+            raise PostError(f"slot {tag}: the pulse comes before the bias current has settled")
         crossings = 3 if tag in PAIR_SLOTS else 2
         times = [ns.get(f"up{index}_{tag}") for index in range(1, crossings + 1)]
-        found = slot_crossings(times, stop[tag], tag)
+        found = slot_crossings(times, start, end, tag)
         pulses[tag] = len(found)
 
-        # a lost pulse reads as zero width; a pulse that is still high at the end of the slot cannot be judged
+        # a lost pulse reads as zero width; a pulse that is still high at the slot end spoils the next slot
         width[tag] = 0.0
         if found:
-            width[tag] = needed(f"width_out_{tag}", f"so the output pulse of slot {tag} has not ended when the slot ends")
-            if found[0] + width[tag] >= stop[tag]:
+            width[tag] = needed(f"width_out_{tag}", f"so the output pulse of slot {tag} never ended")
+            if found[0] + width[tag] >= end:
                 raise PostError(f"slot {tag}: the output pulse has not ended when the slot ends")
         lo_width[tag] = 0.0
-        if ns.get(f"lo_up1_{tag}", math.inf) < stop[tag]:
-            lo_width[tag] = needed(f"width_lo_{tag}", f"so LO of slot {tag} has not fallen when the slot ends")
+        if start <= ns.get(f"lo_up1_{tag}", math.inf) < end:
+            lo_width[tag] = needed(f"width_lo_{tag}", f"so LO of slot {tag} never fell")
         if tag not in PAIR_SLOTS:
             extra.append(values[f"area_{tag}"] * 1e9 / supply - width[tag])
 
@@ -263,13 +270,14 @@ def restorer_figures(text):
     lone, lone_lo = needed("delay_lone", "so the lone pulse has no delay"), ns["delay_lo_lone"]
     shift, restorer_shift, gap = {}, {}, {}
     for tag in PAIR_SLOTS:
+        start, end = bounds[tag]
         second = ns[f"edge_{tag}"] + ns[f"spacing_{tag}"]
         if pulses[tag] >= 2:
             shift[tag] = 1e3 * (needed(f"delay2_{tag}", "where VOUT rose twice") - lone)
         else:
             # the second edge is lost, so it is late by at least the rest of the slot
-            shift[tag] = 1e3 * (stop[tag] - second - lone)
-        if ns.get(f"lo_up2_{tag}", math.inf) < stop[tag]:
+            shift[tag] = 1e3 * (end - second - lone)
+        if start <= ns.get(f"lo_up2_{tag}", math.inf) < end:
             gap[tag] = needed(f"gap_lo_{tag}", "where LO rose twice")
             if pulses[tag] >= 2:
                 through = needed(f"delay2_{tag}", "where VOUT rose twice") - needed(f"delay2_lo_{tag}", "where LO rose twice")

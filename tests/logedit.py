@@ -21,7 +21,7 @@ def is_measure(line, name):
 
 def is_failure(line, name):
     words = line.split()
-    return len(words) > 2 and words[0] in (".meas", "meas") and words[2] == name and words[-1] == "failed!"
+    return len(words) > 2 and words[0] == ".meas" and words[2] == name and words[-1] == "failed!"
 
 
 def drop(text, name):

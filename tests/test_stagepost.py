@@ -448,11 +448,18 @@ def test_usage(monkeypatch, tmp_path, capsys, argv):
     assert capsys.readouterr().out == ""
 
 
-# width restorer; every slot is its own transient from 0, of 45 ns for a single pulse, 55 ns for a pair, 60 ns for
-# the 5.5 ns pair and 95 and 60 ns for code 7 at the low and the high current
+# width restorer; slots of 45 to 95 ns follow one another in one transient (gen_restorer.starts()): w20 from 90 to
+# 145 ns, lone from 255 ns, pair from 310 to 370 ns, slow from 810 and fast from 905 to 980 ns
 
 RESTORER_FF = (CASES / "restorer_ff_cold.txt").read_text()
 LINE_TT = measure(RESTORER_TT, "width_out_w30") * 1e9
+START, END = gen_restorer.starts()
+
+# delays in ns of the ff_cold run, where the pair leaves as two pulses
+FF_LONE, FF_LONE_LO = 17.80961, 17.59004
+FF_DELAY2, FF_DELAY2_LO = 17.53647, 17.30666
+FF_RECOVERY, FF_GAP225, FF_GAP350 = 1.216742, 2.217959, 3.519421
+FF_W15 = 2.598219
 
 
 def restorer(text):
@@ -460,45 +467,45 @@ def restorer(text):
 
 
 def out_width(text, tag, ratio, line=LINE_TT):
-    return measured(text, f"width_out_{tag}", f"{ratio * line * 1e-9:.9e}")
+    return replace(text, f"width_out_{tag}", f"{ratio * line * 1e-9:.9e}")
 
 
-def control_failure(name):
-    return f" meas tran {name} when v(vout)=9.000000e-01 rise=2 failed!"
+def at(tag, ns):
+    return f"{(START[tag] + ns) * 1e-9:.6e}"
 
 
 def test_restorer_tt_by_hand(monkeypatch, tmp_path, capsys):
     status, figures = run(monkeypatch, tmp_path, capsys, "restorer", RESTORER_TT)
     assert status == 0
-    assert figures["w_line_ns"] == pytest.approx(3.621871, abs=1e-5)
-    assert figures["delay_ns"] == pytest.approx(20.86985, abs=1e-4)
-    assert figures["width_ratio_least"] == pytest.approx(3.618318 / 3.621871, rel=1e-5)
+    assert figures["w_line_ns"] == pytest.approx(3.622282, abs=1e-5)
+    assert figures["delay_ns"] == pytest.approx(20.86938, abs=1e-4)
+    assert figures["width_ratio_least"] == pytest.approx(3.618420 / 3.622282, rel=1e-5)
     assert figures["width_ratio_greatest"] == pytest.approx(1.0, rel=1e-6)
     assert figures["width_ratio_worst"] == figures["width_ratio_least"]
 
-    # the 1.2 and 1.5 ns pulses die before the restorer, so every measure after VIN fails in their slots
+    # the 1.2 and 1.5 ns pulses die before the restorer, so their first crossings land in later slots
     assert figures["narrow_ratio"] == 0
     assert figures["width_w15_ns"] == 0
     assert figures["lo_width_w12_ns"] == 0
-    assert figures["lo_width_w20_ns"] == pytest.approx(2.030804, abs=1e-5)
+    assert figures["lo_width_w20_ns"] == pytest.approx(2.031520, abs=1e-5)
     assert figures["most_pulses"] == 1
 
     # the pair merges, so its second edge counts as late by the rest of the slot
     assert figures["pair_pulses"] == 1
-    assert figures["pair_ps"] == pytest.approx(1e3 * (60 - (5.05 + 5.5) - 20.86985), abs=0.1)
+    assert figures["pair_ps"] == pytest.approx(1e3 * (370 - (315.05 + 5.5) - 20.86938), abs=0.1)
     assert "pair_restorer_ps" not in figures
-    assert figures["recovery_ns"] == pytest.approx(1.836716, abs=1e-5)
-    assert figures["extra_output_ns"] == pytest.approx(8.95453e-09 * 1e9 / 1.8 - 5.017358, abs=1e-5)
+    assert figures["recovery_ns"] == pytest.approx(1.836736, abs=1e-5)
+    assert figures["extra_output_ns"] == pytest.approx(8.95450e-09 * 1e9 / 1.8 - 5.017538, abs=1e-5)
 
 
 def test_restorer_ff_cold_pair_by_hand():
     figures = restorer(RESTORER_FF)
     assert figures["pair_pulses"] == 2
-    assert figures["pair_ps"] == pytest.approx(1e3 * (17.81158 - 17.53604), abs=0.01)
-    restorer_shift = (17.53604 - 17.30644) - (17.81158 - 17.59238)
+    assert figures["pair_ps"] == pytest.approx(1e3 * (FF_LONE - FF_DELAY2), abs=0.01)
+    restorer_shift = (FF_DELAY2 - FF_DELAY2_LO) - (FF_LONE - FF_LONE_LO)
     assert figures["pair_restorer_ps"] == pytest.approx(1e3 * restorer_shift, abs=0.01)
-    assert figures["recovery_ns"] == pytest.approx(1.216515, abs=1e-5)
-    assert figures["width_w15_ns"] == pytest.approx(2.598218, abs=1e-5)
+    assert figures["recovery_ns"] == pytest.approx(FF_RECOVERY, abs=1e-5)
+    assert figures["width_w15_ns"] == pytest.approx(FF_W15, abs=1e-5)
     assert figures["narrow_ratio"] == 0
 
 
@@ -520,11 +527,11 @@ def test_restorer_width_worst_either_order(first, last, worst):
 def test_restorer_line_width_from_the_3ns_pulse():
     figures = restorer(replace(RESTORER_TT, "width_out_w30", f"{2 * LINE_TT * 1e-9:.9e}"))
     assert figures["w_line_ns"] == pytest.approx(2 * LINE_TT, rel=1e-6)
-    assert figures["width_ratio_least"] == pytest.approx(3.618318 / (2 * LINE_TT), rel=1e-5)
+    assert figures["width_ratio_least"] == pytest.approx(3.618420 / (2 * LINE_TT), rel=1e-5)
 
 
 def narrow_pulse(text, ratio):
-    return out_width(measured(text, "up1_w12", "3.0e-08"), "w12", ratio)
+    return out_width(replace(text, "up1_w12", at("w12", 30)), "w12", ratio)
 
 
 @pytest.mark.parametrize("ratio", [0.69, 0.71])
@@ -532,38 +539,38 @@ def test_restorer_narrow_pulse_present(ratio):
     assert restorer(narrow_pulse(RESTORER_TT, ratio))["narrow_ratio"] == pytest.approx(ratio, rel=1e-6)
 
 
-@pytest.mark.parametrize("tag, second", [("w20", 4.0e-08), ("slow", 8.0e-08), ("w12", 4.0e-08)])
+@pytest.mark.parametrize("tag, second", [("w20", 40), ("slow", 85), ("w12", 40)])
 def test_restorer_two_pulses_in_a_slot(tag, second):
     text = RESTORER_TT if tag != "w12" else narrow_pulse(RESTORER_TT, 1.0)
-    assert restorer(measured(text, f"up2_{tag}", f"{second:.6e}"))["most_pulses"] == 2
+    assert restorer(replace(text, f"up2_{tag}", at(tag, second)))["most_pulses"] == 2
 
 
 def test_restorer_crossing_after_the_slot_is_not_counted():
-    assert restorer(measured(RESTORER_TT, "up2_w20", "4.6e-08"))["most_pulses"] == 1
+    assert restorer(replace(RESTORER_TT, "up2_w20", at("w20", 56)))["most_pulses"] == 1
 
 
 def test_restorer_most_pulses_either_order():
-    early = measured(RESTORER_TT, "up2_w20", "4.0e-08")
-    late = measured(RESTORER_TT, "up2_slow", "8.0e-08")
+    early = replace(RESTORER_TT, "up2_w20", at("w20", 40))
+    late = replace(RESTORER_TT, "up2_slow", at("slow", 85))
     assert restorer(early)["most_pulses"] == restorer(late)["most_pulses"] == 2
 
 
 @pytest.mark.parametrize("shift, passes", [(0.049, True), (0.051, False), (-0.049, True), (-0.051, False)])
 def test_restorer_pair_limit(shift, passes):
-    text = replace(RESTORER_FF, "delay2_pair", f"{(17.81158 + shift) * 1e-9:.9e}")
+    text = replace(RESTORER_FF, "delay2_pair", f"{(FF_LONE + shift) * 1e-9:.9e}")
     assert (restorer(text)["pair_ps"] <= 50) == passes
     assert restorer(text)["pair_ps"] == pytest.approx(abs(shift) * 1e3, abs=0.01)
 
 
 def test_restorer_pair_lost_ff_cold():
-    text = fail(fail(fail(RESTORER_FF, "up2_pair"), "delay2_pair"), "delay2_lo_pair")
+    text = replace(replace(RESTORER_FF, "up2_pair", at("gap100", 20)), "up3_pair", at("gap100", 30))
     figures = restorer(text)
     assert figures["pair_pulses"] == 1
-    assert figures["pair_ps"] == pytest.approx(1e3 * (60 - 10.55 - 17.81158), abs=0.1)
+    assert figures["pair_ps"] == pytest.approx(1e3 * (370 - 315.05 - 5.5 - FF_LONE), abs=0.1)
     assert "pair_restorer_ps" not in figures
 
 
-@pytest.mark.parametrize("tag, recovery", [("gap300", 3.523676), ("gap200", 2.217837), ("gap450", None)])
+@pytest.mark.parametrize("tag, recovery", [("gap300", FF_GAP350), ("gap200", FF_GAP225), ("gap450", None)])
 def test_restorer_recovery(tag, recovery):
     # a second edge 60 ps late at VOUT, with LO unchanged, fails the restorer
     late = measure(RESTORER_FF, f"delay2_{tag}") + 60e-12
@@ -577,27 +584,24 @@ def test_restorer_recovery(tag, recovery):
 @pytest.mark.parametrize("first, last", [(0.3, -0.1), (-0.3, 0.1)])
 def test_restorer_extra_output_either_sign(first, last):
     for early, late in ((first, last), (last, first)):
-        text = replace(RESTORER_TT, "area_w60", f"{(3.621592 + early) * 1.8e-9:.9e}")
-        text = replace(text, "area_lone", f"{(3.618318 + late) * 1.8e-9:.9e}")
+        text = replace(RESTORER_TT, "area_w60", f"{(3.621814 + early) * 1.8e-9:.9e}")
+        text = replace(text, "area_lone", f"{(3.618420 + late) * 1.8e-9:.9e}")
         assert restorer(text)["extra_output_ns"] == pytest.approx(first, abs=1e-5)
 
 
-def test_restorer_failure_of_either_form():
-    assert stagepost.failures(failure_line("up2_w20") + "\n" + control_failure("up2_w30")) == ["up2_w20", "up2_w30"]
-
-
 @pytest.mark.parametrize("text, message", [
-    (replace(RESTORER_TT, "edge_w20", "4.6e-08"), "slot w20: its input edge"),
-    (replace(RESTORER_TT, "edge_w20", "-1.0e-09"), "slot w20: its input edge"),
-    (fail(measured(RESTORER_TT, "up2_w30", "4.0e-08"), "up1_w30"), "out of order"),
-    (fail(fail(RESTORER_TT, "up1_w30"), "width_out_w30"), "w_line"),
-    (replace(RESTORER_TT, "width_out_w60", "2.0e-08"), "slot w60: the output pulse has not ended"),
+    (replace(RESTORER_TT, "edge_w20", at("w20", 56)), "slot w20: its input edge"),
+    (replace(replace(RESTORER_TT, "up1_w30", at("w30", 56)), "up2_w30", at("w30", 60)), "w_line"),
+    (replace(RESTORER_TT, "width_out_w60", "4.0e-08"), "slot w60: the output pulse has not ended"),
     (fail(RESTORER_TT, "width_out_w60"), "width_out_w60: missing"),
     (fail(RESTORER_TT, "width_lo_w60"), "width_lo_w60: missing"),
-    (measured(RESTORER_TT, "up2_lone", "3.3e-08"), "slot lone: 2 pulses"),
-    (replace(RESTORER_TT, "up1_w20", "-1.0e-09"), "before the slot starts"),
-    (measured(RESTORER_TT, "up2_w20", "2.0e-08"), "out of order"),
-    (replace(RESTORER_TT, "stop_slow_ns", "0"), "slot slow: a transient of 0 ns"),
+    (replace(RESTORER_TT, "up2_lone", at("lone", 40)), "slot lone: 2 pulses"),
+    (replace(RESTORER_TT, "edge_slow", at("slow", 20)), "slot slow: the pulse comes before the bias"),
+    (replace(RESTORER_TT, "up1_w20", at("w20", -1)), "before the slot starts"),
+    (replace(RESTORER_TT, "up2_w20", at("w20", 20)), "out of order"),
+    (fail(RESTORER_TT, "up1_w20"), "out of order"),
+    (replace(RESTORER_TT, "stop_w12_ns", "50"), "slot w15: from 45 to 90 ns"),
+    (replace(RESTORER_TT, "stop_fast_ns", "905"), "slot fast: from 905 to 905 ns"),
     (fail(RESTORER_FF, "delay2_pair"), "delay2_pair: missing"),
     (fail(RESTORER_FF, "gap_lo_gap200"), "gap_lo_gap200: missing"),
 ])
@@ -610,15 +614,17 @@ def test_restorer_inconsistent(text, message):
     drop(RESTORER_TT, "width_out_w30"),
     drop(RESTORER_TT, "spacing_pair"),
     drop(RESTORER_TT, "area_fast"),
+    drop(RESTORER_TT, "start_w30_ns"),
     drop(RESTORER_TT, "stop_w30_ns"),
+    drop(RESTORER_TT, "settle_ns"),
     drop(RESTORER_TT, "delay_lo_lone"),
     drop(RESTORER_TT, "up1_lone"),
     drop_failure(RESTORER_TT, "up2_fast"),
     replace(RESTORER_TT, "gap_lo_gap200", "nan"),
     replace(RESTORER_TT, "supply", "failed"),
     RESTORER_TT + "delay_lone = 2.1e-08\n",
-    RESTORER_TT + control_failure("up2_fast") + "\n",
-    RESTORER_TT + "up2_fast = 5.0e-08\n",
+    RESTORER_TT + failure_line("up2_fast") + "\n",
+    RESTORER_TT + "up2_fast = 9.7e-07\n",
     RESTORER_TT[: len(RESTORER_TT) // 2],
     "",
 ])
@@ -638,6 +644,9 @@ def test_restorer_slots_match_the_post():
     slots = [tag for tag, *_ in gen_restorer.SLOTS]
     assert slots == stagepost.SINGLE_SLOTS + stagepost.PAIR_SLOTS + stagepost.LONG_SLOTS
     assert gen_restorer.pairs() == stagepost.PAIR_SLOTS
+    # a lost second edge of the pair counts as late by the rest of its 60 ns slot
+    assert dict((tag, length) for tag, *_, length in gen_restorer.SLOTS)["pair"] == 60
+    assert f".tran 50p {END:g}n" in gen_restorer.deck()
 
 
 # temperature drift of the stage delay
