@@ -418,7 +418,7 @@ Side by side, the 59 front ends of run RF1 and the 35 of run P11 give the same o
      - 3.43936
      - 137
 
-A width of P moves by at most 9.4 ps, for the fall photons 6 to 3 ns ahead of GATE at ff_cold, which is 0.2% of the width against the 30% of a runt. The worst device voltages stay within 0.5 mV, on the same devices or, for the gate oxide, on the neighbouring front end at the same voltage. The run times of RF1 are those of its log files, three sweeps at once on a machine running some 16 simulations, because the deck then ended without ngspice's time. P11's are ngspice's "Total elapsed time", on a machine about as busy. Side by side at tt, the 59 front ends took 337 s and the 35 took 150 s of wall time, 320 and 142 s of CPU (run P13), so the sweep costs 0.45 of what it did. Steps of at most 100 ps in place of 50 ps moved the sensing delay at ff_cold by 0.4 ps and the least width by 8 ps and were not faster (run P12), so the step stays at 50 ps.
+A width of P moves by at most 9.4 ps, for the fall photons 6 to 3 ns ahead of GATE at ff_cold, which is 0.2% of the width against the 30% of a runt. The worst device voltages stay within 0.5 mV, on the same devices or, for the gate oxide, on the neighbouring front end at the same voltage. The run times of RF1 are those of its log files, three sweeps at once with a load of 16 to 18 on the 8 cores, because the deck then ended without ngspice's time. P11's are ngspice's "Total elapsed time", at a load of 14 to 15. Side by side at tt, the 59 front ends took 337 s and the 35 took 150 s of wall time, 320 and 142 s of CPU (run P13), so the sweep costs 0.45 of what it did. Steps of at most 100 ps in place of 50 ps moved the sensing delay at ff_cold by 0.4 ps and the least width by 8 ps and were not faster (run P12), so the step stays at 50 ps. The trapezoidal rule still stops the 35 front ends at ff_cold, at 8.7 ns with "Timestep too small" on the switch of a SPAD (run P14), so the sweep keeps Gear.
 
 Device voltages
 ---------------
@@ -535,5 +535,7 @@ Runs
      - as P11 at ff_cold, with ``.tran 50p {end} 0 100p``
    * - P13
      - ngspice on P11's tt run folder, once with the deck of commit 1447296 and once with the present deck, side by side
+   * - P14
+     - ngspice on P11's ff_cold run folder with the present deck and ``.options klu`` alone, so the trapezoidal rule
    * - V1
      - ``signoff sim signoff/towl.toml photon --corner tt`` with ``tb/voltages.py`` after the sweep, 579 s, on the deck of 59fdb91, which still integrated by the trapezoidal rule with an ideal GATE source
