@@ -193,18 +193,6 @@ RATIO_SLOTS = ["w20", "w30", "w60", "lone"]
 INTACT_PS = 50.0
 
 
-def slot_bounds(values):
-    """Start and end in ns of every slot: the 25 ns code in equal slots, then code 7 in two long ones."""
-    slot, long = values["slot_ns"], values["long_ns"]
-    if slot <= 0 or long <= values["settle_ns"]:
-        raise PostError("slot lengths must be positive and the long slots longer than the settling time")
-    bounds = {tag: (index * slot, (index + 1) * slot) for index, tag in enumerate(SINGLE_SLOTS + PAIR_SLOTS)}
-    slow = len(bounds) * slot
-    bounds["slow"] = (slow, slow + long)
-    bounds["fast"] = (slow + long, slow + 2 * long)
-    return bounds
-
-
 def slot_crossings(times, start, end, tag):
     """Crossing times in ns that fall inside the slot; later ones belong to the slots after it."""
     present = [time for time in times if time is not None]
@@ -216,21 +204,35 @@ def slot_crossings(times, start, end, tag):
 
 
 def restorer_figures(text):
+    """Every slot runs from start_TAG_ns to stop_TAG_ns of one transient. A measure of an edge that never came fails."""
     tags = SINGLE_SLOTS + PAIR_SLOTS + LONG_SLOTS
-    names = ["supply", "slot_ns", "long_ns", "settle_ns", "delay_lo_lone"]
+    names = ["supply", "settle_ns", "delay_lo_lone"]
     optional = []
     for tag in tags:
-        names += [f"{name}_{tag}" for name in ("edge", "lo_up1", "width_lo", "delay", "width_out", "area")]
+        names += [f"edge_{tag}", f"area_{tag}", f"start_{tag}_ns", f"stop_{tag}_ns"]
+        optional += [f"{name}_{tag}" for name in ("lo_up1", "width_lo", "delay", "width_out")]
         crossings = 3 if tag in PAIR_SLOTS else 2
         optional += [f"up{index}_{tag}" for index in range(1, crossings + 1)]
         if tag in PAIR_SLOTS:
-            names += [f"{name}_{tag}" for name in ("spacing", "lo_up2", "gap_lo", "delay2_lo", "delay2")]
+            names.append(f"spacing_{tag}")
+            optional += [f"{name}_{tag}" for name in ("lo_up2", "gap_lo", "delay2_lo", "delay2")]
     values = read_measures(text, names)
-    ups = optional_measures(text, optional)
+    found_values = optional_measures(text, optional)
     supply = supply_of(values)
     ns = {name: value * 1e9 for name, value in values.items() if name != "supply" and not name.endswith("_ns")}
-    ns |= {name: value * 1e9 for name, value in ups.items() if value is not None}
-    bounds = slot_bounds(values)
+    ns |= {name: value * 1e9 for name, value in found_values.items() if value is not None}
+
+    def needed(name, why):
+        if name not in ns:
+            raise PostError(f"{name}: missing, {why}")
+        return ns[name]
+
+    bounds, previous = {}, 0.0
+    for tag in tags:
+        start, stop = values[f"start_{tag}_ns"], values[f"stop_{tag}_ns"]
+        if start < previous or stop <= start:
+            raise PostError(f"slot {tag}: from {start:g} to {stop:g} ns, where the slots must follow one another")
+        bounds[tag], previous = (start, stop), stop
 
     pulses, width, lo_width, extra = {}, {}, {}, []
     for tag in tags:
@@ -246,10 +248,14 @@ def restorer_figures(text):
         pulses[tag] = len(found)
 
         # a lost pulse reads as zero width; a pulse that is still high at the slot end spoils the next slot
-        width[tag] = ns[f"width_out_{tag}"] if found else 0.0
-        if found and found[0] + width[tag] >= end:
-            raise PostError(f"slot {tag}: the output pulse has not ended when the slot ends")
-        lo_width[tag] = ns[f"width_lo_{tag}"] if start <= ns[f"lo_up1_{tag}"] < end else 0.0
+        width[tag] = 0.0
+        if found:
+            width[tag] = needed(f"width_out_{tag}", f"so the output pulse of slot {tag} never ended")
+            if found[0] + width[tag] >= end:
+                raise PostError(f"slot {tag}: the output pulse has not ended when the slot ends")
+        lo_width[tag] = 0.0
+        if start <= ns.get(f"lo_up1_{tag}", math.inf) < end:
+            lo_width[tag] = needed(f"width_lo_{tag}", f"so LO of slot {tag} never fell")
         if tag not in PAIR_SLOTS:
             extra.append(values[f"area_{tag}"] * 1e9 / supply - width[tag])
 
@@ -259,22 +265,23 @@ def restorer_figures(text):
     ratios = [width[tag] / line for tag in RATIO_SLOTS]
 
     # second leading edge of each pair against the lone pulse, from VIN and from the restorer input LO
-    lone, lone_lo = ns["delay_lone"], ns["delay_lo_lone"]
     if pulses["lone"] != 1:
         raise PostError(f"slot lone: {pulses['lone']} pulses, where the pairs need exactly one to compare with")
+    lone, lone_lo = needed("delay_lone", "so the lone pulse has no delay"), ns["delay_lo_lone"]
     shift, restorer_shift, gap = {}, {}, {}
     for tag in PAIR_SLOTS:
         start, end = bounds[tag]
         second = ns[f"edge_{tag}"] + ns[f"spacing_{tag}"]
         if pulses[tag] >= 2:
-            shift[tag] = 1e3 * (ns[f"delay2_{tag}"] - lone)
+            shift[tag] = 1e3 * (needed(f"delay2_{tag}", "where VOUT rose twice") - lone)
         else:
             # the second edge is lost, so it is late by at least the rest of the slot
             shift[tag] = 1e3 * (end - second - lone)
-        if start <= ns[f"lo_up2_{tag}"] < end:
-            gap[tag] = ns[f"gap_lo_{tag}"]
+        if start <= ns.get(f"lo_up2_{tag}", math.inf) < end:
+            gap[tag] = needed(f"gap_lo_{tag}", "where LO rose twice")
             if pulses[tag] >= 2:
-                restorer_shift[tag] = 1e3 * ((ns[f"delay2_{tag}"] - ns[f"delay2_lo_{tag}"]) - (lone - lone_lo))
+                through = needed(f"delay2_{tag}", "where VOUT rose twice") - needed(f"delay2_lo_{tag}", "where LO rose twice")
+                restorer_shift[tag] = 1e3 * (through - (lone - lone_lo))
 
     figures = {
         "delay_ns": lone,

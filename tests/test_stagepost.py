@@ -8,6 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tb"))
 
 import gen_photon  # noqa: E402
+import gen_restorer  # noqa: E402
 import stagepost  # noqa: E402
 import logedit  # noqa: E402
 from logedit import drop, drop_failure, is_failure, measure, replace  # noqa: E402
@@ -102,13 +103,13 @@ def test_photon_clean_tt():
 
 @pytest.mark.parametrize("ratio, runts", [(0.69, 1), (0.71, 0), (1.29, 0), (1.31, 1)])
 def test_photon_full_width_limits(ratio, runts):
-    figures = photon(inject(clean_tt(), "f10", width_ns=ratio * FULL_TT))
+    figures = photon(inject(clean_tt(), "f12", width_ns=ratio * FULL_TT))
     assert figures["runts"] == runts
     assert figures["bad_cases"] == runts
 
 
 def test_photon_pulse_that_never_ends_is_a_runt():
-    figures = photon(fail(clean_tt(), "width_f10"))
+    figures = photon(fail(clean_tt(), "width_f12"))
     assert figures["runts"] == 1
 
 
@@ -174,13 +175,13 @@ def test_photon_case_counted_once():
 
 @pytest.mark.parametrize("first, last", [(3.0, 3.1), (3.1, 3.0)])
 def test_photon_width_least(first, last):
-    figures = photon(inject(inject(clean_tt(), "r25", first), "f10", last))
+    figures = photon(inject(inject(clean_tt(), "r25", first), "f12", last))
     assert figures["width_least_ns"] == pytest.approx(3.0)
 
 
 @pytest.mark.parametrize("first, last", [(4.5, 4.6), (4.6, 4.5)])
 def test_photon_width_greatest(first, last):
-    figures = photon(inject(inject(clean_tt(), "r25", first), "f10", last))
+    figures = photon(inject(inject(clean_tt(), "r25", first), "f12", last))
     assert figures["width_greatest_ns"] == pytest.approx(4.6)
 
 
@@ -190,30 +191,27 @@ def test_photon_reference_lost():
 
 
 def test_photon_sweep_without_any_pulse():
-    text = PHOTON_TT
-    for index in range(24, 29):
-        text = lose(text, f"r{index:02d}")
-    with pytest.raises(PostError, match="rise sweep"):
-        photon(text)
-    text = PHOTON_TT
-    for index in range(0, 23):
-        text = lose(text, f"f{index:02d}")
-    with pytest.raises(PostError, match="fall sweep"):
-        photon(text)
+    for edge in ("rise", "fall"):
+        text = PHOTON_TT
+        for tag, side, _ in gen_photon.cases():
+            if side == edge and tag != "ref" and not has_failure(text, f"up1_{tag}"):
+                text = lose(text, tag)
+        with pytest.raises(PostError, match=f"{edge} sweep"):
+            photon(text)
 
 
 @pytest.mark.parametrize("text", [
-    drop(PHOTON_TT, "photon_r10"),
-    drop(PHOTON_TT, "peak_f03"),
+    drop(PHOTON_TT, "photon_r12"),
+    drop(PHOTON_TT, "peak_f04"),
     drop(PHOTON_TT, "sense"),
     drop(PHOTON_TT, "gate_fall"),
     drop(PHOTON_TT, "supply"),
     drop(PHOTON_TT, "up1_r24"),
     drop_failure(PHOTON_TT, "up2_r24"),
-    drop_failure(PHOTON_TT, "width_r03"),
+    drop_failure(PHOTON_TT, "width_r04"),
     replace(PHOTON_TT, "width_r25", "nan"),
     replace(PHOTON_TT, "width_r25", "failed"),
-    replace(PHOTON_TT, "photon_f05", "abc"),
+    replace(PHOTON_TT, "photon_f08", "abc"),
     replace(PHOTON_TT, "supply", "0"),
     PHOTON_TT + "width_r25 = 4.1e-09\n",
     PHOTON_TT + failure_line("up1_r00") + "\n",
@@ -236,11 +234,21 @@ def test_photon_deck_is_generated():
 
 def test_photon_cases():
     found = gen_photon.cases()
-    assert len(found) == 29 + 29 + 1
-    for edge in ("rise", "fall"):
-        offsets = [offset for _, side, offset in found[:-1] if side == edge]
-        assert offsets[0] == -6000 and offsets[-1] == 1000
-        assert all(later - earlier == 250 for earlier, later in zip(offsets, offsets[1:]))
+    assert len(found) == 17 + 17 + 1
+    assert found[-1] == ("ref", "rise", 8000)
+    for edge, letter in (("rise", "r"), ("fall", "f")):
+        cases = [(tag, offset) for tag, side, offset in found[:-1] if side == edge]
+        offsets = [offset for _, offset in cases]
+        assert offsets[:5] == [-6000, -5000, -4000, -3000, -2000] and offsets[-1] == 1000
+        assert all(later - earlier == 250 for earlier, later in zip(offsets[4:], offsets[5:]))
+        assert all(tag == f"{letter}{(offset + 6000) // 250:02d}" for tag, offset in cases)
+
+
+def test_photon_gate_driver_keeps_the_full_sweep_edge():
+    # 10 Ohm drove the 59 front ends of the sweep in 0.25 ns steps throughout
+    line = next(line for line in gen_photon.deck().splitlines() if line.startswith("rgate "))
+    ohm = float(line.split()[-1])
+    assert ohm * len(gen_photon.cases()) == pytest.approx(10 * 59, rel=1e-3)
 
 
 def test_photon_may_fail_matches_deck():
@@ -440,10 +448,18 @@ def test_usage(monkeypatch, tmp_path, capsys, argv):
     assert capsys.readouterr().out == ""
 
 
-# width restorer; slots of 60 ns from 0 (w12) to 900 ns (gap450 ends), then slow and fast of 140 ns each
+# width restorer; slots of 45 to 95 ns follow one another in one transient (gen_restorer.starts()): w20 from 90 to
+# 145 ns, lone from 255 ns, pair from 310 to 370 ns, slow from 810 and fast from 905 to 980 ns
 
 RESTORER_FF = (CASES / "restorer_ff_cold.txt").read_text()
 LINE_TT = measure(RESTORER_TT, "width_out_w30") * 1e9
+START, END = gen_restorer.starts()
+
+# delays in ns of the ff_cold run, where the pair leaves as two pulses
+FF_LONE, FF_LONE_LO = 17.80961, 17.59004
+FF_DELAY2, FF_DELAY2_LO = 17.53647, 17.30666
+FF_RECOVERY, FF_GAP225, FF_GAP350 = 1.216742, 2.217959, 3.519421
+FF_W15 = 2.598219
 
 
 def restorer(text):
@@ -454,38 +470,42 @@ def out_width(text, tag, ratio, line=LINE_TT):
     return replace(text, f"width_out_{tag}", f"{ratio * line * 1e-9:.9e}")
 
 
+def at(tag, ns):
+    return f"{(START[tag] + ns) * 1e-9:.6e}"
+
+
 def test_restorer_tt_by_hand(monkeypatch, tmp_path, capsys):
     status, figures = run(monkeypatch, tmp_path, capsys, "restorer", RESTORER_TT)
     assert status == 0
-    assert figures["w_line_ns"] == pytest.approx(3.616383, abs=1e-5)
-    assert figures["delay_ns"] == pytest.approx(20.86437, abs=1e-4)
-    assert figures["width_ratio_least"] == pytest.approx(3.615448 / 3.616383, rel=1e-5)
-    assert figures["width_ratio_greatest"] == pytest.approx(3.621079 / 3.616383, rel=1e-5)
-    assert figures["width_ratio_worst"] == figures["width_ratio_greatest"]
+    assert figures["w_line_ns"] == pytest.approx(3.622282, abs=1e-5)
+    assert figures["delay_ns"] == pytest.approx(20.86938, abs=1e-4)
+    assert figures["width_ratio_least"] == pytest.approx(3.618420 / 3.622282, rel=1e-5)
+    assert figures["width_ratio_greatest"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["width_ratio_worst"] == figures["width_ratio_least"]
 
     # the 1.2 and 1.5 ns pulses die before the restorer, so their first crossings land in later slots
     assert figures["narrow_ratio"] == 0
     assert figures["width_w15_ns"] == 0
     assert figures["lo_width_w12_ns"] == 0
-    assert figures["lo_width_w20_ns"] == pytest.approx(2.04595, abs=1e-4)
+    assert figures["lo_width_w20_ns"] == pytest.approx(2.031520, abs=1e-5)
     assert figures["most_pulses"] == 1
 
     # the pair merges, so its second edge counts as late by the rest of the slot
     assert figures["pair_pulses"] == 1
-    assert figures["pair_ps"] == pytest.approx(1e3 * (420 - (365.05 + 5.5) - 20.86437), abs=0.1)
+    assert figures["pair_ps"] == pytest.approx(1e3 * (370 - (315.05 + 5.5) - 20.86938), abs=0.1)
     assert "pair_restorer_ps" not in figures
-    assert figures["recovery_ns"] == pytest.approx(1.817581, abs=1e-5)
-    assert figures["extra_output_ns"] == pytest.approx(8.95263e-09 * 1e9 / 1.8 - 5.016507, abs=1e-5)
+    assert figures["recovery_ns"] == pytest.approx(1.836736, abs=1e-5)
+    assert figures["extra_output_ns"] == pytest.approx(8.95450e-09 * 1e9 / 1.8 - 5.017538, abs=1e-5)
 
 
 def test_restorer_ff_cold_pair_by_hand():
     figures = restorer(RESTORER_FF)
     assert figures["pair_pulses"] == 2
-    assert figures["pair_ps"] == pytest.approx(1e3 * (17.80774 - 17.47798), abs=0.01)
-    restorer_shift = (17.47798 - 17.25006) - (17.80774 - 17.58654)
+    assert figures["pair_ps"] == pytest.approx(1e3 * (FF_LONE - FF_DELAY2), abs=0.01)
+    restorer_shift = (FF_DELAY2 - FF_DELAY2_LO) - (FF_LONE - FF_LONE_LO)
     assert figures["pair_restorer_ps"] == pytest.approx(1e3 * restorer_shift, abs=0.01)
-    assert figures["recovery_ns"] == pytest.approx(1.151515, abs=1e-5)
-    assert figures["width_w15_ns"] == pytest.approx(2.700797, abs=1e-5)
+    assert figures["recovery_ns"] == pytest.approx(FF_RECOVERY, abs=1e-5)
+    assert figures["width_w15_ns"] == pytest.approx(FF_W15, abs=1e-5)
     assert figures["narrow_ratio"] == 0
 
 
@@ -505,48 +525,52 @@ def test_restorer_width_worst_either_order(first, last, worst):
 
 
 def test_restorer_line_width_from_the_3ns_pulse():
-    figures = restorer(replace(RESTORER_TT, "width_out_w30", "7.232766e-09"))
+    figures = restorer(replace(RESTORER_TT, "width_out_w30", f"{2 * LINE_TT * 1e-9:.9e}"))
     assert figures["w_line_ns"] == pytest.approx(2 * LINE_TT, rel=1e-6)
-    assert figures["width_ratio_least"] == pytest.approx(3.615448 / (2 * LINE_TT), rel=1e-5)
+    assert figures["width_ratio_least"] == pytest.approx(3.618420 / (2 * LINE_TT), rel=1e-5)
+
+
+def narrow_pulse(text, ratio):
+    return out_width(replace(text, "up1_w12", at("w12", 30)), "w12", ratio)
 
 
 @pytest.mark.parametrize("ratio", [0.69, 0.71])
 def test_restorer_narrow_pulse_present(ratio):
-    text = out_width(replace(RESTORER_TT, "up1_w12", "3.0e-08"), "w12", ratio)
-    assert restorer(text)["narrow_ratio"] == pytest.approx(ratio, rel=1e-6)
+    assert restorer(narrow_pulse(RESTORER_TT, ratio))["narrow_ratio"] == pytest.approx(ratio, rel=1e-6)
 
 
-@pytest.mark.parametrize("tag, second", [("w20", 1.6e-07), ("slow", 1.0e-06), ("w12", 5.5e-08)])
+@pytest.mark.parametrize("tag, second", [("w20", 40), ("slow", 85), ("w12", 40)])
 def test_restorer_two_pulses_in_a_slot(tag, second):
-    text = replace(RESTORER_TT, f"up2_{tag}", f"{second:.6e}")
-    if tag == "w12":
-        text = replace(text, "up1_w12", "3.0e-08")
-    assert restorer(text)["most_pulses"] == 2
+    text = RESTORER_TT if tag != "w12" else narrow_pulse(RESTORER_TT, 1.0)
+    assert restorer(replace(text, f"up2_{tag}", at(tag, second)))["most_pulses"] == 2
+
+
+def test_restorer_crossing_after_the_slot_is_not_counted():
+    assert restorer(replace(RESTORER_TT, "up2_w20", at("w20", 56)))["most_pulses"] == 1
 
 
 def test_restorer_most_pulses_either_order():
-    early = replace(RESTORER_TT, "up2_w20", "1.6e-07")
-    late = replace(RESTORER_TT, "up2_slow", "1.0e-06")
+    early = replace(RESTORER_TT, "up2_w20", at("w20", 40))
+    late = replace(RESTORER_TT, "up2_slow", at("slow", 85))
     assert restorer(early)["most_pulses"] == restorer(late)["most_pulses"] == 2
 
 
 @pytest.mark.parametrize("shift, passes", [(0.049, True), (0.051, False), (-0.049, True), (-0.051, False)])
 def test_restorer_pair_limit(shift, passes):
-    text = replace(RESTORER_FF, "delay2_pair", f"{(17.80774 + shift) * 1e-9:.9e}")
+    text = replace(RESTORER_FF, "delay2_pair", f"{(FF_LONE + shift) * 1e-9:.9e}")
     assert (restorer(text)["pair_ps"] <= 50) == passes
     assert restorer(text)["pair_ps"] == pytest.approx(abs(shift) * 1e3, abs=0.01)
 
 
 def test_restorer_pair_lost_ff_cold():
-    text = replace(RESTORER_FF, "up2_pair", "4.42859e-07")
-    text = replace(text, "up3_pair", "5.02810e-07")
+    text = replace(replace(RESTORER_FF, "up2_pair", at("gap100", 20)), "up3_pair", at("gap100", 30))
     figures = restorer(text)
     assert figures["pair_pulses"] == 1
-    assert figures["pair_ps"] == pytest.approx(1e3 * (420 - 370.55 - 17.80774), abs=0.1)
+    assert figures["pair_ps"] == pytest.approx(1e3 * (370 - 315.05 - 5.5 - FF_LONE), abs=0.1)
     assert "pair_restorer_ps" not in figures
 
 
-@pytest.mark.parametrize("tag, recovery", [("gap300", 3.504977), ("gap200", 2.202797), ("gap450", None)])
+@pytest.mark.parametrize("tag, recovery", [("gap300", FF_GAP350), ("gap200", FF_GAP225), ("gap450", None)])
 def test_restorer_recovery(tag, recovery):
     # a second edge 60 ps late at VOUT, with LO unchanged, fails the restorer
     late = measure(RESTORER_FF, f"delay2_{tag}") + 60e-12
@@ -560,21 +584,26 @@ def test_restorer_recovery(tag, recovery):
 @pytest.mark.parametrize("first, last", [(0.3, -0.1), (-0.3, 0.1)])
 def test_restorer_extra_output_either_sign(first, last):
     for early, late in ((first, last), (last, first)):
-        text = replace(RESTORER_TT, "area_w60", f"{(3.616473 + early) * 1.8e-9:.9e}")
-        text = replace(text, "area_lone", f"{(3.621079 + late) * 1.8e-9:.9e}")
+        text = replace(RESTORER_TT, "area_w60", f"{(3.621814 + early) * 1.8e-9:.9e}")
+        text = replace(text, "area_lone", f"{(3.618420 + late) * 1.8e-9:.9e}")
         assert restorer(text)["extra_output_ns"] == pytest.approx(first, abs=1e-5)
 
 
 @pytest.mark.parametrize("text, message", [
-    (replace(RESTORER_TT, "edge_w20", "2.0e-07"), "slot w20: its input edge"),
-    (replace(replace(RESTORER_TT, "up1_w30", "2.5e-07"), "up2_w30", "3.0e-07"), "w_line"),
+    (replace(RESTORER_TT, "edge_w20", at("w20", 56)), "slot w20: its input edge"),
+    (replace(replace(RESTORER_TT, "up1_w30", at("w30", 56)), "up2_w30", at("w30", 60)), "w_line"),
     (replace(RESTORER_TT, "width_out_w60", "4.0e-08"), "slot w60: the output pulse has not ended"),
-    (replace(RESTORER_TT, "up2_lone", "3.3e-07"), "slot lone: 2 pulses"),
-    (replace(RESTORER_TT, "edge_slow", "9.1e-07"), "slot slow: the pulse comes before the bias"),
-    (replace(RESTORER_TT, "up1_w20", "1.0e-07"), "before the slot starts"),
-    (replace(RESTORER_TT, "up2_w20", "1.4e-07"), "out of order"),
+    (fail(RESTORER_TT, "width_out_w60"), "width_out_w60: missing"),
+    (fail(RESTORER_TT, "width_lo_w60"), "width_lo_w60: missing"),
+    (replace(RESTORER_TT, "up2_lone", at("lone", 40)), "slot lone: 2 pulses"),
+    (replace(RESTORER_TT, "edge_slow", at("slow", 20)), "slot slow: the pulse comes before the bias"),
+    (replace(RESTORER_TT, "up1_w20", at("w20", -1)), "before the slot starts"),
+    (replace(RESTORER_TT, "up2_w20", at("w20", 20)), "out of order"),
     (fail(RESTORER_TT, "up1_w20"), "out of order"),
-    (replace(RESTORER_TT, "long_ns", "20"), "slot lengths"),
+    (replace(RESTORER_TT, "stop_w12_ns", "50"), "slot w15: from 45 to 90 ns"),
+    (replace(RESTORER_TT, "stop_fast_ns", "905"), "slot fast: from 905 to 905 ns"),
+    (fail(RESTORER_FF, "delay2_pair"), "delay2_pair: missing"),
+    (fail(RESTORER_FF, "gap_lo_gap200"), "gap_lo_gap200: missing"),
 ])
 def test_restorer_inconsistent(text, message):
     with pytest.raises(PostError, match=message):
@@ -583,22 +612,41 @@ def test_restorer_inconsistent(text, message):
 
 @pytest.mark.parametrize("text", [
     drop(RESTORER_TT, "width_out_w30"),
-    drop(RESTORER_TT, "delay2_pair"),
+    drop(RESTORER_TT, "spacing_pair"),
     drop(RESTORER_TT, "area_fast"),
-    drop(RESTORER_TT, "slot_ns"),
+    drop(RESTORER_TT, "start_w30_ns"),
+    drop(RESTORER_TT, "stop_w30_ns"),
+    drop(RESTORER_TT, "settle_ns"),
+    drop(RESTORER_TT, "delay_lo_lone"),
     drop(RESTORER_TT, "up1_lone"),
     drop_failure(RESTORER_TT, "up2_fast"),
     replace(RESTORER_TT, "gap_lo_gap200", "nan"),
     replace(RESTORER_TT, "supply", "failed"),
     RESTORER_TT + "delay_lone = 2.1e-08\n",
     RESTORER_TT + failure_line("up2_fast") + "\n",
-    RESTORER_TT + "up2_fast = 9.0e-07\n",
+    RESTORER_TT + "up2_fast = 9.7e-07\n",
     RESTORER_TT[: len(RESTORER_TT) // 2],
+    "",
 ])
 def test_restorer_bad_log(monkeypatch, tmp_path, capsys, text):
     status, figures = run(monkeypatch, tmp_path, capsys, "restorer", text)
     assert status != 0
     assert figures == {}
+
+
+def test_restorer_deck_is_generated():
+    deck = (ROOT / "tb/stage_restorer.sp").read_text()
+    assert deck == gen_restorer.deck()
+    assert "generated by tb/gen_restorer.py" in deck.splitlines()[1]
+
+
+def test_restorer_slots_match_the_post():
+    slots = [tag for tag, *_ in gen_restorer.SLOTS]
+    assert slots == stagepost.SINGLE_SLOTS + stagepost.PAIR_SLOTS + stagepost.LONG_SLOTS
+    assert gen_restorer.pairs() == stagepost.PAIR_SLOTS
+    # a lost second edge of the pair counts as late by the rest of its 60 ns slot
+    assert dict((tag, length) for tag, *_, length in gen_restorer.SLOTS)["pair"] == 60
+    assert f".tran 50p {END:g}n" in gen_restorer.deck()
 
 
 # temperature drift of the stage delay
