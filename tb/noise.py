@@ -33,14 +33,18 @@ NOISE_POINTS = 40
 
 # stage jitter and the chain of the coherence study
 SPAD = ROOT / "tb/spad.spice"
-PULSES = 48
-WARMUP = 8
+WARMUP = 4
+# the rms of n pulses is off by about 1/sqrt(2n), and 50 keep that to 10%, a third of the hand check's 30%
+COUNTED = 50
+PULSES = WARMUP + COUNTED
 SPACING = 40e-9
 FIRST = 10.0123e-9
 LOCAL_STEP = 200e-12
 BIAS_STEP = 500e-12
 PROBED_UNIT = 20
 CHAIN = 2
+# the settling of a chain was not measured, so the study keeps the warm-up of run C1
+CHAIN_WARMUP = 8
 CHAIN_PULSES = 28
 CHAIN_MINUTES = 60
 
@@ -58,27 +62,46 @@ class Spice:
         self.folder = pathlib.Path(folder)
         self.header = pathlib.Path(environment("SIGNOFF_HEADER"))
         self.vdd = float(environment("SIGNOFF_VDD"))
-        self.wall = {}
+        self.wall, self.cpu = {}, {}
 
     def run(self, name, title, body, minutes=SPICE_MINUTES):
-        """Runs one deck in the folder; fails on a non-zero exit, a time-out or an error in the log."""
+        """Runs one deck in the folder; fails on a non-zero exit, a time-out or an error in the log. Keeps the wall
+        time and the CPU time of each run."""
         deck, log = self.folder / f"{name}.sp", self.folder / f"{name}.log"
         deck.write_text(f"{title}\n.include \"{self.header}\"\n{body}\n.end\n")
         start = time.monotonic()
         try:
             with open(log, "w") as handle:
-                done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle, stderr=subprocess.STDOUT,
-                                      timeout=minutes * 60)
-        except subprocess.TimeoutExpired:
-            raise PostError(f"{name}: ngspice ran past {minutes} minutes")
+                process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle, stderr=subprocess.STDOUT)
         except OSError as error:
             raise PostError(f"{name}: cannot run ngspice: {error}")
+        code, cpu = finished(process, minutes * 60)
+        if code is None:
+            raise PostError(f"{name}: ngspice ran past {minutes} minutes")
         self.wall[name] = time.monotonic() - start
+        self.cpu[name] = cpu
         text = log.read_text(errors="replace")
-        if done.returncode:
-            raise PostError(f"{name}: ngspice exited with {done.returncode}; see {log}")
+        if code:
+            raise PostError(f"{name}: ngspice exited with {code}; see {log}")
         check_log(text, name)
         return text
+
+
+def finished(process, seconds):
+    """Exit code and CPU seconds (user and system) of a child, or (None, None) once it has run for `seconds`, after
+    it is killed. The child is reaped with wait4 because subprocess keeps no resource usage."""
+    deadline = time.monotonic() + seconds
+    while True:
+        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+        if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return process.returncode, usage.ru_utime + usage.ru_stime
+        if time.monotonic() > deadline:
+            process.kill()
+            os.wait4(process.pid, 0)
+            process.returncode = -1
+            return None, None
+        time.sleep(0.1)
 
 
 def environment(name):
@@ -369,6 +392,17 @@ def calibrate(spice, step, alpha):
 
 # benches
 
+def timing(spice, names, start):
+    """Wall and CPU seconds of the named runs, and of the whole bench; the CPU total covers every ngspice run."""
+    figures = {}
+    for name in names:
+        figures[f"{name}_s"] = spice.wall[name]
+        figures[f"{name}_cpu_s"] = spice.cpu[name]
+    figures["wall_s"] = time.monotonic() - start
+    figures["cpu_s"] = sum(spice.cpu.values())
+    return figures
+
+
 def unit_case(folder, netlist):
     body = "\n".join([
         "vdd vdd 0 {vdd}",
@@ -415,8 +449,7 @@ def unit_bench():
     figures = {"vsw_v": vsw, "devices": len(devices), "devices_by_gds": by_conductance, "fit_error_pct": fit_error}
     figures |= compare(case, spectra, time_points, records, STATIC_STEP, scales)
     figures |= calibrate(spice, STATIC_STEP, alpha)
-    figures["transient_s"] = spice.wall["transient"]
-    figures["wall_s"] = time.monotonic() - start
+    figures |= timing(spice, ["transient"], start)
     return figures
 
 
@@ -457,8 +490,7 @@ def bias_bench():
                                                     median_alpha(sources), BIAS_STATIC_LOW)
     figures = {"devices": count, "devices_by_gds": by_conductance, "fit_error_pct": fit_error}
     figures |= compare(case, spectra, time_points, records, BIAS_STATIC_STEP, scales, BIAS_STATIC_LOW)
-    figures["transient_s"] = spice.wall["transient"]
-    figures["wall_s"] = time.monotonic() - start
+    figures |= timing(spice, ["transient"], start)
     return figures
 
 
@@ -549,8 +581,7 @@ def jitter_bench():
 
     figures = jitter_figures(quiet, noisy, shared, local_spectrum, spice.vdd)
     figures |= {"unit_fit_error_pct": unit_fit, "bias_fit_error_pct": bias_fit, "bias_devices_by_gds": bias_by_gds}
-    figures |= {f"{name}_s": spice.wall[name] for name in ("quiet", "local", "bias")}
-    figures["wall_s"] = time.monotonic() - start
+    figures |= timing(spice, ["quiet", "local", "bias"], start)
     return figures
 
 
@@ -613,19 +644,18 @@ def coherence_bench():
         runs = [pool.submit(stage_run, spice, name, files, body, probes, BIAS_STEP, run, CHAIN_MINUTES)
                 for name, files in (("quiet", [f'.include "{netlist}"']), ("bias", noisy))]
         quiet, shared = (future.result() for future in runs)
-    figures = {"pulses": CHAIN_PULSES, "counted": CHAIN_PULSES - WARMUP}
+    figures = {"pulses": CHAIN_PULSES, "counted": CHAIN_PULSES - CHAIN_WARMUP}
     for stages in range(1, CHAIN + 1):
         through = []
         for table in (quiet, shared):
             starts = noisepost.crossings(table[0], table[1], spice.vdd / 2, True)
             through.append(noisepost.paired_delays(starts, noisepost.crossings(table[0], table[1 + stages], spice.vdd / 2, True),
                                                    f"{stages} stages"))
-        figures[f"bias_{stages}_ps"] = 1e12 * noisepost.jitter_rms(through[1][WARMUP:], through[0][WARMUP:], f"{stages} stages")
-        figures[f"delay_{stages}_ns"] = float(numpy.mean(through[0][WARMUP:])) * 1e9
+        figures[f"bias_{stages}_ps"] = 1e12 * noisepost.jitter_rms(through[1][CHAIN_WARMUP:], through[0][CHAIN_WARMUP:], f"{stages} stages")
+        figures[f"delay_{stages}_ns"] = float(numpy.mean(through[0][CHAIN_WARMUP:])) * 1e9
     for stages in range(2, CHAIN + 1):
         figures[f"growth_{stages}"] = figures[f"bias_{stages}_ps"] / figures["bias_1_ps"]
-    figures |= {f"{name}_s": spice.wall[name] for name in ("quiet", "bias")}
-    figures["wall_s"] = time.monotonic() - start
+    figures |= timing(spice, ["quiet", "bias"], start)
     return figures
 
 

@@ -2,6 +2,7 @@ import math
 import os
 import pathlib
 import sys
+import time
 
 import numpy
 import pytest
@@ -449,6 +450,56 @@ def test_jitter_takes_the_quiet_run_off():
         noisepost.jitter_rms(noisy[:2], quiet[:2], "x")
 
 
+def stage_table(delays, unit_gaps):
+    """A run of the jitter bench as it is written: VIN, VOUT, and units 19 and 20 whose edges lie `unit_gaps` apart."""
+    arguments = dict(spacing=noise.SPACING, first=noise.FIRST, step=10e-12, width=3.4e-9)
+    time, vin, vout = pulses(delays, **arguments)
+    _, _, before = pulses([10e-9] * len(delays), **arguments)
+    _, _, after = pulses(10e-9 + numpy.asarray(unit_gaps), **arguments)
+    return time, vin, vout, 1.8 - before, after
+
+
+def jitter_runs(settled_from):
+    """Quiet and noisy runs where the noisy one settles differently up to pulse `settled_from`, then carries
+    +-2 ps on the delay and +-1 ps on the edge of unit 20."""
+    count = noise.PULSES
+    settling = numpy.where(numpy.arange(count) < 4, 200e-12 / 4.0 ** numpy.arange(count), 0.0)
+    quiet = 20e-9 + settling
+    sign = numpy.where(numpy.arange(count) % 2 == 0, 1.0, -1.0)
+    noisy = quiet + numpy.where(numpy.arange(count) < settled_from, 50e-12, 2e-12 * sign)
+    gaps = 150e-12 + 1e-12 * sign
+    return stage_table(quiet, [150e-12] * count), stage_table(noisy, gaps)
+
+
+def flat_spectrum():
+    frequency = numpy.geomspace(1e4, 1e11, 200)
+    return frequency, numpy.full_like(frequency, 1e-16), numpy.zeros_like(frequency)
+
+
+def test_jitter_figures_leave_the_warmup_out():
+    quiet, noisy = jitter_runs(noise.WARMUP)
+    figures = noise.jitter_figures(quiet, noisy, noisy, flat_spectrum(), 1.8)
+    spread = math.sqrt(noise.COUNTED / (noise.COUNTED - 1))
+    assert (figures["pulses"], figures["counted"]) == (noise.PULSES, noise.COUNTED)
+    assert figures["local_ps"] == pytest.approx(2 * spread, rel=1e-3)
+    assert figures["bias_ps"] == pytest.approx(2 * spread, rel=1e-3)
+    assert figures["unit_edge_ps"] == pytest.approx(spread, rel=1e-3)
+    assert figures["quiet_settling_ps"] == pytest.approx(200, rel=1e-3)
+    assert figures["quiet_spread_ps"] == pytest.approx(0, abs=1e-3)
+
+
+def test_jitter_figures_one_pulse_past_the_warmup():
+    quiet, noisy = jitter_runs(noise.WARMUP + 1)
+    figures = noise.jitter_figures(quiet, noisy, noisy, flat_spectrum(), 1.8)
+    assert figures["local_ps"] > 5
+
+
+def test_counted_pulses_meet_the_hand_check_target():
+    # a third of the 30% of jitter_hand_check, and no pulse more
+    assert 1 / math.sqrt(2 * noise.COUNTED) <= 0.10 < 1 / math.sqrt(2 * (noise.COUNTED - 1))
+    assert noise.PULSES == noise.WARMUP + noise.COUNTED
+
+
 def test_frozen_source():
     time = numpy.arange(0, 1001) * STEP / 4
     value = numpy.interp(time, time[::4], numpy.random.default_rng(5).standard_normal(len(time[::4])))
@@ -502,6 +553,34 @@ def test_spice_missing(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     with pytest.raises(PostError, match="cannot run ngspice"):
         noise.Spice(tmp_path).run("deck", "title", "")
+
+
+def test_spice_run_keeps_wall_and_cpu(tmp_path, monkeypatch):
+    spice = fake_ngspice(tmp_path, monkeypatch, "i=0\nwhile [ $i -lt 200000 ]; do i=$((i+1)); done\nsleep 0.4\n")
+    spice.run("deck", "title", "")
+    assert 0.02 < spice.cpu["deck"] < spice.wall["deck"] - 0.3
+
+
+def test_spice_run_idle_child_takes_no_cpu(tmp_path, monkeypatch):
+    spice = fake_ngspice(tmp_path, monkeypatch, "sleep 0.4\n")
+    spice.run("deck", "title", "")
+    assert spice.cpu["deck"] < 0.1 < 0.35 < spice.wall["deck"]
+
+
+def test_spice_run_killed(tmp_path, monkeypatch):
+    spice = fake_ngspice(tmp_path, monkeypatch, "kill -9 $$\n")
+    with pytest.raises(PostError, match="exited with -9"):
+        spice.run("deck", "title", "")
+
+
+def test_timing_sums_every_run(tmp_path, monkeypatch):
+    spice = fake_ngspice(tmp_path, monkeypatch, "")
+    spice.wall, spice.cpu = {"sizing": 2.0, "transient": 9.0}, {"sizing": 1.5, "transient": 8.0}
+    figures = noise.timing(spice, ["transient"], time.monotonic())
+    assert (figures["transient_s"], figures["transient_cpu_s"], figures["cpu_s"]) == (9.0, 8.0, 9.5)
+    assert "sizing_s" not in figures
+    with pytest.raises(KeyError):
+        noise.timing(spice, ["quiet"], time.monotonic())
 
 
 def test_printed_values():
