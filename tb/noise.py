@@ -526,7 +526,9 @@ def stage_run(spice, name, files, body, probes, step, run, minutes=SPICE_MINUTES
     noisy = step is not None
     probes = probes + ["v(reference)"] * noisy
     control = [".control", f"tran 10p {run:.9g} 0 {step or LOCAL_STEP:.6g}", f"wrdata {name}.txt " + " ".join(probes), ".endc"]
-    text = "\n".join(files + [f'.include "{BENCH_BIAS}"', f'.include "{SPAD}"', body] + ([reference(step)] if noisy else []) + control)
+    # trnoise never repeats a draw, so KLU could not be shown to give a noisy run's figures and those keep Sparse
+    added = [reference(step)] if noisy else [".options klu"]
+    text = "\n".join(files + [f'.include "{BENCH_BIAS}"', f'.include "{SPAD}"', body] + added + control)
     spice.run(name, f"stage chain, {name}", text, minutes)
     table = read_table(spice.folder / f"{name}.txt", len(probes), name, run)
     if noisy:

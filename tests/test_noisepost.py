@@ -583,6 +583,22 @@ def test_timing_sums_every_run(tmp_path, monkeypatch):
         noise.timing(spice, ["quiet"], time.monotonic())
 
 
+def test_only_the_quiet_stage_run_uses_klu(tmp_path, monkeypatch):
+    decks = {}
+
+    def capture(name, title, body, minutes=0):
+        decks[name] = body
+        raise PostError("captured")
+
+    spice = fake_ngspice(tmp_path, monkeypatch, "")
+    monkeypatch.setattr(spice, "run", capture)
+    for name, step in (("quiet", None), ("local", noise.LOCAL_STEP)):
+        with pytest.raises(PostError, match="captured"):
+            noise.stage_run(spice, name, [], "", ["v(in0)"], step, 1e-6)
+    assert ".options klu" in decks["quiet"] and "trnoise" not in decks["quiet"]
+    assert ".options klu" not in decks["local"] and "trnoise" in decks["local"]
+
+
 def test_printed_values():
     assert noise.printed("v(out) = 8.72e-01\nvsw = 0.5\n", ["v(out)", "vsw"]) == {"v(out)": 0.872, "vsw": 0.5}
     with pytest.raises(PostError, match="printed no vsw"):
