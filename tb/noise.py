@@ -91,17 +91,24 @@ def finished(process, seconds):
     """Exit code and CPU seconds (user and system) of a child, or (None, None) once it has run for `seconds`, after
     it is killed. The child is reaped with wait4 because subprocess keeps no resource usage."""
     deadline = time.monotonic() + seconds
-    while True:
-        pid, status, usage = os.wait4(process.pid, os.WNOHANG)
-        if pid:
-            process.returncode = os.waitstatus_to_exitcode(status)
-            return process.returncode, usage.ru_utime + usage.ru_stime
-        if time.monotonic() > deadline:
-            process.kill()
-            os.wait4(process.pid, 0)
-            process.returncode = -1
-            return None, None
-        time.sleep(0.1)
+    try:
+        while time.monotonic() < deadline:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                process.returncode = os.waitstatus_to_exitcode(status)
+                return process.returncode, usage.ru_utime + usage.ru_stime
+            time.sleep(0.1)
+    except BaseException:
+        stop(process)
+        raise
+    stop(process)
+    return None, None
+
+
+def stop(process):
+    process.kill()
+    os.wait4(process.pid, 0)
+    process.returncode = -1
 
 
 def environment(name):

@@ -573,6 +573,22 @@ def test_spice_run_killed(tmp_path, monkeypatch):
         spice.run("deck", "title", "")
 
 
+def test_spice_run_interrupted_kills_ngspice(tmp_path, monkeypatch):
+    spice = fake_ngspice(tmp_path, monkeypatch, "echo $$ > pid\nsleep 30\n")
+    pause = time.sleep
+
+    def interrupt(seconds):
+        if (tmp_path / "pid").exists() and (tmp_path / "pid").read_text().strip():
+            raise KeyboardInterrupt
+        pause(seconds)
+
+    monkeypatch.setattr(noise.time, "sleep", interrupt)
+    with pytest.raises(KeyboardInterrupt):
+        spice.run("deck", "title", "")
+    with pytest.raises(ProcessLookupError):
+        os.kill(int((tmp_path / "pid").read_text()), 0)
+
+
 def test_timing_sums_every_run(tmp_path, monkeypatch):
     spice = fake_ngspice(tmp_path, monkeypatch, "")
     spice.wall, spice.cpu = {"sizing": 2.0, "transient": 9.0}, {"sizing": 1.5, "transient": 8.0}
