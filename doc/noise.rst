@@ -167,7 +167,7 @@ The 1/f reference of that run also read 20% high between 0.8 and 4 MHz. The exce
 Stage jitter
 ------------
 
-The ``jitter`` bench runs ``towl_stage`` at the 25 ns code (DSEL = code25) from ``towl_bias`` at TUNE = VDD/2 and ARM high, with GATE low and the SPAD of ``tb/spad.spice`` idle, and sends 48 pulses of 3.5 ns into VIN every 40 ns. It reads the delay from VIN to VOUT at VDD/2 for each pulse from ngspice's own time points, subtracts each pulse's delay in a quiet run of the same deck, and takes the rms over the last 40 pulses. The first 8 are left out because the bias lines settle over them: the quiet delays move by 0.2 to 0.4 ns over the first pulses (``quiet_settling_ps``), and a noisy run settles a little differently from the quiet one, which the subtraction cannot remove. The bench fails when a pulse gives no output edge or two in its slot.
+The ``jitter`` bench runs ``towl_stage`` at the 25 ns code (DSEL = code25) from ``towl_bias`` at TUNE = VDD/2 and ARM high, with GATE low and the SPAD of ``tb/spad.spice`` idle, and sends 54 pulses of 3.5 ns into VIN every 40 ns. It reads the delay from VIN to VOUT at VDD/2 for each pulse from ngspice's own time points, subtracts each pulse's delay in a quiet run of the same deck, and takes the rms over the last 50 pulses. The first 4 are left out because the bias lines settle over them (``quiet_settling_ps``), and a noisy run settles differently from the quiet one, which the subtraction cannot remove. The counts are chosen under Run length and statistical error below. The quiet run is solved with KLU and the noisy runs with Sparse 1.3. The bench fails when a pulse gives no output edge or two in its slot.
 
 .. list-table::
    :header-rows: 1
@@ -188,7 +188,7 @@ The ``jitter`` bench runs ``towl_stage`` at the 25 ns code (DSEL = code25) from 
 
 NT of the local run is set by the noise band of the unit's output rather than by its edge. From the unit's .noise, the output noise from 1/T to 1/(2 NT) falls by 3% (rms) from NT = 25 ps to 100 ps and by 7% at 200 ps, while the run's cost follows the number of samples. The bias run can use 500 ps because the noise of VBN and VBP lies below 100 MHz. A reference white source runs with each noisy stage run, and the bench fails if it ever holds its value, which ngspice's current sources do when another breakpoint displaces a sample time. The pulse edges are placed off the noise grid for that reason.
 
-The hand check compares the edge jitter of unit 20 in the local run (its output crossing against its input crossing, less the quiet run's) with σt = σv / slope, where σv is the .noise output of a unit at its switching point over the band of the run, 1/(48 x 40 ns) to 1/(2 NT) with the sinc⁴ weight, and the slope is that of the unit's output at VDD/2 in the quiet run. Row ``jitter_hand_check`` allows 30%. Only the delay units carry local sources. Node X, the mux, the restorer and the front end do not, so ``local_ps`` leaves their share out.
+The hand check compares the edge jitter of unit 20 in the local run (its output crossing against its input crossing, less the quiet run's) with σt = σv / slope, where σv is the .noise output of a unit at its switching point over the band of the run, 1/(54 x 40 ns) to 1/(2 NT) with the sinc⁴ weight, and the slope is that of the unit's output at VDD/2 in the quiet run. Row ``jitter_hand_check`` allows 30%. Only the delay units carry local sources. Node X, the mux, the restorer and the front end do not, so ``local_ps`` leaves their share out.
 
 Figures
 ~~~~~~~
@@ -258,7 +258,7 @@ At tt (J4, 48 pulses, 40 counted) the stage jitter is 10.8 ps, 10.5 ps local and
 
 The figures of the other corners are not yet a measure of the design, for reasons found in the runs. The quiet run itself has single pulses that move by 3 to 34 ps against their neighbours (at sf_cold), and at ff_cold every fifth pulse moves by 11 ps, so the time step (at most 200 ps, with ngspice's default tolerances) leaves a numerical spread of some picoseconds that differs between the quiet and the noisy runs. At sf_cold the bias-only delays fall into two groups about 150 ps apart rather than spreading like noise, which points to a discrete effect in the stage or in the solver rather than to the bias noise. The hand check meets 30% at tt and fs_hot and misses at ss_hot (42%), sf_cold (44%) and ff_cold (550%, where the unit's edge jitter of 6.5 ps is out of line with every other corner). The coherence study below points to the cause: a fast output edge crossed between time points that lie up to 200 ps (quiet and local runs) or 500 ps (bias runs) apart is interpolated with an error of tens of picoseconds. Runs with a tighter time step are needed at those corners before the row is read as met or missed.
 
-A jitter run of one corner takes 19 to 23 minutes on one core of the shared machine, about half of it in the local run, so the bench alone needs well over the 40 minutes of CI at the five corners. The noisy runs cost 4 to 5 time steps for every noise sample, and 40 counted pulses are the least that the statistics allow: the rms of 40 delays has a spread of about 11%.
+A jitter run of one corner took 19 to 23 minutes on one core of the shared machine in J2 to J4, about half of it in the local run, so the bench alone needs well over the 40 minutes of CI at the five corners. The noisy runs cost 4 to 5 time steps for every noise sample.
 
 Every run above used the first bias cell of this issue (commit 435a0a8), whose core was W 4, L 4 with a 10 x 10 um filter capacitor. The core was then enlarged for mismatch and cut back for start-up (``doc/bias.rst``), and the present cell has a core of W 8, L 4 nfets and W 1, L 8 pfets with a 4 x 4 um filter. The clean-clone CI run C5 (``.ci/run`` at 800d35b) ran ``noise_bias`` and ``jitter`` at tt on it:
 
@@ -320,6 +320,272 @@ VBN and VBP are common to every stage, so a bias fluctuation slower than a pulse
 
 Run C1, on a chain of two stages with 28 pulses (20 counted), gave 18.7 ps through one stage and 4.0 ps through two, a growth of 0.21. That answers neither law. The output of the first stage in the chain drives only the next stage's NOR, so its edge is far faster than the 20 fF-loaded output of the jitter bench, and the bias runs step at up to 500 ps. The crossing of that edge is then interpolated between time points too far apart, and its error enters the one-stage delay and cancels from the two-stage one. The 4.0 ps through two stages is therefore the better figure, and it is well below the 13 ps a stage that the budget allows for the shared part. Whether the shared part adds like k or like sqrt(k) is not settled by these runs.
 
+Run length and statistical error
+--------------------------------
+
+Every transient-noise figure comes from one draw of the sources, and ngspice 45 makes a new draw in every run, so each figure carries a statistical error that falls only with the length of its record. The lengths are chosen so that the error (1σ) of every figure is at most a third of what its row allows, after the systematic part seen so far where the row gates. An exact method then stays within its row at three standard deviations, and a longer record buys nothing that the rows can use.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 20 26 20
+
+   * - Bench
+     - Figure
+     - Row
+     - Expected statistical error (1σ)
+     - Record
+   * - ``noise``
+     - ``variance_pct``, ``spectrum_pct``
+     - 20%, gates at every corner
+     - 5.1% for the variance, 5.8%, 2.7% and 1.0% for the three decades
+     - 5 µs, as before
+   * - ``noise_bias``
+     - ``variance_pct``, ``spectrum_pct``
+     - 20%, stretch, tt
+     - 7.8% and 12.0% for the variance of VBN and VBP, 9.7% and 11.2% for their 1 MHz decade
+     - 20 µs, as before
+   * - ``jitter``
+     - ``unit_edge_ps``, hence ``hand_check_pct``
+     - 30%, stretch
+     - 1/sqrt(2n), 10.0% at n = 50
+     - 54 pulses, 4 left out, 50 counted (48, 8 and 40 before)
+   * - ``jitter``
+     - ``local_ps``
+     - ``stage_jitter``, 40 ps, stretch
+     - 10.0% at n = 50
+     -
+   * - ``jitter``
+     - ``bias_ps``
+     - ``stage_jitter``
+     - 14% to 19% at n = 50, and at n = 40
+     -
+
+The errors of the static cases come from Gaussian records drawn with the .noise spectrum of each case (the unit case of N10, 60 records, and the bias case of N11, 100 records) and read by the bench's own ``compare``. Those of the pulse counts come from the same kind of record, with the spectra of the unit (N10) and of VBN and VBP (N11), sampled once a pulse, 400 times for each count. The unit figures agree with the thirty records of the static cases above. They all fall as 1/sqrt(T).
+
+The unit rows gate at every corner, and the sources read up to 3% low against .noise near 100 MHz (Sources), so three standard deviations must stay within 17%. That allows 5.7%. The 10 MHz decade carries 5.8% at 5 µs and 6.6% at 4 µs, so the record stays at 5 µs.
+
+Within the band, 1 to 4 MHz carries 38% of the noise power of VBN and 65% of that of VBP (N11), so few bins carry most of it. At 20 µs the worse of the two outputs had a 90th percentile of 18.7% for the variance and 20.2% for the worst decade. The records of VBN and VBP were drawn independently, which makes the worse of the two a little worse than in the circuit. A third of 20% would need about 65 µs, and a transient of 20 µs already takes 18 to 23 minutes of the 25 that the bench allows it (B1, N11, N13), so the record stays at 20 µs and the two rows of the bias case depend on the draw. They are stretch rows and gate nothing, and each of N11, N13 and N21 below missed one of them.
+
+The delays of the local run are nearly independent from pulse to pulse, and the rms of n of them is off by about 1/sqrt(2n). The hand check rests on that rms alone, so 50 pulses hold its three standard deviations to its 30%. The hand check also reads 23% on average (J4 20%, C5 29.7%, and the mean of the four runs below), a systematic part that leaves its row hanging on the draw at any count that the bench can pay for. The bias part behaves differently. Its noise lies below a few MHz, every pulse sees nearly the same bias error as its neighbours, and more pulses hardly help: the sampled records give 14% (VBN) and 19% (VBP) at 50 counted and the same at 40. The bias runs also show single pulses and groups of pulses 130 to 200 ps below their median, so ``bias_ps`` spreads more than a Gaussian figure would (below).
+
+The warm-up was set from the runs at tt. The quiet delays lie 199.5, 6.4, 0.8, 0.25 and 0.10 ps below the last one over the first five pulses (the same in every run). The noisy local runs settle more slowly. Over the first five pulses of N10, N12, N16 and N17 they read 70 to 95, -47 to -52, -2 to -44, -9 to -20 and +9 to -19 ps from the mean of the later pulses, against an rms of 8.5 to 9.0 ps. The fourth pulse is still 14 ps low on average, three standard errors, and the fifth 6 ps, about one, so four pulses are left out. Counting the fifth with such an offset would add about 0.5% to ``local_ps``.
+
+Repeated runs
+~~~~~~~~~~~~~
+
+The rows' figures of four jitter runs, three unit runs and three bias-case runs at tt, with the mean and the standard deviation (sd) of the runs at the present counts. N12, N16 and N17 are also read again from their waveforms with the former counts (48 pulses, 8 left out), which shows the two forms on the same draws.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 10 10 11 11 10 14
+
+   * - Run
+     - Pulses (counted)
+     - local (ps)
+     - bias (ps)
+     - stage rms (ps)
+     - unit edge (ps)
+     - hand (ps)
+     - hand check (%)
+   * - N10
+     - 48 (40)
+     - 8.88
+     - 53.8
+     - 54.5
+     - 1.17
+     - 1.47
+     - 20.4
+   * - N12
+     - 54 (50)
+     - 8.59
+     - 82.9
+     - 83.4
+     - 1.04
+     - 1.48
+     - 29.8
+   * - N16
+     - 54 (50)
+     - 9.16
+     - 37.6
+     - 38.7
+     - 1.38
+     - 1.48
+     - 6.7
+   * - N17
+     - 54 (50)
+     - 8.85
+     - 47.0
+     - 47.8
+     - 0.96
+     - 1.48
+     - 35.2
+   * - N12, N16, N17
+     - mean, sd
+     - 8.87, 0.29
+     - 55.8, 23.9
+     - 56.6, 23.6
+     - 1.12, 0.22
+     -
+     - 23.9, 15.2
+   * - N12, N16, N17 read again
+     - 48 (40)
+     - 8.35, 9.19, 9.19
+     - 87.8, 39.3, 49.5
+     - 88.2, 40.4, 50.3
+     - 1.07, 1.22, 0.92
+     - 1.47
+     - 26.9, 17.1, 37.7
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 12 26 18 18
+
+   * - Run
+     - variance (%)
+     - spectrum (%)
+     - decades (ratio)
+     - generator, white and 1/f (%)
+     - transient, wall and CPU (s)
+   * - unit, N18
+     - 9.6
+     - 6.4
+     - 1.06, 1.05, 1.00
+     - +2.9, -1.7
+     - 87, 86
+   * - unit, N19
+     - 9.0
+     - 11.1
+     - 1.11, 1.03, 1.00
+     - -4.9, -0.8
+     - 99, 99
+   * - unit, N20
+     - 1.1
+     - 4.9
+     - 1.05, 0.96, 1.01
+     - +1.4, -0.3
+     - 124, 123
+   * - unit, mean and sd
+     - 6.6, 4.7
+     - 7.5, 3.2
+     -
+     -
+     -
+   * - bias, N11, VBN
+     - 21.0
+     - 17.0
+     - 1.01, 0.96, 0.97
+     - +5.5, +0.6
+     - 1073, 938
+   * - bias, N11, VBP
+     -
+     -
+     - 0.83, 1.09, 0.98
+     -
+     -
+   * - bias, N13, VBN
+     - 10.2
+     - 24.0
+     - 1.03, 1.01, 0.95
+     - +3.9, -1.5
+     - 1375, 1324
+   * - bias, N13, VBP
+     -
+     -
+     - 1.24, 0.90, 1.01
+     -
+     -
+   * - bias, N21, VBN
+     - 20.0
+     - 17.8
+     - 1.01, 1.04, 0.98
+     - -4.2, +6.7
+     - 1155, 1153
+   * - bias, N21, VBP
+     -
+     -
+     - 0.82, 1.08, 0.96
+     -
+     -
+   * - bias, mean and sd
+     - 17.1, 6.0
+     - 19.6, 3.8
+     -
+     -
+     -
+
+The unit figures spread as the Gaussian records predict (sd 4.7 and 3.2 points against 5.1% and 5.8%), and every unit run met both rows. The bias case's VBP read 0.83, 1.24 and 0.82 of .noise in its 1 MHz decade (sd 24%), against the 11% that the records give. N11 and N21 missed ``noise_bias_variance`` (21.0% and 20.005%) and N13 missed ``noise_bias_spectrum`` (24.0%), so with the same deck either row can be met or missed. The three runs are of three commits whose bias case differs only in the CPU accounting that d5430e9 added.
+
+The jitter figures spread in three ways. ``bias_ps`` spread from 38 to 83 ps (sd 43% of the mean) against the 14% to 19% of a Gaussian bias error, and N16 met ``stage_jitter`` (38.7 ps, at most 40) while N12 read more than twice the limit (83.4 ps), so that row depends on the draw at tt. The counted bias delays have a heavy tail (excess kurtosis up to 4), with single pulses and groups of pulses 130 to 200 ps below their median, much as at sf_cold above. The hand check spread from 6.7% to 35.2% (sd 15 points), twice the 7.6 points that the 1/sqrt(2n) of its unit edge gives at a ratio of 0.76, and it was met in two runs and missed in one. ``local_ps`` spread by only 3%, a third of what 50 independent delays give, and its delays are not Gaussian: the excess kurtosis was -0.9 to -1.2 in all four runs (-1.2 for a uniform spread, 0 for Gaussian noise, with a standard error of 0.7 for 50 samples), the values cover 30 to 36 ps, and the mean shift against the quiet run was -242 to -245 ps in every run. Most of ``local_ps`` therefore behaves as a numerical error rather than as transient noise, and its counted pulses cannot lower it. Its source was not found. The output crossings of the noisy runs lie between time points 20 to 55 ps apart and those of the quiet run 135 to 140 ps apart (N12), and the quiet delays repeat within 0.1 ps, so the quiet run's own interpolation error is the same for every pulse and leaves the rms. The time grids are left as they are for case T2.
+
+Cost
+~~~~
+
+The machine was shared by several other runs throughout, so a run's wall time was up to 2.5 times its CPU time and the CPU time of one deck varied by 40% between runs (the transient of the bias case took 938 s in N11 and 1324 s in N13). The time points that ngspice accepted do not depend on the load and measure the cost better. The bench prints the CPU time of each run (``*_cpu_s``, and ``cpu_s`` for the whole bench) since d5430e9. Before that, the CPU times below were sampled from /proc every 2 s while the runs went on, and the quiet run of N10, which ended before sampling began, is represented by N15 (its deck again with Sparse 1.3).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 22 22 22
+
+   * - Bench and run
+     - Commit
+     - quiet, points and CPU (s)
+     - local, points and CPU (s)
+     - bias or transient, points and CPU (s)
+   * - ``jitter``, N10 and N15
+     - 1447296
+     - 10764, 227 (Sparse)
+     - 44735, 573
+     - 20844, 252
+   * - ``jitter``, N12
+     - 99478ab
+     - 12101, 193 (KLU)
+     - 50244, 875
+     - 23482, 324
+   * - ``jitter``, N16
+     - 99478ab
+     - 12101, 187 (KLU)
+     - 50251, 823
+     - 23385, 353
+   * - ``jitter``, N17
+     - 99478ab
+     - 12101, 210 (KLU)
+     - 50201, 755
+     - 23403, 279
+   * - ``noise_bias``, N11
+     - 1447296
+     -
+     -
+     - 938
+   * - ``noise_bias``, N13
+     - d5430e9
+     -
+     -
+     - 1324
+   * - ``noise_bias``, N21
+     - 99478ab
+     -
+     -
+     - 1153
+   * - ``noise`` at tt, R
+     - 1447296
+     -
+     -
+     - 104
+   * - ``noise`` at tt, N18 to N20
+     - 99478ab
+     -
+     -
+     - 86, 99, 123
+
+The three transients of the jitter bench accept 12.4% more points at 54 pulses than at 48, which is the ratio of their lengths (2.17 against 1.93 µs). The jitter bench took 1115 s of wall time in N10 and 1259 to 1406 s of CPU time in N12, N16 and N17. The ``noise`` and ``noise_bias`` benches keep their records and cost what they did. In the reference run R of 1447296 (the whole of ``signoff run`` on the shared machine), the local run of ``jitter`` and the transient of ``noise_bias`` at tt stopped at the 25 minutes that ``tb/noise.py`` allows one ngspice run, after 554 s and 496 s of CPU time, so R has no figures for those two benches.
+
+Solver
+~~~~~~
+
+The quiet run of the jitter bench is solved with KLU (``.options klu``). On the quiet deck of N10, KLU (N14) and Sparse 1.3 (N15) accepted the same 10764 time points and gave every delay within 0.01 fs. Every figure that the quiet run sets came out the same to the printed digit: ``delay_ns`` 20.6221, ``quiet_settling_ps`` 199.454, ``quiet_spread_ps`` 0.102693 and a slope of 1.93469 V/ns with four pulses left out. With the former eight left out, ``quiet_spread_ps`` differed in its sixth digit (0.0405944 and 0.0405957). Run one after the other with ``rusage all`` (N22 and N23), the deck spent 13.4 s factoring and 4.1 s solving with KLU against 20.9 s and 7.2 s with Sparse, out of 153 s and 181 s in all. The device load, the same code in both, took 113 s and 132 s, so most of the difference in the totals was the machine's load, and KLU saves about 11 s, some 6% of the quiet run.
+
+The noisy runs keep Sparse 1.3. No two of them draw the same noise, so the two solvers cannot be compared on them figure by figure. The sizing runs (DC sweeps, operating points and .noise) take seconds together and were left as they are.
+
 Runs
 ----
 
@@ -363,14 +629,51 @@ Runs
      - ``.ci/run`` on a clean clone with an empty HOME, which runs ``signoff run signoff/towl.toml``
      - 800d35b
      - 2026-12-21
+   * - R
+     - ``signoff run signoff/towl.toml``, the reference run of the whole project on the shared machine
+     - 1447296
+     - 2026-12-21
+   * - N10
+     - ``signoff sim signoff/towl.toml jitter --corner tt -j 1 --out build/sim_N10``
+     - 1447296
+     - 2026-12-21
+   * - N11
+     - ``signoff sim signoff/towl.toml noise_bias --corner tt -j 1 --out build/sim_N11``
+     - 1447296
+     - 2026-12-21
+   * - N12, N16, N17
+     - ``signoff sim signoff/towl.toml jitter --corner tt -j 1 --out build/sim_N12`` (N16, N17)
+     - 99478ab
+     - 2026-12-21
+   * - N13
+     - ``signoff sim signoff/towl.toml noise_bias --corner tt -j 1 --out build/sim_N13``
+     - d5430e9
+     - 2026-12-21
+   * - N14, N15
+     - ``ngspice -b quiet.sp`` on the quiet deck of N10, with ``.options klu`` (N14) and as it was (N15)
+     - 1447296
+     - 2026-12-21
+   * - N18, N19, N20
+     - ``signoff sim signoff/towl.toml noise --corner tt -j 1 --out build/sim_N18`` (N19, N20)
+     - 99478ab
+     - 2026-12-21
+   * - N21
+     - ``signoff sim signoff/towl.toml noise_bias --corner tt -j 1 --out build/sim_N21``
+     - 99478ab
+     - 2026-12-21
+   * - N22, N23
+     - the decks of N14 and N15 with ``rusage all``, one after the other
+     - 1447296
+     - 2026-12-21
 
-The AC injection and sine decks of the bias case were generated from B1's netlist with the bias case of ``tb/noise.py``, and the Gaussian records and the source checks were made with numpy and ngspice from the same functions. None of them is committed. The earlier unit figures quoted above come from run U1 (the command of U2 at f902339) and from runs of the working tree before f902339 and a97d533.
+The AC injection and sine decks of the bias case were generated from B1's netlist with the bias case of ``tb/noise.py``, and the Gaussian records and the source checks were made with numpy and ngspice from the same functions. None of them is committed. The Gaussian records and the sampled pulse trains of Run length and statistical error were made with numpy from ``compare`` and the spectra of N10 and N11, and their scripts are not committed either. The earlier unit figures quoted above come from run U1 (the command of U2 at f902339) and from runs of the working tree before f902339 and a97d533.
 
 Not run
 -------
 
 * The bias case at ss_hot, ff_cold, sf_cold and fs_hot (its rows are limited to tt), and a second run at tt to repeat its miss.
-* Jitter runs with a tighter time step, which the numerical spread above calls for, and J2 and J3 again with 48 pulses.
+* Jitter runs with a tighter time step, which the numerical spread above calls for, and J2 and J3 again with the present counts.
+* The settling of the coherence chain, so that study keeps its 8 pulses of warm-up, and a third run of the bias case at one commit.
 * The coherence study on 4 or 8 stages. A first run of 4 stages with 40 pulses timed out after 25 minutes in its quiet run, and a second was stopped after 42 minutes, so C1 covers 1 and 2 stages only.
 * Local sources in node X, the mux, the restorer and the front end, and sources for the resistors and pnp devices of the bias cell.
 * Transient noise of a whole column for the worst-position row.
