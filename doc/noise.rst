@@ -167,7 +167,7 @@ The 1/f reference of that run also read 20% high between 0.8 and 4 MHz. The exce
 Stage jitter
 ------------
 
-The ``jitter`` bench runs ``towl_stage`` at the 25 ns code (DSEL = code25) from ``towl_bias`` at TUNE = VDD/2 and ARM high, with GATE low and the SPAD of ``tb/spad.spice`` idle, and sends 54 pulses of 3.5 ns into VIN every 40 ns. It reads the delay from VIN to VOUT at VDD/2 for each pulse from ngspice's own time points, subtracts each pulse's delay in a quiet run of the same deck, and takes the rms over the last 50 pulses. The first 4 are left out because the bias lines settle over them (``quiet_settling_ps``), and a noisy run settles differently from the quiet one, which the subtraction cannot remove. The counts are chosen under Run length and statistical error below. The quiet run is solved with KLU and the noisy runs with Sparse 1.3. The bench fails when a pulse gives no output edge or two in its slot.
+The ``jitter`` bench runs ``towl_stage`` at the 25 ns code (DSEL = code25) from ``towl_bias`` at TUNE = VDD/2 and ARM high, with GATE low and the SPAD of ``tb/spad.spice`` idle, and sends 27 pulses of 3.5 ns into VIN every 40 ns. It reads the delay from VIN to VOUT at VDD/2 for each pulse from ngspice's own time points, subtracts each pulse's delay in a quiet run of the same deck, and takes the rms over the last 23 pulses. The first 4 are left out because the bias lines settle over them (``quiet_settling_ps``), and a noisy run settles differently from the quiet one, which the subtraction cannot remove. The counts are chosen under Run length and statistical error below. The quiet run is solved with KLU and the noisy runs with Sparse 1.3. The bench fails when a pulse gives no output edge or two in its slot.
 
 .. list-table::
    :header-rows: 1
@@ -188,7 +188,7 @@ The ``jitter`` bench runs ``towl_stage`` at the 25 ns code (DSEL = code25) from 
 
 NT of the local run is set by the noise band of the unit's output rather than by its edge. From the unit's .noise, the output noise from 1/T to 1/(2 NT) falls by 3% (rms) from NT = 25 ps to 100 ps and by 7% at 200 ps, while the run's cost follows the number of samples. The bias run can use 500 ps because the noise of VBN and VBP lies below 100 MHz. A reference white source runs with each noisy stage run, and the bench fails if it ever holds its value, which ngspice's current sources do when another breakpoint displaces a sample time. The pulse edges are placed off the noise grid for that reason.
 
-The hand check compares the edge jitter of unit 20 in the local run (its output crossing against its input crossing, less the quiet run's) with σt = σv / slope, where σv is the .noise output of a unit at its switching point over the band of the run, 1/(54 x 40 ns) to 1/(2 NT) with the sinc⁴ weight, and the slope is that of the unit's output at VDD/2 in the quiet run. Row ``jitter_hand_check`` allows 30%. Only the delay units carry local sources. Node X, the mux, the restorer and the front end do not, so ``local_ps`` leaves their share out.
+The hand check compares the edge jitter of unit 20 in the local run (its output crossing against its input crossing, less the quiet run's) with σt = σv / slope, where σv is the .noise output of a unit at its switching point over the band of the run, 1/(27 x 40 ns) to 1/(2 NT) with the sinc⁴ weight, and the slope is that of the unit's output at VDD/2 in the quiet run. Row ``jitter_hand_check`` allows 30%. Only the delay units carry local sources. Node X, the mux, the restorer and the front end do not, so ``local_ps`` leaves their share out.
 
 Figures
 ~~~~~~~
@@ -323,7 +323,7 @@ Run C1, on a chain of two stages with 28 pulses (20 counted), gave 18.7 ps throu
 Run length and statistical error
 --------------------------------
 
-Every transient-noise figure comes from one draw of the sources, and ngspice 45 makes a new draw in every run, so each figure carries a statistical error that falls only with the length of its record. The lengths are chosen so that the error (1σ) of every figure is at most a third of what its row allows, after the systematic part seen so far where the row gates. An exact method then stays within its row at three standard deviations, and a longer record buys nothing that the rows can use.
+Every transient-noise figure comes from one draw of the sources, and ngspice 45 makes a new draw in every run, so each figure carries a statistical error that falls only with the length of its record. The lengths are chosen so that the error (1σ) of every figure is at most a third of what its row allows where the row gates, after the systematic part seen so far, and at most half where it is a stretch row. An exact method then stays within a gating row at three standard deviations and within a stretch row at two, and a longer record buys nothing that the rows can use. The stretch rows take the looser bound because CI must end within 60 minutes on two cores and the jitter bench is the longest bench of the run.
 
 .. list-table::
    :header-rows: 1
@@ -347,17 +347,17 @@ Every transient-noise figure comes from one draw of the sources, and ngspice 45 
    * - ``jitter``
      - ``unit_edge_ps``, hence ``hand_check_pct``
      - 30%, stretch
-     - 1/sqrt(2n), 10.0% at n = 50
-     - 54 pulses, 4 left out, 50 counted (48, 8 and 40 before)
+     - 1/sqrt(2n), 14.7% at n = 23
+     - 27 pulses, 4 left out, 23 counted (48, 8 and 40 before, 54, 4 and 50 in runs N12 to N17)
    * - ``jitter``
      - ``local_ps``
      - ``stage_jitter``, 40 ps, stretch
-     - 10.0% at n = 50
+     - 14.7% at n = 23
      -
    * - ``jitter``
      - ``bias_ps``
      - ``stage_jitter``
-     - 14% to 19% at n = 50, and at n = 40
+     - 14% to 19% at n = 50 and at n = 40, not sampled at n = 23
      -
 
 The errors of the static cases come from Gaussian records drawn with the .noise spectrum of each case (the unit case of N10, 60 records, and the bias case of N11, 100 records) and read by the bench's own ``compare``. Those of the pulse counts come from the same kind of record, with the spectra of the unit (N10) and of VBN and VBP (N11), sampled once a pulse, 400 times for each count. The unit figures agree with the thirty records of the static cases above. They all fall as 1/sqrt(T).
@@ -366,7 +366,7 @@ The unit rows gate at every corner, and the sources read up to 3% low against .n
 
 Within the band, 1 to 4 MHz carries 38% of the noise power of VBN and 65% of that of VBP (N11), so few bins carry most of it. At 20 µs the worse of the two outputs had a 90th percentile of 18.7% for the variance and 20.2% for the worst decade. The records of VBN and VBP were drawn independently, which makes the worse of the two a little worse than in the circuit. A third of 20% would need about 65 µs, and a transient of 20 µs already takes 18 to 23 minutes of the 25 that the bench allows it (B1, N11, N13), so the record stays at 20 µs and the two rows of the bias case depend on the draw. They are stretch rows and gate nothing, and each of N11, N13 and N21 below missed one of them.
 
-The delays of the local run are nearly independent from pulse to pulse, and the rms of n of them is off by about 1/sqrt(2n). The hand check rests on that rms alone, so 50 pulses hold its three standard deviations to its 30%. The hand check also reads 23% on average (J4 20%, C5 29.7%, and the mean of the four runs below), a systematic part that leaves its row hanging on the draw at any count that the bench can pay for. The bias part behaves differently. Its noise lies below a few MHz, every pulse sees nearly the same bias error as its neighbours, and more pulses hardly help: the sampled records give 14% (VBN) and 19% (VBP) at 50 counted and the same at 40. The bias runs also show single pulses and groups of pulses 130 to 200 ps below their median, so ``bias_ps`` spreads more than a Gaussian figure would (below).
+The delays of the local run are nearly independent from pulse to pulse, and the rms of n of them is off by about 1/sqrt(2n). The hand check rests on that rms alone, so 23 pulses hold its two standard deviations to its 30%, and 50 would hold three. The hand check also reads 23% on average (J4 20%, C5 29.7%, and the mean of the four runs below), a systematic part that leaves its row hanging on the draw at any count that the bench can pay for. The bias part behaves differently. Its noise lies below a few MHz, every pulse sees nearly the same bias error as its neighbours, and more pulses hardly help: the sampled records give 14% (VBN) and 19% (VBP) at 50 counted and the same at 40. The bias runs also show single pulses and groups of pulses 130 to 200 ps below their median, so ``bias_ps`` spreads more than a Gaussian figure would (below).
 
 The warm-up was set from the runs at tt. The quiet delays lie 199.5, 6.4, 0.8, 0.25 and 0.10 ps below the last one over the first five pulses (the same in every run). The noisy local runs settle more slowly. Over the first five pulses of N10, N12, N16 and N17 they read 70 to 95, -47 to -52, -2 to -44, -9 to -20 and +9 to -19 ps from the mean of the later pulses, against an rms of 8.5 to 9.0 ps. The fourth pulse is still 14 ps low on average, three standard errors, and the fifth 6 ps, about one, so four pulses are left out. Counting the fifth with such an offset would add about 0.5% to ``local_ps``.
 
@@ -577,7 +577,7 @@ The machine was shared by several other runs throughout, so a run's wall time wa
      -
      - 86, 99, 123
 
-The three transients of the jitter bench accept 12.4% more points at 54 pulses than at 48, which is the ratio of their lengths (2.17 against 1.93 µs). The jitter bench took 1115 s of wall time in N10 and 1259 to 1406 s of CPU time in N12, N16 and N17. The ``noise`` and ``noise_bias`` benches keep their records and cost what they did. In the reference run R of 1447296 (the whole of ``signoff run`` on the shared machine), the local run of ``jitter`` and the transient of ``noise_bias`` at tt stopped at the 25 minutes that ``tb/noise.py`` allows one ngspice run, after 554 s and 496 s of CPU time, so R has no figures for those two benches.
+The three transients of the jitter bench accept 12.4% more points at 54 pulses than at 48, which is the ratio of their lengths (2.17 against 1.93 µs). The jitter bench took 1115 s of wall time in N10 and 1259 to 1406 s of CPU time in N12, N16 and N17. At 27 pulses its transients are 1.09 µs long (FIRST plus 27 x 40 ns), half of those of N12, N16 and N17, so the bench should take about half their time. The clean-clone CI run of ``doc/architecture.rst`` (Budgets) gives its time at that count. The ``noise`` and ``noise_bias`` benches keep their records and cost what they did. In the reference run R0 of 1447296 (the whole of ``signoff run`` on the shared machine), the local run of ``jitter`` and the transient of ``noise_bias`` at tt stopped at the 25 minutes that ``tb/noise.py`` allows one ngspice run, after 554 s and 496 s of CPU time, so R has no figures for those two benches.
 
 Solver
 ~~~~~~

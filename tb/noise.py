@@ -34,8 +34,9 @@ NOISE_POINTS = 40
 # stage jitter and the chain of the coherence study
 SPAD = ROOT / "tb/spad.spice"
 WARMUP = 4
-# the rms of n pulses is off by about 1/sqrt(2n), and 50 keep that to 10%, a third of the hand check's 30%
-COUNTED = 50
+# the rms of n pulses is off by about 1/sqrt(2n), and 23 keep that to 15%, half of the hand check's 30%, which
+# is a stretch row; more pulses do not narrow the bias part, whose noise lies below a few MHz
+COUNTED = 23
 PULSES = WARMUP + COUNTED
 SPACING = 40e-9
 FIRST = 10.0123e-9
