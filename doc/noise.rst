@@ -629,7 +629,7 @@ Runs
      - ``.ci/run`` on a clean clone with an empty HOME, which runs ``signoff run signoff/towl.toml``
      - 800d35b
      - 2026-12-21
-   * - R
+   * - R0
      - ``signoff run signoff/towl.toml``, the reference run of the whole project on the shared machine
      - 1447296
      - 2026-12-21
