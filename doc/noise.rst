@@ -566,7 +566,7 @@ The machine was shared by several other runs throughout, so a run's wall time wa
      -
      -
      - 1153
-   * - ``noise`` at tt, R
+   * - ``noise`` at tt, R0
      - 1447296
      -
      -
