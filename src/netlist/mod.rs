@@ -244,6 +244,7 @@ struct TuningForm<'a> {
     scale: Option<f64>,
     levels: [f64; 3],
     widths_ns: [f64; 4],
+    // the slowest run has no earlier run to bound it, so it stops where a slot of the slot form ended
     first_stop_ns: f64,
 }
 
@@ -294,8 +295,8 @@ pub const TUNING_GUARD_NS: f64 = 2.0;
 pub const TUNING_RUNS: [&str; 11] = ["slow", "weak", "7", "6", "5", "4", "3", "2", "1", "0", "fast"];
 
 /// The control block of a tuning bench. The first run takes its settings from the deck's parameters and the
-/// others set the sources with alter, so that each starts from its own operating point and ngspice reaches it
-/// from the last solution. Every run after the first stops a guard time after its pulse can have left. The slow
+/// others set the sources with alter, so that each starts from its own operating point. Every run after the
+/// first stops a guard time after its pulse can have left. The slow
 /// run bounds the weak run and code 7 at the nominal level, because a higher level only shortens the delay and
 /// the width, and code 7 bounds the other codes there and the fast run by its own tap readings. The mux delay
 /// in that bound is taken as a magnitude, so that a code wired to the wrong tap still leaves its run complete
