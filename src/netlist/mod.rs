@@ -296,11 +296,10 @@ pub const TUNING_RUNS: [&str; 11] = ["slow", "weak", "7", "6", "5", "4", "3", "2
 
 /// The control block of a tuning bench. The first run takes its settings from the deck's parameters and the
 /// others set the sources with alter, so that each starts from its own operating point. Every run after the
-/// first stops a guard time after its pulse can have left. The slow
-/// run bounds the weak run and code 7 at the nominal level, because a higher level only shortens the delay and
-/// the width, and code 7 bounds the other codes there and the fast run by its own tap readings. The mux delay
-/// in that bound is taken as a magnitude, so that a code wired to the wrong tap still leaves its run complete
-/// for the decode check.
+/// first stops a guard time after its pulse can have left. The slow run bounds the weak run and code 7 at the
+/// nominal level, because a higher level only shortens the delay and the width, and code 7 bounds the other
+/// codes there and the fast run by its own tap readings. The mux delay in that bound is taken as a magnitude,
+/// so that a code wired to the wrong tap still leaves its run complete for the decode check.
 fn tuning_control(config: &Config, form: &TuningForm) -> String {
     let mut text = format!("* {} tuning runs, written by towl {} from its configuration\n", form.cell, env!("CARGO_PKG_VERSION"));
     let taps = &config.line.taps;
