@@ -49,7 +49,7 @@ Findings of the first review
      - A SPAD that fired just before GATE injected a pulse near TOA 0, and a photon late in the window gave a runt.
      - false and lost events
      - Pulse former T = GATE and SL and H1(GATE and not SL). P comes from a one-shot set by T, because the photon sweep showed that H2 after T let a photon near GATE's falling edge leave a short pulse.
-     - Stretch row ``photon_bad_cases`` (``tb/frontend_photon.sp`` from ``tb/gen_photon.py``): 58 photon times in 0.25 ns steps across both GATE edges at tt, ss_hot and ff_cold, judged at P, first on the schematic and now on the extracted front end, with no bad case at the three corners (run PH4, ``doc/frontend.rst``). The planted ``gate_tied_on`` fault fails ``gate_off_pulses/schematic``. Figures and the runs that led to the one-shot in ``doc/stage.rst``.
+     - Stretch row ``photon_bad_cases`` (``tb/frontend_photon.sp`` from ``tb/gen_photon.py``): photon times in 0.25 ns steps across both GATE edges at tt, ss_hot and ff_cold, judged at P, first on the schematic and now on the extracted front end, with no bad case at the three corners (run PH4, ``doc/frontend.rst``). The sweep now keeps the 0.25 ns steps from 2 ns before to 1 ns after each edge, where every change of outcome lies, and 1 ns steps from 6 to 3 ns before it, 34 photon times, with the same outcome at every time that both forms simulate (run P11). The planted ``gate_tied_on`` fault fails ``gate_off_pulses/schematic``. Figures and the runs that led to the one-shot in ``doc/stage.rst``.
    * - R8
      - Width errors of the units add up over the stages and merge neighbouring pulses at 16 stages.
      - hits lost
