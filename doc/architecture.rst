@@ -424,6 +424,36 @@ Budgets
    * - CI time
      - A full ``signoff run`` within 40 minutes on 2 cores, one thread per ngspice run. Before more units are drawn, one extracted tuning run and one column-length pulse run are timed and multiplied by the run count of the lock (about 125 runs).
 
+Simulation budget
+~~~~~~~~~~~~~~~~~
+
+The table below is written by ``tb/budget.py`` (``make budget RUN=NAME``) from the signoff build folder of one clean-clone CI run, run C11 at commit a20a72d, and names that run. It gives every bench and fault with its runs and ngspice's own time for each. ngspice measures that time by the clock, so a run's time equals its CPU time only where it had a core to itself. In C11 every core of the machine was busy (C10 ran beside it), and a tuning run that took 44 s of CPU time on a machine with a load of about 5 took 76 s there (run CT4 of ``doc/stage.rst``), so the figures run up to 1.7 times above the CPU time of a quieter machine.
+
+``.ci/run`` was timed twice on clean clones of a20a72d with an empty HOME, both started at once on this 8-core machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Cores
+     - Wall time
+     - CPU time (user and system)
+     - Verdict
+   * - C10
+     - ``taskset -c 0,1``
+     - 69 min 29 s
+     - 134 min
+     - SIGNOFF FAIL, from ``noise_unit_variance`` at sf_cold (24.6%), a trnoise draw, since made a stretch row (``doc/noise.rst``)
+   * - C11
+     - ``taskset -c 2-7``, six cores
+     - 35 min 36 s
+     - 143 min
+     - exit 0, SIGNOFF OPEN
+
+C10 shared the machine with C11 for its first 36 minutes and ran alone after that. It misses the goal of 45 minutes on two cores by 24.5 minutes and the 60 minutes that CI may take by 9.5 minutes. It spent about 3 minutes before the spec group (builds, cargo test, pytest, the guard-ring check, drc, lvs and pex), 59 minutes in the spec group and 7 minutes in the faults. These runs do not show whether a machine with two cores of its own stays under 60 minutes, because C10 ran its first half on shared cores. Against the reference run R0 of 1447296 (26541 s of ngspice time, on a machine carrying 15 to 18 runs on 8 cores), the benches now take 7873 s in C11. The tuning benches went to transients of their own for each setting (``doc/stage.rst``, ``doc/line.rst``), the short decks took KLU where it gave the same printed figures (``doc/line.rst``, Solver), the mismatch deck ends at 45 ns, and the photon sweep, the restorer and the start-up bench were shortened (``doc/frontend.rst``, ``doc/stage.rst``, ``doc/bias.rst``). What remains is led by the transient-noise benches, 2590 s of C11's 7873 s, which keep their records until their method is repaired with the bias cell (``doc/noise.rst``), and by the stage tuning bench, 1521 s, whose eleven operating points cost about a third of each run. The stage and the column will add their own runs on top. A budget under 45 minutes on two cores needs the noise records shortened once the method holds (``noise_bias`` alone is 1145 s), one operating point for each TUNE level of the tuning bench, and fault runs that share the machine with the spec group rather than following it one simulation at a time (356 s in C11).
+
+.. include:: budget_table.rst
+
 Software
 --------
 
