@@ -513,9 +513,9 @@ The rows' figures of four jitter runs, three unit runs and three bias-case runs 
      -
      -
 
-The unit figures spread as the Gaussian records predict (sd 4.7 and 3.2 points against 5.1% and 5.8%), and every unit run met both rows. At the other corners they spread more. At sf_cold the variance read 0.1% in R0, 15.9% in the clean-clone run C11 and 24.6% in C10, which missed ``noise_unit_variance`` and failed that CI run, and at ff_cold it read 6.6, 2.3 and 16.5%. trnoise draws anew in every run, so the unit rows are stretch rows until the method is repaired with the bias cell (case T2 of the design review cases), and a draw no longer decides a CI run. The bias case's VBP read 0.83, 1.24 and 0.82 of .noise in its 1 MHz decade (sd 24%), against the 11% that the records give. N11 and N21 missed ``noise_bias_variance`` (21.0% and 20.005%) and N13 missed ``noise_bias_spectrum`` (24.0%), so with the same deck either row can be met or missed. The three runs are of three commits whose bias case differs only in the CPU accounting that d5430e9 added.
+The unit figures spread as the Gaussian records predict (sd 4.7 and 3.2 points against 5.1% and 5.8%), and every unit run met both rows. At the other corners they spread more. At sf_cold the variance read 0.1% in R0, 15.9% in the clean-clone run C11 and 24.6% in C10, which missed ``noise_unit_variance`` and failed that CI run, and at ff_cold it read 6.6, 2.3 and 16.5%. trnoise draws anew in every run, so the unit rows are stretch rows until the method is repaired together with the bias cell and its figures repeat, and a draw no longer decides a CI run. The bias case's VBP read 0.83, 1.24 and 0.82 of .noise in its 1 MHz decade (sd 24%), against the 11% that the records give. N11 and N21 missed ``noise_bias_variance`` (21.0% and 20.005%) and N13 missed ``noise_bias_spectrum`` (24.0%), so with the same deck either row can be met or missed. The three runs are of three commits whose bias case differs only in the CPU accounting that d5430e9 added.
 
-The jitter figures spread in three ways. ``bias_ps`` spread from 38 to 83 ps (sd 43% of the mean) against the 14% to 19% of a Gaussian bias error, and N16 met ``stage_jitter`` (38.7 ps, at most 40) while N12 read more than twice the limit (83.4 ps), so that row depends on the draw at tt. The counted bias delays have a heavy tail (excess kurtosis up to 4), with single pulses and groups of pulses 130 to 200 ps below their median, much as at sf_cold above. The hand check spread from 6.7% to 35.2% (sd 15 points), twice the 7.6 points that the 1/sqrt(2n) of its unit edge gives at a ratio of 0.76, and it was met in two runs and missed in one. ``local_ps`` spread by only 3%, a third of what 50 independent delays give, and its delays are not Gaussian: the excess kurtosis was -0.9 to -1.2 in all four runs (-1.2 for a uniform spread, 0 for Gaussian noise, with a standard error of 0.7 for 50 samples), the values cover 30 to 36 ps, and the mean shift against the quiet run was -242 to -245 ps in every run. Most of ``local_ps`` therefore behaves as a numerical error rather than as transient noise, and its counted pulses cannot lower it. Its source was not found. The output crossings of the noisy runs lie between time points 20 to 55 ps apart and those of the quiet run 135 to 140 ps apart (N12), and the quiet delays repeat within 0.1 ps, so the quiet run's own interpolation error is the same for every pulse and leaves the rms. The time grids are left as they are for case T2.
+The jitter figures spread in three ways. ``bias_ps`` spread from 38 to 83 ps (sd 43% of the mean) against the 14% to 19% of a Gaussian bias error, and N16 met ``stage_jitter`` (38.7 ps, at most 40) while N12 read more than twice the limit (83.4 ps), so that row depends on the draw at tt. The counted bias delays have a heavy tail (excess kurtosis up to 4), with single pulses and groups of pulses 130 to 200 ps below their median, much as at sf_cold above. The hand check spread from 6.7% to 35.2% (sd 15 points), twice the 7.6 points that the 1/sqrt(2n) of its unit edge gives at a ratio of 0.76, and it was met in two runs and missed in one. ``local_ps`` spread by only 3%, a third of what 50 independent delays give, and its delays are not Gaussian: the excess kurtosis was -0.9 to -1.2 in all four runs (-1.2 for a uniform spread, 0 for Gaussian noise, with a standard error of 0.7 for 50 samples), the values cover 30 to 36 ps, and the mean shift against the quiet run was -242 to -245 ps in every run. Most of ``local_ps`` therefore behaves as a numerical error rather than as transient noise, and its counted pulses cannot lower it. Its source was not found. The output crossings of the noisy runs lie between time points 20 to 55 ps apart and those of the quiet run 135 to 140 ps apart (N12), and the quiet delays repeat within 0.1 ps, so the quiet run's own interpolation error is the same for every pulse and leaves the rms. The time grids are left as they are until the method is repaired together with the bias cell.
 
 Cost
 ~~~~

@@ -277,7 +277,7 @@ Until commit 1447296 the bench ran eleven slots of 130 ns in one transient of 2.
 The two forms do not give the same figures. Against the slot form of the reference run R0 (1447296) the run form moves the fastest delay by -0.03 to -0.12 ns, the slowest by -0.02 to -0.14 ns and the least overlap by -0.01 to +0.20 ns at tt, ss_hot and ff_cold, against the goal of 0.02 ns. Three things in the slot form account for it:
 
 * The bias had not settled 400 ns after a TUNE step. With TUNE stepped from 0 to VDD and no pulse at tt, -40 C and 1.62 V (run BS1), VBP was 1.5 mV above its operating point 400 ns after the step and 0.04 mV above it 2 us after, and 400 ns after the step from VDD to VDD / 2 it was 0.7 mV below. With 1600 ns after each step (run TL1) the fastest delay of the slot form lies within 0.01 ns of the run form's at the three corners, the least overlap within 0.04 ns, and the weak pulse's delay within 7 ps at tt and ff_cold.
-* The codes at VDD / 2 ran as a train of pulses 130 ns apart, and each pulse leaves the bias lines a little disturbed for the next. At ss_hot, 125 C and 1.98 V, with 1600 ns gaps, code 0 (the first of the train) lies within 7 ps of the run form, and the delay of later codes grows along the train, to 88 ps above the run form at code 7. The slowest delay takes code 7's mux delay, so it stays 0.11 ns above the run form there, against 0.03 ns at tt and 0.01 ns at ff_cold. This is the dependence on the pulses ahead that case T1 of ``doc/design_review.rst`` asks the bias cell issue to measure.
+* The codes at VDD / 2 ran as a train of pulses 130 ns apart, with a DSEL step between each two. At ss_hot, 125 C and 1.98 V, with 1600 ns gaps, code 0 (the first of the train) lies within 7 ps of the run form, and the delay of later codes grows along the train, to 88 ps above the run form at code 7. The slowest delay takes code 7's mux delay, so it stays 0.11 ns above the run form there, against 0.03 ns at tt and 0.01 ns at ff_cold. These runs do not separate the pulses ahead from the DSEL steps, but either way a delay in the slot form depends on what ran before it in the same bias, which a bench with several pulses in flight must measure once the bias lines are filtered.
 * The taps at VDD / 2 are read at code 7 in the run form and at code 0 in the slot form. At that point they differ by 21 ps at tap 7.
 
 The run form measures each setting with one pulse in a settled line, which is what the rows ask. The pairs below are slot form (R0) / run form (TS2), in ns.
