@@ -61,9 +61,9 @@ The .noise run writes the contribution of every device, so where only some devic
      - Rows (stretch where the cell has no layout)
    * - unit
      - 20 ps
-     - 5 µs
+     - 2.5 µs
      - 10 MHz to 25 GHz
-     - ``noise_unit_variance`` and ``noise_unit_spectrum``, at most 20%
+     - ``noise_unit_variance`` and ``noise_unit_spectrum``, at most 20%, stretch
    * - bias
      - 1 ns
      - 20 µs
@@ -337,8 +337,8 @@ Every transient-noise figure comes from one draw of the sources, and ngspice 45 
    * - ``noise``
      - ``variance_pct``, ``spectrum_pct``
      - 20%, stretch, every corner
-     - 5.1% for the variance, 5.8%, 2.7% and 1.0% for the three decades
-     - 5 µs, as before
+     - 7.2% for the variance, 8.2%, 3.8% and 1.4% for the three decades
+     - 2.5 µs (5 µs before)
    * - ``noise_bias``
      - ``variance_pct``, ``spectrum_pct``
      - 20%, stretch, tt
@@ -362,7 +362,7 @@ Every transient-noise figure comes from one draw of the sources, and ngspice 45 
 
 The errors of the static cases come from Gaussian records drawn with the .noise spectrum of each case (the unit case of N10, 60 records, and the bias case of N11, 100 records) and read by the bench's own ``compare``. Those of the pulse counts come from the same kind of record, with the spectra of the unit (N10) and of VBN and VBP (N11), sampled once a pulse, 400 times for each count. The unit figures agree with the thirty records of the static cases above. They all fall as 1/sqrt(T).
 
-The unit rows were chosen as gating rows at every corner, and the sources read up to 3% low against .noise near 100 MHz (Sources), so three standard deviations must stay within 17%. That allows 5.7%. The 10 MHz decade carries 5.8% at 5 µs and 6.6% at 4 µs, so the record stays at 5 µs.
+The unit rows were chosen as gating rows at every corner, and the sources read up to 3% low against .noise near 100 MHz (Sources), so three standard deviations must stay within 17%. That allows 5.7%. The 10 MHz decade carries 5.8% at 5 µs and 6.6% at 4 µs, so the record was 5 µs. Since the rows became stretch rows they take half their limit, 10%, and the record is 2.5 µs, where the errors grow by the square root of two to 7.2% for the variance and 8.2%, 3.8% and 1.4% for the decades. The sources are still sized over the band of 5 µs. Run U10 gave 1.9% for the variance and 4.6% for the worst decade at tt with the shorter record, whose transient took 52 s of CPU time against some 100 s at 5 µs.
 
 Within the band, 1 to 4 MHz carries 38% of the noise power of VBN and 65% of that of VBP (N11), so few bins carry most of it. At 20 µs the worse of the two outputs had a 90th percentile of 18.7% for the variance and 20.2% for the worst decade. The records of VBN and VBP were drawn independently, which makes the worse of the two a little worse than in the circuit. A third of 20% would need about 65 µs, and a transient of 20 µs already takes 18 to 23 minutes of the 25 that the bench allows it (B1, N11, N13), so the record stays at 20 µs and the two rows of the bias case depend on the draw. They are stretch rows and gate nothing, and each of N11, N13 and N21 below missed one of them.
 
@@ -660,6 +660,10 @@ Runs
    * - N21
      - ``signoff sim signoff/towl.toml noise_bias --corner tt -j 1 --out build/sim_N21``
      - 99478ab
+     - 2026-12-21
+   * - U10
+     - ``signoff sim signoff/towl.toml noise --corner tt`` with the unit record at 2.5 µs
+     - 3039505 with that record
      - 2026-12-21
    * - N22, N23
      - the decks of N14 and N15 with ``rusage all``, one after the other

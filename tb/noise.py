@@ -23,6 +23,9 @@ BOLTZMANN = 1.380649e-23
 # static cases
 STATIC_STEP = 20e-12
 STATIC_RUN = 5e-6
+# the unit case's record; its rows are stretch rows, and 2.5 us keeps their error (1 sigma) at 8.2% or less, within
+# half of their 20%
+UNIT_RECORD = 2.5e-6
 STATIC_SETTLE = 100e-9
 STATIC_LOW = 10e6
 STATIC_SEGMENTS = 4
@@ -452,7 +455,7 @@ def unit_bench():
     sources, fit_error, by_conductance = size_sources(spice, devices, texts, volts, STATIC_STEP, 1 / STATIC_RUN,
                                                      1 / (4 * STATIC_STEP))
     alpha = median_alpha(sources)
-    time_points, records, scales = static_transient(spice, case, sources, STATIC_STEP, STATIC_RUN, STATIC_SETTLE, alpha, STATIC_LOW)
+    time_points, records, scales = static_transient(spice, case, sources, STATIC_STEP, UNIT_RECORD, STATIC_SETTLE, alpha, STATIC_LOW)
 
     figures = {"vsw_v": vsw, "devices": len(devices), "devices_by_gds": by_conductance, "fit_error_pct": fit_error}
     figures |= compare(case, spectra, time_points, records, STATIC_STEP, scales)

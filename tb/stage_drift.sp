@@ -21,6 +21,8 @@ vsel0 dsel0 0 {vdd*code25_bit0}
 vsel1 dsel1 0 {vdd*code25_bit1}
 vsel2 dsel2 0 {vdd*code25_bit2}
 vin vin 0 pwl(0 0 60n 0 60.1n {vdd} 63.6n {vdd} 63.7n 0)
+* each run ends at 105 ns, 15 ns after VOUT rises at the slowest corner, with the figures of 120 ns at tt and
+* ss_hot to every printed digit (run D10)
 xdut vin vout k gate arm dsel0 dsel1 dsel2 vbn vbp vq vdd vhv vss towl_stage
 cload vout 0 20f
 
@@ -28,21 +30,21 @@ cload vout 0 20f
 .options klu
 .control
 option temp=27
-tran 50p 120n
+tran 50p 105n
 let half = v(vdd)[0] / 2
 meas tran delay trig v(vin) val=$&half rise=1 targ v(vout) val=$&half rise=1 td=55n
 let room_ns = delay * 1e9
 print room_ns
 
 option temp=-40
-tran 50p 120n
+tran 50p 105n
 let half = v(vdd)[0] / 2
 meas tran delay trig v(vin) val=$&half rise=1 targ v(vout) val=$&half rise=1 td=55n
 let cold_ns = delay * 1e9
 print cold_ns
 
 option temp=125
-tran 50p 120n
+tran 50p 105n
 let half = v(vdd)[0] / 2
 meas tran delay trig v(vin) val=$&half rise=1 targ v(vout) val=$&half rise=1 td=55n
 let hot_ns = delay * 1e9
