@@ -745,6 +745,9 @@ Runs
    * - OP1
      - ngspice on a scratch copy of the run form's deck holding three operating points (TUNE at 0, VDD and VDD / 2, with alterparam and reset between them) and no transient
      - 6e4c1ea
+   * - D10
+     - ``signoff sim signoff/towl.toml drift --corner ss_hot,tt`` with each run ending at 105 ns, against R0's runs of 120 ns
+     - 3039505 with that length
    * - RS10
      - ``signoff sim signoff/towl.toml restorer --corner tt,ss_hot,ff_cold`` with each input in a transient of its own, from its own operating point
      - d56abed, before the deck's ``rusage`` line
