@@ -136,8 +136,10 @@ def tuning_figures(text):
     lost = lost_measures(text, ["width_out_weak"])
     if lost and any(LINE.match(line) and LINE.match(line).group(1).lower() == "width_out_weak" for line in text.splitlines()):
         raise PostError("width_out_weak: reported as failed and as measured")
-    weak = read_measures(text, ["width_in_weak"] if lost else ["width_in_weak", "width_out_weak"])
+    weak = read_measures(text, ["width_in_weak"] if lost else ["width_in_weak", "width_out_weak", "delay_weak"])
     weak_ratio = 0.0 if lost else weak["width_out_weak"] / weak["width_in_weak"]
+    if not lost and (seconds["edge_weak"] + 1e9 * (weak["delay_weak"] + weak["width_out_weak"]) >= seconds["stop_weak"]):
+        raise PostError("run weak: the pulse is still in the line when the run stops")
 
     return {
         "fastest_ns": min(fast),

@@ -42,7 +42,7 @@ def failure_line(name):
 
 def weak_present(text, width_out="2.7e-09"):
     text = drop_failure(drop_failure(text, "width_out_weak"), "delay_weak")
-    return text + f"width_out_weak = {width_out}\n"
+    return text + f"width_out_weak = {width_out}\ndelay_weak = 5.5e-08\n"
 
 
 # synthetic tuning log in ns (edges, delays, widths, taps, stops) and V ns (areas)
@@ -337,8 +337,21 @@ def test_weak_pulse_present_tt(monkeypatch, tmp_path, capsys):
     assert figures["weak_pulse_ratio"] == pytest.approx(measure(TUNING_TT, "width_out_weak") / 3e-9, rel=1e-6)
 
 
+@pytest.mark.parametrize("margin, passes", [(-0.01, True), (0.01, False)])
+def test_weak_pulse_leaves_before_run_stops(margin, passes):
+    values = tuning_values()
+    values["width_out_weak"] = 2.5
+    values["delay_weak"] = values["stop_weak"] - values["edge_weak"] - 2.5 + margin
+    if passes:
+        tuning(values)
+    else:
+        with pytest.raises(PostError, match="run weak: the pulse is still in the line"):
+            tuning(values)
+
+
 def test_weak_pulse_present():
     values = tuning_values()
+    values["delay_weak"] = 55.0
     values["width_out_weak"] = 2.1
     assert tuning(values)["weak_pulse_ratio"] == pytest.approx(0.7)
     values["width_in_weak"] = 3.5
