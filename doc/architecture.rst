@@ -449,8 +449,13 @@ The table below is written by ``tb/budget.py`` (``make budget RUN=NAME``) from t
      - 35 min 36 s
      - 143 min
      - exit 0, SIGNOFF OPEN
+   * - C12
+     - ``taskset -c 0,1``, at ce7ae12
+     - 68 min 17 s
+     - 130 min
+     - exit 0, SIGNOFF OPEN
 
-C10 shared the machine with C11 for its first 36 minutes and ran alone after that. It misses the goal of 45 minutes on two cores by 24.5 minutes and the 60 minutes that CI may take by 9.5 minutes. It spent about 3 minutes before the spec group (builds, cargo test, pytest, the guard-ring check, drc, lvs and pex), 59 minutes in the spec group and 7 minutes in the faults. These runs do not show whether a machine with two cores of its own stays under 60 minutes, because C10 ran its first half on shared cores. Against the reference run R0 of 1447296 (26541 s of ngspice time, on a machine carrying 15 to 18 runs on 8 cores), the benches now take 7873 s in C11. The tuning benches went to transients of their own for each setting (``doc/stage.rst``, ``doc/line.rst``), the short decks took KLU where it gave the same printed figures (``doc/line.rst``, Solver), the mismatch deck ends at 45 ns, and the photon sweep, the restorer and the start-up bench were shortened (``doc/frontend.rst``, ``doc/stage.rst``, ``doc/bias.rst``). What remains is led by the transient-noise benches, 2590 s of C11's 7873 s, which keep their records until their method is repaired with the bias cell (``doc/noise.rst``), and by the stage tuning bench, 1521 s, whose eleven operating points cost about a third of each run. The stage and the column will add their own runs on top. A budget under 45 minutes on two cores needs the noise records shortened once the method holds (``noise_bias`` alone is 1145 s), one operating point for each TUNE level of the tuning bench, and fault runs that share the machine with the spec group rather than following it one simulation at a time (356 s in C11).
+C10 shared the machine with C11 for its first 36 minutes and ran alone after that. It misses the goal of 45 minutes on two cores by 24.5 minutes and the 60 minutes that CI may take by 9.5 minutes. It spent about 3 minutes before the spec group (builds, cargo test, pytest, the guard-ring check, drc, lvs and pex), 59 minutes in the spec group and 7 minutes in the faults. C12 ran the same code on cores 0 and 1 with the machine otherwise idle for its first 35 minutes, and beside the clean-clone run C13 on cores 2 to 7 after that, and took 68 minutes 17 seconds, so CI on two cores stays above 60 minutes. The commits after ce7ae12 halve the record of the unit noise case, whose rows are now stretch rows (run U10 of ``doc/noise.rst``), and end the drift runs at 105 ns (run D10 of ``doc/stage.rst``), which saves some 300 s of CPU time, about 2.5 minutes on two cores, not enough. Against the reference run R0 of 1447296 (26541 s of ngspice time, on a machine carrying 15 to 18 runs on 8 cores), the benches now take 7873 s in C11. The tuning benches went to transients of their own for each setting (``doc/stage.rst``, ``doc/line.rst``), the short decks took KLU where it gave the same printed figures (``doc/line.rst``, Solver), the mismatch deck ends at 45 ns, and the photon sweep, the restorer and the start-up bench were shortened (``doc/frontend.rst``, ``doc/stage.rst``, ``doc/bias.rst``). What remains is led by the transient-noise benches, 2590 s of C11's 7873 s, which keep their records until their method is repaired with the bias cell (``doc/noise.rst``), and by the stage tuning bench, 1521 s, whose eleven operating points cost about a third of each run. The stage and the column will add their own runs on top. A budget under 45 minutes on two cores needs the noise records shortened once the method holds (``noise_bias`` alone is 1145 s), one operating point for each TUNE level of the tuning bench, and fault runs that share the machine with the spec group rather than following it one simulation at a time (356 s in C11).
 
 .. include:: budget_table.rst
 
