@@ -6,8 +6,8 @@ towl_line delay at every DSEL code and at both ends of the bench current
 vdd vdd 0 {vdd}
 vss vss 0 0
 
-* bench bias: ideal currents into diode devices. Each run sets the current, DSEL and the pulse width through
-* alterparam and starts from its own operating point.
+* bench bias: ideal currents into diode devices. The parameters set the first run, later runs set the currents,
+* DSEL and the pulse with alter, and each starts from its own operating point.
 xbias vbn vbp vdd vss towl_bench_bias
 ibn vdd vbn {level*inom}
 ibp vbp vss {level*inom}

@@ -15,8 +15,8 @@ vanode anode 0 {vhv - 20 - ve}
 vtrig trig 0 0
 xspad k anode trig towl_spad
 
-* each run sets TUNE, DSEL and the pulse width through alterparam and starts from its own operating point, so
-* no time is spent while the bias lines settle
+* the parameters set the first run and later runs set TUNE, DSEL and the pulse with alter. Each run starts from
+* its own operating point, so no time is spent while the bias lines settle.
 xbias tune arm vbn vbp vq vdd vhv vss towl_bias
 vtune tune 0 {level*vdd}
 vsel0 dsel0 0 {bit0*vdd}
