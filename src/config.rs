@@ -101,6 +101,18 @@ pub struct Starved {
     pub out: Inverter,
 }
 
+/// The level shifter from S to the thin inverter's input SLG. LN pulls SLG down through the guard LG, whose gate
+/// is on VDD, so that S's edge lifts only LN's drain past VDD. LP restores SLG after the avalanche and the keeper
+/// holds it at VDD while S rises.
+#[derive(Debug, Clone, Copy, Deserialize, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct Shifter {
+    pub pull_down: Mos,
+    pub guard: Mos,
+    pub pull_up: Mos,
+    pub keeper: Mos,
+}
+
 /// Logic of the stage around the line: the thin-oxide side of the front end, node X and the width restorer.
 #[derive(Debug, Clone, Copy, Deserialize, PartialEq)]
 #[serde(deny_unknown_fields)]
@@ -116,6 +128,7 @@ pub struct Stage {
     /// the inverter from node X to the line
     pub line_driver: Inverter,
     pub pulldown: Mos,
+    pub shifter: Shifter,
     /// R_PD in res_high_po
     pub pulldown_resistor: PolyResistor,
     pub h1: Starved,
@@ -277,6 +290,7 @@ impl Config {
             ("stage.line_driver.n", stage.line_driver.n),
             ("stage.line_driver.p", stage.line_driver.p),
             ("stage.pulldown", stage.pulldown),
+            ("stage.shifter.keeper", stage.shifter.keeper),
             ("stage.p_driver.n", stage.p_driver.n),
             ("stage.p_driver.p", stage.p_driver.p),
         ]
@@ -300,6 +314,9 @@ impl Config {
         }
         for (name, mos) in &thin {
             check_mos(name, *mos, 0.15)?;
+        }
+        for (name, mos) in [("pull_down", stage.shifter.pull_down), ("guard", stage.shifter.guard), ("pull_up", stage.shifter.pull_up)] {
+            check_mos(&format!("stage.shifter.{}", name), mos, 0.5)?;
         }
         let resistor = stage.pulldown_resistor;
         if !RES_WIDTHS.contains(&resistor.w) || resistor.l < 0.5 {

@@ -267,18 +267,18 @@ fn hv_test_cells_carry_the_front_end_lines() {
         }
     }
     let hv = frontend.lines().filter(|line| line.contains("g5v0d10v5")).count();
-    assert_eq!((found, hv), (6, 6));
+    assert_eq!((found, hv), (7, 7));
 }
 
 #[test]
 fn hv_n_group_size_from_the_rules() {
     // ring 700 + 180 + 410 (tap) + 370 in from each side; 0.5 um gates with 65 nm to their contacts,
-    // so each device is 2 * (60 + 170 + 65) + 500 = 1090 wide, 300 apart; 420 of diffusion, then 235
-    // + 170 + 235 to the ring for the gate contact
+    // so each of MCL, SN, LN and LG is 2 * (60 + 170 + 65) + 500 = 1090 wide, 300 apart; LG's 3360 of
+    // diffusion, then 235 + 170 + 235 to the ring for the gate contact
     let config = Config::default_config();
     let tiles = hv_tiles(&config);
     let (_, tile) = tiles.iter().find(|(group, _)| group.polarity == Polarity::N).unwrap();
-    assert_eq!((tile.width, tile.height), (2 * 1660 + 3 * 1090 + 2 * 300, 1660 + 420 + 640 + 410 + 180 + 700));
+    assert_eq!((tile.width, tile.height), (2 * 1660 + 4 * 1090 + 3 * 300, 1660 + 3360 + 640 + 410 + 180 + 700));
 }
 
 fn custom(polarity: Polarity, source: &str, mos: Mos) -> Result<Tile, towl::config::Error> {

@@ -89,6 +89,15 @@ fn front_end_wiring() {
     // level-shifter pfet has its source and well on VDD, not VHV
     assert_eq!(device(body, "XLP")[3..6], ["VDD", "VDD", "sky130_fd_pr__pfet_g5v0d10v5"]);
 
+    // every gate on S and LN's drain is thick oxide, and the thin inverter sees SLG behind the guard on VDD
+    assert_eq!(device(body, "XLG")[1..6], ["SLB", "VDD", "SLG", "VSS", "sky130_fd_pr__nfet_g5v0d10v5"]);
+    for line in body.lines().filter(|line| line.contains("01v8")) {
+        let nets = &line.split_whitespace().collect::<Vec<_>>()[1..5];
+        assert!(!nets.contains(&"S") && !nets.contains(&"SLB"), "thin device on S or SLB: {}", line);
+    }
+    assert_eq!(device(body, "XSLN")[1..3], ["SL", "SLG"]);
+    assert_eq!(device(body, "XSLK")[1..5], ["SLG", "SL", "VDD", "VDD"]);
+
     // MG is the nfet on GATE that pulls TB down
     assert_eq!(device(body, "XMGN1")[1..3], ["TB", "GATE"]);
 
@@ -105,7 +114,7 @@ fn front_end_sizes_come_from_the_sizing_engine() {
     assert!(device(&deck, "XMQ").contains(&format!("L={}", sizes.quench.l).as_str()));
     assert!(device(&deck, "XRQ").contains(&format!("L={}", sizes.quench_resistor.l).as_str()));
     assert!(device(&deck, "XSP").contains(&format!("W={}", sizes.sense_p.w).as_str()));
-    assert!(device(&deck, "XLP").contains(&format!("W={}", sizes.shift_p.w).as_str()));
+    assert!(device(&deck, "XLP").contains(&format!("W={}", config.stage.shifter.pull_up.w).as_str()));
 }
 
 #[test]

@@ -231,11 +231,9 @@ fn threshold_by_hand() {
     assert_eq!(sense.n, mos(0.42, 0.5));
     assert_near(sense.p.w, 4.78, 1e-9, "sensing pfet width");
 
-    // equal drive 300 x 0.42 = 30 x 4.2
-    let shifter = threshold::size_shifter(&kit);
-    assert_eq!(shifter.n, mos(0.42, 0.5));
-    assert_near(shifter.p.w, 4.2, 1e-9, "level-shifter pfet width");
-    assert_near(threshold::shifter_skew(&kit, &shifter, "tt").unwrap(), 1.0, 1e-9, "skew at tt");
+    // drive 300 x 1.68 against 30 x 0.42
+    let shifter = threshold::Shifter { n: mos(1.68, 0.5), p: mos(0.42, 0.5) };
+    assert_near(threshold::shifter_skew(&kit, &shifter, "tt").unwrap(), 40.0, 1e-9, "skew at tt");
 }
 
 #[test]

@@ -80,10 +80,13 @@ pub fn frontend(config: &Config, kit: &Kit) -> Result<String, Error> {
     deck.mos("SN", devices::NFET_HV, "S", "K", "VSS", "VSS", sizes.sense_n);
     deck.mos("SP", devices::PFET_HV, "S", "K", "VHV", "VHV", sizes.sense_p);
 
-    // level shifter on VDD, then a thin inverter
-    deck.mos("LN", devices::NFET_HV, "SLB", "S", "VSS", "VSS", sizes.shift_n);
-    deck.mos("LP", devices::PFET_HV, "SLB", "S", "VDD", "VDD", sizes.shift_p);
-    deck.inverter("SL", "SLB", "SL", stage.frontend_logic);
+    // level shifter on VDD behind a guard, so that S's edge lifts no thin gate past VDD
+    let shifter = stage.shifter;
+    deck.mos("LN", devices::NFET_HV, "SLB", "S", "VSS", "VSS", shifter.pull_down);
+    deck.mos("LG", devices::NFET_HV, "SLB", "VDD", "SLG", "VSS", shifter.guard);
+    deck.mos("LP", devices::PFET_HV, "SLG", "S", "VDD", "VDD", shifter.pull_up);
+    deck.inverter("SL", "SLG", "SL", stage.frontend_logic);
+    deck.mos("SLK", devices::PFET, "SLG", "SL", "VDD", "VDD", shifter.keeper);
 
     // pulse former: T = GATE and SL and H1(GATE and not SL), P a one-shot set by T
     deck.inverter("GI", "GATE", "GB", stage.frontend_logic);

@@ -38,8 +38,6 @@ pub struct FrontEnd {
     pub clamp: Mos,
     pub sense_n: Mos,
     pub sense_p: Mos,
-    pub shift_n: Mos,
-    pub shift_p: Mos,
     /// the front end's own capacitance on the cathode, the SPAD junction excluded
     pub cathode_ff: f64,
     /// predicted at tt, 27 C, typical resistors
@@ -52,7 +50,6 @@ pub struct FrontEnd {
 /// Sizes every front-end device from the kit figures and asserts the dead-time and threshold windows.
 pub fn frontend(config: &Config, kit: &Kit) -> Result<FrontEnd, Error> {
     let sense = threshold::size_sense(config, kit)?;
-    let shifter = threshold::size_shifter(kit);
     let clamp = Mos { w: HV_MIN_WIDTH, l: HV_MIN_LENGTH, nf: 1 };
     let load = dead_time::CathodeLoad { sense_n: sense.n, sense_p: sense.p, clamp };
     let quench = dead_time::size_quench(config, kit, &load)?;
@@ -63,8 +60,6 @@ pub fn frontend(config: &Config, kit: &Kit) -> Result<FrontEnd, Error> {
         clamp,
         sense_n: sense.n,
         sense_p: sense.p,
-        shift_n: shifter.n,
-        shift_p: shifter.p,
         cathode_ff: dead_time::cathode_ff(kit, &quench, &load),
         dead_time_ns: dead_time::dead_time_ns(config, kit, &quench, &load, &dead_time::Corner::typical()),
         dead_time_range_ns: (spread.shortest.0, spread.longest.0),

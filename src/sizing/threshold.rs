@@ -96,13 +96,6 @@ pub fn check_threshold(config: &Config, kit: &Kit, n: &Mos, p: &Mos) -> Result<(
     Ok((lowest.0, highest.0))
 }
 
-/// Level shifter on VDD with equal rise and fall delays at tt, the narrower device at the least width.
-pub fn size_shifter(kit: &Kit) -> Shifter {
-    let ratio = kit.shifter.nfet_ua_per_um.tt / kit.shifter.pfet_ua_per_um.tt;
-    let (n, p) = ratioed_pair(ratio);
-    Shifter { n, p }
-}
-
 /// An nfet and a pfet whose widths stand at `ratio` (pfet over nfet), the narrower at the least width.
 fn ratioed_pair(ratio: f64) -> (Mos, Mos) {
     let mut n = Mos { w: HV_MIN_WIDTH, l: HV_MIN_LENGTH, nf: 1 };
@@ -115,7 +108,7 @@ fn ratioed_pair(ratio: f64) -> (Mos, Mos) {
     (n, p)
 }
 
-/// Rise over fall delay of the level shifter at a locked corner, from the mean drive currents.
+/// Rise over fall delay of an inverter of LN and LP at a locked corner, from the mean drive currents.
 pub fn shifter_skew(kit: &Kit, shifter: &Shifter, corner: &str) -> Option<f64> {
     let n = kit.shifter.nfet_ua_per_um.get(corner)? * shifter.n.w * HV_MIN_LENGTH / shifter.n.l;
     let p = kit.shifter.pfet_ua_per_um.get(corner)? * shifter.p.w * HV_MIN_LENGTH / shifter.p.l;

@@ -60,6 +60,14 @@ p = { w = 0.84, l = 0.15 }
 pulldown = { w = 1.0, l = 0.15 }
 pulldown_resistor = { w = 0.35, l = 1.7 }
 
+# LN and the guard LG pull SLG down on the avalanche, LP (least width, because S couples through it onto SLG)
+# restores it, and the keeper holds it at VDD while S rises
+[stage.shifter]
+pull_down = { w = 1.68, l = 0.5 }
+guard = { w = 3.36, l = 0.5 }
+pull_up = { w = 0.42, l = 0.5 }
+keeper = { w = 0.42, l = 0.15 }
+
 # H1 holds the falling edge of GATE and not SL for about 0.3 ns
 [stage.h1]
 starve = { w = 6.0, l = 0.35, nf = 2 }
