@@ -1,6 +1,5 @@
 """Peak voltages across the devices of every instance of a cell, from the node voltages written by wrdata."""
 
-import itertools
 import os
 import re
 import sys
@@ -20,6 +19,10 @@ GROUND = ("0", "gnd")
 CELL = "towl_frontend"
 DATA = "voltages.txt"
 TERMINALS = "dgsb"
+
+# terminal pairs: gate to source, drain and body, then drain to source, drain to body and source to body
+OXIDE = [(1, 2), (1, 0), (1, 3)]
+DIFFUSION = [(0, 2), (0, 3), (2, 3)]
 
 
 class PostError(Exception):
@@ -175,12 +178,13 @@ def pair_peak(values, first, second):
 
 
 def peaks(found, time, vectors, cell=CELL):
-    """Worst (volts, device, model, terminals, nets, time) of each figure over every device."""
+    """Worst (volts, device, model, terminals, nets, time) of each figure over every device.
+    thin_peak_v, the larger of the two thin figures, is the single figure that earlier runs printed."""
     zero = numpy.zeros_like(time)
-    figures = {"thin_peak_v": None, "hv_oxide_peak_v": None, "hv_vds_peak_v": None}
+    figures = {"thin_oxide_peak_v": None, "thin_vds_peak_v": None, "hv_oxide_peak_v": None, "hv_vds_peak_v": None}
     checks = {
-        "thin": [("thin_peak_v", list(itertools.combinations(range(4), 2)))],
-        "thick": [("hv_oxide_peak_v", [(1, 2), (1, 0), (1, 3)]), ("hv_vds_peak_v", [(0, 2)])],
+        "thin": [("thin_oxide_peak_v", OXIDE), ("thin_vds_peak_v", DIFFUSION)],
+        "thick": [("hv_oxide_peak_v", OXIDE), ("hv_vds_peak_v", [(0, 2)])],
     }
     for name, kind, model, nets in found:
         missing = [net for net in nets if net != "0" and net not in vectors]
@@ -198,7 +202,8 @@ def peaks(found, time, vectors, cell=CELL):
         if worst is None:
             kind = "thin-oxide" if figure.startswith("thin") else "g5v0d10v5"
             raise PostError(f"no {kind} device under {cell}")
-    return figures
+    oxide, vds = figures["thin_oxide_peak_v"], figures["thin_vds_peak_v"]
+    return {"thin_peak_v": vds if vds[0] > oxide[0] else oxide, **figures}
 
 
 def report(figures):
