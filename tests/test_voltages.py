@@ -26,7 +26,7 @@ OXIDE_MAX = SPECS["frontend_hv_oxide_v_deadtime"]["max"]
 VDS_MAX = SPECS["frontend_hv_vds_v_deadtime"]["max"]
 
 # the quiet state of the fixture: A and B low, then high
-QUIET = {"in": 0.0, "s": 0.0, "out": 1.8, "vdd": 1.8, "vhv": 3.3, "vss": 0.0, "xdut.h": 3.3, "xload.out": 9.0}
+QUIET = {"in": 0.0, "s": 0.0, "out": 1.8, "vdd": 1.8, "vhv": 3.3, "vss": 0.0, "xdut.h": 3.3, "xload.out": 9.0, "xdut.m": 0.0}
 
 # a second instance of the fixture cell, xfe_b, on its own nets and in the same quiet state
 SECOND = "xfe_b in_b s_b out_b vdd vhv vss fixture_cell\n"
@@ -89,11 +89,16 @@ def judged(monkeypatch, tmp_path, capsys, data, run_text=RUN):
 # quiet fixture: 1.8 V on the thin inverter, 3.3 V on the thick one, and the load outside xdut is not judged
 
 
+QUIET_FIGURES = {
+    "thin_peak_v": 1.8, "thin_oxide_peak_v": 1.8, "thin_vds_peak_v": 1.8, "hv_oxide_peak_v": 3.3, "hv_vds_peak_v": 3.3,
+}
+
+
 def test_quiet_fixture(monkeypatch, tmp_path, capsys):
     values, out = judged(monkeypatch, tmp_path, capsys, DATA)
-    assert values == pytest.approx({"thin_peak_v": 1.8, "hv_oxide_peak_v": 3.3, "hv_vds_peak_v": 3.3}, abs=1e-9)
+    assert values == pytest.approx(QUIET_FIGURES, abs=1e-9)
     assert all("=" not in line for line in out.splitlines() if line.startswith("#"))
-    assert len([line for line in out.splitlines() if line.startswith("#")]) == 3
+    assert len([line for line in out.splitlines() if line.startswith("#")]) == 5
 
 
 def test_worst_names_device_terminals_and_time(monkeypatch, tmp_path, capsys):
@@ -163,6 +168,108 @@ def test_vds_worst(monkeypatch, tmp_path, capsys, swapped):
     assert worst(out, "hv_vds_peak_v") == ("xdut.xi.xhn" if swapped else "xdut.xi.xhp")
 
 
+# thin oxide and thin diffusions apart, on the fixture with a two-high nfet stack from Y to VSS, both gates on A and
+# the node M between them, as in a nand whose inputs are low
+
+STACKED = CELLS.replace("XI B H VHV VSS fixture_thick\n", "XI B H VHV VSS fixture_thick\n" + "\n".join([
+    "XNT Y A M VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1",
+    "XNB M A VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1",
+    "",
+]))
+STACKED_DATA = with_column(DATA, "xdut.m", 0.0)
+
+
+def stacked(monkeypatch, tmp_path, capsys, *rows):
+    status, out, err = run(monkeypatch, tmp_path, capsys, cells=STACKED, data=with_rows(STACKED_DATA, *rows))
+    assert status == 0, err
+    return figures(out), out
+
+
+def test_stacked_fixture_is_quiet(monkeypatch, tmp_path, capsys):
+    values, _ = stacked(monkeypatch, tmp_path, capsys)
+    assert values == pytest.approx(QUIET_FIGURES, abs=1e-9)
+
+
+def test_oxide_past_diffusions_inside(monkeypatch, tmp_path, capsys):
+    # A past the limit with Y at ground: gate to source of MN, XNB and XNT's gate to body; MP keeps 1.8 V across
+    gate_v = THIN_MAX + 0.01
+    values, out = stacked(monkeypatch, tmp_path, capsys, {"in": gate_v, "out": 0.0})
+    assert values["thin_oxide_peak_v"] == pytest.approx(gate_v, abs=1e-9)
+    assert values["thin_vds_peak_v"] == pytest.approx(1.8, abs=1e-9)
+    assert values["thin_peak_v"] == pytest.approx(gate_v, abs=1e-9)
+    assert worst(out, "thin_oxide_peak_v") == "xdut.xmn"
+    assert worst(out, "thin_peak_v") == "xdut.xmn"
+    assert "from g to s (in to vss)" in next(line for line in out.splitlines() if line.startswith("# thin_oxide"))
+
+
+def test_floating_stack_node_is_a_diffusion_stress(monkeypatch, tmp_path, capsys):
+    # M pulled below ground with both gates low: XNT's drain to source passes the limit, every gate stays at 1.8 V
+    node_v = 1.8 - THIN_MAX - 0.01
+    values, out = stacked(monkeypatch, tmp_path, capsys, {"in": 0.0, "out": 1.8, "xdut.m": node_v})
+    assert values["thin_vds_peak_v"] == pytest.approx(THIN_MAX + 0.01, abs=1e-9)
+    assert values["thin_oxide_peak_v"] == pytest.approx(1.8, abs=1e-9)
+    assert values["thin_peak_v"] == pytest.approx(THIN_MAX + 0.01, abs=1e-9)
+    assert worst(out, "thin_vds_peak_v") == "xdut.xnt"
+    assert worst(out, "thin_peak_v") == "xdut.xnt"
+    line = next(line for line in out.splitlines() if line.startswith("# thin_vds"))
+    assert "from d to s (out to xdut.m) at 2 ns" in line
+
+
+def test_both_thin_figures_just_inside(monkeypatch, tmp_path, capsys):
+    inside = THIN_MAX - 0.01
+    values, _ = stacked(monkeypatch, tmp_path, capsys, {"in": inside, "out": 0.0}, {"out": 1.8, "xdut.m": 1.8 - inside})
+    assert values["thin_oxide_peak_v"] == pytest.approx(inside, abs=1e-9)
+    assert values["thin_vds_peak_v"] == pytest.approx(inside, abs=1e-9)
+    assert max(values["thin_oxide_peak_v"], values["thin_vds_peak_v"], values["thin_peak_v"]) <= THIN_MAX
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_thin_oxide_worst(monkeypatch, tmp_path, capsys, swapped):
+    # MN: A high against VSS; MP: A low against a raised VDD, with Y kept low so that MN's gate to drain stays small
+    mn_row = {"in": 2.0 if swapped else 1.9, "out": 0.0}
+    mp_row = {"in": 0.0, "vdd": 1.9 if swapped else 2.0, "out": 0.2}
+    values, out = stacked(monkeypatch, tmp_path, capsys, mn_row, mp_row)
+    assert values["thin_oxide_peak_v"] == pytest.approx(2.0, abs=1e-9)
+    assert worst(out, "thin_oxide_peak_v") == ("xdut.xmn" if swapped else "xdut.xmp")
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_thin_vds_worst(monkeypatch, tmp_path, capsys, swapped):
+    # MP: Y below ground against VDD; XNT: M below ground under Y at VDD
+    mp_row = {"in": 1.0, "out": -0.2 if swapped else -0.1}
+    xnt_row = {"in": 0.0, "out": 1.8, "xdut.m": -0.1 if swapped else -0.2}
+    values, out = stacked(monkeypatch, tmp_path, capsys, mp_row, xnt_row)
+    assert values["thin_vds_peak_v"] == pytest.approx(2.0, abs=1e-9)
+    assert worst(out, "thin_vds_peak_v") == ("xdut.xmp" if swapped else "xdut.xnt")
+
+
+@pytest.mark.parametrize("oxide_v, vds_v", [(2.1, 2.0), (2.0, 2.1)])
+def test_thin_peak_is_the_larger_figure(monkeypatch, tmp_path, capsys, oxide_v, vds_v):
+    oxide_row = {"in": oxide_v, "out": 0.0}
+    vds_row = {"in": 0.0, "out": 1.8, "xdut.m": 1.8 - vds_v}
+    values, out = stacked(monkeypatch, tmp_path, capsys, oxide_row, vds_row)
+    assert values["thin_peak_v"] == pytest.approx(max(oxide_v, vds_v), abs=1e-9)
+    assert worst(out, "thin_peak_v") == ("xdut.xmn" if oxide_v > vds_v else "xdut.xnt")
+
+
+def test_stack_node_without_vector(monkeypatch, tmp_path, capsys):
+    assert "no vector for xdut.m" in failed(monkeypatch, tmp_path, capsys, cells=STACKED, data=DATA)
+
+
+def test_garbled_stack_node(monkeypatch, tmp_path, capsys):
+    lines = with_rows(STACKED_DATA, {"xdut.m": -0.3}).rstrip("\n").split("\n")
+    lines[-1] = lines[-1].rsplit(" ", 1)[0] + " -3.0e-01x"
+    garbled = "\n".join(lines) + "\n"
+    assert "garbled" in failed(monkeypatch, tmp_path, capsys, cells=STACKED, data=garbled)
+
+
+def test_no_thin_device(monkeypatch, tmp_path, capsys):
+    cells = CELLS.replace("XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1\n", "")
+    cells = cells.replace("XMP Y A VDD VDD\n+ sky130_fd_pr__pfet_01v8_lvt W=0.84 L=0.15 nf=1\n", "")
+    assert "_01v8" not in cells.split(".subckt fixture_cell")[1].split(".ends")[0]
+    assert "no thin-oxide device" in failed(monkeypatch, tmp_path, capsys, cells=cells)
+
+
 # every instance of the cell: two with unequal peaks, in both orders of the deck and of the peaks
 
 
@@ -182,6 +289,8 @@ def two_data():
 # per figure: the row that gives an instance the given peak, the peak of each, and the device that takes it
 STRESS = {
     "thin_peak_v": (lambda nets, volts: {nets["in"]: 0.8, nets["out"]: volts}, 1.9, 2.0, "xmn"),
+    "thin_oxide_peak_v": (lambda nets, volts: {nets["in"]: volts, nets["out"]: 0.0}, 1.9, 2.0, "xmn"),
+    "thin_vds_peak_v": (lambda nets, volts: {nets["in"]: 0.8, nets["out"]: volts}, 1.9, 2.0, "xmn"),
     "hv_oxide_peak_v": (lambda nets, volts: {nets["s"]: volts, nets["h"]: 3.3}, 5.0, 5.2, "xi.xhn"),
     "hv_vds_peak_v": (lambda nets, volts: {nets["h"]: volts, "vhv": 10.0, nets["s"]: 4.5}, 9.0, 9.5, "xi.xhn"),
 }
@@ -214,7 +323,7 @@ def test_other_cell_ignored(monkeypatch, tmp_path, capsys):
     # xload's own device sees 12 V, and xspare has no vectors at all
     spare = RUN.replace("\n.end\n", "\nxspare nowhere vdd vss fixture_load\n.end\n")
     values, out = judged(monkeypatch, tmp_path, capsys, with_rows(DATA, {"xload.out": 12.0}), spare)
-    assert values == pytest.approx({"thin_peak_v": 1.8, "hv_oxide_peak_v": 3.3, "hv_vds_peak_v": 3.3}, abs=1e-9)
+    assert values == pytest.approx(QUIET_FIGURES, abs=1e-9)
     assert "xload" not in out and "xspare" not in out
 
 
@@ -369,12 +478,14 @@ def test_no_thick_device(monkeypatch, tmp_path, capsys):
 
 # hand check on a real run at tt: a thin inverter on 1.8 V with A driven from 1.8 to 2.3 V, and a thick nfet
 # with its drain on 5 V, source and body on ground and its gate on A.
-#   thin: with A at 2.3 V, MN holds Y at ground and MP is off (gate 0.5 V above its source), so MN's gate to
+#   thin oxide: with A at 2.3 V, MN holds Y at ground and MP is off (gate 0.5 V above its source), so MN's gate to
 #     source and drain and MP's gate to drain reach 2.3 V
+#   thin diffusions: MP's drain on Y at ground against its source and body on VDD, 1.8 V
 #   oxide: A against the 5 V drain, largest while A is lowest, 5.0 - 1.8 = 3.2 V (its gate to source is at most
 #     2.3 V)
 #   drain to source: 5.0 V throughout
-# A drain and gate swapped would give 5.0 and 2.3 V, a factor of 2 would give 1.15 or 4.6 V on the thin figure.
+# A drain and gate swapped would give 5.0 and 2.3 V, a factor of 2 would give 1.15 or 4.6 V on the thin figure, and
+# the thin pairs sorted the wrong way round would give 1.8 V of oxide and 2.3 V of diffusion.
 
 HAND_CELL = """* hand-check cell
 .subckt hand_cell A Y VDD VHV VSS
@@ -427,5 +538,7 @@ def test_hand_check_on_ngspice(monkeypatch, tmp_path, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert voltages.main(["voltages.py", "--cell", "hand_cell"]) == 0
     out = capsys.readouterr().out
-    assert figures(out) == pytest.approx({"thin_peak_v": 2.3, "hv_oxide_peak_v": 3.2, "hv_vds_peak_v": 5.0}, abs=0.01)
+    expected = {"thin_peak_v": 2.3, "thin_oxide_peak_v": 2.3, "thin_vds_peak_v": 1.8, "hv_oxide_peak_v": 3.2, "hv_vds_peak_v": 5.0}
+    assert figures(out) == pytest.approx(expected, abs=0.01)
     assert worst(out, "hv_oxide_peak_v") == "xdut.xhn"
+    assert worst(out, "thin_vds_peak_v") == "xdut.xmp"
