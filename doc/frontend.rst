@@ -423,47 +423,117 @@ A width of P moves by at most 9.4 ps, for the fall photons 6 to 3 ns ahead of GA
 Device voltages
 ---------------
 
-``tb/voltages.py`` runs after each front-end bench and after the photon sweep. It judges every instance of ``towl_frontend`` in the deck (``xdut`` in the front-end benches, the 35 front ends ``xfe_r00`` to ``xfe_ref`` in the sweep). The bench writes every node voltage of the transient (``wrdata voltages.txt all``), and the script maps each device terminal of the extracted cell to its vector and reports the largest voltage between any two terminals of a thin-oxide device (limit 1.98 V), across the gate oxide of a g5v0d10v5 device (gate to source, drain or body, limit 5.5 V) and from drain to source of a g5v0d10v5 device (limit 10.5 V), over the whole transient. Samples are ngspice's own time points. The sweep saves no device internal nodes (``.save nointernals``) and writes node voltages alone (``wrdata voltages.txt allv``), because the full set (``all``) holds 4.8 times as many vectors in the injection bench. Its file holds 1304 vectors at 1547 time points (36 MB at tt, run P11), and the script takes a few seconds on it.
+``tb/voltages.py`` runs after each front-end bench and after the photon sweep. It judges every instance of ``towl_frontend`` in the deck (``xdut`` in the front-end benches, the 35 front ends ``xfe_r00`` to ``xfe_ref`` in the sweep). The bench writes every node voltage of the transient (``wrdata voltages.txt all``), and the script maps each device terminal of the extracted cell to its vector and reports the figures below over the whole transient. Each figure is followed by a comment line (``# FIGURE worst:``) that names the device, its terminals, their nets and the time of the peak.
 
-The table gives the worst of both benches and both Ve at each corner of run F1.
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Devices
+     - Terminal pairs
+     - Limit (V)
+   * - ``thin_oxide_peak_v``
+     - nfet and pfet 01v8, 01v8_lvt, 01v8_hvt
+     - gate to source, drain and body
+     - 1.98
+   * - ``thin_vds_peak_v``
+     - nfet and pfet 01v8, 01v8_lvt, 01v8_hvt
+     - drain to source, drain to body, source to body
+     - 1.98
+   * - ``thin_peak_v``
+     - nfet and pfet 01v8, 01v8_lvt, 01v8_hvt
+     - any two terminals, the larger of the two figures above
+     - not judged
+   * - ``hv_oxide_peak_v``
+     - g5v0d10v5
+     - gate to source, drain and body
+     - 5.5
+   * - ``hv_vds_peak_v``
+     - g5v0d10v5
+     - drain to source
+     - 10.5
+
+The two thin figures tell a stress across a gate oxide from one across the diffusions, such as a floating node of a series stack. ``thin_peak_v`` is the single thin figure of the runs before the split (F1, C6, V1 and the probes), and it is printed so that those runs still compare. Samples are ngspice's own time points. The sweep saves no device internal nodes (``.save nointernals``) and writes node voltages alone (``wrdata voltages.txt allv``), because the full set (``all``) holds 4.8 times as many vectors in the injection bench. Its file holds 1304 vectors at 1547 time points (36 MB at tt, run P11), and the script takes a few seconds on it.
+
+At the 1.98 V corners (ff_cold, fs_hot) the thin limit equals VDD, so a node that passes its rail by any amount puts the devices on it over the limit. In ``fe_inject`` at fs_hot and Ve = 3.3 V (run V2), 59 pairs of nets on thin devices exceed 1.98 V, 45 of them by more than 10 mV.
+
+The table gives the worst of both benches and both Ve at each corner of run V2. The column of any two terminals and the thick-oxide columns are those of F1 to the printed digit, but for the thick gate at fs_hot (3.302 V against 3.303 V in F1).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - VDD (V)
+     - thin oxide, gate (V)
+     - thin oxide, diffusions (V)
      - thin oxide, any two terminals (V)
      - thick oxide, gate (V)
      - thick oxide, drain to source (V)
    * - tt
      - 1.8
      - 2.166
+     - 1.948
+     - 2.166
      - 3.302
      - 3.487
    * - ss_hot
      - 1.62
+     - 2.011
+     - 1.755
      - 2.011
      - 3.302
      - 3.513
    * - ff_cold
      - 1.98
      - 2.310
+     - 2.113
+     - 2.310
      - 3.302
      - 3.447
    * - sf_cold
      - 1.62
+     - 1.935
+     - 1.832
      - 1.935
      - 3.302
      - 3.485
    * - fs_hot
      - 1.98
      - 2.371
-     - 3.303
+     - 2.082
+     - 2.371
+     - 3.302
      - 3.476
 
-The thick-oxide devices stay far inside their ratings: the gate sees at most VHV, and drain to source at most 3.51 V. The thin-oxide limit is missed at seven of the ten points of each bench, and its rows (``frontend_thin_v_deadtime``, ``frontend_thin_v_inject``) are stretch rows that print the miss.
+The worst devices of the thin figures in V2 are these:
 
-The worst device is the thin inverter that makes SL. When the avalanche drives S from 0 to 3.3 V within some 0.2 ns, S couples through the gate-drain capacitance of the level shifter onto SLB before LN has pulled SLB down, and SLB rises to about VDD + 0.4 V after extraction for some 60 ps, so the inverter's gate sees up to 2.37 V against its grounded source (fs_hot, Ve = 3.3 V). On the schematic the same overshoot reaches VDD + 0.66 V, where LP's drain junction to its n-well clamps it. Below that, every logic node of the row rings some 0.1 V past its rail on a fast edge (PQ reaches 2.08 V at fs_hot), which alone exceeds 1.98 V at the 1.98 V corners, so the limit cannot be met there by any sizing of the shifter. Probe runs on the schematic with the shifter's sizes edited in the netlist for the probe and not committed (P5) showed that the overshoot on SLB follows the shifter's sizes only weakly:
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Device (extracted)
+     - Terminals
+     - Time (ns)
+   * - gate oxide
+     - ``fe_inject`` and ``fe_deadtime``
+     - XSLN (x19), and XSLP (x2) in ``fe_deadtime`` at ss_hot and ff_cold with Ve = 2.3 V
+     - gate to source, SLB to VSS (XSLP gate to drain, SLB to SL)
+     - 20.17 to 20.37
+   * - diffusions
+     - ``fe_inject``
+     - XOSRP2 (x22)
+     - drain to body, PQ to VDD
+     - 20.77 to 21.51
+   * - diffusions
+     - ``fe_deadtime``
+     - XH1N (x47), and XCLP2 (x1) at ss_hot with Ve = 3.3 V
+     - drain to source, H1_A to VSS (XCLP2 drain to body, CL to VDD)
+     - 20.03 to 20.97
+
+The gate-oxide figure is missed at seven of the ten points of each bench, and the diffusion figure at four (ff_cold and fs_hot at both Ve). Their rows (``frontend_thin_v_deadtime``, ``frontend_thin_v_inject`` for the oxide, ``frontend_thin_vds_v_deadtime``, ``frontend_thin_vds_v_inject`` for the diffusions) are stretch rows that print the miss. The thick-oxide devices stay far inside their ratings: the gate sees at most VHV, and drain to source at most 3.51 V. In ``fe_inject`` PQ dips below ground (by 101.6 mV at fs_hot, Ve = 3.3 V) when PQB falls, and in ``fe_deadtime``, where GATE is held low, SL's rising edge lifts H1_A past VDD (the two nets share 1.87 fF of wiring capacitance) while the current-starved pfet alone holds H1_A.
+
+The worst gate-oxide device is the thin inverter that makes SL. When the avalanche drives S from 0 to 3.3 V within some 0.2 ns, S couples through the gate-drain capacitance of the level shifter onto SLB before LN has pulled SLB down, and SLB rises to about VDD + 0.4 V after extraction for some 60 ps, so the inverter's gate sees up to 2.37 V against its grounded source (fs_hot, Ve = 3.3 V). On the schematic the same overshoot reaches VDD + 0.66 V, where LP's drain junction to its n-well clamps it. Below that, every logic node of the row rings some 0.1 V past its rail on a fast edge (PQ reaches 2.08 V at fs_hot), which alone exceeds 1.98 V at the 1.98 V corners, so the limit cannot be met there by any sizing of the shifter. Probe runs on the schematic with the shifter's sizes edited in the netlist for the probe and not committed (P5) showed that the overshoot on SLB follows the shifter's sizes only weakly:
 
 .. list-table::
    :header-rows: 1
@@ -496,7 +566,29 @@ The worst device is the thin inverter that makes SL. When the avalanche drives S
 
 A thick-oxide inverter in place of the thin one after SLB removes SLB from every thin gate, but SL then undershoots by some 0.2 V through that inverter's own gate-drain capacitance (probe P6: 2.01 V at tt, 2.15 V at fs_hot, avalanche to X 0.14 ns slower). The shifter is left as the sizing engine sized it, and the miss stays printed.
 
-In the photon sweep at Ve = 2.8 V the thin-oxide peak is 2.14 V at tt and 2.01 V at ss_hot, on the same inverter after SLB, and 2.45 V at ff_cold, across the middle device of MG's series stack (TB to MG_1) in ``xfe_f21`` at 41.5 ns. The thick-oxide figures are at most 3.32 V across a gate and 3.49 V from drain to source, at GATE's falling edge, where CL and S dip below ground while K and VHV sit at 3.3 V (run C6). The sweep's rows (``photon_thin_v``, ``photon_hv_oxide_v``, ``photon_hv_vds_v``) are stretch rows at the corners of ``photon_bad_cases``. The first run of the script on the sweep (V1, at tt only) gave 2.138, 3.316 and 3.470 V.
+In the photon sweep at Ve = 2.8 V (runs V3 at ff_cold and V4 at tt and ss_hot) the thin figures are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - thin oxide, gate (V)
+     - thin oxide, diffusions (V)
+     - worst diffusion pair
+   * - tt
+     - 2.144
+     - 1.959
+     - XOSRP2 (x22) drain to body, PQ to VDD, ``xfe_f20`` at 29.53 ns
+   * - ss_hot
+     - 2.010
+     - 1.761
+     - XMGN1 (x3) drain to body, TB to VSS, ``xfe_r24`` at 10.84 ns
+   * - ff_cold
+     - 2.275
+     - 2.449
+     - XMGN1 (x3) drain to source, TB to MG_1, ``xfe_f21`` at 41.46 ns
+
+The gate-oxide worst is at every corner XSLP (x2) of the inverter after SLB, gate to drain (SLB to SL) in ``xfe_f24`` at 29.7 ns. The diffusion worst at ff_cold is the middle device of MG's series stack, which the single figure of earlier runs gave as a thin-oxide peak of 2.45 V. There MG_1 and MG_2 float with the three nfets of the stack off: after GATE's falling edge, H1's fall takes them to -0.11 V near 30 ns, and SL's falling edge at 41.3 ns, coupled through XMGN2's gate, takes them to -0.47 V while TB stays at VDD. The gate-oxide row is missed at all three corners, the diffusion row at ff_cold alone. The thick-oxide figures are at most 3.32 V across a gate and 3.49 V from drain to source, at GATE's falling edge, where CL and S dip below ground while K and VHV sit at 3.3 V (run C6, and 3.321 and 3.493 V in V4). The sweep's rows (``photon_thin_v`` for the gate oxide, ``photon_thin_vds_v`` for the diffusions, ``photon_hv_oxide_v``, ``photon_hv_vds_v``) are stretch rows at the corners of ``photon_bad_cases``. The first run of the script on the sweep (V1, at tt only) gave 2.138, 3.316 and 3.470 V.
 
 Runs
 ----
@@ -539,3 +631,9 @@ Runs
      - ngspice on P11's ff_cold run folder with the present deck and ``.options klu`` alone, so the trapezoidal rule
    * - V1
      - ``signoff sim signoff/towl.toml photon --corner tt`` with ``tb/voltages.py`` after the sweep, 579 s, on the deck of 59fdb91, which still integrated by the trapezoidal rule with an ideal GATE source
+   * - V2
+     - ``signoff sim signoff/towl.toml fe_inject fe_deadtime --out build/sim_v1 -j 2`` at every corner and both Ve, with the split thin figures of ``tb/voltages.py``, at commit 0385b92
+   * - V3
+     - ``signoff sim signoff/towl.toml photon --corner ff_cold --out build/sim_v2 -j 1`` at commit 0385b92, 148 s of ngspice
+   * - V4
+     - ``signoff sim signoff/towl.toml photon --corner tt,ss_hot --out build/sim_v3 -j 2`` at commit 3999b5b, which has the script of 0385b92, 144 and 133 s of ngspice
