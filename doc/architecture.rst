@@ -109,7 +109,7 @@ The clamp MCL (nfet_g5v0d10v5), driven by NOR(ARM, GATE), pulls the cathode to V
 
 The sensing inverter (pfet_g5v0d10v5 and nfet_g5v0d10v5 on VHV) turns the falling cathode into a rising node S. Its threshold must lie between 1.5 and 2.2 V at every corner. The lower bound leaves 0.5 V of overdrive at Ve = 2.3 V, where the cathode falls only to 1.0 V.
 
-The level shifter is a thick-oxide inverter on VDD. Its pfet_g5v0d10v5 has source and well on VDD and gate on S, so 3.3 V on the gate against a 1.8 V source turns it off without stress. A thin inverter follows and gives SL.
+The level shifter turns S into SLG, the input of a thin inverter that gives SL. Every device on S is thick oxide. LN (nfet_g5v0d10v5) pulls SLG down through the guard LG, a second nfet_g5v0d10v5 whose gate is on VDD, and LP (pfet_g5v0d10v5, source and well on VDD) pulls SLG up after the avalanche. 3.3 V on LP's gate against its 1.8 V source turns it off without stress. S rises by 3.3 V in about 0.2 ns and couples through LN's overlap capacitance onto LN's drain, which overshoots VDD. LG is off while its drain is above VDD, so the overshoot stays on thick-oxide terminals. LP is drawn at the least width, because its gate is on S and its drain on SLG, and a thin keeper pfet whose gate is SL holds SLG at VDD while S rises. Without the guard, S's edge lifted the thin gate by about 0.4 V past VDD (case T3 of ``doc/design_review.rst``).
 
 The gated pulse former drives the pull-down::
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-Three passes read the plan before any design work, each hunting one kind of failure, and their ten findings (R1 to R10) changed it. A second review of the plan added six cases (S1 to S6), checked here by arithmetic and, where a built block bears on one, by simulation. Each row names the test or run that covers it. A row whose test belongs to a block that is not built yet stays open, and its item stays on ``signoff/pending``.
+Three passes read the plan before any design work, each hunting one kind of failure, and their ten findings (R1 to R10) changed it. A second review of the plan added six cases (S1 to S6), checked here by arithmetic and, where a built block bears on one, by simulation. A third review read the drawn front end, the bias cell and the noise benches at commit 1447296 and gave five cases (T1 to T5). Each row names the test or run that covers it. A row whose test belongs to a block that is not built yet stays open, and its item stays on ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -103,3 +103,43 @@ Each case below holds for the plan. S5 bears on the line, and S1 and S3 on the s
      - With a 40.6 ns dead time the cathode is back above 2.2 V 18 ns after a photon at Ve = 2.8 V, so a SPAD can fire twice in one window and put two pulses in one slot.
      - The decoder keeps the first pulse of each slot, with a decode test of two photons in one stage within one window.
      - Not built yet. Listed under ``unbuilt:view:verilog``.
+
+Cases of the third review
+-------------------------
+
+The review worked each case from the project's own figures. Its arithmetic was checked against the runs named below before the case was taken up. T3 and T4 bear on the front end, which the stage is drawn from, and are fixed on the extracted front end. T5 belongs to the drawn stage (issue 9), and T1 and T2 to the drawn bias cell and its noise (issue 16).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - RF2/CF2 and RF7/CF7 (1 MOhm and about 140 fF, a pole near 1.1 MHz) filter only the core's gate lines. The copies, the TUNE pair, REF and the 42 devices of the diode stacks add their noise after the filter, straight onto VBN and VBP, so a larger CF cannot help. The bias lines give 68.2 ps of stage jitter at tt against the 40 ps row (run C5, ``doc/noise.rst``), and the column law then gives 553 ps at the worst position of 8 stages.
+     - binding row fails
+     - Filter after the diodes: a series res_xhigh_po on each line into the column's own gate capacitance (the starving devices of 8 stages hold about 500 um² of gate on VBN and 1000 um² on VBP), with switches that bypass the resistor at power-up and at every TUNE or DSEL change. A bias line of high impedance recovers slowly from the units' switching, so the delay's dependence on the pulses ahead of it must be measured with several pulses in flight.
+     - Open. Issue 16 draws the bias cell with the filter and measures the jitter, the start-up and the pulse-rate dependence (``unbuilt:cell:towl_bias``, ``unbuilt:stretch:stage_jitter``).
+   * - T2
+     - The noise method cannot support its figures yet. The quiet and noisy runs step on different grids (at most 200 against 500 ps, breakpoints only in the noisy run), so their numerical errors do not cancel pulse by pulse. The coherence study gave 18.7 ps through one stage and 4.0 ps through two (run C1), which a shared source cannot do, and the ff_cold hand check missed by 550%. trnoise does not repeat in ngspice 45, even with a fixed seed, so one commit gave 38 to 83 ps of stage jitter over three runs (N12, N16 and N17). Only the unit edge has a hand check.
+     - figure untrusted
+     - The run-to-run spread of every trnoise figure measured and made small by the pulse count, quiet and noisy runs on one grid with the same breakpoints, a small-signal figure for the bias part (the delay's sensitivity to the diode current from two operating points, times the .noise of that current with the column's load on the lines) as its hand check, and runs at 10 and 20 times the source amplitude that show the expected scaling.
+     - Open. Issue 16. The unit noise rows are stretch rows until then (``doc/noise.rst``), and no gating row hangs on a trnoise draw.
+   * - T3
+     - S rises by 3.3 V in about 0.2 ns and coupled through LP's and LN's overlap capacitance onto SLB, the gate of the thin inverter that gives SL. After extraction SLB reached 2.37 V at fs_hot and Ve = 3.3 V, 0.39 V past VDD, for some 60 ps on every avalanche (run F1). The voltage check judged one figure over any two terminals, so the 2.45 V of the photon sweep, a drain-to-source voltage across an off device in MG's stack, read as an oxide stress.
+     - reliability
+     - The thin inverter's input is SLG, which LN pulls down through LG, a thick-oxide nfet with its gate on VDD, so the overshoot stays on LN's drain. LP drives SLG at the least width, and a thin keeper on SL holds SLG at VDD while S rises (``doc/architecture.rst``, Front end). The voltage check judges the gate oxide and the diffusions of every thin device as two figures.
+     - ``tb/voltages.py`` with its tests, and the rows ``frontend_thin_v_*``, ``frontend_thin_vds_v_*``, ``photon_thin_v`` and ``photon_thin_vds_v`` on the extracted front end (``doc/frontend.rst``, Device voltages). At tt, ss_hot and sf_cold every thin gate stays within 1.98 V, and those rows gate CI. At ff_cold and fs_hot, where VDD is the 1.98 V limit itself, ordinary logic nodes pass their rails by up to 0.13 V on fast edges, so those points stay listed misses with their figures.
+   * - T4
+     - The sizing counted Cj, the sensing gates, the clamp drain and half of RQ on K, with no allowance for the K wire to the SPAD. The extracted worst dead time was 53.23 ns (ss_hot, Ve = 3.3 V, run F1) against 55 ns. At 0.31 ns per fF about 6 fF more on K fails the row, and the extracted range (35.71 to 53.23 ns) is centred at 43.6 ns, not at the 40.6 ns that the sizing aims at.
+     - binding row at risk
+     - An allowance for the K connection in the sizing, with the front end's own extracted K and KQ wiring counted, and the resistance re-centred. The least resistance stays above 66 kOhm and the quarter-width MQ still fails the row. The allowance is the largest K load the column accepts and goes into the datasheet.
+     - See ``doc/sizing.rst`` (Dead time) and the extracted dead-time table of ``doc/frontend.rst``.
+   * - T5
+     - At τd = 25 ns and τg = 19.5 ns the gap at stage 1's node X between its own P pulse and stage 0's pulse is τd - τg - w_inj, which is -0.81 ns at ss_hot with the extracted w_inj of 6.31 ns (run F1). The NOR at X merges the two pulses and stage 0 reads as not fired.
+     - hits lost
+     - w_inj sized on the extracted cell, and the window rule τg ≤ τd - w_inj,max - max(w_crit, t_rec), with w_crit the line's critical width at the setting in use, written into ``doc/architecture.rst`` (Frame timing) from the extracted stage.
+     - Open. Issue 9 draws the stage, measures t_rec and runs the two-pulse case at the τg of the rule (``unbuilt:cell:towl_stage``).

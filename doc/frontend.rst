@@ -22,18 +22,22 @@ Devices
      - pfet_g5v0d10v5
      - W 1.68, L 3.17 and W 3.7, L 0.5
      - n-well and n+ ring on VHV
-   * - MCL, SN, LN
+   * - MCL, SN, LN, LG
      - nfet_g5v0d10v5
-     - W 0.42, L 0.5 each
+     - W 0.42, 0.42, 1.68 and 3.36, L 0.5
      - p+ ring on VSS
    * - LP
      - pfet_g5v0d10v5
-     - W 4.45, L 0.5
+     - W 0.42, L 0.5
      - n-well and n+ ring on VDD
    * - CL, SL, GI, GN, TI, OSS, OSR (inverters and NORs)
      - nfet_01v8, pfet_01v8
      - W 0.84 and 1.68, L 0.15
      - one thin tile each
+   * - SLK (keeper on SLG)
+     - pfet_01v8
+     - W 0.42, L 0.15
+     - thin tile
    * - MG (three-input NAND)
      - nfet_01v8, pfet_01v8
      - W 0.84 and 0.84, L 0.15
@@ -67,7 +71,7 @@ The cell is one row of tiles under a routing channel. Each tile holds one device
 From left to right the row holds:
 
 1. RQ, straight, 26.39 um of res_xhigh_po_0p69.
-2. The thick-oxide groups: MQ and SP in an n-well on VHV, MCL, SN and LN in a p+ ring on VSS, and LP in an n-well on VDD.
+2. The thick-oxide groups: MQ and SP in an n-well on VHV, MCL, SN, LN and LG in a p+ ring on VSS, and LP in an n-well on VDD.
 3. The thin gates in signal order: CL, SL, GI, GN, H1, MG, TI, the one-shot latch (OSS, OSR), the P driver and the one-shot delay. Each gate's nfets come first and its pfets follow, and a starved delay's MIM sits beside its own devices.
 4. MPD and R_PD. The pull-down path runs from MPD's drain contact row through one mcon and one via1 to the XD track and through one via1 and one mcon down to R_PD's head, each cut alone in its column.
 
@@ -88,12 +92,12 @@ The ports leave on met2 at the right edge (GATE, ARM, VQ, VBN, VBP, P, X, VDD, V
    * - MQ and SP on VHV, with ring and halo
      - 11.15
      - 10.09
-   * - MCL, SN and LN on VSS, with ring and halo
-     - 7.19
-     - 4.01
+   * - MCL, SN, LN and LG on VSS, with ring and halo
+     - 8.58
+     - 6.95
    * - LP on VDD, with ring and halo
      - 7.11
-     - 10.84
+     - 6.81
    * - thin device tiles (each)
      - 1.85 to 4.43
      - 3.05
@@ -104,14 +108,14 @@ The ports leave on met2 at the right edge (GATE, ARM, VQ, VBN, VBP, P, X, VDD, V
      - 7.10
      - 2.11
    * - thin gates, MIMs, MPD and R_PD together
-     - 132.3
+     - 134.1
      - 
 
    * - whole cell (drawn shapes)
-     - 189.04
-     - 15.89
+     - 192.28
+     - 15.14
 
-The cell covers 3003.8 um², the ``towl_frontend.area_um2`` figure of signoff. The halos of the thick-oxide groups are empty, so the lowest drawn shape lies 2 um above the row's lowest tile edge.
+The cell covers 2911.1 um², the ``towl_frontend.area_um2`` figure of signoff (run G3). Before the guard LG and the keeper were added, it covered 3003.8 um² (run F1), with LP 4.45 um wide. The halos of the thick-oxide groups are empty, so the lowest drawn shape lies 2 um above the row's lowest tile edge.
 
 The inverters and two-input gates of the front end are 0.84 and 1.68 um wide (``stage.frontend_logic``), twice the size the restorer uses. Every net of the row crosses some tracks and stubs, about 10 to 19 fF of wiring per logic node after extraction, and at the minimum size of 0.42 and 0.84 um the extracted avalanche-to-X delay reached 2.04 ns at ss_hot (probe run P2), over the 2 ns of the row.
 

@@ -32,10 +32,14 @@ Front end
      - nfet_g5v0d10v5, pfet_g5v0d10v5
      - W 0.42 and 3.7, L 0.5
      - sensing inverter on VHV, K to S
-   * - LN, LP
-     - nfet_g5v0d10v5, pfet_g5v0d10v5
-     - W 0.42 and 4.45, L 0.5
-     - level shifter on VDD, S to SLB
+   * - LN, LG, LP
+     - nfet_g5v0d10v5, nfet_g5v0d10v5, pfet_g5v0d10v5
+     - W 1.68, 3.36 and 0.42, L 0.5
+     - level shifter on VDD, S to SLG, LG's gate on VDD
+   * - SLK
+     - pfet_01v8
+     - W 0.42, L 0.15
+     - keeper on SLG, gate on SL
    * - MG
      - nfet_01v8
      - W 0.84, L 0.15
@@ -49,7 +53,7 @@ Front end
      - 0.35 x 1.7
      - MPD to X, about 2.6 kOhm
 
-The sizing engine sets MQ, RQ, MCL and the two HV inverters. The logic is sized in ``config/default.toml``. The inverters and two-input gates of the front end are 0.84 and 1.68 um wide (``stage.frontend_logic``), twice those of the restorer, because they drive the wiring of the front end's routed row (``doc/frontend.rst``). H1 is a starved inverter whose inner node falls at once through an nfet and rises through a pfet on VBP (W 6, L 0.35, two fingers) into a 2 x 2 um MIM, and an output inverter turns the ramp into an edge held for about 0.3 ns. T sets a latch of two NORs, and P is the latch output through an inverter of 0.84 and 1.68 um. The latch is reset by a starved rising-edge delay of P, whose inner node falls through an nfet on VBN (W 0.75, L 0.35) into a 4.5 x 4.5 um MIM, so P is w_inj wide from its own rising edge. Every starved delay follows the bias current as the line does.
+The sizing engine sets MQ, RQ, MCL and the sensing inverter. The level shifter (``stage.shifter``) and the logic are sized in ``config/default.toml``. The inverters and two-input gates of the front end are 0.84 and 1.68 um wide (``stage.frontend_logic``), twice those of the restorer, because they drive the wiring of the front end's routed row (``doc/frontend.rst``). H1 is a starved inverter whose inner node falls at once through an nfet and rises through a pfet on VBP (W 6, L 0.35, two fingers) into a 2 x 2 um MIM, and an output inverter turns the ramp into an edge held for about 0.3 ns. T sets a latch of two NORs, and P is the latch output through an inverter of 0.84 and 1.68 um. The latch is reset by a starved rising-edge delay of P, whose inner node falls through an nfet on VBN (W 0.75, L 0.35) into a 4.5 x 4.5 um MIM, so P is w_inj wide from its own rising edge. Every starved delay follows the bias current as the line does.
 
 Node X and the restorer
 -----------------------
