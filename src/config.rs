@@ -134,6 +134,11 @@ pub struct FrontEnd {
     pub vhv: f64,
     /// SPAD junction capacitance on the cathode
     pub junction_ff: f64,
+    /// allowance for the wire from the column's K pin to the SPAD, the largest K load the column accepts
+    pub k_load_ff: f64,
+    /// the front end's own extracted wiring on K and on KQ, between MQ and RQ
+    pub k_wiring_ff: f64,
+    pub kq_wiring_ff: f64,
     pub ve_min: f64,
     pub ve_max: f64,
     /// avalanche current below which the SPAD model quenches
@@ -385,6 +390,11 @@ impl Config {
         for (name, value) in figures {
             if !(value.is_finite() && value > 0.0) {
                 return error(format!("frontend.{}: {} must be a positive number", name, value));
+            }
+        }
+        for (name, value) in [("k_load_ff", front.k_load_ff), ("k_wiring_ff", front.k_wiring_ff), ("kq_wiring_ff", front.kq_wiring_ff)] {
+            if !(value.is_finite() && value >= 0.0) {
+                return error(format!("frontend.{}: {} must be zero or a positive number", name, value));
             }
         }
         if front.ve_min > front.ve_max || front.ve_max > front.vhv {

@@ -1,7 +1,9 @@
 * SPAD for the benches only, never part of a cell: junction capacitance CJ, breakdown VBD and an avalanche
-* switch of RS that closes when TRIG rises and opens once its current falls below IQ
+* switch of RS that closes when TRIG rises and opens once its current falls below IQ. CK is the allowance for
+* the K connection from the column's pin, k_load of the towl_bench.spice that towl writes from its configuration.
 .subckt towl_spad K A TRIG cj=150f vbd=20 rs=500 iq=50u
 CJ K A {cj}
+CK K 0 {k_load}
 BAV K A I = v(on) * max(v(K, A) - {vbd}, 0) / {rs}
 
 * latch of the switch: set by the trigger, held by its own delayed copy while the current is above IQ

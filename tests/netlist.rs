@@ -180,6 +180,22 @@ fn bench_load_on_node_x_matches_the_stage() {
     assert!(device(load, "XLDN").contains(&"W=0.5"));
 }
 
+#[test]
+fn bench_k_load_follows_the_configuration() {
+    let config = Config::default_config();
+    let include = netlist::bench_include(&config).unwrap();
+    assert_eq!(include.lines().filter(|line| line.starts_with(".param k_load ")).collect::<Vec<_>>(), [".param k_load = 25f"]);
+
+    let mut heavier = config.clone();
+    heavier.frontend.k_load_ff = 12.5;
+    assert!(netlist::bench_include(&heavier).unwrap().contains("\n.param k_load = 12.5f\n"));
+
+    // every bench SPAD carries it on its cathode
+    let spad = std::fs::read_to_string(std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("tb/spad.spice")).unwrap();
+    let body = cell_body(&spad, "towl_spad");
+    assert!(body.lines().any(|line| line == "CK K 0 {k_load}"), "{}", body);
+}
+
 /// The lines of each run, from its settings to the stops it sets for later runs.
 fn tuning_runs(control: &str) -> Vec<Vec<&str>> {
     let body = control.split(".control\n").nth(1).expect("a control block").split(".endc").next().unwrap();

@@ -117,15 +117,29 @@ fn dead_time_by_hand() {
     // cathode 150 + 1.5 x (0.42 + 3.58) + 0.5 x 0.42 + 0.1 x 30 / 2 = 157.71 fF
     // between MQ and RQ 1.0 x 1.68 x 3.36 + 1.5 = 7.1448 fF
     // (120k x 157.71f + 30k x 7.1448f) ln 10 = 19.1395 ns x 2.302585 = 44.070 ns
-    let config = Config::default_config();
+    let bare = config_with(&[("k_load_ff", "0.0"), ("k_wiring_ff", "0.0"), ("kq_wiring_ff", "0.0")]);
     let kit = hand_kit();
     let (quench, load) = hand_quench();
     assert_near(dead_time::cathode_ff(&kit, &quench, &load), 7.71, 1e-9, "front-end cathode capacitance");
-    assert_near(dead_time::dead_time_ns(&config, &kit, &quench, &load, &Corner::typical()), 44.0704, 1e-3, "dead time");
+    assert_near(dead_time::dead_time_ns(&bare, &kit, &quench, &load, &Corner::typical()), 44.0704, 1e-3, "dead time");
 
     // the high resistor corner moves RQ alone: 30k + 3450 x 30 = 133.5 kOhm
     let high = Corner { process: Process::Tt, resistor: ResistorCorner::High, celsius: 27.0 };
     assert_near(dead_time::total_ohm(&kit, &quench, &high), 133500.0, 1e-6, "total at res high");
+
+    // slowest at 125 C, res high: MQ 38 kOhm, RQ 103.5 kOhm, (141.5k x 157.71f + 38k x 7.1448f) ln 10 = 52.0096 ns,
+    // and each fF on K adds 141.5k x ln 10 = 0.325816 ns, so K takes (55 - 52.0096) / 0.325816 = 9.178 fF
+    let spread = dead_time::spread(&bare, &kit, &quench, &load);
+    assert_near(spread.longest.0, 52.0096, 1e-3, "slowest corner");
+    assert_near(spread.largest_k_load.0, 9.1783, 1e-3, "largest K load");
+    assert_eq!(spread.largest_k_load.1.name(), "tt 125 C res high");
+
+    // 5 fF allowance and 3 fF of wiring on K, 2 fF of wiring on KQ:
+    // (120k x 165.71f + 30k x 9.1448f) ln 10 = 46.419 ns at tt, and 54.7911 ns at 125 C, res high,
+    // which leaves K (55 - 54.7911) / 0.325816 = 0.641 fF beyond the allowance
+    let wired = config_with(&[("k_load_ff", "5.0"), ("k_wiring_ff", "3.0"), ("kq_wiring_ff", "2.0")]);
+    assert_near(dead_time::dead_time_ns(&wired, &kit, &quench, &load, &Corner::typical()), 46.4191, 1e-3, "dead time with wiring");
+    assert_near(dead_time::spread(&wired, &kit, &quench, &load).largest_k_load.0, 5.6412, 1e-3, "largest K load with wiring");
 }
 
 #[test]
@@ -142,7 +156,11 @@ fn dead_time_against_ngspice() {
         sense_p: mos(measured["sense_p_w_um"], 0.5),
         clamp: mos(measured["clamp_w_um"], 0.5),
     };
-    assert_eq!(measured["junction_ff"], config.frontend.junction_ff);
+    let front = &config.frontend;
+    assert_eq!(measured["junction_ff"], front.junction_ff);
+    assert_eq!(measured["k_load_ff"], front.k_load_ff);
+    assert_eq!(measured["k_wiring_ff"], front.k_wiring_ff);
+    assert_eq!(measured["kq_wiring_ff"], front.kq_wiring_ff);
     let predicted = dead_time::dead_time_ns(&config, &kit, &quench, &load, &Corner::typical());
     let expected = measured["dead_time_ns"];
     assert!((predicted / expected - 1.0).abs() < 0.05, "predicted {} ns, ngspice {} ns", predicted, expected);
@@ -172,6 +190,33 @@ fn default_front_end_meets_the_dead_time_rows() {
 
     let spread = dead_time::spread(&config, &kit, &quench, &load);
     assert!(spread.least_ohm.0 >= 66e3, "least recharge resistance {} Ohm", spread.least_ohm.0);
+    assert!(front.largest_k_load_ff >= config.frontend.k_load_ff, "largest K load {} fF", front.largest_k_load_ff);
+    assert_eq!(front.largest_k_load_ff, spread.largest_k_load.0);
+}
+
+/// The default sizes checked with another K load allowance.
+fn check_default_sizes(k_load_ff: f64) -> Result<dead_time::Spread, towl::config::Error> {
+    let kit = Kit::default_kit();
+    let front = towl::sizing::frontend(&Config::default_config(), &kit).unwrap();
+    let quench = Quench { switch: front.quench, resistor: front.quench_resistor };
+    let load = CathodeLoad { sense_n: front.sense_n, sense_p: front.sense_p, clamp: front.clamp };
+    let config = config_with(&[("k_load_ff", &format!("{}", k_load_ff))]);
+    dead_time::check_quench(&config, &kit, &quench, &load)
+}
+
+#[test]
+fn k_load_past_the_largest_fails() {
+    let largest = towl::sizing::frontend(&Config::default_config(), &Kit::default_kit()).unwrap().largest_k_load_ff;
+    let message = assert_error(check_default_sizes(largest + 0.01), "dead_time: the K load allowance of");
+    assert!(message.contains(&format!("{:.2} fF", largest)), "{}", message);
+}
+
+#[test]
+fn k_load_either_side_of_the_largest() {
+    let largest = towl::sizing::frontend(&Config::default_config(), &Kit::default_kit()).unwrap().largest_k_load_ff;
+    let spread = check_default_sizes(largest - 0.5).unwrap();
+    assert!(spread.longest.0 < 55.0 && spread.longest.0 > 54.8, "slowest corner {} ns", spread.longest.0);
+    assert_error(check_default_sizes(largest + 0.5), "K load allowance");
 }
 
 #[test]
@@ -357,6 +402,10 @@ fn front_end_table_is_validated() {
         (edit(text, "threshold_min_v", "0.9"), "threshold window 0.9 to 2.2 V"),
         (edit(text, "ve_max", "3.6"), "excess bias range"),
         (edit(text, "junction_ff", "-150.0"), "frontend.junction_ff"),
+        (edit(text, "k_load_ff", "-25.0"), "frontend.k_load_ff: -25 must be zero or a positive number"),
+        (edit(text, "k_wiring_ff", "-1.0"), "frontend.k_wiring_ff"),
+        (edit(text, "kq_wiring_ff", "nan"), "frontend.kq_wiring_ff"),
+        (text.replace("k_load_ff = 25.0\n", ""), "missing field `k_load_ff`"),
         (edit(text, "fastest_ns", "50.0"), "tuning: the stage range"),
         (text.replace("threshold_v = 1.85\n", ""), "missing field `threshold_v`"),
     ];

@@ -220,6 +220,12 @@ pub fn bench_include(config: &Config) -> Result<String, Error> {
     writeln!(deck.text, ".param bias_ptat_ohm = {}", number(bias.ptat_ohm)).unwrap();
     writeln!(deck.text, ".param bias_ctat_ohm = {}", number(bias.ctat_ohm)).unwrap();
     writeln!(deck.text).unwrap();
+
+    // the K connection's allowance, which tb/spad.spice hangs on every bench SPAD's cathode
+    let front = sizing::frontend(config, &kit)?;
+    writeln!(deck.text, "* largest K load that keeps every corner of the dead time in its window: {:.1} fF", front.largest_k_load_ff).unwrap();
+    writeln!(deck.text, ".param k_load = {}f", number(config.frontend.k_load_ff)).unwrap();
+    writeln!(deck.text).unwrap();
     deck.open("towl_bench_bias", &["VBN", "VBP", "VDD", "VSS"]);
     deck.mos("DN", devices::NFET, "VBN", "VBN", "VSS", "VSS", unit.starve_n);
     deck.mos("DP", devices::PFET, "VBP", "VBP", "VDD", "VDD", unit.starve_p);

@@ -75,11 +75,20 @@ pub fn quench_node_ff(kit: &Kit, quench: &Quench) -> f64 {
 
 /// Time for the cathode to come back within 10% of Ve, R C ln 10 with the Elmore constant of the two-node path.
 pub fn dead_time_ns(config: &Config, kit: &Kit, quench: &Quench, load: &CathodeLoad, corner: &Corner) -> f64 {
+    let front = &config.frontend;
     let switch = switch_ohm(kit, &quench.switch, corner.process, corner.celsius);
     let resistor = resistor_ohm(kit, &quench.resistor, corner.resistor, corner.celsius);
-    let cathode = config.frontend.junction_ff + cathode_ff(kit, quench, load);
-    let seconds = ((switch + resistor) * cathode + switch * quench_node_ff(kit, quench)) * 1e-15;
+    let cathode = front.junction_ff + front.k_load_ff + front.k_wiring_ff + cathode_ff(kit, quench, load);
+    let between = quench_node_ff(kit, quench) + front.kq_wiring_ff;
+    let seconds = ((switch + resistor) * cathode + switch * between) * 1e-15;
     seconds * 10f64.ln() * 1e9
+}
+
+/// The K load at which this corner reaches the longest dead time: the allowance plus what the corner has to spare.
+fn corner_k_load_ff(config: &Config, kit: &Kit, quench: &Quench, load: &CathodeLoad, corner: &Corner) -> f64 {
+    let front = &config.frontend;
+    let ns_per_ff = total_ohm(kit, quench, corner) * 1e-15 * 10f64.ln() * 1e9;
+    front.k_load_ff + (front.dead_time_max_ns - dead_time_ns(config, kit, quench, load, corner)) / ns_per_ff
 }
 
 /// Every process, characterised temperature and resistor corner.
@@ -101,6 +110,8 @@ pub struct Spread {
     pub shortest: (f64, Corner),
     pub longest: (f64, Corner),
     pub least_ohm: (f64, Corner),
+    /// the largest K load that keeps the slowest corner within the window, and that corner
+    pub largest_k_load: (f64, Corner),
 }
 
 impl Spread {
@@ -116,10 +127,16 @@ impl Spread {
 pub fn spread(config: &Config, kit: &Kit, quench: &Quench, load: &CathodeLoad) -> Spread {
     let typical = Corner::typical();
     let first = dead_time_ns(config, kit, quench, load, &typical);
-    let mut spread = Spread { shortest: (first, typical), longest: (first, typical), least_ohm: (total_ohm(kit, quench, &typical), typical) };
+    let mut spread = Spread {
+        shortest: (first, typical),
+        longest: (first, typical),
+        least_ohm: (total_ohm(kit, quench, &typical), typical),
+        largest_k_load: (corner_k_load_ff(config, kit, quench, load, &typical), typical),
+    };
     for corner in corners(kit) {
         let time = dead_time_ns(config, kit, quench, load, &corner);
         let ohm = total_ohm(kit, quench, &corner);
+        let k_load = corner_k_load_ff(config, kit, quench, load, &corner);
         if time < spread.shortest.0 {
             spread.shortest = (time, corner);
         }
@@ -128,6 +145,9 @@ pub fn spread(config: &Config, kit: &Kit, quench: &Quench, load: &CathodeLoad) -
         }
         if ohm < spread.least_ohm.0 {
             spread.least_ohm = (ohm, corner);
+        }
+        if k_load < spread.largest_k_load.0 {
+            spread.largest_k_load = (k_load, corner);
         }
     }
     spread
@@ -162,7 +182,7 @@ fn split(config: &Config, kit: &Kit, total_ohm: f64) -> Result<Quench, Error> {
 /// Sizes MQ and RQ so that the dead time is centred in its window over every corner, then asserts it.
 pub fn size_quench(config: &Config, kit: &Kit, load: &CathodeLoad) -> Result<Quench, Error> {
     let front = &config.frontend;
-    let mut total = front.dead_time_centre_ns * 1e-9 / 10f64.ln() / (front.junction_ff * 1e-15);
+    let mut total = front.dead_time_centre_ns * 1e-9 / 10f64.ln() / ((front.junction_ff + front.k_load_ff) * 1e-15);
     let mut quench = split(config, kit, total)?;
 
     // the centre is nearly proportional to the total resistance
@@ -181,7 +201,8 @@ pub fn size_quench(config: &Config, kit: &Kit, load: &CathodeLoad) -> Result<Que
     Ok(quench)
 }
 
-/// Asserts the dead-time window over every corner, the least recharge resistance and the quarter-width fault.
+/// Asserts the dead-time window over every corner, the K load allowance, the least recharge resistance and the
+/// quarter-width fault.
 pub fn check_quench(config: &Config, kit: &Kit, quench: &Quench, load: &CathodeLoad) -> Result<Spread, Error> {
     let front = &config.frontend;
     let spread = spread(config, kit, quench, load);
@@ -197,6 +218,15 @@ pub fn check_quench(config: &Config, kit: &Kit, quench: &Quench, load: &CathodeL
             front.dead_time_min_ns,
             front.dead_time_max_ns,
             window
+        ));
+    }
+    if front.k_load_ff > spread.largest_k_load.0 {
+        return error(format!(
+            "dead_time: the K load allowance of {} fF exceeds the largest K load of {:.2} fF that keeps {} within {} ns",
+            front.k_load_ff,
+            spread.largest_k_load.0,
+            spread.largest_k_load.1.name(),
+            front.dead_time_max_ns
         ));
     }
     if spread.shortest.0 < front.dead_time_min_ns || spread.longest.0 > front.dead_time_max_ns {

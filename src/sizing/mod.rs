@@ -45,6 +45,8 @@ pub struct FrontEnd {
     /// predicted at tt, 27 C, typical resistors
     pub dead_time_ns: f64,
     pub dead_time_range_ns: (f64, f64),
+    /// the largest load on the K connection that keeps every corner within the window
+    pub largest_k_load_ff: f64,
     pub threshold_v: f64,
     pub threshold_range_v: (f64, f64),
 }
@@ -68,6 +70,7 @@ pub fn frontend(config: &Config, kit: &Kit) -> Result<FrontEnd, Error> {
         cathode_ff: dead_time::cathode_ff(kit, &quench, &load),
         dead_time_ns: dead_time::dead_time_ns(config, kit, &quench, &load, &dead_time::Corner::typical()),
         dead_time_range_ns: (spread.shortest.0, spread.longest.0),
+        largest_k_load_ff: spread.largest_k_load.0,
         threshold_v: sense.threshold_v,
         threshold_range_v: sense.range_v,
     })

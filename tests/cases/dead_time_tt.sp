@@ -3,12 +3,15 @@ dead time of the sized front end at tt
 .include corner.inc
 
 .param quench_w = 1.68
-.param quench_l = 3.17
-.param resistor_l = 26.39
+.param quench_l = 2.62
+.param resistor_l = 21.8
 .param sense_n_w = 0.42
 .param sense_p_w = 3.7
 .param clamp_w = 0.42
 .param junction = 150f
+.param k_load = 25f
+.param k_wiring = 7.87f
+.param kq_wiring = 5.45f
 .param vhv = 3.3
 .param ve = 2.8
 .param release = 5n
@@ -19,6 +22,11 @@ xresistor q k 0 sky130_fd_pr__res_xhigh_po_0p69 l={resistor_l}
 xsensen s k 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={sense_n_w} l=0.5
 xsensep s k hv hv sky130_fd_pr__pfet_g5v0d10v5 w={sense_p_w} l=0.5
 xclamp k 0 0 0 sky130_fd_pr__nfet_g5v0d10v5 w={clamp_w} l=0.5 ad={0.29*clamp_w} pd={2*(clamp_w+0.29)}
+
+* the K connection's allowance and the front end's wiring on K and KQ
+cload k 0 {k_load}
+cwirek k 0 {k_wiring}
+cwireq q 0 {kq_wiring}
 
 * SPAD: junction capacitance and an avalanche switch that holds the cathode near VHV - Ve until the release
 cj k 0 {junction}
@@ -38,5 +46,8 @@ vcontrol control 0 pwl(0 1 {release} 1 {release+10p} 0)
 .meas tran sense_p_w_um param='sense_p_w'
 .meas tran clamp_w_um param='clamp_w'
 .meas tran junction_ff param='junction*1e15'
+.meas tran k_load_ff param='k_load*1e15'
+.meas tran k_wiring_ff param='k_wiring*1e15'
+.meas tran kq_wiring_ff param='kq_wiring*1e15'
 
 .end

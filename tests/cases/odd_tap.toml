@@ -95,6 +95,9 @@ out = { n = { w = 0.84, l = 0.15 }, p = { w = 1.68, l = 0.15 } }
 [frontend]
 vhv = 3.3
 junction_ff = 150.0
+k_load_ff = 25.0
+k_wiring_ff = 7.87
+kq_wiring_ff = 5.45
 ve_min = 2.3
 ve_max = 3.3
 quench_current_ua = 50.0
