@@ -74,7 +74,7 @@ A frame must keep the following rules:
 SPAD model
 ~~~~~~~~~~
 
-The SPAD is not drawn. Benches attach a behavioural model to each K pin, with a junction capacitance Cj of 150 fF, a breakdown voltage Vbd of 20 V and an avalanche switch with 500 Ohm series resistance that closes at the photon time and opens when its current falls below 50 uA. The anode sits at VHV - Vbd - Ve, so the cathode swing is the excess bias Ve. The model stays with the benches and is not part of any signed-off cell.
+The SPAD is not drawn. Benches attach a behavioural model to each K pin, with a junction capacitance Cj of 150 fF, a breakdown voltage Vbd of 20 V and an avalanche switch with 500 Ohm series resistance that closes at the photon time and opens when its current falls below 50 uA. The anode sits at VHV - Vbd - Ve, so the cathode swing is the excess bias Ve. The model also holds 25 fF from K to ground, the allowance for the connection from the column's K pin to the SPAD, which is the largest K load that the column accepts (``doc/sizing.rst``). The model stays with the benches and is not part of any signed-off cell.
 
 Stage
 -----
@@ -514,7 +514,7 @@ Simulation time limits CI. The 8-stage column holds some 60 units a stage and th
 
 The tuning span depends on how much of the stage delay follows the bias current. The line alone meets the 1.4:1 need at ss_hot, but node X and the restorer add delay that TUNE moves less. If the stage falls short, the taps must move closer or TUNE must move more current.
 
-The dead time depends on the resistor corner spread and on the cathode capacitance of the SPAD model. A different SPAD needs the quench resistor resized.
+The dead time depends on the resistor corner spread, on the cathode capacitance of the SPAD model and on the 25 fF allowance of the K connection. A different SPAD or a heavier connection needs the quench resistor resized.
 
 The window rule and the frame period depend on the restorer's recovery time, which is unknown until the restorer is simulated.
 

@@ -16,11 +16,11 @@ Devices
      - Tile
    * - RQ
      - res_xhigh_po_0p69
-     - 0.69 x 26.39
+     - 0.69 x 21.8
      - straight resistor
    * - MQ, SP
      - pfet_g5v0d10v5
-     - W 1.68, L 3.17 and W 3.7, L 0.5
+     - W 1.68, L 2.62 and W 3.7, L 0.5
      - n-well and n+ ring on VHV
    * - MCL, SN, LN
      - nfet_g5v0d10v5
@@ -66,14 +66,14 @@ The cell is one row of tiles under a routing channel. Each tile holds one device
 
 From left to right the row holds:
 
-1. RQ, straight, 26.39 um of res_xhigh_po_0p69.
+1. RQ, straight, 21.8 um of res_xhigh_po_0p69.
 2. The thick-oxide groups: MQ and SP in an n-well on VHV, MCL, SN and LN in a p+ ring on VSS, and LP in an n-well on VDD.
 3. The thin gates in signal order: CL, SL, GI, GN, H1, MG, TI, the one-shot latch (OSS, OSR), the P driver and the one-shot delay. Each gate's nfets come first and its pfets follow, and a starved delay's MIM sits beside its own devices.
 4. MPD and R_PD. The pull-down path runs from MPD's drain contact row through one mcon and one via1 to the XD track and through one via1 and one mcon down to R_PD's head, each cut alone in its column.
 
 Every thin tile carries its own piece of rail band (tap, contacts and a met1 rail on VSS or VDD) and brings a source on that rail up as a pin, so every band is tied to its supply track. Runs of nfets and pfets are 0.4 um apart, which keeps the implants of neighbouring bands apart at their corners (psd.2, nsd.2).
 
-The ports leave on met2 at the right edge (GATE, ARM, VQ, VBN, VBP, P, X, VDD, VHV, VSS), which faces node X and the line when the stage places the front end beside the line. K is brought up through via2 and via3 to a met4 pad beside its first pin, where the SPAD array above connects.
+The ports leave on met2 at the right edge (GATE, ARM, VQ, VBN, VBP, P, X, VDD, VHV, VSS), which faces node X and the line when the stage places the front end beside the line. K is brought up through via2 and via3 to a met4 pad beside its first pin, where the SPAD array above connects. The connection from this pad to the SPAD may load K with at most 25 fF (``k_load_ff``), the largest K load that the column accepts, and the sizing engine counts the whole of it.
 
 .. list-table::
    :header-rows: 1
@@ -83,10 +83,10 @@ The ports leave on met2 at the right edge (GATE, ARM, VQ, VBN, VBP, P, X, VDD, V
      - Width (um)
      - Height (um)
    * - RQ tile
-     - 31.79
+     - 27.20
      - 2.11
    * - MQ and SP on VHV, with ring and halo
-     - 11.15
+     - 10.60
      - 10.09
    * - MCL, SN and LN on VSS, with ring and halo
      - 7.19
@@ -108,10 +108,10 @@ The ports leave on met2 at the right edge (GATE, ARM, VQ, VBN, VBP, P, X, VDD, V
      - 
 
    * - whole cell (drawn shapes)
-     - 189.04
+     - 183.90
      - 15.89
 
-The cell covers 3003.8 um², the ``towl_frontend.area_um2`` figure of signoff. The halos of the thick-oxide groups are empty, so the lowest drawn shape lies 2 um above the row's lowest tile edge.
+The cell covers 2922.2 um², the ``towl_frontend.area_um2`` figure of run K8. The tile widths come from towl's row plan. With RQ at 26.39 um the cell covered 3003.8 um² in F1. The halos of the thick-oxide groups are empty, so the lowest drawn shape lies 2 um above the row's lowest tile edge.
 
 The inverters and two-input gates of the front end are 0.84 and 1.68 um wide (``stage.frontend_logic``), twice the size the restorer uses. Every net of the row crosses some tracks and stubs, about 10 to 19 fF of wiring per logic node after extraction, and at the minimum size of 0.42 and 0.84 um the extracted avalanche-to-X delay reached 2.04 ns at ss_hot (probe run P2), over the 2 ns of the row.
 
@@ -178,7 +178,7 @@ hvi is drawn equal to the n-well in the pfet groups, because the KLayout deck re
 Poly resistors
 ~~~~~~~~~~~~~~
 
-``src/layout/resistor.rs`` draws res_high_po_0p35 (under rpm) and res_xhigh_po_0p69 (under urpm) straight, bent once into an L or twice into a U, each head a single 0.19 x 2.0 um contact slot. Magic counts a corner square as half a square, so each bend is drawn 0.5 w longer on the centre line, and the straight, L and U forms of RQ all extract at L = 26.39 um.
+``src/layout/resistor.rs`` draws res_high_po_0p35 (under rpm) and res_xhigh_po_0p69 (under urpm) straight, bent once into an L or twice into a U, each head a single 0.19 x 2.0 um contact slot. Magic counts a corner square as half a square, so each bend is drawn 0.5 w longer on the centre line, and the straight, L and U forms of RQ all extract at their drawn length (26.39 um in F1, and 21.8 um for the straight form in run K2 and the L form in run K6).
 
 .. list-table::
    :header-rows: 1
@@ -212,7 +212,7 @@ Poly resistors
      - 0.585
      - rpm.3 + rpm.9 + hvntm.3
 
-``checks/resistor_check.py`` computes RQ's resistance from the W and L that Magic extracts from ``towl_test_rq`` (RQ bent once), with the kit's res_xhigh_po equation at tt, and compares it with the resistance that the sizing engine asked for. The extracted length is exact, and the resistance reads 83247 Ohm against 83105 Ohm (+0.17%), inside the 1% of the check. The difference is the kit fit against the model equation.
+``checks/resistor_check.py`` computes RQ's resistance from the W and L that Magic extracts from ``towl_test_rq`` (RQ bent once), with the kit's res_xhigh_po equation at tt, and compares it with the resistance that the sizing engine asked for. The extracted length is exact, and the resistance reads 68767 Ohm against 68650 Ohm (+0.17%, run K6), inside the 1% of the check. The difference is the kit fit against the model equation.
 
 Test cells
 ~~~~~~~~~~
@@ -229,15 +229,15 @@ Test cells
      - 35.50
    * - ``towl_test_hvp``
      - the VHV group and the VDD group side by side
-     - 191.87
+     - 185.38
    * - ``towl_test_rpd``
      - R_PD straight
      - 10.58
    * - ``towl_test_rq``
      - RQ bent once
-     - 271.96
+     - 201.52
 
-The thick-oxide test cells take their groups from the front end's netlist and join them with the same router as the front end, each port on its own track. Each test cell is clean in drc, lvs and pex in ``signoff run``, and the areas are its ``CELL.area_um2`` figures. ``towl_test_hvp``, ``towl_test_rpd`` and ``towl_test_rq`` hold no substrate tap, so Magic ties their substrate through ``untied_substrate``.
+The thick-oxide test cells take their groups from the front end's netlist and join them with the same router as the front end, each port on its own track. Each test cell is clean in drc, lvs and pex in ``signoff run`` (F1, and drc and lvs again in K8 with MQ and RQ at their present lengths), and the areas are its ``CELL.area_um2`` figures of K8. ``towl_test_hvp``, ``towl_test_rpd`` and ``towl_test_rq`` hold no substrate tap, so Magic ties their substrate through ``untied_substrate``.
 
 Guard rings
 -----------
@@ -266,81 +266,96 @@ Extracted figures
 
 The benches ``fe_deadtime`` and ``fe_inject`` (``tb/frontend_deadtime.sp``, ``tb/frontend_inject.sp``) run the front end alone with the stimulus and measures of the stage benches. VBN and VBP come from ``towl_bench_bias`` at the nominal current, VQ is held at 0 V as the bias cell holds it while ARM is high, and node X carries the load it has in the stage (the NOR pull-up and the line driver, ``towl_bench_xload``, written by towl from the stage's sizes). Their rows ``frontend_dead_time`` and ``frontend_aval_to_x`` hold the front end to the limits of the locked stage rows ``dead_time`` and ``aval_to_x`` on its extracted netlist.
 
-Every figure below comes from run F1 (``signoff run signoff/towl.toml`` at commit 5667094, on the extracted front end). The schematic columns are the stage's own ``dead_time`` and ``aval_to_x`` items of the same run, whose bias comes from the bias cell.
+Every SPAD of these benches carries the 25 fF allowance for the K connection (``doc/sizing.rst``) on K, and the sizing engine counts it together with the front end's own wiring, 7.87 fF on K and 5.45 fF on KQ, each net's parasitic capacitance summed over ``cells.spice`` of run K2. The extracted columns below come from run K2 (``fe_deadtime`` and ``fe_inject`` through ``signoff sim`` at commit 75ce7af) and the schematic columns from the stage's own ``deadtime`` and ``inject`` benches with ``--schematic`` on the same tree (run K3), whose bias comes from the bias cell.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Ve (V)
+     - dead time, predicted (ns)
      - dead time, extracted (ns)
      - dead time, stage schematic (ns)
      - avalanche to X, extracted (ns)
      - avalanche to X, stage schematic (ns)
    * - tt
      - 2.3
-     - 43.50
-     - 40.83
-     - 1.277
-     - 0.502
+     - 40.87
+     - 41.14
+     - 38.97
+     - 1.298
+     - 0.520
    * - tt
      - 3.3
-     - 44.09
-     - 41.43
-     - 1.152
-     - 0.427
+     - 40.87
+     - 41.72
+     - 39.54
+     - 1.165
+     - 0.442
    * - ss_hot
      - 2.3
-     - 52.14
-     - 49.01
-     - 1.731
-     - 0.638
+     - 49.15
+     - 49.58
+     - 46.99
+     - 1.751
+     - 0.655
    * - ss_hot
      - 3.3
-     - 53.23
-     - 49.99
-     - 1.596
-     - 0.566
+     - 49.15
+     - 50.37
+     - 47.64
+     - 1.610
+     - 0.579
    * - ff_cold
      - 2.3
-     - 35.71
-     - 33.46
-     - 0.991
-     - 0.415
+     - 33.56
+     - 33.82
+     - 32.12
+     - 1.012
+     - 0.432
    * - ff_cold
      - 3.3
-     - 36.18
-     - 33.94
-     - 0.880
-     - 0.345
+     - 33.56
+     - 34.31
+     - 32.50
+     - 0.893
+     - 0.358
    * - sf_cold
      - 2.3
-     - 41.19
-     - 38.63
-     - 1.454
-     - 0.547
+     - 38.92
+     - 39.22
+     - 37.12
+     - 1.478
+     - 0.569
    * - sf_cold
      - 3.3
-     - 41.64
-     - 39.23
-     - 1.299
-     - 0.459
+     - 38.92
+     - 39.64
+     - 37.50
+     - 1.314
+     - 0.473
    * - fs_hot
      - 2.3
-     - 46.59
-     - 43.57
-     - 1.269
-     - 0.503
+     - 43.39
+     - 44.00
+     - 41.49
+     - 1.287
+     - 0.517
    * - fs_hot
      - 3.3
-     - 47.17
-     - 44.26
-     - 1.169
-     - 0.446
+     - 43.39
+     - 44.80
+     - 42.28
+     - 1.181
+     - 0.455
 
-Both rows are met at every corner and Ve. The dead time runs from 35.71 to 53.23 ns against the window of 30 to 55 ns, so ss_hot at Ve = 3.3 V keeps 1.8 ns of margin. Against the schematic the extracted dead time is 6 to 7% longer, because K and KQ carry some 14 fF of wiring and the cathode's recharge is an RC on 150 fF. The avalanche-to-X delay is 0.88 to 1.73 ns against 0.35 to 0.64 ns on the schematic: every gate of the path from S to P drives 7 to 20 fF of row wiring (315.5 fF in all, the ``towl_frontend.wiring_fF`` figure of F1). Nothing of the stage, the bias cell or the SPAD's own wiring is in these figures.
+Both rows are met at every corner and Ve. The extracted dead time runs from 33.82 to 50.37 ns against the window of 30 to 55 ns, so the least margin is 3.82 ns at ff_cold and Ve = 2.3 V and 4.63 ns at ss_hot and Ve = 3.3 V. Its geometric centre is 41.3 ns, against the 40.6 ns that the engine aims at over its 45 corners. The prediction has no excess bias in it, and the extracted figures lie 0.3 to 0.6 ns above it at Ve = 2.3 V and 0.7 to 1.4 ns above it at Ve = 3.3 V. In F1, before the allowance and the wiring were counted, the extracted dead time ran from 35.71 to 53.23 ns and was centred at 43.6 ns, so ss_hot at Ve = 3.3 V kept 1.8 ns of margin. At the engine's 0.31 ns per fF for that corner and those sizes, some 6 fF more on K would have used it up. The schematic stage carries the allowance but not the wiring, and the extracted dead time is 5 to 6% longer than it.
 
-The injected pulse at X is 4.82 (ff_cold) to 6.31 ns (ss_hot) wide at Ve = 2.3 V against about 4 ns on the schematic, because the one-shot's starved delay charges its 4.5 x 4.5 um MIM together with some 11 fF of wiring and the latch gates load their own nets. No row holds w_inj, but the restorer and the window rule of the column use it, so the stage issue must take the extracted width.
+At ss_hot and Ve = 3.3 V the extracted front end reaches 54.91 ns with 42 fF on K in place of 25 fF and 55.17 ns with 43 fF (runs K7 and K7b, ``--at k_load=...``), so its limit lies between 42 and 43 fF. The sizing engine gives 48.1 fF for the same sizes, because its slowest corner is 1.2 ns shorter than the extracted one at Ve = 3.3 V.
+
+The avalanche-to-X delay is 0.89 to 1.75 ns against 0.36 to 0.66 ns on the schematic: every gate of the path from S to P drives 7 to 20 fF of row wiring (315.5 fF in all, the ``towl_frontend.wiring_fF`` figure of F1). The avalanche now discharges 25 fF more on K, and the worst figure moves from 1.731 ns in F1 to 1.751 ns at ss_hot and Ve = 2.3 V. Nothing of the stage or the bias cell is in the extracted figures.
+
+The injected pulse at X is 4.82 (ff_cold) to 6.31 ns (ss_hot) wide at Ve = 2.3 V in K2, as in F1, against about 4 ns on the schematic, because the one-shot's starved delay charges its 4.5 x 4.5 um MIM together with some 11 fF of wiring and the latch gates load their own nets. No row holds w_inj, but the restorer and the window rule of the column use it, so the stage issue must take the extracted width.
 
 The photon sweep (``tb/frontend_photon.sp``, stretch row ``photon_bad_cases``, ``doc/stage.rst``) also runs on the extracted front end, one for each photon time in one transient. In F1 its ff_cold run stopped at 4.5 ns with "Timestep too small" on a SPAD's switch, because the trapezoidal rule stalls there on the extracted netlist. Integrated by Gear it then stalled on the GATE edge, which 59 front ends load through an ideal source. With Gear, KLU and GATE driven through 10 Ohm, the sweep gives no bad case at tt, ss_hot and ff_cold in 254, 240 and 305 s (run PH4), where the trapezoidal runs of F1 took 678 s at tt. Node X of each front end in the sweep now carries the stage's whole load, the NOR pull-up and the line driver (``towl_bench_xload``) in place of the NOR alone, and the sweep again gives no bad case at the three corners, with the device-voltage figures of C6 within 2 mV (run PH5).
 
@@ -511,6 +526,22 @@ Runs
      - ``bash .ci/run`` on a clean clone at commit 797781e, with an empty HOME: exit 0 after 43 min 24 s on 8 cores (243 CPU minutes), SIGNOFF OPEN, faults 5 of 5; every front-end figure of F1 again to the printed digit
    * - F1
      - ``signoff run signoff/towl.toml`` at commit 5667094: drc, lvs and pex of every drawn cell, every spec row, and the faults (``gate_tied_on`` did not apply in F1 and was mended at db53635)
+   * - K0
+     - ``signoff sim signoff/towl.toml fe_deadtime`` at commit 2d61610, before the K allowance: F1's dead times again to the printed digit, and the wiring on K and KQ at the old sizes
+   * - K2
+     - ``signoff sim signoff/towl.toml fe_deadtime`` and ``fe_inject`` at every locked corner and both Ve, on the tree of commit 75ce7af (MQ L 2.62 um, RQ 21.8 um, 25 fF on each bench SPAD's K)
+   * - K3
+     - ``signoff sim signoff/towl.toml deadtime --schematic`` and ``inject --schematic`` at every locked corner and both Ve, on the same tree
+   * - K4
+     - ``signoff sim signoff/towl.toml deadtime --schematic --corner tt`` on a copy of the tree of 75ce7af with ``tests/faults/quench_quarter.patch`` applied: 68.66 and 73.55 ns at Ve = 2.3 and 3.3 V, so the ``dead_time`` row fails
+   * - K5
+     - ``signoff sim signoff/towl.toml gateoff --schematic`` at every locked corner on the same tree: no pulse, swing at most 0.00025% of VDD
+   * - K6
+     - ``signoff extract signoff/towl.toml towl_test_rq`` and ``checks/resistor_check.py`` on the build of 75ce7af
+   * - K8
+     - ``signoff run signoff/towl.toml --only drc,lvs`` on the build of 75ce7af: both pass on every drawn cell
+   * - K7, K7b
+     - ``signoff sim signoff/towl.toml fe_deadtime --corner ss_hot --at k_load=43f`` and ``k_load=42f`` on the same tree
    * - P1
      - ``signoff sim signoff/towl.toml fe_inject`` and ``fe_deadtime`` at every corner on the first drawn row (commit dbede2a: devices grouped by polarity, ports and K run to the right edge, front-end logic at 0.42 and 0.84 um): avalanche to X up to 2.95 ns and dead time up to 56.76 ns, both over their limits
    * - P2

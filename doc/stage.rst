@@ -3,7 +3,7 @@ Stage
 
 ``towl_stage`` is one stage of the column: the front end ``towl_frontend``, node X, the line driver, ``towl_line`` and the width restorer. Towl writes both cells as netlists from ``config/default.toml`` and the sizing engine (``doc/sizing.rst``). Neither cell is drawn yet, so every figure on this page comes from the schematic netlists. The locked stage rows run on the schematic as their ``ROW/schematic`` items of ``signoff run``, and the project tests of the design review run as stretch rows, because a row of a cell without layout cannot gate until the layout exists.
 
-The benches of the locked rows (tuning, dead time, injection, gate off, mismatch) and the drift bench take VBN, VBP and VQ from the bias cell ``towl_bias`` (``doc/bias.rst``) with TUNE at VDD / 2 unless they step it. The project benches of the design review (photon, ARM lead, ARM fall, restorer) still bias the stage from ideal currents into diode devices sized like the starving devices (``towl_bench_bias``) and drive VQ from an ideal source. The SPAD on K is the bench model of ``tb/spad.spice`` (150 fF, 20 V breakdown, a 500 Ohm avalanche switch that opens below 50 uA, anode at VHV - 20 V - Ve).
+The benches of the locked rows (tuning, dead time, injection, gate off, mismatch) and the drift bench take VBN, VBP and VQ from the bias cell ``towl_bias`` (``doc/bias.rst``) with TUNE at VDD / 2 unless they step it. The project benches of the design review (photon, ARM lead, ARM fall, restorer) still bias the stage from ideal currents into diode devices sized like the starving devices (``towl_bench_bias``) and drive VQ from an ideal source. The SPAD on K is the bench model of ``tb/spad.spice`` (150 fF, 20 V breakdown, a 500 Ohm avalanche switch that opens below 50 uA, anode at VHV - 20 V - Ve), with the 25 fF allowance of the K connection from K to ground.
 
 Front end
 ---------
@@ -18,11 +18,11 @@ Front end
      - Connection
    * - MQ
      - pfet_g5v0d10v5
-     - W 1.68, L 3.17
+     - W 1.68, L 2.62
      - quench switch, gate on VQ, source and well on VHV
    * - RQ
      - res_xhigh_po_0p69
-     - 0.69 x 26.39
+     - 0.69 x 21.8
      - MQ to K
    * - MCL
      - nfet_g5v0d10v5
@@ -369,7 +369,7 @@ The deck runs with ``.options klu`` (run K4 on the slot form) and ``.options noo
 Front end
 ~~~~~~~~~
 
-The front-end figures come from run F1 (``doc/frontend.rst``), with the bias cell and the front-end logic at its present size, on the schematic stage.
+The front-end figures come from runs K3 and K5 (``doc/frontend.rst``), with the bias cell, the front-end logic at its present size and the 25 fF allowance on K, on the schematic stage.
 
 .. list-table::
    :header-rows: 1
@@ -383,47 +383,47 @@ The front-end figures come from run F1 (``doc/frontend.rst``), with the bias cel
      - gate off, swing (% of VDD)
      - gate off, pulses
    * - tt
-     - 40.8
-     - 41.4
-     - 0.50
-     - 0.43
+     - 39.0
+     - 39.5
+     - 0.52
+     - 0.44
      - 3.93
-     - 0.0001
+     - 0.0002
      - 0
    * - ss_hot
-     - 49.0
-     - 50.0
-     - 0.64
-     - 0.57
+     - 47.0
+     - 47.6
+     - 0.65
+     - 0.58
      - 4.96
      - 0.0002
      - 0
    * - ff_cold
-     - 33.5
-     - 33.9
-     - 0.41
-     - 0.35
+     - 32.1
+     - 32.5
+     - 0.43
+     - 0.36
      - 2.94
-     - 0.0002
+     - 0.0003
      - 0
    * - sf_cold
-     - 38.6
-     - 39.2
-     - 0.55
-     - 0.46
+     - 37.1
+     - 37.5
+     - 0.57
+     - 0.47
      - 3.99
      - 0.0001
      - 0
    * - fs_hot
-     - 43.6
-     - 44.3
-     - 0.50
-     - 0.45
+     - 41.5
+     - 42.3
+     - 0.52
+     - 0.46
      - 4.05
-     - 0.0002
+     - 0.0003
      - 0
 
-The dead time spreads 1.49:1, from 33.5 ns at ff_cold to 50.0 ns at ss_hot, inside the 30 to 55 ns window. The sizing engine predicted 33.6 to 49.1 ns over all 45 of its corners (``doc/sizing.rst``). The width at X follows the bias cell's current at each corner. With the bench's ideal bias of run N2 it was 3.43 ns at ff_cold and 4.30 ns at ss_hot, and the dead time and avalanche-to-X figures of N2 lie within 0.13 ns and 0.02 ns of F1's. Avalanche to X is longest at ss_hot and Ve = 2.3 V, at 0.64 ns against the 2 ns row and the 1.8 ns of the budget. With GATE low the avalanche leaves X and VOUT still to within 0.0003% of VDD, and the GATE device tied on (fault ``gate_tied_on``) gives a pulse at every corner.
+The dead time spreads 1.48:1, from 32.1 ns at ff_cold to 47.6 ns at ss_hot, inside the 30 to 55 ns window. The sizing engine predicts 33.6 to 49.1 ns over all 45 of its corners (``doc/sizing.rst``), and its figures count the front end's extracted wiring on K and KQ, which the schematic stage lacks. The width at X follows the bias cell's current at each corner. With the bench's ideal bias of run N2 it was 3.43 ns at ff_cold and 4.30 ns at ss_hot, and the dead time and avalanche-to-X figures of N2 lay within 0.13 ns and 0.02 ns of F1's, both taken before the allowance (MQ L 3.17 um, RQ 26.39 um). Avalanche to X is longest at ss_hot and Ve = 2.3 V, at 0.65 ns against the 2 ns row and the 1.8 ns of the budget. With GATE low the avalanche leaves X and VOUT still to within 0.0003% of VDD, and the GATE device tied on (fault ``gate_tied_on``) gives a pulse at every corner.
 
 The injected pulse is 3.43 ns wide at ff_cold and 4.30 ns at ss_hot. It follows the bias current as the units do.
 
