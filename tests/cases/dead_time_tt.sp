@@ -3,14 +3,14 @@ dead time of the sized front end at tt
 .include corner.inc
 
 .param quench_w = 1.68
-.param quench_l = 2.62
-.param resistor_l = 21.8
+.param quench_l = 2.61
+.param resistor_l = 21.72
 .param sense_n_w = 0.42
 .param sense_p_w = 3.7
 .param clamp_w = 0.42
 .param junction = 150f
 .param k_load = 25f
-.param k_wiring = 7.87f
+.param k_wiring = 8.64f
 .param kq_wiring = 5.45f
 .param vhv = 3.3
 .param ve = 2.8

@@ -104,7 +104,7 @@ out = { n = { w = 0.84, l = 0.15 }, p = { w = 1.68, l = 0.15 } }
 vhv = 3.3
 junction_ff = 150.0
 k_load_ff = 25.0
-k_wiring_ff = 7.87
+k_wiring_ff = 8.64
 kq_wiring_ff = 5.45
 ve_min = 2.3
 ve_max = 3.3
