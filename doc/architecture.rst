@@ -32,7 +32,7 @@ Column
    * - K[N-1:0]
      - inout
      - VHV
-     - SPAD cathodes, stage 0 at the top
+     - SPAD cathodes, stage 0 at the top, each loaded by at most 25 fF of connection to its SPAD (``k_load_ff``)
    * - GATE
      - input
      - VDD

@@ -10,7 +10,7 @@ The sizing engine (``src/sizing``) sizes the front end and checks the taps of th
    * - Function
      - Result
    * - ``frontend(&Config, &Kit) -> Result<FrontEnd, Error>``
-     - sizes of MQ, RQ, the clamp, the sensing inverter and the level shifter, the front end's cathode capacitance, the dead time at tt and its range, the largest K load, the threshold at tt and its range
+     - sizes of MQ, RQ, the clamp and the sensing inverter, the front end's cathode capacitance, the dead time at tt and its range, the largest K load, the threshold at tt and its range
    * - ``check_taps(&Config, &Kit) -> Result<TapReport, Error>``
      - fastest and slowest stage delay and least overlap of the configured taps at each locked corner
    * - ``choose_taps(&Config, &Kit) -> Result<Vec<u32>, Error>``
@@ -99,7 +99,7 @@ MQ's source and well are on VHV, its drain drives RQ and RQ's other end is the c
 
 Cj is the SPAD junction (150 fF). C_load is the allowance for the K connection, the wire from the column's K pin to the SPAD (``k_load_ff``, 25 fF), which the datasheet gives as the largest load on K that the column accepts. Every bench that holds a SPAD carries it on K. C_wK and C_wKQ are the front end's own extracted wiring on K and on KQ (``k_wiring_ff`` and ``kq_wiring_ff``). C_K is the front end's device capacitance on the cathode (both sensing gates, the clamp drain and half of RQ), and C_Q sits between MQ and RQ (MQ's drain side while on and the other half of RQ). R_MQ is R W / L of the process corner and temperature, and R_Q follows the resistor corner.
 
-The wiring figures are each net's parasitic capacitance in ``cells.spice`` of run K2 (``signoff sim signoff/towl.toml fe_deadtime`` on the extracted front end at the sizes below), summed over every capacitor that touches the net. K carries 7.87 fF and KQ 5.45 fF. The coupling between K and KQ (0.64 fF) is counted in both. The figures follow the layout, so they must be read again when RQ or MQ changes length. At the sizes of run F1 (RQ 26.39 um) they were 7.92 and 5.87 fF (run K0).
+The wiring figures are each net's parasitic capacitance in ``cells.spice`` of run G4 (``signoff sim signoff/towl.toml fe_deadtime`` on the extracted front end at the sizes below), summed over every capacitor that touches the net. K carries 8.64 fF and KQ 5.45 fF. The coupling between K and KQ (0.64 fF) is counted in both. The figures follow the layout, so they must be read again when RQ, MQ or the thick-oxide groups change. At the sizes of run F1 (RQ 26.39 um) they were 7.92 and 5.87 fF (run A0), and with RQ at 21.8 um and the first level shifter 7.87 and 5.45 fF (run A2). The guard LG of the level shifter sits in the ring of the sensing nfet and the clamp, and K's wiring grew by 0.77 fF with it.
 
 MQ is drawn 1.68 um wide, four times the least width, so that the quarter-width fault is still a drawable device. Its length and the length of RQ split the total resistance at tt by the configured share (0.25 in MQ), and the total is scaled until the geometric centre of the dead time over all 45 corners (five processes, three temperatures, three resistor corners) is 40.6 ns. Sizes are drawn on a 0.01 um step. The engine then asserts, before any layout:
 
@@ -120,7 +120,7 @@ Both devices of the sensing inverter follow I = beta W (V - Vt)² near the thres
 
 The nfet is drawn at the least width and both devices at 0.5 um, and W_p is set for 1.85 V at tt and 27 C. The threshold must stay between 1.5 and 2.2 V at every process and temperature.
 
-The level shifter's pfet is widened until its mean drive at VGS = -VDD equals the nfet's drive with 3.3 V on its gate, so that its rise and fall delays are equal at tt for a sharp input edge. The timing edge of S is the rising one, which the nfet drives, so the imbalance at the skewed corners costs only the trailing edge.
+The level shifter is sized in ``config/default.toml`` (``stage.shifter``) rather than by the engine, because its sizes are set by the overshoot that S's edge couples onto the thin gate SLG (``doc/frontend.rst``, Device voltages). The timing edge of S is the rising one, which LN drives through the guard LG. LP only restores SLG after the avalanche and is drawn at the least width. By the kit's drive figures LN alone drives 42 times as much as LP at tt, 21 times at fs_hot and 117 times at sf_cold (``shifter_skew``), so SLG's restoring edge is slow, which the dead time of some 40 ns leaves room for.
 
 Stage delay and taps
 --------------------
@@ -192,22 +192,22 @@ Default configuration
      - Size (um)
      - Result
    * - MQ (pfet_g5v0d10v5)
-     - W 1.68, L 2.62
-     - 22.9 kOhm at tt
+     - W 1.68, L 2.61
+     - 22.8 kOhm at tt
    * - RQ (res_xhigh_po_0p69)
-     - 0.69 x 21.80
-     - 68.6 kOhm at tt
+     - 0.69 x 21.72
+     - 68.4 kOhm at tt
    * - Clamp (nfet_g5v0d10v5)
      - W 0.42, L 0.5
      -
    * - Sensing inverter
      - nfet W 0.42, pfet W 3.70, L 0.5
      - 1.850 V at tt, 1.664 (sf, -40 C) to 2.097 V (fs, 125 C)
-   * - Level shifter
-     - nfet W 0.42, pfet W 4.45, L 0.5
-     - rise over fall 1.00 at tt, 0.49 at fs_hot, 2.75 at sf_cold
+   * - Level shifter (configured)
+     - LN W 1.68, LG W 3.36, LP W 0.42, L 0.5
+     - LN over LP drive 42 at tt, 21 at fs_hot, 117 at sf_cold
 
-The cathode carries 150 fF of junction, 25 fF of allowance, 7.87 fF of wiring and 7.68 fF of the front end's devices, and KQ carries 7.58 fF of devices and 5.45 fF of wiring. The dead time is 40.87 ns at tt and runs from 33.56 ns (ff, -40 C, low resistors) to 49.15 ns (ss, 125 C, high resistors), a ratio of 1.46:1 against the 1.83:1 window. The largest K load is 48.1 fF, set by the same slow corner, so the allowance keeps 23 fF in hand. The least resistance is 75.3 kOhm (ff, -40 C, low resistors), and a quarter-width MQ gives 72.0 ns at tt.
+The cathode carries 150 fF of junction, 25 fF of allowance, 8.64 fF of wiring and 7.68 fF of the front end's devices, and KQ carries 7.55 fF of devices and 5.45 fF of wiring. The dead time is 40.88 ns at tt and runs from 33.57 ns (ff, -40 C, low resistors) to 49.16 ns (ss, 125 C, high resistors), a ratio of 1.46:1 against the 1.83:1 window. The largest K load is 48.2 fF, set by the same slow corner, so the allowance keeps 23 fF in hand. The least resistance is 75.1 kOhm (ff, -40 C, low resistors), and a quarter-width MQ gives 72.1 ns at tt.
 
 .. list-table::
    :header-rows: 1
@@ -245,4 +245,4 @@ The cathode carries 150 fF of junction, 25 fF of allowance, 7.87 fF of wiring an
 
 The configured taps (22, 26, 30, 34, 40, 46, 52 and 58 units) pass, with 0.03 ns to spare at the fast end at tt. The fit through the origin puts the fastest line setting about 0.34 ns above the direct reading at OUT, so the real margin is larger. The chooser returns 22 to 54 units, the shortest list that meets 45.5 ns at tt on the extracted line. The configured list ends at 58 units because the stage rows run on the schematic for now, and the schematic stage is some 15% faster than the extracted one, which left its slow end at 29.0 ns at ff_cold, 125 C and 1.62 V with the taps ending at 54 (``doc/stage.rst``). The figures above come from ``config/kit.toml`` as written by ``tb/kit/characterise.sh line`` on the 58-unit taps.
 
-The predictions agree with ngspice at tt (``tests/cases``): 40.87 against 40.65 ns for the dead time of the sized front end with 150 fF, the allowance and the wiring as lumped capacitors, 1.850 against 1.849 V for the threshold, and a rise over fall ratio of 1.00 against 0.98 for the level shifter with 20 ps input edges. ``doc/frontend.rst`` compares the dead time with the extracted front end (run K2).
+The predictions agree with ngspice at tt (``tests/cases``): 40.88 against 40.66 ns for the dead time of the sized front end with 150 fF, the allowance and the wiring as lumped capacitors, 1.850 against 1.849 V for the threshold, and a rise over fall ratio of 1.00 against 0.98 for an inverter of the thick devices (nfet W 0.42, pfet W 4.45 um) with 20 ps input edges, which checks the kit's drive figures. ``doc/frontend.rst`` compares the dead time with the extracted front end (run G3).

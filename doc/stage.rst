@@ -18,11 +18,11 @@ Front end
      - Connection
    * - MQ
      - pfet_g5v0d10v5
-     - W 1.68, L 2.62
+     - W 1.68, L 2.61
      - quench switch, gate on VQ, source and well on VHV
    * - RQ
      - res_xhigh_po_0p69
-     - 0.69 x 21.8
+     - 0.69 x 21.72
      - MQ to K
    * - MCL
      - nfet_g5v0d10v5
@@ -373,7 +373,7 @@ The deck runs with ``.options klu`` (run K4 on the slot form) and ``.options noo
 Front end
 ~~~~~~~~~
 
-The front-end figures come from runs K3 and K5 (``doc/frontend.rst``), with the bias cell, the front-end logic at its present size and the 25 fF allowance on K, on the schematic stage.
+The front-end figures come from runs A3 and A5 (``doc/frontend.rst``), with the bias cell, the front-end logic at its present size and the 25 fF allowance on K, on the schematic stage.
 
 .. list-table::
    :header-rows: 1
@@ -506,7 +506,7 @@ No photon earlier than GATE injects, and photons 0.25 ns or less before GATE fal
 ARM
 ~~~
 
-With ARM rising 73 ns (1.49 dead times) before GATE after a clamp at ss_hot and Ve = 2.3 V, the cathode is back at 3.19 V when GATE rises, and a photon at GATE + 1 ns reaches X after 0.68 ns (``arm_lead_detected``). With ARM falling 5 ns before GATE falls and no photon, no pulse leaves the stage at any corner and X moves by less than 0.0003% of VDD (``arm_fall_pulses``).
+With ARM rising 70 ns (1.496 dead times) before GATE after a clamp at ss_hot and Ve = 2.3 V, the cathode is back at 3.19 V when GATE rises, and a photon at GATE + 1 ns reaches X after 0.65 ns (``arm_lead_detected``, run AL1). The lead was 73 ns until the K allowance shortened the dead time at this corner from 49.06 to 46.78 ns, after which the bench's own check refused 73 ns as 1.560 dead times (run G3). With ARM falling 5 ns before GATE falls and no photon, no pulse leaves the stage at any corner and X moves by less than 0.0003% of VDD (``arm_fall_pulses``).
 
 Width restorer
 ~~~~~~~~~~~~~~

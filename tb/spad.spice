@@ -4,7 +4,10 @@
 .subckt towl_spad K A TRIG cj=150f vbd=20 rs=500 iq=50u
 CJ K A {cj}
 CK K 0 {k_load}
-BAV K A I = v(on) * max(v(K, A) - {vbd}, 0) / {rs}
+
+* the switch follows the latch's 1 ps delayed copy, because a current that steps with the latch itself stopped
+* the 35 front ends of the photon sweep with "Timestep too small" on the latch once CK was added (run G3)
+BAV K A I = v(held) * max(v(K, A) - {vbd}, 0) / {rs}
 
 * latch of the switch: set by the trigger, held by its own delayed copy while the current is above IQ
 BON on 0 V = (v(TRIG) > 0.5 || (v(held) > 0.5 && max(v(K, A) - {vbd}, 0) / {rs} > {iq})) ? 1 : 0

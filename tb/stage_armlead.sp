@@ -5,8 +5,8 @@ towl_stage re-armed from a clamped cathode: ARM leads GATE by 1.5 dead times, a 
 .param arm_rise = 20n
 .param photon = 10n
 
-* 1.5 times the 49.06 ns that the deadtime bench gives at ss_hot and Ve = 2.3 V, rounded down
-.param lead = 73n
+* 1.5 times the 46.79 ns that the second stage gives at ss_hot and Ve = 2.3 V (run G3), rounded down
+.param lead = 70n
 .param gate_rise = {arm_rise + lead}
 .param end = {gate_rise + 15n}
 
