@@ -132,12 +132,12 @@ The review worked each case from the project's own figures. Its arithmetic was c
      - S rises by 3.3 V in about 0.2 ns and coupled through LP's and LN's overlap capacitance onto SLB, the gate of the thin inverter that gives SL. After extraction SLB reached 2.37 V at fs_hot and Ve = 3.3 V, 0.39 V past VDD, for some 60 ps on every avalanche (run F1). The voltage check judged one figure over any two terminals, so the 2.45 V of the photon sweep, a drain-to-source voltage across an off device in MG's stack, read as an oxide stress.
      - reliability
      - The thin inverter's input is SLG, which LN pulls down through LG, a thick-oxide nfet with its gate on VDD, so the overshoot stays on LN's drain. LP drives SLG at the least width, and a thin keeper on SL holds SLG at VDD while S rises (``doc/architecture.rst``, Front end). The voltage check judges the gate oxide and the diffusions of every thin device as two figures.
-     - ``tb/voltages.py`` with its tests, and the rows ``frontend_thin_v_*``, ``frontend_thin_vds_v_*``, ``photon_thin_v`` and ``photon_thin_vds_v`` on the extracted front end (``doc/frontend.rst``, Device voltages). At tt, ss_hot and sf_cold every thin gate stays within 1.98 V, and those rows gate CI. At ff_cold and fs_hot, where VDD is the 1.98 V limit itself, ordinary logic nodes pass their rails by up to 0.13 V on fast edges, so those points stay listed misses with their figures.
+     - ``tb/voltages.py`` with its tests, and the rows ``frontend_thin_v_*``, ``frontend_thin_vds_v_*``, ``photon_thin_v`` and ``photon_thin_vds_v`` on the extracted front end (``doc/frontend.rst``, Device voltages). SLG passes VDD by at most 102 mV, and in run G5 every thin gate stays within 1.98 V in the dead-time and injection benches at tt, ss_hot and sf_cold (1.949, 1.755 and 1.835 V at worst, on PQ) and in the photon sweep at tt and ss_hot (1.960 and 1.756 V), where those rows gate CI. At ff_cold and fs_hot, where VDD is the 1.98 V limit itself, ordinary logic nodes pass their rails by up to 0.13 V on fast edges, so those points stay listed misses (2.113 and 2.081 V, stretch rows ``*_top``). The photon sweep, now run to 70 ns, shows a floating node of MG's stack below ground after a photon late in the window, 2.216 V across an off device at tt (run PH70), a listed miss of the stretch row ``photon_thin_vds_v``.
    * - T4
      - The sizing counted Cj, the sensing gates, the clamp drain and half of RQ on K, with no allowance for the K wire to the SPAD. The extracted worst dead time was 53.23 ns (ss_hot, Ve = 3.3 V, run F1) against 55 ns. At 0.31 ns per fF about 6 fF more on K fails the row, and the extracted range (35.71 to 53.23 ns) is centred at 43.6 ns, not at the 40.6 ns that the sizing aims at.
      - binding row at risk
      - An allowance for the K connection in the sizing, with the front end's own extracted K and KQ wiring counted, and the resistance re-centred. The least resistance stays above 66 kOhm and the quarter-width MQ still fails the row. The allowance is the largest K load the column accepts and goes into the datasheet.
-     - See ``doc/sizing.rst`` (Dead time) and the extracted dead-time table of ``doc/frontend.rst``.
+     - The sizing engine counts 25 fF for the K connection (``k_load_ff``) and the extracted wiring, 8.64 fF on K and 5.45 fF on KQ (run G4), and refuses an allowance past the largest K load that keeps every corner in the window, 48.2 fF by its figures (``tests/sizing.rs``, ``doc/sizing.rst``). Every bench SPAD carries the 25 fF. On the extracted front end the dead time runs from 33.89 to 50.48 ns over every locked corner and both Ve (run G5), 3.89 and 4.52 ns inside the window, and the least resistance is 75.1 kOhm. ``quench_quarter`` still fails ``dead_time/schematic`` (G5).
    * - T5
      - At τd = 25 ns and τg = 19.5 ns the gap at stage 1's node X between its own P pulse and stage 0's pulse is τd - τg - w_inj, which is -0.81 ns at ss_hot with the extracted w_inj of 6.31 ns (run F1). The NOR at X merges the two pulses and stage 0 reads as not fired.
      - hits lost

@@ -112,10 +112,10 @@ The ports leave on met2 at the right edge (GATE, ARM, VQ, VBN, VBP, P, X, VDD, V
      - 
 
    * - whole cell (drawn shapes)
-     - @W@
-     - @H@
+     - 187.05
+     - 15.14
 
-The cell covers @A@ um², the ``towl_frontend.area_um2`` figure of run G3. The tile widths come from towl's row plan. With RQ at 26.39 um and LP at 4.45 um, before the guard LG and the keeper, the cell covered 3003.8 um² in F1. The halos of the thick-oxide groups are empty, so the lowest drawn shape lies 2 um above the row's lowest tile edge.
+The cell covers 2831.9 um², the ``towl_frontend.area_um2`` figure of run G5. The tile widths come from towl's row plan. With RQ at 26.39 um and LP at 4.45 um, before the guard LG and the keeper, the cell covered 3003.8 um² in F1. The halos of the thick-oxide groups are empty, so the lowest drawn shape lies 2 um above the row's lowest tile edge.
 
 The inverters and two-input gates of the front end are 0.84 and 1.68 um wide (``stage.frontend_logic``), twice the size the restorer uses. Every net of the row crosses some tracks and stubs, about 10 to 19 fF of wiring per logic node after extraction, and at the minimum size of 0.42 and 0.84 um the extracted avalanche-to-X delay reached 2.04 ns at ss_hot (probe run P2), over the 2 ns of the row.
 
@@ -230,18 +230,18 @@ Test cells
      - Area (um²)
    * - ``towl_test_hvn``
      - MCL, SN, LN and LG in their p+ ring
-     - @HVN@
+     - 72.58
    * - ``towl_test_hvp``
      - the VHV group and the VDD group side by side
-     - @HVP@
+     - 173.49
    * - ``towl_test_rpd``
      - R_PD straight
      - 10.58
    * - ``towl_test_rq``
      - RQ bent once
-     - 201.52
+     - 200.39
 
-The thick-oxide test cells take their groups from the front end's netlist and join them with the same router as the front end, each port on its own track. Each test cell is clean in drc, lvs and pex in ``signoff run`` (F1, and drc and lvs again in A8 with MQ and RQ at their present lengths), and the areas are its ``CELL.area_um2`` figures of A8. ``towl_test_hvp``, ``towl_test_rpd`` and ``towl_test_rq`` hold no substrate tap, so Magic ties their substrate through ``untied_substrate``.
+The thick-oxide test cells take their groups from the front end's netlist and join them with the same router as the front end, each port on its own track. Each test cell is clean in drc, lvs and pex in ``signoff run`` (F1, and G5 with the guarded shifter and MQ and RQ at their present lengths), and the areas are its ``CELL.area_um2`` figures of G5. ``towl_test_hvp``, ``towl_test_rpd`` and ``towl_test_rq`` hold no substrate tap, so Magic ties their substrate through ``untied_substrate``.
 
 Guard rings
 -----------
@@ -270,7 +270,7 @@ Extracted figures
 
 The benches ``fe_deadtime`` and ``fe_inject`` (``tb/frontend_deadtime.sp``, ``tb/frontend_inject.sp``) run the front end alone with the stimulus and measures of the stage benches. VBN and VBP come from ``towl_bench_bias`` at the nominal current, VQ is held at 0 V as the bias cell holds it while ARM is high, and node X carries the load it has in the stage (the NOR pull-up and the line driver, ``towl_bench_xload``, written by towl from the stage's sizes). Their rows ``frontend_dead_time`` and ``frontend_aval_to_x`` hold the front end to the limits of the locked stage rows ``dead_time`` and ``aval_to_x`` on its extracted netlist.
 
-Every SPAD of these benches carries the 25 fF allowance for the K connection (``doc/sizing.rst``) on K, and the sizing engine counts it together with the front end's own wiring, 8.64 fF on K and 5.45 fF on KQ, each net's parasitic capacitance summed over ``cells.spice`` of run G4. The extracted columns below come from run G3 (``signoff run`` at commit cd116f8, with the guarded level shifter) and the schematic columns from the stage's own ``deadtime`` and ``inject`` benches of the same run, whose bias comes from the bias cell.
+Every SPAD of these benches carries the 25 fF allowance for the K connection (``doc/sizing.rst``) on K, and the sizing engine counts it together with the front end's own wiring, 8.64 fF on K and 5.45 fF on KQ, each net's parasitic capacitance summed over ``cells.spice`` of run G4. The extracted columns below come from run G5 (``signoff run`` at commit 7ccb8fe, with the guarded level shifter) and the schematic columns from the stage's own ``deadtime`` and ``inject`` benches of the same run, whose bias comes from the bias cell.
 
 .. list-table::
    :header-rows: 1
@@ -286,36 +286,36 @@ Every SPAD of these benches carries the 25 fF allowance for the K connection (``
      - 2.3
      - 40.88
      - 41.22
-     - 38.75
-     - 1.246
-     - 0.472
+     - 38.76
+     - 1.247
+     - 0.474
    * - tt
      - 3.3
      - 40.88
      - 41.90
      - 39.35
-     - 1.126
-     - 0.406
+     - 1.127
+     - 0.407
    * - ss_hot
      - 2.3
      - 49.16
      - 49.67
-     - 46.78
-     - 1.734
-     - 0.611
+     - 46.79
+     - 1.735
+     - 0.612
    * - ss_hot
      - 3.3
      - 49.16
      - 50.48
-     - 47.58
-     - 1.608
-     - 0.548
+     - 47.59
+     - 1.609
+     - 0.549
    * - ff_cold
      - 2.3
      - 33.57
      - 33.89
-     - 31.94
-     - 0.944
+     - 31.95
+     - 0.945
      - 0.387
    * - ff_cold
      - 3.3
@@ -323,43 +323,43 @@ Every SPAD of these benches carries the 25 fF allowance for the K connection (``
      - 34.41
      - 32.35
      - 0.837
-     - 0.324
+     - 0.325
    * - sf_cold
      - 2.3
      - 38.93
      - 39.30
-     - 36.99
-     - 1.405
-     - 0.519
+     - 36.94
+     - 1.406
+     - 0.520
    * - sf_cold
      - 3.3
      - 38.93
      - 39.72
-     - 37.35
-     - 1.265
-     - 0.439
+     - 37.36
+     - 1.266
+     - 0.440
    * - fs_hot
      - 2.3
      - 43.40
      - 44.09
-     - 41.45
-     - 1.262
-     - 0.472
+     - 41.46
+     - 1.263
+     - 0.474
    * - fs_hot
      - 3.3
      - 43.40
      - 44.77
-     - 42.04
-     - 1.161
-     - 0.423
+     - 42.05
+     - 1.162
+     - 0.424
 
 Both rows are met at every corner and Ve. The extracted dead time runs from 33.89 to 50.48 ns against the window of 30 to 55 ns, so the least margin is 3.89 ns at ff_cold and Ve = 2.3 V and 4.52 ns at ss_hot and Ve = 3.3 V. Its geometric centre is 41.4 ns, against the 40.6 ns that the engine aims at over its 45 corners. The prediction has no excess bias in it, and the extracted figures lie 0.3 to 0.7 ns above it at Ve = 2.3 V and 0.8 to 1.4 ns above it at Ve = 3.3 V. In F1, before the allowance and the wiring were counted, the extracted dead time ran from 35.71 to 53.23 ns and was centred at 43.6 ns, so ss_hot at Ve = 3.3 V kept 1.8 ns of margin. At the engine's 0.31 ns per fF for that corner and those sizes, some 6 fF more on K would have used it up. The schematic stage carries the allowance but not the wiring, and the extracted dead time is about 6% longer than it. With RQ at 21.8 um and the first level shifter the extracted dead time ran from 33.82 to 50.37 ns (run A2).
 
 With RQ at 21.8 um and the first level shifter, at ss_hot and Ve = 3.3 V, the extracted front end reached 54.91 ns with 42 fF on K in place of 25 fF and 55.17 ns with 43 fF (runs A7 and A7b, ``--at k_load=...``), so its limit lies between 42 and 43 fF. The sizing engine gives 48.1 fF for the same sizes, because its slowest corner is 1.2 ns shorter than the extracted one at Ve = 3.3 V.
 
-The avalanche-to-X delay is 0.84 to 1.73 ns against 0.32 to 0.61 ns on the schematic: every gate of the path from S to P drives 7 to 20 fF of row wiring (315.5 fF in all, the ``towl_frontend.wiring_fF`` figure of F1). The worst figure is 1.734 ns at ss_hot and Ve = 2.3 V, against 1.731 ns in F1. The guard LG adds a series device to the shifter's falling edge and the avalanche discharges 25 fF more on K, and LN's 1.68 um take most of that back (1.715 ns in the probe LS6, without the allowance). Nothing of the stage or the bias cell is in the extracted figures.
+The avalanche-to-X delay is 0.84 to 1.73 ns against 0.32 to 0.61 ns on the schematic: every gate of the path from S to P drives 7 to 20 fF of row wiring (315.5 fF in all, the ``towl_frontend.wiring_fF`` figure of F1). The worst figure is 1.735 ns at ss_hot and Ve = 2.3 V, against 1.731 ns in F1. The guard LG adds a series device to the shifter's falling edge and the avalanche discharges 25 fF more on K, and LN's 1.68 um take most of that back (1.715 ns in the probe LS6, without the allowance). Nothing of the stage or the bias cell is in the extracted figures.
 
-The injected pulse at X is 4.82 (ff_cold) to 6.31 ns (ss_hot) wide at Ve = 2.3 V in G3, as in F1, against about 4 ns on the schematic, because the one-shot's starved delay charges its 4.5 x 4.5 um MIM together with some 11 fF of wiring and the latch gates load their own nets. No row holds w_inj, but the restorer and the window rule of the column use it, so the stage issue must take the extracted width.
+The injected pulse at X is 4.82 (ff_cold) to 6.31 ns (ss_hot) wide at Ve = 2.3 V in G5, as in F1, against about 4 ns on the schematic, because the one-shot's starved delay charges its 4.5 x 4.5 um MIM together with some 11 fF of wiring and the latch gates load their own nets. No row holds w_inj, but the restorer and the window rule of the column use it, so the stage issue must take the extracted width.
 
 The photon sweep (``tb/frontend_photon.sp``, stretch row ``photon_bad_cases``, ``doc/stage.rst``) also runs on the extracted front end, one for each photon time in one transient. In F1 its ff_cold run stopped at 4.5 ns with "Timestep too small" on a SPAD's switch, because the trapezoidal rule stalls there on the extracted netlist. Integrated by Gear it then stalled on the GATE edge, which 59 front ends load through an ideal source. With Gear, KLU and GATE driven through 10 Ohm, the sweep gives no bad case at tt, ss_hot and ff_cold in 254, 240 and 305 s (run PH4), where the trapezoidal runs of F1 took 678 s at tt. Node X of each front end in the sweep now carries the stage's whole load, the NOR pull-up and the line driver (``towl_bench_xload``) in place of the NOR alone, and the sweep again gives no bad case at the three corners, with the device-voltage figures of C6 within 2 mV (run PH5).
 
@@ -538,7 +538,7 @@ In LS1 the guard passed SLB's level to SLG with the keeper fighting LG at every 
 Figures
 ~~~~~~~
 
-The table gives the worst of both benches and both Ve at each corner of run G3 (``signoff run`` on the guarded shifter, with the K allowance and the sizes of ``doc/sizing.rst``), and the oxide figure of V2 before the guard.
+The table gives the worst of both benches and both Ve at each corner of run G5 (``signoff run`` on the guarded shifter, with the K allowance and the sizes of ``doc/sizing.rst``), and the oxide figure of V2 before the guard.
 
 .. list-table::
    :header-rows: 1
@@ -556,7 +556,7 @@ The table gives the worst of both benches and both Ve at each corner of run G3 (
      - 1.949
      - 1.949
      - 3.306
-     - 3.530
+     - 3.529
    * - ss_hot
      - 1.62
      - 2.011
@@ -567,33 +567,69 @@ The table gives the worst of both benches and both Ve at each corner of run G3 (
    * - ff_cold
      - 1.98
      - 2.310
-     - 2.112
-     - 2.112
+     - 2.113
+     - 2.113
      - 3.308
-     - 3.490
+     - 3.491
    * - sf_cold
      - 1.62
      - 1.935
      - 1.835
      - 1.835
      - 3.308
-     - 3.527
+     - 3.528
    * - fs_hot
      - 1.98
      - 2.371
      - 2.081
      - 2.081
      - 3.302
-     - 3.527
+     - 3.528
 
-At every corner the worst thin device is now a gate on PQ, the output of the one-shot latch, which dips by 0.10 to 0.22 V below ground when PQB falls and sets the latch (XOSSP2 gate to body, and XOSRP2 drain to body). SLG rises by at most 102 mV past VDD (ss_hot, Ve = 3.3 V), against 391 mV on SLB in V2, and SLB itself, which only thick-oxide terminals see, stays below 1.76 V. The thin rows are met at tt, ss_hot and sf_cold for both benches and both Ve, and these gate CI (``frontend_thin_v_deadtime``, ``frontend_thin_v_inject``, ``frontend_thin_vds_v_deadtime``, ``frontend_thin_vds_v_inject``). The thick-oxide devices stay far inside their ratings: the gate sees at most VHV, and drain to source at most 3.56 V.
+At every corner the worst thin device is now a gate on PQ, the output of the one-shot latch, which dips by 0.10 to 0.22 V below ground when PQB falls and sets the latch (XOSSP2 gate to body, and XOSRP2 drain to body). SLG rises by at most 102 mV past VDD (ss_hot, Ve = 3.3 V, run G3), against 391 mV on SLB in V2, and SLB itself, which only thick-oxide terminals see, stays below 1.76 V. The thin rows are met at tt, ss_hot and sf_cold for both benches and both Ve, and these gate CI (``frontend_thin_v_deadtime``, ``frontend_thin_v_inject``, ``frontend_thin_vds_v_deadtime``, ``frontend_thin_vds_v_inject``). The thick-oxide devices stay far inside their ratings: the gate sees at most VHV, and drain to source at most 3.56 V.
 
-At ff_cold and fs_hot VDD is 1.98 V, the limit itself, so a row there passes only if no node of the row ever leaves the rails. Every inverting gate moves its output against its input for a moment before it switches, by the share of its own gate-drain capacitance in the output node's capacitance, and in V2 59 pairs of nets on thin devices exceeded 1.98 V in ``fe_inject`` at fs_hot and Ve = 3.3 V, 45 of them by more than 10 mV: PQ, GNS, TB, H1_A and PR past their rails when their inputs switch, GB and TB on the bench's 0.1 ns GATE edge, and XD at MPD's drain when P rises. No sizing of the shifter or the logic keeps every one of these nodes inside its rails, so the points at 1.98 V are stretch rows of their own (``frontend_thin_v_deadtime_top`` and the three like it) and listed misses, at 2.112 V at worst (ff_cold, Ve = 2.3 V, PQ), against 2.371 V in V2.
+At ff_cold and fs_hot VDD is 1.98 V, the limit itself, so a row there passes only if no node of the row ever leaves the rails. Every inverting gate moves its output against its input for a moment before it switches, by the share of its own gate-drain capacitance in the output node's capacitance, and in V2 59 pairs of nets on thin devices exceeded 1.98 V in ``fe_inject`` at fs_hot and Ve = 3.3 V, 45 of them by more than 10 mV: PQ, GNS, TB, H1_A and PR past their rails when their inputs switch, GB and TB on the bench's 0.1 ns GATE edge, and XD at MPD's drain when P rises. Holding every one of these nodes inside its rails would need gates whose outputs stay put while their inputs switch, which no CMOS gate gives, so the points at 1.98 V are stretch rows of their own (``frontend_thin_v_deadtime_top`` and the three like it) and listed misses, at 2.113 V at worst (ff_cold, Ve = 2.3 V, PQ), against 2.371 V in V2.
 
 Photon sweep
 ~~~~~~~~~~~~
 
-@PHOTON@
+In the photon sweep at Ve = 2.8 V the thin figures are these. V3 (ff_cold) and V4 (tt and ss_hot) ran the first shifter with the transient ending at 42 ns, G5 the guarded shifter with the same end, and PH70 G5's decks run on to 70 ns, as ``tb/gen_photon.py`` now writes them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - gate oxide, V3 and V4 (V)
+     - diffusions, V3 and V4 (V)
+     - gate oxide, G5 and PH70 (V)
+     - diffusions, G5 (V)
+     - diffusions, PH70 (V)
+   * - tt
+     - 2.144
+     - 1.959
+     - 1.960
+     - 1.960
+     - 2.216
+   * - ss_hot
+     - 2.010
+     - 1.761
+     - 1.756
+     - 1.756
+     - 1.977
+   * - ff_cold
+     - 2.275
+     - 2.449
+     - 2.126
+     - 2.126
+     - 2.447
+
+Before the guard the gate-oxide worst was at every corner the thin inverter after SLB. With the guard it is a gate on PQ (XOSSP2, gate to body) at tt and ff_cold and a gate on TB at ss_hot, all within a few hundred picoseconds of GATE's edges. The gate-oxide row ``photon_thin_v`` is met at tt and ss_hot, where it gates, and ``photon_thin_v_top`` is missed at ff_cold.
+
+The diffusion worst of V3 at ff_cold was the middle device of MG's series stack in ``xfe_f21``, which the single figure of earlier runs gave as a thin-oxide peak of 2.45 V. After a photon late in the window, GATE and H1 have fallen and the stack's three nfets are off, so MG_1 and MG_2 float. H1's fall takes them to about -0.11 V, and SL's fall at the end of the dead time, coupled through the gate of XMGN2, whose drain and source are both on the floating nodes, takes them to about -0.46 V while TB stays at VDD. With the guarded shifter and the K allowance SL falls after 42 ns at every corner, so G5's sweep ended before the event and showed none of it. Run on to 70 ns (PH70) the same stack gives 2.216 V from TB to MG_1 at tt (``xfe_f23`` at 47.80 ns), 1.977 V at ss_hot (``xfe_f21`` at 54.38 ns) and 2.447 V at ff_cold (``xfe_f22`` at 42.96 ns). This is a voltage across an off device, not across an oxide, but it is over the 1.98 V of the diffusion figure. Every order of the stack leaves one input whose device has both terminals on floating nodes when it falls last, and which input falls last depends on when the photon came, so the sweep now runs to 70 ns and ``photon_thin_vds_v`` stays a stretch row that prints the miss. The dead-time bench, where GATE stays low while SL falls, gives at most 1.852 V at tt for the same figure.
+
+The thick-oxide figures are at most 3.32 V across a gate and 3.54 V from drain to source (``photon_hv_oxide_v``, ``photon_hv_vds_v``). The first run of the script on the sweep (V1, at tt only) gave 2.138, 3.316 and 3.470 V.
+
+The sweep gives no bad case at the three corners in G5 and PH70, with the earliest and latest injecting photons of P11 at each corner (0.02 ns before GATE rises, and 1.02, 1.27 and 0.77 ns before it falls at tt, ss_hot and ff_cold). The sensing delay is 0.601, 0.797 and 0.479 ns and the width of P 5.560 to 5.612, 6.257 to 6.320 and 4.750 to 4.808 ns. With the K allowance the bench SPAD's latch first stalled the sweep at tt and ss_hot with "Timestep too small" (run G3), and steps of at most 20 or 30 ps did not cure it at every corner (runs PH20 and PH30). The 70 ns transient takes 186 to 195 s of ngspice against 131 to 144 s (PH70 and G5). The bench SPAD's switch now follows the latch's 1 ps delayed copy rather than the latch itself, which ran at tt and ss_hot (run PH40) and at every corner in G5.
 
 Runs
 ----
@@ -658,3 +694,17 @@ Runs
      - ``signoff sim signoff/towl.toml photon --corner ff_cold --out build/sim_v2 -j 1`` at commit 0385b92, 148 s of ngspice
    * - V4
      - ``signoff sim signoff/towl.toml photon --corner tt,ss_hot --out build/sim_v3 -j 2`` at commit 3999b5b, which has the script of 0385b92, 144 and 133 s of ngspice
+   * - LS1 to LS7
+     - ``signoff sim signoff/towl.toml fe_inject`` at tt, ss_hot, fs_hot and ff_cold (LS1 at every corner) on the extracted front end, with the shifter's sizes and the keeper set through an override of the netlist writer that was not committed, on the tree of commit 2d61610 with the guard added; LS5 with a router that gave the thick-only nets tracks of their own (not committed)
+   * - G3
+     - ``signoff run signoff/towl.toml`` at commit cd116f8 (the guarded shifter, the K allowance, K's wiring at 8.64 fF) under ``taskset -c 2-7``: drc, lvs and pex clean, faults 5 of 5, and the photon sweep stopped at tt and ss_hot with "Timestep too small" on a bench SPAD's latch
+   * - G4
+     - ``signoff sim signoff/towl.toml fe_deadtime --corner tt --at ve=2.3`` on the guarded shifter, for the wiring on K and KQ in its ``cells.spice``
+   * - G5
+     - ``signoff run signoff/towl.toml`` at commit 7ccb8fe (the bench SPAD's switch on the latch's delayed copy) under ``taskset -c 2-7``
+   * - PH20, PH30
+     - ngspice on G3's photon folders with ``.tran 50p {end} 0 20p`` (ss_hot and ff_cold) and ``0 30p`` (tt and ss_hot): the ss_hot run at 20 ps and the tt run at 30 ps stopped on the SPAD latch again
+   * - PH40
+     - ngspice on G3's photon folders at tt and ss_hot with the SPAD's switch on the latch's delayed copy, with smoothed latch logic, and with both: every run finished
+   * - PH70
+     - ngspice on G5's photon folders with the transient run on to 70 ns at tt, ss_hot and ff_cold, as ``tb/gen_photon.py`` now writes it

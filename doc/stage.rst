@@ -373,7 +373,7 @@ The deck runs with ``.options klu`` (run K4 on the slot form) and ``.options noo
 Front end
 ~~~~~~~~~
 
-The front-end figures come from runs A3 and A5 (``doc/frontend.rst``), with the bias cell, the front-end logic at its present size and the 25 fF allowance on K, on the schematic stage.
+The front-end figures come from run G5 (``doc/frontend.rst``), with the bias cell, the guarded level shifter, the front-end logic at its present size and the 25 fF allowance on K, on the schematic stage.
 
 .. list-table::
    :header-rows: 1
@@ -387,47 +387,47 @@ The front-end figures come from runs A3 and A5 (``doc/frontend.rst``), with the 
      - gate off, swing (% of VDD)
      - gate off, pulses
    * - tt
-     - 39.0
-     - 39.5
-     - 0.52
-     - 0.44
+     - 38.8
+     - 39.4
+     - 0.47
+     - 0.41
      - 3.93
      - 0.0002
      - 0
    * - ss_hot
-     - 47.0
+     - 46.8
      - 47.6
-     - 0.65
-     - 0.58
+     - 0.61
+     - 0.55
      - 4.96
      - 0.0002
      - 0
    * - ff_cold
-     - 32.1
-     - 32.5
-     - 0.43
-     - 0.36
+     - 32.0
+     - 32.4
+     - 0.39
+     - 0.32
      - 2.94
-     - 0.0003
+     - 0.0001
      - 0
    * - sf_cold
-     - 37.1
-     - 37.5
-     - 0.57
-     - 0.47
+     - 36.9
+     - 37.4
+     - 0.52
+     - 0.44
      - 3.99
      - 0.0001
      - 0
    * - fs_hot
      - 41.5
-     - 42.3
-     - 0.52
-     - 0.46
+     - 42.0
+     - 0.47
+     - 0.42
      - 4.05
-     - 0.0003
+     - 0.0002
      - 0
 
-The dead time spreads 1.48:1, from 32.1 ns at ff_cold to 47.6 ns at ss_hot, inside the 30 to 55 ns window. The sizing engine predicts 33.6 to 49.1 ns over all 45 of its corners (``doc/sizing.rst``), and its figures count the front end's extracted wiring on K and KQ, which the schematic stage lacks. The width at X follows the bias cell's current at each corner. With the bench's ideal bias of run N2 it was 3.43 ns at ff_cold and 4.30 ns at ss_hot, and the dead time and avalanche-to-X figures of N2 lay within 0.13 ns and 0.02 ns of F1's, both taken before the allowance (MQ L 3.17 um, RQ 26.39 um). Avalanche to X is longest at ss_hot and Ve = 2.3 V, at 0.65 ns against the 2 ns row and the 1.8 ns of the budget. With GATE low the avalanche leaves X and VOUT still to within 0.0003% of VDD, and the GATE device tied on (fault ``gate_tied_on``) gives a pulse at every corner.
+The dead time spreads 1.49:1, from 32.0 ns at ff_cold to 47.6 ns at ss_hot, inside the 30 to 55 ns window. The sizing engine predicts 33.6 to 49.2 ns over all 45 of its corners (``doc/sizing.rst``), and its figures count the front end's extracted wiring on K and KQ, which the schematic stage lacks. The width at X follows the bias cell's current at each corner. With the bench's ideal bias of run N2 it was 3.43 ns at ff_cold and 4.30 ns at ss_hot, and the dead time and avalanche-to-X figures of N2 lay within 0.13 ns and 0.02 ns of F1's, both taken before the allowance (MQ L 3.17 um, RQ 26.39 um). Avalanche to X is longest at ss_hot and Ve = 2.3 V, at 0.61 ns against the 2 ns row and the 1.8 ns of the budget (0.65 ns with the first level shifter in run A3). With GATE low the avalanche leaves X and VOUT still to within 0.0003% of VDD, and the GATE device tied on (fault ``gate_tied_on``) gives a pulse at every corner.
 
 The injected pulse is 3.43 ns wide at ff_cold and 4.30 ns at ss_hot. It follows the bias current as the units do.
 
@@ -776,3 +776,9 @@ Runs
    * - RS19
      - as RS16, with ``.options klu``, the deck that ``tb/gen_restorer.py`` writes now
      - d56abed with that deck
+   * - AL1
+     - ``signoff sim signoff/towl.toml armlead --schematic`` with ARM 70 ns ahead of GATE
+     - cd116f8 with that lead
+   * - G5
+     - ``signoff run signoff/towl.toml`` under ``taskset -c 2-7``, the front-end figures above (``doc/frontend.rst``)
+     - 7ccb8fe
