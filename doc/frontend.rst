@@ -533,7 +533,7 @@ The thin inverter now takes its input from SLG. LN pulls SLG down through the gu
      - 2.082
      - 1.715
 
-In LS1 the guard passed SLB's level to SLG with the keeper fighting LG at every avalanche, and avalanche to X missed its 2 ns. In LS2 LP's 4.45 um drain on SLG coupled S onto the thin gate directly. From LS3 on the peak on SLG comes mostly from the 0.95 fF of wiring between the S and SLG nets in the routing channel. Removing that capacitor from the extracted netlist of LS4 by hand took SLG out of the worst devices at tt. LS5 moved the nets whose pins all lie on thick-oxide devices (S, SLB and KQ) to tracks of their own above the channel, a free track away, but their longer met1 stubs then ran beside SLG's and raised the coupling to 1.16 fF, so the router was left as it was. The keeper of LS6 halves the peak, costs 0.14 ns of avalanche to X against LS4 and is the design. Swapping the inputs of the OSR latch gate, to lower PQ's dip below ground, raised the thin peak at tt to 2.024 V (probe LS7) and was not kept.
+In LS1 the guard passed SLB's level to SLG with the keeper fighting LG at every avalanche, and avalanche to X missed its 2 ns. In LS2 LP's 4.45 um drain on SLG coupled S onto the thin gate directly. From LS3 on the peak on SLG comes mostly from the 0.95 fF of wiring between the S and SLG nets in the routing channel. Moving that capacitor to VSS in a copy of LS4's extracted netlist at tt took SLG out of the worst devices there. LS5 moved the nets whose pins all lie on thick-oxide devices (S, SLB and KQ) to tracks of their own above the channel, a free track away, but their longer met1 stubs then ran beside SLG's and raised the coupling to 1.16 fF, so the router was left as it was. The keeper of LS6 takes a third off SLG's overshoot (0.10 against 0.15 V past VDD at tt), costs 0.14 ns of avalanche to X against LS4 and is the design. Swapping the inputs of the OSR latch gate, to lower PQ's dip below ground, raised the thin peak at tt to 2.024 V (probe LS7) and was not kept.
 
 Figures
 ~~~~~~~
