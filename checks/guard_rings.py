@@ -195,6 +195,15 @@ def read_layout(path, cell_name):
         top = layout.cell(cell_name)
     else:
         raise InputError(f"layout {path} has no cell {cell_name}")
+    # only the checked cell's own labels name its nets, as in LVS; a subcell's labels name the subcell's ports
+    for cell in layout.each_cell():
+        if cell.cell_index() == top.cell_index():
+            continue
+        for index in layout.layer_indexes():
+            shapes = cell.shapes(index)
+            texts = list(shapes.each(db.Shapes.STexts))
+            for text in texts:
+                shapes.erase(text)
     top.flatten(True)
     return layout, top
 

@@ -4,11 +4,31 @@ pub mod netlist;
 pub mod pdk;
 pub mod sizing;
 
-pub const CELLS: [&str; 9] =
-    ["towl_delay_unit", "towl_line", "towl_frontend", "towl_stage", "towl_bias", "towl_test_hvn", "towl_test_hvp", "towl_test_rpd", "towl_test_rq"];
+pub const CELLS: [&str; 10] = [
+    "towl_delay_unit",
+    "towl_line",
+    "towl_frontend",
+    "towl_stage",
+    "towl_bias",
+    "towl_test_hvn",
+    "towl_test_hvp",
+    "towl_test_rpd",
+    "towl_test_rq",
+    "towl_test_stage2",
+];
 
 /// Cells with a layout so far; the others are netlists only.
-pub const DRAWN: [&str; 7] = ["towl_delay_unit", "towl_line", "towl_frontend", "towl_test_hvn", "towl_test_hvp", "towl_test_rpd", "towl_test_rq"];
+pub const DRAWN: [&str; 9] = [
+    "towl_delay_unit",
+    "towl_line",
+    "towl_frontend",
+    "towl_stage",
+    "towl_test_hvn",
+    "towl_test_hvp",
+    "towl_test_rpd",
+    "towl_test_rq",
+    "towl_test_stage2",
+];
 
 pub fn check_cell(cell: &str) -> Result<(), config::Error> {
     if CELLS.contains(&cell) {

@@ -82,6 +82,64 @@ def test_nested_layout_and_netlist_pass(tmp_path):
     assert status == 0
 
 
+def move_labels_into_child(path, rename=None):
+    """Rewrite a nested layout with the top cell's labels moved into its child, renamed as asked."""
+    layout = ringcells.db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    child = layout.cell(top.name + "_core")
+    for index in layout.layer_indexes():
+        texts = list(top.shapes(index).each(ringcells.db.Shapes.STexts))
+        for shape in texts:
+            text = shape.text
+            if rename:
+                text = ringcells.db.Text(rename, text.trans)
+            child.shapes(index).insert(text)
+            top.shapes(index).erase(shape)
+    layout.write(str(path))
+    return path
+
+
+def stage_netlist(tmp_path):
+    spice = tmp_path / "stage.spice"
+    spice.write_text(
+        ".subckt towl_frontend K VSS\n"
+        "XSN S K VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1\n"
+        ".ends towl_frontend\n\n"
+        ".subckt towl_stage K VSS\n"
+        "XFE K VSS towl_frontend\n"
+        ".ends towl_stage\n"
+    )
+    return spice
+
+
+def test_subcell_labels_are_not_the_cells_own(tmp_path):
+    # the top cell names the ring VSS, and a subcell's label on the same metal names a port of the subcell
+    cell = Cell("towl_stage")
+    ringed_mos(cell, "nfet", 0, 0, 0.42, 0.5, "VSS")
+    layout = cell.write(tmp_path / "stage.gds", nested=True)
+    extra = tmp_path / "extra.gds"
+    extra.write_bytes(layout.read_bytes())
+    move_labels_into_child(extra, rename="IN")
+    merged = ringcells.db.Layout()
+    merged.read(str(layout))
+    merged.read(str(extra))
+    merged.write(str(layout))
+    status, lines = run(layout, stage_netlist(tmp_path))
+    assert "XFE/XSN ring p+ net VSS " in lines[0]
+    assert lines[-1] == "guard rings: PASS (1 devices)"
+    assert status == 0
+
+
+def test_ring_labelled_only_in_a_subcell(tmp_path):
+    cell = Cell("towl_stage")
+    ringed_mos(cell, "nfet", 0, 0, 0.42, 0.5, "VSS")
+    layout = move_labels_into_child(cell.write(tmp_path / "stage.gds", nested=True))
+    status, lines = run(layout, stage_netlist(tmp_path))
+    assert "ring net has no label" in lines[0]
+    assert status == 1
+
+
 def test_fingers_match_width_per_finger(tmp_path):
     cell = Cell()
     gates, _ = ringed_mos(cell, "pfet", 0, 0, 3.0, 0.5, "VHV", fingers=2)

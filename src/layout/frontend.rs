@@ -182,9 +182,50 @@ const GROUP_GAP: i32 = 400;
 // the front end's gates in signal order, by the name prefixes that the netlist writer gives their devices
 const GATES: [&str; 13] = ["CL", "SL", "GI", "GN", "H1", "MG", "TI", "OSS", "OSR", "PD", "OSD", "MPD", "RPD"];
 
-/// The gate a thin device, a capacitor or R_PD belongs to: the longest prefix of its name in GATES.
-fn gate_of(name: &str) -> Option<&'static str> {
-    GATES.iter().filter(|prefix| name.starts_with(*prefix)).max_by_key(|prefix| prefix.len()).copied()
+/// The gate a thin device, a capacitor or a resistor belongs to: the longest prefix of its name in `gates`.
+fn gate_of<'a>(name: &str, gates: &[&'a str]) -> Option<&'a str> {
+    gates.iter().filter(|prefix| name.starts_with(*prefix)).max_by_key(|prefix| prefix.len()).copied()
+}
+
+/// Tiles of the thin devices, capacitors and small resistors of `all`, gate by gate in the order of `gates`:
+/// each gate's n devices, then its p devices, each run behind its own rail tie, then its capacitors and resistors.
+/// `all` may hold other devices, such as thick-oxide ones and the quench resistor, which the caller places.
+pub fn gate_slots(cell: &str, all: &[Device], gates: &[&str]) -> Result<Vec<Slot>, Error> {
+    let thin: Vec<&Device> = all.iter().filter(|d| d.model == NFET || d.model == PFET).collect();
+    let sizes: Vec<MosSize> = thin.iter().map(|d| d.mos_size()).collect::<Result<_, _>>()?;
+    let height = thin_height(&sizes);
+    let mut slots = Vec::new();
+    let mut previous: Option<bool> = None;
+    for prefix in gates {
+        let members: Vec<&Device> = all.iter().filter(|d| gate_of(&d.name, gates) == Some(*prefix)).collect();
+        for p_type in [false, true] {
+            let run: Vec<&&Device> =
+                members.iter().filter(|d| d.model == if p_type { PFET } else { NFET }).collect();
+            if run.is_empty() {
+                continue;
+            }
+            let rail = if p_type { "VDD" } else { "VSS" };
+            if !run.iter().any(|d| d.nets[2] == rail) {
+                return error(format!("{}: the {} devices of {} have no source on {} to tie their band", cell, if p_type { "p" } else { "n" }, prefix, rail));
+            }
+            for (index, device) in run.iter().enumerate() {
+                let gap = if index == 0 && previous.is_some() { GROUP_GAP } else { 0 };
+                slots.push(Slot { tile: thin_tile(device, p_type, height, rail)?, gap });
+            }
+            previous = Some(p_type);
+        }
+        for device in members.iter().filter(|d| d.model == MIM) {
+            let size = Mim { w: device.param("W")?, l: device.param("L")? };
+            slots.push(Slot { tile: mim_tile(&device.name, size, &device.nets[0], &device.nets[1]), gap: 0 });
+            previous = None;
+        }
+        for device in members.iter().filter(|d| d.model.contains("__res_")) {
+            let tile = poly_resistor(&device.name, &device.model, device.param("L")?, 0, [&device.nets[0], &device.nets[1]])?;
+            slots.push(Slot { tile, gap: GROUP_GAP });
+            previous = None;
+        }
+    }
+    Ok(slots)
 }
 
 /// Thick-oxide devices of one polarity whose body is `ring`, as one guard-ringed group.
@@ -246,41 +287,10 @@ pub fn slots(config: &Config) -> Result<Vec<Slot>, Error> {
         slots.push(Slot { tile: hv_group(group)?, gap: 0 });
     }
 
-    // each gate's thin devices sit together, n first, in the order of the netlist, with its capacitor
-    let sizes: Vec<MosSize> = thin_n.iter().chain(&thin_p).map(|d| d.mos_size()).collect::<Result<_, _>>()?;
-    let height = thin_height(&sizes);
-    let mut previous: Option<bool> = None;
-    for prefix in GATES {
-        let members: Vec<&Device> = all.iter().filter(|d| gate_of(&d.name) == Some(prefix)).collect();
-        for p_type in [false, true] {
-            let run: Vec<&&Device> =
-                members.iter().filter(|d| d.model == if p_type { PFET } else { NFET }).collect();
-            if run.is_empty() {
-                continue;
-            }
-            let rail = if p_type { "VDD" } else { "VSS" };
-            if !run.iter().any(|d| d.nets[2] == rail) {
-                return error(format!("{}: the {} devices of {} have no source on {} to tie their band", NAME, if p_type { "p" } else { "n" }, prefix, rail));
-            }
-            for (index, device) in run.iter().enumerate() {
-                let gap = if index == 0 && previous.is_some() { GROUP_GAP } else { 0 };
-                slots.push(Slot { tile: thin_tile(device, p_type, height, rail)?, gap });
-            }
-            previous = Some(p_type);
-        }
-        for device in members.iter().filter(|d| d.model == MIM) {
-            let size = Mim { w: device.param("W")?, l: device.param("L")? };
-            slots.push(Slot { tile: mim_tile(&device.name, size, &device.nets[0], &device.nets[1]), gap: 0 });
-            previous = None;
-        }
-        for device in members.iter().filter(|d| d.model.contains("__res_")) {
-            slots.push(Slot { tile: resistor(device, 0)?, gap: GROUP_GAP });
-            previous = None;
-        }
-    }
+    slots.extend(gate_slots(NAME, &all, &GATES)?);
     let unplaced: Vec<&str> = all
         .iter()
-        .filter(|d| (d.model == NFET || d.model == PFET || d.model == MIM || !std::ptr::eq(*d, *quench) && d.model.contains("__res_")) && gate_of(&d.name).is_none())
+        .filter(|d| (d.model == NFET || d.model == PFET || d.model == MIM || !std::ptr::eq(*d, *quench) && d.model.contains("__res_")) && gate_of(&d.name, &GATES).is_none())
         .map(|d| d.name.as_str())
         .collect();
     if !unplaced.is_empty() {

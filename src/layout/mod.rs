@@ -6,6 +6,7 @@ pub mod route;
 pub mod resistor;
 pub mod logic;
 pub mod shapes;
+pub mod stage;
 pub mod tile;
 pub mod unit;
 
@@ -26,6 +27,8 @@ pub fn cells(config: &Config, cell: &str) -> Result<Vec<shapes::Cell>, Error> {
         }
         line::NAME => line::line(config),
         frontend::NAME => Ok(vec![frontend::frontend(config)?.0]),
+        stage::NAME => Ok(stage::stage(config)?.0),
+        stage::TEST_PAIR => stage::test_pair(config),
         hv::TEST_N | hv::TEST_P => Ok(vec![hv::test_cell(config, cell)?]),
         resistor::TEST_RPD => Ok(vec![resistor::test_rpd(config)?.to_cell()]),
         resistor::TEST_RQ => Ok(vec![resistor::test_rq(config)?.to_cell()]),

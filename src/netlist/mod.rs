@@ -193,6 +193,9 @@ pub fn cell_deck(config: &Config, cell: &str) -> Result<String, Error> {
         "towl_test_hvn" | "towl_test_hvp" => text += &hv::test_cell(config, cell)?,
         "towl_test_rpd" => text += &tests::test_rpd(config),
         "towl_test_rq" => text += &tests::test_rq(config, &kit)?,
+        "towl_test_stage2" => {
+            text += &(delay_unit(config) + &line(config) + &stage::frontend(config, &kit)? + &stage::stage(config) + &tests::test_stage2())
+        }
         _ => return crate::config::error(format!("no netlist for {}", cell)),
     }
     Ok(text)
