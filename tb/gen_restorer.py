@@ -6,7 +6,8 @@ import sys
 DECK = pathlib.Path(__file__).resolve().parent / "stage_restorer.sp"
 
 # tag, first width, spacing of the leading edges (None for a single pulse), second width, current (nominal at the
-# 25 ns code, low or high at code 7) and slot length; all times in ns
+# 25 ns code, low or high at code 7) and slot length; all times in ns. The rec pairs start with a pulse little
+# wider than the trim, so that their second edge reaches LO while the hold is still recharging.
 SLOTS = [
     ("w12", 1.2, None, None, "nominal", 45),
     ("w15", 1.5, None, None, "nominal", 45),
@@ -15,16 +16,21 @@ SLOTS = [
     ("w60", 6, None, None, "nominal", 55),
     ("lone", 3.5, None, None, "nominal", 55),
     ("pair", 4, 5.5, 3.5, "nominal", 60),
-    ("gap100", 4, 5, 3.5, "nominal", 55),
-    ("gap200", 4, 6, 3.5, "nominal", 55),
-    ("gap225", 4, 6.25, 3.5, "nominal", 55),
-    ("gap250", 4, 6.5, 3.5, "nominal", 55),
-    ("gap275", 4, 6.75, 3.5, "nominal", 55),
-    ("gap300", 4, 7, 3.5, "nominal", 55),
-    ("gap350", 4, 7.5, 3.5, "nominal", 55),
-    ("gap450", 4, 8.5, 3.5, "nominal", 55),
-    ("slow", 3.5, None, None, "low", 95),
-    ("fast", 3.5, None, None, "high", 75),
+    ("gap125", 4, 5.25, 3.5, "nominal", 60),
+    ("gap175", 4, 5.75, 3.5, "nominal", 60),
+    ("gap200", 4, 6, 3.5, "nominal", 60),
+    ("gap250", 4, 6.5, 3.5, "nominal", 60),
+    ("gap300", 4, 7, 3.5, "nominal", 65),
+    ("gap350", 4, 7.5, 3.5, "nominal", 65),
+    ("gap450", 4, 8.5, 3.5, "nominal", 65),
+    ("gap550", 4, 9.5, 3.5, "nominal", 70),
+    ("gap650", 4, 10.5, 3.5, "nominal", 70),
+    ("rec425", 2.5, 4.25, 3.5, "nominal", 60),
+    ("rec450", 2.5, 4.5, 3.5, "nominal", 60),
+    ("rec500", 2.5, 5, 3.5, "nominal", 60),
+    ("rec550", 2.5, 5.5, 3.5, "nominal", 60),
+    ("slow", 3.5, None, None, "low", 110),
+    ("fast", 3.5, None, None, "high", 85),
 ]
 
 # an input comes this long after its slot starts, and at code 7 a settling time later, after the current step
@@ -125,7 +131,8 @@ def deck():
     lines += [
         "",
         "* slots at the 25 ns code: single pulses of 1.2 to 6 ns, a lone 3.5 ns pulse, then a 4 ns and a 3.5 ns pulse",
-        "* whose leading edges are 5.5 ns apart, and the same pair at other gaps for the recovery time; code 7 last",
+        "* whose leading edges are 5.5 ns apart, the same pair at other gaps, and 2.5 ns then 3.5 ns pulses for the",
+        "* recovery time; code 7 last",
         "vin vin 0 pwl(" + " ".join(points[:8]),
     ]
     lines += ["+ " + " ".join(points[index:index + 8]) for index in range(8, len(points), 8)]
@@ -135,10 +142,10 @@ def deck():
         "xdut vin vout k gate arm dsel0 dsel1 dsel2 vbn vbp vq vdd vhv vss towl_stage",
         "cload vout 0 20f",
         "",
-        "* Every slot leaves the stage at least 17 ns at ss_hot to settle before the next input. Single pulses with",
-        "* 10 ns less moved the lone pulse by 3 ps there (run RS15). The 5.5 ns pair keeps 60 ns, because its lost",
-        "* second edge counts as late by the rest of the slot. The inputs share one transient, because at ff_cold the",
-        "* first pulse after the operating point comes out 9 ps wider than later ones, and a column sees later ones.",
+        "* Every slot leaves the extracted stage at least 12 ns at ss_hot to settle before the next input. Single",
+        "* pulses with 10 ns less moved the lone pulse by 3 ps on the schematic (run RS15). The inputs share one",
+        "* transient, because at ff_cold the first pulse after the operating point comes out 9 ps wider than later",
+        "* ones, and a column sees later ones.",
         "* KLU gives the same figures and runs 11% faster (runs RS18, RS19).",
         ".options klu",
         f".tran 50p {ns(end)}",

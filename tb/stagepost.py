@@ -187,10 +187,19 @@ def armfall_figures(text):
 
 
 SINGLE_SLOTS = ["w12", "w15", "w20", "w30", "w60", "lone"]
-PAIR_SLOTS = ["pair", "gap100", "gap200", "gap225", "gap250", "gap275", "gap300", "gap350", "gap450"]
+GAP_SLOTS = ["pair", "gap125", "gap175", "gap200", "gap250", "gap300", "gap350", "gap450", "gap550", "gap650"]
+RECOVERY_SLOTS = ["rec425", "rec450", "rec500", "rec550"]
+PAIR_SLOTS = GAP_SLOTS + RECOVERY_SLOTS
 LONG_SLOTS = ["slow", "fast"]
 RATIO_SLOTS = ["w20", "w30", "w60", "lone"]
 INTACT_PS = 50.0
+
+
+def least_passing(judged):
+    """Least value from which every greater one passes, from (value, passes) pairs; None where the greatest fails."""
+    judged = sorted(judged)
+    passing = [index for index in range(len(judged)) if all(ok for _, ok in judged[index:])]
+    return judged[passing[0]][0] if passing else None
 
 
 def slot_crossings(times, start, end, tag):
@@ -214,7 +223,7 @@ def restorer_figures(text):
         crossings = 3 if tag in PAIR_SLOTS else 2
         optional += [f"up{index}_{tag}" for index in range(1, crossings + 1)]
         if tag in PAIR_SLOTS:
-            names.append(f"spacing_{tag}")
+            names += [f"spacing_{tag}", f"width_in_{tag}"]
             optional += [f"{name}_{tag}" for name in ("lo_up2", "gap_lo", "delay2_lo", "delay2")]
     values = read_measures(text, names)
     found_values = optional_measures(text, optional)
@@ -264,21 +273,26 @@ def restorer_figures(text):
         raise PostError("slot w30: the 3 ns pulse that sets w_line is lost")
     ratios = [width[tag] / line for tag in RATIO_SLOTS]
 
-    # second leading edge of each pair against the lone pulse, from VIN and from the restorer input LO
+    # both leading edges of each pair against the lone pulse, from VIN and from the restorer input LO
     if pulses["lone"] != 1:
         raise PostError(f"slot lone: {pulses['lone']} pulses, where the pairs need exactly one to compare with")
     lone, lone_lo = needed("delay_lone", "so the lone pulse has no delay"), ns["delay_lo_lone"]
-    shift, restorer_shift, gap = {}, {}, {}
+    first_shift, shift, restorer_shift, gap, spacing_lo = {}, {}, {}, {}, {}
     for tag in PAIR_SLOTS:
         start, end = bounds[tag]
-        second = ns[f"edge_{tag}"] + ns[f"spacing_{tag}"]
+        first, second = ns[f"edge_{tag}"], ns[f"edge_{tag}"] + ns[f"spacing_{tag}"]
+
+        # an edge that never leaves is late by at least the rest of the slot
+        first_shift[tag] = 1e3 * (end - first - lone)
+        if pulses[tag] >= 1:
+            first_shift[tag] = 1e3 * (needed(f"delay_{tag}", "where VOUT rose") - lone)
+        shift[tag] = 1e3 * (end - second - lone)
         if pulses[tag] >= 2:
             shift[tag] = 1e3 * (needed(f"delay2_{tag}", "where VOUT rose twice") - lone)
-        else:
-            # the second edge is lost, so it is late by at least the rest of the slot
-            shift[tag] = 1e3 * (end - second - lone)
+
         if start <= ns.get(f"lo_up2_{tag}", math.inf) < end:
             gap[tag] = needed(f"gap_lo_{tag}", "where LO rose twice")
+            spacing_lo[tag] = ns[f"lo_up2_{tag}"] - needed(f"lo_up1_{tag}", "where LO rose twice")
             if pulses[tag] >= 2:
                 through = needed(f"delay2_{tag}", "where VOUT rose twice") - needed(f"delay2_lo_{tag}", "where LO rose twice")
                 restorer_shift[tag] = 1e3 * (through - (lone - lone_lo))
@@ -293,18 +307,44 @@ def restorer_figures(text):
         "width_ratio_worst": max(ratios, key=lambda ratio: abs(ratio - 1)),
         "narrow_ratio": width["w12"] / line,
         "most_pulses": max(pulses[tag] for tag in SINGLE_SLOTS + LONG_SLOTS),
+        "narrow_pulses": pulses["w15"],
+        "slow_pulses": pulses["slow"],
+        "fast_pulses": pulses["fast"],
         "extra_output_ns": max(extra, key=abs),
         "pair_pulses": pulses["pair"],
-        "pair_ps": abs(shift["pair"]),
+        "pair_first_ps": abs(first_shift["pair"]),
+        "pair_second_ps": abs(shift["pair"]),
+        "pair_ps": max(abs(first_shift["pair"]), abs(shift["pair"])),
     }
     if "pair" in restorer_shift:
         figures["pair_restorer_ps"] = abs(restorer_shift["pair"])
 
-    # recovery: the least gap at LO from which every wider gap passes the restorer within INTACT_PS
-    judged = sorted((gap[tag], abs(restorer_shift.get(tag, math.inf)) <= INTACT_PS) for tag in gap)
-    passing = [index for index in range(len(judged)) if all(ok for _, ok in judged[index:])]
-    if passing:
-        figures["recovery_ns"] = judged[passing[0]][0]
+    # least gap at VIN after a 4 ns pulse from which every wider gap leaves two pulses, both edges within INTACT_PS
+    intact = {tag: pulses[tag] == 2 and max(abs(first_shift[tag]), abs(shift[tag])) <= INTACT_PS for tag in GAP_SLOTS}
+    least = least_passing([(ns[f"spacing_{tag}"] - ns[f"width_in_{tag}"], intact[tag]) for tag in GAP_SLOTS])
+    if least is not None:
+        figures["pair_gap_ns"] = least
+
+    # recovery at LO, as a gap after a 4 ns pulse and as a spacing of leading edges after any first pulse; where
+    # the least gap that the line passes already passes the restorer, the recovery lies at or below it
+    def passes(tag):
+        return abs(restorer_shift.get(tag, math.inf)) <= INTACT_PS
+
+    gaps = [tag for tag in GAP_SLOTS if tag in gap]
+    if gaps:
+        figures["least_gap_lo_ns"] = min(gap[tag] for tag in gaps)
+    recovery = least_passing([(gap[tag], passes(tag)) for tag in gaps])
+    if recovery is not None:
+        figures["recovery_ns"] = recovery
+    if spacing_lo:
+        figures["least_spacing_lo_ns"] = min(spacing_lo.values())
+    judged = [(spacing_lo[tag], passes(tag)) for tag in spacing_lo]
+    recovery = least_passing(judged)
+    if recovery is not None:
+        figures["recovery_spacing_ns"] = recovery
+    failed = [spacing for spacing, ok in judged if not ok]
+    if failed:
+        figures["failed_spacing_ns"] = max(failed)
     return figures
 
 
