@@ -31,8 +31,8 @@ def mirrored_ua(nominal_ua, device, diode):
     return nominal_ua * (device["w"] / device["l"]) / (diode["w"] / diode["l"])
 
 
-def estimate(config, vdd):
-    """Times in ns. The node capacitance is the MIM alone, and every threshold is VDD/2."""
+def estimate(config, vdd, trim_wiring_ff=0.0, hold_wiring_ff=0.0):
+    """Times in ns. A node holds its MIM and the given wiring, and every threshold is VDD/2."""
     try:
         nominal = config["line"]["bias"]["nominal_ua"]
         unit, trim, stretch = config["line"]["unit"], config["stage"]["trim"], config["stage"]["stretch"]
@@ -41,8 +41,10 @@ def estimate(config, vdd):
         trim_ff, hold_ff = mim_ff(trim["mim"]), mim_ff(stretch["mim"])
     except (KeyError, TypeError, ZeroDivisionError) as error:
         raise EstimateError(f"configuration lacks a restorer size or the bias: {error!r}")
-    if min(trim_ua, hold_ua, trim_ff, hold_ff, vdd) <= 0:
+    if min(trim_ua, hold_ua, trim_ff, hold_ff, vdd) <= 0 or min(trim_wiring_ff, hold_wiring_ff) < 0:
         raise EstimateError("currents, capacitances and the supply must all be positive")
+    trim_ff += trim_wiring_ff
+    hold_ff += hold_wiring_ff
 
     # the trim node falls to VDD/2 through its starving nfet, then the hold node rises from VSS through its
     # starving pfet; a new leading edge passes intact once the hold node is back at VDD
@@ -75,19 +77,19 @@ def agreement(measured_ns, estimated_ns):
 
 
 def main(argv):
-    """recovery.py VDD FIRST_NS [MEASURED_SPACING_NS]"""
-    if len(argv) not in (3, 4):
-        print("usage: recovery.py VDD FIRST_NS [MEASURED_SPACING_NS]", file=sys.stderr)
+    """recovery.py VDD FIRST_NS TRIM_WIRING_FF HOLD_WIRING_FF [MEASURED_SPACING_NS]"""
+    if len(argv) not in (5, 6):
+        print("usage: recovery.py VDD FIRST_NS TRIM_WIRING_FF HOLD_WIRING_FF [MEASURED_SPACING_NS]", file=sys.stderr)
         return 2
     try:
         numbers = [float(word) for word in argv[1:]]
         if not all(math.isfinite(number) for number in numbers):
             raise ValueError("every argument must be a finite number")
         config = tomllib.loads(CONFIG.read_text())
-        figures = estimate(config, numbers[0])
+        figures = estimate(config, *numbers[:1], *numbers[2:4])
         figures["recovery_ns"] = recovery_ns(figures, numbers[1])
-        if len(numbers) == 3:
-            figures["ratio"] = agreement(numbers[2], figures["spacing_ns"])
+        if len(numbers) == 5:
+            figures["ratio"] = agreement(numbers[4], figures["spacing_ns"])
     except (OSError, ValueError, tomllib.TOMLDecodeError, EstimateError) as error:
         print(f"recovery: {error}", file=sys.stderr)
         return 1

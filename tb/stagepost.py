@@ -319,8 +319,10 @@ def restorer_figures(text):
     if "pair" in restorer_shift:
         figures["pair_restorer_ps"] = abs(restorer_shift["pair"])
 
-    # least gap at VIN after a 4 ns pulse from which every wider gap leaves two pulses, both edges within INTACT_PS
-    intact = {tag: pulses[tag] == 2 and max(abs(first_shift[tag]), abs(shift[tag])) <= INTACT_PS for tag in GAP_SLOTS}
+    # least gap at VIN after a 4 ns pulse from which every wider gap leaves two pulses and the second edge no more
+    # than INTACT_PS early. A gap that the line narrows and a hold that has not recharged both pull that edge
+    # early, while the shared bench bias moves both edges of a pair either way, whatever the gap.
+    intact = {tag: pulses[tag] == 2 and shift[tag] >= -INTACT_PS for tag in GAP_SLOTS}
     least = least_passing([(ns[f"spacing_{tag}"] - ns[f"width_in_{tag}"], intact[tag]) for tag in GAP_SLOTS])
     if least is not None:
         figures["pair_gap_ns"] = least

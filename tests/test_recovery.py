@@ -37,6 +37,15 @@ def test_hold_follows_its_own_sizes():
     assert figures["trim_ns"] == pytest.approx(MIM_FF * 0.9 / STARVED_UA, rel=1e-9)
 
 
+def test_wiring_adds_to_each_node():
+    figures = recovery.estimate(CONFIG, 1.8, trim_wiring_ff=10.0, hold_wiring_ff=5.0)
+    assert figures["trim_ns"] == pytest.approx((MIM_FF + 10.0) * 0.9 / STARVED_UA, rel=1e-9)
+    assert figures["hold_ns"] == pytest.approx((MIM_FF + 5.0) * 0.9 / STARVED_UA, rel=1e-9)
+    assert figures["reset_ns"] == pytest.approx((MIM_FF + 10.0) * 0.9 / 216.7, rel=1e-9)
+    with pytest.raises(EstimateError, match="positive"):
+        recovery.estimate(CONFIG, 1.8, hold_wiring_ff=-1.0)
+
+
 def test_recovery_after_a_first_pulse():
     figures = recovery.estimate(CONFIG, 1.8)
     assert recovery.recovery_ns(figures, 4.0) == pytest.approx(figures["spacing_ns"] - 4.0, rel=1e-9)
@@ -90,18 +99,19 @@ def test_zero_current():
 
 
 def test_main_prints_the_figures(capsys):
-    assert recovery.main(["recovery.py", "1.8", "4.1", "4.3"]) == 0
+    assert recovery.main(["recovery.py", "1.8", "4.1", "0", "0", "4.3"]) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["spacing_ns"]) == pytest.approx(3 * MIM_FF * 0.9 / STARVED_UA, rel=1e-5)
     assert float(lines["ratio"]) == pytest.approx(4.3 / float(lines["spacing_ns"]), rel=1e-5)
 
 
 @pytest.mark.parametrize("argv, status", [
-    (["recovery.py", "1.8"], 2),
-    (["recovery.py", "1.8", "four"], 1),
-    (["recovery.py", "nan", "4.1"], 1),
-    (["recovery.py", "1.8", "4.1", "9.0"], 1),
-    (["recovery.py", "1.8", "1.0"], 1),
+    (["recovery.py", "1.8", "4.1"], 2),
+    (["recovery.py", "1.8", "four", "0", "0"], 1),
+    (["recovery.py", "nan", "4.1", "0", "0"], 1),
+    (["recovery.py", "1.8", "4.1", "0", "0", "9.0"], 1),
+    (["recovery.py", "1.8", "1.0", "0", "0"], 1),
+    (["recovery.py", "1.8", "4.1", "-1", "0"], 1),
 ])
 def test_main_fails(capsys, argv, status):
     assert recovery.main(argv) == status
@@ -110,9 +120,9 @@ def test_main_fails(capsys, argv, status):
 
 def test_main_without_config(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(recovery, "CONFIG", tmp_path / "missing.toml")
-    assert recovery.main(["recovery.py", "1.8", "4.1"]) == 1
+    assert recovery.main(["recovery.py", "1.8", "4.1", "0", "0"]) == 1
     garbled = tmp_path / "garbled.toml"
     garbled.write_text("[stage\n")
     monkeypatch.setattr(recovery, "CONFIG", garbled)
-    assert recovery.main(["recovery.py", "1.8", "4.1"]) == 1
+    assert recovery.main(["recovery.py", "1.8", "4.1", "0", "0"]) == 1
     assert capsys.readouterr().out == ""

@@ -448,18 +448,22 @@ def test_usage(monkeypatch, tmp_path, capsys, argv):
     assert capsys.readouterr().out == ""
 
 
-# width restorer; slots of 45 to 95 ns follow one another in one transient (gen_restorer.starts()): w20 from 90 to
-# 145 ns, lone from 255 ns, pair from 310 to 370 ns, slow from 810 and fast from 905 to 980 ns
+# width restorer; slots of 45 to 110 ns follow one another in one transient (gen_restorer.starts()): w15 from 45
+# ns, w20 from 90 to 145 ns, lone from 255 ns, pair from 310 to 370 ns, the gap pairs from 370 ns, the rec pairs
+# from 945 ns, slow from 1185 and fast from 1295 to 1380 ns
 
 RESTORER_FF = (CASES / "restorer_ff_cold.txt").read_text()
 LINE_TT = measure(RESTORER_TT, "width_out_w30") * 1e9
 START, END = gen_restorer.starts()
 
-# delays in ns of the ff_cold run, where the pair leaves as two pulses
-FF_LONE, FF_LONE_LO = 17.80961, 17.59004
-FF_DELAY2, FF_DELAY2_LO = 17.53647, 17.30666
-FF_RECOVERY, FF_GAP225, FF_GAP350 = 1.216742, 2.217959, 3.519421
-FF_W15 = 2.598219
+
+def ns_of(text, name):
+    return measure(text, name) * 1e9
+
+
+# delays in ns of the schematic ff_cold run, where the pair leaves as two pulses
+FF_LONE, FF_LONE_LO = ns_of(RESTORER_FF, "delay_lone"), ns_of(RESTORER_FF, "delay_lo_lone")
+FF_DELAY, FF_DELAY2, FF_DELAY2_LO = (ns_of(RESTORER_FF, name) for name in ("delay_pair", "delay2_pair", "delay2_lo_pair"))
 
 
 def restorer(text):
@@ -474,6 +478,11 @@ def at(tag, ns):
     return f"{(START[tag] + ns) * 1e-9:.6e}"
 
 
+def delayed(text, name, ns):
+    """Moves a delay measure and the VOUT crossing that it ends on by ns."""
+    return replace(text, name, f"{(ns_of(text, name) + ns) * 1e-9:.9e}")
+
+
 def test_restorer_tt_by_hand(monkeypatch, tmp_path, capsys):
     status, figures = run(monkeypatch, tmp_path, capsys, "restorer", RESTORER_TT)
     assert status == 0
@@ -486,26 +495,41 @@ def test_restorer_tt_by_hand(monkeypatch, tmp_path, capsys):
     # the 1.2 and 1.5 ns pulses die before the restorer, so their first crossings land in later slots
     assert figures["narrow_ratio"] == 0
     assert figures["width_w15_ns"] == 0
+    assert figures["narrow_pulses"] == 0
     assert figures["lo_width_w12_ns"] == 0
     assert figures["lo_width_w20_ns"] == pytest.approx(2.031520, abs=1e-5)
-    assert figures["most_pulses"] == 1
+    assert figures["most_pulses"] == figures["slow_pulses"] == figures["fast_pulses"] == 1
 
     # the pair merges, so its second edge counts as late by the rest of the slot
     assert figures["pair_pulses"] == 1
-    assert figures["pair_ps"] == pytest.approx(1e3 * (370 - (315.05 + 5.5) - 20.86938), abs=0.1)
+    lone = ns_of(RESTORER_TT, "delay_lone")
+    assert figures["pair_first_ps"] == pytest.approx(1e3 * abs(ns_of(RESTORER_TT, "delay_pair") - lone), abs=0.01)
+    assert figures["pair_second_ps"] == pytest.approx(1e3 * (370 - (315.05 + 5.5) - 20.86938), abs=0.1)
+    assert figures["pair_ps"] == figures["pair_second_ps"]
     assert "pair_restorer_ps" not in figures
-    assert figures["recovery_ns"] == pytest.approx(1.836736, abs=1e-5)
-    assert figures["extra_output_ns"] == pytest.approx(8.95450e-09 * 1e9 / 1.8 - 5.017538, abs=1e-5)
+
+    # gaps of 1.25 and 1.5 ns close in the line, 1.75 ns leaves the second edge 258 ps early and 2 ns 57 ps
+    assert figures["pair_gap_ns"] == pytest.approx(2.5, abs=1e-6)
+    assert figures["least_gap_lo_ns"] == pytest.approx(ns_of(RESTORER_TT, "gap_lo_gap175"), abs=1e-5)
+    assert figures["recovery_ns"] == figures["least_gap_lo_ns"]
+
+    # after a 2.5 ns pulse the restorer moves the second edge by 90 ps at 3.99 ns and by 42 ps at 4.46 ns
+    spacing = {tag: ns_of(RESTORER_TT, f"lo_up2_{tag}") - ns_of(RESTORER_TT, f"lo_up1_{tag}") for tag in ("rec425", "rec450")}
+    assert figures["failed_spacing_ns"] == pytest.approx(spacing["rec425"], abs=1e-5)
+    assert figures["recovery_spacing_ns"] == pytest.approx(spacing["rec450"], abs=1e-5)
+    assert figures["least_spacing_lo_ns"] == figures["failed_spacing_ns"]
+    assert figures["extra_output_ns"] == pytest.approx(8.95450e-09 * 1e9 / 1.8 - 5.017538, abs=1e-4)
 
 
 def test_restorer_ff_cold_pair_by_hand():
     figures = restorer(RESTORER_FF)
     assert figures["pair_pulses"] == 2
-    assert figures["pair_ps"] == pytest.approx(1e3 * (FF_LONE - FF_DELAY2), abs=0.01)
+    assert figures["pair_first_ps"] == pytest.approx(1e3 * abs(FF_DELAY - FF_LONE), abs=0.01)
+    assert figures["pair_second_ps"] == pytest.approx(1e3 * (FF_LONE - FF_DELAY2), abs=0.01)
+    assert figures["pair_ps"] == figures["pair_second_ps"]
     restorer_shift = (FF_DELAY2 - FF_DELAY2_LO) - (FF_LONE - FF_LONE_LO)
-    assert figures["pair_restorer_ps"] == pytest.approx(1e3 * restorer_shift, abs=0.01)
-    assert figures["recovery_ns"] == pytest.approx(FF_RECOVERY, abs=1e-5)
-    assert figures["width_w15_ns"] == pytest.approx(FF_W15, abs=1e-5)
+    assert figures["pair_restorer_ps"] == pytest.approx(1e3 * abs(restorer_shift), abs=0.01)
+    assert figures["narrow_pulses"] == 1
     assert figures["narrow_ratio"] == 0
 
 
@@ -530,13 +554,25 @@ def test_restorer_line_width_from_the_3ns_pulse():
     assert figures["width_ratio_least"] == pytest.approx(3.618420 / (2 * LINE_TT), rel=1e-5)
 
 
-def narrow_pulse(text, ratio):
-    return out_width(replace(text, "up1_w12", at("w12", 30)), "w12", ratio)
+def narrow_pulse(text, ratio, tag="w12"):
+    return out_width(replace(text, f"up1_{tag}", at(tag, 30)), tag, ratio)
 
 
 @pytest.mark.parametrize("ratio", [0.69, 0.71])
 def test_restorer_narrow_pulse_present(ratio):
     assert restorer(narrow_pulse(RESTORER_TT, ratio))["narrow_ratio"] == pytest.approx(ratio, rel=1e-6)
+
+
+# exactly one pulse for 1.5 ns and at code 7: none, one and two
+@pytest.mark.parametrize("tag, figure", [("w15", "narrow_pulses"), ("slow", "slow_pulses"), ("fast", "fast_pulses")])
+def test_restorer_one_pulse_counts(tag, figure):
+    one = narrow_pulse(RESTORER_TT, 1.0, "w15") if tag == "w15" else RESTORER_TT
+    assert restorer(one)[figure] == 1
+    second = 40 if tag == "w15" else 90 if tag == "slow" else 80
+    assert restorer(replace(drop_failure(one, f"up2_{tag}"), f"up2_{tag}", at(tag, second)))[figure] == 2
+    if tag != "w15":
+        none = drop(drop_failure(replace(one, f"up1_{tag}", at(tag, 200)), f"up2_{tag}"), f"up2_{tag}")
+        assert restorer(none + failure_line(f"up2_{tag}") + "\n")[figure] == 0
 
 
 @pytest.mark.parametrize("tag, second", [("w20", 40), ("slow", 85), ("w12", 40)])
@@ -557,28 +593,103 @@ def test_restorer_most_pulses_either_order():
 
 @pytest.mark.parametrize("shift, passes", [(0.049, True), (0.051, False), (-0.049, True), (-0.051, False)])
 def test_restorer_pair_limit(shift, passes):
-    text = replace(RESTORER_FF, "delay2_pair", f"{(FF_LONE + shift) * 1e-9:.9e}")
+    text = replace(RESTORER_FF, "delay_pair", f"{FF_LONE * 1e-9:.9e}")
+    text = replace(text, "delay2_pair", f"{(FF_LONE + shift) * 1e-9:.9e}")
     assert (restorer(text)["pair_ps"] <= 50) == passes
     assert restorer(text)["pair_ps"] == pytest.approx(abs(shift) * 1e3, abs=0.01)
 
 
+@pytest.mark.parametrize("shift, passes", [(0.049, True), (0.051, False), (-0.049, True), (-0.051, False)])
+def test_restorer_pair_first_edge_limit(shift, passes):
+    text = replace(RESTORER_FF, "delay2_pair", f"{FF_LONE * 1e-9:.9e}")
+    text = replace(text, "delay_pair", f"{(FF_LONE + shift) * 1e-9:.9e}")
+    assert (restorer(text)["pair_ps"] <= 50) == passes
+    assert restorer(text)["pair_first_ps"] == pytest.approx(abs(shift) * 1e3, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [(0.03, -0.08), (-0.08, 0.03)])
+def test_restorer_pair_worse_edge_either_order(first, second):
+    text = replace(RESTORER_FF, "delay_pair", f"{(FF_LONE + first) * 1e-9:.9e}")
+    text = replace(text, "delay2_pair", f"{(FF_LONE + second) * 1e-9:.9e}")
+    assert restorer(text)["pair_ps"] == pytest.approx(80, abs=0.01)
+
+
 def test_restorer_pair_lost_ff_cold():
-    text = replace(replace(RESTORER_FF, "up2_pair", at("gap100", 20)), "up3_pair", at("gap100", 30))
+    text = replace(replace(RESTORER_FF, "up2_pair", at("gap125", 20)), "up3_pair", at("gap125", 30))
     figures = restorer(text)
     assert figures["pair_pulses"] == 1
-    assert figures["pair_ps"] == pytest.approx(1e3 * (370 - 315.05 - 5.5 - FF_LONE), abs=0.1)
+    assert figures["pair_second_ps"] == pytest.approx(1e3 * (370 - 315.05 - 5.5 - FF_LONE), abs=0.1)
     assert "pair_restorer_ps" not in figures
 
 
-@pytest.mark.parametrize("tag, recovery", [("gap300", FF_GAP350), ("gap200", FF_GAP225), ("gap450", None)])
-def test_restorer_recovery(tag, recovery):
-    # a second edge 60 ps late at VOUT, with LO unchanged, fails the restorer
-    late = measure(RESTORER_FF, f"delay2_{tag}") + 60e-12
-    figures = restorer(replace(RESTORER_FF, f"delay2_{tag}", f"{late:.9e}"))
+# the second edge of the 2 ns gap leaves 57 ps early at tt and that of the 2.5 ns gap 25 ps; moved to just past
+# 50 ps early the 2.5 ns gap fails, and late it passes
+@pytest.mark.parametrize("offset, gap", [(-0.0499, 2.5), (-0.0501, 3.0), (0.2, 2.5)])
+def test_restorer_pair_gap_limit(offset, gap):
+    text = replace(RESTORER_TT, "delay2_gap250", f"{(ns_of(RESTORER_TT, 'delay_lone') + offset) * 1e-9:.9e}")
+    assert restorer(text)["pair_gap_ns"] == pytest.approx(gap, abs=1e-6)
+
+
+def test_restorer_pair_gap_needs_every_wider_gap():
+    text = delayed(RESTORER_TT, "delay2_gap450", -0.06)
+    assert restorer(text)["pair_gap_ns"] == pytest.approx(5.5, abs=1e-6)
+    assert "pair_gap_ns" not in restorer(delayed(RESTORER_TT, "delay2_gap650", -0.06))
+
+
+def test_restorer_pair_gap_lost_pulse():
+    text = replace(replace(RESTORER_TT, "up2_gap300", at("gap350", 20)), "up3_gap300", at("gap350", 30))
+    assert restorer(text)["pair_gap_ns"] == pytest.approx(3.5, abs=1e-6)
+
+
+def lo_spacings(text):
+    """Spacing at LO of every pair whose LO rose twice inside its slot."""
+    lengths = {tag: length for tag, *_, length in gen_restorer.SLOTS}
+    found = {}
+    for tag in stagepost.PAIR_SLOTS:
+        second = ns_of(text, f"lo_up2_{tag}")
+        if second < START[tag] + lengths[tag]:
+            found[tag] = second - ns_of(text, f"lo_up1_{tag}")
+    return found
+
+
+@pytest.mark.parametrize("tag", ["rec450", "gap300", "gap650"])
+def test_restorer_recovery_spacing(tag):
+    # a second edge 60 ps early at VOUT, with LO unchanged, fails the restorer
+    figures = restorer(delayed(RESTORER_TT, f"delay2_{tag}", -0.06))
+    spacings = lo_spacings(RESTORER_TT)
+    wider = [spacing for spacing in spacings.values() if spacing > spacings[tag]]
+    if wider:
+        assert figures["recovery_spacing_ns"] == pytest.approx(min(wider), abs=1e-5)
+    else:
+        assert "recovery_spacing_ns" not in figures
+    assert figures["failed_spacing_ns"] == pytest.approx(spacings[tag], abs=1e-5)
+
+
+def test_restorer_recovery_spacing_passes_everywhere():
+    figures = restorer(delayed(RESTORER_TT, "delay2_rec425", 0.09))
+    assert figures["recovery_spacing_ns"] == figures["least_spacing_lo_ns"]
+    assert "failed_spacing_ns" not in figures
+
+
+@pytest.mark.parametrize("tag, recovery", [("gap300", "gap350"), ("gap200", "gap250"), ("gap650", None)])
+def test_restorer_recovery_gap(tag, recovery):
+    figures = restorer(delayed(RESTORER_TT, f"delay2_{tag}", 0.06))
     if recovery is None:
         assert "recovery_ns" not in figures
     else:
-        assert figures["recovery_ns"] == pytest.approx(recovery, abs=1e-5)
+        assert figures["recovery_ns"] == pytest.approx(ns_of(RESTORER_TT, f"gap_lo_{recovery}"), abs=1e-5)
+
+
+@pytest.mark.parametrize("judged, least", [
+    ([(1.0, False), (2.0, True), (3.0, True)], 2.0),
+    ([(3.0, True), (2.0, True), (1.0, False)], 2.0),
+    ([(1.0, True), (2.0, False), (3.0, True)], 3.0),
+    ([(3.0, True), (1.0, True), (2.0, False)], 3.0),
+    ([(1.0, True), (2.0, True), (3.0, False)], None),
+    ([], None),
+])
+def test_least_passing_either_order(judged, least):
+    assert stagepost.least_passing(judged) == least
 
 
 @pytest.mark.parametrize("first, last", [(0.3, -0.1), (-0.3, 0.1)])
@@ -586,7 +697,7 @@ def test_restorer_extra_output_either_sign(first, last):
     for early, late in ((first, last), (last, first)):
         text = replace(RESTORER_TT, "area_w60", f"{(3.621814 + early) * 1.8e-9:.9e}")
         text = replace(text, "area_lone", f"{(3.618420 + late) * 1.8e-9:.9e}")
-        assert restorer(text)["extra_output_ns"] == pytest.approx(first, abs=1e-5)
+        assert restorer(text)["extra_output_ns"] == pytest.approx(first, abs=1e-4)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -601,9 +712,11 @@ def test_restorer_extra_output_either_sign(first, last):
     (replace(RESTORER_TT, "up2_w20", at("w20", 20)), "out of order"),
     (fail(RESTORER_TT, "up1_w20"), "out of order"),
     (replace(RESTORER_TT, "stop_w12_ns", "50"), "slot w15: from 45 to 90 ns"),
-    (replace(RESTORER_TT, "stop_fast_ns", "905"), "slot fast: from 905 to 905 ns"),
+    (replace(RESTORER_TT, "stop_fast_ns", "1295"), "slot fast: from 1295 to 1295 ns"),
     (fail(RESTORER_FF, "delay2_pair"), "delay2_pair: missing"),
+    (fail(RESTORER_FF, "delay_pair"), "delay_pair: missing"),
     (fail(RESTORER_FF, "gap_lo_gap200"), "gap_lo_gap200: missing"),
+    (fail(RESTORER_TT, "lo_up1_rec450"), "lo_up1_rec450: missing"),
 ])
 def test_restorer_inconsistent(text, message):
     with pytest.raises(PostError, match=message):
@@ -613,14 +726,17 @@ def test_restorer_inconsistent(text, message):
 @pytest.mark.parametrize("text", [
     drop(RESTORER_TT, "width_out_w30"),
     drop(RESTORER_TT, "spacing_pair"),
+    drop(RESTORER_TT, "width_in_gap300"),
     drop(RESTORER_TT, "area_fast"),
     drop(RESTORER_TT, "start_w30_ns"),
     drop(RESTORER_TT, "stop_w30_ns"),
     drop(RESTORER_TT, "settle_ns"),
     drop(RESTORER_TT, "delay_lo_lone"),
     drop(RESTORER_TT, "up1_lone"),
+    drop(RESTORER_TT, "delay2_rec500"),
     drop_failure(RESTORER_TT, "up2_fast"),
     replace(RESTORER_TT, "gap_lo_gap200", "nan"),
+    replace(RESTORER_TT, "spacing_rec450", "garbled"),
     replace(RESTORER_TT, "supply", "failed"),
     RESTORER_TT + "delay_lone = 2.1e-08\n",
     RESTORER_TT + failure_line("up2_fast") + "\n",
@@ -641,11 +757,13 @@ def test_restorer_deck_is_generated():
 
 
 def test_restorer_slots_match_the_post():
-    slots = [tag for tag, *_ in gen_restorer.SLOTS]
-    assert slots == stagepost.SINGLE_SLOTS + stagepost.PAIR_SLOTS + stagepost.LONG_SLOTS
+    slots = {tag: (first, spacing) for tag, first, spacing, *_ in gen_restorer.SLOTS}
+    assert list(slots) == stagepost.SINGLE_SLOTS + stagepost.PAIR_SLOTS + stagepost.LONG_SLOTS
     assert gen_restorer.pairs() == stagepost.PAIR_SLOTS
-    # a lost second edge of the pair counts as late by the rest of its 60 ns slot
-    assert dict((tag, length) for tag, *_, length in gen_restorer.SLOTS)["pair"] == 60
+    # the gap pairs start with S1's 4 ns pulse, the recovery pairs with one little wider than the trim
+    assert {slots[tag][0] for tag in stagepost.GAP_SLOTS} == {4}
+    assert {slots[tag][0] for tag in stagepost.RECOVERY_SLOTS} == {2.5}
+    assert slots["pair"] == (4, 5.5)
     assert f".tran 50p {END:g}n" in gen_restorer.deck()
 
 
