@@ -11,7 +11,7 @@ CONFIG = pathlib.Path(__file__).resolve().parents[1] / "config/default.toml"
 MIM_FF_PER_UM2 = 2.0
 MIM_GROWTH_UM = 0.15
 
-# the trim's pfet switch (W 1.5, L 0.15) at |VGS| 1.8 V and |VDS| 0.9 V, tt and 27 C (run RH1 of doc/stage.rst)
+# the trim's pfet switch (W 1.5, L 0.15) at VGS = -1.8 V and VDS = -0.9 V, tt and 27 C (run RH1 of doc/stage.rst)
 SWITCH_UA = 216.7
 
 # a measured recovery this far from the estimate, either way, points at the bench or at the estimate

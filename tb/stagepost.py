@@ -254,6 +254,8 @@ def restorer_figures(text):
         crossings = 3 if tag in PAIR_SLOTS else 2
         times = [ns.get(f"up{index}_{tag}") for index in range(1, crossings + 1)]
         found = slot_crossings(times, start, end, tag)
+        if found and found[0] < edge:
+            raise PostError(f"slot {tag}: VOUT rose before its input, so the slot ahead of it is too short")
         pulses[tag] = len(found)
 
         # a lost pulse reads as zero width; a pulse that is still high at the slot end spoils the next slot
@@ -277,7 +279,7 @@ def restorer_figures(text):
     if pulses["lone"] != 1:
         raise PostError(f"slot lone: {pulses['lone']} pulses, where the pairs need exactly one to compare with")
     lone, lone_lo = needed("delay_lone", "so the lone pulse has no delay"), ns["delay_lo_lone"]
-    first_shift, shift, restorer_shift, gap, spacing_lo = {}, {}, {}, {}, {}
+    first_shift, shift, line_shift, restorer_shift, gap, spacing_lo = {}, {}, {}, {}, {}, {}
     for tag in PAIR_SLOTS:
         start, end = bounds[tag]
         first, second = ns[f"edge_{tag}"], ns[f"edge_{tag}"] + ns[f"spacing_{tag}"]
@@ -293,8 +295,9 @@ def restorer_figures(text):
         if start <= ns.get(f"lo_up2_{tag}", math.inf) < end:
             gap[tag] = needed(f"gap_lo_{tag}", "where LO rose twice")
             spacing_lo[tag] = ns[f"lo_up2_{tag}"] - needed(f"lo_up1_{tag}", "where LO rose twice")
+            line_shift[tag] = 1e3 * (needed(f"delay2_lo_{tag}", "where LO rose twice") - lone_lo)
             if pulses[tag] >= 2:
-                through = needed(f"delay2_{tag}", "where VOUT rose twice") - needed(f"delay2_lo_{tag}", "where LO rose twice")
+                through = needed(f"delay2_{tag}", "where VOUT rose twice") - ns[f"delay2_lo_{tag}"]
                 restorer_shift[tag] = 1e3 * (through - (lone - lone_lo))
 
     figures = {
@@ -319,11 +322,14 @@ def restorer_figures(text):
     if "pair" in restorer_shift:
         figures["pair_restorer_ps"] = abs(restorer_shift["pair"])
 
-    # least gap at VIN after a 4 ns pulse from which every wider gap leaves two pulses and the second edge no more
-    # than INTACT_PS early. A gap that the line narrows and a hold that has not recharged both pull that edge
-    # early, while the shared bench bias moves both edges of a pair either way, whatever the gap.
-    intact = {tag: pulses[tag] == 2 and shift[tag] >= -INTACT_PS for tag in GAP_SLOTS}
-    least = least_passing([(ns[f"spacing_{tag}"] - ns[f"width_in_{tag}"], intact[tag]) for tag in GAP_SLOTS])
+    # least gap at VIN after a 4 ns pulse from which every wider gap leaves two pulses, the line puts the second
+    # edge at LO no more than INTACT_PS early and the restorer moves it by no more than INTACT_PS. The line's late
+    # shifts are left out, because the shared bench bias moves both edges of a pair either way, whatever the gap.
+    def intact(tag):
+        return (pulses[tag] == 2 and line_shift.get(tag, -math.inf) >= -INTACT_PS
+                and abs(restorer_shift.get(tag, math.inf)) <= INTACT_PS)
+
+    least = least_passing([(ns[f"spacing_{tag}"] - ns[f"width_in_{tag}"], intact(tag)) for tag in GAP_SLOTS])
     if least is not None:
         figures["pair_gap_ns"] = least
 

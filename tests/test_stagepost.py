@@ -622,18 +622,34 @@ def test_restorer_pair_lost_ff_cold():
     assert "pair_restorer_ps" not in figures
 
 
-# the second edge of the 2 ns gap leaves 57 ps early at tt and that of the 2.5 ns gap 25 ps; moved to just past
-# 50 ps early the 2.5 ns gap fails, and late it passes
-@pytest.mark.parametrize("offset, gap", [(-0.0499, 2.5), (-0.0501, 3.0), (0.2, 2.5)])
-def test_restorer_pair_gap_limit(offset, gap):
-    text = replace(RESTORER_TT, "delay2_gap250", f"{(ns_of(RESTORER_TT, 'delay_lone') + offset) * 1e-9:.9e}")
-    assert restorer(text)["pair_gap_ns"] == pytest.approx(gap, abs=1e-6)
+def second_edge(text, tag, line_ps, restorer_ps):
+    """Puts the second edge of a pair line_ps from the lone pulse at LO and restorer_ps from it through the restorer."""
+    lone, lone_lo = ns_of(text, "delay_lone"), ns_of(text, "delay_lo_lone")
+    at_lo = lone_lo + line_ps / 1e3
+    text = replace(text, f"delay2_lo_{tag}", f"{at_lo * 1e-9:.9e}")
+    return replace(text, f"delay2_{tag}", f"{(at_lo + lone - lone_lo + restorer_ps / 1e3) * 1e-9:.9e}")
+
+
+# at tt the line puts the second edge of the 2 ns gap 55 ps early at LO and that of the 2.5 ns gap 27 ps; the
+# 2.5 ns gap fails just past 50 ps early at LO and past 50 ps either way through the restorer
+@pytest.mark.parametrize("line_ps, restorer_ps, gap", [
+    (-49.9, 0.0, 2.5), (-50.1, 0.0, 3.0), (200.0, 0.0, 2.5),
+    (0.0, -49.9, 2.5), (0.0, -50.1, 3.0), (0.0, 49.9, 2.5), (0.0, 50.1, 3.0),
+])
+def test_restorer_pair_gap_limit(line_ps, restorer_ps, gap):
+    assert restorer(second_edge(RESTORER_TT, "gap250", line_ps, restorer_ps))["pair_gap_ns"] == pytest.approx(gap, abs=1e-6)
+
+
+def test_restorer_pair_gap_line_and_restorer_do_not_cancel():
+    # late in the line and early through the restorer, about on time at VOUT
+    figures = restorer(second_edge(RESTORER_TT, "gap250", 60.0, -60.0))
+    assert figures["pair_gap_ns"] == pytest.approx(3.0, abs=1e-6)
 
 
 def test_restorer_pair_gap_needs_every_wider_gap():
-    text = delayed(RESTORER_TT, "delay2_gap450", -0.06)
+    text = second_edge(RESTORER_TT, "gap450", 0.0, -60.0)
     assert restorer(text)["pair_gap_ns"] == pytest.approx(5.5, abs=1e-6)
-    assert "pair_gap_ns" not in restorer(delayed(RESTORER_TT, "delay2_gap650", -0.06))
+    assert "pair_gap_ns" not in restorer(second_edge(RESTORER_TT, "gap650", -60.0, 0.0))
 
 
 def test_restorer_pair_gap_lost_pulse():
@@ -717,6 +733,8 @@ def test_restorer_extra_output_either_sign(first, last):
     (fail(RESTORER_FF, "delay_pair"), "delay_pair: missing"),
     (fail(RESTORER_FF, "gap_lo_gap200"), "gap_lo_gap200: missing"),
     (fail(RESTORER_TT, "lo_up1_rec450"), "lo_up1_rec450: missing"),
+    (replace(RESTORER_TT, "up1_slow", at("slow", 3)), "slot slow: VOUT rose before its input"),
+    (replace(RESTORER_TT, "up1_w20", at("w20", 4)), "slot w20: VOUT rose before its input"),
 ])
 def test_restorer_inconsistent(text, message):
     with pytest.raises(PostError, match=message):
