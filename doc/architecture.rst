@@ -66,10 +66,38 @@ Frame timing
 A frame must keep the following rules:
 
 * ARM rises at least 1.5 dead times before GATE, so that a clamped cathode is back within 10% of Ve when the window opens.
-* GATE stays high for the window τg, with τg + w_line + 2 ns ≤ τd, where w_line is the restored pulse width. This is the window rule, and the width restorer sets its final form.
+* GATE stays high for the window τg, with τg ≤ τd - w_inj,max - max(w_crit, t_rec). This is the window rule. w_inj,max is the widest pulse that P injects at X, w_crit the least gap after it that the line carries at the setting in use, and t_rec the width restorer's recovery after it (see Width restorer).
 * ARM falls only after GATE has fallen.
 * GATE rises again no sooner than N τd + τg + t_inj + t_buf + w_line + t_rec after its previous rise, where t_rec is the recovery time of the width restorer. τd here is the actual stage delay, as calibrated, and not its nominal value. A shorter period lets pulses of the previous frame that are still in the line mix with the new one.
 * The calibration pulse on LINE_IN (see Timing and decode) is sent only after the last pulse of a frame has left OUT, and the next GATE rise waits until it has left as well.
+
+A pulse injected in stage j late in the window and the pulse of stage j - 1 from early in it reach node X of stage j τd - τg apart, the injected one first. The gap between them must pass the line and the restorer of every later stage. The stage bench measures max(w_crit, t_rec) as one figure, the least gap at VIN after a 4 ns pulse from which every wider gap leaves the stage as a second pulse, with its leading edge no more than 50 ps early at the line output and moved by no more than 50 ps through the restorer (``doc/stage.rst``, Width restorer). On the extracted stage at code 4 and mid TUNE:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - τd at code 4 (ns)
+     - w_inj at X (ns)
+     - least gap (ns)
+     - τd - τg at least (ns)
+   * - tt
+     - 26.81
+     - 5.00
+     - 3.0
+     - 8.0
+   * - ss_hot
+     - 31.97
+     - 6.51
+     - 4.5, and 5.5 at the bias cell's current
+     - 11.0, and 12.0 at the bias cell's current
+   * - ff_cold
+     - 22.89
+     - 3.67
+     - 2.5
+     - 6.5
+
+τd and the least gap come from run RX2 with the bench bias, an ideal 49 uA at every corner, and w_inj from the injection bench with the bias cell (run RI1 of ``doc/stage.rst``, the larger of Ve = 2.3 and 3.3 V). At ss_hot the bias cell's line current is 16% below the bench bias, and with it the least gap is 5.5 ns (run RX4). At ff_cold the injected pulse is narrower than the bench's 4 ns, so the restorer may need up to 0.33 ns more gap there, which the last column includes. At τd = 25 ns the window may therefore last at most 13.0 ns, against the 19.5 ns that the plan assumed. The figures hold at code 4 and mid TUNE. At the slowest setting the line loses pulses narrower than 3.0 to 3.5 ns (``doc/line.rst``) and w_inj widens with the lower current, so the rule needs that setting's own figures, which no bench measures yet.
 
 SPAD model
 ~~~~~~~~~~
@@ -222,13 +250,13 @@ A pulse at least as wide as the trim leaves at w_line, and a narrower one leaves
 
 The restorer must meet these requirements:
 
-* Two pulses whose leading edges are 5.5 ns apart, the least spacing the window rule allows, leave as two pulses with both leading edges intact. This happens at τd = 25 ns and τg = 19.5 ns, when a pulse injected in stage 1 (w_inj = 4 ns) and the pulse from stage 0 enter stage 1's line 5.5 ns apart. A stretch ahead of the trim would merge them and drop the second, and at spacings of 6.5 to 10 ns delay its leading edge by up to 3.5 ns.
-* Its recovery time t_rec, from the input falling to the point where a new leading edge passes intact, must be at most 1.5 ns, the gap that a 4 ns pulse leaves before a second pulse 5.5 ns behind it. Once t_rec is measured, the window rule becomes τg + w_max + t_rec ≤ τd, where w_max is the widest pulse that enters a restorer (w_inj together with the widening of one line).
-* Exactly one pulse leaves the stage at the longest code (DSEL = 7) and at both TUNE ends.
+* Two pulses whose leading edges are 5.5 ns apart leave as two pulses with both leading edges within 50 ps of where one pulse alone leaves (case S1 of ``doc/design_review.rst``). This happens at τd = 25 ns and τg = 19.5 ns, when a pulse injected in stage 1 (w_inj = 4 ns) and the pulse from stage 0 enter stage 1's line 5.5 ns apart. A stretch ahead of the trim would merge them and drop the second, and at spacings of 6.5 to 10 ns delay its leading edge by up to 3.5 ns.
+* A 1.5 ns pulse leaves as one pulse, and exactly one pulse leaves the stage at the longest code (DSEL = 7) and at both TUNE ends (S3).
+* Its recovery time t_rec, from the input falling to the point where a new leading edge passes within 50 ps, is measured and enters the window rule (Frame timing).
 
-Only the leading edge carries timing, and it passes the restorer through two gates (the trim and the hold).
+Only the leading edge carries timing, and it passes the restorer through two gates (the trim and the hold). The restorer recovers once the hold node has recharged, so its recovery is a spacing of leading edges at LO, about the trim delay and twice the hold time, whatever the width of the first pulse. t_rec after a pulse of width w at LO is that spacing less w, and at least the trim's reset, some 0.1 ns. ``tb/recovery.py`` estimates the spacing by hand from the sizes and the wiring of the two nodes.
 
-On the schematic stage (``doc/stage.rst``) inputs of 2 ns and more leave at w_line within 7%, and no input gives two pulses. The first requirement is not met yet. At tt and ss_hot the 1.5 ns gap of the 5.5 ns pair closes in the line before the restorer, and t_rec is 1.84 ns at tt, 1.53 ns at ss_hot and 1.22 ns at ff_cold. The gap that the window rule leaves must therefore cover both the line's critical width at its slowest setting and t_rec, and the rule is to be set from the extracted stage.
+On the extracted stage (``doc/stage.rst``, run RX2) inputs of 3 ns and more leave at w_line within 1.5%, and exactly one pulse leaves at code 7 at both current ends at tt, ss_hot and ff_cold. w_line is 4.29 to 5.39 ns, the recovery spacing 6.4 to 7.0 ns at tt, 7.4 to 8.5 ns at ss_hot and 5.5 to 6.5 ns at ff_cold, and t_rec after a 4 ns pulse 1.7 to 2.3 ns at tt and 2.7 to 3.6 ns at ss_hot. The first two requirements are missed, in the line ahead of the restorer. The 1.5 ns gap of the 5.5 ns pair and a 1.5 ns pulse both die in the line at all three corners, and at tt code 5 at the high current, the fastest setting near 25 ns, still closes gaps of 1.75 ns (run RX3). Meeting S1 would take a line of faster units, and a new line layout. The window rule instead keeps the gap that the stage passes, and the rows ``restorer_pair_ps`` and ``restorer_narrow_pulses`` stay listed misses. The two pulses of a pair also move each other by up to about 100 ps through the shared bias lines at any gap, so the 50 ps of S1 depends on the bias cell as well.
 
 Bias cell
 ---------
@@ -248,12 +276,12 @@ A pulse injected in stage j at TOA(j) after GATE rises leaves the column at::
 
    t_out(j) = TOA(j) + t_inj + (N - j) τd + t_buf
 
-where t_inj runs from the avalanche to node X and t_buf is the output buffer delay. The decoder assigns each pulse to slot k = N - j by its time after GATE and reports an empty slot as a stage that did not fire. Under the window rule, pulses of different stages never share a slot or touch. The slot guard time t_guard = τd - τg separates the last pulse of one slot from the first of the next (5.5 ns at τd = 25 ns and τg = 19.5 ns).
+where t_inj runs from the avalanche to node X and t_buf is the output buffer delay. The decoder assigns each pulse to slot k = N - j by its time after GATE and reports an empty slot as a stage that did not fire. Under the window rule, pulses of different stages never share a slot or touch. The slot guard time t_guard = τd - τg separates the last pulse of one slot from the first of the next, at least 12.0 ns at ss_hot under the window rule (Frame timing).
 
 A change δ of τd moves the pulse of stage j by (N - j) δ. A 3% change, within the drift row, moves stage 0 of an 8-stage column by 6 ns into the slot of stage 1, where it decodes as a valid time in the wrong pixel, and at 16 stages 1.5% is enough. The decoder therefore does not use a fixed τd:
 
 * LINE_IN carries a calibration pulse between frames. Its transit through the column is N τd + t_buf, and the decoder uses the τd measured from it.
-* τd may move by at most t_guard / N between calibrations. At τd = 25 ns and τg = 19.5 ns this is 0.69 ns at N = 8 and 0.34 ns at N = 16.
+* τd may move by at most t_guard / N between calibrations. With the 12.0 ns that the window rule leaves at ss_hot this is 1.5 ns at N = 8 and 0.75 ns at N = 16.
 
 A SPAD can fire twice in one window. With a dead time of 40.6 ns (RC = 17.6 ns) the cathode is back above 2.2 V 18 ns after a photon at Ve = 2.8 V, so a second photon or an afterpulse injects a second pulse into the same slot. The decoder keeps the first pulse of each slot and ignores later ones, so each stage is single-hit within a window, as is the in-pixel converter of "BCD SPAD imager with reconfigurable macropixels for photon counting, timing and coincidence detection" (slide "TDC architecture").
 
@@ -526,7 +554,7 @@ The tuning span depends on how much of the stage delay follows the bias current.
 
 The dead time depends on the resistor corner spread, on the cathode capacitance of the SPAD model and on the 25 fF allowance of the K connection. A different SPAD or a heavier connection needs the quench resistor resized.
 
-The window rule and the frame period depend on the restorer's recovery time, which is unknown until the restorer is simulated.
+The window rule and the frame period depend on the line's critical gap and the restorer's recovery, which are measured at code 4 and mid TUNE only. Two pulses in one line move each other through the shared bias lines, and the bias cell's filter will change that coupling.
 
 Order of work
 -------------

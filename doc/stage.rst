@@ -511,67 +511,233 @@ With ARM rising 70 ns (1.496 dead times) before GATE after a clamp at ss_hot and
 Width restorer
 ~~~~~~~~~~~~~~
 
-``restorer`` drives VIN at code 4 and the nominal current with single pulses, a pair whose leading edges are 5.5 ns apart (4 ns, then 3.5 ns), a lone 3.5 ns pulse to compare the pair with, pairs at gaps of 1 to 4.5 ns for the recovery time, and 3.5 ns at code 7 at both current ends.
+``restorer`` drives VIN at code 4 and the nominal current of the bench bias with single pulses of 1.2 to 6 ns, a lone 3.5 ns pulse to compare the pairs with, the pair of case S1 (4 ns, then 3.5 ns, leading edges 5.5 ns apart, so a gap of 1.5 ns), the same pair at gaps of 1.25 to 6.5 ns, a 2.5 ns and a 3.5 ns pulse 4.25 to 5.5 ns apart, and 3.5 ns at code 7 at both current ends. ``tb/stagepost.py`` prints these figures for the cases of issue 9:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 62
+
+   * - Figure
+     - Case
+     - Meaning
+   * - ``pair_ps``
+     - S1
+     - larger shift of the two leading edges of the 5.5 ns pair against the lone pulse (``pair_first_ps``, ``pair_second_ps``), an edge that does not leave counting as late by the rest of its slot
+   * - ``narrow_pulses``
+     - S3
+     - pulses that leave for a 1.5 ns input, which must be exactly one
+   * - ``slow_pulses``, ``fast_pulses``
+     - S3
+     - pulses that leave for 3.5 ns at code 7 with the low and the high current, each exactly one
+   * - ``pair_gap_ns``
+     - window rule
+     - least gap at VIN after a 4 ns pulse from which every wider gap of the sweep leaves two pulses, with the second edge no more than 50 ps early at LO against the lone pulse and moved by no more than 50 ps through the restorer
+   * - ``recovery_spacing_ns``, ``failed_spacing_ns``
+     - t_rec
+     - least spacing of two leading edges at LO from which every wider pair passes the restorer within 50 ps (LO to VOUT, against the lone pulse), and the widest spacing that failed
+   * - ``recovery_ns``
+     - t_rec
+     - the same for the gap at LO after the 4 ns pulse
+   * - ``least_spacing_lo_ns``, ``least_gap_lo_ns``
+     -
+     - least spacing and gap that the line delivered to LO. A recovery that equals them is a bound, because the line closes every narrower gap.
+
+The stretch rows ``restorer_pair_ps``, ``restorer_narrow_pulses``, ``restorer_slow_pulses`` and ``restorer_fast_pulses`` hold these cases. Run RX2 is the extracted stage of 2dba96f with the deck of 5a4cec7, and run RB2 the schematic with the same deck. The figures of both were read by ``tb/stagepost.py`` of c23b1df.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Netlist (run)
+     - delay (ns)
      - w_line (ns)
-     - 1.2 ns in
-     - 1.5 ns in
-     - 2 ns in
-     - 6 ns in
-     - code 7, low current
-     - code 7, high current
-     - most pulses
+     - 1.5 ns in, pulses
+     - 2 ns in (ns)
+     - code 7, low and high current (ns)
      - pulses of the pair
-     - second edge shift (ps)
-     - t_rec (ns)
+     - pair shift (ps)
+     - least intact gap (ns)
+     - recovery spacing (ns)
+     - t_rec after 4 ns (ns)
    * - tt
+     - schematic (RB2)
+     - 20.87
      - 3.62
-     - lost
-     - lost
+     - 0
      - 3.62
-     - 3.62
-     - 5.02
-     - 2.86
-     - 1
+     - 5.02, 2.86
      - 1
      - 28581
-     - 1.84
+     - 2.5
+     - 3.99 to 4.46
+     - at most 1.42
    * - ss_hot
+     - schematic (RB2)
+     - 24.70
      - 4.06
-     - lost
-     - lost
+     - 0
      - 3.79
-     - 4.05
-     - 5.65
-     - 3.19
-     - 1
+     - 5.65, 3.19
      - 1
      - 24750
-     - 1.53
+     - 2.5
+     - 5.01 to 5.53
+     - at most 1.53
    * - ff_cold
+     - schematic (RB2)
+     - 17.81
      - 3.08
-     - lost
-     - 2.60
-     - 3.08
-     - 3.10
-     - 4.27
-     - 2.44
      - 1
+     - 3.08
+     - 4.27, 2.44
      - 2
      - 273
-     - 1.22
+     - 1.75
+     - at most 4.25
+     - at most 1.22
+   * - tt
+     - extracted (RX2)
+     - 26.81
+     - 4.92
+     - 0
+     - 4.52
+     - 6.79, 3.82
+     - 1
+     - 22642
+     - 3.0
+     - 6.39 to 6.97
+     - 1.73 to 2.33
+   * - ss_hot
+     - extracted (RX2)
+     - 31.97
+     - 5.39
+     - 0
+     - lost
+     - 7.49, 4.23
+     - 1
+     - 17480
+     - 4.5
+     - 7.44 to 8.45
+     - 2.66 to 3.64
+   * - ff_cold
+     - extracted (RX2)
+     - 22.89
+     - 4.29
+     - 0
+     - 4.36
+     - 5.94, 3.34
+     - 1
+     - 26556
+     - 2.5
+     - 5.53 to 6.48
+     - at most 1.93
 
-Inputs of 2 ns and more leave at w_line within 7%, and no slot gives more than one pulse. The 1.2 ns pulse dies in the line before it reaches the restorer at all three corners, and so does the 1.5 ns pulse at tt and ss_hot, which the line's critical width explains (``doc/line.rst``). Issue 3 asked that any pulse wider than w_line - s (1 ns) leave at w_line, which was the rule of the stretch-then-trim restorer. The restorer of the design review (S3) trims first, and only pulses as wide as the trim, about 2 ns, must leave at w_line. The stretch row ``restorer_narrow_width`` keeps the 1 ns wording as a listed miss.
+A range gives the widest spacing or gap that failed and the least from which every wider one passed. Exactly one pulse leaves at code 7 at both current ends at every corner on both netlists, and no single input gives two. The extracted stage is 28 to 29% slower than the schematic, and its restorer gives a w_line 33 to 39% wider, because the wiring adds some 10 fF to each of the two 20 fF MIM nodes of the restorer (10.3 fF on the trim node and 9.8 fF on the hold node in RX2's tt netlist, coupling to other nets included).
 
-The pair misses S1. At tt and ss_hot the 1.5 ns gap between the two pulses closes in the line, before the restorer, so they leave as one pulse. At ff_cold they leave as two, but the second edge is 273 ps early against the lone pulse, of which the restorer adds 10 ps. The recovery time t_rec, the least gap at LO after which a second leading edge passes within 50 ps, is 1.84 ns at tt, 1.53 ns at ss_hot and 1.22 ns at ff_cold, above the 1.5 ns that the window rule assumed at the first two. A gap must therefore be wider than both the line's critical width and t_rec, and the window rule τg + w_line + 2 ns ≤ τd leaves too little. The rule is to be set from these figures, measured again after extraction, when the stage is drawn (``unbuilt:cell:towl_stage``).
+S1 is missed on both netlists. The 1.5 ns gap of the pair closes in the line before it reaches the restorer at all three corners on the extracted stage, and at tt and ss_hot on the schematic. At ff_cold on the schematic the pair leaves as two, but the second edge is 273 ps early, 283 ps of it already at LO and 10 ps less through the restorer. The gap sweep shows how the line treats the gap (second edge against the lone pulse, at LO and at VOUT, in ps, run RX2):
 
-``restorer`` runs its inputs one after another in a single transient (``tb/gen_restorer.py`` writes ``tb/stage_restorer.sp``). Each slot lasts until the stage has had at least 17 ns at ss_hot to settle after its output: 45 ns for the 1.2 and 1.5 ns pulses, 55 ns for the other single pulses and the pairs, 95 ns at code 7 with the low current and 75 ns with the high one, where each pulse still comes 25 ns after its current step. The 5.5 ns pair keeps 60 ns, because a lost second edge counts as late by the rest of its slot. The run is 980 ns long, where the former bench ran 1180 ns in 60 ns slots and two slots of 140 ns at code 7.
+.. list-table::
+   :header-rows: 1
 
-Single pulses in 45 ns slots moved the lone pulse at ss_hot by 2.8 ps and the pair's second edge by 2.1 ps (run RS15), so those slots take 55 ns. Each input in a transient of its own, from its own operating point, saves a little more time (905 ns), but at ff_cold a first pulse after the operating point leaves the stage wider than a later one. The lone pulse came out 8.7 ps wider there and the pair's second edge shift moved from 273 to 276 ps (run RS10), while 120 ns slots in the former bench moved no figure by more than 0.3 ps (run RS17). A column passes later pulses, so the bench keeps the stage in the state that earlier pulses leave.
+   * - Gap at VIN (ns)
+     - tt, LO
+     - tt, VOUT
+     - ss_hot, LO
+     - ss_hot, VOUT
+     - ff_cold, LO
+     - ff_cold, VOUT
+   * - 1.25 to 2.0
+     - closed
+     - closed
+     - closed
+     - closed
+     - closed
+     - closed
+   * - 2.5
+     - -100
+     - -173
+     - closed
+     - closed
+     - -20
+     - -48
+   * - 3.0
+     - -3
+     - -47
+     - -229
+     - -325
+     - +36
+     - +23
+   * - 3.5
+     - +1
+     - -22
+     - -4
+     - -71
+     - +107
+     - +99
+   * - 4.5
+     - +73
+     - +64
+     - +33
+     - +6
+     - +78
+     - +72
+   * - 5.5
+     - +60
+     - +54
+     - +34
+     - +21
+     - -6
+     - -10
+   * - 6.5
+     - +14
+     - +8
+     - +33
+     - +24
+     - -8
+     - -11
+
+A gap just wider than the one that closes pulls the second edge early in the line, and the restorer pulls it early again while its hold has not recharged. Both effects fade with the gap, which ``pair_gap_ns`` measures: 3.0 ns at tt, 4.5 ns at ss_hot and 2.5 ns at ff_cold. With the bias cell's line current at ss_hot, 16% below the bench bias, the stage is 12% slower, w_line is 6.50 ns and the least gap 5.5 ns (run RX4). Its figures were read from the log with the post's criteria, because its post stops at the code 7 slot, into which the merged output of the last recovery pair spilled. Beyond them the edges of a pair also move late or early by up to 107 ps at any gap, and the first edge of the pairs lies from -72 to +30 ps (tt), -23 to +91 ps (ss_hot) and -67 to +40 ps (ff_cold) from the lone pulse, which is not the restorer's doing. On the schematic at tt, eight identical lone pulses in one transient left within 0.65 ps of each other, while the first edge of a 4 ns pulse moved by +6, +32 and -26 ps when a 3.5 ns pulse followed 8.5, 5.5 and 6 ns behind it (run H1, the same within 5 ps with a 10 ps time step). The second pulse entering the line moves the first through the bench bias lines, an ideal current into one diode device for each line. Held to the S1 figure itself, both edges within 50 ps of the lone pulse, every wider gap of the sweep passes only from 5.5 ns at ff_cold and 6.5 ns at ss_hot, and at tt the widest gap fails by its first edge (-65 ps). The bias cell, whose filter (T1 of ``doc/design_review.rst``, issue 16) raises the impedance of the lines, sets that coupling in the column.
+
+The restorer recovers when its hold node has recharged. A leading edge sets the hold node low at once, the trim releases R after its delay, and the hold node then rises through the starving pfet, crosses the threshold after the hold time, which ends VOUT at w_line, and reaches VDD about as long again later. A new leading edge that comes earlier starts from a lower level and passes the hold early. The recovery is therefore a spacing of leading edges, about the trim delay and twice the hold, whatever the width of the first pulse, as long as that pulse is as wide as the trim. After a pulse of width w at LO, t_rec is that spacing less w. A standalone copy of the schematic restorer driven at LO from an ideal source gave the same second edge, within 0.7 ps, for first pulses of 2.5, 3 and 4 ns at each spacing, with the trim node back above VDD/2 within 0.15 ns of LO falling (run RA1).
+
+``tb/recovery.py`` estimates the recovery by hand from the sizes in ``config/default.toml``. The trim's starving nfet and the hold's starving pfet mirror the bench diodes at 0.75/3 and 1.5/6 of their width, so each carries 12.25 uA at the nominal 49 uA. Each node holds its 3 x 3 um MIM, 19.8 fF at 2 fF/um² over sides grown by 0.15 um as in the kit model, and the given wiring. Every threshold is VDD/2. The trim delay and the hold time are then C VDD / (2 I), w_line is their sum and the recovery spacing the trim delay and twice the hold. The trim's reset is its node's recharge through the pfet switch, 216.7 uA at VGS = -1.8 V and VDS = -0.9 V (run RH1), 0.08 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Wiring on the trim and hold nodes (fF)
+     - w_line by hand (ns)
+     - w_line (ns)
+     - recovery spacing by hand (ns)
+     - recovery spacing (ns)
+     - measured over hand
+   * - schematic, tt (RB2)
+     - 0, 0
+     - 2.92
+     - 3.62
+     - 4.37
+     - 3.99 to 4.46
+     - 0.91 to 1.02
+   * - extracted, tt (RX2)
+     - 10.3, 9.8
+     - 4.39
+     - 4.92
+     - 6.57
+     - 6.39 to 6.97
+     - 0.97 to 1.06
+
+Both comparisons lie well within the factor of 2 that ``recovery.py`` refuses past. The estimate leaves out the gate and drain capacitance on each node and the gate delays, which lengthen w_line, and the 50 ps allowance, which shortens the recovery, so that they roughly cancel in the recovery. At tt on the extracted stage the recovery is 6.4 to 7.0 ns, so t_rec after the 4 ns pulse, 4.66 ns wide at LO, is 1.73 to 2.33 ns, against 1.91 ns by hand. After the injected pulse of the extracted front end, wider than 4 ns, t_rec is shorter. After a 4 ns pulse, 4.1 ns wide at LO, the schematic recovers within the 1.5 ns that the plan assumed at every corner (0.9 to 1.4 ns at ss_hot), but the extracted stage does not at tt and ss_hot.
+
+S3 holds at ff_cold on the schematic, where a 1.5 ns input leaves as one 2.60 ns pulse. At the other points it dies in the line, as the 1.2 ns input does everywhere, so no pulse leaves, and the row ``restorer_narrow_pulses`` is a listed miss. On the extracted stage at ss_hot the 2 ns input dies in the line as well, so ``restorer_width`` reads 0 there. In the column only w_inj and w_line enter a line. On the extracted stage w_line is 4.3 to 5.4 ns at code 4 and 3.3 to 7.5 ns at code 7 with the high and the low current, and a 3.5 ns input passed the line at each of those points.
+
+No restorer, tap or TUNE change can meet S1 at the 5.5 ns spacing, because its gap closes in the line, ahead of the restorer. The units' speed sets the line's critical gap, and the fastest setting near 25 ns, code 5 at the high current of 63.7 uA, gives 25.43 ns on the extracted stage at tt and still closes gaps of 1.5 and 1.75 ns, while 2 ns leaves the second edge 466 ps early and 2.5 ns 49 ps (run RX3). Meeting S1 would take a line whose critical gap at 25 ns lies well below 1.5 ns, so faster units and more of them, a new line layout and new tuning runs. The first pulse is also wider than the review assumed, because the drawn stage injects 5.00 ns at tt, 6.51 ns at ss_hot and 3.67 ns at ff_cold with the bias cell (run RI1), so at ss_hot the gap at 5.5 ns spacing is negative before any line. The window rule of ``doc/architecture.rst`` (Frame timing) takes the measured gap instead.
+
+``restorer`` runs its inputs one after another in a single transient (``tb/gen_restorer.py`` writes ``tb/stage_restorer.sp``). Each slot leaves the extracted stage at least 12 ns at ss_hot to settle after its output: 45 ns for the 1.2 and 1.5 ns pulses, 55 ns for the other single pulses, 60 to 70 ns for the pairs, 110 ns at code 7 with the low current and 85 ns with the high one, where each pulse still comes 25 ns after its current step. A lost edge counts as late by the rest of its slot. The run is 1380 ns long and took 345 to 358 s of ngspice time a corner on the extracted stage and 178 to 219 s on the schematic, on a machine shared with other runs. Run RX1, the same deck with 55 ns pair slots, a 1 ns gap in place of 5.5 and 6.5 ns and 95 and 75 ns at code 7, gave RX2's shifts within 2.6 ps at tt and 0.5 ps at ff_cold. At ss_hot, where its pair slots left as little as 4 ns after the output, the first edges moved by up to 14 ps, and the output of the slow slot ended 0.2 ns before its slot did.
+
+The absolute delays of this deck depend on the time step. Run ST1, RB1's tt deck with the time step held to 10 ps, gave the lone pulse 21.190 ns against 20.869 ns, while a deck of eight identical lone pulses gave 21.216 ns at the usual step (run H1). The cause was not found. Shifts against the lone pulse moved by up to 22 ps between the two steps, and by 33 and 106 ps where a gap had only just survived the line (the 2.5 ns pulse 4.5 ns ahead and the 1.75 ns gap, -364 against -258 ps). The restorer's own shift of each pair moved by at most 4.4 ps.
+
+Single pulses in 45 ns slots moved the lone pulse at ss_hot by 2.8 ps and the pair's second edge by 2.1 ps (run RS15). Each input in a transient of its own, from its own operating point, saves a little more time, but at ff_cold a first pulse after the operating point leaves the stage wider than a later one. The lone pulse came out 8.7 ps wider there and the pair's second edge shift moved from 273 to 276 ps (run RS10), while 120 ns slots in the former bench moved no figure by more than 0.3 ps (run RS17). A column passes later pulses, so the bench keeps the stage in the state that earlier pulses leave. The table below compares the 980 ns deck of RS19, with the single pulses, the pair, gaps of 1 to 4.5 ns and code 7, with the reference run R0.
 
 .. list-table::
    :header-rows: 1
@@ -584,7 +750,7 @@ Single pulses in 45 ns slots moved the lone pulse at ss_hot by 2.8 ps and the pa
      - most pulses
      - second edge shift (ps)
      - 1.2 ns in, ratio
-     - t_rec (ns)
+     - least gap at LO (ns)
      - run time (s)
    * - tt
      - R0
@@ -647,7 +813,7 @@ Single pulses in 45 ns slots moved the lone pulse at ss_hot by 2.8 ps and the pa
      - 1.217
      - 156
 
-Every time that the post script prints lies within 0.34 ps, and every ratio within 0.00003, of R0's at the three corners, and every row reads the same. The deck runs with ``.options klu``, which gave the figures of the default solver (run RS16) to every digit that the post script prints at the three corners (run RS19) and ran 11% faster side by side at tt, 131 s against 146 s (run RS18). With each input in a transient of its own it had been 10% slower (run RS12). The run times are ngspice's "Total elapsed time", R0's at a load of about 16 on the 8 cores and RS19's at a load of about 5. Side by side at tt and without KLU the former bench took 188 s and the present one 158 s (run RS14).
+Every time that the post script printed lay within 0.34 ps, and every ratio within 0.00003, of R0's at the three corners, and every row read the same. The deck runs with ``.options klu``, which gave the figures of the default solver (run RS16) to every digit that the post script prints at the three corners (run RS19) and ran 11% faster side by side at tt, 131 s against 146 s (run RS18). With each input in a transient of its own it had been 10% slower (run RS12). The run times are ngspice's "Total elapsed time", R0's at a load of about 16 on the 8 cores and RS19's at a load of about 5. Side by side at tt and without KLU the former bench took 188 s and the 980 ns deck 158 s (run RS14).
 
 Simulation cost
 ---------------
@@ -774,8 +940,41 @@ Runs
      - ngspice on RS16's tt run folder with RS16's deck and with ``.options klu`` added, side by side
      - RS16's deck
    * - RS19
-     - as RS16, with ``.options klu``, the deck that ``tb/gen_restorer.py`` writes now
+     - as RS16, with ``.options klu``, the 980 ns deck
      - d56abed with that deck
+   * - RB1
+     - ``signoff sim signoff/towl.toml restorer --corner tt,ss_hot,ff_cold --schematic -j 2``, with a deck of single pulses, the pair, gaps of 1 to 4.5 ns and 2.5 ns pulses 4.5 to 5.5 ns ahead, 55 ns slots
+     - 2dba96f with that deck, not committed
+   * - RB2
+     - ``signoff sim signoff/towl.toml restorer --corner tt,ff_cold,ss_hot --schematic -j 1``
+     - 5a4cec7, read by ``tb/stagepost.py`` of c23b1df
+   * - RX1
+     - ``signoff sim signoff/towl.toml restorer --corner tt,ss_hot,ff_cold -j 1``, extracted, with RB1's slots and pairs 4.25 ns apart as well
+     - 2dba96f with that deck, not committed
+   * - RX2
+     - ``signoff sim signoff/towl.toml restorer --corner tt,ss_hot,ff_cold -j 2``, extracted
+     - 5a4cec7 (the stage layout of 2dba96f), read by ``tb/stagepost.py`` of c23b1df
+   * - RX3
+     - as RX2 at tt with ``--at inom=63.7u --at code25_bit0=1 --at code25_bit1=0 --at code25_bit2=1``, code 5 at the high current
+     - 5a4cec7
+   * - RX4
+     - as RX2 at ss_hot with ``--at inom=41.16u``, the bias cell's line current there, 16% below the bench bias (``doc/bias.rst``)
+     - 1862c06
+   * - RI1
+     - ``signoff sim signoff/towl.toml inject --corner tt,ss_hot,ff_cold --at ve=2.3,3.3 -j 2``, the extracted stage with the bias cell's netlist
+     - 1862c06 (the stage layout of 2dba96f)
+   * - ST1
+     - ngspice on RB1's tt run folder with its deck's ``.tran 50p 1145n`` made ``.tran 50p 1145n 0 10p``
+     - RB1's deck
+   * - H1
+     - ngspice in RB1's tt run folder on two scratch decks of its stage and bench bias: eight identical 3.5 ns pulses in 55 ns slots, and lone 3.5 ns pulses between pairs of a 4 ns and a 3.5 ns pulse 8.5, 5.5 and 6 ns apart, the second deck at the usual step and with a 10 ps step
+     - RB1's netlists
+   * - RA1
+     - ngspice on scratch decks at tt holding the restorer's devices copied from ``build/netlist/towl_stage.spice``, the bench bias at 49 uA, 20 fF on VOUT and LO driven from an ideal source with 0.1 ns edges: a 4 ns pulse followed by a 3.5 ns pulse at gaps of 0.05 to 2 ns, and first pulses of 2.5, 3 and 4 ns followed at spacings of 3.5 to 5 ns
+     - 2dba96f's netlist
+   * - RH1
+     - ngspice operating point of a pfet_01v8 of W 1.5 and L 0.15 at VGS = -1.8 V and VDS = -0.9 V, tt and 27 C
+     - the sky130A models
    * - AL1
      - ``signoff sim signoff/towl.toml armlead --schematic`` with ARM 70 ns ahead of GATE
      - cd116f8 with that lead
