@@ -735,7 +735,7 @@ No restorer, tap or TUNE change can meet S1 at the 5.5 ns spacing, because its g
 
 ``restorer`` runs its inputs one after another in a single transient (``tb/gen_restorer.py`` writes ``tb/stage_restorer.sp``). Each slot leaves the extracted stage at least 12 ns at ss_hot to settle after its output: 45 ns for the 1.2 and 1.5 ns pulses, 55 ns for the other single pulses, 60 to 70 ns for the pairs, 110 ns at code 7 with the low current and 85 ns with the high one, where each pulse still comes 25 ns after its current step. A lost edge counts as late by the rest of its slot. The run is 1380 ns long and took 345 to 358 s of ngspice time a corner on the extracted stage and 178 to 219 s on the schematic, on a machine shared with other runs. Run RX1, the same deck with 55 ns pair slots, a 1 ns gap in place of 5.5 and 6.5 ns and 95 and 75 ns at code 7, gave RX2's shifts within 2.6 ps at tt and 0.5 ps at ff_cold. At ss_hot, where its pair slots left as little as 4 ns after the output, the first edges moved by up to 14 ps, and the output of the slow slot ended 0.2 ns before its slot did.
 
-The absolute delays of this deck depend on the time step. Run ST1, RB1's tt deck with the time step held to 10 ps, gave the lone pulse 21.190 ns against 20.869 ns, while a deck of eight identical lone pulses gave 21.216 ns at the usual step (run H1). The cause was not found. Shifts against the lone pulse moved by up to 22 ps between the two steps, and by 33 and 106 ps where a gap had only just survived the line (the 2.5 ns pulse 4.5 ns ahead and the 1.75 ns gap, -364 against -258 ps). The restorer's own shift of each pair moved by at most 4.4 ps.
+The absolute delays of this deck depend on the time steps that ngspice takes under its default tolerances. Run ST1, RB1's tt deck with the step held to 10 ps, gave the lone pulse 21.190 ns against 20.869 ns, and a deck of eight identical lone pulses gave 21.216 ns at the usual step (run H1). RB2's tt deck cut after the lone slot (310 ns) gave 21.216 ns as it was, 21.291 ns with the step held to 100 ps, 21.642 ns with it allowed up to 27.6 ns, and 21.190 and 21.189 ns with 10 and 5 ps, so the whole deck's lone pulse is 1.5% short (run ST2). With ``reltol = 1e-4`` or ``trtol = 1`` the cut deck gave 21.206 and 21.207 ns in 2.6 times its run time. The benches of the other stage rows run with the same default tolerances, and their delays were not checked this way. Shifts against the lone pulse moved by up to 22 ps between the two steps, and by 33 and 106 ps where a gap had only just survived the line (the 2.5 ns pulse 4.5 ns ahead and the 1.75 ns gap, -364 against -258 ps). The restorer's own shift of each pair moved by at most 4.4 ps.
 
 Single pulses in 45 ns slots moved the lone pulse at ss_hot by 2.8 ps and the pair's second edge by 2.1 ps (run RS15). Each input in a transient of its own, from its own operating point, saves a little more time, but at ff_cold a first pulse after the operating point leaves the stage wider than a later one. The lone pulse came out 8.7 ps wider there and the pair's second edge shift moved from 273 to 276 ps (run RS10), while 120 ns slots in the former bench moved no figure by more than 0.3 ps (run RS17). A column passes later pulses, so the bench keeps the stage in the state that earlier pulses leave. The table below compares the 980 ns deck of RS19, with the single pulses, the pair, gaps of 1 to 4.5 ns and code 7, with the reference run R0.
 
@@ -966,6 +966,9 @@ Runs
    * - ST1
      - ngspice on RB1's tt run folder with its deck's ``.tran 50p 1145n`` made ``.tran 50p 1145n 0 10p``
      - RB1's deck
+   * - ST2
+     - ngspice in RB2's tt run folder on its deck ending at 310 ns, as it was, with the step held to 100, 50, 10 and 5 ps and allowed up to 27.6 ns, and with ``reltol = 1e-4`` and with ``trtol = 1`` added to its options, two at a time
+     - RB2's deck
    * - H1
      - ngspice in RB1's tt run folder on two scratch decks of its stage and bench bias: eight identical 3.5 ns pulses in 55 ns slots, and lone 3.5 ns pulses between pairs of a 4 ns and a 3.5 ns pulse 8.5, 5.5 and 6 ns apart, the second deck at the usual step and with a 10 ps step
      - RB1's netlists
