@@ -11,9 +11,13 @@ sys.path.insert(0, str(ROOT / "tb"))
 import recovery  # noqa: E402
 from recovery import EstimateError  # noqa: E402
 
-CONFIG = tomllib.loads((ROOT / "config/default.toml").read_text())
+DEFAULT = tomllib.loads((ROOT / "config/default.toml").read_text())
 
-# 3 x 3 um MIMs grown to 3.15 um a side at 2 fF/um2, and W 0.75 and 1.5 um against the bench diodes of 3 and 6 um
+# the default sizes with 3 x 3 um MIMs, grown to 3.15 um a side at 2 fF/um2, and W 0.75 and 1.5 um against the
+# bench diodes of 3 and 6 um
+CONFIG = copy.deepcopy(DEFAULT)
+CONFIG["stage"]["trim"]["mim"] = {"w": 3.0, "l": 3.0}
+CONFIG["stage"]["stretch"]["mim"] = {"w": 3.0, "l": 3.0}
 MIM_FF = 2.0 * 3.15 * 3.15
 STARVED_UA = 49.0 * 0.25
 
@@ -99,18 +103,19 @@ def test_zero_current():
 
 
 def test_main_prints_the_figures(capsys):
-    assert recovery.main(["recovery.py", "1.8", "4.1", "0", "0", "4.3"]) == 0
+    assert recovery.main(["recovery.py", "1.8", "4.1", "10", "10", "5.5"]) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(lines["spacing_ns"]) == pytest.approx(3 * MIM_FF * 0.9 / STARVED_UA, rel=1e-5)
-    assert float(lines["ratio"]) == pytest.approx(4.3 / float(lines["spacing_ns"]), rel=1e-5)
+    side = DEFAULT["stage"]["trim"]["mim"]["w"] + 0.15
+    assert float(lines["spacing_ns"]) == pytest.approx(3 * (2.0 * side * side + 10) * 0.9 / STARVED_UA, rel=1e-5)
+    assert float(lines["ratio"]) == pytest.approx(5.5 / float(lines["spacing_ns"]), rel=1e-5)
 
 
 @pytest.mark.parametrize("argv, status", [
     (["recovery.py", "1.8", "4.1"], 2),
     (["recovery.py", "1.8", "four", "0", "0"], 1),
     (["recovery.py", "nan", "4.1", "0", "0"], 1),
-    (["recovery.py", "1.8", "4.1", "0", "0", "9.0"], 1),
-    (["recovery.py", "1.8", "1.0", "0", "0"], 1),
+    (["recovery.py", "1.8", "4.1", "0", "0", "20.0"], 1),
+    (["recovery.py", "1.8", "0.5", "0", "0"], 1),
     (["recovery.py", "1.8", "4.1", "-1", "0"], 1),
 ])
 def test_main_fails(capsys, argv, status):
