@@ -60,7 +60,7 @@ Node X and the restorer
 
 Node X is a NOR of VIN and P. Its VIN pull-down is an nfet of 0.84 um, and the P pull-down is MPD with R_PD in the front end. Two series pfets of 2.52 um pull X up. An inverter drives the line input LI.
 
-The restorer takes the line output LO. The trim delay is a starved inverter whose inner node falls through an nfet on VBN (W 0.75, L 0.35) into a 3 x 3 um MIM and rises at once through a pfet, so its output D rises some 2 ns after LO and falls right after LO falls. R = LO and not D is a NOR of the inverted LO and D. The stretch is a hold like H1 on R. Its starving pfet on VBP is 1.5 um wide, its MIM 3 x 3 um, and its output inverter of 0.84 and 1.68 um drives VOUT. A leading edge passes the restorer through the NOR and the hold.
+The restorer takes the line output LO. The trim delay is a starved inverter whose inner node falls through an nfet on VBN (W 0.75, L 0.35) into a 2.5 x 2.5 um MIM and rises at once through a pfet, so its output D rises after the trim delay, about 1.8 ns on the drawn stage by hand (``tb/recovery.py``), and falls right after LO falls. R = LO and not D is a NOR of the inverted LO and D. The stretch is a hold like H1 on R. Its starving pfet on VBP is 1.5 um wide, its MIM 2.5 x 2.5 um, and its output inverter of 0.84 and 1.68 um drives VOUT. A leading edge passes the restorer through the NOR and the hold.
 
 Benches
 -------
@@ -542,7 +542,7 @@ Width restorer
      -
      - least spacing and gap that the line delivered to LO. A recovery that equals them is a bound, because the line closes every narrower gap.
 
-The stretch rows ``restorer_pair_ps``, ``restorer_narrow_pulses``, ``restorer_slow_pulses`` and ``restorer_fast_pulses`` hold these cases. Run RX2 is the extracted stage of 2dba96f with the deck of 5a4cec7, and run RB2 the schematic with the same deck. The figures of both were read by ``tb/stagepost.py`` of c23b1df.
+The stretch rows ``restorer_pair_ps``, ``restorer_narrow_pulses``, ``restorer_slow_pulses`` and ``restorer_fast_pulses`` hold these cases. Runs RX5 (extracted) and RB3 (schematic) are the present restorer, whose MIMs are 2.5 um a side. Runs RX2 and RB2 had 3 um MIMs. The figures were read by ``tb/stagepost.py`` of c23b1df.
 
 .. list-table::
    :header-rows: 1
@@ -558,45 +558,81 @@ The stretch rows ``restorer_pair_ps``, ``restorer_narrow_pulses``, ``restorer_sl
      - pair shift (ps)
      - least intact gap (ns)
      - recovery spacing (ns)
-     - t_rec after 4 ns (ns)
+     - recovery gap after 4 ns (ns)
    * - tt
-     - schematic (RB2)
-     - 20.87
-     - 3.62
+     - schematic (RB3)
+     - 20.85
+     - 2.76
      - 0
-     - 3.62
-     - 5.02, 2.86
+     - 2.76
+     - 3.81, 2.17
      - 1
-     - 28581
+     - 28603
      - 2.5
-     - 3.99 to 4.46
+     - at most 3.99
      - at most 1.42
    * - ss_hot
-     - schematic (RB2)
-     - 24.70
-     - 4.06
+     - schematic (RB3)
+     - 24.66
+     - 3.11
      - 0
-     - 3.79
-     - 5.65, 3.19
+     - 3.10
+     - 4.31, 2.44
      - 1
-     - 24750
+     - 24789
      - 2.5
-     - 5.01 to 5.53
+     - at most 4.14
      - at most 1.53
    * - ff_cold
-     - schematic (RB2)
-     - 17.81
-     - 3.08
+     - schematic (RB3)
+     - 17.80
+     - 2.35
      - 1
-     - 3.08
-     - 4.27, 2.44
+     - 2.33
+     - 3.23, 1.85
      - 2
-     - 273
+     - 289
      - 1.75
      - at most 4.25
-     - at most 1.22
+     - at most 1.21
    * - tt
-     - extracted (RX2)
+     - extracted (RX5)
+     - 26.78
+     - 3.96
+     - 0
+     - 4.06
+     - 5.51, 3.08
+     - 1
+     - 22673
+     - 3.0
+     - 4.90 to 5.55
+     - at most 1.73
+   * - ss_hot
+     - extracted (RX5)
+     - 31.92
+     - 4.34
+     - 0
+     - lost
+     - 6.04, 3.32
+     - 1
+     - 17530
+     - 3.5
+     - 5.31 to 6.76
+     - at most 1.88
+   * - ff_cold
+     - extracted (RX5)
+     - 22.87
+     - 3.43
+     - 0
+     - 3.46
+     - 4.82, 2.72
+     - 1
+     - 26577
+     - 2.5
+     - at most 5.06
+     - at most 1.94
+   * - tt
+     - extracted, 3 um MIMs (RX2)
      - 26.81
      - 4.92
      - 0
@@ -608,7 +644,7 @@ The stretch rows ``restorer_pair_ps``, ``restorer_narrow_pulses``, ``restorer_sl
      - 6.39 to 6.97
      - 1.73 to 2.33
    * - ss_hot
-     - extracted (RX2)
+     - extracted, 3 um MIMs (RX2)
      - 31.97
      - 5.39
      - 0
@@ -620,7 +656,7 @@ The stretch rows ``restorer_pair_ps``, ``restorer_narrow_pulses``, ``restorer_sl
      - 7.44 to 8.45
      - 2.66 to 3.64
    * - ff_cold
-     - extracted (RX2)
+     - extracted, 3 um MIMs (RX2)
      - 22.89
      - 4.29
      - 0
@@ -632,9 +668,9 @@ The stretch rows ``restorer_pair_ps``, ``restorer_narrow_pulses``, ``restorer_sl
      - 5.53 to 6.48
      - at most 1.93
 
-A range gives the widest spacing or gap that failed and the least from which every wider one passed. Exactly one pulse leaves at code 7 at both current ends at every corner on both netlists, and no single input gives two. The extracted stage is 28 to 29% slower than the schematic, and its restorer gives a w_line 33 to 39% wider, because the wiring adds some 10 fF to each of the two 20 fF MIM nodes of the restorer (10.3 fF on the trim node and 9.8 fF on the hold node in RX2's tt netlist, coupling to other nets included).
+A range gives the widest spacing or gap that failed and the least from which every wider one passed, and "at most" a recovery that the least gap or spacing delivered by the line already passes. Exactly one pulse leaves at code 7 at both current ends at every corner on both netlists, and no single input gives two. The extracted stage is 28 to 29% slower than the schematic. The wiring adds some 10 fF to each of the restorer's two MIM nodes (9.95 fF on the trim node and 9.47 fF on the hold node in RX5's tt netlist, coupling to other nets included), so the restorer of 3 um MIMs gave a w_line of 4.29 to 5.39 ns after extraction against 3.08 to 4.06 ns on the schematic. At ss_hot with the bias cell's line current, 16% below the bench bias, it gave 6.50 ns (run RX4), which would leave the 3 ns pulse of the column's pulse row 2.17 times as wide, past its limit of 2. The MIMs were therefore cut to 2.5 um a side. With them w_line is 3.43 to 4.34 ns at the bench current and 5.09 ns at ss_hot with the bias cell's current (run RX6), and at least 4.82 ns at the slowest setting, where the line needs 3.5 ns (``doc/line.rst``). The cut also shortened the recovery, so that at ss_hot the line sets the least gap and not the restorer (3.5 ns against 4.5 ns). The stage's layout with these MIMs is clean in drc and lvs (run DL1).
 
-S1 is missed on both netlists. The 1.5 ns gap of the pair closes in the line before it reaches the restorer at all three corners on the extracted stage, and at tt and ss_hot on the schematic. At ff_cold on the schematic the pair leaves as two, but the second edge is 273 ps early, 283 ps of it already at LO and 10 ps less through the restorer. The gap sweep shows how the line treats the gap (second edge against the lone pulse, at LO and at VOUT, in ps, run RX2):
+S1 is missed on both netlists. The 1.5 ns gap of the pair closes in the line before it reaches the restorer at all three corners on the extracted stage, and at tt and ss_hot on the schematic. At ff_cold on the schematic the pair leaves as two, but the second edge is 289 ps early, 286 ps of it already at LO and 4 ps through the restorer. The gap sweep shows how the line treats the gap (second edge against the lone pulse, at LO and at VOUT, in ps, run RX5):
 
 .. list-table::
    :header-rows: 1
@@ -654,88 +690,95 @@ S1 is missed on both netlists. The 1.5 ns gap of the pair closes in the line bef
      - closed
      - closed
    * - 2.5
-     - -100
-     - -173
+     - -117
+     - -137
      - closed
      - closed
-     - -20
-     - -48
+     - -21
+     - -28
    * - 3.0
-     - -3
-     - -47
-     - -229
-     - -325
-     - +36
-     - +23
+     - -2
+     - -13
+     - -244
+     - -276
+     - +38
+     - +35
    * - 3.5
      - +1
-     - -22
      - -4
-     - -71
+     - -32
+     - -49
      - +107
-     - +99
+     - +103
    * - 4.5
-     - +73
-     - +64
-     - +33
-     - +6
-     - +78
-     - +72
-   * - 5.5
-     - +60
-     - +54
+     - +75
+     - +69
      - +34
-     - +21
-     - -6
-     - -10
-   * - 6.5
-     - +14
-     - +8
+     - +23
+     - +77
+     - +74
+   * - 5.5
+     - +62
+     - +56
      - +33
      - +24
+     - -5
      - -8
-     - -11
+   * - 6.5
+     - +13
+     - +8
+     - +33
+     - +25
+     - -7
+     - -9
 
-A gap just wider than the one that closes pulls the second edge early in the line, and the restorer pulls it early again while its hold has not recharged. Both effects fade with the gap, which ``pair_gap_ns`` measures: 3.0 ns at tt, 4.5 ns at ss_hot and 2.5 ns at ff_cold. With the bias cell's line current at ss_hot, 16% below the bench bias, the stage is 12% slower, w_line is 6.50 ns and the least gap 5.5 ns (run RX4). Its figures were read from the log with the post's criteria, because its post stops at the code 7 slot, into which the merged output of the last recovery pair spilled. Beyond them the edges of a pair also move late or early by up to 107 ps at any gap, and the first edge of the pairs lies from -72 to +30 ps (tt), -23 to +91 ps (ss_hot) and -67 to +40 ps (ff_cold) from the lone pulse, which is not the restorer's doing. On the schematic at tt, eight identical lone pulses in one transient left within 0.65 ps of each other, while the first edge of a 4 ns pulse moved by +6, +32 and -26 ps when a 3.5 ns pulse followed 8.5, 5.5 and 6 ns behind it (run H1, the same within 5 ps with a 10 ps time step). The second pulse entering the line moves the first through the bench bias lines, an ideal current into one diode device for each line. Held to the S1 figure itself, both edges within 50 ps of the lone pulse, every wider gap of the sweep passes only from 5.5 ns at ff_cold and 6.5 ns at ss_hot, and at tt the widest gap fails by its first edge (-65 ps). The bias cell, whose filter (T1 of ``doc/design_review.rst``, issue 16) raises the impedance of the lines, sets that coupling in the column.
+A gap just wider than the one that closes pulls the second edge early in the line, and the restorer pulls it early again while its hold has not recharged. Both effects fade with the gap, which ``pair_gap_ns`` measures: 3.0 ns at tt, 3.5 ns at ss_hot and 2.5 ns at ff_cold. With the bias cell's line current at ss_hot the stage is 12% slower and the least gap is 4.5 ns (run RX6). Beyond the least gap the edges of a pair also move late or early by up to 107 ps at any gap, and the first edge of the pairs lies from -71 to +31 ps (tt), -23 to +91 ps (ss_hot) and -65 to +41 ps (ff_cold) from the lone pulse, which is not the restorer's doing. On the schematic at tt, eight identical lone pulses in one transient left within 0.65 ps of each other, while the first edge of a 4 ns pulse moved by +6, +32 and -26 ps when a 3.5 ns pulse followed 8.5, 5.5 and 6 ns behind it (run H1, the same within 5 ps with a 10 ps time step). The second pulse entering the line moves the first through the bench bias lines, an ideal current into one diode device for each line. Held to the S1 figure itself, both edges within 50 ps of the lone pulse, every wider gap of the sweep passes only from 5.5 ns at ff_cold and 6.5 ns at ss_hot, and at tt the widest gap fails by its first edge (-65 ps). The bias cell, whose filter (T1 of ``doc/design_review.rst``, issue 16) raises the impedance of the lines, sets that coupling in the column.
 
-The restorer recovers when its hold node has recharged. A leading edge sets the hold node low at once, the trim releases R after its delay, and the hold node then rises through the starving pfet, crosses the threshold after the hold time, which ends VOUT at w_line, and reaches VDD about as long again later. A new leading edge that comes earlier starts from a lower level and passes the hold early. The recovery is therefore a spacing of leading edges, about the trim delay and twice the hold, whatever the width of the first pulse, as long as that pulse is as wide as the trim. After a pulse of width w at LO, t_rec is that spacing less w. A standalone copy of the schematic restorer driven at LO from an ideal source gave the same second edge, within 0.7 ps, for first pulses of 2.5, 3 and 4 ns at each spacing, with the trim node back above VDD/2 within 0.15 ns of LO falling (run RA1).
+The restorer recovers when its hold node has recharged. A leading edge sets the hold node low at once, the trim releases R after its delay, and the hold node then rises through the starving pfet, crosses the threshold after the hold time, which ends VOUT at w_line, and reaches VDD about as long again later. A new leading edge that comes earlier starts from a lower level and passes the hold early. The recovery is therefore a spacing of leading edges, about the trim delay and twice the hold, whatever the width of the first pulse, as long as that pulse is as wide as the trim. After a pulse of width w at LO, t_rec is that spacing less w, and at least the trim's reset. A standalone copy of the schematic restorer of 3 um MIMs driven at LO from an ideal source gave the same second edge, within 0.7 ps, for first pulses of 2.5, 3 and 4 ns at each spacing, with the trim node back above VDD/2 within 0.15 ns of LO falling (run RA1).
 
-``tb/recovery.py`` estimates the recovery by hand from the sizes in ``config/default.toml``. The trim's starving nfet and the hold's starving pfet mirror the bench diodes at 0.75/3 and 1.5/6 of their width, so each carries 12.25 uA at the nominal 49 uA. Each node holds its 3 x 3 um MIM, 19.8 fF at 2 fF/um² over sides grown by 0.15 um as in the kit model, and the given wiring. Every threshold is VDD/2. The trim delay and the hold time are then C VDD / (2 I), w_line is their sum and the recovery spacing the trim delay and twice the hold. The trim's reset is its node's recharge through the pfet switch, 216.7 uA at VGS = -1.8 V and VDS = -0.9 V (run RH1), 0.08 ns.
+``tb/recovery.py`` estimates the recovery by hand from the sizes in ``config/default.toml``. The trim's starving nfet and the hold's starving pfet mirror the bench diodes at 0.75/3 and 1.5/6 of their width, so each carries 12.25 uA at the nominal 49 uA. Each node holds its MIM, 2 fF/um² over sides grown by 0.15 um as in the kit model (14.0 fF at 2.5 um, 19.8 fF at 3 um), and the given wiring. Every threshold is VDD/2. The trim delay and the hold time are then C VDD / (2 I), w_line is their sum and the recovery spacing the trim delay and twice the hold. The trim's reset is its node's recharge through the pfet switch, 216.7 uA at VGS = -1.8 V and VDS = -0.9 V (run RH1), 0.1 ns.
 
 .. list-table::
    :header-rows: 1
 
-   * - Netlist
+   * - Netlist, MIM side (run)
      - Wiring on the trim and hold nodes (fF)
      - w_line by hand (ns)
      - w_line (ns)
      - recovery spacing by hand (ns)
      - recovery spacing (ns)
      - measured over hand
-   * - schematic, tt (RB2)
-     - 0, 0
-     - 2.92
-     - 3.62
-     - 4.37
-     - 3.99 to 4.46
-     - 0.91 to 1.02
-   * - extracted, tt (RX2)
+   * - extracted, 2.5 um (RX5)
+     - 9.95, 9.47
+     - 3.49
+     - 3.96
+     - 5.22
+     - 4.90 to 5.55
+     - 0.94 to 1.06
+   * - extracted, 3 um (RX2)
      - 10.3, 9.8
      - 4.39
      - 4.92
      - 6.57
      - 6.39 to 6.97
      - 0.97 to 1.06
+   * - schematic, 3 um (RB2)
+     - 0, 0
+     - 2.92
+     - 3.62
+     - 4.37
+     - 3.99 to 4.46
+     - 0.91 to 1.02
 
-Both comparisons lie well within the factor of 2 that ``recovery.py`` refuses past. The estimate leaves out the gate and drain capacitance on each node and the gate delays, which lengthen w_line, and the 50 ps allowance, which shortens the recovery, so that they roughly cancel in the recovery. At tt on the extracted stage the recovery is 6.4 to 7.0 ns, so t_rec after the 4 ns pulse, 4.66 ns wide at LO, is 1.73 to 2.33 ns, against 1.91 ns by hand. After the injected pulse of the extracted front end, wider than 4 ns, t_rec is shorter. After a 4 ns pulse, 4.1 ns wide at LO, the schematic recovers within the 1.5 ns that the plan assumed at every corner (0.9 to 1.4 ns at ss_hot), but the extracted stage does not at tt and ss_hot.
+All at tt. Each comparison lies well within the factor of 2 that ``recovery.py`` refuses past. The estimate leaves out the gate and drain capacitance on each node and the gate delays, which lengthen w_line, and the 50 ps allowance, which shortens the recovery, so that they roughly cancel in the recovery. At tt on the extracted stage t_rec after the 4 ns pulse, 4.64 ns wide at LO, is therefore 0.26 to 0.91 ns, against 0.58 ns by hand, and at ss_hot it is at most 2.0 ns. The injected pulse of the drawn stage is 5.00 ns at tt and 6.51 ns at ss_hot (run RI1), at least 5.6 ns at LO, so after it the hold has recharged before LO falls and t_rec is the trim's reset.
 
-S3 holds at ff_cold on the schematic, where a 1.5 ns input leaves as one 2.60 ns pulse. At the other points it dies in the line, as the 1.2 ns input does everywhere, so no pulse leaves, and the row ``restorer_narrow_pulses`` is a listed miss. On the extracted stage at ss_hot the 2 ns input dies in the line as well, so ``restorer_width`` reads 0 there. In the column only w_inj and w_line enter a line. On the extracted stage w_line is 4.3 to 5.4 ns at code 4 and 3.3 to 7.5 ns at code 7 with the high and the low current, and a 3.5 ns input passed the line at each of those points.
+S3 holds at ff_cold on the schematic, where a 1.5 ns input leaves as one pulse. At the other points it dies in the line, as the 1.2 ns input does everywhere, so no pulse leaves, and the row ``restorer_narrow_pulses`` is a listed miss. On the extracted stage at ss_hot the 2 ns input dies in the line as well, so ``restorer_width`` reads 0 there. In the column only w_inj and w_line enter a line. On the extracted stage w_line is 3.4 to 4.3 ns at code 4 and 2.7 to 6.0 ns at code 7 with the high and the low current, and a 3.5 ns input passed the line at each of those points.
 
-No restorer, tap or TUNE change can meet S1 at the 5.5 ns spacing, because its gap closes in the line, ahead of the restorer. The units' speed sets the line's critical gap, and the fastest setting near 25 ns, code 5 at the high current of 63.7 uA, gives 25.43 ns on the extracted stage at tt and still closes gaps of 1.5 and 1.75 ns, while 2 ns leaves the second edge 466 ps early and 2.5 ns 49 ps (run RX3). Meeting S1 would take a line whose critical gap at 25 ns lies well below 1.5 ns, so faster units and more of them, a new line layout and new tuning runs. The first pulse is also wider than the review assumed, because the drawn stage injects 5.00 ns at tt, 6.51 ns at ss_hot and 3.67 ns at ff_cold with the bias cell (run RI1), so at ss_hot the gap at 5.5 ns spacing is negative before any line. The window rule of ``doc/architecture.rst`` (Frame timing) takes the measured gap instead.
+No restorer, tap or TUNE change can meet S1 at the 5.5 ns spacing, because its gap closes in the line, ahead of the restorer. The units' speed sets the line's critical gap, and the fastest setting near 25 ns, code 5 at the high current of 63.7 uA, gives 25.43 ns on the extracted stage at tt and still closes gaps of 1.5 and 1.75 ns, while 2 ns leaves the second edge 466 ps early and 2.5 ns 49 ps (run RX3, 3 um MIMs). Meeting S1 would take a line whose critical gap at 25 ns lies well below 1.5 ns, so faster units and more of them, a new line layout and new tuning runs. The first pulse is also wider than the review assumed, because the drawn stage injects 5.00 ns at tt, 6.51 ns at ss_hot and 3.67 ns at ff_cold with the bias cell (run RI1), so at ss_hot the gap at 5.5 ns spacing is negative before any line. The window rule of ``doc/architecture.rst`` (Frame timing) takes the measured gap instead.
 
-``restorer`` runs its inputs one after another in a single transient (``tb/gen_restorer.py`` writes ``tb/stage_restorer.sp``). Each slot leaves the extracted stage at least 12 ns at ss_hot to settle after its output: 45 ns for the 1.2 and 1.5 ns pulses, 55 ns for the other single pulses, 60 to 70 ns for the pairs, 110 ns at code 7 with the low current and 85 ns with the high one, where each pulse still comes 25 ns after its current step. A lost edge counts as late by the rest of its slot. The run is 1380 ns long and took 345 to 358 s of ngspice time a corner on the extracted stage and 178 to 219 s on the schematic, on a machine shared with other runs. Run RX1, the same deck with 55 ns pair slots, a 1 ns gap in place of 5.5 and 6.5 ns and 95 and 75 ns at code 7, gave RX2's shifts within 2.6 ps at tt and 0.5 ps at ff_cold. At ss_hot, where its pair slots left as little as 4 ns after the output, the first edges moved by up to 14 ps, and the output of the slow slot ended 0.2 ns before its slot did.
+``restorer`` runs its inputs one after another in a single transient (``tb/gen_restorer.py`` writes ``tb/stage_restorer.sp``). Each slot leaves the extracted stage at least 12 ns at ss_hot to settle after its output: 45 ns for the 1.2 and 1.5 ns pulses, 55 ns for the other single pulses, 60 to 70 ns for the pairs, 110 ns at code 7 with the low current and 85 ns with the high one, where each pulse still comes 25 ns after its current step. A lost edge counts as late by the rest of its slot, and a VOUT edge ahead of its slot's input fails the post, because it belongs to the slot before. The run is 1380 ns long and took 320 to 351 s of ngspice time a corner on the extracted stage (RX5) and 145 to 206 s on the schematic (RB3), on a machine shared with other runs. Run RX1, the same deck with 55 ns pair slots, a 1 ns gap in place of 5.5 and 6.5 ns and 95 and 75 ns at code 7, gave RX2's shifts within 2.6 ps at tt and 0.5 ps at ff_cold. At ss_hot, where its pair slots left as little as 4 ns after the output, the first edges moved by up to 14 ps, and the output of the slow slot ended 0.2 ns before its slot did. RX4 (3 um MIMs) and RX6 ran at 41.16 uA, where the stage is 12% slower, and their posts stopped at the code 7 slot. After the last recovery pair (2.5 ns, then 3.5 ns, 5.5 ns apart) the line put out a third pulse at LO 16.7 ns after the second, which reached that slot. Their w_line and least gaps (5.5 and 4.5 ns) were read from their logs with the post's criteria.
 
-The absolute delays of this deck depend on the time steps that ngspice takes under its default tolerances. Run ST1, RB1's tt deck with the step held to 10 ps, gave the lone pulse 21.190 ns against 20.869 ns, and a deck of eight identical lone pulses gave 21.216 ns at the usual step (run H1). RB2's tt deck cut after the lone slot (310 ns) gave 21.216 ns as it was, 21.291 ns with the step held to 100 ps, 21.642 ns with it allowed up to 27.6 ns, and 21.190 and 21.189 ns with 10 and 5 ps, so the whole deck's lone pulse is 1.5% short (run ST2). With ``reltol = 1e-4`` or ``trtol = 1`` the cut deck gave 21.206 and 21.207 ns in 2.6 times its run time. The benches of the other stage rows run with the same default tolerances, and their delays were not checked this way. Shifts against the lone pulse moved by up to 22 ps between the two steps, and by 33 and 106 ps where a gap had only just survived the line (the 2.5 ns pulse 4.5 ns ahead and the 1.75 ns gap, -364 against -258 ps). The restorer's own shift of each pair moved by at most 4.4 ps.
+The absolute delays of this deck depend on the time steps that ngspice takes under its default tolerances. Run ST1, RB1's tt deck with the step held to 10 ps, gave the lone pulse 21.190 ns against 20.869 ns, and a deck of eight identical lone pulses gave 21.216 ns at the usual step (run H1). RB2's tt deck cut after the lone slot (310 ns) gave 21.216 ns as it was, 21.291 ns with the step held to 100 ps, 21.642 ns with it allowed up to 27.6 ns, and 21.190 and 21.189 ns with 10 and 5 ps, so the whole deck's lone pulse is 1.5% short (run ST2). With ``reltol = 1e-4`` or ``trtol = 1`` the cut deck gave 21.206 and 21.207 ns in 2.6 times its run time. The benches of the other stage rows run with the same default tolerances, and their delays were not checked this way. Shifts against the lone pulse moved by up to 22 ps between ST1 and RB1, and by 33 and 106 ps where a gap had only just survived the line (the 2.5 ns pulse 4.5 ns ahead and the 1.75 ns gap, -364 against -258 ps). The restorer's own shift of each pair moved by at most 4.4 ps.
 
 Single pulses in 45 ns slots moved the lone pulse at ss_hot by 2.8 ps and the pair's second edge by 2.1 ps (run RS15). Each input in a transient of its own, from its own operating point, saves a little more time, but at ff_cold a first pulse after the operating point leaves the stage wider than a later one. The lone pulse came out 8.7 ps wider there and the pair's second edge shift moved from 273 to 276 ps (run RS10), while 120 ns slots in the former bench moved no figure by more than 0.3 ps (run RS17). A column passes later pulses, so the bench keeps the stage in the state that earlier pulses leave. The table below compares the 980 ns deck of RS19, with the single pulses, the pair, gaps of 1 to 4.5 ns and code 7, with the reference run R0.
 
@@ -953,13 +996,25 @@ Runs
      - 2dba96f with that deck, not committed
    * - RX2
      - ``signoff sim signoff/towl.toml restorer --corner tt,ss_hot,ff_cold -j 2``, extracted
-     - 5a4cec7 (the stage layout of 2dba96f), read by ``tb/stagepost.py`` of c23b1df
+     - 5a4cec7 (the stage layout of 2dba96f, 3 um MIMs), read by ``tb/stagepost.py`` of c23b1df
    * - RX3
      - as RX2 at tt with ``--at inom=63.7u --at code25_bit0=1 --at code25_bit1=0 --at code25_bit2=1``, code 5 at the high current
      - 5a4cec7
    * - RX4
-     - as RX2 at ss_hot with ``--at inom=41.16u``, the bias cell's line current there, 16% below the bench bias (``doc/bias.rst``)
-     - 1862c06
+     - as RX2 at ss_hot with ``--at inom=41.16u``, the bias cell's line current there, 16% below the bench bias (``doc/bias.rst``), read from its log where its post stopped
+     - 1862c06, 3 um MIMs
+   * - DL1
+     - ``signoff run signoff/towl.toml --only drc,lvs`` with the restorer's MIMs at 2.5 um
+     - c607a1d
+   * - RX5
+     - ``signoff sim signoff/towl.toml restorer --corner tt,ss_hot,ff_cold -j 2``, extracted
+     - c607a1d, read by ``tb/stagepost.py`` of c23b1df
+   * - RB3
+     - the same with ``--schematic -j 1``
+     - c607a1d
+   * - RX6
+     - as RX5 at ss_hot with ``--at inom=41.16u``
+     - c607a1d
    * - RI1
      - ``signoff sim signoff/towl.toml inject --corner tt,ss_hot,ff_cold --at ve=2.3,3.3 -j 2``, the extracted stage with the bias cell's netlist
      - 1862c06 (the stage layout of 2dba96f)
