@@ -770,7 +770,7 @@ The restorer recovers when its hold node has recharged. A leading edge sets the 
      - 3.99 to 4.46
      - 0.91 to 1.02
 
-All at tt. Each comparison lies well within the factor of 2 that ``recovery.py`` refuses past. The estimate leaves out the gate and drain capacitance on each node and the gate delays, which lengthen w_line, and the 50 ps allowance, which shortens the recovery, so that they roughly cancel in the recovery. At tt on the extracted stage t_rec after the 4 ns pulse, 4.64 ns wide at LO, is therefore 0.26 to 0.91 ns, against 0.58 ns by hand, and at ss_hot it is at most 2.0 ns. The injected pulse of the drawn stage is 5.00 ns at tt and 6.51 ns at ss_hot (run RI1), at least 5.6 ns at LO, so after it the hold has recharged before LO falls and t_rec is the trim's reset.
+All at tt. Each comparison lies well within the factor of 2 that ``recovery.py`` refuses past. The estimate leaves out the gate and drain capacitance on each node and the gate delays, which lengthen w_line, and the 50 ps allowance, which shortens the recovery, so that they roughly cancel in the recovery. At tt on the extracted stage t_rec after the 4 ns pulse, 4.64 ns wide at LO, is therefore 0.26 to 0.91 ns, against 0.58 ns by hand, and at ss_hot it is at most 2.0 ns. The injected pulse of the drawn stage is 5.00 ns at tt and 6.51 ns at ss_hot (run RI1), about 5.6 and 7.3 ns at LO if the line widens it as it widens the 4 ns pulse, so after it the hold has recharged before LO falls and t_rec is the trim's reset.
 
 S3 holds at ff_cold on the schematic, where a 1.5 ns input leaves as one pulse. At the other points it dies in the line, as the 1.2 ns input does everywhere, so no pulse leaves, and the row ``restorer_narrow_pulses`` is a listed miss. On the extracted stage at ss_hot the 2 ns input dies in the line as well, so ``restorer_width`` reads 0 there. In the column only w_inj and w_line enter a line. On the extracted stage w_line is 3.4 to 4.3 ns at code 4 and 2.7 to 6.0 ns at code 7 with the high and the low current, and a 3.5 ns input passed the line at each of those points.
 
