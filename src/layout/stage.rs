@@ -13,11 +13,13 @@ pub const TEST_PAIR: &str = "towl_test_stage2";
 // the core row holds node X, the line driver and the restorer; its ports leave lowest track first
 const CORE: &str = "towl_stage_core";
 const CORE_PORTS: [&str; 10] = ["VOUT", "LO", "LI", "VBN", "VBP", "P", "X", "VDD", "VSS", "VIN"];
-const CORE_GATES: [&str; 6] = ["X", "LD", "LOB", "TD", "TR", "ST"];
+// node X sits at the right end, next to the columns, so that X and P stay short
+const CORE_GATES: [&str; 6] = ["ST", "TR", "TD", "LOB", "LD", "X"];
 
-// vertical met3 columns at the right of the stage, left to right; IO carries VIN above the core row and VOUT below it
+// vertical met3 columns at the right of the stage, left to right; IO carries VIN above the core row and VOUT below it.
+// DSEL columns part X from P, P from VBP and LI from LO.
 const COLUMNS: [&str; 16] =
-    ["IO", "VSS", "VHV", "VDD", "X", "P", "VBP", "VBN", "VQ", "ARM", "GATE", "LI", "LO", "DSEL0", "DSEL1", "DSEL2"];
+    ["IO", "VSS", "VHV", "VDD", "X", "DSEL0", "P", "DSEL1", "VBP", "VBN", "VQ", "ARM", "GATE", "LI", "DSEL2", "LO"];
 const THROUGH: [&str; 11] = ["VSS", "VHV", "VDD", "VBP", "VBN", "VQ", "ARM", "GATE", "DSEL0", "DSEL1", "DSEL2"];
 const SUPPLY_COLUMN: i32 = 1200;
 const SIGNAL_COLUMN: i32 = 400;
@@ -163,7 +165,8 @@ pub fn stage(config: &Config) -> Result<(Vec<Cell>, StagePlan), Error> {
 
     // horizontal plan
     let line_right = LINE_X + line_box.x1;
-    let core_x = line_right + 1500 + 1000;
+    // the core row ends under the front end's right edge, next to the columns
+    let core_x = (frontend_plan.width - core_plan.width).max(line_right + 2500);
     let core_right = core_x + core_plan.width;
     let frontend_x = 0;
     let mut x = frontend_plan.width.max(core_right).max(line_right) + COLUMN_MARGIN;
