@@ -82,22 +82,22 @@ A pulse injected in stage j late in the window and the pulse of stage j - 1 from
      - least gap (ns)
      - τd - τg at least (ns)
    * - tt
-     - 26.78
-     - 5.00
+     - 26.60
+     - 5.36
      - 3.0
-     - 8.0
+     - 8.4
    * - ss_hot
-     - 31.92
-     - 6.51
+     - 31.65
+     - 6.86
      - 3.5, and 4.5 at the bias cell's current
-     - 10.0, and 11.0 at the bias cell's current
+     - 10.4, and 11.4 at the bias cell's current
    * - ff_cold
-     - 22.87
-     - 3.67
+     - 22.74
+     - 3.98
      - 2.5
      - 6.5
 
-τd and the least gap come from run RX5 with the bench bias, an ideal 49 uA at every corner, and w_inj from the injection bench with the bias cell (run RI1 of ``doc/stage.rst``, the larger of Ve = 2.3 and 3.3 V). At ss_hot the bias cell's line current is 16% below the bench bias, and with it the least gap is 4.5 ns (run RX6). At ff_cold the injected pulse is narrower than the bench's 4 ns, so the restorer may need up to 0.33 ns more gap there, which the last column includes. At τd = 25 ns the window may therefore last at most 14.0 ns, against the 19.5 ns that the plan assumed. The figures hold at code 4 and mid TUNE. At the slowest setting the line loses pulses narrower than 3.0 to 3.5 ns (``doc/line.rst``) and w_inj widens with the lower current, so the rule needs that setting's own figures, which no bench measures yet.
+τd and the least gap come from run RX7 with the bench bias, an ideal 49 uA at every corner, and w_inj from the injection bench with the bias cell (run RI2 of ``doc/stage.rst``, the larger of Ve = 2.3 and 3.3 V). At ss_hot the bias cell's line current is 16% below the bench bias, and with it the least gap is 4.5 ns (run RX8). At ff_cold the injected pulse is 0.02 ns narrower than the bench's 4 ns, which the last column rounds up. At τd = 25 ns the window may therefore last at most 13.6 ns, against the 19.5 ns that the plan assumed. A pulse or a gap near the line's critical width can leave the line much later than its delay (run RX8), so the rule takes the measured gap as it is. The figures hold at code 4 and mid TUNE. At the slowest setting the line loses pulses narrower than 3.0 to 3.5 ns (``doc/line.rst``) and w_inj widens with the lower current, so the rule needs that setting's own figures, which no bench measures yet.
 
 SPAD model
 ~~~~~~~~~~
@@ -256,7 +256,7 @@ The restorer must meet these requirements:
 
 Only the leading edge carries timing, and it passes the restorer through two gates (the trim and the hold). The restorer recovers once the hold node has recharged, so its recovery is a spacing of leading edges at LO, about the trim delay and twice the hold time, whatever the width of the first pulse. t_rec after a pulse of width w at LO is that spacing less w, and at least the trim's reset, some 0.1 ns. ``tb/recovery.py`` estimates the spacing by hand from the sizes and the wiring of the two nodes.
 
-The restorer's MIMs are 2.5 um a side, because the drawn stage adds some 10 fF of wiring to each of its two nodes, and with 3 um MIMs w_line reached 6.5 ns at ss_hot with the bias cell's current, past the pulse row's ratio of 2 for a 3 ns input. On the extracted stage (``doc/stage.rst``, run RX5) inputs of 3 ns and more leave at w_line within 1.6%, and exactly one pulse leaves at code 7 at both current ends at tt, ss_hot and ff_cold. w_line is 3.43 to 4.34 ns, the recovery spacing 4.9 to 5.55 ns at tt and 5.3 to 6.8 ns at ss_hot, so t_rec after a 4 ns pulse is at most 0.9 ns at tt and 2.0 ns at ss_hot, and after the wider injected pulse of the drawn stage it is the trim's reset. The first two requirements are missed, in the line ahead of the restorer. The 1.5 ns gap of the 5.5 ns pair and a 1.5 ns pulse both die in the line at all three corners, and at tt code 5 at the high current, the fastest setting near 25 ns, still closes gaps of 1.75 ns (run RX3). Meeting S1 would take a line of faster units, and a new line layout. The window rule instead keeps the gap that the stage passes, and the rows ``restorer_pair_ps`` and ``restorer_narrow_pulses`` stay listed misses. The two pulses of a pair also move each other by up to about 100 ps through the shared bias lines at any gap, so the 50 ps of S1 depends on the bias cell as well.
+The restorer's MIMs are 2.5 um a side, because the drawn stage adds some 10 fF of wiring to each of its two nodes, and with 3 um MIMs w_line reached 6.5 ns at ss_hot with the bias cell's current, past the pulse row's ratio of 2 for a 3 ns input. On the extracted stage (``doc/stage.rst``, run RX7) inputs of 3 ns and more leave at w_line within 0.8%, and exactly one pulse leaves at code 7 at both current ends at tt, ss_hot and ff_cold. w_line is 3.54 to 4.41 ns, the recovery spacing 4.9 to 5.6 ns at tt and 5.4 to 6.8 ns at ss_hot, so t_rec after a 4 ns pulse is at most 1.0 ns at tt and 2.2 ns at ss_hot, and after the wider injected pulse of the drawn stage it is the trim's reset. The first two requirements are missed, in the line ahead of the restorer. The 1.5 ns gap of the 5.5 ns pair and a 1.5 ns pulse both die in the line at all three corners, and at tt code 5 at the high current, the fastest setting near 25 ns, still closes gaps of 1.75 ns (run RX3). Meeting S1 would take a line of faster units, and a new line layout. The window rule instead keeps the gap that the stage passes, and the rows ``restorer_pair_ps`` and ``restorer_narrow_pulses`` stay listed misses. The two pulses of a pair also move each other by up to about 100 ps through the shared bias lines at any gap, so the 50 ps of S1 depends on the bias cell as well.
 
 Bias cell
 ---------
@@ -276,12 +276,12 @@ A pulse injected in stage j at TOA(j) after GATE rises leaves the column at::
 
    t_out(j) = TOA(j) + t_inj + (N - j) τd + t_buf
 
-where t_inj runs from the avalanche to node X and t_buf is the output buffer delay. The decoder assigns each pulse to slot k = N - j by its time after GATE and reports an empty slot as a stage that did not fire. Under the window rule, pulses of different stages never share a slot or touch. The slot guard time t_guard = τd - τg separates the last pulse of one slot from the first of the next, at least 11.0 ns at ss_hot under the window rule (Frame timing).
+where t_inj runs from the avalanche to node X and t_buf is the output buffer delay. The decoder assigns each pulse to slot k = N - j by its time after GATE and reports an empty slot as a stage that did not fire. Under the window rule, pulses of different stages never share a slot or touch. The slot guard time t_guard = τd - τg separates the last pulse of one slot from the first of the next, at least 11.4 ns at ss_hot under the window rule (Frame timing).
 
 A change δ of τd moves the pulse of stage j by (N - j) δ. A 3% change, within the drift row, moves stage 0 of an 8-stage column by 6 ns into the slot of stage 1, where it decodes as a valid time in the wrong pixel, and at 16 stages 1.5% is enough. The decoder therefore does not use a fixed τd:
 
 * LINE_IN carries a calibration pulse between frames. Its transit through the column is N τd + t_buf, and the decoder uses the τd measured from it.
-* τd may move by at most t_guard / N between calibrations. With the 11.0 ns that the window rule leaves at ss_hot this is 1.38 ns at N = 8 and 0.69 ns at N = 16.
+* τd may move by at most t_guard / N between calibrations. With the 11.4 ns that the window rule leaves at ss_hot this is 1.43 ns at N = 8 and 0.71 ns at N = 16.
 
 A SPAD can fire twice in one window. With a dead time of 40.6 ns (RC = 17.6 ns) the cathode is back above 2.2 V 18 ns after a photon at Ve = 2.8 V, so a second photon or an afterpulse injects a second pulse into the same slot. The decoder keeps the first pulse of each slot and ignores later ones, so each stage is single-hit within a window, as is the in-pixel converter of "BCD SPAD imager with reconfigurable macropixels for photon counting, timing and coincidence detection" (slide "TDC architecture").
 

@@ -54,7 +54,7 @@ Findings of the first review
      - Width errors of the units add up over the stages and merge neighbouring pulses at 16 stages.
      - hits lost
      - A latchless width restorer at the end of every stage, and τg + w_line + 2 ns at most τd.
-     - A 3 ns pulse leaves the line 0.93 to 1.43 times as wide at the nominal current, and a 3.5 ns pulse passes the slowest setting at every corner (rows ``line_pulse`` and ``line_slow_pulse``, ``doc/line.rst``). A 3 ns pulse is lost at the slowest setting at three corners (stretch row ``line_weak_pulse``). On the extracted stage inputs of 3 and 6 ns leave the restorer at w_line within 1.6% at tt, ss_hot and ff_cold, a 2 ns input leaves 3% wide at tt and dies in the line at ss_hot, and no input gives more than one pulse (stretch rows ``restorer_width`` and ``restorer_one_pulse``, run RX5 of ``doc/stage.rst``). The restorer's MIMs were cut from 3 to 2.5 um a side after extraction, so that w_line stays under twice a 3 ns input with the bias cell's current at ss_hot. A 1.2 ns input dies in the line (stretch row ``restorer_narrow_width``, a listed miss, see S3). The window rule now reads τg ≤ τd - w_inj,max - max(w_crit, t_rec) (T5). The two-pulse column bench is open, and see S1.
+     - A 3 ns pulse leaves the line 0.93 to 1.43 times as wide at the nominal current, and a 3.5 ns pulse passes the slowest setting at every corner (rows ``line_pulse`` and ``line_slow_pulse``, ``doc/line.rst``). A 3 ns pulse is lost at the slowest setting at three corners (stretch row ``line_weak_pulse``). On the extracted stage inputs of 3 and 6 ns leave the restorer at w_line within 0.8% at tt, ss_hot and ff_cold, a 2 ns input leaves 15% short at tt and dies in the line at ss_hot, and no input gives more than one pulse (stretch rows ``restorer_width`` and ``restorer_one_pulse``, run RX7 of ``doc/stage.rst``). The restorer's MIMs were cut from 3 to 2.5 um a side after extraction, so that w_line stays under twice a 3 ns input with the bias cell's current at ss_hot. A 1.2 ns input dies in the line (stretch row ``restorer_narrow_width``, a listed miss, see S3). The window rule now reads τg ≤ τd - w_inj,max - max(w_crit, t_rec) (T5). The two-pulse column bench is open, and see S1.
    * - R9
      - ARM falling while GATE is high clamps the cathode, which reads as an avalanche.
      - false events
@@ -82,7 +82,7 @@ Each case below holds for the plan. S5 bears on the line, and S1 and S3 on the s
    * - S1
      - At τd = 25 ns and τg = 19.5 ns a pulse injected in stage 1 (4 ns wide) and the pulse from stage 0 enter stage 1's line 5.5 ns apart. The stretch by s = 2.5 ns merges them and the trim keeps only the first, so stage 0 reads as not fired. At spacings of 6.5 to 10 ns the second leading edge leaves up to 3.5 ns late.
      - The restorer passes two pulses 5.5 ns apart with both leading edges intact. The window rule follows from the widest input pulse and the restorer's recovery.
-     - Missed, a listed miss of the stretch row ``restorer_pair_ps`` (``doc/stage.rst``, Width restorer). On the extracted stage (run RX5) the 1.5 ns gap between the pulses closes in the line, ahead of the restorer, at tt, ss_hot and ff_cold, and at tt the fastest setting near 25 ns (code 5 at the high current) still closes 1.75 ns (run RX3), so no restorer, tap or TUNE change meets the case. The injected pulse of the drawn stage is 3.67 to 6.51 ns wide (run RI1), so at ss_hot the pulses overlap at X at 5.5 ns spacing. The pulses of a pair also move each other by up to about 100 ps through the bench bias lines at any gap. The restorer recovers once its hold has recharged, 4.9 to 5.55 ns after the previous leading edge at tt, and ``tb/recovery.py`` gives 5.22 ns by hand. The window rule τg ≤ τd - w_inj,max - max(w_crit, t_rec) is written into ``doc/architecture.rst`` (Frame timing) from these figures.
+     - Missed, a listed miss of the stretch row ``restorer_pair_ps`` (``doc/stage.rst``, Width restorer). On the extracted stage (run RX7) the 1.5 ns gap between the pulses closes in the line, ahead of the restorer, at tt, ss_hot and ff_cold, and at tt the fastest setting near 25 ns (code 5 at the high current) still closes 1.75 ns (run RX3), so no restorer, tap or TUNE change meets the case. The injected pulse of the drawn stage is 3.98 to 6.86 ns wide (run RI2), so at ss_hot the pulses overlap at X at 5.5 ns spacing. The pulses of a pair also move each other by up to about 100 ps through the bench bias lines at any gap. The restorer recovers once its hold has recharged, 4.93 to 5.56 ns after the previous leading edge at tt, and ``tb/recovery.py`` gives 5.10 ns by hand. The window rule τg ≤ τd - w_inj,max - max(w_crit, t_rec) is written into ``doc/architecture.rst`` (Frame timing) from these figures.
    * - S2
      - A 3% drift of τd, within the drift row, moves stage 0's pulse of an 8-stage column by 6 ns into the slot of stage 1, where it decodes as a valid time in the wrong pixel.
      - LINE_IN carries a calibration pulse between frames and the decoder uses the measured τd. τd may move by the slot guard time divided by N before recalibration.
@@ -90,7 +90,7 @@ Each case below holds for the plan. S5 bears on the line, and S1 and S3 on the s
    * - S3
      - A pulse shorter than s leaves the stretch in two pieces, so a 1.5 ns pulse becomes two short pulses.
      - The stretch is a falling-edge hold, and exactly one pulse leaves at the longest code and at both TUNE ends.
-     - The restorer trims first and holds the falling edge second. On the extracted stage (run RX5) exactly one pulse leaves at code 7 at both current ends at tt, ss_hot and ff_cold (stretch rows ``restorer_slow_pulses`` and ``restorer_fast_pulses``), and no slot gives more than one pulse (``restorer_one_pulse``). A 1.5 ns input dies in the line before it reaches the restorer at all three corners, so none leaves, a listed miss of ``restorer_narrow_pulses``. On the schematic it leaves as one 2.6 ns pulse at ff_cold. In the column only w_inj and w_line enter a line, both wider than its critical width (``doc/stage.rst``).
+     - The restorer trims first and holds the falling edge second. On the extracted stage (run RX7) exactly one pulse leaves at code 7 at both current ends at tt, ss_hot and ff_cold (stretch rows ``restorer_slow_pulses`` and ``restorer_fast_pulses``), and no slot gives more than one pulse (``restorer_one_pulse``). A 1.5 ns input dies in the line before it reaches the restorer at all three corners, so none leaves, a listed miss of ``restorer_narrow_pulses``. On the schematic it leaves as one 2.6 ns pulse at ff_cold. In the column only w_inj and w_line enter a line, both wider than its critical width (``doc/stage.rst``).
    * - S4
      - Nothing stops GATE from rising again while pulses of the last frame are in the line, so frames mix.
      - GATE rises again only after N τd + τg + t_inj + t_buf + w_line and the restorer's recovery, at the actual τd, with a two-frame test at that period.
@@ -142,4 +142,4 @@ The review worked each case from the project's own figures. Its arithmetic was c
      - At τd = 25 ns and τg = 19.5 ns the gap at stage 1's node X between its own P pulse and stage 0's pulse is τd - τg - w_inj, which is -0.81 ns at ss_hot with the extracted w_inj of 6.31 ns (run F1). The NOR at X merges the two pulses and stage 0 reads as not fired.
      - hits lost
      - w_inj sized on the extracted cell, and the window rule τg ≤ τd - w_inj,max - max(w_crit, t_rec), with w_crit the line's critical width at the setting in use, written into ``doc/architecture.rst`` (Frame timing) from the extracted stage.
-     - The rule is in ``doc/architecture.rst`` (Frame timing) with its figures at code 4 and mid TUNE on the extracted stage: w_inj from the injection bench (run RI1) and max(w_crit, t_rec) as one figure, the least gap after a 4 ns pulse from which every wider gap leaves a second edge no more than 50 ps early (runs RX5 and RX6 of ``doc/stage.rst``). The pair at that gap is in the restorer bench's gap sweep. The two-pulse column test at the τg of the rule and the figures at other settings wait for the column (``unbuilt:cell:towl_column8``).
+     - The rule is in ``doc/architecture.rst`` (Frame timing) with its figures at code 4 and mid TUNE on the extracted stage: w_inj from the injection bench (run RI2) and max(w_crit, t_rec) as one figure, the least gap after a 4 ns pulse from which every wider gap leaves a second edge no more than 50 ps early (runs RX7 and RX8 of ``doc/stage.rst``). The pair at that gap is in the restorer bench's gap sweep. The two-pulse column test at the τg of the rule and the figures at other settings wait for the column (``unbuilt:cell:towl_column8``).

@@ -542,7 +542,7 @@ Width restorer
      -
      - least spacing and gap that the line delivered to LO. A recovery that equals them is a bound, because the line closes every narrower gap.
 
-The stretch rows ``restorer_pair_ps``, ``restorer_narrow_pulses``, ``restorer_slow_pulses`` and ``restorer_fast_pulses`` hold these cases. Runs RX5 (extracted) and RB3 (schematic) are the present restorer, whose MIMs are 2.5 um a side. Runs RX2 and RB2 had 3 um MIMs. The figures were read by ``tb/stagepost.py`` of c23b1df.
+The stretch rows ``restorer_pair_ps``, ``restorer_narrow_pulses``, ``restorer_slow_pulses`` and ``restorer_fast_pulses`` hold these cases. Run RX7 is the extracted stage of a09c3a7, whose core row is that of d3140fc, and RB3 the schematic, both with the present restorer, whose MIMs are 2.5 um a side. Run RX5 had the same restorer in the core row of 2dba96f, and runs RX2 and RB2 had 3 um MIMs. The figures were read by ``tb/stagepost.py`` of c23b1df.
 
 .. list-table::
    :header-rows: 1
@@ -596,41 +596,41 @@ The stretch rows ``restorer_pair_ps``, ``restorer_narrow_pulses``, ``restorer_sl
      - at most 4.25
      - at most 1.21
    * - tt
-     - extracted (RX5)
-     - 26.78
-     - 3.96
+     - extracted (RX7)
+     - 26.60
+     - 4.04
      - 0
-     - 4.06
-     - 5.51, 3.08
+     - 3.44
+     - 5.62, 3.15
      - 1
-     - 22673
+     - 22847
      - 3.0
-     - 4.90 to 5.55
-     - at most 1.73
+     - 4.93 to 5.56
+     - at most 1.91
    * - ss_hot
-     - extracted (RX5)
-     - 31.92
-     - 4.34
+     - extracted (RX7)
+     - 31.65
+     - 4.41
      - 0
      - lost
-     - 6.04, 3.32
+     - 6.27, 3.40
      - 1
-     - 17530
+     - 17800
      - 3.5
-     - 5.31 to 6.76
-     - at most 1.88
+     - 5.39 to 6.83
+     - at most 2.11
    * - ff_cold
-     - extracted (RX5)
-     - 22.87
-     - 3.43
+     - extracted (RX7)
+     - 22.74
+     - 3.54
      - 0
-     - 3.46
-     - 4.82, 2.72
+     - 3.54
+     - 4.93, 2.81
      - 1
-     - 26577
+     - 26714
      - 2.5
-     - at most 5.06
-     - at most 1.94
+     - 4.21 to 5.06
+     - at most 1.34
    * - tt
      - extracted, 3 um MIMs (RX2)
      - 26.81
@@ -668,9 +668,9 @@ The stretch rows ``restorer_pair_ps``, ``restorer_narrow_pulses``, ``restorer_sl
      - 5.53 to 6.48
      - at most 1.93
 
-A range gives the widest spacing or gap that failed and the least from which every wider one passed, and "at most" a recovery that the least gap or spacing delivered by the line already passes. Exactly one pulse leaves at code 7 at both current ends at every corner on both netlists, and no single input gives two. The extracted stage is 28 to 29% slower than the schematic. The wiring adds some 10 fF to each of the restorer's two MIM nodes (9.95 fF on the trim node and 9.47 fF on the hold node in RX5's tt netlist, coupling to other nets included), so the restorer of 3 um MIMs gave a w_line of 4.29 to 5.39 ns after extraction against 3.08 to 4.06 ns on the schematic. At ss_hot with the bias cell's line current, 16% below the bench bias, it gave 6.50 ns (run RX4), which would leave the 3 ns pulse of the column's pulse row 2.17 times as wide, past its limit of 2. The MIMs were therefore cut to 2.5 um a side. With them w_line is 3.43 to 4.34 ns at the bench current and 5.09 ns at ss_hot with the bias cell's current (run RX6), and at least 4.82 ns at the slowest setting, where the line needs 3.5 ns (``doc/line.rst``). The cut also shortened the recovery, so that at ss_hot the line sets the least gap and not the restorer (3.5 ns against 4.5 ns). The stage's layout with these MIMs is clean in drc and lvs (run DL1).
+A range gives the widest spacing or gap that failed and the least from which every wider one passed, and "at most" a recovery that the least gap or spacing delivered by the line already passes. Exactly one pulse leaves at code 7 at both current ends at every corner on both netlists, and no single input gives two. The extracted stage is 28% slower than the schematic. The wiring adds some 9 to 10 fF to each of the restorer's two MIM nodes (9.85 fF on the trim node and 8.71 fF on the hold node in RX7's tt netlist, coupling to other nets included), so the restorer of 3 um MIMs gave a w_line of 4.29 to 5.39 ns after extraction against 3.08 to 4.06 ns on the schematic. At ss_hot with the bias cell's line current, 16% below the bench bias, it gave 6.50 ns (run RX4), which would leave the 3 ns pulse of the column's pulse row 2.17 times as wide, past its limit of 2. The MIMs were therefore cut to 2.5 um a side. With them w_line is 3.54 to 4.41 ns at the bench current and 5.20 ns at ss_hot with the bias cell's current (run RX8), and at least 4.93 ns at the slowest setting, where the line needs 3.5 ns (``doc/line.rst``). The cut also shortened the recovery, so that at ss_hot the line sets the least gap and not the restorer (3.5 ns against 4.5 ns). The stage's layout with these MIMs is clean in drc and lvs in both core rows (runs DL1 and DL2).
 
-S1 is missed on both netlists. The 1.5 ns gap of the pair closes in the line before it reaches the restorer at all three corners on the extracted stage, and at tt and ss_hot on the schematic. At ff_cold on the schematic the pair leaves as two, but the second edge is 289 ps early, 286 ps of it already at LO and 4 ps through the restorer. The gap sweep shows how the line treats the gap (second edge against the lone pulse, at LO and at VOUT, in ps, run RX5):
+S1 is missed on both netlists. The 1.5 ns gap of the pair closes in the line before it reaches the restorer at all three corners on the extracted stage, and at tt and ss_hot on the schematic. At ff_cold on the schematic the pair leaves as two, but the second edge is 289 ps early, 286 ps of it already at LO and 4 ps through the restorer. The gap sweep shows how the line treats the gap (second edge against the lone pulse, at LO and at VOUT, in ps, run RX7):
 
 .. list-table::
    :header-rows: 1
@@ -682,57 +682,64 @@ S1 is missed on both netlists. The 1.5 ns gap of the pair closes in the line bef
      - ss_hot, VOUT
      - ff_cold, LO
      - ff_cold, VOUT
-   * - 1.25 to 2.0
+   * - 1.25 to 1.75
      - closed
      - closed
      - closed
      - closed
      - closed
      - closed
-   * - 2.5
-     - -117
-     - -137
+   * - 2.0
      - closed
      - closed
-     - -21
-     - -28
-   * - 3.0
-     - -2
-     - -13
-     - -244
+     - closed
+     - closed
+     - -258
      - -276
+   * - 2.5
+     - -72
+     - -93
+     - closed
+     - closed
+     - -29
+     - -35
+   * - 3.0
+     - -19
+     - -30
+     - -171
+     - -203
+     - +41
      - +38
-     - +35
    * - 3.5
-     - +1
-     - -4
-     - -32
-     - -49
-     - +107
-     - +103
-   * - 4.5
-     - +75
-     - +69
-     - +34
-     - +23
-     - +77
-     - +74
-   * - 5.5
-     - +62
-     - +56
-     - +33
-     - +24
-     - -5
-     - -8
-   * - 6.5
-     - +13
      - +8
-     - +33
-     - +25
+     - +3
+     - -18
+     - -38
+     - +108
+     - +104
+   * - 4.5
+     - +62
+     - +57
+     - +44
+     - +34
+     - +73
+     - +70
+   * - 5.5
+     - +45
+     - +41
+     - +32
+     - +24
      - -7
-     - -9
+     - -10
+   * - 6.5
+     - +6
+     - +2
+     - +22
+     - +15
+     - +7
+     - +5
 
-A gap just wider than the one that closes pulls the second edge early in the line, and the restorer pulls it early again while its hold has not recharged. Both effects fade with the gap, which ``pair_gap_ns`` measures: 3.0 ns at tt, 3.5 ns at ss_hot and 2.5 ns at ff_cold. With the bias cell's line current at ss_hot the stage is 12% slower and the least gap is 4.5 ns (run RX6). Beyond the least gap the edges of a pair also move late or early by up to 107 ps at any gap, and the first edge of the pairs lies from -71 to +31 ps (tt), -23 to +91 ps (ss_hot) and -65 to +41 ps (ff_cold) from the lone pulse, which is not the restorer's doing. On the schematic at tt, eight identical lone pulses in one transient left within 0.65 ps of each other, while the first edge of a 4 ns pulse moved by +6, +32 and -26 ps when a 3.5 ns pulse followed 8.5, 5.5 and 6 ns behind it (run H1, the same within 5 ps with a 10 ps time step). The second pulse entering the line moves the first through the bench bias lines, an ideal current into one diode device for each line. Held to the S1 figure itself, both edges within 50 ps of the lone pulse, every wider gap of the sweep passes only from 5.5 ns at ff_cold and 6.5 ns at ss_hot, and at tt the widest gap fails by its first edge (-65 ps). The bias cell, whose filter (T1 of ``doc/design_review.rst``, issue 16) raises the impedance of the lines, sets that coupling in the column.
+A gap just wider than the one that closes pulls the second edge early in the line, and the restorer pulls it early again while its hold has not recharged. Both effects fade with the gap, which ``pair_gap_ns`` measures: 3.0 ns at tt, 3.5 ns at ss_hot and 2.5 ns at ff_cold. With the bias cell's line current at ss_hot the stage is 12% slower and the least gap is 4.5 ns (run RX8). Beyond the least gap the edges of a pair also move late or early by up to 108 ps at any gap, and the first edge of the pairs lies from -94 to +12 ps (tt), -27 to +85 ps (ss_hot) and -60 to +38 ps (ff_cold) from the lone pulse, which is not the restorer's doing. On the schematic at tt, eight identical lone pulses in one transient left within 0.65 ps of each other, while the first edge of a 4 ns pulse moved by +6, +32 and -26 ps when a 3.5 ns pulse followed 8.5, 5.5 and 6 ns behind it (run H1, the same within 5 ps with a 10 ps time step). The second pulse entering the line moves the first through the bench bias lines, an ideal current into one diode device for each line. Held to the S1 figure itself, both edges within 50 ps of the lone pulse, every wider gap of the sweep passes only from 6.5 ns at ss_hot and ff_cold, and at tt the widest gap fails by its first edge (-94 ps). The bias cell, whose filter (T1 of ``doc/design_review.rst``, issue 16) raises the impedance of the lines, sets that coupling in the column.
 
 The restorer recovers when its hold node has recharged. A leading edge sets the hold node low at once, the trim releases R after its delay, and the hold node then rises through the starving pfet, crosses the threshold after the hold time, which ends VOUT at w_line, and reaches VDD about as long again later. A new leading edge that comes earlier starts from a lower level and passes the hold early. The recovery is therefore a spacing of leading edges, about the trim delay and twice the hold, whatever the width of the first pulse, as long as that pulse is as wide as the trim. After a pulse of width w at LO, t_rec is that spacing less w, and at least the trim's reset. A standalone copy of the schematic restorer of 3 um MIMs driven at LO from an ideal source gave the same second edge, within 0.7 ps, for first pulses of 2.5, 3 and 4 ns at each spacing, with the trim node back above VDD/2 within 0.15 ns of LO falling (run RA1).
 
@@ -748,13 +755,13 @@ The restorer recovers when its hold node has recharged. A leading edge sets the 
      - recovery spacing by hand (ns)
      - recovery spacing (ns)
      - measured over hand
-   * - extracted, 2.5 um (RX5)
-     - 9.95, 9.47
-     - 3.49
-     - 3.96
-     - 5.22
-     - 4.90 to 5.55
-     - 0.94 to 1.06
+   * - extracted, 2.5 um (RX7)
+     - 9.85, 8.71
+     - 3.43
+     - 4.04
+     - 5.10
+     - 4.93 to 5.56
+     - 0.97 to 1.09
    * - extracted, 3 um (RX2)
      - 10.3, 9.8
      - 4.39
@@ -770,13 +777,13 @@ The restorer recovers when its hold node has recharged. A leading edge sets the 
      - 3.99 to 4.46
      - 0.91 to 1.02
 
-All at tt. Each comparison lies well within the factor of 2 that ``recovery.py`` refuses past. The estimate leaves out the gate and drain capacitance on each node and the gate delays, which lengthen w_line, and the 50 ps allowance, which shortens the recovery, so that they roughly cancel in the recovery. At tt on the extracted stage t_rec after the 4 ns pulse, 4.64 ns wide at LO, is therefore 0.26 to 0.91 ns, against 0.58 ns by hand, and at ss_hot it is at most 2.0 ns. The injected pulse of the drawn stage is 5.00 ns at tt and 6.51 ns at ss_hot (run RI1), about 5.6 and 7.3 ns at LO if the line widens it as it widens the 4 ns pulse, so after it the hold has recharged before LO falls and t_rec is the trim's reset.
+All at tt. Each comparison lies well within the factor of 2 that ``recovery.py`` refuses past. The estimate leaves out the gate and drain capacitance on each node and the gate delays, which lengthen w_line, and the 50 ps allowance, which shortens the recovery, so that they roughly cancel in the recovery. At tt on the extracted stage t_rec after the 4 ns pulse, 4.53 ns wide at LO, is therefore 0.40 to 1.03 ns, against 0.57 ns by hand, and at ss_hot it is at most 2.2 ns. The injected pulse of the drawn stage is 5.36 ns at tt and 6.86 ns at ss_hot (run RI2), about 5.9 and 7.5 ns at LO if the line widens it as it widens the 4 ns pulse, so after it the hold has recharged before LO falls and t_rec is the trim's reset.
 
-S3 holds at ff_cold on the schematic, where a 1.5 ns input leaves as one pulse. At the other points it dies in the line, as the 1.2 ns input does everywhere, so no pulse leaves, and the row ``restorer_narrow_pulses`` is a listed miss. On the extracted stage at ss_hot the 2 ns input dies in the line as well, so ``restorer_width`` reads 0 there. In the column only w_inj and w_line enter a line. On the extracted stage w_line is 3.4 to 4.3 ns at code 4 and 2.7 to 6.0 ns at code 7 with the high and the low current, and a 3.5 ns input passed the line at each of those points.
+S3 holds at ff_cold on the schematic, where a 1.5 ns input leaves as one pulse. At the other points it dies in the line, as the 1.2 ns input does everywhere, so no pulse leaves, and the row ``restorer_narrow_pulses`` is a listed miss. On the extracted stage at ss_hot the 2 ns input dies in the line as well, so ``restorer_width`` reads 0 there, and with the bias cell's current at ss_hot (RX8) so does the 3.5 ns input at code 7 and the low current, so ``slow_pulses`` reads 0. A stage at that setting passes on its own w_line, 6.27 ns at the bench's low current (RX7), which the bench's 3.5 ns input does not stand for. The code 7 input should follow the restorer's width at that setting when the bench moves to the bias cell. In the column only w_inj and w_line enter a line. On the extracted stage w_line is 3.5 to 4.4 ns at code 4 and 2.8 to 6.3 ns at code 7 with the high and the low current, and a 3.5 ns input passed the line at each of those points.
 
-No restorer, tap or TUNE change can meet S1 at the 5.5 ns spacing, because its gap closes in the line, ahead of the restorer. The units' speed sets the line's critical gap, and the fastest setting near 25 ns, code 5 at the high current of 63.7 uA, gives 25.43 ns on the extracted stage at tt and still closes gaps of 1.5 and 1.75 ns, while 2 ns leaves the second edge 466 ps early and 2.5 ns 49 ps (run RX3, 3 um MIMs). Meeting S1 would take a line whose critical gap at 25 ns lies well below 1.5 ns, so faster units and more of them, a new line layout and new tuning runs. The first pulse is also wider than the review assumed, because the drawn stage injects 5.00 ns at tt, 6.51 ns at ss_hot and 3.67 ns at ff_cold with the bias cell (run RI1), so at ss_hot the gap at 5.5 ns spacing is negative before any line. The window rule of ``doc/architecture.rst`` (Frame timing) takes the measured gap instead.
+No restorer, tap or TUNE change can meet S1 at the 5.5 ns spacing, because its gap closes in the line, ahead of the restorer. The units' speed sets the line's critical gap, and the fastest setting near 25 ns, code 5 at the high current of 63.7 uA, gives 25.43 ns on the extracted stage at tt and still closes gaps of 1.5 and 1.75 ns, while 2 ns leaves the second edge 466 ps early and 2.5 ns 49 ps (run RX3, 3 um MIMs). Meeting S1 would take a line whose critical gap at 25 ns lies well below 1.5 ns, so faster units and more of them, a new line layout and new tuning runs. The first pulse is also wider than the review assumed, because the drawn stage injects 5.36 ns at tt, 6.86 ns at ss_hot and 3.98 ns at ff_cold with the bias cell (run RI2), so at ss_hot the gap at 5.5 ns spacing is negative before any line. The window rule of ``doc/architecture.rst`` (Frame timing) takes the measured gap instead.
 
-``restorer`` runs its inputs one after another in a single transient (``tb/gen_restorer.py`` writes ``tb/stage_restorer.sp``). Each slot leaves the extracted stage at least 12 ns at ss_hot to settle after its output: 45 ns for the 1.2 and 1.5 ns pulses, 55 ns for the other single pulses, 60 to 70 ns for the pairs, 110 ns at code 7 with the low current and 85 ns with the high one, where each pulse still comes 25 ns after its current step. A lost edge counts as late by the rest of its slot, and a VOUT edge ahead of its slot's input fails the post, because it belongs to the slot before. The run is 1380 ns long and took 320 to 351 s of ngspice time a corner on the extracted stage (RX5) and 145 to 206 s on the schematic (RB3), on a machine shared with other runs. Run RX1, the same deck with 55 ns pair slots, a 1 ns gap in place of 5.5 and 6.5 ns and 95 and 75 ns at code 7, gave RX2's shifts within 2.6 ps at tt and 0.5 ps at ff_cold. At ss_hot, where its pair slots left as little as 4 ns after the output, the first edges moved by up to 14 ps, and the output of the slow slot ended 0.2 ns before its slot did. RX4 (3 um MIMs) and RX6 ran at 41.16 uA, where the stage is 12% slower, and their posts stopped at the code 7 slot. After the last recovery pair (2.5 ns, then 3.5 ns, 5.5 ns apart) the line put out a third pulse at LO 16.7 ns after the second, which reached that slot. Their w_line and least gaps (5.5 and 4.5 ns) were read from their logs with the post's criteria.
+``restorer`` runs its inputs one after another in a single transient (``tb/gen_restorer.py`` writes ``tb/stage_restorer.sp``). Each slot leaves the extracted stage at least 12 ns at ss_hot to settle after its output: 45 ns for the 1.2 and 1.5 ns pulses, 55 ns for the other single pulses, 60 to 70 ns for the pairs, 110 ns at code 7 with the low current and 85 ns with the high one, where each pulse still comes 25 ns after its current step. A lost edge counts as late by the rest of its slot, and a VOUT edge ahead of its slot's input fails the post, because it belongs to the slot before. The run is 1380 ns long and took 326 to 364 s of ngspice time a corner on the extracted stage (RX7) and 145 to 206 s on the schematic (RB3), on a machine shared with other runs. Run RX1, the same deck with 55 ns pair slots, a 1 ns gap in place of 5.5 and 6.5 ns and 95 and 75 ns at code 7, gave RX2's shifts within 2.6 ps at tt and 0.5 ps at ff_cold. At ss_hot, where its pair slots left as little as 4 ns after the output, the first edges moved by up to 14 ps, and the output of the slow slot ended 0.2 ns before its slot did. RX4 (3 um MIMs), RX6 and RX8 ran at 41.16 uA, where the stage is 12% slower. In RX4 and RX6 the line put out a third pulse at LO 16.7 ns after the second of the last recovery pair (2.5 ns, then 3.5 ns, 5.5 ns apart), which reached the code 7 slot and stopped the post, so their least gaps (5.5 and 4.5 ns) were read from their logs with the post's criteria. In RX8 the pair 4.5 ns apart left a pulse at LO in the next slot, 63.8 ns after its first, and the 3.5 ns input at code 7 and the low current died in the line, where the bench bias had passed it. A pulse or a gap near the line's critical width can therefore leave the line much later than its delay, which the margin of the window rule over w_crit must cover.
 
 The absolute delays of this deck depend on the time steps that ngspice takes under its default tolerances. Run ST1, RB1's tt deck with the step held to 10 ps, gave the lone pulse 21.190 ns against 20.869 ns, and a deck of eight identical lone pulses gave 21.216 ns at the usual step (run H1). RB2's tt deck cut after the lone slot (310 ns) gave 21.216 ns as it was, 21.291 ns with the step held to 100 ps, 21.642 ns with it allowed up to 27.6 ns, and 21.190 and 21.189 ns with 10 and 5 ps, so the whole deck's lone pulse is 1.5% short (run ST2). With ``reltol = 1e-4`` or ``trtol = 1`` the cut deck gave 21.206 and 21.207 ns in 2.6 times its run time. The benches of the other stage rows run with the same default tolerances, and their delays were not checked this way. Shifts against the lone pulse moved by up to 22 ps between ST1 and RB1, and by 33 and 106 ps where a gap had only just survived the line (the 2.5 ns pulse 4.5 ns ahead and the 1.75 ns gap, -364 against -258 ps). The restorer's own shift of each pair moved by at most 4.4 ps.
 
@@ -1015,6 +1022,18 @@ Runs
    * - RX6
      - as RX5 at ss_hot with ``--at inom=41.16u``
      - c607a1d
+   * - DL2
+     - ``signoff run signoff/towl.toml --only drc,lvs`` after merging the core row of d3140fc
+     - a09c3a7
+   * - RX7
+     - ``signoff sim signoff/towl.toml restorer --corner tt,ss_hot,ff_cold -j 2``, extracted
+     - a09c3a7, read by ``tb/stagepost.py`` of c23b1df
+   * - RX8
+     - as RX7 at ss_hot with ``--at inom=41.16u``, read from its log where its post stopped
+     - a09c3a7
+   * - RI2
+     - ``signoff sim signoff/towl.toml inject --corner tt,ss_hot,ff_cold --at ve=2.3,3.3 -j 1``, the extracted stage with the bias cell's netlist
+     - a09c3a7
    * - RI1
      - ``signoff sim signoff/towl.toml inject --corner tt,ss_hot,ff_cold --at ve=2.3,3.3 -j 2``, the extracted stage with the bias cell's netlist
      - 1862c06 (the stage layout of 2dba96f)
