@@ -90,7 +90,7 @@ Each case below holds for the plan. S5 bears on the line, and S1 and S3 on the s
    * - S3
      - A pulse shorter than s leaves the stretch in two pieces, so a 1.5 ns pulse becomes two short pulses.
      - The stretch is a falling-edge hold, and exactly one pulse leaves at the longest code and at both TUNE ends.
-     - The restorer trims first and holds the falling edge second. On the extracted stage (run RX7) exactly one pulse leaves at code 7 at both current ends at tt, ss_hot and ff_cold (stretch rows ``restorer_slow_pulses`` and ``restorer_fast_pulses``), and no slot gives more than one pulse (``restorer_one_pulse``). A 1.5 ns input dies in the line before it reaches the restorer at all three corners, so none leaves, a listed miss of ``restorer_narrow_pulses``. On the schematic it leaves as one 2.6 ns pulse at ff_cold. In the column only w_inj and w_line enter a line, both wider than its critical width (``doc/stage.rst``).
+     - The restorer trims first and holds the falling edge second. On the extracted stage with the bench bias (run RX7) exactly one pulse leaves at code 7 at both current ends at tt, ss_hot and ff_cold (stretch rows ``restorer_slow_pulses`` and ``restorer_fast_pulses``), and no slot gives more than one pulse (``restorer_one_pulse``). With the bias cell's current at ss_hot the bench's 3.5 ns input at code 7 and the low current dies in the line (run RX8). A 1.5 ns input dies in the line before it reaches the restorer at all three corners, so none leaves, a listed miss of ``restorer_narrow_pulses``. On the schematic it leaves as one 2.6 ns pulse at ff_cold. In the column only w_inj and w_line enter a line, both wider than its critical width (``doc/stage.rst``).
    * - S4
      - Nothing stops GATE from rising again while pulses of the last frame are in the line, so frames mix.
      - GATE rises again only after N τd + τg + t_inj + t_buf + w_line and the restorer's recovery, at the actual τd, with a two-frame test at that period.

@@ -668,7 +668,7 @@ The stretch rows ``restorer_pair_ps``, ``restorer_narrow_pulses``, ``restorer_sl
      - 5.53 to 6.48
      - at most 1.93
 
-A range gives the widest spacing or gap that failed and the least from which every wider one passed, and "at most" a recovery that the least gap or spacing delivered by the line already passes. Exactly one pulse leaves at code 7 at both current ends at every corner on both netlists, and no single input gives two. The extracted stage is 28% slower than the schematic. The wiring adds some 9 to 10 fF to each of the restorer's two MIM nodes (9.85 fF on the trim node and 8.71 fF on the hold node in RX7's tt netlist, coupling to other nets included), so the restorer of 3 um MIMs gave a w_line of 4.29 to 5.39 ns after extraction against 3.08 to 4.06 ns on the schematic. At ss_hot with the bias cell's line current, 16% below the bench bias, it gave 6.50 ns (run RX4), which would leave the 3 ns pulse of the column's pulse row 2.17 times as wide, past its limit of 2. The MIMs were therefore cut to 2.5 um a side. With them w_line is 3.54 to 4.41 ns at the bench current and 5.20 ns at ss_hot with the bias cell's current (run RX8), and at least 4.93 ns at the slowest setting, where the line needs 3.5 ns (``doc/line.rst``). The cut also shortened the recovery, so that at ss_hot the line sets the least gap and not the restorer (3.5 ns against 4.5 ns). The stage's layout with these MIMs is clean in drc and lvs in both core rows (runs DL1 and DL2).
+A range gives the widest spacing or gap that failed and the least from which every wider one passed, and "at most" a recovery that the least gap or spacing delivered by the line already passes. Exactly one pulse leaves at code 7 at both current ends at every corner on both netlists with the bench bias, and no single input gives two. The extracted stage is 28% slower than the schematic. The wiring adds some 9 to 10 fF to each of the restorer's two MIM nodes (9.85 fF on the trim node and 8.71 fF on the hold node in RX7's tt netlist, coupling to other nets included), so the restorer of 3 um MIMs gave a w_line of 4.29 to 5.39 ns after extraction against 3.08 to 4.06 ns on the schematic. At ss_hot with the bias cell's line current, 16% below the bench bias, it gave 6.50 ns (run RX4), which would leave the 3 ns pulse of the column's pulse row 2.17 times as wide, past its limit of 2. The MIMs were therefore cut to 2.5 um a side. With them w_line is 3.54 to 4.41 ns at the bench current and 5.20 ns at ss_hot with the bias cell's current (run RX8), and at least 4.93 ns at the slowest setting, where the line needs 3.5 ns (``doc/line.rst``). The cut also shortened the recovery, so that at ss_hot the line sets the least gap and not the restorer (3.5 ns against 4.5 ns). The stage's layout with these MIMs is clean in drc and lvs in both core rows (runs DL1 and DL2).
 
 S1 is missed on both netlists. The 1.5 ns gap of the pair closes in the line before it reaches the restorer at all three corners on the extracted stage, and at tt and ss_hot on the schematic. At ff_cold on the schematic the pair leaves as two, but the second edge is 289 ps early, 286 ps of it already at LO and 4 ps through the restorer. The gap sweep shows how the line treats the gap (second edge against the lone pulse, at LO and at VOUT, in ps, run RX7):
 
