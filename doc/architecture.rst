@@ -4,7 +4,7 @@ Column architecture
 
 The Towl column reads out the times of arrival of a column of gated SPADs through a latchless delay line, after the timing-preserving pipeline of "A 128x2 CMOS Single-Photon Streak Camera with Timing-Preserving Latchless Pipeline Readout" (Fig. 21.8.1 and Fig. 21.8.3). Each stage contains a gated SPAD front end and a current-starved line element. A photon detected in stage j starts a pulse at node X of that stage, which runs down through the stages below to the column output. Pulses of lower stages leave first, so the output carries the times of arrival in reverse order, and a missing pulse marks a SPAD that did not fire.
 
-Towl, a Rust program, sizes the cells, writes the SPICE netlists used as LVS references, draws the leaf cells with gds21, tiles columns of 4, 8 and 16 stages and writes the LEF (lef21), symbol and Verilog views. Verification runs ngspice 45, Magic 8.3, Netgen and KLayout 0.30 with the sky130A decks through ``signoff``, and Python serves only for bench post-processing. ``towl_delay_unit``, ``towl_line`` and ``towl_frontend`` are drawn (``doc/frontend.rst``). ``towl_stage`` and ``towl_bias`` are netlists sized by the sizing engine, and their benches run on the schematic (``doc/stage.rst``, ``doc/bias.rst``). The other cells, benches and views described here are still to be built.
+Towl, a Rust program, sizes the cells, writes the SPICE netlists used as LVS references, draws the leaf cells with gds21, tiles columns of 4, 8 and 16 stages and writes the LEF (lef21), symbol and Verilog views. Verification runs ngspice 45, Magic 8.3, Netgen and KLayout 0.30 with the sky130A decks through ``signoff``, and Python serves only for bench post-processing. ``towl_delay_unit``, ``towl_line``, ``towl_frontend`` and ``towl_stage`` are drawn (``doc/frontend.rst``, ``doc/stage.rst``). ``towl_bias`` is a netlist sized by the sizing engine, and its benches run on the schematic (``doc/bias.rst``). The other cells, benches and views described here are still to be built.
 
 Column
 ------

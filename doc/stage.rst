@@ -1,7 +1,7 @@
 Stage
 =====
 
-``towl_stage`` is one stage of the column: the front end ``towl_frontend``, node X, the line driver, ``towl_line`` and the width restorer. Towl writes both cells as netlists from ``config/default.toml`` and the sizing engine (``doc/sizing.rst``). Neither cell is drawn yet, so every figure on this page comes from the schematic netlists. The locked stage rows run on the schematic as their ``ROW/schematic`` items of ``signoff run``, and the project tests of the design review run as stretch rows, because a row of a cell without layout cannot gate until the layout exists.
+``towl_stage`` is one stage of the column: the front end ``towl_frontend``, node X, the line driver, ``towl_line`` and the width restorer. Towl writes the netlist from ``config/default.toml`` and the sizing engine (``doc/sizing.rst``) and draws the layout from the same device lines (Layout, below). Every stage bench runs on the extracted stage. The benches of the locked rows also hold the bias cell, which is still a netlist, so signoff keeps those rows open and judges the extracted stage in their ``ROW/schematic`` items until ``towl_bias`` is drawn. The figures taken before the stage was drawn are kept under Figures on the schematic, and the extracted ones are under Figures after extraction.
 
 The benches of the locked rows (tuning, dead time, injection, gate off, mismatch) and the drift bench take VBN, VBP and VQ from the bias cell ``towl_bias`` (``doc/bias.rst``) with TUNE at VDD / 2 unless they step it. The project benches of the design review (photon, ARM lead, ARM fall, restorer) still bias the stage from ideal currents into diode devices sized like the starving devices (``towl_bench_bias``) and drive VQ from an ideal source. The SPAD on K is the bench model of ``tb/spad.spice`` (150 fF, 20 V breakdown, a 500 Ohm avalanche switch that opens below 50 uA, anode at VHV - 20 V - Ve), with the 25 fF allowance of the K connection from K to ground.
 
@@ -62,6 +62,40 @@ Node X is a NOR of VIN and P. Its VIN pull-down is an nfet of 0.84 um, and the P
 
 The restorer takes the line output LO. The trim delay is a starved inverter whose inner node falls through an nfet on VBN (W 0.75, L 0.35) into a 2.5 x 2.5 um MIM and rises at once through a pfet, so its output D rises after the trim delay, about 1.8 ns on the drawn stage by hand (``tb/recovery.py``), and falls right after LO falls. R = LO and not D is a NOR of the inverted LO and D. The stretch is a hold like H1 on R. Its starving pfet on VBP is 1.5 um wide, its MIM 2.5 x 2.5 um, and its output inverter of 0.84 and 1.68 um drives VOUT. A leading edge passes the restorer through the NOR and the hold.
 
+Layout
+------
+
+The stage is 204.8 by 68.9 um, 14081 um² (run C17). The front end lies along the top edge, as drawn for itself (``doc/frontend.rst``), with K on its met4 pad. Below it, ``towl_line`` lies at the left, 3.6 um from the edge, and to the right of the line a core row holds node X, the line driver and the restorer. The core row is drawn by the front end's tile generator and channel router from the stage's own device lines, gate by gate in signal order (node X, the line driver, LO's inverter, the trim delay, the NOR and the hold), 65 um long. A set of met3 columns at the right edge carries every net that leaves a block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Net
+     - Layer
+     - Route
+   * - VDD, VHV, VSS
+     - met3
+     - columns 1.2 um wide from the bottom edge to the top edge
+   * - GATE, ARM, VQ, VBN, VBP, DSEL[2:0]
+     - met3
+     - columns 0.4 um wide from edge to edge
+   * - VIN, VOUT
+     - met3
+     - one column, VIN from the top edge down to the core row and VOUT from the core row down to the bottom edge, at the same x
+   * - K
+     - met4
+     - the front end's pad, 0.5 um square, near the top edge
+   * - X, P, LI, LO
+     - met3
+     - columns of their own between the blocks they join
+
+The ports of the front end and of the core row leave their channels on met2 at the right and run on to their columns. A higher track ends at a column further left, so a via2 pad, which is wider than the track, never faces a track that passes it. LI crosses above the line on met2 and drops down its left side to the line's input. The line's OUT and DSEL ports drop down its left side into a channel of met1 tracks below the line, which run to the columns, and the line's VDD and VSS straps reach the same channel. VBP leaves its strap on met2 at the right, and VBN's strap is carried below VBP's and leaves under it.
+
+Stage i's VOUT meets stage i + 1's VIN when the stages abut, and every other net of a column runs straight through. ``towl_test_stage2`` places two stages one above the other, the upper one's VOUT on the lower one's VIN, and is clean in drc, lvs and pex with 14 thick-oxide devices in their rings. ``towl_stage`` is clean in drc, lvs and pex, and the guard-ring check finds its 7 thick-oxide devices in their rings (run C17).
+
+The guard-ring check named each ring's net by every label below it, so in the stage the VSS ring carried the line's and the delay units' port labels as well and failed. It now reads the checked cell's own labels only, as lvs does, and two pytest cases hold that a subcell's label neither renames the ring's net nor labels it on its own.
+
 Benches
 -------
 
@@ -74,7 +108,7 @@ Benches
      - Set-up
    * - tuning
      - ``tb/stage_tuning.sp``
-     - the runs of the line tuning bench (``doc/line.rst``) from VIN to VOUT, each from its own operating point, with the front end idle and clamped, TUNE at 0, VDD and VDD / 2 in place of the low, high and nominal currents and a 4.3 ns pulse at the slowest setting
+     - the runs of the line tuning bench (``doc/line.rst``) from VIN to VOUT, each from its own operating point, with the front end idle and clamped, TUNE at 0, VDD and VDD / 2 in place of the low, high and nominal currents, and at the slowest setting a pulse as wide as the stage itself restores there
    * - drift
      - ``tb/stage_drift.sp``
      - one 3.5 ns pulse into VIN at the tt code for 25 ns and mid TUNE, at 27, -40 and 125 C in one run
@@ -100,7 +134,7 @@ Every figure below comes from run N2 on the schematic netlists unless the text n
 Tuning
 ~~~~~~
 
-``tuning`` runs the tuning form of the line bench (``doc/line.rst``) through the whole stage at each locked corner and at the four sweep points of the lock, with the bias cell and TUNE at 0, VDD and VDD / 2 in place of the low, high and nominal currents, and the front end idle and clamped. Each setting is a transient of its own from its own operating point, and the slowest run takes a 4.3 ns pulse. The table comes from run TS2 (``signoff sim signoff/towl.toml tuning --schematic`` at every locked corner, commit 69d3180). Every code reaches its own tap, and neighbouring codes overlap by 3.92 ns at least.
+``tuning`` runs the tuning form of the line bench (``doc/line.rst``) through the whole stage at each locked corner and at the four sweep points of the lock, with the bias cell and TUNE at 0, VDD and VDD / 2 in place of the low, high and nominal currents, and the front end idle and clamped. Each setting is a transient of its own from its own operating point. On the schematic the slowest run took a 4.3 ns pulse, the least w_line of the restorer at code 7 and the low current. The table comes from run TS2 (``signoff sim signoff/towl.toml tuning --schematic`` at every locked corner, commit 69d3180). Every code reaches its own tap, and neighbouring codes overlap by 3.92 ns at least.
 
 .. list-table::
    :header-rows: 1

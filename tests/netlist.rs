@@ -214,16 +214,17 @@ fn tuning_runs(control: &str) -> Vec<Vec<&str>> {
 #[test]
 fn tuning_runs_each_setting_from_its_own_operating_point() {
     let config = Config::default_config();
-    for (control, input, output, line) in [
-        (netlist::stage_tuning_control(&config), "vin", "vout", "xdut.xline"),
-        (netlist::line_tuning_control(&config), "in", "out", "xdut"),
+    for (control, input, output, line, first) in [
+        (netlist::stage_tuning_control(&config), "vin", "vout", "xdut.xline", "restore"),
+        (netlist::line_tuning_control(&config), "in", "out", "xdut", "slow"),
     ] {
         let runs = tuning_runs(&control);
-        assert_eq!(runs.len(), netlist::TUNING_RUNS.len());
-        let mut stops_set = vec!["slow".to_string()];
-        for (run, tag) in runs.iter().zip(netlist::TUNING_RUNS) {
+        let tags: Vec<&str> = if first == "restore" { vec!["restore"] } else { vec![] }.into_iter().chain(netlist::TUNING_RUNS).collect();
+        assert_eq!(runs.len(), tags.len());
+        let mut stops_set = vec![first.to_string()];
+        for (run, &tag) in runs.iter().zip(&tags) {
             let tran = run.iter().find(|line| line.starts_with("tran ")).expect("a transient per run");
-            if tag != "slow" {
+            if tag != first {
                 assert_eq!(*tran, format!("tran 0.1n $stop_{}", tag));
                 assert!(stops_set.contains(&tag.to_string()), "run {} stops at a time set by an earlier run", tag);
             }
@@ -250,10 +251,14 @@ fn tuning_runs_set_their_code_and_level() {
     let config = Config::default_config();
     let control = netlist::stage_tuning_control(&config);
     let runs = tuning_runs(&control);
-    assert!(control.contains(".param level = 0 bit0 = 1 bit1 = 1 bit2 = 1\n.param width = 4.3n lead = 2n\n"), "the slow run from the deck");
-    for (run, tag) in runs.iter().zip(netlist::TUNING_RUNS).skip(1) {
+    assert!(control.contains(".param level = 0 bit0 = 1 bit1 = 1 bit2 = 1\n.param width = 10n lead = 2n\n"), "the restoring run from the deck");
+
+    // the slow run takes the width that the restoring run left the stage with
+    assert!(runs[0].contains(&"let slow_fall = 2e-9 + width_out_restore") && runs[0].contains(&"set stop_slow = \"105e-9\""));
+    assert!(runs[1].contains(&"alter @vin[pwl] = [ 0 0 2n 0 2.1n $supply $slow_fall $supply $slow_end 0 ]"), "{:?}", runs[1]);
+    for (run, tag) in runs.iter().skip(1).zip(netlist::TUNING_RUNS) {
         let code = match tag {
-            "weak" => 7,
+            "slow" | "weak" => 7,
             "fast" => 0,
             code => code.parse().unwrap(),
         };
@@ -262,13 +267,14 @@ fn tuning_runs_set_their_code_and_level() {
             assert!(run.contains(&expected.as_str()), "run {} bit {}", tag, bit);
         }
         let level = match tag {
-            "weak" => "0",
+            "slow" | "weak" => "0",
             "fast" => "1",
             _ => "0.5",
         };
         assert!(run.contains(&format!("let setting = {} * $supply", level).as_str()), "run {} level", tag);
         assert!(run.contains(&"alter vtune = $&setting"), "run {} sets TUNE", tag);
         let fall = match tag {
+            "slow" => "$slow_fall",
             "fast" => "5.5n",
             _ => "5n",
         };

@@ -255,6 +255,8 @@ struct TuningForm<'a> {
     widths_ns: [f64; 4],
     // the slowest run has no earlier run to bound it, so it stops where a slot of the slot form ended
     first_stop_ns: f64,
+    // a first run of this width at the slowest setting, whose output width the slowest run then takes
+    restore_ns: Option<f64>,
 }
 
 /// The line bench: ideal currents at the bench's low and high fractions, 3.5 ns pulses at both ends.
@@ -272,12 +274,15 @@ pub fn line_tuning_control(config: &Config) -> String {
             levels: [bias.tune_low, bias.tune_high, 1.0],
             widths_ns: [3.5, 3.5, 3.0, 3.0],
             first_stop_ns: 85.0,
+            restore_ns: None,
         },
     )
 }
 
-/// The stage bench: TUNE at 0, VDD and VDD / 2. The slowest run takes 4.3 ns, the least w_line that the restorer
-/// gives at code 7 and the low current, because a 3.5 ns pulse dies in the line at ss_hot, 125 C and 1.98 V.
+/// The stage bench: TUNE at 0, VDD and VDD / 2. In a column a stage at the slowest setting receives the width that
+/// the stage above restored at the same setting, so the slowest run takes the output width of a first run with a
+/// 10 ns pulse there. A fixed width cannot serve every corner, because w_line at code 7 and TUNE = 0 runs from about
+/// 4 ns at ff_cold to 10 ns at ss_hot, and the line's critical width at ss_hot, 125 C and 1.98 V is above 4.3 ns.
 pub fn stage_tuning_control(config: &Config) -> String {
     tuning_control(
         config,
@@ -291,6 +296,7 @@ pub fn stage_tuning_control(config: &Config) -> String {
             levels: [0.0, 1.0, 0.5],
             widths_ns: [4.3, 3.5, 3.0, 3.0],
             first_stop_ns: 105.0,
+            restore_ns: Some(10.0),
         },
     )
 }
@@ -315,13 +321,16 @@ fn tuning_control(config: &Config, form: &TuningForm) -> String {
     let last = taps.len() - 1;
     let [low, high, nom] = form.levels;
     let [slow_width, fast_width, code_width, weak_width] = form.widths_ns;
+    let first_width = form.restore_ns.unwrap_or(slow_width);
     writeln!(text, ".param level = {} bit0 = 1 bit1 = 1 bit2 = 1", number(low)).unwrap();
-    writeln!(text, ".param width = {}n lead = {}n", number(slow_width), number(TUNING_LEAD_NS)).unwrap();
+    writeln!(text, ".param width = {}n lead = {}n", number(first_width), number(TUNING_LEAD_NS)).unwrap();
     writeln!(text).unwrap();
     writeln!(text, ".control").unwrap();
     let guard = format!("{}e-9", number(TUNING_LEAD_NS + TUNING_GUARD_NS));
-    for (run, tag) in TUNING_RUNS.iter().enumerate() {
+    let runs: Vec<&str> = form.restore_ns.iter().map(|_| "restore").chain(TUNING_RUNS).collect();
+    for (run, tag) in runs.iter().enumerate() {
         let (level, code, width, reads) = match *tag {
+            "restore" => (low, last, first_width, None),
             "slow" => (low, last, slow_width, Some("low")),
             "weak" => (low, last, weak_width, None),
             "fast" => (high, 0, fast_width, Some("high")),
@@ -349,15 +358,19 @@ fn tuning_control(config: &Config, form: &TuningForm) -> String {
                 writeln!(text, "alter vsel{} = {}", bit, if code >> bit & 1 == 1 { "$supply" } else { "0" }).unwrap();
             }
             let lead = TUNING_LEAD_NS;
-            writeln!(
-                text,
-                "alter @vin[pwl] = [ 0 0 {}n 0 {}n $supply {}n $supply {}n 0 ]",
-                number(lead),
-                number(lead + 0.1),
-                number(lead + width),
-                number(lead + width + 0.1)
-            )
-            .unwrap();
+            if *tag == "slow" && form.restore_ns.is_some() {
+                writeln!(text, "alter @vin[pwl] = [ 0 0 {}n 0 {}n $supply $slow_fall $supply $slow_end 0 ]", number(lead), number(lead + 0.1)).unwrap();
+            } else {
+                writeln!(
+                    text,
+                    "alter @vin[pwl] = [ 0 0 {}n 0 {}n $supply {}n $supply {}n 0 ]",
+                    number(lead),
+                    number(lead + 0.1),
+                    number(lead + width),
+                    number(lead + width + 0.1)
+                )
+                .unwrap();
+            }
             writeln!(text, "tran 0.1n $stop_{}", tag).unwrap();
             writeln!(text, "let stop_{} = $stop_{}", tag, tag).unwrap();
         }
@@ -389,6 +402,13 @@ fn tuning_control(config: &Config, form: &TuningForm) -> String {
             }
         };
         match *tag {
+            "restore" => {
+                writeln!(text, "let slow_fall = {}e-9 + width_out_restore", number(TUNING_LEAD_NS)).unwrap();
+                writeln!(text, "let slow_end = slow_fall + 0.1e-9").unwrap();
+                writeln!(text, "set slow_fall = \"$&slow_fall\"").unwrap();
+                writeln!(text, "set slow_end = \"$&slow_end\"").unwrap();
+                writeln!(text, "set stop_slow = \"{}e-9\"", number(form.first_stop_ns)).unwrap();
+            }
             "slow" => bound(&["weak".to_string(), last.to_string()], &|_| "delay_slow + width_out_slow".to_string()),
             "7" => {
                 let codes: Vec<String> = (0..last).rev().map(|code| code.to_string()).collect();

@@ -11,7 +11,7 @@ On a fresh machine, two commands do all of the set-up:
     make          # builds towl and writes every netlist and layout of the default configuration into build/
     make test     # cargo test, pytest, the guard-ring check, signoff run signoff/towl.toml, then signoff/pending
 
-`.ci/run` installs what the build needs and calls both. After a signoff run, `make budget RUN=NAME` writes the simulation budget of its build folder (the ngspice time of every bench and fault) to `doc/budget_table.rst`, which `doc/architecture.rst` includes under Budgets. `towl_delay_unit`, `towl_line` and `towl_frontend` are drawn, together with four small test cells of the thick-oxide and resistor generators (`towl_test_hvn`, `towl_test_hvp`, `towl_test_rpd`, `towl_test_rq`). `towl_stage` and `towl_bias` are netlists so far, sized by the sizing engine, and their rows run on the schematic. The layouts of the stage and the bias cell and the tiled columns of 4, 8 and 16 stages follow, and `make` will build the default 8-stage column once it is tiled.
+`.ci/run` installs what the build needs and calls both. After a signoff run, `make budget RUN=NAME` writes the simulation budget of its build folder (the ngspice time of every bench and fault) to `doc/budget_table.rst`, which `doc/architecture.rst` includes under Budgets. `towl_delay_unit`, `towl_line`, `towl_frontend` and `towl_stage` are drawn, together with four small test cells of the thick-oxide and resistor generators (`towl_test_hvn`, `towl_test_hvp`, `towl_test_rpd`, `towl_test_rq`) and two abutted stages (`towl_test_stage2`). `towl_bias` is a netlist so far, sized by the sizing engine, so the stage rows whose benches hold it run on the extracted stage with the schematic bias cell. The layout of the bias cell and the tiled columns of 4, 8 and 16 stages follow, and `make` will build the default 8-stage column once it is tiled.
 
 | Command | Result |
 |---|---|
