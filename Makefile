@@ -7,7 +7,7 @@ SOURCES := Cargo.toml $(wildcard Cargo.lock) $(shell find src config -type f)
 # post-processing scripts run under signoff with the venv's python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists test cargo-test pytest guard-rings signoff timing bias-coherence budget clean
+.PHONY: all netlists test cargo-test pytest guard-rings signoff timing column-time bias-coherence budget estimate clean
 
 all: build/.built
 
@@ -51,6 +51,10 @@ test: cargo-test pytest guard-rings signoff
 timing: build/.built
 	tb/timing.sh
 
+# one 3 ns pulse through eight stages at the 25 ns code, a study at tt that CI does not run, for its ngspice time
+column-time: build/.built $(VENV)/.installed
+	signoff sim signoff/study.toml column_time --corner tt -j 1 --out build/sim_column_time
+
 # shared bias noise through 1 to 4 stages on one bias cell, a study at tt that CI does not run
 bias-coherence: build/.built $(VENV)/.installed
 	signoff sim signoff/study.toml coherence --corner tt --out build/sim_coherence
@@ -64,6 +68,18 @@ BUDGET_OPTIONS ?= --file-times
 budget:
 	@test -n "$(RUN)" || { echo "budget: name the run, as in make budget RUN=C10"; exit 1; }
 	python3 tb/budget.py $(BUDGET_FROM) --run "$(RUN)" --commit "$(COMMIT)" $(BUDGET_OPTIONS) --out doc/budget_table.rst
+
+# wall time of a whole signoff run from timed runs, for doc/budget.rst: make estimate RUN=E1 TIMES="build/sim_a build/sim_b"
+# The first folder of TIMES that holds a bench times it. BEFORE is CI's time before the spec group and FAULT_BUILD
+# the longest fault build, both of run C15. The column's pulse bench is timed as the column_time study.
+TIMES ?= build/sim_column_time
+BEFORE ?= 215
+FAULT_BUILD ?= 49
+ESTIMATE_OPTIONS ?= --stand-in pulse=column_time --leave-out idle --leave-out toa
+estimate:
+	@test -n "$(RUN)" || { echo "estimate: name the estimate, as in make estimate RUN=E1"; exit 1; }
+	python3 tb/estimate.py --name "$(RUN)" $(addprefix --times ,$(TIMES)) --before $(BEFORE) --fault-build $(FAULT_BUILD) \
+		$(ESTIMATE_OPTIONS) --out doc/estimate_table.rst
 
 clean:
 	rm -rf build target
