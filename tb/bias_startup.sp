@@ -30,7 +30,7 @@ xprobe probe vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.35
 * the trapezoidal method stalls in the idle line during the 1 us ramp at ff_cold, so the run integrates with gear.
 * The longest step is a thousandth of the ramp but never under the 10 ns that the 1 us ramp has always run with,
 * because 10 ns steps through the whole 100 us ramp change no figure.
-* no klu: 25% faster, but I0's error after the 1 us ramp at ff_cold moves from 0.1249 to 0.1241% (run SU11)
+* no klu: 25% faster, but I0's error after the 1 us ramp at ff_cold moves from 0.1249 to 0.1241% (runs SU11, SU20)
 .param max_step = {max(10n, ramp / 1000)}
 .option method=gear
 .tran 10n {end} 0 {max_step}

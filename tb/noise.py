@@ -313,6 +313,8 @@ def static_transient(spice, case, sources, step, run, settle, alpha, low):
     """The noisy static case, with a white and a 1/f reference source on their own, which show the power that the
     generator realized in this run."""
     probes = [f"v({output})" for output in case.outputs] + ["v(reference)", "v(reference_flicker)"]
+
+    # no klu: trnoise never repeats a draw, and two Sparse runs of one deck differ as much as a KLU run does (runs NK1, NK2)
     body = "\n".join([noisy_files(spice, case, sources), case.body, reference(step), reference(step, alpha), ".control",
                       f"tran {step / 4:.6g} {run + settle:.9g} 0 {step:.6g}",
                       "linearize " + " ".join(probes), "wrdata transient.txt " + " ".join(probes), ".endc"])
