@@ -404,6 +404,7 @@ def main(argv):
     parser.add_argument("--before", required=True, type=float, help="seconds of CI before the spec group starts")
     parser.add_argument("--fault-build", required=True, type=float, help="seconds of a fault's build")
     parser.add_argument("--config", default=CONFIG, type=pathlib.Path)
+    parser.add_argument("--root", default=None, type=pathlib.Path, help="folder that the configuration's paths start from")
     parser.add_argument("--cores", action="append", type=int, help="cores to schedule on (default 8 and 2)")
     parser.add_argument("--stand-in", action="append", type=pair, default=[], metavar="BENCH=TIMED",
                         help="time a bench that the lock names and does not hold yet as another")
@@ -413,7 +414,7 @@ def main(argv):
     args = parser.parse_args(argv[1:])
     try:
         result = estimate(args.config, args.times, args.before, args.fault_build, args.cores or (8, 2),
-                          dict(args.stand_in), args.leave_out, root=ROOT)
+                          dict(args.stand_in), args.leave_out, root=args.root or ROOT)
         text = render(args.name, result, args.limit)
         if args.out:
             args.out.write_text(text)
