@@ -71,11 +71,12 @@ budget:
 
 # wall time of a whole signoff run from timed runs, for doc/budget.rst: make estimate RUN=E1 TIMES="build/sim_a build/sim_b"
 # The first folder of TIMES that holds a bench times it. BEFORE is CI's time before the spec group and FAULT_BUILD
-# the longest fault build, both of run C15. The column's pulse bench is timed as the column_time study.
+# the longest fault build, both of run C15. The column's pulse bench is timed as the column_time study, and jitter,
+# which fails on the flat extracted stage, may be timed on the schematic.
 TIMES ?= build/sim_column_time
 BEFORE ?= 215
 FAULT_BUILD ?= 49
-ESTIMATE_OPTIONS ?= --stand-in pulse=column_time --leave-out idle --leave-out toa
+ESTIMATE_OPTIONS ?= --stand-in pulse=column_time --leave-out idle --leave-out toa --allow-schematic jitter
 estimate:
 	@test -n "$(RUN)" || { echo "estimate: name the estimate, as in make estimate RUN=E1"; exit 1; }
 	python3 tb/estimate.py --name "$(RUN)" $(addprefix --times ,$(TIMES)) --before $(BEFORE) --fault-build $(FAULT_BUILD) \

@@ -254,10 +254,13 @@ def timings(folders, lock, names):
     return found
 
 
-def netlists(lock, timing):
+def netlists(lock, timing, allowed=()):
     """How the timed runs met the drawn cells. A drawn cell that was simulated from its schematic would time the
-    bench too short, so it fails."""
-    if wrong := sorted(timing.schematic & lock.drawn):
+    bench too short, so it fails unless the bench is allowed a schematic timing by name."""
+    wrong = sorted(timing.schematic & lock.drawn)
+    if wrong and timing.bench in allowed:
+        return ", ".join(f"{cell} schematic, drawn" for cell in wrong)
+    if wrong:
         raise EstimateError(f"{timing.folder}: {timing.bench} was timed on the schematic of {', '.join(wrong)}, "
                             "which the lock simulates extracted")
     parts = [f"{cell} extracted" for cell in sorted(timing.extracted)] + [f"{cell} schematic" for cell in sorted(timing.schematic)]
@@ -272,12 +275,12 @@ def seconds_of(timing, run):
     return timing.mean(), False
 
 
-def counted(runs, found, lock):
+def counted(runs, found, lock, allowed):
     counts = {}
     for bench, timed_as, run in runs:
         timing = found[timed_as]
         if bench not in counts:
-            counts[bench] = Count(bench, timed_as, source=str(timing.folder), netlists=netlists(lock, timing))
+            counts[bench] = Count(bench, timed_as, source=str(timing.folder), netlists=netlists(lock, timing, allowed))
         count = counts[bench]
         value, exact = seconds_of(timing, run)
         count.runs.append(run)
@@ -317,7 +320,7 @@ class Estimate:
     left_out: list
 
 
-def estimate(config, folders, before, fault_build, cores=(8, 2), stand_ins=None, left_out=(), root=ROOT):
+def estimate(config, folders, before, fault_build, cores=(8, 2), stand_ins=None, left_out=(), allowed=(), root=ROOT):
     stand_ins = dict(stand_ins or {})
     if before < 0 or fault_build < 0:
         raise EstimateError("the fixed times must not be negative")
@@ -327,9 +330,9 @@ def estimate(config, folders, before, fault_build, cores=(8, 2), stand_ins=None,
     names = sorted({timed_as for _, timed_as, _ in runs} | {timed_as for _, jobs in fault_jobs for _, timed_as, _ in jobs})
     found = timings([pathlib.Path(folder) for folder in folders], lock, names)
     for timing in found.values():
-        netlists(lock, timing)
+        netlists(lock, timing, allowed)
 
-    counts = counted(runs, found, lock)
+    counts = counted(runs, found, lock, allowed)
     spec_seconds = [seconds_of(found[timed_as], run)[0] for _, timed_as, run in runs]
     faults = []
     for fault, jobs in fault_jobs:
@@ -409,12 +412,14 @@ def main(argv):
     parser.add_argument("--stand-in", action="append", type=pair, default=[], metavar="BENCH=TIMED",
                         help="time a bench that the lock names and does not hold yet as another")
     parser.add_argument("--leave-out", action="append", default=[], metavar="BENCH", help="count no time for a bench not written yet")
+    parser.add_argument("--allow-schematic", action="append", default=[], metavar="BENCH",
+                        help="take a schematic timing of a drawn cell for a bench that can't run on its extracted netlist")
     parser.add_argument("--limit", type=float, default=LIMIT_MINUTES, help="minutes that CI may take")
     parser.add_argument("--out", type=pathlib.Path)
     args = parser.parse_args(argv[1:])
     try:
         result = estimate(args.config, args.times, args.before, args.fault_build, args.cores or (8, 2),
-                          dict(args.stand_in), args.leave_out, root=args.root or ROOT)
+                          dict(args.stand_in), args.leave_out, args.allow_schematic, root=args.root or ROOT)
         text = render(args.name, result, args.limit)
         if args.out:
             args.out.write_text(text)

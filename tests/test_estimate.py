@@ -279,6 +279,16 @@ def test_schematic_timing_of_a_drawn_cell_fails(tmp_path):
         run(root, [times], stand_ins={"column": "alpha"})
 
 
+def test_schematic_timing_allowed_by_name(tmp_path):
+    root = project(tmp_path / "project")
+    times = timed_runs(tmp_path / "sim", "alpha", {"tt_ve_2.3": 100.0}, "* The cells of bench alpha\n* cell_a\n")
+    beta_runs(times)
+    result = run(root, [times], stand_ins={"column": "alpha"}, allowed=["alpha"])
+    assert result.counts["alpha"].netlists == "cell_a schematic, drawn"
+    with pytest.raises(estimate.EstimateError, match="timed on the schematic of cell_a"):
+        run(root, [times], stand_ins={"column": "alpha"}, allowed=["beta"])
+
+
 def test_garbled_config_fails(tmp_path):
     root = project(tmp_path / "project", config=CONFIG + "\n[[bench]\n")
     with pytest.raises(estimate.EstimateError, match="demo.toml"):
