@@ -39,8 +39,10 @@ xspad8 k8 anode trig towl_spad
 xstage8 s7 s8 k8 gate arm dsel0 dsel1 dsel2 vbn vbp vq vdd vhv vss towl_stage
 cload s8 0 20f
 
+* the pulse leaves stage 8 by some 220 ns at tt; the slow corners need a later stop (--at stop=350n)
+.param stop = 250n
 .options klu
-.tran 0.1n 250n
+.tran 0.1n {stop}
 
 .meas tran code param='code25'
 .meas tran delay trig v(s0) val='vdd/2' rise=1 targ v(s8) val='vdd/2' rise=1
