@@ -29,6 +29,9 @@ cload vout 0 20f
 
 .options klu
 
+* on the extracted stage KLU moves the output areas by up to 0.06% and extra_output_ns by up to 0.66 ps, and no
+* delay or row figure, in 84 to 116 s a run against 153 to 186 s (run K30 of doc/budget.rst)
+
 * each run's operating point goes straight to gmin stepping, because the direct Newton iteration never converges
 * here and only adds 100 iterations a run. The operating points and every figure stay the same to the printed digit
 * (run CT4 at tt, -40 C and 1.62 V).
