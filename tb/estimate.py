@@ -275,12 +275,13 @@ def seconds_of(timing, run):
     return timing.mean(), False
 
 
-def counted(runs, found, lock, allowed):
+def counted(runs, found, lock, allowed, labels):
     counts = {}
     for bench, timed_as, run in runs:
         timing = found[timed_as]
         if bench not in counts:
-            counts[bench] = Count(bench, timed_as, source=str(timing.folder), netlists=netlists(lock, timing, allowed))
+            source = labels.get(timing.folder, str(timing.folder))
+            counts[bench] = Count(bench, timed_as, source=source, netlists=netlists(lock, timing, allowed))
         count = counts[bench]
         value, exact = seconds_of(timing, run)
         count.runs.append(run)
@@ -321,18 +322,22 @@ class Estimate:
 
 
 def estimate(config, folders, before, fault_build, cores=(8, 2), stand_ins=None, left_out=(), allowed=(), root=ROOT):
+    """folders: paths, or (label, path) pairs whose label names the folder in the table."""
     stand_ins = dict(stand_ins or {})
+    pairs = [folder if isinstance(folder, tuple) else (str(folder), folder) for folder in folders]
+    labels = {pathlib.Path(path): label for label, path in pairs}
+    folders = [pathlib.Path(path) for _, path in pairs]
     if before < 0 or fault_build < 0:
         raise EstimateError("the fixed times must not be negative")
     lock = load(config, root)
     runs = schedule(lock, stand_ins, left_out)
     fault_jobs = [(fault, fault_runs(lock, fault, stand_ins, left_out)) for fault in lock.faults if not fault.get("release")]
     names = sorted({timed_as for _, timed_as, _ in runs} | {timed_as for _, jobs in fault_jobs for _, timed_as, _ in jobs})
-    found = timings([pathlib.Path(folder) for folder in folders], lock, names)
+    found = timings(folders, lock, names)
     for timing in found.values():
         netlists(lock, timing, allowed)
 
-    counts = counted(runs, found, lock, allowed)
+    counts = counted(runs, found, lock, allowed, labels)
     spec_seconds = [seconds_of(found[timed_as], run)[0] for _, timed_as, run in runs]
     faults = []
     for fault, jobs in fault_jobs:
@@ -378,7 +383,7 @@ def render(name, result, limit=LIMIT_MINUTES):
     rows.append(["Spec group", len(result.spec_runs), "", "", f"{cpu:.0f}", "", ""])
     for fault, runs, simulated, total in result.faults:
         rows.append([f"fault {fault}", runs, "", "", f"{simulated:.0f}", "", f"{total:.0f} s with its build"])
-    text += table(["Bench", "Runs", "Timed alike", "s per run", "s in all", "Netlists", "Timed in"], rows,
+    text += table(["Bench", "Runs", "Runs timed at their point", "s per run", "s in all", "Netlists", "Timed in"], rows,
                   [18, 7, 8, 8, 8, 25, 26])
     text += ["", f"The longest run is {result.longest_run[0]} ({result.longest_run[1]:.0f} s) and the longest fault "
                  f"{result.longest_fault[0]} ({result.longest_fault[1]:.0f} s)."]
@@ -392,6 +397,11 @@ def render(name, result, limit=LIMIT_MINUTES):
     return "\n".join(text) + "\n"
 
 
+def labelled(text):
+    label, _, path = text.rpartition("=")
+    return (label or path, pathlib.Path(path))
+
+
 def pair(text):
     if "=" not in text:
         raise argparse.ArgumentTypeError(f"'{text}' is not BENCH=TIMED")
@@ -402,7 +412,7 @@ def pair(text):
 def main(argv):
     parser = argparse.ArgumentParser(prog="estimate.py", description="wall time of a whole signoff run from timed runs")
     parser.add_argument("--name", required=True, help="the estimate's short name")
-    parser.add_argument("--times", action="append", required=True, type=pathlib.Path,
+    parser.add_argument("--times", action="append", required=True, type=labelled, metavar="[LABEL=]FOLDER",
                         help="signoff build folder of timed runs; the first that holds a bench times it")
     parser.add_argument("--before", required=True, type=float, help="seconds of CI before the spec group starts")
     parser.add_argument("--fault-build", required=True, type=float, help="seconds of a fault's build")

@@ -220,6 +220,14 @@ def test_first_folder_that_holds_a_bench_times_it(tmp_path):
     assert result.counts["beta"].seconds == [1.0]
 
 
+def test_folder_label_names_the_source(tmp_path):
+    root, times = standard(tmp_path)
+    result = run(root, [("W9", times)], stand_ins={"column": "alpha"})
+    assert result.counts["alpha"].source == "W9"
+    assert estimate.labelled("W9=build/sim_a") == ("W9", pathlib.Path("build/sim_a"))
+    assert estimate.labelled("build/sim_a") == ("build/sim_a", pathlib.Path("build/sim_a"))
+
+
 def test_command_run_without_ngspice_counts_nothing(tmp_path):
     root, times = standard(tmp_path)
     (times / "spec/beta/tt/transient.log").unlink()
