@@ -315,6 +315,7 @@ class Estimate:
     spec_runs: list
     faults: list
     before: float
+    fault_build: float
     cores: dict
     longest_run: tuple
     longest_fault: tuple
@@ -351,7 +352,7 @@ def estimate(config, folders, before, fault_build, cores=(8, 2), stand_ins=None,
     longest_run = longest((f"{bench} {run}", value) for (bench, _, run), value in zip(runs, spec_seconds))
     longest_fault = longest((name, total) for name, _, _, total in faults) if faults else ("", 0.0)
     missing = sorted({row["figure"].split(".")[0] for row in lock.rows} & set(left_out))
-    return Estimate(counts, spec_seconds, faults, before, walls, longest_run, longest_fault, missing)
+    return Estimate(counts, spec_seconds, faults, before, fault_build, walls, longest_run, longest_fault, missing)
 
 
 def minutes(seconds):
@@ -373,22 +374,26 @@ def render(name, result, limit=LIMIT_MINUTES):
             f"Estimate {name}: {len(result.spec_runs)} bench runs in the spec group with {cpu:.0f} s of ngspice time "
             f"and {sum(runs for _, runs, _, _ in result.faults)} in the faults with {fault_cpu:.0f} s. "
             "A run takes the time of the same run folder where that was timed, else the mean of its bench's timed runs. "
-            "The wall time adds the time before the spec group, the spec group and the faults, each group scheduled "
-            "greedily on the cores in the order that signoff starts the runs.", ""]
+            f"The wall time adds {result.before:.0f} s before the spec group, the spec group and the faults, each group "
+            "scheduled greedily on the cores in the order that signoff starts the runs, and each fault with a build "
+            f"takes {result.fault_build:.0f} s for it.", ""]
     rows = []
     for count in result.counts.values():
         bench = count.bench if count.timed_as == count.bench else f"{count.bench} (timed as {count.timed_as})"
         rows.append([bench, len(count.runs), count.exact, f"{sum(count.seconds) / len(count.seconds):.1f}",
                      f"{sum(count.seconds):.0f}", count.netlists or "none", count.source])
     rows.append(["Spec group", len(result.spec_runs), "", "", f"{cpu:.0f}", "", ""])
-    for fault, runs, simulated, total in result.faults:
-        rows.append([f"fault {fault}", runs, "", "", f"{simulated:.0f}", "", f"{total:.0f} s with its build"])
     text += table(["Bench", "Runs", "Runs timed at their point", "s per run", "s in all", "Netlists", "Timed in"], rows,
                   [18, 7, 8, 8, 8, 25, 26])
+    if result.faults:
+        text += [""]
+        text += table(["Fault", "Runs", "ngspice s", "s with its build"],
+                      [[fault, runs, f"{simulated:.0f}", f"{total:.0f}"] for fault, runs, simulated, total in result.faults],
+                      [40, 20, 20, 20])
     text += ["", f"The longest run is {result.longest_run[0]} ({result.longest_run[1]:.0f} s) and the longest fault "
                  f"{result.longest_fault[0]} ({result.longest_fault[1]:.0f} s)."]
     if result.left_out:
-        text.append("No time is counted for the benches " + ", ".join(result.left_out) + ", which are not written yet.")
+        text.append("No time is counted for " + " and ".join(result.left_out) + ", left out by name.")
     text += [""]
     walls = [[number, minutes(result.before), minutes(spec), minutes(fault_part), minutes(wall), verdict(wall, limit)]
              for number, (spec, fault_part, wall) in result.cores.items()]
