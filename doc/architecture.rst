@@ -469,6 +469,8 @@ C10 shared the machine with C11 for its first 36 minutes and ran alone after tha
 
 .. include:: budget_table.rst
 
+``doc/budget.rst`` counts every run of the lock with the stage drawn and estimates the wall time of a whole run on eight and on two cores from timed runs of each bench on the extracted stage (``tb/estimate.py``, ``make estimate``). It gives the KLU checks of the extracted stage decks and the bench forms that a run on two cores within 60 minutes would need.
+
 Software
 --------
 

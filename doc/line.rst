@@ -484,3 +484,5 @@ The times are ngspice's "Total elapsed time" of one run. The machine was shared 
 The eight decks that agreed at tt and the first extreme corner gave the same figures at the other three corners too (run K20, the same method at ff_cold or ss_hot, sf_cold and fs_hot, at every Ve point of the rows). They now run with ``.options klu``. Over every pair of K10 to K20, KLU took 18% less time on the dead-time and injection decks of the stage, 24% less on the mismatch deck, 12 to 13% less on the gate-off and drift decks and 1% less on ``line_fit``, and the front-end runs of 2 to 3 s are too short to tell. The ARM-lead and ARM-fall decks keep the default solver. KLU moved figures of both in the last digits that ngspice prints, and it took twice as long on the ARM-lead deck.
 
 The two planted faults that these decks must catch are still caught with KLU. Each was patched into a copy of the tree, built, and run with the KLU decks at all five corners through ``signoff sim``. With MQ at a quarter of its width (``quench_quarter``) the dead time lies between 55.0 and 102.7 ns, outside the row at 9 of the 10 points (run K21). With the GATE input tied to VDD (``gate_tied_on``) one pulse leaves the stage and the swing is 102 to 112% of VDD at every corner (run K22).
+
+The same check on the extracted stage decks, the start-up deck and the noisy runs of ``tb/noise.py`` is in ``doc/budget.rst`` (Solver).
