@@ -92,9 +92,14 @@ def load(config, root=ROOT):
         tables.append((path, table))
 
     visit((root / config).resolve())
+    try:
+        return gather(config, tables)
+    except (KeyError, TypeError, AttributeError) as error:
+        raise EstimateError(f"{config}: an entry is not as signoff reads it ({error!r})")
 
-    corners, benches, rows, faults, cells, drawn = [], {}, [], [], set(), set()
-    layout = {}
+
+def gather(config, tables):
+    corners, benches, rows, faults, cells, layout = [], {}, [], [], set(), {}
     for path, table in tables:
         for corner in table.get("corner", []):
             if "name" not in corner or "process" not in corner:
@@ -213,7 +218,7 @@ def cells_of(run):
     except FileNotFoundError:
         raise EstimateError(f"{path}: no such file, so the netlists of the run are unknown")
     extracted = set(EXTRACTED.findall(text))
-    return extracted, set(SCHEMATIC.findall(text)) - extracted - {"The"}
+    return extracted, set(SCHEMATIC.findall(text)) - extracted
 
 
 def timed(folder, bench, command):
@@ -263,7 +268,8 @@ def netlists(lock, timing, allowed=()):
     if wrong:
         raise EstimateError(f"{timing.folder}: {timing.bench} was timed on the schematic of {', '.join(wrong)}, "
                             "which the lock simulates extracted")
-    parts = [f"{cell} extracted" for cell in sorted(timing.extracted)] + [f"{cell} schematic" for cell in sorted(timing.schematic)]
+    parts = [f"{cell} extracted" for cell in sorted(timing.extracted & lock.cells)]
+    parts += [f"{cell} schematic" for cell in sorted(timing.schematic & lock.cells)]
     return ", ".join(parts)
 
 

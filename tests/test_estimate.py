@@ -311,6 +311,12 @@ def test_garbled_config_fails(tmp_path):
         run(root, [tmp_path])
 
 
+def test_cell_without_name_fails(tmp_path):
+    root = project(tmp_path / "project", config=CONFIG.replace('name = "cell_b"\nlayout = ""', 'layout = ""'))
+    with pytest.raises(estimate.EstimateError, match="not as signoff reads it"):
+        run(root, [tmp_path])
+
+
 def test_missing_include_fails(tmp_path):
     root = project(tmp_path / "project")
     (root / "signoff/limits.toml").unlink()
