@@ -7,7 +7,7 @@ SOURCES := Cargo.toml $(wildcard Cargo.lock) $(shell find src config -type f)
 # post-processing scripts run under signoff with the venv's python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all netlists test cargo-test pytest guard-rings signoff timing column-time bias-coherence budget estimate clean
+.PHONY: all netlists test cargo-test pytest guard-rings signoff timing bench-time column-time bias-coherence budget estimate clean
 
 all: build/.built
 
@@ -55,6 +55,14 @@ timing: build/.built
 column-time: build/.built $(VENV)/.installed
 	signoff sim signoff/study.toml column_time --corner tt -j 1 --out build/sim_column_time
 
+# one run at tt of each bench of the stage and the front end, one after another, for make estimate
+TIMED_BENCHES ?= tuning deadtime inject gateoff mismatch drift restorer armlead armfall photon fe_deadtime fe_inject
+bench-time: build/.built $(VENV)/.installed
+	@for bench in $(TIMED_BENCHES); do \
+		echo "$$bench: $$(uptime)"; \
+		signoff sim signoff/towl.toml $$bench --corner tt --samples 2 -j 1 --out build/sim_time_$$bench > build/sim_time_$$bench.txt || echo "$$bench: signoff sim failed"; \
+	done
+
 # shared bias noise through 1 to 4 stages on one bias cell, a study at tt that CI does not run
 bias-coherence: build/.built $(VENV)/.installed
 	signoff sim signoff/study.toml coherence --corner tt --out build/sim_coherence
@@ -70,10 +78,11 @@ budget:
 	python3 tb/budget.py $(BUDGET_FROM) --run "$(RUN)" --commit "$(COMMIT)" $(BUDGET_OPTIONS) --out doc/budget_table.rst
 
 # wall time of a whole signoff run from timed runs, for doc/budget.rst: make estimate RUN=E1 TIMES="build/sim_a build/sim_b"
-# The first folder of TIMES that holds a bench times it. BEFORE is CI's time before the spec group and FAULT_BUILD
-# the longest fault build, both of run C15. The column's pulse bench is timed as the column_time study, and jitter,
-# which fails on the flat extracted stage, may be timed on the schematic.
-TIMES ?= build/sim_column_time
+# The first folder of TIMES that holds a bench times it, so a finished signoff run comes last and times the rest.
+# BEFORE is CI's time before the spec group and FAULT_BUILD the longest fault build, both of run C15. The column's
+# pulse bench is timed as the column_time study, and jitter, which fails on the flat extracted stage, may be timed on
+# the schematic.
+TIMES ?= $(wildcard build/sim_time_*) build/sim_column_time build/signoff/towl
 BEFORE ?= 215
 FAULT_BUILD ?= 49
 ESTIMATE_OPTIONS ?= --stand-in pulse=column_time --leave-out idle --leave-out toa --allow-schematic jitter
