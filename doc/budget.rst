@@ -282,7 +282,7 @@ E1 is the estimate for the lock of this branch at 9bd0e74, with the stage drawn.
        --before 215 --fault-build 49 --stand-in pulse=column_time --leave-out idle --leave-out toa \
        --allow-schematic jitter --out doc/estimate_table.rst
 
-where each ``build/sim_*`` folder is the ``--out`` of its run, ``build/sim_column/spec/column_time`` holds links named tt, ss_hot, ff_cold and fs_hot to the column runs, and C15_BUILD is the clean clone of C15.
+where each ``build/sim_*`` folder is the ``--out`` of its run, ``build/sim_column/spec/column_time`` holds links named tt, ss_hot, ff_cold and fs_hot to the column runs, and C15_BUILD is the clean clone of C15. ``make bench-time`` repeats the runs of W3 and W5 into ``build/sim_time_BENCH``, ``make column-time`` the column run at tt, and ``make estimate RUN=NAME`` reads those folders and a finished ``signoff run`` (``build/signoff/towl``) for the other benches.
 
 .. include:: estimate_table.rst
 

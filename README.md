@@ -11,7 +11,7 @@ On a fresh machine, two commands do all of the set-up:
     make          # builds towl and writes every netlist and layout of the default configuration into build/
     make test     # cargo test, pytest, the guard-ring check, signoff run signoff/towl.toml, then signoff/pending
 
-`.ci/run` installs what the build needs and calls both. After a signoff run, `make budget RUN=NAME` writes the simulation budget of its build folder (the ngspice time of every bench and fault) to `doc/budget_table.rst`, which `doc/architecture.rst` includes under Budgets. `make estimate RUN=NAME TIMES="FOLDER ..."` writes the wall time of a whole run of the lock from timed `signoff sim` folders to `doc/estimate_table.rst`, which `doc/budget.rst` includes, and `make column-time` times one pulse through eight stages. `towl_delay_unit`, `towl_line` and `towl_frontend` are drawn, together with four small test cells of the thick-oxide and resistor generators (`towl_test_hvn`, `towl_test_hvp`, `towl_test_rpd`, `towl_test_rq`). `towl_stage` and `towl_bias` are netlists so far, sized by the sizing engine, and their rows run on the schematic. The layouts of the stage and the bias cell and the tiled columns of 4, 8 and 16 stages follow, and `make` will build the default 8-stage column once it is tiled.
+`.ci/run` installs what the build needs and calls both. After a signoff run, `make budget RUN=NAME` writes the simulation budget of its build folder (the ngspice time of every bench and fault) to `doc/budget_table.rst`, which `doc/architecture.rst` includes under Budgets. `make estimate RUN=NAME TIMES="FOLDER ..."` writes the wall time of a whole run of the lock from timed `signoff sim` folders to `doc/estimate_table.rst`, which `doc/budget.rst` includes, `make bench-time` times one run of each stage and front-end bench, and `make column-time` one pulse through eight stages. `towl_delay_unit`, `towl_line` and `towl_frontend` are drawn, together with four small test cells of the thick-oxide and resistor generators (`towl_test_hvn`, `towl_test_hvp`, `towl_test_rpd`, `towl_test_rq`). `towl_stage` and `towl_bias` are netlists so far, sized by the sizing engine, and their rows run on the schematic. The layouts of the stage and the bias cell and the tiled columns of 4, 8 and 16 stages follow, and `make` will build the default 8-stage column once it is tiled.
 
 | Command | Result |
 |---|---|
