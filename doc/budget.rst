@@ -43,7 +43,7 @@ The estimate runs 2 to 3% short of the spec group. It leaves out signoff's post 
 Solver
 ------
 
-SU20 ran ``startup`` and a copy of its deck with ``.options klu`` at aa8c323, in one ``signoff sim`` with ``-j 2``. NK1 ran ``noise`` at tt twice at once at aa8c323, and NK2 ran it beside a copy of ``tb/noise.py`` whose noisy transients carry ``.options klu``. On the extracted stage at 9bd0e74 the committed decks ran as W3 (below), and K30 and K31 ran copies of them with the other solver at the same points, from a configuration in build/ that includes ``signoff/towl.toml`` and repeats each row for its copy. The mismatch copies ran with ``--samples 2``, so that both drew the seeds of samples 1 and 2.
+K33 repeated the dead-time, injection, gate-off, mismatch (nominal) and drift pairs at ss_hot, the committed decks first and the copies after them. SU20 ran ``startup`` and a copy of its deck with ``.options klu`` at aa8c323, in one ``signoff sim`` with ``-j 2``. NK1 ran ``noise`` at tt twice at once at aa8c323, and NK2 ran it beside a copy of ``tb/noise.py`` whose noisy transients carry ``.options klu``. On the extracted stage at 9bd0e74 the committed decks ran as W3 (below), and K30 and K31 ran copies of them with the other solver at the same points, from a configuration in build/ that includes ``signoff/towl.toml`` and repeats each row for its copy. The mismatch copies ran with ``--samples 2``, so that both drew the seeds of samples 1 and 2.
 
 KLU (``.options klu``) is taken only where it gives every figure that ngspice and the post script print to the printed digit, the trig, targ and at times of the measures included, at the same corner and point as the default solver (``doc/line.rst``, Solver). The checks below ran on this machine beside other users, at load averages of 3 to 12 on its 8 cores. From W3's drift run on, the CPU time of every run, read every 2 s, stayed within 1% of its elapsed time, so each run had a core to itself. The two solvers of a pair did not always run at the same load, so their times compare only roughly.
 
@@ -85,6 +85,31 @@ KLU (``.options klu``) is taken only where it gives every figure that ngspice an
      - equal
      - 32.8, 33.5
      - K30
+   * - ``stage_deadtime.sp``, extracted
+     - ss_hot, Ve 2.3 and 3.3 V
+     - equal at 2.3 V, at 3.3 V ``dead_s`` 5.048202e-08 against 5.048201e-08 s and ``bottom_v`` in its last digit
+     - 28.5 and 28.5, 22.7 and 21.7
+     - K33
+   * - ``stage_inject.sp``, extracted
+     - ss_hot, Ve 2.3 and 3.3 V
+     - ``aval_to_x_s`` in its last digit at both points (2.168367e-09 against 2.168368e-09 s at 2.3 V), ``inject_width_s`` at 2.3 V
+     - 28.7 and 28.8, 22.3 and 25.2
+     - K33
+   * - ``stage_gateoff.sp``, extracted
+     - ss_hot, Ve 3.3 V
+     - ``cathode_low`` 2.641905e-02 against 2.641906e-02 V
+     - 34.1, 29.7
+     - K33
+   * - ``stage_mismatch.sp``, extracted
+     - ss_hot, nominal
+     - equal
+     - 22.3, 15.1
+     - K33
+   * - ``stage_drift.sp``, extracted
+     - ss_hot
+     - equal
+     - 118.1, 91.4
+     - K33
    * - ``stage_mismatch.sp``, extracted
      - tt, nominal and samples 1 and 2
      - equal
@@ -121,7 +146,7 @@ KLU (``.options klu``) is taken only where it gives every figure that ngspice an
      - 1238.8, 343.3
      - W2, K31
 
-The start-up deck and the noisy runs of ``tb/noise.py`` keep the default solver, and their comments name SU20, NK1 and NK2. The ARM-lead and ARM-fall decks keep it too, for the same kind of change in the last printed digit as on the schematic (K16, K17). The dead-time, injection, gate-off, drift and restorer decks keep KLU. On the tuning deck KLU leaves every delay and row figure as it was and took 24 to 55% less time, but it moves the output areas and ``extra_output_ns`` that the post script prints, so by the rule above the deck should leave it. Without it the twenty tuning runs of the lock would take some 1200 s more ngspice time (K30's mean of 161.2 s a run against W3's 100.5 s). The deck keeps KLU until that is decided, and no stage row reads the figures that move.
+The start-up deck and the noisy runs of ``tb/noise.py`` keep the default solver, and their comments name SU20, NK1 and NK2. The ARM-lead and ARM-fall decks keep it too, for the same kind of change in the last printed digit as on the schematic (K16, K17). The drift, mismatch and restorer decks keep KLU. The dead-time, injection and gate-off decks gave every figure with KLU at tt on the extracted stage, but at ss_hot KLU moved the last of ngspice's seven digits of some of their measures (K33), while every figure of their rows, printed to six digits, stayed the same. By the rule above they should leave KLU. Over the pairs at tt and ss_hot the default solver took 19% more time on the dead-time deck, 27% on the injection deck and 6% on the gate-off deck, about 130 s on their 25 runs of the lock. They keep it until that is decided, and their comments say what moved. On the tuning deck KLU leaves every delay and row figure as it was and took 24 to 55% less time, but it moves the output areas and ``extra_output_ns`` that the post script prints, so by the rule above the deck should leave it. Without it the twenty tuning runs of the lock would take some 1200 s more ngspice time (K30's mean of 161.2 s a run against W3's 100.5 s). The deck keeps KLU until that is decided, and no stage row reads the figures that move.
 
 Timed runs
 ----------

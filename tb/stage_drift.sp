@@ -26,7 +26,8 @@ vin vin 0 pwl(0 0 60n 0 60.1n {vdd} 63.6n {vdd} 63.7n 0)
 xdut vin vout k gate arm dsel0 dsel1 dsel2 vbn vbp vq vdd vhv vss towl_stage
 cload vout 0 20f
 
-* KLU gives the same figures here to every printed digit at all five corners (runs K15 and K20)
+* KLU gives the same figures here to every printed digit at all five corners (runs K15 and K20), and on the
+* extracted stage at tt and ss_hot (K30, K33)
 .options klu
 .control
 option temp=27

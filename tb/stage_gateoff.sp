@@ -29,7 +29,8 @@ xdut vin vout k gate arm dsel0 dsel1 dsel2 vbn vbp vq vdd vhv vss towl_stage
 cload vout 0 20f
 
 .ic v(k)={vhv}
-* KLU gives the same figures here to every printed digit at all five corners (runs K13 and K20)
+* KLU gives the same figures here to every printed digit at all five corners (runs K13 and K20). On the extracted
+* stage it does at tt (K30), and at ss_hot it moves the last of ngspice's digits of cathode_low (K33).
 .options klu
 .tran 50p {end}
 

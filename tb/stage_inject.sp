@@ -26,7 +26,9 @@ xspad k anode trig towl_spad
 xdut vin vout k gate arm dsel0 dsel1 dsel2 vbn vbp vq vdd vhv vss towl_stage
 
 .ic v(k)={vhv}
-* KLU gives the same figures here to every printed digit at all five corners (runs K12 and K20) in a fifth less time
+* KLU gives the same figures here to every printed digit at all five corners (runs K12 and K20) in a fifth less time.
+* On the extracted stage it does at tt (K30), and at ss_hot it moves the last of ngspice's digits of aval_to_x_s
+* and inject_width_s (K33).
 .options klu
 .tran 20p {photon+12n}
 

@@ -25,7 +25,8 @@ xdut vin vout k gate arm dsel0 dsel1 dsel2 vbn vbp vq vdd vhv vss towl_stage
 cload vout 0 20f
 
 * KLU gives the same figures here to every printed digit, nominal at all five corners and for the first
-* mismatch samples at tt and ss_hot (runs K14 and K20), in a quarter less time
+* mismatch samples at tt and ss_hot (runs K14 and K20), in a quarter less time, and on the extracted stage for
+* nominal and samples 1 and 2 at tt and nominal at ss_hot (K31, K33)
 .options klu
 
 * VOUT rises by 34.5 ns at the slowest corner (ss_hot), so the run ends at 45 ns. The figures stayed the same to
