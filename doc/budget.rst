@@ -311,14 +311,14 @@ where each ``build/sim_*`` folder is the ``--out`` of its run, ``build/sim_colum
 
 .. include:: estimate_table.rst
 
-On this machine's eight cores the whole run takes some 42 minutes, within the 60 minutes of CI. The spec group's end there is set by ``noise_bias`` (1247 s), which starts only after every row of the limits file has started.
+On this machine's eight cores the whole run takes some 42 minutes, within the 60 minutes of CI. The table adds four and three cores, which the later sections use. The spec group's end there is set by ``noise_bias`` (1247 s), which starts only after every row of the limits file has started.
 
 Two cores
 ---------
 
 On two cores E1 takes some 103 minutes, 43 over the limit. Both cores stay busy to the end of the spec group, so its time is close to half its ngspice time (10715 s / 2 = 89.3 minutes against 89.7 scheduled). With 3.6 minutes before it and 9.6 minutes of faults after it, the whole run ends within 60 minutes only if the spec group ends within 46.8 minutes, which needs its ngspice time cut from 10715 s to some 5600 s, by about 5100 s.
 
-The benches whose rows are all stretch rows take 4217 s of E1: ``noise_bias`` 1247, ``restorer`` 732, ``jitter`` 684, ``drift`` 529, ``noise`` 439, ``startup`` 384, ``armfall`` 137 and ``armlead`` 65. The benches of gating rows take 6498 s: ``pulse`` 2162, ``tuning`` 2011, ``mismatch`` 718, ``photon`` 501 (its ff_cold run, 167 s, serves stretch rows alone), ``line_tuning`` 310, ``inject`` 259, ``deadtime`` 255, ``gateoff`` 168, ``line_fit`` 86, ``fe_inject`` 15 and ``fe_deadtime`` 13. No shorter form of the gating benches can remove 5100 s without their rows, corners, points or samples. The proposals below were not made, and each changes what CI runs:
+The benches whose rows are all stretch rows take 4217 s of E1. Two of them serve stretch rows of the locked limits file, ``drift`` (529 s, ``tau_drift``) and ``jitter`` (684 s, ``stage_jitter``), so they stay. The other six serve only rows of ``signoff/towl.toml``: ``noise_bias`` 1247, ``restorer`` 732, ``noise`` 439, ``startup`` 384, ``armfall`` 137 and ``armlead`` 65, 3004 s in all. The benches of gating rows take 6498 s: ``pulse`` 2162, ``tuning`` 2011, ``mismatch`` 718, ``photon`` 501 (its ff_cold run, 167 s, serves stretch rows alone), ``line_tuning`` 310, ``inject`` 259, ``deadtime`` 255, ``gateoff`` 168, ``line_fit`` 86, ``fe_inject`` 15 and ``fe_deadtime`` 13. Halving every gating bench would save 3249 s, so their forms alone cannot make the cut. The proposals below have a measured basis. None of them was made, and each changes what CI runs, so each is the lead's to decide:
 
 .. list-table::
    :header-rows: 1
@@ -327,14 +327,14 @@ The benches whose rows are all stretch rows take 4217 s of E1: ``noise_bias`` 12
    * - Proposal
      - Saves (s)
      - Spec group left (s)
-   * - The stretch-only benches run as a study beside CI (``signoff/study.toml``, as ``coherence`` does), so that their rows are printed by the study and leave the CI verdict.
-     - 4217
-     - 6498
+   * - The six benches that serve only stretch rows of ``signoff/towl.toml`` run as a study beside CI (``signoff/study.toml``, as ``coherence`` does), with their rows, which leave the CI verdict.
+     - 3004
+     - 7711
    * - The pulse bench steps at 0.25 ns. On eight extracted lines this cut 315 to 203 s and moved the delay by 1.0% (issue 9), 36% of 2162 s. Its width figure must first be shown to hold at that step.
      - 770
-     - 5728
+     - 6941
    * - The ff_cold photon run leaves CI with the stretch rows that it alone serves.
      - 167
-     - 5561
+     - 6774
 
-Together they leave 5561 s, about 46.3 minutes on two cores, and a whole run of about 3.6 + 46.3 + 9.6 = 59.5 minutes. That is within the limit by less than the 2 to 3% by which the method ran short of C14 and C15, so even these three do not make two cores safe. A second pass at the pulse and tuning benches, the two largest (2162 and 2011 s), would be needed, or CI must run on more than two cores. The jitter bench on the extracted stage and the column's idle and time-of-arrival benches will add to every figure here once they run.
+Together they leave 6774 s, about 56.5 minutes on two cores, and a whole run of about 3.6 + 56.5 + 9.6 = 69.7 minutes, still some 10 minutes and 1200 s of ngspice time over. The rest must come from the two largest gating benches, ``pulse`` (1392 s after the step above) and ``tuning`` (2011 s), from ``jitter`` and ``drift``, whose forms were not measured here, or from more cores. E1 itself ends within 60 minutes on four cores (55.2 minutes, 4.8 to spare) and not on three (69.5). The jitter bench on the extracted stage and the column's idle and time-of-arrival benches will add to every figure here once they run.
