@@ -469,7 +469,7 @@ C10 shared the machine with C11 for its first 36 minutes and ran alone after tha
 
 .. include:: budget_table.rst
 
-``doc/budget.rst`` counts every run of the lock with the stage drawn and estimates the wall time of a whole run on eight and on two cores from timed runs of each bench on the extracted stage (``tb/estimate.py``, ``make estimate``). It gives the KLU checks of the extracted stage decks and the bench forms that a run on two cores within 60 minutes would need.
+``doc/budget.rst`` counts every run of the lock with the stage drawn and estimates the wall time of a whole run on eight and on two cores from timed runs of each bench on the extracted stage (``tb/estimate.py``, ``make estimate``). Its estimate E1 counts 163 bench runs in the spec group and 20 in the faults, against the some 125 runs of the CI-time budget above, and gives some 42 minutes on eight cores and 103 on two. The page also gives the KLU checks of the extracted stage decks and what a run on two cores within 60 minutes would need.
 
 Software
 --------
