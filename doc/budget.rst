@@ -282,6 +282,12 @@ Column-length run
      - 1.760
      - 427.2
      - W7
+   * - sf_cold, extracted, default solver
+     - 234.86
+     - 4.589
+     - 1.530
+     - 1168.7 (default), KLU failed
+     - K32, W7
    * - tt, schematic
      - 163.47
      - 3.518
@@ -289,7 +295,7 @@ Column-length run
      - 646.9 (default)
      - W1
 
-At sf_cold the deck fails with KLU before its transient: gmin and source stepping fail on a singular matrix at ``xbias.s2``, the transient operating point stops with "timestep too small" at ``xstage1.p``, and ngspice gives up after 364 s (W7). The single-stage mismatch deck on the same extracted stage finds its operating point at sf_cold with KLU in 15.8 s (W9), so the trouble lies in eight stages on one bias cell. The same failure stopped the KLU run on the schematic stage at tt (W1). The pulse bench will need a form whose operating point holds at every corner. The default solver at sf_cold was started as K32, and its result is in the table of runs below.
+At sf_cold the deck fails with KLU before its transient: gmin and source stepping fail on a singular matrix at ``xbias.s2``, the transient operating point stops with "timestep too small" at ``xstage1.p``, and ngspice gives up after 364 s (W7). The single-stage mismatch deck on the same extracted stage finds its operating point at sf_cold with KLU in 15.8 s (W9), so the trouble lies in eight stages on one bias cell. The same failure stopped the KLU run on the schematic stage at tt (W1). With the default solver the deck finds its operating point at sf_cold by dynamic gmin stepping and runs to the end (K32). The pulse bench will need a form whose operating point holds at every corner with KLU, or the default solver, which took 3.6 times as long at tt (K31 against W2).
 
 At ss_hot the pulse leaves stage 8 6.19 ns wide, 2.06 times its input, which is over the 2.0 of ``pulse_width``. This is the study deck and not the row's bench, but the row is at risk at ss_hot on the extracted stage.
 
@@ -311,7 +317,9 @@ where each ``build/sim_*`` folder is the ``--out`` of its run, ``build/sim_colum
 
 .. include:: estimate_table.rst
 
-On this machine's eight cores the whole run takes some 42 minutes, within the 60 minutes of CI. The table adds four and three cores, which the later sections use. The spec group's end there is set by ``noise_bias`` (1247 s), which starts only after every row of the limits file has started.
+On this machine's eight cores the whole run takes some 42 minutes, within the 60 minutes of CI. The table adds four and three cores, which the later sections use.
+
+E1 assumes a pulse bench that runs with KLU at every corner, which the column deck does not yet do at sf_cold. E2 is E1 with the pulse bench timed on the default solver instead (``--stand-in pulse=column_time_plain`` with K31 at tt, K32 at sf_cold and their mean of 1203.8 s at the other corners). Its spec group takes 14572 s of ngspice time, and the whole run 46.3 minutes on eight cores, 70.8 on four, 90.9 on three and 135.0 on two. The spec group's end there is set by ``noise_bias`` (1247 s), which starts only after every row of the limits file has started.
 
 Two cores
 ---------
