@@ -43,9 +43,11 @@ The estimate runs 2 to 3% short of the spec group. It leaves out signoff's post 
 Solver
 ------
 
-K33 repeated the dead-time, injection, gate-off, mismatch (nominal) and drift pairs at ss_hot, the committed decks first and the copies after them. SU20 ran ``startup`` and a copy of its deck with ``.options klu`` at aa8c323, in one ``signoff sim`` with ``-j 2``. NK1 ran ``noise`` at tt twice at once at aa8c323, and NK2 ran it beside a copy of ``tb/noise.py`` whose noisy transients carry ``.options klu``. On the extracted stage at 9bd0e74 the committed decks ran as W3 (below), and K30 and K31 ran copies of them with the other solver at the same points, from a configuration in build/ that includes ``signoff/towl.toml`` and repeats each row for its copy. The mismatch copies ran with ``--samples 2``, so that both drew the seeds of samples 1 and 2.
+KLU (``.options klu``) is taken only where it gives every figure that ngspice and the post script print to the printed digit, the trig, targ and at times of the measures included, at the same corner and point as the default solver (``doc/line.rst``, Solver).
 
-KLU (``.options klu``) is taken only where it gives every figure that ngspice and the post script print to the printed digit, the trig, targ and at times of the measures included, at the same corner and point as the default solver (``doc/line.rst``, Solver). The checks below ran on this machine beside other users, at load averages of 3 to 12 on its 8 cores. From W3's drift run on, the CPU time of every run, read every 2 s, stayed within 1% of its elapsed time, so each run had a core to itself. The two solvers of a pair did not always run at the same load, so their times compare only roughly.
+SU20 ran ``startup`` and a copy of its deck with ``.options klu`` at aa8c323, in one ``signoff sim`` with ``-j 2``. NK1 ran ``noise`` at tt twice at once at aa8c323, and NK2 ran it beside a copy of ``tb/noise.py`` whose noisy transients carry ``.options klu``. On the extracted stage at 9bd0e74 the committed decks ran as W3 (below), and K30 and K31 ran copies of them with the other solver at the same points, from a configuration in build/ that includes ``signoff/towl.toml`` and repeats each row for its copy. The mismatch pair ran with ``--samples 2``, so that both drew the seeds of samples 1 and 2. K32 ran the column deck's copy at sf_cold. K33 repeated the dead-time, injection, gate-off, mismatch (nominal) and drift pairs at ss_hot, and K34 the restorer pair, the committed decks first and the copies after them.
+
+The runs shared the machine with other users, at load averages of 3 to 12 on its 8 cores. From W3's drift run on, the CPU time of every run, read every 2 s, stayed within 1% of its elapsed time, so each run had a core to itself. The two solvers of a pair did not always run at the same load, so their times compare only roughly.
 
 .. list-table::
    :header-rows: 1
@@ -247,7 +249,7 @@ On the extracted stage the jitter bench fails at tt before any transient: ``tb/n
 Column-length run
 -----------------
 
-``tb/column_time.sp`` (a study in ``signoff/study.toml``, ``make column-time``) puts eight stages in series on one bias cell at the tt code for 25 ns, with TUNE at mid range and the front ends idle and clamped, and drives one 3 ns pulse through them with a 0.1 ns step, for 250 ns unless ``--at stop=`` sets another end. It stands for the pulse bench of ``pulse_width`` (``towl_column8``), which is not written yet.
+``tb/column_time.sp`` (a study in ``signoff/study.toml``, ``make column-time``) puts eight stages in series on one bias cell at the tt code for 25 ns, with TUNE at mid range and the front ends idle and clamped, and drives one 3 ns pulse through them with a 0.1 ns step, for 250 ns unless ``--at stop=`` sets another end. It stands for the pulse bench of ``pulse_width`` (``towl_column8``), which is not written yet. W1 ran on the schematic stage of aa8c323 with the deck as committed in cc7c668, and W2, K31 and K32 on the extracted stage of 9bd0e74 with that deck and its copy without KLU. W6 and W7 ran at 05d70a5, whose deck takes the stop as a parameter.
 
 .. list-table::
    :header-rows: 1
