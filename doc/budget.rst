@@ -127,6 +127,11 @@ The runs shared the machine with other users, at load averages of 3 to 12 on its
      - equal, 287 values
      - 199.3, 244.0
      - K30
+   * - ``stage_restorer.sp``, extracted
+     - ss_hot
+     - equal, 287 values
+     - 335.9, 196.3
+     - K34
    * - ``stage_armlead.sp``, extracted
      - tt, Ve 2.3 V
      - ``clamp_v`` 3.096271e-08 against 3.096275e-08 V
