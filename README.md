@@ -2,7 +2,7 @@
 
 Towl sizes, netlists and draws the readout column of a single-photon timing imager on SKY130 (sky130A). The column is a latchless delay line in which every stage holds a gated SPAD front end and a current-starved line element, so the times of arrival of a whole column leave at its bottom in reverse order. Towl is a Rust program. It writes the SPICE netlists that serve as LVS references, draws every leaf cell with gds21 and proves the cells with ngspice 45, Magic, Netgen and KLayout through `signoff`.
 
-The design is described in `doc/architecture.rst`, the line element's figures in `doc/line.rst`, the stage's in `doc/stage.rst`, the bias cell's in `doc/bias.rst`, the sizing engine and its kit figures in `doc/sizing.rst`, the transient-noise method and the jitter figures in `doc/noise.rst`, the front end's layout and its extracted figures in `doc/frontend.rst`, the guard-ring check in `doc/guard_rings.rst` and the design review in `doc/design_review.rst` and the CI time estimate in `doc/budget.rst`.
+The design is described in `doc/architecture.rst`, the line element's figures in `doc/line.rst`, the stage's in `doc/stage.rst`, the bias cell's in `doc/bias.rst`, the sizing engine and its kit figures in `doc/sizing.rst`, the transient-noise method and the jitter figures in `doc/noise.rst`, the front end's layout and its extracted figures in `doc/frontend.rst`, the guard-ring check in `doc/guard_rings.rst`, the design review in `doc/design_review.rst` and the CI time estimate in `doc/budget.rst`.
 
 ## Set-up and use
 
@@ -11,7 +11,7 @@ On a fresh machine, two commands do all of the set-up:
     make          # builds towl and writes every netlist and layout of the default configuration into build/
     make test     # cargo test, pytest, the guard-ring check, signoff run signoff/towl.toml, then signoff/pending
 
-`.ci/run` installs what the build needs and calls both. After a signoff run, `make budget RUN=NAME` writes the simulation budget of its build folder (the ngspice time of every bench and fault) to `doc/budget_table.rst`, which `doc/architecture.rst` includes under Budgets. `make estimate RUN=NAME TIMES="FOLDER ..."` writes the wall time of a whole run of the lock from timed `signoff sim` folders to `doc/estimate_table.rst`, which `doc/budget.rst` includes, `make bench-time` times one run of each stage and front-end bench, and `make column-time` one pulse through eight stages. `towl_delay_unit`, `towl_line` and `towl_frontend` are drawn, together with four small test cells of the thick-oxide and resistor generators (`towl_test_hvn`, `towl_test_hvp`, `towl_test_rpd`, `towl_test_rq`). `towl_stage` and `towl_bias` are netlists so far, sized by the sizing engine, and their rows run on the schematic. The layouts of the stage and the bias cell and the tiled columns of 4, 8 and 16 stages follow, and `make` will build the default 8-stage column once it is tiled.
+`.ci/run` installs what the build needs and calls both. After a signoff run, `make budget RUN=NAME` writes the simulation budget of its build folder (the ngspice time of every bench and fault) to `doc/budget_table.rst`, which `doc/architecture.rst` includes under Budgets. `towl_delay_unit`, `towl_line` and `towl_frontend` are drawn, together with four small test cells of the thick-oxide and resistor generators (`towl_test_hvn`, `towl_test_hvp`, `towl_test_rpd`, `towl_test_rq`). `towl_stage` and `towl_bias` are netlists so far, sized by the sizing engine, and their rows run on the schematic. The layouts of the stage and the bias cell and the tiled columns of 4, 8 and 16 stages follow, and `make` will build the default 8-stage column once it is tiled.
 
 | Command | Result |
 |---|---|
@@ -21,6 +21,8 @@ On a fresh machine, two commands do all of the set-up:
 | `towl toa --local-ps X --bias-ps Y --inj-ps Z [--stages 4,8,16] [--config FILE]` | worst time-of-arrival σ of each column length, by the column's law and the streak camera paper's (`doc/sizing.rst`) |
 
 Sizes, taps and the bench bias come from `config/default.toml`. The kit figures of the sizing engine are kept in `config/kit.toml`, which `tb/kit/characterise.sh` writes from ngspice (its device part takes seconds, `tb/kit/characterise.sh line` reruns the extracted line at the five corners and at tt at -40 and 125 C in about 6 minutes). Bad input (an unknown cell, an odd or falling tap list, a tap beyond the chain, a kit other than sky130) stops towl with a one-line error before any file is written.
+
+`make estimate RUN=NAME TIMES="FOLDER ..."` writes the wall time of a whole run of the lock from timed `signoff sim` folders to `doc/estimate_table.rst`, which `doc/budget.rst` includes. `make bench-time` times one run of each stage and front-end bench at tt, and `make column-time` one pulse through eight stages.
 
 ## Tools the project needs
 
