@@ -153,7 +153,7 @@ The runs shared the machine with other users, at load averages of 3 to 12 on its
      - 1238.8, 343.3
      - W2, K31
 
-The start-up deck and the noisy runs of ``tb/noise.py`` keep the default solver, and their comments name SU20, NK1 and NK2. The ARM-lead and ARM-fall decks keep it too, for the same kind of change in the last printed digit as on the schematic (K16, K17). The drift, mismatch and restorer decks keep KLU. The dead-time, injection and gate-off decks gave every figure with KLU at tt on the extracted stage, but at ss_hot KLU moved the last of ngspice's seven digits of some of their measures (K33), while every figure of their rows, printed to six digits, stayed the same. By the rule above they should leave KLU. Over the pairs at tt and ss_hot the default solver took 19% more time on the dead-time deck, 27% on the injection deck and 6% on the gate-off deck, about 130 s on their 25 runs of the lock. They keep it until that is decided, and their comments say what moved. On the tuning deck KLU leaves every delay and row figure as it was and took 24 to 55% less time, but it moves the output areas and ``extra_output_ns`` that the post script prints, so by the rule above the deck should leave it. Without it the twenty tuning runs of the lock would take some 1200 s more ngspice time (K30's mean of 161.2 s a run against W3's 100.5 s). The deck keeps KLU until that is decided, and no stage row reads the figures that move.
+The start-up deck and the noisy runs of ``tb/noise.py`` keep the default solver, and their comments name SU20, NK1 and NK2. The ARM-lead and ARM-fall decks keep it too, for the same kind of change in the last printed digit as on the schematic (K16, K17). The drift, mismatch and restorer decks keep KLU. The dead-time, injection and gate-off decks gave every figure with KLU at tt on the extracted stage, but at ss_hot KLU moved the last of ngspice's seven digits of some of their measures (K33), while every figure of their rows, printed to six digits, stayed the same. Over the pairs at tt and ss_hot the default solver took 19% more time on the dead-time deck, 27% on the injection deck and 6% on the gate-off deck, about 130 s on their 25 runs of the lock. On the tuning deck KLU leaves every delay and row figure as it was and took 24 to 55% less time, but it moves the output areas by up to 0.06% and ``extra_output_ns`` by up to 0.66 ps, against the 0.25 ns of ``line_one_pulse``. Without it the twenty tuning runs of the lock would take some 1200 s more ngspice time (K30's mean of 161.2 s a run against W3's 100.5 s). These four decks keep KLU on the extracted stage, because no figure that a row judges moved in any pair, and their comments say what moved. The rule above still holds for every other deck.
 
 Timed runs
 ----------
@@ -324,7 +324,7 @@ where each ``build/sim_*`` folder is the ``--out`` of its run, ``build/sim_colum
 
 .. include:: estimate_table.rst
 
-On this machine's eight cores the whole run takes some 42 minutes, within the 60 minutes of CI. The table adds four and three cores, which the later sections use.
+On this machine's eight cores the whole run takes some 42 minutes, within the 60 minutes of CI. The table adds four and three cores, which the later sections use. The lock that E1 counts holds no pulse bench yet, so a CI run of today's tree has no column runs. The clean-clone run C19 at 78171d7, whose tuning bench has the restoring run and whose restorer bench the longer slots, took 30 minutes 22 seconds on the eight cores, 24.1 minutes of it in the spec group and 4.3 in the faults (``doc/stage.rst``). No CI run was made on two cores with the stage drawn.
 
 E1 assumes a pulse bench that runs with KLU at every corner, which the column deck does not yet do at sf_cold. E2 is E1 with the pulse bench timed on the default solver instead (``--stand-in pulse=column_time_plain`` with K31 at tt, K32 at sf_cold and their mean of 1203.8 s at the other corners). Its spec group takes 14572 s of ngspice time, and the whole run 46.3 minutes on eight cores, 70.8 on four, 90.9 on three and 135.0 on two. The spec group's end there is set by ``noise_bias`` (1247 s), which starts only after every row of the limits file has started.
 

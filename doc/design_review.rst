@@ -19,12 +19,12 @@ Findings of the first review
      - A quench current source mirrored from I0 spreads the dead time 1.94:1 (excess bias and res_xhigh_po corners) against the 1.83:1 window of 30 to 55 ns. A bare pfet used as a resistor spreads 2.02:1.
      - binding row fails
      - MQ is a switch in series with RQ in res_xhigh_po, which carries about three quarters of the recharge resistance. The total stays above 66 kOhm at the low corner so that the avalanche quenches.
-     - The sizing engine asserts the worst ratio over 45 corners (1.46:1) against 55/30 before any netlist is written, with a test just past the window (``tests/sizing.rs``, ``doc/sizing.rst``). The dead-time bench meets the row on the schematic at every locked corner and Ve of 2.3 and 3.3 V (``dead_time/schematic``, ``doc/stage.rst``), and the planted ``quench_quarter`` fault fails it. The row itself stays open until the front end is drawn.
+     - The sizing engine asserts the worst ratio over 45 corners (1.46:1) against 55/30 before any netlist is written, with a test just past the window (``tests/sizing.rs``, ``doc/sizing.rst``). On the extracted stage the dead time runs from 33.89 to 50.48 ns at every locked corner and Ve of 2.3 and 3.3 V (run C19, ``doc/stage.rst``), and the planted ``quench_quarter`` fault fails it (run C19). signoff judges the extracted stage in the item ``dead_time/schematic``, because the bench's bias cell is still a netlist, and keeps the row open until ``towl_bias`` is drawn.
    * - R2
      - The unit delay does not follow 1/I, so TUNE at 0.7 to 1.3 of the current spanned only 1.3:1 and neighbouring codes did not overlap.
      - binding row fails
      - Unit delay modelled as t_u = a + b/I per corner. Switch devices widened and starving devices at L = 0.35 um, which gives a span of 1.54:1 at ss_hot after extraction. Eight even taps chosen on the extracted line, neighbour ratio at most 1.18 against the 1.46 that the span allows.
-     - Rows ``line_span`` (at least 1.4) and ``line_fit_error`` (at most 5%) on ``line_fit``, and ``line_overlap`` (at least 0) on ``line_tuning``, at every locked corner on the extracted line. Figures in ``doc/line.rst``. The sizing engine checks the taps with the fitted t_u at every corner (``doc/sizing.rst``). The stage tuning rows are met on the schematic at every corner and sweep point (``tau_*/schematic``, ``doc/stage.rst``), after the upper taps were moved to 30 to 58 units. They stay open until the stage is drawn.
+     - Rows ``line_span`` (at least 1.4) and ``line_fit_error`` (at most 5%) on ``line_fit``, and ``line_overlap`` (at least 0) on ``line_tuning``, at every locked corner on the extracted line. Figures in ``doc/line.rst``. The sizing engine checks the taps with the fitted t_u at every corner (``doc/sizing.rst``). The stage tuning rows are met on the extracted stage at every corner and sweep point (items ``tau_*/schematic`` of run C19, ``doc/stage.rst``), after the upper taps were moved to 30 to 58 units. They stay open until the bias cell, which the tuning bench holds, is drawn.
    * - R3
      - The locked rows imply about 125 extracted runs, more than CI can afford on 2 cores at the probe's rate.
      - CI limit broken
@@ -44,12 +44,12 @@ Findings of the first review
      - Re-arming from a clamped cathode takes up to 1.48 dead times, so with ARM one dead time ahead the cathode is below the sensing threshold when GATE rises.
      - hits lost
      - ARM rises at least 1.5 dead times before GATE and falls only after GATE falls.
-     - Stretch row ``arm_lead_detected`` on the schematic (``tb/stage_armlead.sp``): with ARM 1.49 dead times ahead of GATE after a clamp, at ss_hot and Ve = 2.3 V, the cathode is back at 3.19 V when GATE rises and the photon at GATE + 1 ns is detected (``doc/stage.rst``). It becomes binding when the stage is drawn.
+     - Stretch row ``arm_lead_detected`` on the extracted stage (``tb/stage_armlead.sp``): with ARM 70 ns ahead of GATE after a clamp, at ss_hot and Ve = 2.3 V, the cathode is back at 3.17 V when GATE rises and the photon at GATE + 1 ns is detected (run C19, ``doc/stage.rst``). The stage's dead time there is 49.68 ns, so the lead is 1.41 dead times, less than the 1.5 that the frame rule asks.
    * - R7
      - A SPAD that fired just before GATE injected a pulse near TOA 0, and a photon late in the window gave a runt.
      - false and lost events
      - Pulse former T = GATE and SL and H1(GATE and not SL). P comes from a one-shot set by T, because the photon sweep showed that H2 after T let a photon near GATE's falling edge leave a short pulse.
-     - Stretch row ``photon_bad_cases`` (``tb/frontend_photon.sp`` from ``tb/gen_photon.py``): photon times in 0.25 ns steps across both GATE edges at tt, ss_hot and ff_cold, judged at P, first on the schematic and now on the extracted front end, with no bad case at the three corners (run PH4, ``doc/frontend.rst``). The sweep now keeps the 0.25 ns steps from 2 ns before to 1 ns after each edge, where every change of outcome lies, and 1 ns steps from 6 to 3 ns before it, 34 photon times, with the same outcome at every time that both forms simulate (run P11). The planted ``gate_tied_on`` fault fails ``gate_off_pulses/schematic``. Figures and the runs that led to the one-shot in ``doc/stage.rst``.
+     - Stretch row ``photon_bad_cases`` (``tb/frontend_photon.sp`` from ``tb/gen_photon.py``): photon times in 0.25 ns steps across both GATE edges at tt, ss_hot and ff_cold, judged at P, first on the schematic and now on the extracted front end, with no bad case at the three corners (run PH4, ``doc/frontend.rst``). The sweep now keeps the 0.25 ns steps from 2 ns before to 1 ns after each edge, where every change of outcome lies, and 1 ns steps from 6 to 3 ns before it, 34 photon times, with the same outcome at every time that both forms simulate (run P11). On the extracted stage no avalanche with GATE low leaves a pulse at any corner (run C19), and the planted ``gate_tied_on`` fault, drawn in netlist and layout alike, fails ``gate_off_pulses/schematic``, the item in which signoff judges the extracted stage until the bias cell is drawn. Figures and the runs that led to the one-shot in ``doc/stage.rst``.
    * - R8
      - Width errors of the units add up over the stages and merge neighbouring pulses at 16 stages.
      - hits lost
@@ -59,7 +59,7 @@ Findings of the first review
      - ARM falling while GATE is high clamps the cathode, which reads as an avalanche.
      - false events
      - The clamp is driven by NOR(ARM, GATE).
-     - Stretch row ``arm_fall_pulses`` on the schematic (``tb/stage_armfall.sp``): no pulse at any corner, and node X moves by less than 0.001% of VDD (``doc/stage.rst``).
+     - Stretch row ``arm_fall_pulses`` on the extracted stage (``tb/stage_armfall.sp``): no pulse at any corner, and node X moves by at most 0.52% of VDD, against less than 0.001% on the schematic (run C19, ``doc/stage.rst``).
    * - R10
      - Every HV PMOS ring was tied to VHV, but the level-shifter pfet has its well on VDD.
      - layout contradiction

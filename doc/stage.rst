@@ -65,7 +65,7 @@ The restorer takes the line output LO. The trim delay is a starved inverter whos
 Layout
 ------
 
-The stage is 204.8 by 68.9 um, 14081 um² (run C17). The front end lies along the top edge, as drawn for itself (``doc/frontend.rst``), with K on its met4 pad. Below it, ``towl_line`` lies at the left, 3.6 um from the edge, and to the right of the line a core row holds node X, the line driver and the restorer. The core row is drawn by the front end's tile generator and channel router from the stage's own device lines, gate by gate in signal order (node X, the line driver, LO's inverter, the trim delay, the NOR and the hold), 65 um long. A set of met3 columns at the right edge carries every net that leaves a block.
+The stage is 204.8 by 68.9 um, 14081 um² (run C19). The front end lies along the top edge, as drawn for itself (``doc/frontend.rst``), with K on its met4 pad. Below it, ``towl_line`` lies at the left, 3.6 um from the edge, and to the right of the line a core row holds node X, the line driver and the restorer. The core row is drawn by the front end's tile generator and channel router from the stage's own device lines, gate by gate in signal order (node X, the line driver, LO's inverter, the trim delay, the NOR and the hold), 65 um long. A set of met3 columns at the right edge carries every net that leaves a block.
 
 .. list-table::
    :header-rows: 1
@@ -92,7 +92,7 @@ The stage is 204.8 by 68.9 um, 14081 um² (run C17). The front end lies along th
 
 The ports of the front end and of the core row leave their channels on met2 at the right and run on to their columns. A higher track ends at a column further left, so a via2 pad, which is wider than the track, never faces a track that passes it. LI crosses above the line on met2 and drops down its left side to the line's input. The line's OUT and DSEL ports drop down its left side into a channel of met1 tracks below the line, which run to the columns, and the line's VDD and VSS straps reach the same channel. VBP leaves its strap on met2 at the right, and VBN's strap is carried below VBP's and leaves under it.
 
-Stage i's VOUT meets stage i + 1's VIN when the stages abut, and every other net of a column runs straight through. ``towl_test_stage2`` places two stages one above the other, the upper one's VOUT on the lower one's VIN, and is clean in drc, lvs and pex with 14 thick-oxide devices in their rings. ``towl_stage`` is clean in drc, lvs and pex, and the guard-ring check finds its 7 thick-oxide devices in their rings (run C17).
+Stage i's VOUT meets stage i + 1's VIN when the stages abut, and every other net of a column runs straight through. ``towl_test_stage2`` places two stages one above the other, the upper one's VOUT on the lower one's VIN, and is clean in drc, lvs and pex with 14 thick-oxide devices in their rings. ``towl_stage`` is clean in drc, lvs and pex, and the guard-ring check finds its 7 thick-oxide devices in their rings (run C19).
 
 The guard-ring check named each ring's net by every label below it, so in the stage the VSS ring carried the line's and the delay units' port labels as well and failed. It now reads the checked cell's own labels only, as lvs does, and two pytest cases hold that a subcell's label neither renames the ring's net nor labels it on its own.
 
@@ -125,6 +125,320 @@ Benches
      - ``tb/stage_mismatch.sp``
      - one 3.5 ns pulse into VIN at the tt code for 25 ns and mid TUNE
 
+
+Figures after extraction
+------------------------
+
+Every figure in this section comes from run C19, a clean-clone ``.ci/run`` at commit 78171d7, with the stage extracted by signoff and the bias cell as its netlist, unless the text names another run. signoff judges the locked rows in their ``ROW/schematic`` items, because the benches hold the bias cell, and every one of them is met.
+
+Tuning
+~~~~~~
+
+The tuning bench runs as on the schematic, except at the slowest setting. A stage in the column receives the width that the stage above restored at the same setting, and that width at code 7 and TUNE = 0 runs from 4.19 ns at ff_cold to 9.22 ns at ss_hot, so no fixed width serves every corner. A first run at the slowest setting takes a 10 ns pulse, and the slowest run takes a pulse as wide as that run's output. The last column below is that width. With the fixed 4.3 ns of the schematic bench the pulse died between units 46 and 52 at ss_hot, 125 C and 1.98 V (run C18, probe SL1), where the line's current at TUNE = 0 is the least of the lock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - VDD (V)
+     - fastest (ns)
+     - slowest (ns)
+     - least overlap (ns)
+     - method error (%)
+     - wrong taps
+     - w_line at the slowest setting (ns)
+   * - tt
+     - -40
+     - 1.62
+     - 13.80
+     - 56.15
+     - 6.67
+     - 0.43
+     - 0
+     - 6.21
+   * - tt
+     - -40
+     - 1.98
+     - 11.92
+     - 54.37
+     - 7.46
+     - 0.44
+     - 0
+     - 6.31
+   * - tt
+     - 125
+     - 1.62
+     - 12.98
+     - 53.28
+     - 6.31
+     - 0.52
+     - 0
+     - 5.95
+   * - tt
+     - 125
+     - 1.98
+     - 12.13
+     - 60.19
+     - 9.22
+     - 0.51
+     - 0
+     - 6.90
+   * - ss_hot
+     - -40
+     - 1.62
+     - 18.63
+     - 77.41
+     - 9.56
+     - 0.44
+     - 0
+     - 9.04
+   * - ss_hot
+     - -40
+     - 1.98
+     - 15.91
+     - 73.46
+     - 10.19
+     - 0.50
+     - 0
+     - 8.91
+   * - ss_hot
+     - 125
+     - 1.62
+     - 17.29
+     - 71.80
+     - 8.74
+     - 0.58
+     - 0
+     - 8.15
+   * - ss_hot
+     - 125
+     - 1.98
+     - 15.94
+     - 78.79
+     - 12.05
+     - 0.60
+     - 0
+     - 9.22
+   * - ff_cold
+     - -40
+     - 1.62
+     - 10.22
+     - 39.91
+     - 4.46
+     - 0.45
+     - 0
+     - 4.19
+   * - ff_cold
+     - -40
+     - 1.98
+     - 8.89
+     - 39.73
+     - 5.38
+     - 0.32
+     - 0
+     - 4.46
+   * - ff_cold
+     - 125
+     - 1.62
+     - 9.78
+     - 39.11
+     - 4.45
+     - 0.50
+     - 0
+     - 4.30
+   * - ff_cold
+     - 125
+     - 1.98
+     - 9.22
+     - 45.31
+     - 6.87
+     - 0.47
+     - 0
+     - 5.07
+   * - sf_cold
+     - -40
+     - 1.62
+     - 14.31
+     - 57.73
+     - 6.76
+     - 0.29
+     - 0
+     - 5.82
+   * - sf_cold
+     - -40
+     - 1.98
+     - 12.12
+     - 55.40
+     - 7.66
+     - 0.24
+     - 0
+     - 6.03
+   * - sf_cold
+     - 125
+     - 1.62
+     - 12.91
+     - 53.46
+     - 6.43
+     - 0.33
+     - 0
+     - 5.76
+   * - sf_cold
+     - 125
+     - 1.98
+     - 12.10
+     - 60.41
+     - 9.35
+     - 0.34
+     - 0
+     - 6.67
+   * - fs_hot
+     - -40
+     - 1.62
+     - 13.66
+     - 55.21
+     - 6.49
+     - 0.60
+     - 0
+     - 6.64
+   * - fs_hot
+     - -40
+     - 1.98
+     - 11.83
+     - 53.56
+     - 7.24
+     - 0.61
+     - 0
+     - 6.70
+   * - fs_hot
+     - 125
+     - 1.62
+     - 13.20
+     - 53.42
+     - 6.19
+     - 0.68
+     - 0
+     - 6.15
+   * - fs_hot
+     - 125
+     - 1.98
+     - 12.23
+     - 60.08
+     - 9.07
+     - 0.73
+     - 0
+     - 7.12
+
+The fast end is largest at ss_hot, -40 C and 1.62 V (18.63 ns against at most 20), and the slow end least at ff_cold, 125 C and 1.62 V (39.11 ns against at least 30). The extracted units are slower than the schematic ones, so the range moved up from 6.5 to 66.1 ns on the schematic to 8.9 to 78.8 ns. Neighbouring codes overlap by 4.45 ns at least, and every code reaches its own tap.
+
+Front end in the stage
+~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - dead time, Ve 2.3 V (ns)
+     - dead time, Ve 3.3 V (ns)
+     - avalanche to X, Ve 2.3 V (ns)
+     - avalanche to X, Ve 3.3 V (ns)
+     - width at X (ns)
+     - gate off, swing (% of VDD)
+     - gate off, pulses
+   * - tt
+     - 41.23
+     - 41.91
+     - 1.361
+     - 1.241
+     - 5.36
+     - 0.0033
+     - 0
+   * - ss_hot
+     - 49.68
+     - 50.48
+     - 1.893
+     - 1.766
+     - 6.86
+     - 0.0046
+     - 0
+   * - ff_cold
+     - 33.89
+     - 34.42
+     - 1.033
+     - 0.925
+     - 3.98
+     - 0.0025
+     - 0
+   * - sf_cold
+     - 39.30
+     - 39.73
+     - 1.553
+     - 1.413
+     - 5.93
+     - 0.0036
+     - 0
+   * - fs_hot
+     - 44.10
+     - 44.77
+     - 1.369
+     - 1.269
+     - 5.26
+     - 0.0032
+     - 0
+
+The dead time lies within 5 ps of the front end's own bench at every point of the same run (``frontend_dead_time``, ``doc/frontend.rst``), because the stage adds nothing to K or KQ. Avalanche to X is longest at ss_hot and Ve = 2.3 V, 1.893 ns against at most 2 ns. Along the path at that point (probe CH2) K falls through its threshold after 0.13 ns, S rises at 0.32 ns, SLG falls at 0.62 ns, SL rises at 0.88 ns, TB falls at 1.18 ns, T rises at 1.32 ns, PQB falls at 1.48 ns, P rises at 1.68 ns and X falls at 1.90 ns. The pulse former takes 0.80 ns of it against the 0.3 ns of the budget in ``doc/architecture.rst`` (Budgets), and the whole path passes the budget's 1.8 ns by 0.09 ns. The first layout of the stage ran X and P along the whole core row and gave 2.168 ns there (run C17). X then carried 37 fF, 14.5 fF of it to P, and P 41 fF. With node X at the end of the core row nearest the columns and the row under the front end's right edge, X carries 17 fF and P 22 fF (run E3), and DSEL columns were then put between X and P, P and VBP, and LI and LO.
+
+Mismatch, node X and drift
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Over 40 mismatch samples at tt, code 4 and mid TUNE, σ/mean of τd is 0.0221 against at most 0.03.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - τd at code 4 (ns)
+     - VIN to X falling (ps)
+     - VIN to X rising (ps)
+     - skew (ps)
+     - drift from 27 C (%)
+   * - tt
+     - 25.81
+     - 102
+     - 164
+     - 62
+     - 1.82
+   * - ss_hot
+     - 35.21
+     - 151
+     - 202
+     - 51
+     - 4.04
+   * - ff_cold
+     - 18.75
+     - 76
+     - 134
+     - 58
+     - 5.16
+   * - sf_cold
+     - 28.75
+     - 93
+     - 265
+     - 172
+     - 5.19
+   * - fs_hot
+     - 26.65
+     - 116
+     - 123
+     - 6
+     - 4.41
+
+X's rising delay from VIN lags its falling one by up to 172 ps at sf_cold, against 50 ps of the stretch row ``x_node_skew``, where the schematic stage gave 39 ps. X rises through two series pfets into its wiring. The drift of τd from 27 C is 1.82 to 5.19%, against 3% of the stretch row ``tau_drift``.
+
+ARM
+~~~
+
+With ARM rising 70 ns before GATE after a clamp at ss_hot and Ve = 2.3 V, where the extracted stage's dead time is 49.68 ns with the bench bias, so the lead is 1.41 dead times, the cathode is back at 3.17 V when GATE rises and a photon at GATE + 1 ns reaches X after 1.91 ns (``arm_lead_detected``). With ARM falling 5 ns before GATE falls and no photon, no pulse leaves the stage at any corner. X moves by at most 0.52% of VDD there and VOUT by at most 0.026% (``arm_fall_pulses``), against less than 0.0003% on the schematic, through the coupling of the drawn wiring.
 
 Figures on the schematic
 ------------------------
@@ -902,6 +1216,8 @@ Every time that the post script printed lay within 0.34 ps, and every ratio with
 Simulation cost
 ---------------
 
+The times of the extracted stage's benches, the column-length run of eight extracted stages and the estimate of a whole CI run on 8 and on 2 cores are in ``doc/budget.rst``. The figures below are those of the schematic stage.
+
 Run N2 (``signoff run signoff/towl.toml -v``) took 28 minutes 53 seconds on 8 cores, 125 minutes of CPU. The spec group took 21 minutes and the faults 8 minutes, because the faults reuse the spec results of the clean copy. The ngspice runs of the spec group took these CPU times:
 
 .. list-table::
@@ -1092,3 +1408,21 @@ Runs
    * - G5
      - ``signoff run signoff/towl.toml`` under ``taskset -c 2-7``, the front-end figures above (``doc/frontend.rst``)
      - 7ccb8fe
+   * - C17
+     - ``.ci/run`` on a clean clone with an empty HOME, beside the helpers' runs (load about 12 on 8 cores), 46 min 48 s, SIGNOFF FAIL on ``aval_to_x/schematic``
+     - 2dba96f, the first stage layout
+   * - E3
+     - ``signoff sim signoff/towl.toml inject --corner ss_hot -j 2``, net capacitances read from its extracted netlist
+     - d3140fc without its DSEL columns
+   * - C18
+     - as C17, SIGNOFF ERROR: the slowest tuning run at ss_hot, 125 C and 1.98 V measured nothing
+     - d0441dd
+   * - SL1
+     - ngspice on C18's run folder of that tuning point, the slowest run alone with the taps written out
+     - d0441dd
+   * - CH2
+     - ngspice on the run folder of ``signoff sim signoff/towl.toml inject --corner ss_hot --at ve=2.3``, the avalanche path written out
+     - 78171d7
+   * - C19
+     - as C17, beside up to three other runs in its first minutes and alone after that, 30 min 22 s, SIGNOFF OPEN, faults 5 of 5
+     - 78171d7
