@@ -254,7 +254,7 @@ The restorer must meet these requirements:
 * A 1.5 ns pulse leaves as one pulse, and exactly one pulse leaves the stage at the longest code (DSEL = 7) and at both TUNE ends (S3).
 * Its recovery time t_rec, from the input falling to the point where a new leading edge passes within 50 ps, is measured and enters the window rule (Frame timing).
 
-Only the leading edge carries timing, and it passes the restorer through two gates (the trim and the hold). The restorer recovers once the hold node has recharged, so its recovery is a spacing of leading edges at LO, about the trim delay and twice the hold time, whatever the width of the first pulse. t_rec after a pulse of width w at LO is that spacing less w, and at least the trim's reset, some 0.1 ns. ``tb/recovery.py`` estimates the spacing by hand from the sizes and the wiring of the two nodes.
+Only the leading edge carries timing, and it passes the restorer through two gates (the trim and the hold). The restorer recovers once the hold node has recharged, so its recovery is a spacing of leading edges at LO, about the trim delay and twice the hold time, whatever the width of the first pulse. t_rec after a pulse of width w at LO is that spacing less w, and at least the trim's reset, some 0.1 ns. ``tb/recovery.py`` estimates the spacing in closed form from the sizes and the wiring of the two nodes.
 
 The restorer's MIMs are 2.5 um a side, because the drawn stage adds some 10 fF of wiring to each of its two nodes, and with 3 um MIMs w_line reached 6.5 ns at ss_hot with the bias cell's current, past the pulse row's ratio of 2 for a 3 ns input. On the extracted stage (``doc/stage.rst``, run RX7) inputs of 3 ns and more leave at w_line within 0.8%, and exactly one pulse leaves at code 7 at both current ends at tt, ss_hot and ff_cold with the bench bias. With the bias cell's lower current at ss_hot the bench's 3.5 ns input at code 7 and the low current dies in the line (run RX8), although the restorer's own output at that setting is wider. w_line is 3.54 to 4.41 ns, the recovery spacing 4.9 to 5.6 ns at tt and 5.4 to 6.8 ns at ss_hot, so t_rec after a 4 ns pulse is at most 1.0 ns at tt and 2.2 ns at ss_hot, and after the wider injected pulse of the drawn stage it is the trim's reset. The first two requirements are missed, in the line ahead of the restorer. The 1.5 ns gap of the 5.5 ns pair and a 1.5 ns pulse both die in the line at all three corners, and at tt code 5 at the high current, the fastest setting near 25 ns, still closes gaps of 1.75 ns (run RX3). Meeting S1 would take a line of faster units, and a new line layout. The window rule instead keeps the gap that the stage passes, and the rows ``restorer_pair_ps`` and ``restorer_narrow_pulses`` stay listed misses. The two pulses of a pair also move each other by up to about 100 ps through the shared bias lines at any gap, so the 50 ps of S1 depends on the bias cell as well.
 

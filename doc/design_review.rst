@@ -82,7 +82,7 @@ Each case below holds for the plan. S5 bears on the line, and S1 and S3 on the s
    * - S1
      - At τd = 25 ns and τg = 19.5 ns a pulse injected in stage 1 (4 ns wide) and the pulse from stage 0 enter stage 1's line 5.5 ns apart. The stretch by s = 2.5 ns merges them and the trim keeps only the first, so stage 0 reads as not fired. At spacings of 6.5 to 10 ns the second leading edge leaves up to 3.5 ns late.
      - The restorer passes two pulses 5.5 ns apart with both leading edges intact. The window rule follows from the widest input pulse and the restorer's recovery.
-     - Missed, a listed miss of the stretch row ``restorer_pair_ps`` (``doc/stage.rst``, Width restorer). On the extracted stage (run RX7) the 1.5 ns gap between the pulses closes in the line, ahead of the restorer, at tt, ss_hot and ff_cold, and at tt the fastest setting near 25 ns (code 5 at the high current) still closes 1.75 ns (run RX3), so no restorer, tap or TUNE change meets the case. The injected pulse of the drawn stage is 3.98 to 6.86 ns wide (run RI2), so at ss_hot the pulses overlap at X at 5.5 ns spacing. The pulses of a pair also move each other by up to about 100 ps through the bench bias lines at any gap. The restorer recovers once its hold has recharged, 4.93 to 5.56 ns after the previous leading edge at tt, and ``tb/recovery.py`` gives 5.10 ns by hand. The window rule τg ≤ τd - w_inj,max - max(w_crit, t_rec) is written into ``doc/architecture.rst`` (Frame timing) from these figures.
+     - Missed, a listed miss of the stretch row ``restorer_pair_ps`` (``doc/stage.rst``, Width restorer). On the extracted stage (run RX7) the 1.5 ns gap between the pulses closes in the line, ahead of the restorer, at tt, ss_hot and ff_cold, and at tt the fastest setting near 25 ns (code 5 at the high current) still closes 1.75 ns (run RX3), so no restorer, tap or TUNE change meets the case. The injected pulse of the drawn stage is 3.98 to 6.86 ns wide (run RI2), so at ss_hot the pulses overlap at X at 5.5 ns spacing. The pulses of a pair also move each other by up to about 100 ps through the bench bias lines at any gap. The restorer recovers once its hold has recharged, 4.93 to 5.56 ns after the previous leading edge at tt, and the closed-form estimate of ``tb/recovery.py`` gives 5.10 ns. The window rule τg ≤ τd - w_inj,max - max(w_crit, t_rec) is written into ``doc/architecture.rst`` (Frame timing) from these figures.
    * - S2
      - A 3% drift of τd, within the drift row, moves stage 0's pulse of an 8-stage column by 6 ns into the slot of stage 1, where it decodes as a valid time in the wrong pixel.
      - LINE_IN carries a calibration pulse between frames and the decoder uses the measured τd. τd may move by the slot guard time divided by N before recalibration.

@@ -60,7 +60,7 @@ Node X and the restorer
 
 Node X is a NOR of VIN and P. Its VIN pull-down is an nfet of 0.84 um, and the P pull-down is MPD with R_PD in the front end. Two series pfets of 2.52 um pull X up. An inverter drives the line input LI.
 
-The restorer takes the line output LO. The trim delay is a starved inverter whose inner node falls through an nfet on VBN (W 0.75, L 0.35) into a 2.5 x 2.5 um MIM and rises at once through a pfet, so its output D rises after the trim delay, about 1.8 ns on the drawn stage by hand (``tb/recovery.py``), and falls right after LO falls. R = LO and not D is a NOR of the inverted LO and D. The stretch is a hold like H1 on R. Its starving pfet on VBP is 1.5 um wide, its MIM 2.5 x 2.5 um, and its output inverter of 0.84 and 1.68 um drives VOUT. A leading edge passes the restorer through the NOR and the hold.
+The restorer takes the line output LO. The trim delay is a starved inverter whose inner node falls through an nfet on VBN (W 0.75, L 0.35) into a 2.5 x 2.5 um MIM and rises at once through a pfet, so its output D rises after the trim delay, about 1.8 ns on the drawn stage by the closed-form estimate of ``tb/recovery.py``, and falls right after LO falls. R = LO and not D is a NOR of the inverted LO and D. The stretch is a hold like H1 on R. Its starving pfet on VBP is 1.5 um wide, its MIM 2.5 x 2.5 um, and its output inverter of 0.84 and 1.68 um drives VOUT. A leading edge passes the restorer through the NOR and the hold.
 
 Layout
 ------
@@ -1091,16 +1091,16 @@ A gap just wider than the one that closes pulls the second edge early in the lin
 
 The restorer recovers when its hold node has recharged. A leading edge sets the hold node low at once, the trim releases R after its delay, and the hold node then rises through the starving pfet, crosses the threshold after the hold time, which ends VOUT at w_line, and reaches VDD about as long again later. A new leading edge that comes earlier starts from a lower level and passes the hold early. The recovery is therefore a spacing of leading edges, about the trim delay and twice the hold, whatever the width of the first pulse, as long as that pulse is as wide as the trim. After a pulse of width w at LO, t_rec is that spacing less w, and at least the trim's reset. A standalone copy of the schematic restorer of 3 um MIMs driven at LO from an ideal source gave the same second edge, within 0.7 ps, for first pulses of 2.5, 3 and 4 ns at each spacing, with the trim node back above VDD/2 within 0.15 ns of LO falling (run RA1).
 
-``tb/recovery.py`` estimates the recovery by hand from the sizes in ``config/default.toml``. The trim's starving nfet and the hold's starving pfet mirror the bench diodes at 0.75/3 and 1.5/6 of their width, so each carries 12.25 uA at the nominal 49 uA. Each node holds its MIM, 2 fF/um² over sides grown by 0.15 um as in the kit model (14.0 fF at 2.5 um, 19.8 fF at 3 um), and the given wiring. Every threshold is VDD/2. The trim delay and the hold time are then C VDD / (2 I), w_line is their sum and the recovery spacing the trim delay and twice the hold. The trim's reset is its node's recharge through the pfet switch, 216.7 uA at VGS = -1.8 V and VDS = -0.9 V (run RH1), 0.1 ns.
+``tb/recovery.py`` estimates the recovery in closed form from the sizes in ``config/default.toml``. The trim's starving nfet and the hold's starving pfet mirror the bench diodes at 0.75/3 and 1.5/6 of their width, so each carries 12.25 uA at the nominal 49 uA. Each node holds its MIM, 2 fF/um² over sides grown by 0.15 um as in the kit model (14.0 fF at 2.5 um, 19.8 fF at 3 um), and the given wiring. Every threshold is VDD/2. The trim delay and the hold time are then C VDD / (2 I), w_line is their sum and the recovery spacing the trim delay and twice the hold. The trim's reset is its node's recharge through the pfet switch, 216.7 uA at VGS = -1.8 V and VDS = -0.9 V (run RH1), 0.1 ns.
 
 .. list-table::
    :header-rows: 1
 
    * - Netlist, MIM side (run)
      - Wiring on the trim and hold nodes (fF)
-     - w_line by hand (ns)
+     - w_line, estimate (ns)
      - w_line (ns)
-     - recovery spacing by hand (ns)
+     - recovery spacing, estimate (ns)
      - recovery spacing (ns)
      - measured over hand
    * - extracted, 2.5 um (RX7)
@@ -1125,7 +1125,7 @@ The restorer recovers when its hold node has recharged. A leading edge sets the 
      - 3.99 to 4.46
      - 0.91 to 1.02
 
-All at tt. Each comparison lies well within the factor of 2 that ``recovery.py`` refuses past. The estimate leaves out the gate and drain capacitance on each node and the gate delays, which lengthen w_line, and the 50 ps allowance, which shortens the recovery, so that they roughly cancel in the recovery. At tt on the extracted stage t_rec after the 4 ns pulse, 4.53 ns wide at LO, is therefore 0.40 to 1.03 ns, against 0.57 ns by hand, and at ss_hot it is at most 2.2 ns. The injected pulse of the drawn stage is 5.36 ns at tt and 6.86 ns at ss_hot (run RI2), about 5.9 and 7.5 ns at LO if the line widens it as it widens the 4 ns pulse, so after it the hold has recharged before LO falls and t_rec is the trim's reset.
+All at tt. Each comparison lies well within the factor of 2 that ``recovery.py`` refuses past. The estimate leaves out the gate and drain capacitance on each node and the gate delays, which lengthen w_line, and the 50 ps allowance, which shortens the recovery, so that they roughly cancel in the recovery. At tt on the extracted stage t_rec after the 4 ns pulse, 4.53 ns wide at LO, is therefore 0.40 to 1.03 ns, against 0.57 ns estimated, and at ss_hot it is at most 2.2 ns. The injected pulse of the drawn stage is 5.36 ns at tt and 6.86 ns at ss_hot (run RI2), about 5.9 and 7.5 ns at LO if the line widens it as it widens the 4 ns pulse, so after it the hold has recharged before LO falls and t_rec is the trim's reset.
 
 S3 holds at ff_cold on the schematic, where a 1.5 ns input leaves as one pulse. At the other points it dies in the line, as the 1.2 ns input does everywhere, so no pulse leaves, and the row ``restorer_narrow_pulses`` is a listed miss. On the extracted stage at ss_hot the 2 ns input dies in the line as well, so ``restorer_width`` reads 0 there, and with the bias cell's current at ss_hot (RX8) so does the 3.5 ns input at code 7 and the low current, so ``slow_pulses`` reads 0. A stage at that setting passes on its own w_line, 6.27 ns at the bench's low current (RX7), which the bench's 3.5 ns input does not stand for. The code 7 input should follow the restorer's width at that setting when the bench moves to the bias cell. In the column only w_inj and w_line enter a line. On the extracted stage w_line is 3.5 to 4.4 ns at code 4 and 2.8 to 6.3 ns at code 7 with the high and the low current, and a 3.5 ns input passed the line at each of those points.
 

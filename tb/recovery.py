@@ -72,7 +72,7 @@ def agreement(measured_ns, estimated_ns):
         raise EstimateError("a recovery must be positive to compare")
     ratio = measured_ns / estimated_ns
     if not 1 / AGREEMENT < ratio < AGREEMENT:
-        raise EstimateError(f"measured {measured_ns:.3g} ns against {estimated_ns:.3g} ns by hand, a ratio of {ratio:.3g}")
+        raise EstimateError(f"measured {measured_ns:.3g} ns against {estimated_ns:.3g} ns estimated, a ratio of {ratio:.3g}")
     return ratio
 
 
