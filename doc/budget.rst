@@ -345,7 +345,7 @@ The benches whose rows are all stretch rows take 4217 s of E1. Two of them serve
    * - The six benches that serve only stretch rows of ``signoff/towl.toml`` run as a study beside CI (``signoff/study.toml``, as ``coherence`` does), with their rows, which leave the CI verdict.
      - 3004
      - 7711
-   * - The pulse bench steps at 0.25 ns. On eight extracted lines this cut 315 to 203 s and moved the delay by 1.0% (issue 9), 36% of 2162 s. Its width figure must first be shown to hold at that step.
+   * - The pulse bench steps at 0.25 ns. On eight extracted lines this cut 315 to 203 s and moved the delay by 1.0% (a study made before the stage was drawn), 36% of 2162 s. Its width figure must first be shown to hold at that step.
      - 770
      - 6941
    * - The ff_cold photon run leaves CI with the stretch rows that it alone serves.

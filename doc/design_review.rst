@@ -69,7 +69,7 @@ Findings of the first review
 Cases of the second review
 --------------------------
 
-Each case below holds for the plan. S5 bears on the line, and S1 and S3 on the stage, which is netlisted and runs on the schematic. The others are written into the description of the part they govern in ``doc/architecture.rst``, and the matching rows of ``signoff/pending`` name them.
+Each case below holds for the plan. S5 bears on the line, and S1 and S3 on the stage, which is drawn and runs extracted. The others are written into the description of the part they govern in ``doc/architecture.rst``, and the matching rows of ``signoff/pending`` name them.
 
 .. list-table::
    :header-rows: 1
@@ -107,7 +107,7 @@ Each case below holds for the plan. S5 bears on the line, and S1 and S3 on the s
 Cases of the third review
 -------------------------
 
-The review worked each case from the project's own figures. Its arithmetic was checked against the runs named below before the case was taken up. T3 and T4 bear on the front end, which the stage is drawn from, and are fixed on the extracted front end. T5 belongs to the drawn stage (issue 9), and T1 and T2 to the drawn bias cell and its noise (issue 16).
+The review worked each case from the project's own figures. Its arithmetic was checked against the runs named below before the case was taken up. T3 and T4 bear on the front end, which the stage is drawn from, and are fixed on the extracted front end. T5 belongs to the drawn stage, and T1 and T2 to the drawn bias cell and its noise.
 
 .. list-table::
    :header-rows: 1

@@ -359,7 +359,7 @@ With RQ at 21.8 um and the first level shifter, at ss_hot and Ve = 3.3 V, the ex
 
 The avalanche-to-X delay is 0.84 to 1.73 ns against 0.32 to 0.61 ns on the schematic: every gate of the path from S to P drives 7 to 20 fF of row wiring (315.5 fF in all, the ``towl_frontend.wiring_fF`` figure of F1). The worst figure is 1.735 ns at ss_hot and Ve = 2.3 V, against 1.731 ns in F1. The guard LG adds a series device to the shifter's falling edge and the avalanche discharges 25 fF more on K, and LN's 1.68 um take most of that back (1.715 ns in the probe LS6, without the allowance). Nothing of the stage or the bias cell is in the extracted figures.
 
-The injected pulse at X is 4.82 (ff_cold) to 6.31 ns (ss_hot) wide at Ve = 2.3 V in G5, as in F1, against about 4 ns on the schematic, because the one-shot's starved delay charges its 4.5 x 4.5 um MIM together with some 11 fF of wiring and the latch gates load their own nets. No row holds w_inj, but the restorer and the window rule of the column use it, so the stage issue must take the extracted width.
+The injected pulse at X is 4.82 (ff_cold) to 6.31 ns (ss_hot) wide at Ve = 2.3 V in G5, as in F1, against about 4 ns on the schematic, because the one-shot's starved delay charges its 4.5 x 4.5 um MIM together with some 11 fF of wiring and the latch gates load their own nets. No row holds w_inj, but the restorer and the window rule of the column use it, and the window rule takes the width of the extracted stage, 3.98 to 6.86 ns at Ve = 2.3 V (run C19 of ``doc/stage.rst``).
 
 The photon sweep (``tb/frontend_photon.sp``, stretch row ``photon_bad_cases``, ``doc/stage.rst``) also runs on the extracted front end, one for each photon time in one transient. In F1 its ff_cold run stopped at 4.5 ns with "Timestep too small" on a SPAD's switch, because the trapezoidal rule stalls there on the extracted netlist. Integrated by Gear it then stalled on the GATE edge, which 59 front ends load through an ideal source. With Gear, KLU and GATE driven through 10 Ohm, the sweep gives no bad case at tt, ss_hot and ff_cold in 254, 240 and 305 s (run PH4), where the trapezoidal runs of F1 took 678 s at tt. Node X of each front end in the sweep now carries the stage's whole load, the NOR pull-up and the line driver (``towl_bench_xload``) in place of the NOR alone, and the sweep again gives no bad case at the three corners, with the device-voltage figures of C6 within 2 mV (run PH5).
 

@@ -859,7 +859,7 @@ With ARM rising 70 ns (1.496 dead times) before GATE after a clamp at ss_hot and
 Width restorer
 ~~~~~~~~~~~~~~
 
-``restorer`` drives VIN at code 4 and the nominal current of the bench bias with single pulses of 1.2 to 6 ns, a lone 3.5 ns pulse to compare the pairs with, the pair of case S1 (4 ns, then 3.5 ns, leading edges 5.5 ns apart, so a gap of 1.5 ns), the same pair at gaps of 1.25 to 6.5 ns, a 2.5 ns and a 3.5 ns pulse 4.25 to 5.5 ns apart, and 3.5 ns at code 7 at both current ends. ``tb/stagepost.py`` prints these figures for the cases of issue 9:
+``restorer`` drives VIN at code 4 and the nominal current of the bench bias with single pulses of 1.2 to 6 ns, a lone 3.5 ns pulse to compare the pairs with, the pair of case S1 (4 ns, then 3.5 ns, leading edges 5.5 ns apart, so a gap of 1.5 ns), the same pair at gaps of 1.25 to 6.5 ns, a 2.5 ns and a 3.5 ns pulse 4.25 to 5.5 ns apart, and 3.5 ns at code 7 at both current ends. ``tb/stagepost.py`` prints these figures for the restorer cases:
 
 .. list-table::
    :header-rows: 1
@@ -1087,7 +1087,7 @@ S1 is missed on both netlists. The 1.5 ns gap of the pair closes in the line bef
      - +7
      - +5
 
-A gap just wider than the one that closes pulls the second edge early in the line, and the restorer pulls it early again while its hold has not recharged. Both effects fade with the gap, which ``pair_gap_ns`` measures: 3.0 ns at tt, 3.5 ns at ss_hot and 2.5 ns at ff_cold. With the bias cell's line current at ss_hot the stage is 12% slower and the least gap is 4.5 ns (run RX8). Beyond the least gap the edges of a pair also move late or early by up to 108 ps at any gap, and the first edge of the pairs lies from -94 to +12 ps (tt), -27 to +85 ps (ss_hot) and -60 to +38 ps (ff_cold) from the lone pulse, which is not the restorer's doing. On the schematic at tt, eight identical lone pulses in one transient left within 0.65 ps of each other, while the first edge of a 4 ns pulse moved by +6, +32 and -26 ps when a 3.5 ns pulse followed 8.5, 5.5 and 6 ns behind it (run H1, the same within 5 ps with a 10 ps time step). The second pulse entering the line moves the first through the bench bias lines, an ideal current into one diode device for each line. Held to the S1 figure itself, both edges within 50 ps of the lone pulse, every wider gap of the sweep passes only from 6.5 ns at ss_hot and ff_cold, and at tt the widest gap fails by its first edge (-94 ps). The bias cell, whose filter (T1 of ``doc/design_review.rst``, issue 16) raises the impedance of the lines, sets that coupling in the column.
+A gap just wider than the one that closes pulls the second edge early in the line, and the restorer pulls it early again while its hold has not recharged. Both effects fade with the gap, which ``pair_gap_ns`` measures: 3.0 ns at tt, 3.5 ns at ss_hot and 2.5 ns at ff_cold. With the bias cell's line current at ss_hot the stage is 12% slower and the least gap is 4.5 ns (run RX8). Beyond the least gap the edges of a pair also move late or early by up to 108 ps at any gap, and the first edge of the pairs lies from -94 to +12 ps (tt), -27 to +85 ps (ss_hot) and -60 to +38 ps (ff_cold) from the lone pulse, which is not the restorer's doing. On the schematic at tt, eight identical lone pulses in one transient left within 0.65 ps of each other, while the first edge of a 4 ns pulse moved by +6, +32 and -26 ps when a 3.5 ns pulse followed 8.5, 5.5 and 6 ns behind it (run H1, the same within 5 ps with a 10 ps time step). The second pulse entering the line moves the first through the bench bias lines, an ideal current into one diode device for each line. Held to the S1 figure itself, both edges within 50 ps of the lone pulse, every wider gap of the sweep passes only from 6.5 ns at ss_hot and ff_cold, and at tt the widest gap fails by its first edge (-94 ps). The bias cell, whose filter (T1 of ``doc/design_review.rst``) raises the impedance of the lines, sets that coupling in the column.
 
 The restorer recovers when its hold node has recharged. A leading edge sets the hold node low at once, the trim releases R after its delay, and the hold node then rises through the starving pfet, crosses the threshold after the hold time, which ends VOUT at w_line, and reaches VDD about as long again later. A new leading edge that comes earlier starts from a lower level and passes the hold early. The recovery is therefore a spacing of leading edges, about the trim delay and twice the hold, whatever the width of the first pulse, as long as that pulse is as wide as the trim. After a pulse of width w at LO, t_rec is that spacing less w, and at least the trim's reset. A standalone copy of the schematic restorer of 3 um MIMs driven at LO from an ideal source gave the same second edge, within 0.7 ps, for first pulses of 2.5, 3 and 4 ns at each spacing, with the trim node back above VDD/2 within 0.15 ns of LO falling (run RA1).
 
