@@ -492,12 +492,22 @@ The table below is written by ``tb/budget.py`` (``make budget RUN=NAME``) from t
      - 74 min 50 s
      - 144 min
      - exit 0, SIGNOFF OPEN
+   * - C22
+     - ``taskset -c 2-7``, at dbe4285, the stage drawn
+     - 14 min 5 s
+     - 66 min
+     - exit 0, SIGNOFF OPEN
+   * - C23
+     - ``taskset -c 0,1``, at dbe4285, the stage drawn
+     - 34 min 6 s
+     - 65 min
+     - exit 0, SIGNOFF OPEN
 
 C10 shared the machine with C11 for its first 36 minutes and ran alone after that. It misses the goal of 45 minutes on two cores by 24.5 minutes and the 60 minutes that CI may take by 9.5 minutes. It spent about 3 minutes before the spec group (builds, cargo test, pytest, the guard-ring check, drc, lvs and pex), 59 minutes in the spec group and 7 minutes in the faults. C12 ran the same code on cores 0 and 1 with the machine otherwise idle for its first 35 minutes, and beside the clean-clone run C13 on cores 2 to 7 after that, and took 68 minutes 17 seconds, so CI on two cores stays above 60 minutes. The commits after ce7ae12 halve the record of the unit noise case, whose rows are now stretch rows (run U10 of ``doc/noise.rst``), and end the drift runs at 105 ns (run D10 of ``doc/stage.rst``), which saves some 300 s of CPU time, about 2.5 minutes on two cores, not enough. Against the reference run R0 of 1447296 (26541 s of ngspice time, on a machine carrying 15 to 18 runs on 8 cores), the benches now take 7873 s in C11. The tuning benches went to transients of their own for each setting (``doc/stage.rst``, ``doc/line.rst``), the short decks took KLU where it gave the same printed figures (``doc/line.rst``, Solver), the mismatch deck ends at 45 ns, and the photon sweep, the restorer and the start-up bench were shortened (``doc/frontend.rst``, ``doc/stage.rst``, ``doc/bias.rst``). What remains is led by the transient-noise benches, 2590 s of C11's 7873 s, which keep their records until their method is repaired with the bias cell (``doc/noise.rst``), and by the stage tuning bench, 1521 s, whose eleven operating points cost about a third of each run. The stage and the column will add their own runs on top. C14 and C15 ran at once on clean clones of 55587e8, which adds the guarded level shifter, the K allowance and a photon sweep that runs to 70 ns (about 50 s more a corner, ``doc/frontend.rst``). Their benches took 7747 s of ngspice time in C14 against 7873 s in C11, and C15 took 74 minutes 50 seconds on two cores with C14 on the other six for its first 37 minutes, 6.5 minutes more than C12, so CI on two cores is still over 60 minutes. A budget under 45 minutes on two cores needs the noise records shortened once the method holds (``noise_bias`` alone is 1145 s), one operating point for each TUNE level of the tuning bench, and fault runs that share the machine with the spec group rather than following it one simulation at a time (356 s in C11).
 
 .. include:: budget_table.rst
 
-``doc/budget.rst`` counts every run of the lock with the stage drawn and estimates the wall time of a whole run on eight and on two cores from timed runs of each bench on the extracted stage (``tb/estimate.py``, ``make estimate``). Its estimate E1 counts 163 bench runs in the spec group and 20 in the faults, against the some 125 runs of the CI-time budget above, and gives some 42 minutes on eight cores and 103 on two. The page also gives the KLU checks of the extracted stage decks and what a run on two cores within 60 minutes would need.
+``doc/budget.rst`` counts every run of the lock with the stage drawn and estimates the wall time of a whole run on eight and on two cores from timed runs of each bench on the extracted stage (``tb/estimate.py``, ``make estimate``). Its estimate E1 counts 163 bench runs in the spec group and 20 in the faults, against the some 125 runs of the CI-time budget above, and gives some 42 minutes on eight cores and 103 on two. The page also gives the KLU checks of the extracted stage decks and what a run on two cores within 60 minutes would need. C22 and C23 ran at once on clean clones of dbe4285, with the stage drawn, on six and on two cores. C23 took 34 minutes 6 seconds on two cores, within the 60 minutes of CI, and its runs took about half the time of those that E1 was timed from, for a reason not isolated (``doc/budget.rst``, Two cores).
 
 Software
 --------

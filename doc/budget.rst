@@ -324,12 +324,18 @@ where each ``build/sim_*`` folder is the ``--out`` of its run, ``build/sim_colum
 
 .. include:: estimate_table.rst
 
-On this machine's eight cores the whole run takes some 42 minutes, within the 60 minutes of CI. The table adds four and three cores, which the later sections use. The lock that E1 counts holds no pulse bench yet, so a CI run of today's tree has no column runs. The clean-clone run C19 at 78171d7, whose tuning bench has the restoring run and whose restorer bench the longer slots, took 30 minutes 22 seconds on the eight cores, 24.1 minutes of it in the spec group and 4.3 in the faults (``doc/stage.rst``). No CI run was made on two cores with the stage drawn.
+On this machine's eight cores the whole run takes some 42 minutes, within the 60 minutes of CI. The table adds four and three cores, which the later sections use. The lock that E1 counts holds no pulse bench yet, so a CI run of today's tree has no column runs. The clean-clone run C19 at 78171d7, whose tuning bench has the restoring run and whose restorer bench the longer slots, took 30 minutes 22 seconds on the eight cores, 24.1 minutes of it in the spec group and 4.3 in the faults (``doc/stage.rst``). Two clean-clone runs of dbe4285 were then started at once: C22 under ``taskset -c 2-7`` took 14 minutes 5 seconds on six cores, 11 minutes of it in the spec group and 2 in the faults, and C23 under ``taskset -c 0,1`` took 34 minutes 6 seconds on two cores, 27.7 minutes in the spec group and 4.6 in the faults (see Two cores below).
 
 E1 assumes a pulse bench that runs with KLU at every corner, which the column deck does not yet do at sf_cold. E2 is E1 with the pulse bench timed on the default solver instead (``--stand-in pulse=column_time_plain`` with K31 at tt, K32 at sf_cold and their mean of 1203.8 s at the other corners). Its spec group takes 14572 s of ngspice time, and the whole run 46.3 minutes on eight cores, 70.8 on four, 90.9 on three and 135.0 on two. The spec group's end there is set by ``noise_bias`` (1247 s), which starts only after every row of the limits file has started.
 
 Two cores
 ---------
+
+Run C23, a clean-clone ``.ci/run`` of dbe4285 under ``taskset -c 0,1`` with an empty HOME, beside C22 on the other six cores for its first 14 minutes, exited 0 after 34 minutes 6 seconds with SIGNOFF OPEN and the faults 5 of 5, using 65 minutes of CPU time (3803 s user, 108 s system). Its spec group took 1663 s and its faults 275 s. So today's tree, which holds no pulse bench, ends within 60 minutes on two cores with 26 minutes to spare.
+
+The runs of C22 and C23 took about half the time of the timed runs that E1 is built from. The four tuning runs at tt took 41.7 to 58.6 s each in C22 against W3's 100.5 s, and the twenty tuning runs 962 s in all against E1's 2011 s. W3 ran beside other users at load averages of 3 to 12 on the 8 cores, with each run's CPU time within 1% of its elapsed time; C22 and C23 ran with nothing else on the machine, at a load of about 8 while both ran. The cause of the factor was not isolated, so E1 and E2 count about twice the ngspice time that this machine took in C22 and C23, and they are not predictions of a CI run. E1's pulse bench, the largest bench that CI does not run yet, is 2162 s of E1's ngspice time; at half that rate it would add some 18 minutes of ngspice time, about 9 minutes on two cores, which would leave a run like C23 at some 43 minutes. That is a projection; the pulse bench is to be timed on two cores when it is written.
+
+The rest of this section is E1's arithmetic as it was written before C23.
 
 On two cores E1 takes some 103 minutes, 43 over the limit. Both cores stay busy to the end of the spec group, so its time is close to half its ngspice time (10715 s / 2 = 89.3 minutes against 89.7 scheduled). With 3.6 minutes before it and 9.6 minutes of faults after it, the whole run ends within 60 minutes only if the spec group ends within 46.8 minutes, which needs its ngspice time cut from 10715 s to some 5600 s, by about 5100 s.
 

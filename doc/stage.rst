@@ -129,7 +129,7 @@ Benches
 Figures after extraction
 ------------------------
 
-Every figure in this section comes from run C19, a clean-clone ``.ci/run`` at commit 78171d7, with the stage extracted by signoff and the bias cell as its netlist, unless the text names another run. signoff judges the locked rows in their ``ROW/schematic`` items, because the benches hold the bias cell, and every one of them is met.
+Every figure in this section comes from run C19, a clean-clone ``.ci/run`` at commit 78171d7, with the stage extracted by signoff and the bias cell as its netlist, unless the text names another run. Run C22 at dbe4285, whose commits after 78171d7 change pages, deck comments, pending reasons, the estimate script and a study deck outside CI, gave the same worst figure for every locked stage row, and the tuning table below at each of its 20 points, to the digits that this page prints. signoff judges the locked rows in their ``ROW/schematic`` items, because the benches hold the bias cell, and every one of them is met.
 
 Tuning
 ~~~~~~
@@ -1426,3 +1426,6 @@ Runs
    * - C19
      - as C17, beside up to three other runs in its first minutes and alone after that, 30 min 22 s, SIGNOFF OPEN, faults 5 of 5
      - 78171d7
+   * - C22
+     - ``.ci/run`` on a clean clone with an empty HOME under ``taskset -c 2-7``, beside C23 on cores 0 and 1, 14 min 5 s, SIGNOFF OPEN, faults 5 of 5, the worst figure of each locked stage row and the tuning table as in C19
+     - dbe4285
