@@ -277,6 +277,12 @@ Column-length run
      - 2.062
      - 538.5
      - W6
+   * - ss_hot, extracted with the 2.5 um restorer MIMs, to 350 ns, default solver
+     - 284.66
+     - 5.136
+     - 1.712
+     - 782.9 (default), KLU failed
+     - CT6, CT5
    * - ff_cold, extracted
      - 153.89
      - 3.418
@@ -304,7 +310,9 @@ Column-length run
 
 At sf_cold the deck fails with KLU before its transient: gmin and source stepping fail on a singular matrix at ``xbias.s2``, the transient operating point stops with "timestep too small" at ``xstage1.p``, and ngspice gives up after 364 s (W7). The single-stage mismatch deck on the same extracted stage finds its operating point at sf_cold with KLU in 15.8 s (W9), so the trouble lies in eight stages on one bias cell. The same failure stopped the KLU run on the schematic stage at tt (W1). With the default solver the deck finds its operating point at sf_cold by dynamic gmin stepping and runs to the end (K32). The pulse bench will need a form whose operating point holds at every corner with KLU, or the default solver, which took 3.6 times as long at tt (K31 against W2).
 
-At ss_hot the pulse leaves stage 8 6.19 ns wide, 2.06 times its input, which is over the 2.0 of ``pulse_width``. This is the study deck and not the row's bench, but the row is at risk at ss_hot on the extracted stage.
+At ss_hot the pulse left stage 8 6.19 ns wide in W6, 2.06 times its input, over the 2.0 of ``pulse_width``. W6 ran the restorer of 3 um MIMs. With the MIMs cut to 2.5 um a side (``doc/stage.rst``, Width restorer) the same deck at 13921cd leaves it 5.14 ns wide, 1.71 times its input, with the delay 1.0% shorter than W6's (run CT6). The other corners were not run again with the smaller MIMs. This is the study deck and not the row's bench.
+
+CT5 ran that deck at ss_hot with ``signoff sim signoff/study.toml column_time --corner ss_hot --at stop=350n -j 1`` at 13921cd. Its operating point held after dynamic gmin stepping, and then the transient stopped at its first time point with "Timestep too small" on the input source's branch, after 42.6 s. CT6 ran CT5's run folder again with ngspice alone, with the ``.spiceinit`` that signoff wrote for CT5 and ``.options klu`` taken out of ``run.sp``, the only change, and ran to the end. So KLU now fails on the column deck at ss_hot as well as at sf_cold, and the pulse bench needs a form that holds at every corner before its time can be counted.
 
 Estimate E1
 -----------
