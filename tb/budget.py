@@ -49,25 +49,42 @@ class Line:
     idle: int = 0
 
 
-def configuration(path):
-    """Benches and faults of a signoff configuration and the files that it includes."""
-    benches, faults, todo, seen = [], [], [pathlib.Path(path)], set()
-    while todo:
-        path = todo.pop(0)
+def config_tables(path, root=None):
+    """A signoff configuration and the files that it includes, as (path, table), each included file before the file
+    that includes it, as signoff starts their rows first. Included paths start from root, by default the folder above
+    the configuration's own."""
+    path = pathlib.Path(path).resolve()
+    root = pathlib.Path(root) if root is not None else path.parent.parent
+    tables, seen = [], set()
+
+    def visit(path):
         if path in seen:
-            continue
+            return
         seen.add(path)
         try:
             table = tomllib.loads(path.read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
+        except FileNotFoundError:
+            raise BudgetError(f"{path}: no such configuration")
+        except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
             raise BudgetError(f"{path}: {error}")
+        included = table.get("include", [])
+        for name in [included] if isinstance(included, str) else included:
+            visit((root / name).resolve())
+        tables.append((path, table))
+
+    visit(path)
+    return tables
+
+
+def configuration(path):
+    """Benches and faults of a signoff configuration and the files that it includes."""
+    benches, faults = [], []
+    for path, table in config_tables(path):
         for entry in table.get("bench", []):
             if "name" not in entry or ("deck" in entry) == ("command" in entry):
                 raise BudgetError(f"{path}: a bench needs a name and either a deck or a command")
             benches.append(Bench(entry["name"], "command" in entry))
         faults += table.get("fault", [])
-        included = table.get("include", [])
-        todo += [path.parent.parent / name for name in ([included] if isinstance(included, str) else included)]
     return benches, faults
 
 

@@ -7,7 +7,6 @@ import itertools
 import pathlib
 import re
 import sys
-import tomllib
 
 import budget
 from budget import BudgetError
@@ -67,31 +66,13 @@ class Count:
     netlists: str = ""
 
 
-def read_toml(path):
-    try:
-        return tomllib.loads(path.read_text())
-    except FileNotFoundError:
-        raise EstimateError(f"{path}: no such configuration")
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise EstimateError(f"{path}: {error}")
-
-
 def load(config, root=ROOT):
     """Corners, benches, rows, faults and drawn cells of a configuration. Included files come first, as signoff
     starts their rows first."""
-    tables, seen = [], set()
-
-    def visit(path):
-        if path in seen:
-            return
-        seen.add(path)
-        table = read_toml(path)
-        included = table.get("include", [])
-        for name in [included] if isinstance(included, str) else included:
-            visit((root / name).resolve())
-        tables.append((path, table))
-
-    visit((root / config).resolve())
+    try:
+        tables = budget.config_tables(root / config, root)
+    except BudgetError as error:
+        raise EstimateError(str(error))
     try:
         return gather(config, tables)
     except (KeyError, TypeError, AttributeError) as error:

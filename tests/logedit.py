@@ -41,3 +41,14 @@ def measure(text, name):
         if is_measure(line, name):
             return float(line.split("=")[1].split()[0])
     raise KeyError(name)
+
+
+def ngspice_log(seconds, measure="delay = 1.0e-09"):
+    """A finished ngspice log with one measure, whose run took seconds by its elapsed line."""
+    return f"{measure}\n\nTotal analysis time (seconds) = {seconds * 0.9:.6g}\n\nTotal elapsed time (seconds) = {seconds:.6g} \n"
+
+
+def write(path, text):
+    """Write a file of a test tree, with its folders."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)

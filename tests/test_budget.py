@@ -11,6 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tb"))
 
 import budget  # noqa: E402
+from logedit import ngspice_log, write  # noqa: E402
 
 CASES = ROOT / "tests/cases/budget"
 
@@ -34,15 +35,6 @@ name = "open_via"
 patch = "tests/faults/open_via.patch"
 fails = "lvs:towl_frontend"
 """
-
-
-def ngspice_log(seconds):
-    return f"delay = 1.0e-09\n\nTotal analysis time (seconds) = {seconds * 0.9:.6g}\n\nTotal elapsed time (seconds) = {seconds:.6g} \n"
-
-
-def write(path, text):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
 
 
 def tree(tmp_path, alpha=None, beta=None, faults=None, report=None):

@@ -7,6 +7,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tb"))
 
 import estimate  # noqa: E402
+import logedit  # noqa: E402
+from logedit import write  # noqa: E402
 
 LIMITS = """
 kind = "analog"
@@ -98,12 +100,7 @@ SCHEMATIC_B = "* The cells of bench beta\n* cell_b\n.subckt cell_b A\n.ends\n"
 
 
 def ngspice_log(seconds):
-    return f"delay_ns = 25\n\nTotal analysis time (seconds) = {seconds * 0.9:.6g}\n\nTotal elapsed time (seconds) = {seconds:.6g} \n"
-
-
-def write(path, text):
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
+    return logedit.ngspice_log(seconds, "delay_ns = 25")
 
 
 def project(tmp_path, config=CONFIG, limits=LIMITS):
@@ -259,31 +256,20 @@ def test_row_without_bench_fails_unless_named(tmp_path):
     assert "column" not in result.counts and result.left_out == ["column"]
 
 
-def test_missing_log_fails(tmp_path):
+def delete(path):
+    path.unlink()
+
+
+@pytest.mark.parametrize("name, edit, message", [
+    ("run.log", delete, "no such log"),
+    ("run.log", lambda path: write(path, "delay_ns = 25\nTotal elapsed time (seconds) = ten\n"), "cannot read 'ten'"),
+    ("run.log", lambda path: write(path, "delay_ns = 25\n"), "did not finish"),
+    ("cells.spice", delete, "netlists of the run are unknown"),
+], ids=["missing log", "garbled log", "unfinished log", "missing cells file"])
+def test_broken_run_folder_fails(tmp_path, name, edit, message):
     root, times = standard(tmp_path)
-    (times / "spec/alpha/tt_ve_2.3/run.log").unlink()
-    with pytest.raises(estimate.EstimateError, match="no such log"):
-        run(root, [times], stand_ins={"column": "alpha"})
-
-
-def test_garbled_log_fails(tmp_path):
-    root, times = standard(tmp_path)
-    write(times / "spec/alpha/tt_ve_2.3/run.log", "delay_ns = 25\nTotal elapsed time (seconds) = ten\n")
-    with pytest.raises(estimate.EstimateError, match="cannot read 'ten'"):
-        run(root, [times], stand_ins={"column": "alpha"})
-
-
-def test_unfinished_log_fails(tmp_path):
-    root, times = standard(tmp_path)
-    write(times / "spec/alpha/tt_ve_2.3/run.log", "delay_ns = 25\n")
-    with pytest.raises(estimate.EstimateError, match="did not finish"):
-        run(root, [times], stand_ins={"column": "alpha"})
-
-
-def test_missing_cells_file_fails(tmp_path):
-    root, times = standard(tmp_path)
-    (times / "spec/alpha/tt_ve_2.3/cells.spice").unlink()
-    with pytest.raises(estimate.EstimateError, match="netlists of the run are unknown"):
+    edit(times / "spec/alpha/tt_ve_2.3" / name)
+    with pytest.raises(estimate.EstimateError, match=message):
         run(root, [times], stand_ins={"column": "alpha"})
 
 

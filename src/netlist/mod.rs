@@ -243,7 +243,7 @@ pub fn bench_include(config: &Config) -> Result<String, Error> {
 
 /// The settings of a tuning bench's runs. `levels` are the low, high and nominal settings of the sources in
 /// `level_sources`, as fractions of VDD for the stage's TUNE and of `scale` for the line bench's currents, and
-/// `widths_ns` the input pulse widths of the slowest, fastest, code and weak runs.
+/// `widths_ns` the input pulse widths of the fastest, code and weak runs.
 struct TuningForm<'a> {
     cell: &'a str,
     input: &'a str,
@@ -252,11 +252,18 @@ struct TuningForm<'a> {
     level_sources: &'a [&'a str],
     scale: Option<f64>,
     levels: [f64; 3],
-    widths_ns: [f64; 4],
+    slow: SlowInput,
+    widths_ns: [f64; 3],
     // the slowest run has no earlier run to bound it, so it stops where a slot of the slot form ended
     first_stop_ns: f64,
-    // a first run of this width at the slowest setting, whose output width the slowest run then takes
-    restore_ns: Option<f64>,
+}
+
+/// The input pulse of the slowest run.
+enum SlowInput {
+    /// a pulse of this width
+    Fixed(f64),
+    /// the output width of a first run at the same setting whose input is this wide
+    Restored(f64),
 }
 
 /// The line bench: ideal currents at the bench's low and high fractions, 3.5 ns pulses at both ends.
@@ -272,17 +279,18 @@ pub fn line_tuning_control(config: &Config) -> String {
             level_sources: &["ibn", "ibp"],
             scale: Some(bias.nominal_ua * 1e-6),
             levels: [bias.tune_low, bias.tune_high, 1.0],
-            widths_ns: [3.5, 3.5, 3.0, 3.0],
+            slow: SlowInput::Fixed(3.5),
+            widths_ns: [3.5, 3.0, 3.0],
             first_stop_ns: 85.0,
-            restore_ns: None,
         },
     )
 }
 
 /// The stage bench: TUNE at 0, VDD and VDD / 2. In a column a stage at the slowest setting receives the width that
 /// the stage above restored at the same setting, so the slowest run takes the output width of a first run with a
-/// 10 ns pulse there. A fixed width cannot serve every corner, because w_line at code 7 and TUNE = 0 runs from about
-/// 4 ns at ff_cold to 10 ns at ss_hot, and the line's critical width at ss_hot, 125 C and 1.98 V is above 4.3 ns.
+/// 10 ns pulse there. A fixed width cannot serve every corner: on the extracted stage w_line at code 7 and TUNE = 0
+/// runs from 4.19 ns at ff_cold to 9.22 ns at ss_hot, and a 4.3 ns pulse dies in the line at ss_hot, 125 C and
+/// 1.98 V (runs C18 and C19 of doc/stage.rst).
 pub fn stage_tuning_control(config: &Config) -> String {
     tuning_control(
         config,
@@ -294,9 +302,9 @@ pub fn stage_tuning_control(config: &Config) -> String {
             level_sources: &["vtune"],
             scale: None,
             levels: [0.0, 1.0, 0.5],
-            widths_ns: [4.3, 3.5, 3.0, 3.0],
+            slow: SlowInput::Restored(10.0),
+            widths_ns: [3.5, 3.0, 3.0],
             first_stop_ns: 105.0,
-            restore_ns: Some(10.0),
         },
     )
 }
@@ -320,18 +328,21 @@ fn tuning_control(config: &Config, form: &TuningForm) -> String {
     let taps = &config.line.taps;
     let last = taps.len() - 1;
     let [low, high, nom] = form.levels;
-    let [slow_width, fast_width, code_width, weak_width] = form.widths_ns;
-    let first_width = form.restore_ns.unwrap_or(slow_width);
+    let [fast_width, code_width, weak_width] = form.widths_ns;
+    let (first_width, restored) = match form.slow {
+        SlowInput::Fixed(width) => (width, false),
+        SlowInput::Restored(width) => (width, true),
+    };
     writeln!(text, ".param level = {} bit0 = 1 bit1 = 1 bit2 = 1", number(low)).unwrap();
     writeln!(text, ".param width = {}n lead = {}n", number(first_width), number(TUNING_LEAD_NS)).unwrap();
     writeln!(text).unwrap();
     writeln!(text, ".control").unwrap();
     let guard = format!("{}e-9", number(TUNING_LEAD_NS + TUNING_GUARD_NS));
-    let runs: Vec<&str> = form.restore_ns.iter().map(|_| "restore").chain(TUNING_RUNS).collect();
+    let runs: Vec<&str> = restored.then_some("restore").into_iter().chain(TUNING_RUNS).collect();
     for (run, tag) in runs.iter().enumerate() {
         let (level, code, width, reads) = match *tag {
             "restore" => (low, last, first_width, None),
-            "slow" => (low, last, slow_width, Some("low")),
+            "slow" => (low, last, first_width, Some("low")),
             "weak" => (low, last, weak_width, None),
             "fast" => (high, 0, fast_width, Some("high")),
             code => {
@@ -358,7 +369,7 @@ fn tuning_control(config: &Config, form: &TuningForm) -> String {
                 writeln!(text, "alter vsel{} = {}", bit, if code >> bit & 1 == 1 { "$supply" } else { "0" }).unwrap();
             }
             let lead = TUNING_LEAD_NS;
-            if *tag == "slow" && form.restore_ns.is_some() {
+            if *tag == "slow" && restored {
                 writeln!(text, "alter @vin[pwl] = [ 0 0 {}n 0 {}n $supply $slow_fall $supply $slow_end 0 ]", number(lead), number(lead + 0.1)).unwrap();
             } else {
                 writeln!(
