@@ -99,6 +99,8 @@ A pulse injected in stage j late in the window and the pulse of stage j - 1 from
 
 τd and the least gap come from run RX7 with the bench bias, an ideal 49 uA at every corner, and w_inj from the injection bench with the bias cell (run RI2 of ``doc/stage.rst``, the larger of Ve = 2.3 and 3.3 V). At ss_hot the bias cell's line current is 16% below the bench bias, and with it the least gap is 4.5 ns (run RX8). At ff_cold the injected pulse is 0.02 ns narrower than the bench's 4 ns, which the last column rounds up. At τd = 25 ns the window may therefore last at most 13.6 ns, against the 19.5 ns that the plan assumed. A pulse or a gap near the line's critical width can leave the line much later than its delay (run RX8), so the rule takes the measured gap as it is. The figures hold at code 4 and mid TUNE. At the slowest setting the line loses pulses narrower than 3.0 to 3.5 ns (``doc/line.rst``) and w_inj widens with the lower current, so the rule needs that setting's own figures, which no bench measures yet.
 
+The window opens when H1 follows GATE, so a slower GATE edge opens it later than GATE's VDD/2 crossing. The opening figures of the photon sweep (``doc/frontend.rst``, Photon times) hold for the sweep's 0.1 ns GATE edge.
+
 SPAD model
 ~~~~~~~~~~
 
@@ -256,7 +258,7 @@ The restorer must meet these requirements:
 
 Only the leading edge carries timing, and it passes the restorer through two gates (the trim and the hold). The restorer recovers once the hold node has recharged, so its recovery is a spacing of leading edges at LO, about the trim delay and twice the hold time, whatever the width of the first pulse. t_rec after a pulse of width w at LO is that spacing less w, and at least the trim's reset, some 0.1 ns. ``tb/recovery.py`` estimates the spacing in closed form from the sizes and the wiring of the two nodes.
 
-The restorer's MIMs are 2.5 um a side, because the drawn stage adds some 10 fF of wiring to each of its two nodes, and with 3 um MIMs w_line reached 6.5 ns at ss_hot with the bias cell's current, past the pulse row's ratio of 2 for a 3 ns input. On the extracted stage (``doc/stage.rst``, run RX7) inputs of 3 ns and more leave at w_line within 0.8%, and exactly one pulse leaves at code 7 at both current ends at tt, ss_hot and ff_cold with the bench bias. With the bias cell's lower current at ss_hot the bench's 3.5 ns input at code 7 and the low current dies in the line (run RX8), although the restorer's own output at that setting is wider. w_line is 3.54 to 4.41 ns, the recovery spacing 4.9 to 5.6 ns at tt and 5.4 to 6.8 ns at ss_hot, so t_rec after a 4 ns pulse is at most 1.0 ns at tt and 2.2 ns at ss_hot, and after the wider injected pulse of the drawn stage it is the trim's reset. The first two requirements are missed, in the line ahead of the restorer. The 1.5 ns gap of the 5.5 ns pair and a 1.5 ns pulse both die in the line at all three corners, and at tt code 5 at the high current, the fastest setting near 25 ns, still closes gaps of 1.75 ns (run RX3). Meeting S1 would take a line of faster units, and a new line layout. The window rule instead keeps the gap that the stage passes, and the rows ``restorer_pair_ps`` and ``restorer_narrow_pulses`` stay listed misses. The two pulses of a pair also move each other by up to about 100 ps through the shared bias lines at any gap, so the 50 ps of S1 depends on the bias cell as well.
+The restorer's MIMs are 2.5 um a side, because the drawn stage adds some 10 fF of wiring to each of its two nodes, and with 3 um MIMs w_line reached 6.5 ns at ss_hot with the bias cell's current, past the pulse row's ratio of 2 for a 3 ns input. On the extracted stage (``doc/stage.rst``, run RX7) inputs of 3 ns and more leave at w_line within 0.8%, and exactly one pulse leaves at code 7 at both current ends at tt, ss_hot and ff_cold with the bench bias. With the bias cell's lower current at ss_hot the bench's 3.5 ns input at code 7 and the low current dies in the line (run RX8), although the restorer's own output at that setting is wider. w_line is 3.54 to 4.41 ns, the recovery spacing 4.9 to 5.6 ns at tt and 5.4 to 6.8 ns at ss_hot, so t_rec after a 4 ns pulse is at most 1.0 ns at tt and 2.2 ns at ss_hot, and after the wider injected pulse of the drawn stage it is the trim's reset. The first two requirements are missed, in the line ahead of the restorer. The 1.5 ns gap of the 5.5 ns pair and a 1.5 ns pulse both die in the line at all three corners, and at tt code 5 at the high current, the fastest setting near 25 ns, still closes gaps of 1.75 ns (run RX3). Meeting S1 would take a line of faster units, and a new line layout. The window rule instead keeps the gap that the stage passes, and the rows ``restorer_pair_ps`` and ``restorer_narrow_pulses`` stay listed misses. On one extracted stage with the bench's ideal bias (run RX7 of ``doc/stage.rst``), the two pulses of a pair also move each other by up to about 100 ps at any gap through the bias lines, so the 50 ps of S1 depends on the bias as well.
 
 Bias cell
 ---------
@@ -282,6 +284,8 @@ A change δ of τd moves the pulse of stage j by (N - j) δ. A 3% change, within
 
 * LINE_IN carries a calibration pulse between frames. Its transit through the column is N τd + t_buf, and the decoder uses the τd measured from it.
 * τd may move by at most t_guard / N between calibrations. With the 11.4 ns that the window rule leaves at ss_hot this is 1.43 ns at N = 8 and 0.71 ns at N = 16.
+
+A pulse's exit time also depends on the other pulses in flight, through the shared bias lines, and the lone calibration pulse does not remove this error, so the stage and the bias cell as built miss the worst-TOA row.
 
 A SPAD can fire twice in one window. With a dead time of 40.6 ns (RC = 17.6 ns) the cathode is back above 2.2 V 18 ns after a photon at Ve = 2.8 V, so a second photon or an afterpulse injects a second pulse into the same slot. The decoder keeps the first pulse of each slot and ignores later ones, so each stage is single-hit within a window, as is the in-pixel converter of "BCD SPAD imager with reconfigurable macropixels for photon counting, timing and coincidence detection" (slide "TDC architecture").
 
