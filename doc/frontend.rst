@@ -366,7 +366,7 @@ The photon sweep (``tb/frontend_photon.sp``, stretch row ``photon_bad_cases``, `
 Photon times
 ~~~~~~~~~~~~
 
-The sweep places its photons 0.25 ns apart from 2 ns before to 1 ns after each GATE edge, and 1 ns apart from 6 to 3 ns before it, 17 photons for each edge. Together with the photon well inside the window, 35 front ends run in one transient. The 0.25 ns times from 5.75 to 2.25 ns ahead of either edge (``r01`` to ``r15`` and ``f01`` to ``f15``, less ``r04``, ``r08``, ``r12`` and their ``f`` twins) were left out after the full sweep of run R0, in which every one of them gave the outcome of its neighbours at tt, ss_hot and ff_cold. No photon of the rise sweep ahead of GATE injects, every photon of the fall sweep that far ahead gives one pulse within 0.05 ns of the full width, and none of the left-out front ends holds a worst device voltage. The outcome changes between 0.27 and 0.02 ns before GATE rises at all three corners, and before GATE falls between 1.27 and 1.02 ns at ss_hot, 1.02 and 0.77 ns at tt and 0.77 and 0.52 ns at ff_cold, so every change lies inside the 0.25 ns span. A front end keeps the tag of its time on the 0.25 ns grid (``xfe_f21`` is 0.75 ns before GATE falls). GATE is driven from an ideal source with a 0.1 ns edge through 10 Ohm times 59 over 35, 16.9 Ohm, so that it keeps the edge that the 59 front ends gave it. With 10 Ohm it crossed VDD/2 8 ps earlier and moved the last injecting photon to 1.012 ns before GATE falls at tt (run P10). The figures at the opening of the window hold for this 0.1 ns edge. The window opens when H1 follows GATE, so a slower GATE edge opens it later than GATE's VDD/2 crossing.
+The sweep places its photons 0.25 ns apart from 2 ns before to 1 ns after each GATE edge, and 1 ns apart from 6 to 3 ns before it, 17 photons for each edge. Together with the photon well inside the window, 35 front ends run in one transient. The 0.25 ns times from 5.75 to 2.25 ns ahead of either edge (``r01`` to ``r15`` and ``f01`` to ``f15``, less ``r04``, ``r08``, ``r12`` and their ``f`` twins) were left out after the full sweep of run R0, in which every one of them gave the outcome of its neighbours at tt, ss_hot and ff_cold. No photon of the rise sweep ahead of GATE injects, every photon of the fall sweep that far ahead gives one pulse within 0.05 ns of the full width, and none of the left-out front ends holds a worst device voltage. The outcome changes between 0.27 and 0.02 ns before GATE rises at all three corners, and before GATE falls between 1.27 and 1.02 ns at ss_hot, 1.02 and 0.77 ns at tt and 0.77 and 0.52 ns at ff_cold, so every change lies inside the 0.25 ns span. A front end keeps the tag of its time on the 0.25 ns grid (``xfe_f21`` is 0.75 ns before GATE falls). GATE is driven from an ideal source with a 0.1 ns edge through 10 Ohm times 59 over 35, 16.9 Ohm, so that it keeps the edge that the 59 front ends gave it. With 10 Ohm it crossed VDD/2 8 ps earlier and moved the last injecting photon to 1.012 ns before GATE falls at tt (run P10). The figures at the opening of the window hold for this edge, and a slower GATE edge opens the window later (``doc/architecture.rst``, Frame timing).
 
 Side by side, the 59 front ends of run R0 and the 35 of run P11 give the same outcome for every photon time that both simulate, at all three corners, and neither has a bad case:
 
